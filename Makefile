@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/hoaser.toml
+CORNER ?= tt
+
+.PHONY: all setup channel test lane driver comp plots signoff clean
+
+all: channel test
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: hoaser/channel.py
+	mkdir -p build/channel
+	$(PYTHON) -m hoaser.channel $@
+
+test: channel
+	$(PYTHON) -m pytest -q tests
+
+lane driver comp:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m hoaser.channel --plot doc/channel.png
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

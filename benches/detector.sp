@@ -1,0 +1,54 @@
+duty detector on an alternating pad pattern
+
+.param cm = {vdd - 25*12m}
+.param swing = 0.15
+.param edge = 20p
+.param wide = 110p
+.param short = 90p
+
+vsup vdd 0 {vdd}
+
+* 45/55: the even bit is 90 ps and the odd bit 110 ps
+vskp sp 0 pulse({cm-swing} {cm+swing} 0 {edge} {edge} {short-edge} 200p)
+vskn sn 0 pulse({cm+swing} {cm-swing} 0 {edge} {edge} {short-edge} 200p)
+rskp sp txp_s 50
+rskn sn txn_s 50
+xskew txp_s txn_s skew_p skew_n 0 duty_det
+
+* 50/50
+vevp ep 0 pulse({cm-swing} {cm+swing} 0 {edge} {edge} {100p-edge} 200p)
+vevn en 0 pulse({cm+swing} {cm-swing} 0 {edge} {edge} {100p-edge} 200p)
+rrevp ep txp_e 50
+rrevn en txn_e 50
+xeven txp_e txn_e even_p even_n 0 duty_det
+
+* comparator inputs as load
+xqlp vdd skew_p el_p 0 npn13G2 Nx=4
+xqln vdd skew_n el_n 0 npn13G2 Nx=4
+xqep vdd even_p ee_p 0 npn13G2 Nx=4
+xqen vdd even_n ee_n 0 npn13G2 Nx=4
+ilp el_p 0 250u
+iln el_n 0 250u
+iep ee_p 0 250u
+ien ee_n 0 250u
+
+.control
+tran 0.5p 40n 0 1p
+let skew = v(skew_p) - v(skew_n)
+let even = v(even_p) - v(even_n)
+meas tran skew_final avg skew from=38n to=40n
+meas tran even_final avg even from=38n to=40n
+meas tran even_max max even from=36n to=40n
+meas tran even_min min even from=36n to=40n
+let ripple_mv = (even_max - even_min)*1e3
+let error = abs(skew - skew_final)
+meas tran settle_time when error=1m cross=last
+let settle_ns = settle_time*1e9
+let gain_mv_per_ps = (skew_final - even_final)*1e3/(-20)
+let even_offset_mv = even_final*1e3
+echo "ripple_mv = $&ripple_mv"
+echo "settle_ns = $&settle_ns"
+echo "gain_mv_per_ps = $&gain_mv_per_ps"
+echo "even_offset_mv = $&even_offset_mv"
+.endc
+.end

@@ -1,0 +1,159 @@
+.subckt comp in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
++ thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd vdd_lv gnd
+
+* preamp
+* nx=2 keeps vbe low, so the tail cascode stays out of saturation at a 1.96 v input
+xqi1 c1 in_p e1 gnd npn13G2 Nx=2
+xqi2 c2 in_n e2 gnd npn13G2 Nx=2
+* 3.8k between the emitters: 2k a side with re, linear past 0.8 v
+xrdeg e1 e2 gnd rppd w=1u l=14.4u
+* one unit a side under a cascode at vcas
+xqt1 e1 vcas t1 gnd npn13G2 Nx=1
+xqt2 e2 vcas t2 gnd npn13G2 Nx=1
+xmt1 t1 vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xmt2 t2 vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+* 800 ohm, 200 mV under vdd keeps vbc of the pair low with both inputs at vdd
+xrl1 vdd c1 gnd rppd w=2u l=6u
+xrl2 vdd c2 gnd rppd w=2u l=6u
+xwc1 c1 gnd cparasitic c=5f
+xwc2 c2 gnd cparasitic c=5f
+
+* dac cascodes, c2 takes the positive weights
+* two in series, one alone would see 1.85 v from the collector to vcas
+xqu1 c1 vbu m1 gnd npn13G2 Nx=1
+xqu2 c2 vbu m2 gnd npn13G2 Nx=1
+xql1 m1 vcas n1 gnd npn13G2 Nx=1
+xql2 m2 vcas n2 gnd npn13G2 Nx=1
+* vbu at 0.84 vdd, 20 uA
+xrbu1 vdd vbu gnd rppd w=0.5u l=38u
+xrbu2 vbu gnd gnd rppd w=0.5u l=202u
+* two threshold units always on each side keep both cascodes biased and quick to settle
+xmk1 k1 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
+xmk2 k2 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
+xsk1 n1 vdd_lv k1 gnd sg13_lv_nmos w=0.5u l=0.13u
+xsk2 n2 vdd_lv k2 gnd sg13_lv_nmos w=0.5u l=0.13u
+
+* threshold dac, 3.15 uA a unit is 6.3 mV at the input, switches scaled with the current
+xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=1
+xsh0 n2 thr0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
+xsh1 n2 thr1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=4
+xsh2 n2 thr2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=8
+xsh3 n2 thr3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=16
+xsh4 n2 thr4 h4 gnd sg13_lv_nmos w=1u l=0.13u
+xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=32
+xsh5 n2 thr5 h5 gnd sg13_lv_nmos w=2u l=0.13u
+xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=64
+xsh6 n1 thr6 h6 gnd sg13_lv_nmos w=4u l=0.13u
+
+* trim dac, 0.75 uA a unit is 1.5 mV at the input
+xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=1
+xsr0 n2 trim0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=2
+xsr1 n2 trim1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=4
+xsr2 n2 trim2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=8
+xsr3 n2 trim3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=16
+xsr4 n2 trim4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=32
+xsr5 n1 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
+
+* followers to the master
+* 70 uA drives one base and isolates the preamp from the latch kick
+xqf1 vdd c1 d1 gnd npn13G2 Nx=1
+xqf2 vdd c2 d2 gnd npn13G2 Nx=1
+xrf1 d1 gnd gnd rppd w=0.5u l=40u
+xrf2 d2 gnd gnd rppd w=0.5u l=40u
+
+* strobe followers for the lower level
+* 100 uA drives two bases each
+xqsp vdd strobe_p sp gnd npn13G2 Nx=1
+xqsn vdd strobe_n sn gnd npn13G2 Nx=1
+xrsp sp gnd gnd rppd w=0.5u l=29u
+xrsn sn gnd gnd rppd w=0.5u l=29u
+xwsp sp gnd cparasitic c=5f
+xwsn sn gnd cparasitic c=5f
+
+* master, open while strobe_p is low
+* the data pair sits at follower level and strobe steers its collectors,
+* so no device sees two vbe from a vdd-level node
+xqmd1 x1 d1 md gnd npn13G2 Nx=1
+xqmd2 x2 d2 md gnd npn13G2 Nx=1
+xmmd md vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xqma1 mo_p strobe_n x1 gnd npn13G2 Nx=1
+xqma2 mo_n strobe_n x2 gnd npn13G2 Nx=1
+xqmb1 dump strobe_p x1 gnd npn13G2 Nx=1
+xqmb2 dump strobe_p x2 gnd npn13G2 Nx=1
+xqmh1 mo_n mo_p mh gnd npn13G2 Nx=1
+xqmh2 mo_p mo_n mh gnd npn13G2 Nx=1
+xqms mh sp ht gnd npn13G2 Nx=1
+xqmt dump sn ht gnd npn13G2 Nx=1
+xmmh ht vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+* 920 ohm for 230 mV, which keeps vbc of the cross pair under 0.3 v at ff
+xrmp vdd mo_p gnd rppd w=1u l=3.4u
+xrmn vdd mo_n gnd rppd w=1u l=3.4u
+* one tail always flows here, 250 mV keeps the steering devices under 1.6 v
+xrdump vdd dump gnd rppd w=1u l=3.7u
+xwmp mo_p gnd cparasitic c=5f
+xwmn mo_n gnd cparasitic c=5f
+
+* slave, open while strobe_p is high
+xqsd1 so_n mo_p se_d gnd npn13G2 Nx=1
+xqsd2 so_p mo_n se_d gnd npn13G2 Nx=1
+xqsh1 so_n so_p se_h gnd npn13G2 Nx=1
+xqsh2 so_p so_n se_h gnd npn13G2 Nx=1
+xqsc1 se_d sp st gnd npn13G2 Nx=1
+xqsc2 se_h sn st gnd npn13G2 Nx=1
+xmst st vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+* 920 ohm for 230 mV
+xrsop vdd so_p gnd rppd w=1u l=3.4u
+xrson vdd so_n gnd rppd w=1u l=3.4u
+xwsop so_p gnd cparasitic c=5f
+xwson so_n gnd cparasitic c=5f
+* the slave swings the collectors of its data pair against the master outputs;
+* these two return the same charge through a second collector-base capacitance
+xqnp so_p mo_p mo_p gnd npn13G2 Nx=1
+xqnn so_n mo_n mo_n gnd npn13G2 Nx=1
+
+* slave followers
+* 50 uA, one base each
+xqop vdd so_p fo_p gnd npn13G2 Nx=1
+xqon vdd so_n fo_n gnd npn13G2 Nx=1
+xrop fo_p gnd gnd rppd w=0.5u l=61u
+xron fo_n gnd gnd rppd w=0.5u l=61u
+
+* wide swing stage, 500 mV from a level 220 mV under vdd
+xqw1 wn fo_p we gnd npn13G2 Nx=1
+xqw2 wp fo_n we gnd npn13G2 Nx=1
+xmw we vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+* 2k for 500 mV
+xrwp wtop wp gnd rppd w=0.5u l=3.75u
+xrwn wtop wn gnd rppd w=0.5u l=3.75u
+* 600 ohm keeps the off device under 1.6 v at cold
+xrwc vdd wtop gnd rppd w=1u l=2.2u
+xwwp wp gnd cparasitic c=5f
+xwwn wn gnd cparasitic c=5f
+
+* level shift, resistors carry the two levels into nmos diodes
+* 20k, about 70 and 40 uA
+xrlp wp np gnd rppd w=0.5u l=38u
+xrln wn nn gnd rppd w=0.5u l=38u
+xmnp np np gnd gnd sg13_lv_nmos w=2u l=0.25u
+xmnn nn nn gnd gnd sg13_lv_nmos w=2u l=0.25u
+* compare the two currents
+xmnp2 pp np gnd gnd sg13_lv_nmos w=2u l=0.25u
+xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
+xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
+xmno o nn gnd gnd sg13_lv_nmos w=2u l=0.25u
+* output buffer
+xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
+xni1 ob o gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xpi2 out ob vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u
+xni2 out ob gnd gnd sg13_lv_nmos w=1u l=0.13u
+xwout out gnd cparasitic c=10f
+.ends comp

@@ -1,0 +1,87 @@
+Block ports and levels
+======================
+
+Every leaf block is one ``.subckt`` in ``cells/NAME.spice`` with the name of its file.
+Levels above the leaves (mux2, stages, tree, lane) are in ``levels/`` and are included by the decks.
+Ports come in the order given here, signals first, then bias, then supplies.
+
+Supplies and levels
+-------------------
+
+========== ======== =====================================================
+net        nominal  use
+========== ======== =====================================================
+vdd        2.5 V    npn13G2 logic, driver, comparators, bias
+vdd_lv     1.2 V    sg13_lv CMOS (cdiv4, ser4, cml2cmos, c2e inputs, DACs)
+gnd        0 V      common ground and substrate
+========== ======== =====================================================
+
+Both supplies move 5% with the corner (2.375 to 2.625 V and 1.14 to 1.26 V), and the temperature runs from -40 to 105 C.
+
+Every CML signal between blocks is a differential pair ``NAME_p``/``NAME_n`` at collector level.
+The high level is vdd and the low level is vdd - 0.3 V (600 mVppd differential).
+A block that needs a lower level for a gated pair makes it with its own emitter followers.
+CMOS signals swing from gnd to vdd_lv.
+Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
+
+Device limits hold at every corner: sg13_lv at most 1.32 V across any two terminals, npn13G2 Vce at most 1.6 V and Vbc at most +0.3 V.
+Single-level pairs can see emitters up to 1.9 V (inputs at vdd, 2.625 V, 105 C), so their lv tails sit under npn cascodes.
+
+Bias
+----
+
+The bias block makes two voltages that every tail uses.
+
+====== ===========================================================================================
+net    meaning
+====== ===========================================================================================
+vgn    gate of an sg13_lv_nmos tail; the unit device (w=5u l=0.5u) carries 250 uA with Vds >= 0.3 V
+vcas   base of an npn13G2 cascode over an lv tail, about Vbe + 0.45 V, so the tail sees about 0.45 V
+====== ===========================================================================================
+
+A tail of k times 250 uA is k unit devices in parallel (``m=k``).
+The unit current follows 1/R of rppd, so a swing of I times an rppd load holds over the res corners.
+
+Blocks
+------
+
+======== ================================================================================== ==============================================
+block    ports                                                                              function
+======== ================================================================================== ==============================================
+bias     vgn vcas bias_ok vdd vdd_lv gnd                                                    tail references, bias_ok (CMOS) once settled
+cdiv4    clk1g25 clk312 vdd_lv gnd                                                          CMOS divide by 4
+ser4     d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                            loads d on the clk312 fall, shifts d0 out first on clk1g25
+cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                           CML clock to a CMOS clock for 9 ser4 and cdiv4
+c2e      q d_p d_n vgn vcas vdd vdd_lv gnd                                                  CMOS bit to CML, d_p high when q is high
+ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd                                             transparent while ck_p is high, holds while low
+ecl_mux  a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                                        y = a while s_p is high, else b
+div2     ck_p ck_n q_p q_n vgn vdd gnd                                                      master-slave divide by 2, toggles on the ck_p rise
+tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty5 dmain_p dmain_n dtap_p dtap_n         clock buffer with duty DAC, retiming latches,
+         ck5_p ck5_n vgn vcas vdd vdd_lv gnd                                                main mux and post-cursor mux
+cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd    12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
+                                                                                            rppd to vdd a side, pad ESD and capacitance
+duty_det txp txn det_p det_n gnd                                                            two-pole RC low-pass of the pad
+comp     in_p in_n strobe_p strobe_n trim0..trim5 thr0..thr6 out vgn vcas vdd vdd_lv gnd    decides on the strobe_p rise, holds until the next
+strobe   s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd gnd             one ck5 pulse each time s goes high
+======== ================================================================================== ==============================================
+
+Serial order
+------------
+
+Every mux2 (``levels/mux2.spice``) takes a and b on the same rise of its select clock and sends a first, then b.
+Stage 1 has mux m\ :sub:`i` on lanes i and i + 4, stage 2 has n0 on m0 and m2 and n1 on m1 and m3, and the final stage has a on n0 and b on n1.
+Serial bit p of every byte therefore comes from lane p, and ser4 lane L carries word bits L, L + 8, L + 16 and L + 24 on d0 to d3.
+Lane 8 carries strobe_en.
+
+Codes
+-----
+
+===== ===== ===================================================================
+code  bits  meaning
+===== ===== ===================================================================
+duty  6     two's complement, about 1 ps of even/odd change a code, -32 to +31
+tap   4     post-cursor tail in 0.3 mA steps, 0 to 4.5 mA
+trim  6     two's complement, 1.5 mV a code at the comparator input
+thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
+idle  1     high turns both driver tails off, so both pads sit at vdd
+===== ===== ===================================================================

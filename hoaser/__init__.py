@@ -1,0 +1,1 @@
+"""hoaser lane scripts: channel, measurements and the transistor lane bench."""

@@ -1,0 +1,401 @@
+import math
+import re
+
+import numpy as np
+
+PS = 1e-12
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value arrays differ in shape ({t.shape} and {v.shape})")
+    if t.size < 2:
+        raise ValueError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("waveform time does not increase")
+    return t, v
+
+
+def _times(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of times")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def _positive(name, value):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, not {value}")
+    return value
+
+
+def _window(t, window):
+    start, stop = (float(x) for x in window)
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window {window} is not an interval")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {window} reaches outside the record ({t[0]}, {t[-1]})")
+    return start, stop
+
+
+def _bits(name, bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError(f"{name} must be a non-empty bit array")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return bits.astype(np.uint8)
+
+
+def crossings(t, v, level=0.0, direction=0):
+    """Times where v crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    t, v = _trace(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError("crossing level must be finite")
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction must be -1, 0 or +1, not {direction}")
+
+    before, after = v[:-1], v[1:]
+    rising = (before < level) & (after >= level)
+    falling = (before >= level) & (after < level)
+    found = {1: rising, -1: falling, 0: rising | falling}[direction]
+    i = np.nonzero(found)[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def sample_bits(t, v, ui, phase):
+    """Sample v at t[0] + phase + k ui over the record; returns sample times and values."""
+    t, v = _trace(t, v)
+    ui = _positive("ui", ui)
+    phase = float(phase)
+    if not math.isfinite(phase):
+        raise ValueError("phase must be finite")
+
+    first = max(0, math.ceil(-phase / ui))
+    last = math.floor((t[-1] - t[0] - phase) / ui)
+    if last < first:
+        raise ValueError("record holds no sampling instant")
+    times = t[0] + phase + np.arange(first, last + 1) * ui
+    return times, np.interp(times, t, v)
+
+
+def compare_prbs(samples, sent, expected_count=127):
+    """Errors of the last expected_count decisions against the best cyclic shift of sent.
+
+    Returns (errors, compared, shift) with received bit i of the compared run equal to
+    sent[(shift + i) % len(sent)]. Bits that the record is too short to hold count as errors.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size == 0:
+        raise ValueError("no samples to compare")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold NaN or infinite values")
+    sent = _bits("sent pattern", sent)
+    if sent.min() == sent.max():
+        raise ValueError("sent pattern is constant, so no alignment can be found")
+    if int(expected_count) != expected_count or expected_count < 1:
+        raise ValueError(f"expected_count must be a positive integer, not {expected_count}")
+    expected_count = int(expected_count)
+
+    received = (samples[-expected_count:] > 0).astype(np.uint8)
+    compared = received.size
+
+    # every cyclic shift
+    period = sent.size
+    shifts = np.arange(period)
+    reference = sent[(shifts[:, None] + np.arange(compared)[None, :]) % period]
+    mismatches = np.count_nonzero(reference != received[None, :], axis=1)
+
+    shift = int(np.argmin(mismatches))
+    errors = int(mismatches[shift]) + expected_count - compared
+    return errors, compared, shift
+
+
+def best_phase(t, v, ui, window, step=1 * PS):
+    """Sampling phase (from t[0], within one UI) of the widest vertical opening inside window."""
+    t, v = _trace(t, v)
+    ui = _positive("ui", ui)
+    step = _positive("phase step", step)
+    start, stop = _window(t, window)
+    if stop - start < 2 * ui:
+        raise ValueError("window is shorter than two unit intervals")
+
+    # opening by the sign of each sample
+    phases = np.arange(0.0, ui, step)
+    k = np.arange(math.floor((start - t[0]) / ui) - 1, math.ceil((stop - t[0]) / ui) + 1)
+    times = t[0] + phases[:, None] + k[None, :] * ui
+    inside = (times >= start) & (times <= stop)
+    values = np.interp(times, t, v)
+    ones = np.where(inside & (values > 0), values, np.inf).min(axis=1)
+    zeros = np.where(inside & (values <= 0), values, -np.inf).max(axis=1)
+    if not np.any(np.isfinite(ones) & np.isfinite(zeros)):
+        raise ValueError("waveform never takes both signs in the window")
+    opening = np.where(np.isfinite(ones) & np.isfinite(zeros), ones - zeros, -np.inf)
+
+    # a flat eye top ties many phases, so the middle of the longest tied run is taken
+    tied = opening >= opening.max() * (1 - 1e-3)
+    if tied.all():
+        return float(phases[phases.size // 2])
+    begin = int(np.argmin(tied))
+    rolled = np.roll(tied, -begin)
+    best_start, best_length, run_start = 0, 0, None
+    for i, flag in enumerate(np.append(rolled, False)):
+        if flag and run_start is None:
+            run_start = i
+        elif not flag and run_start is not None:
+            if i - run_start > best_length:
+                best_start, best_length = run_start, i - run_start
+            run_start = None
+    middle = (begin + best_start + (best_length - 1) / 2) % phases.size
+    return float(middle * step)
+
+
+def eye_height(t, v, ui, phase, bits):
+    """Lowest one minus highest zero (mV) at phase; bits are the sent bits of the last len(bits) samples."""
+    bits = _bits("bits", bits)
+    if bits.min() == bits.max():
+        raise ValueError("bits hold only one level")
+    _, values = sample_bits(t, v, ui, phase)
+    if values.size < bits.size:
+        raise ValueError(f"record holds {values.size} samples, fewer than {bits.size} bits")
+    values = values[-bits.size:]
+    return float((values[bits == 1].min() - values[bits == 0].max()) * 1e3)
+
+
+def eye_width(t, v, ui, window):
+    """Width (UI) of the eye at zero: one UI less the spread of the window's zero crossings folded into one UI."""
+    t, v = _trace(t, v)
+    ui = _positive("ui", ui)
+    start, stop = _window(t, window)
+    found = crossings(t, v)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 2:
+        raise ValueError("window holds fewer than two zero crossings")
+
+    # widest gap between folded crossings
+    folded = np.sort((found - t[0]) % ui)
+    gaps = np.append(np.diff(folded), folded[0] + ui - folded[-1])
+    return float(gaps.max() / ui)
+
+
+def even_odd(t, v, ui):
+    """Mean high bit minus mean low bit (ps) of an alternating pattern; even bits are the high ones."""
+    t, v = _trace(t, v)
+    ui = _positive("ui", ui)
+    rising = crossings(t, v, direction=1)
+    falling = crossings(t, v, direction=-1)
+    edges = np.concatenate([rising, falling])
+    kinds = np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+    order = np.argsort(edges, kind="stable")
+    edges, kinds = edges[order], kinds[order]
+
+    # widths between crossings
+    widths = np.diff(edges)
+    high = kinds[:-1] == 1
+    if widths.size and (widths.min() < 0.5 * ui or widths.max() > 1.5 * ui):
+        raise ValueError("waveform is not an alternating pattern at this UI")
+    if np.count_nonzero(high) < 2 or np.count_nonzero(~high) < 2:
+        raise ValueError("fewer than two whole high and low bits")
+    return float((widths[high].mean() - widths[~high].mean()) / PS)
+
+
+def retime_margin(data_times, clock_times):
+    """Worst of the distances (ps) from each clock edge back and on to the nearest data transition."""
+    data = np.sort(_times("data transitions", data_times))
+    clock = _times("clock edges", clock_times)
+
+    # edges with data on both sides
+    after = np.searchsorted(data, clock, side="right")
+    inside = (after >= 1) & (after < data.size)
+    if not inside.any():
+        raise ValueError("no clock edge lies between two data transitions")
+    clock, after = clock[inside], after[inside]
+    setup = clock - data[after - 1]
+    hold = data[after] - clock
+    return float(min(setup.min(), hold.min()) / PS)
+
+
+def sampling_phase(strobe_times, pad_crossings, ui):
+    """Position of each strobe in its bit in UI from the bit centre (late positive) and the worst magnitude."""
+    strobes = _times("strobe times", strobe_times)
+    edges = np.sort(_times("pad crossings", pad_crossings))
+    ui = _positive("ui", ui)
+
+    following = np.searchsorted(edges, strobes)
+    below = edges[np.clip(following - 1, 0, edges.size - 1)]
+    above = edges[np.clip(following, 0, edges.size - 1)]
+    edge = np.where(np.abs(strobes - below) <= np.abs(above - strobes), below, above)
+    positions = ((strobes - edge) % ui) / ui - 0.5
+    return positions, float(np.abs(positions).max())
+
+
+def energy_pj_bit(t, currents_by_supply, bit_rate, window):
+    """Mean supply power over window divided by bit rate, in pJ/bit.
+
+    Currents are ngspice's i(vsource), which flows into the positive terminal, so a supply
+    that delivers power reports a negative current and its power is -volts * current.
+    """
+    bit_rate = _positive("bit rate", bit_rate)
+    if not currents_by_supply:
+        raise ValueError("no supply currents given")
+
+    # supply power
+    power = 0.0
+    for name, (volts, current) in currents_by_supply.items():
+        t, current = _trace(t, current)
+        volts = np.asarray(volts, dtype=float)
+        if volts.shape not in ((), t.shape) or not np.all(np.isfinite(volts)):
+            raise ValueError(f"{name}: supply voltage must be finite, one value or one a time point")
+        power = power - volts * current
+
+    # mean over the window
+    start, stop = _window(t, window)
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    sampled = np.interp(grid, t, power)
+    mean = np.sum(np.diff(grid) * (sampled[1:] + sampled[:-1]) / 2) / (stop - start)
+    if mean <= 0:
+        raise ValueError(f"supplies deliver no net power ({mean} W), so a current sign is wrong")
+    return float(mean / bit_rate / PS)
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTORS = {"rppd", "rsil", "rhigh"}
+NO_AREA = {"cparasitic", "diodevdd_2kv", "diodevss_2kv"}
+
+# outline of the kit's npn13G2 layout cell, which grows by 1.85 um for every extra emitter
+NPN_WIDTH_UM = 6.70
+NPN_PITCH_UM = 1.85
+NPN_HEIGHT_UM = 7.11
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 2u, 2e-6 or 0.5meg."""
+    match = NUMBER.fullmatch(text.strip().strip("{}'\""))
+    if match is None:
+        raise ValueError(f"'{text}' is not a number")
+    value, scale = match.groups()
+    return float(value) * (SCALE[scale.lower()] if scale else 1.0)
+
+
+def _statements(netlist_text):
+    lines = []
+    for raw in netlist_text.splitlines():
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation with nothing to continue: '{raw}'")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
+
+
+def _device_area(name, model, parameters):
+    def get(key, default=None):
+        if key in parameters:
+            return spice_number(parameters[key])
+        if default is None:
+            raise ValueError(f"{name}: {model} needs {key}=")
+        return default
+
+    # w is the total width over all fingers in this kit, so ng does not scale the area
+    if model in MOS or model == "cap_cmim":
+        return get("w") * get("l") * 1e12
+    if model in RESISTORS:
+        return get("w") * get("l") * (get("b", 0.0) + 1) * 1e12
+    if model == "npn13g2":
+        emitters = get("nx", 1.0)
+        if emitters != int(emitters) or not 1 <= emitters <= 10:
+            raise ValueError(f"{name}: Nx must be a whole number from 1 to 10, not {emitters}")
+        return (NPN_WIDTH_UM + NPN_PITCH_UM * (emitters - 1)) * NPN_HEIGHT_UM
+    return None
+
+
+def active_area_um2(netlist_text, top=None):
+    """Device area (um^2) of the top-level instances, or of subcircuit top, through the hierarchy.
+
+    MOS and passives count w l (resistor bends add l each), an npn13G2 its layout outline,
+    and wire loads and ESD diodes nothing. A line that cannot be read raises.
+    """
+    # statements by subcircuit
+    subcircuits = {}
+    toplevel = []
+    current = None
+    for line in _statements(netlist_text):
+        tokens = line.split()
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested subcircuit definition: '{line}'")
+            if len(tokens) < 2 or tokens[1] in subcircuits:
+                raise ValueError(f"subcircuit without a name or defined twice: '{line}'")
+            current = tokens[1]
+            subcircuits[current] = []
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError("'.ends' without '.subckt'")
+            current = None
+        elif keyword == ".end":
+            break
+        elif keyword.startswith((".include", ".lib")):
+            raise ValueError(f"netlist is not flat: '{line}'")
+        elif keyword.startswith("."):
+            continue
+        elif keyword[0].isalpha():
+            (toplevel if current is None else subcircuits[current]).append(tokens)
+        else:
+            raise ValueError(f"unreadable line: '{line}'")
+    if current is not None:
+        raise ValueError(f"subcircuit {current} has no '.ends'")
+
+    # areas through the hierarchy
+    areas = {}
+
+    def cell_area(cell, path):
+        if cell in path:
+            raise ValueError(f"subcircuit {cell} instantiates itself")
+        if cell not in areas:
+            areas[cell] = sum(instance_area(tokens, path + (cell,)) for tokens in subcircuits[cell])
+        return areas[cell]
+
+    def instance_area(tokens, path):
+        name = tokens[0]
+        positional = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+        parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+        if not positional:
+            raise ValueError(f"{name}: no model or subcircuit name")
+        model = positional[-1]
+        multiplier = spice_number(parameters.get("m", "1"))
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise ValueError(f"{name}: m must be a positive whole number")
+
+        area = _device_area(name, model, parameters)
+        if area is not None:
+            return multiplier * area
+        if model in NO_AREA or name[0] in "vi":
+            return 0.0
+        if name[0] == "x" and model in subcircuits:
+            return multiplier * cell_area(model, path)
+        raise ValueError(f"{name}: no area known for '{model}'")
+
+    if top is not None:
+        if top.lower() not in subcircuits:
+            raise ValueError(f"no subcircuit {top}")
+        return cell_area(top.lower(), ())
+    if not toplevel:
+        raise ValueError("netlist has no top-level instance")
+    return sum(instance_area(tokens, ()) for tokens in toplevel)
