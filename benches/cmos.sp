@@ -227,9 +227,13 @@ let delay_sum = 0
 let delay_count = 0
 let delay_min = 1
 let delay_max = 0
+let serial_sum = 0
+let serial_count = 0
+let serial_max = 0
 foreach lane 0 1 2 3 4 5 6 7 8
   let expect = expect$lane
   let difference = v(dp$lane) - v(dn$lane)
+  let serial = v(q$lane) - half
   let w = 0
   while w < 5
     let j = 0
@@ -254,6 +258,17 @@ foreach lane 0 1 2 3 4 5 6 7 8
                 let delay_count = delay_count + 1
                 let delay_min = smaller(delay_min, delay)
                 let delay_max = larger(delay_max, delay)
+                break
+              end
+              let m = m + 1
+            end
+            let m = floor(start / step)
+            while m < last
+              if (serial[m] gt 0) ne (serial[m + 1] gt 0)
+                let delay = time[m] + step * serial[m] / (serial[m] - serial[m + 1]) - start
+                let serial_sum = serial_sum + delay
+                let serial_count = serial_count + 1
+                let serial_max = larger(serial_max, delay)
                 break
               end
               let m = m + 1
@@ -344,6 +359,12 @@ if delay_count > 0
   let q_delay_min_ps = delay_min * 1e12
   let q_delay_max_ps = delay_max * 1e12
 end
+let ser4_delay_ps = 0
+let ser4_delay_max_ps = 0
+if serial_count > 0
+  let ser4_delay_ps = serial_sum / serial_count * 1e12
+  let ser4_delay_max_ps = serial_max * 1e12
+end
 let c2e_swing_mv = swing * 1000
 let i_lv_ma = i_lv * 1000
 let i_vdd_ma = i_vdd * 1000
@@ -362,6 +383,8 @@ echo "data_hold_ps = $&data_hold_ps"
 echo "q_delay_ps = $&q_delay_ps"
 echo "q_delay_min_ps = $&q_delay_min_ps"
 echo "q_delay_max_ps = $&q_delay_max_ps"
+echo "ser4_delay_ps = $&ser4_delay_ps"
+echo "ser4_delay_max_ps = $&ser4_delay_max_ps"
 echo "c2e_swing_mv = $&c2e_swing_mv"
 echo "i_lv_ma = $&i_lv_ma"
 echo "i_vdd_ma = $&i_vdd_ma"

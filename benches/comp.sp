@@ -86,8 +86,7 @@ let decisions = 0
 let t_read = 790p
 let code_lo = 0
 let code_hi = 0
-let trip_lo = 0
-let trip_hi = 0
+let code_best = 0
 let raw_vdd = 0
 let raw_op = 0
 let trim_vdd = 0
@@ -100,12 +99,12 @@ let thr_minus = 0
 let thr_top = 0
 let thr_bottom = 0
 
-* tasks: 1 raw at vdd, 2 trim code, 3 and 4 the two codes around zero,
-* 5 to 8 the same at the operating common mode, 9 the vdd trim there,
-* 10 and 11 threshold codes 8 and -8, 12 and 13 the ends of the threshold range
-repeat 13
+* tasks: 1 raw at vdd, 2 trim code, 3 which of the two codes around zero is nearer,
+* 4 the trimmed offset, 5 to 8 the same at the operating common mode, 9 the vdd trim there,
+* 10 threshold code 8, 11 and 12 the ends of the threshold range
+repeat 12
   let kind = 0
-  let steps = 10
+  let steps = 8
   let trim = 0
   let thr = 0
   let cm = supply
@@ -113,8 +112,8 @@ repeat 13
     let cm = operating
   end
   if (task eq 1) | (task eq 5)
-    let lo = -60m
-    let hi = 60m
+    let lo = -40m
+    let hi = 40m
   end
   if (task eq 2) | (task eq 6)
     let kind = 1
@@ -123,47 +122,41 @@ repeat 13
     let steps = 6
   end
   if (task eq 3) | (task eq 7)
+    let kind = 2
     let trim = code_lo
-    let lo = -6m
-    let hi = 6m
-    let steps = 8
+    let steps = 1
   end
   if (task eq 4) | (task eq 8)
-    let trim = code_hi
-    let lo = -6m
-    let hi = 6m
-    let steps = 8
+    let trim = code_best
+    let lo = -2.4m
+    let hi = 2.4m
+    let steps = 5
   end
   if task ge 9
     let trim = trim_vdd
   end
   if task = 9
-    let lo = -6m
-    let hi = 6m
-    let steps = 8
+    let lo = -2.4m
+    let hi = 2.4m
+    let steps = 5
   end
   if task ge 10
-    let steps = 9
+    let steps = 7
   end
   if task = 10
     let thr = 8
-    let lo = 20m
-    let hi = 80m
+    let lo = 30m
+    let hi = 70m
   end
   if task = 11
-    let thr = -8
-    let lo = -80m
-    let hi = -20m
+    let thr = 63
+    let lo = 300m
+    let hi = 500m
   end
   if task = 12
-    let thr = 63
-    let lo = 200m
-    let hi = 600m
-  end
-  if task = 13
     let thr = -64
-    let lo = -600m
-    let hi = -200m
+    let lo = -500m
+    let hi = -300m
   end
   let lo_start = lo
   let hi_start = hi
@@ -175,10 +168,14 @@ repeat 13
     if kind = 0
       let mid = (lo + hi)/2
       let vd = mid
-    else
+    end
+    if kind = 1
       let mid = floor((lo + hi)/2)
       let trim = mid
       let vd = 0
+    end
+    if kind = 2
+      let vd = -0.75m
     end
   * codes on the pins
   let u = trim
@@ -212,9 +209,9 @@ repeat 13
   let level = cm - vd/2
   alter vinn dc = level
 
-  * the dac cascodes settle slowly after a code change, so give them two more strobes
+  * the dac cascodes settle slowly after a code change, so give them one more strobe
   if (trim ne trim_set) | (thr ne thr_set)
-    let t_read = t_read + 1600p
+    let t_read = t_read + 800p
   end
   let trim_set = trim
   let thr_set = thr
@@ -244,11 +241,18 @@ repeat 13
       else
         let lo = mid
       end
-    else
+    end
+    if kind = 1
       if decision
         let lo = mid
       else
         let hi = mid
+      end
+    end
+    if kind = 2
+      let code_best = code_lo
+      if decision
+        let code_best = code_hi
       end
     end
   end
@@ -269,30 +273,15 @@ repeat 13
     let code_lo = lo
     let code_hi = hi
   end
-  if (task eq 3) | (task eq 7)
-    let trip_lo = trip
-  end
-  if (task eq 4) | (task eq 8)
-    let trip_hi = trip
-    if (trip_lo ge 0) | (trip_hi lt 0)
-      let failures = failures + 1
-    end
-    if abs(trip_lo) lt abs(trip_hi)
-      let trip = trip_lo
-      let code_hi = code_lo
-    else
-      let trip = trip_hi
-    end
-  end
   if task = 4
-    let trim_vdd = code_hi
+    let trim_vdd = code_best
     let trimmed_vdd = trip
   end
   if task = 5
     let raw_op = trip
   end
   if task = 8
-    let trim_op = code_hi
+    let trim_op = code_best
     let trimmed_op = trip
   end
   if task = 9
@@ -302,12 +291,9 @@ repeat 13
     let thr_plus = trip
   end
   if task = 11
-    let thr_minus = trip
-  end
-  if task = 12
     let thr_top = trip
   end
-  if task = 13
+  if task = 12
     let thr_bottom = trip
   end
   let task = task + 1
@@ -413,6 +399,18 @@ repeat 3
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q))
   let q = v(vcas) - v(xdut.m2)
+  let vbc = max(vbc, q[final])
+  let vbc_peak = max(vbc_peak, vecmax(q))
+  let q = v(vdd_comp) - v(xdut.m0)
+  let vce = max(vce, q[final])
+  let vce_peak = max(vce_peak, vecmax(q))
+  let q = v(xdut.vbu) - v(vdd_comp)
+  let vbc = max(vbc, q[final])
+  let vbc_peak = max(vbc_peak, vecmax(q))
+  let q = v(xdut.m0) - v(xdut.n0)
+  let vce = max(vce, q[final])
+  let vce_peak = max(vce_peak, vecmax(q))
+  let q = v(vcas) - v(xdut.m0)
   let vbc = max(vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q))
   let q = v(vdd_comp) - v(xdut.d1)
@@ -585,8 +583,7 @@ repeat 3
   let lvmax = max(lvmax, vecmax(v(xdut.we)))
   let lvmax = max(lvmax, vecmax(v(xdut.n1)))
   let lvmax = max(lvmax, vecmax(v(xdut.n2)))
-  let lvmax = max(lvmax, vecmax(v(xdut.k1)))
-  let lvmax = max(lvmax, vecmax(v(xdut.k2)))
+  let lvmax = max(lvmax, vecmax(v(xdut.n0)))
   let lvmax = max(lvmax, vecmax(v(vgn)))
   let lvmax = max(lvmax, vecmax(v(xdut.h0)))
   let lvmax = max(lvmax, vecmax(v(xdut.h1)))
@@ -616,7 +613,7 @@ let offset_trimmed_vdd_mv = abs(trimmed_vdd)*1e3
 let offset_trimmed_own_mv = abs(trimmed_op)*1e3
 let offset_trimmed_mv = max(abs(trimmed_op), abs(op_with_vdd_trim))*1e3
 let offset_shift_mv = (op_with_vdd_trim - trimmed_vdd)*1e3
-let thr_step_mv = (thr_plus - thr_minus)*1e3/16
+let thr_step_mv = (thr_plus - op_with_vdd_trim)*1e3/8
 let thr_range_mv = min(thr_top, -thr_bottom)*1e3
 let thr_top_mv = thr_top*1e3
 let thr_bottom_mv = thr_bottom*1e3

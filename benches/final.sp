@@ -11,7 +11,8 @@ tx_final clock buffer, duty dac and retiming into cml_driver
 .param offset={amplitude*sin(3.14159265*(duty_in - 0.5))}
 .param swing=0.28
 
-* the operating point of the latches and the self-heating nodes needs a shunt, a larger gmin and more iterations to converge
+* The operating point stalls on the bistable latches, so it starts from set latch states,
+* a shunt on every node and a larger gmin.
 .option rshunt=1e12 gmin=1e-10 itl1=500
 
 * supplies
@@ -68,6 +69,17 @@ rfar_n txn far_centre 50
 cfar_centre far_centre 0 10p
 cfar_p txp 0 200f
 cfar_n txn 0 200f
+
+* latch states for the operating point
+
+.ic v(xfinal.a_master_p)={vdd} v(xfinal.a_master_n)={vdd - swing}
+.ic v(xfinal.a_slave_p)={vdd} v(xfinal.a_slave_n)={vdd - swing}
+.ic v(xfinal.a_late_p)={vdd} v(xfinal.a_late_n)={vdd - swing}
+.ic v(xfinal.b_master_p)={vdd} v(xfinal.b_master_n)={vdd - swing}
+.ic v(xfinal.b_slave_p)={vdd} v(xfinal.b_slave_n)={vdd - swing}
+.ic v(xfinal.b_retimed_p)={vdd} v(xfinal.b_retimed_n)={vdd - swing}
+.ic v(xfinal.b_late_p)={vdd} v(xfinal.b_late_n)={vdd - swing}
+.ic v(dmain_p)={vdd} v(dmain_n)={vdd - swing} v(dtap_p)={vdd} v(dtap_n)={vdd - swing}
 
 .control
 set noaskquit

@@ -1,7 +1,8 @@
 .subckt c2e q d_p d_n vgn vcas vdd vdd_lv gnd
 
-* complement, with a pass gate in the true path to match the inverter delay
-* both switch gates then cross together, so the tail never sees both switches off
+* complement
+* the true side goes through a pass gate with the inverter's delay, so both switch gates
+* cross together and the tail node does not collapse while both switches are off
 xm1 inverse q vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.13u $ one switch gate in about 30 ps
 xm2 inverse q gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ one switch gate in about 30 ps
 xm3 true q vdd_lv gnd sg13_lv_nmos w=1.5u l=0.13u $ on resistance times the switch gate near the inverter delay
@@ -13,12 +14,12 @@ xm6 emitter_p inverse tail gnd sg13_lv_nmos w=8u l=0.13u $ 60 mV drop at 0.5 mA 
 xm7 tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2 $ two units, 0.5 mA
 
 * cascodes
-* one cascode from vcas leaves about 2 V across it, over the 1.6 V vce limit, so a second npn
-* sits above it with its base near vdd - 0.2 V, which holds vbc under 0.3 V on both devices at ss_cold.
-xq1 lower_n vcas emitter_n gnd npn13G2 Nx=1 $ 0.5 mA, near peak ft share of a minimum device
-xq2 lower_p vcas emitter_p gnd npn13G2 Nx=1 $ 0.5 mA, near peak ft share of a minimum device
-xq3 d_n upper lower_n gnd npn13G2 Nx=1 $ matches the lower cascode
-xq4 d_p upper lower_p gnd npn13G2 Nx=1 $ matches the lower cascode
+* a single cascode from vcas would see about 2 V, over the 1.6 V vce limit, so a second npn
+* sits above it with its base near vdd - 0.2 V. that keeps vbc of both under 0.3 V at ss_cold.
+xq1 lower_n vcas emitter_n gnd npn13G2 Nx=1 $ minimum device, 0.5 mA is ample at 1.25 Gb/s
+xq2 lower_p vcas emitter_p gnd npn13G2 Nx=1 $ minimum device, 0.5 mA is ample at 1.25 Gb/s
+xq3 d_n upper lower_n gnd npn13G2 Nx=1 $ as the lower cascode
+xq4 d_p upper lower_p gnd npn13G2 Nx=1 $ as the lower cascode
 
 * upper cascode base
 xr1 vdd upper gnd rhigh w=0.5u l=2.2u $ 0.2 V at 30 uA
@@ -26,13 +27,13 @@ xr2 upper gnd gnd rhigh w=0.5u l=26u $ 30 uA, same material so the ratio holds
 xc1 upper vdd cap_cmim w=7u l=7u $ holds the base while the base current moves sides
 
 * loads
-xr3 vdd d_p gnd rppd w=2u l=4.3u $ 0.3 V at 0.5 mA
-xr4 vdd d_n gnd rppd w=2u l=4.3u $ 0.3 V at 0.5 mA
+xr3 vdd d_p gnd rppd w=2u l=4.6u $ 0.3 V at 0.5 mA
+xr4 vdd d_n gnd rppd w=2u l=4.6u $ 0.3 V at 0.5 mA
 
 * wire loads
 xcw1 q gnd cparasitic c=3f
-xcw5 true gnd cparasitic c=2f
-xcw2 inverse gnd cparasitic c=2f
-xcw3 d_p gnd cparasitic c=10f
-xcw4 d_n gnd cparasitic c=10f
+xcw2 true gnd cparasitic c=2f
+xcw3 inverse gnd cparasitic c=2f
+xcw4 d_p gnd cparasitic c=10f
+xcw5 d_n gnd cparasitic c=10f
 .ends c2e

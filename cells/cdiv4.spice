@@ -1,9 +1,9 @@
 .subckt cdiv4 clk1g25 clk312 vdd_lv gnd
 
-* two-stage johnson counter, state0' = not state1, state1' = state0
-* every one of its four states lies on the count cycle, so it starts from any state
+* all four states of the two-bit johnson counter are on its cycle, so it counts from any state.
+* state0 and inverse1 are dynamic while clk1g25 is low, so a simulation sets state0 with .ic.
 
-* first flop, d = state1, inverting
+* first flop, takes not state1
 xm1 first1 state1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm2 lead0 clk1g25 first1 vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm3 lead0 state1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum for 1.25 GHz
@@ -14,7 +14,7 @@ xm7 state0 mid0 vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ drives the output bu
 xm8 state0 clk1g25 tail0 gnd sg13_lv_nmos w=1u l=0.13u $ stacked, doubled
 xm9 tail0 mid0 gnd gnd sg13_lv_nmos w=1u l=0.13u $ stacked, doubled
 
-* second flop, d = state0, inverting
+* second flop, takes state0
 xm10 first2 state0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the first flop
 xm11 lead1 clk1g25 first2 vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the first flop
 xm12 lead1 state0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ as the first flop

@@ -1,7 +1,8 @@
 .subckt cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd
 
 * coupling
-* the caps keep the 2.2 to 2.5 V collector level off every lv gate
+* the caps keep the 2.2 to 2.5 V collector level off every lv gate. vdd is not used, because
+* no level stage is needed on the 2.5 V side.
 xc1 ck1g25_p gate_p cap_cmim w=7u l=7u $ 75 fF, about 85% of the swing reaches the gate
 xc2 ck1g25_n gate_n cap_cmim w=7u l=7u $ 75 fF, about 85% of the swing reaches the gate
 

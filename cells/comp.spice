@@ -5,8 +5,8 @@
 * nx=2 keeps vbe low, so the tail cascode stays out of saturation at a 1.96 v input
 xqi1 c1 in_p e1 gnd npn13G2 Nx=2
 xqi2 c2 in_n e2 gnd npn13G2 Nx=2
-* 3.8k between the emitters: 2k a side with re, linear past 0.8 v
-xrdeg e1 e2 gnd rppd w=1u l=14.4u
+* 4.6k between the emitters: 2.4k a side with re, linear past 1 v
+xrdeg e1 e2 gnd rppd w=1u l=17.5u
 * one unit a side under a cascode at vcas
 xqt1 e1 vcas t1 gnd npn13G2 Nx=1
 xqt2 e2 vcas t2 gnd npn13G2 Nx=1
@@ -18,64 +18,109 @@ xrl2 vdd c2 gnd rppd w=2u l=6u
 xwc1 c1 gnd cparasitic c=5f
 xwc2 c2 gnd cparasitic c=5f
 
-* dac cascodes, c2 takes the positive weights
+* dac cascodes, c2 takes the positive weights and n0 the unused current
 * two in series, one alone would see 1.85 v from the collector to vcas
 xqu1 c1 vbu m1 gnd npn13G2 Nx=1
 xqu2 c2 vbu m2 gnd npn13G2 Nx=1
+xqu0 vdd vbu m0 gnd npn13G2 Nx=1
 xql1 m1 vcas n1 gnd npn13G2 Nx=1
 xql2 m2 vcas n2 gnd npn13G2 Nx=1
-* vbu at 0.84 vdd, 20 uA
-xrbu1 vdd vbu gnd rppd w=0.5u l=38u
-xrbu2 vbu gnd gnd rppd w=0.5u l=202u
-* two threshold units always on each side keep both cascodes biased and quick to settle
-xmk1 k1 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
-xmk2 k2 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
-xsk1 n1 vdd_lv k1 gnd sg13_lv_nmos w=0.5u l=0.13u
-xsk2 n2 vdd_lv k2 gnd sg13_lv_nmos w=0.5u l=0.13u
+xql0 m0 vcas n0 gnd npn13G2 Nx=1
+* vbu at 0.84 vdd, 10 uA
+xrbu1 vdd vbu gnd rppd w=0.5u l=76u
+xrbu2 vbu gnd gnd rppd w=0.5u l=404u
+* two threshold units always on each cascode keep it biased and quick to settle
+xmk1 n1 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
+xmk2 n2 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
+xmk0 n0 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
 
-* threshold dac, 3.15 uA a unit is 6.3 mV at the input, switches scaled with the current
-xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=1
+* every bit steers its current to a side or to n0, so the sources never switch
+* and the shared vgn line sees no charge when a code changes
+
+* threshold dac, 2.63 uA a unit is 6.3 mV at the input, switches scaled with the current
+xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=1
 xsh0 n2 thr0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=2
+xdh0 n0 thb0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
 xsh1 n2 thr1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=4
+xdh1 n0 thb1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=4
 xsh2 n2 thr2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=8
+xdh2 n0 thb2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=8
 xsh3 n2 thr3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=16
+xdh3 n0 thb3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=16
 xsh4 n2 thr4 h4 gnd sg13_lv_nmos w=1u l=0.13u
-xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=32
+xdh4 n0 thb4 h4 gnd sg13_lv_nmos w=1u l=0.13u
+xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=32
 xsh5 n2 thr5 h5 gnd sg13_lv_nmos w=2u l=0.13u
-xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=5.5u m=64
+xdh5 n0 thb5 h5 gnd sg13_lv_nmos w=2u l=0.13u
+xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=64
 xsh6 n1 thr6 h6 gnd sg13_lv_nmos w=4u l=0.13u
+xdh6 n0 thb6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 
-* trim dac, 0.75 uA a unit is 1.5 mV at the input
-xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=1
+* trim dac, 0.63 uA a unit is 1.5 mV at the input
+xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=1
 xsr0 n2 trim0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=2
+xdr0 n0 trb0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=2
 xsr1 n2 trim1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=4
+xdr1 n0 trb1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=4
 xsr2 n2 trim2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=8
+xdr2 n0 trb2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=8
 xsr3 n2 trim3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=16
+xdr3 n0 trb3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
+xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=16
 xsr4 n2 trim4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=15u m=32
+xdr4 n0 trb4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
+xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=32
 xsr5 n1 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
+xdr5 n0 trb5 r5 gnd sg13_lv_nmos w=1u l=0.13u
+
+* code inverters
+xph0 thb0 thr0 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh0 thb0 thr0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph1 thb1 thr1 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh1 thb1 thr1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph2 thb2 thr2 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh2 thb2 thr2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph3 thb3 thr3 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh3 thb3 thr3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph4 thb4 thr4 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh4 thb4 thr4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph5 thb5 thr5 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh5 thb5 thr5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xph6 thb6 thr6 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnh6 thb6 thr6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr0 trb0 trim0 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr0 trb0 trim0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr1 trb1 trim1 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr1 trb1 trim1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr2 trb2 trim2 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr2 trb2 trim2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr3 trb3 trim3 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr3 trb3 trim3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr4 trb4 trim4 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr4 trb4 trim4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+xpr5 trb5 trim5 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xnr5 trb5 trim5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * followers to the master
-* 70 uA drives one base and isolates the preamp from the latch kick
+* 50 uA drives one base and keeps the latch kick off the preamp
 xqf1 vdd c1 d1 gnd npn13G2 Nx=1
 xqf2 vdd c2 d2 gnd npn13G2 Nx=1
-xrf1 d1 gnd gnd rppd w=0.5u l=40u
-xrf2 d2 gnd gnd rppd w=0.5u l=40u
+xrf1 d1 gnd gnd rppd w=0.5u l=56u
+xrf2 d2 gnd gnd rppd w=0.5u l=56u
 
 * strobe followers for the lower level
-* 100 uA drives two bases each
+* 80 uA drives two bases each
 xqsp vdd strobe_p sp gnd npn13G2 Nx=1
 xqsn vdd strobe_n sn gnd npn13G2 Nx=1
-xrsp sp gnd gnd rppd w=0.5u l=29u
-xrsn sn gnd gnd rppd w=0.5u l=29u
+xrsp sp gnd gnd rppd w=0.5u l=36u
+xrsn sn gnd gnd rppd w=0.5u l=36u
 xwsp sp gnd cparasitic c=5f
 xwsn sn gnd cparasitic c=5f
 
@@ -121,11 +166,11 @@ xqnp so_p mo_p mo_p gnd npn13G2 Nx=1
 xqnn so_n mo_n mo_n gnd npn13G2 Nx=1
 
 * slave followers
-* 50 uA, one base each
+* 40 uA, one base each
 xqop vdd so_p fo_p gnd npn13G2 Nx=1
 xqon vdd so_n fo_n gnd npn13G2 Nx=1
-xrop fo_p gnd gnd rppd w=0.5u l=61u
-xron fo_n gnd gnd rppd w=0.5u l=61u
+xrop fo_p gnd gnd rppd w=0.5u l=76u
+xron fo_n gnd gnd rppd w=0.5u l=76u
 
 * wide swing stage, 500 mV from a level 220 mV under vdd
 xqw1 wn fo_p we gnd npn13G2 Nx=1
@@ -140,9 +185,9 @@ xwwp wp gnd cparasitic c=5f
 xwwn wn gnd cparasitic c=5f
 
 * level shift, resistors carry the two levels into nmos diodes
-* 20k, about 70 and 40 uA
-xrlp wp np gnd rppd w=0.5u l=38u
-xrln wn nn gnd rppd w=0.5u l=38u
+* 28k, about 50 and 30 uA
+xrlp wp np gnd rppd w=0.5u l=53u
+xrln wn nn gnd rppd w=0.5u l=53u
 xmnp np np gnd gnd sg13_lv_nmos w=2u l=0.25u
 xmnn nn nn gnd gnd sg13_lv_nmos w=2u l=0.25u
 * compare the two currents
@@ -150,9 +195,9 @@ xmnp2 pp np gnd gnd sg13_lv_nmos w=2u l=0.25u
 xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
 xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
 xmno o nn gnd gnd sg13_lv_nmos w=2u l=0.25u
-* output buffer
-xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
-xni1 ob o gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* output buffer, the first inverter switches low to meet the comparator midway
+xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
+xni1 ob o gnd gnd sg13_lv_nmos w=1u l=0.13u
 xpi2 out ob vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u
 xni2 out ob gnd gnd sg13_lv_nmos w=1u l=0.13u
 xwout out gnd cparasitic c=10f

@@ -1,9 +1,9 @@
 .subckt ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd
 
 * loads
-xrl_p vdd q_p gnd rppd w=1u l=3.9u
-* 1.08 kohm sets 270 mV at 250 uA, so the upper pairs stay under 0.3 V of vbc
-xrl_n vdd q_n gnd rppd w=1u l=3.9u
+xrl_p vdd q_p gnd rppd w=1u l=3.6u
+* 1 kohm keeps the swing near 280 mV, so the upper pairs stay under 0.3 V of vbc
+xrl_n vdd q_n gnd rppd w=1u l=3.6u
 * matches xrl_p
 
 * data pair

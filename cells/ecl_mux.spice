@@ -1,9 +1,9 @@
 .subckt ecl_mux a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd
 
 * loads
-xrl_p vdd y_p gnd rppd w=1u l=3.9u
-* 1.08 kohm sets 270 mV at 250 uA, as in the latch
-xrl_n vdd y_n gnd rppd w=1u l=3.9u
+xrl_p vdd y_p gnd rppd w=1u l=3.6u
+* 1 kohm keeps the swing near 280 mV, as in the latch
+xrl_n vdd y_n gnd rppd w=1u l=3.6u
 * matches xrl_p
 
 * input pairs

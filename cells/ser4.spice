@@ -1,9 +1,9 @@
 .subckt ser4 d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd
 
 * load select
-* phase is clk312 one clk1g25 cycle late, so load is high only in the last clk1g25 cycle
-* before the clk312 fall and the register takes d on the clk1g25 rise that makes clk312 fall.
-* load falls after that rise by the cdiv4 delay, which is the hold margin of the load.
+* phase is clk312 one clk1g25 cycle late, so load is high only in the clk1g25 cycle before the
+* clk312 fall. the register takes d on the clk1g25 rise that makes clk312 fall, and the cdiv4
+* delay after that rise is the hold margin of load.
 xm1 phase1 clk312 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm2 phase2 clk1g25 phase1 vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm3 phase2 clk312 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum for 1.25 GHz
@@ -22,7 +22,7 @@ xm15 nand1 phase gnd gnd sg13_lv_nmos w=1u l=0.13u $ stacked pull-down, doubled
 xm16 load load_inverse vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ six pass gates
 xm17 load load_inverse gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ six pass gates
 
-* bit 3, loaded every cycle because its shifted-in value is never used
+* bit 3, no shift input because nothing shifted into it is ever read
 xm18 bit3a d3 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm19 bit3b clk1g25 bit3a vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
 xm20 bit3b d3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ minimum for 1.25 GHz
