@@ -1,16 +1,18 @@
 bias references under the lane load
 
 * supplies ramp from zero, so start-up is part of the run
-vsup vdd 0 pwl(0 0 200n {vdd})
-vsuplv vdd_lv 0 pwl(0 0 200n {vdd_lv})
+.param ramp=200n
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+vsuplv vdd_lv 0 pwl(0 0 {ramp} {vdd_lv})
 xdut vgn vcas bias_ok vdd vdd_lv 0 bias
 
-* lane load: 400 unit tails on vgn, 40 mA of cascodes on vcas
+* lane load: 400 unit tail gates on vgn, and the base current of 25 mA of cascodes on vcas
 vload dload 0 0.45
 xmload dload vgn 0 0 sg13_lv_nmos w=5u l=0.5u m=400
+ibase vcas 0 100u
 vcload cload 0 {vdd}
-xmcasc tcasc vgn 0 0 sg13_lv_nmos w=5u l=0.5u m=160
-xqcasc cload vcas tcasc 0 npn13G2 Nx=10 m=16
+xqcasc cload vcas tcasc 0 npn13G2 Nx=1
+xmcasc tcasc vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 
 * unit tail at 0.45 V
 vunit dunit 0 0.45
@@ -18,24 +20,101 @@ xmunit dunit vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 
 .control
 tran 1n 2u
-meas tran vgn_v find v(vgn) at=2u
-meas tran vcas_v find v(vcas) at=2u
 let iunit = -i(vunit)*1e6
 let ivdd = -i(vsup)*1e3
 let ivddlv = -i(vsuplv)*1e3
+meas tran vgn_v find v(vgn) at=2u
+meas tran vcas_v find v(vcas) at=2u
 meas tran unit_ua find iunit at=2u
 meas tran i_vdd_ma find ivdd at=2u
 meas tran i_vdd_lv_ma find ivddlv at=2u
 meas tran cascode_tail_v find v(tcasc) at=2u
 meas tran ok_time when v(bias_ok)=0.6 rise=1
 meas tran ok_level find v(bias_ok) at=2u
-let bias_ok_ns = ok_time*1e9
 meas tran lv_level find v(vdd_lv) at=2u
+let bias_ok_ns = ok_time*1e9
 let bias_ok = ok_level/lv_level
 echo "bias_ok_ns = $&bias_ok_ns"
 echo "bias_ok = $&bias_ok"
 meas tran vgn_late find v(vgn) at=1u
 let drift_mv = abs(vgn_v - vgn_late)*1e3
 echo "vgn_drift_mv = $&drift_mv"
+
+* worst device voltages once settled
+let final = length(time) - 1
+let q = v(xdut.x) - v(xdut.y)
+let vce = q[final]
+let q = v(xdut.x1) - 0
+let vce = max(vce, q[final])
+let q = v(xdut.z) - v(xdut.y)
+let vce = max(vce, q[final])
+let q = v(xdut.g2) - v(xdut.r)
+let vce = max(vce, q[final])
+let q = v(xdut.cf) - v(vgn)
+let vce = max(vce, q[final])
+let q = v(vdd) - v(xdut.cf)
+let vce = max(vce, q[final])
+let q = v(vcas) - v(xdut.t)
+let vce = max(vce, q[final])
+let q = v(xdut.z) - v(xdut.m)
+let vce = max(vce, q[final])
+let q = v(xdut.y) - v(xdut.x1)
+let vbc = q[final]
+let q = v(xdut.x) - v(xdut.z)
+let vbc = max(vbc, q[final])
+let q = v(xdut.g2) - v(xdut.cf)
+let vbc = max(vbc, q[final])
+let q = v(vdd_lv) - v(xdut.z)
+let vbc = max(vbc, q[final])
+let q = v(vdd) - v(xdut.z)
+let lv = q[final]
+let q = v(vdd) - v(xdut.x)
+let lv = max(lv, q[final])
+let q = v(vdd) - v(xdut.g2)
+let lv = max(lv, q[final])
+let q = v(vdd) - v(xdut.g3)
+let lv = max(lv, q[final])
+let q = v(vdd) - v(vcas)
+let lv = max(lv, q[final])
+let q = v(xdut.s) - v(xdut.x)
+let lv = max(lv, q[final])
+let q = v(xdut.s) - v(xdut.z)
+let lv = max(lv, q[final])
+let q = v(xdut.r)
+let lv = max(lv, q[final])
+let q = v(xdut.m)
+let lv = max(lv, q[final])
+let q = v(vgn)
+let lv = max(lv, q[final])
+let vce_max_v = vce
+let vbc_max_v = vbc
+let lv_max_v = lv
+echo "vce_max_v = $&vce_max_v"
+echo "vbc_max_v = $&vbc_max_v"
+echo "lv_max_v = $&lv_max_v"
+
+* power-up in 0.5 ns with every node at zero, as the lane starts
+set vgn_slow = $&vgn_v
+set vcas_slow = $&vcas_v
+alterparam ramp=0.5n
+reset
+tran 10p 60n uic
+let last = length(time) - 1
+let vgn_end = v(vgn)[last]
+let vcas_end = v(vcas)[last]
+let outside = (abs(v(vgn) - vgn_end) gt 0.01*vgn_end) or (abs(v(vcas) - vcas_end) gt 0.01*vcas_end)
+let settle_ns = vecmax(outside*time)*1e9
+let ok_low = v(bias_ok) lt 0.5*v(vdd_lv)
+let ok_settle_ns = vecmax(ok_low*time)*1e9
+let powerup_vgn_mv = abs(vgn_end - $vgn_slow)*1e3
+let powerup_vcas_mv = abs(vcas_end - $vcas_slow)*1e3
+let kick_v = v(xdut.kick)[last]
+let inject_off_v = v(vdd)[last] - v(xdut.s)[last]
+echo "settle_ns = $&settle_ns"
+echo "ok_settle_ns = $&ok_settle_ns"
+echo "powerup_vgn_mv = $&powerup_vgn_mv"
+echo "powerup_vcas_mv = $&powerup_vcas_mv"
+echo "kick_v = $&kick_v"
+echo "inject_off_v = $&inject_off_v"
 .endc
 .end

@@ -14,6 +14,9 @@ vinp pad_p 0 dc {vdd}
 vinn pad_n 0 dc {vdd}
 rinp pad_p in_p 50
 rinn pad_n in_n 50
+* pad and esd capacitance, which also rounds the steps of the search
+cpadp in_p 0 200f
+cpadn in_n 0 200f
 
 * strobe as the strobe block makes it, 100 ps high at 1.25 GHz
 vsp strobe_ps 0 pulse({vdd-0.3} {vdd} 150p 25p 25p 75p 800p)
@@ -38,6 +41,10 @@ vthr6 thr6 0 0
 xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd_comp vdd_lv 0 comp
 xwout out 0 cparasitic c=20f
+
+* gear integration and a 5 ps step limit: with longer steps the search runs have
+* stalled on the followers at ff_cold
+.option method=gear
 
 * starting point for the operating point of every run
 .nodeset v(xdut.c1)={vdd-0.202} v(xdut.c2)={vdd-0.202} v(xdut.d1)={vdd-0.983} v(xdut.d2)={vdd-0.983}
@@ -83,7 +90,8 @@ let agree = 1
 let trim_set = 0
 let thr_set = 0
 let decisions = 0
-let t_read = 790p
+let t_read = 350p
+let t_check = 0
 let code_lo = 0
 let code_hi = 0
 let code_best = 0
@@ -104,7 +112,7 @@ let thr_bottom = 0
 * 10 threshold code 8, 11 and 12 the ends of the threshold range
 repeat 12
   let kind = 0
-  let steps = 8
+  let steps = 7
   let trim = 0
   let thr = 0
   let cm = supply
@@ -141,7 +149,7 @@ repeat 12
     let steps = 5
   end
   if task ge 10
-    let steps = 7
+    let steps = 6
   end
   if task = 10
     let thr = 8
@@ -209,6 +217,19 @@ repeat 12
   let level = cm - vd/2
   alter vinn dc = level
 
+  * out must show the previous decision before the next strobe
+  if started
+    delete all
+    stop when time > $&t_check
+    resume
+    let last = length(v(out)) - 1
+    let level = v(out)[last]
+    let agree = (level gt supply_lv/2) eq decision
+    if agree eq 0
+      let disagreements = disagreements + 1
+    end
+  end
+
   * the dac cascodes settle slowly after a code change, so give them one more strobe
   if (trim ne trim_set) | (thr ne thr_set)
     let t_read = t_read + 800p
@@ -216,24 +237,20 @@ repeat 12
   let trim_set = trim
   let thr_set = thr
 
-  * run to just before the next strobe and read the decision
+  * the slave holds the decision 200 ps after the strobe rise
   delete all
   stop when time > $&t_read
   if started
     resume
   else
-    tran 2p 200n 0 10p
+    tran 2p 200n 0 5p
     let started = 1
   end
   let last = length(v(out)) - 1
-  let level = v(out)[last]
-  let decision = level gt supply_lv/2
   let slave = v(xdut.so_p)[last] - v(xdut.so_n)[last]
-  let agree = (slave gt 0) eq decision
-  if agree eq 0
-    let disagreements = disagreements + 1
-  end
+  let decision = slave gt 0
   let decisions = decisions + 1
+  let t_check = t_read + 580p
   let t_read = t_read + 800p
     if kind = 0
       if decision
@@ -326,8 +343,8 @@ repeat 3
     option temp=105
     alter vsup dc = 2.625
     alter vsupc dc = 2.625
-    alter vsp pulse = ( 2.325 2.625 150p 25p 25p 75p 800p )
-    alter vsn pulse = ( 2.625 2.325 150p 25p 25p 75p 800p )
+    alter @vsp[pulse] = [ 2.325 2.625 150p 25p 25p 75p 800p ]
+    alter @vsn[pulse] = [ 2.625 2.325 150p 25p 25p 75p 800p ]
     let cm = 2.625
   end
   let u = trim

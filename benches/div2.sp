@@ -27,6 +27,7 @@ xnext q_p q_n q2_p q2_n vgn vdd 0 div2
 * stage 2 clock followers and route
 xcq_p q_p 0 cparasitic c=40f
 xcq_n q_n 0 cparasitic c=40f
+* stage 1 clock followers, cml2cmos and route
 xcq2_p q2_p 0 cparasitic c=60f
 xcq2_n q2_n 0 cparasitic c=60f
 

@@ -9,7 +9,7 @@ tx_final clock buffer, duty dac and retiming into cml_driver
 * common mode vdd - 0.3 V open circuit, and a differential offset for 45/55
 .param duty_in=0.45 amplitude=0.6
 .param offset={amplitude*sin(3.14159265*(duty_in - 0.5))}
-.param swing=0.28
+.param swing=0.3
 
 * The operating point stalls on the bistable latches, so it starts from set latch states,
 * a shunt on every node and a larger gmin.
@@ -71,15 +71,16 @@ cfar_p txp 0 200f
 cfar_n txn 0 200f
 
 * latch states for the operating point
-
-.ic v(xfinal.a_master_p)={vdd} v(xfinal.a_master_n)={vdd - swing}
-.ic v(xfinal.a_slave_p)={vdd} v(xfinal.a_slave_n)={vdd - swing}
-.ic v(xfinal.a_late_p)={vdd} v(xfinal.a_late_n)={vdd - swing}
-.ic v(xfinal.b_master_p)={vdd} v(xfinal.b_master_n)={vdd - swing}
-.ic v(xfinal.b_slave_p)={vdd} v(xfinal.b_slave_n)={vdd - swing}
-.ic v(xfinal.b_retimed_p)={vdd} v(xfinal.b_retimed_n)={vdd - swing}
-.ic v(xfinal.b_late_p)={vdd} v(xfinal.b_late_n)={vdd - swing}
-.ic v(dmain_p)={vdd} v(dmain_n)={vdd - swing} v(dtap_p)={vdd} v(dtap_n)={vdd - swing}
+.ic v(xfinal.a_master_p)={vdd} v(xfinal.a_master_n)={vdd - 0.23}
+.ic v(xfinal.a_slave_p)={vdd} v(xfinal.a_slave_n)={vdd - 0.23}
+.ic v(xfinal.a_late_p)={vdd} v(xfinal.a_late_n)={vdd - 0.23}
+.ic v(xfinal.b_master_p)={vdd} v(xfinal.b_master_n)={vdd - 0.23}
+.ic v(xfinal.b_slave_p)={vdd} v(xfinal.b_slave_n)={vdd - 0.23}
+.ic v(xfinal.b_retimed_p)={vdd} v(xfinal.b_retimed_n)={vdd - 0.23}
+.ic v(xfinal.b_late_p)={vdd} v(xfinal.b_late_n)={vdd - 0.23}
+* dmain and dtap start balanced, so the driver pairs start near their switching temperature
+* (the self-heating time constant of the output pair is about 7 ns, longer than the run)
+.ic v(dmain_p)={vdd - swing/2} v(dmain_n)={vdd - swing/2} v(dtap_p)={vdd - swing/2} v(dtap_n)={vdd - swing/2}
 
 .control
 set noaskquit
@@ -103,7 +104,7 @@ foreach run 0 16 -16 31 -32 100 101 102 200
     alterparam dcode = $code
     alterparam pattern = 0
     reset
-    tran 1p 2.4n
+    tran 2p 2.4n
 
     * even minus odd bit width at the pad over four periods
     let d = v(txp) - v(txn)
@@ -167,7 +168,7 @@ foreach run 0 16 -16 31 -32 100 101 102 200
     alterparam dcode = 0
     alterparam pattern = 1
     reset
-    tran 1p 3.4n
+    tran 2p 3.4n
 
     * sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
     let main = v(dmain_p) - v(dmain_n)

@@ -29,13 +29,13 @@ rsn sn s_n 50
 
 xdut s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd_dut 0 strobe
 
-* comparator strobe input and its route as load
+* comparator strobe input as load: its follower, two steering bases and the route
 xqlp vdd strobe_p lp 0 npn13G2 Nx=1
 xqln vdd strobe_n ln 0 npn13G2 Nx=1
-ilp lp 0 150u
-iln ln 0 150u
-cwp strobe_p 0 20f
-cwn strobe_n 0 20f
+ilp lp 0 60u
+iln ln 0 60u
+cwp strobe_p 0 40f
+cwn strobe_n 0 40f
 
 .control
 tran 2p 7.8n 0 2p
@@ -43,23 +43,25 @@ let strobe = v(strobe_p) - v(strobe_n)
 let ck5 = v(ck5_p) - v(ck5_n)
 let count = length(time)
 
-* rising zero crossings of the strobe and of ck5
+* rising zero crossings after the latches have flushed their power-up state;
+* three s pulses start in this window
 let above = strobe gt 0
 let up = above[1,count-1] gt above[0,count-2]
-let rises = mean(up)*(count-1)
+let later = time[1,count-1]
+let window = later gt 600p
+let rises = mean(up*window)*(count-1)
 let spulses = 3
 let strobe_pulses = rises/spulses
 echo "strobe_pulses = $&strobe_pulses"
 
-meas tran t_up when strobe=0 rise=1
-meas tran t_down when strobe=0 fall=1
+meas tran t_up when strobe=0 rise=1 from=600p
+meas tran t_down when strobe=0 fall=1 from=600p
 let strobe_width_ps = (t_down - t_up)*1e12
 echo "strobe_width_ps = $&strobe_width_ps"
 
 * delay from the latest ck5 rise before the strobe rise
 let ck_above = ck5 gt 0
 let ck_up = ck_above[1,count-1] gt ck_above[0,count-2]
-let later = time[1,count-1]
 let before = later lt t_up
 let passed = vecmax(ck_up*before*later)
 let strobe_delay_ps = (t_up - passed)*1e12
@@ -70,5 +72,280 @@ echo "strobe_high_mv = $&strobe_high_mv"
 meas tran i_dut avg i(vsupd) from=1n to=7.8n
 let i_vdd_ma = -i_dut*1e3
 echo "i_vdd_ma = $&i_vdd_ma"
+
+* worst device voltages, settled at the end and at any time
+let q = 0
+let final = length(time) - 1
+let vce = 0
+let vbc = -10
+let vce_peak = 0
+let vbc_peak = -10
+let tail = 10
+let lvmax = 0
+let q = v(vdd_dut) - v(xdut.c2_p)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(ck2g5_p) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(vdd_dut) - v(xdut.c2_n)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(ck2g5_n) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(vdd_dut) - v(xdut.c5_p)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(ck5_p) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(vdd_dut) - v(xdut.c5_n)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(ck5_n) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.m_n) - v(xdut.l1_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(s_p) - v(xdut.m_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.m_p) - v(xdut.l1_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(s_n) - v(xdut.m_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.m_n) - v(xdut.l1_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.m_p) - v(xdut.m_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.m_p) - v(xdut.l1_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.m_n) - v(xdut.m_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l1_ed) - v(xdut.l1_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c2_n) - v(xdut.l1_ed)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l1_eh) - v(xdut.l1_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c2_p) - v(xdut.l1_eh)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.a_n) - v(xdut.l2_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.m_p) - v(xdut.a_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.a_p) - v(xdut.l2_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.m_n) - v(xdut.a_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.a_n) - v(xdut.l2_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.a_p) - v(xdut.a_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.a_p) - v(xdut.l2_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.a_n) - v(xdut.a_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l2_ed) - v(xdut.l2_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c2_p) - v(xdut.l2_ed)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l2_eh) - v(xdut.l2_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c2_n) - v(xdut.l2_eh)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.r_n) - v(xdut.l3_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.a_p) - v(xdut.r_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.r_p) - v(xdut.l3_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.a_n) - v(xdut.r_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.r_n) - v(xdut.l3_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.r_p) - v(xdut.r_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.r_p) - v(xdut.l3_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.r_n) - v(xdut.r_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l3_ed) - v(xdut.l3_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_n) - v(xdut.l3_ed)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l3_eh) - v(xdut.l3_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_p) - v(xdut.l3_eh)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.b_n) - v(xdut.l4_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.r_p) - v(xdut.b_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.b_p) - v(xdut.l4_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.r_n) - v(xdut.b_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.b_n) - v(xdut.l4_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_p) - v(xdut.b_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.b_p) - v(xdut.l4_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_n) - v(xdut.b_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l4_ed) - v(xdut.l4_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_p) - v(xdut.l4_ed)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l4_eh) - v(xdut.l4_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_n) - v(xdut.l4_eh)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.x_n) - v(xdut.l5_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_p) - v(xdut.x_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.x_p) - v(xdut.l5_ed)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_n) - v(xdut.x_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.x_n) - v(xdut.l5_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.x_p) - v(xdut.x_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.x_p) - v(xdut.l5_eh)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.x_n) - v(xdut.x_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l5_ed) - v(xdut.l5_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_n) - v(xdut.l5_ed)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.l5_eh) - v(xdut.l5_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.c5_p) - v(xdut.l5_eh)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(vdd_dut) - v(xdut.xl_p)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.x_p) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(vdd_dut) - v(xdut.xl_n)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.x_n) - v(vdd_dut)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_n) - v(xdut.g_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_p) - v(strobe_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_p) - v(xdut.g_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.b_n) - v(strobe_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.g_e) - v(xdut.g_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.xl_n) - v(xdut.g_e)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_p) - v(xdut.g_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.xl_p) - v(strobe_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let tail = min(tail, vecmin(v(xdut.l1_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.l1_t)))
+let tail = min(tail, vecmin(v(xdut.l2_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.l2_t)))
+let tail = min(tail, vecmin(v(xdut.l3_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.l3_t)))
+let tail = min(tail, vecmin(v(xdut.l4_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.l4_t)))
+let tail = min(tail, vecmin(v(xdut.l5_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.l5_t)))
+let tail = min(tail, vecmin(v(xdut.g_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.g_t)))
+let lvmax = max(lvmax, vecmax(v(vgn)))
+let vce_max_v = vce
+let vbc_max_v = vbc
+let vce_peak_v = vce_peak
+let vbc_peak_v = vbc_peak
+let tail_min_v = tail
+let lv_max_v = lvmax
+echo "vce_max_v = $&vce_max_v"
+echo "vbc_max_v = $&vbc_max_v"
+echo "vce_peak_v = $&vce_peak_v"
+echo "vbc_peak_v = $&vbc_peak_v"
+echo "tail_min_v = $&tail_min_v"
+echo "lv_max_v = $&lv_max_v"
 .endc
 .end

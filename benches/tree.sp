@@ -7,7 +7,7 @@ mux tree stages 1 and 2 with both dividers, eight lanes and the strobe lane at 1
 
 * data_delay is the time from the ck1g25 rise to the c2e output crossing
 .param data_delay=225p
-* first ck1g25 rise at this corner's start-up state, tt value
+* first ck1g25 rise from the divider start-up state below, as simulated at tt
 .param ck1g25_rise=864p
 .param data_start={ck1g25_rise + data_delay}
 .param high={vdd}
@@ -44,7 +44,7 @@ xc_ck2g5_n ck2g5_n 0 cparasitic c=20f
 xc_ck1g25_p ck1g25_p 0 cparasitic c=20f
 xc_ck1g25_n ck1g25_n 0 cparasitic c=20f
 
-* lanes, 40 ps ramps, levels follow ck1g25 like the c2e outputs
+* lanes with 40 ps ramps, timed from ck1g25 like the c2e outputs
 vl0_p l0_source_p 0 pwl(0 {low} 40p {high} 800p {high} 840p {low} 1600p {low} 1640p {high} 2400p {high} 2440p {low} 3200p {low}) td={data_start - 20p} r=0
 bl0_n l0_source_n 0 v={high + low} - v(l0_source_p)
 rl0_p l0_source_p l0_p 50
@@ -250,6 +250,7 @@ let samples_final = ((x[1,n-1] gt 0) - (x[0,n-2] gt 0)) gt 0.5
 * margin: nearest data crossing on either side of every sampling edge
 foreach stage stage1 stage2 final
   let margin = 1
+  let lag = 1
   let edges = samples_{$stage} * window
   let crossings = crossings_{$stage} gt 0
   let r = 0
@@ -261,15 +262,19 @@ foreach stage stage1 stage2 final
       let after = crossings * (later gt r)
       let after = minimum(later * after + 1 - after) - r
       let margin = smaller(margin, smaller(before, after))
+      let lag = smaller(lag, after)
     end
   end
   let margin_{$stage} = margin * 1e12
+  let lag_{$stage} = lag * 1e12
 end
 echo "stage1_margin_ps = $&margin_stage1"
 echo "stage2_margin_ps = $&margin_stage2"
 echo "final_margin_ps = $&margin_final"
+echo "data_delay_ps = $&lag_stage1"
 
-* bits: lane p of the bit sampled on a ck1g25 rise leaves n0 or n1 900 ps + 200 ps p/2 later
+* bits: a lane taken on a ck1g25 rise is read mid-bit, the strobe lane on so 400 ps later,
+* lane p on n0 (even p) or n1 (odd p) 900 ps + 200 ps floor(p/2) later
 compose pattern_l0 values 1 0 1 0
 compose pattern_l1 values 1 0 1 1 0
 compose pattern_l2 values 1 0 0 1 1 0

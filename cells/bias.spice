@@ -1,46 +1,78 @@
 .subckt bias vgn vcas bias_ok vdd vdd_lv gnd
 
 * vbe over r core
+* nx=2 at 70 uA keeps vbe, and with it x, low enough for the mirror at ss_cold
 xq1 x1 y gnd gnd npn13G2 Nx=2
-* 100 uA keeps vce of q1 under 1.5 v cold
-xr1c x x1 gnd rppd w=1u l=11u
+* a diode, not a resistor, keeps q1 under 1.6 v: a resistor saturates q1 at high
+* current and gives the loop a second, high-current state
+xq1d x x x1 gnd npn13G2 Nx=2
+* nx=2 at 250 uA, same reason as q1
 xq2 z x y gnd npn13G2 Nx=2
-* vbe/r sets 250 uA, tracks rppd
+* 3k: vbe over it is the 250 uA reference that tracks rppd
 xr1 y gnd gnd rppd w=1u l=11.5u
-* start-up, keeps the loop off its zero-current state
+* 40k start-up, the loop has a state with no current
 xrs vdd x gnd rppd w=0.5u l=80u
-* compensates the x node
-xcx x gnd cap_cmim w=20u l=20u
+* 0.6 pF dominant pole on x
+xcx x gnd cap_cmim w=10u l=10u
 
-* pmos mirror
-* wide so that z stays close to vdd
-xp1 z z vdd vdd sg13_lv_pmos w=20u l=1u m=4
-xp0 x z vdd vdd sg13_lv_pmos w=20u l=1u m=2
-xp2 g2 z vdd vdd sg13_lv_pmos w=20u l=1u m=8
-xp3 g3 z vdd vdd sg13_lv_pmos w=20u l=1u m=12
+* start-up kick
+xmi x s vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmup s z vdd vdd sg13_lv_pmos w=6u l=0.13u
+xcs s gnd cap_cmim w=6u l=6u
+xmv vcas s vdd vdd sg13_lv_pmos w=12u l=0.13u
+xqk z vdd_lv m gnd npn13G2 Nx=2
+xmk m kick gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xck kick vdd_lv cap_cmim w=8u l=8u
+xmkd kick vgn gnd gnd sg13_lv_nmos w=2u l=0.13u
 
-* vgn
-* level shift keeps p2 inside 1.32 v
-xq4 g2 g2 vgn gnd npn13G2 Nx=2
-* two units at 500 uA
-xm1 vgn vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
-* decoupling for the tail gates of the lane
+* pmos mirror from vdd
+* 80 um at 250 uA sits near 0.7 v, so z keeps q2 out of saturation
+xp1 z z vdd vdd sg13_lv_pmos w=6u l=0.3u m=4
+* half of p1 feeds q1
+xp0 x z vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
+* one unit of current for the vgn replica
+xp2 g2 z vdd vdd sg13_lv_pmos w=5.9u l=0.3u m=4
+* 3.5 times p1 for a stiff vcas
+xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=28
+
+* vgn replica
+* one vbe between p2 and the replica keeps p2 under 1.32 v
+xq4 g2 g2 r gnd npn13G2 Nx=1
+* one unit at the unit current; its larger vds puts the unit at 250 uA at 0.45 v
+xmr r r gnd gnd sg13_lv_nmos w=5u l=0.5u
+xwr r gnd cparasitic c=5f
+
+* vgn follower
+* the follower makes vgn a 25 ohm node, so the lane gates and decoupling settle in
+* well under a nanosecond; a diode node would take 8 ns
+* nx=4 at 1 mA matches q4
+xqf cf g2 vgn gnd npn13G2 Nx=4
+* one vbe keeps qf under 1.6 v and still lets it source many ma at power-up
+xqc vdd vdd cf gnd npn13G2 Nx=4
+* four units at four times the unit current, same density as mr
+xm1 vgn vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
+* 11 pF against the gates and kicks of the lane
 xcgn1 vgn gnd cap_cmim w=60u l=60u
 xcgn2 vgn gnd cap_cmim w=60u l=60u
 
 * vcas
-* drop keeps p3 inside 1.32 v at ff_cold
-xrd g3 vcas gnd rppd w=2u l=3u
-* matches the density of a cascode over one unit
-xq5 vcas vcas t gnd npn13G2 Nx=2
-xrt t gnd gnd rppd w=2u l=4u
+* 0.25 v drop keeps p3 under 1.32 v at ff_cold
+xrd g3 vcas gnd rppd w=4u l=3u
+* nx=2 at 875 uA is the density of a cascode over one unit
+xq5 vcas vcas t gnd npn13G2 Nx=4
+* 0.45 v at 875 uA, which the tail under a cascode then sees
+xrt t gnd gnd rppd w=4u l=3.4u
+* 3.7 pF
 xcas vcas gnd cap_cmim w=50u l=50u
 
 * bias_ok
-* one fifth of a unit against a weak pull-up
+* a fifth of a unit outruns the pull-up once vgn is near its value
 xmok k vgn gnd gnd sg13_lv_nmos w=1u l=0.5u
+* weak pull-up, a few uA
 xpok k gnd vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=4u
+xcok k vdd_lv cap_cmim w=6u l=6u
+* minimum inverter
 xpinv bias_ok k vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 xninv bias_ok k gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xcok bias_ok gnd cparasitic c=5f
+xwok bias_ok gnd cparasitic c=5f
 .ends bias

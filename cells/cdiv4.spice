@@ -1,7 +1,8 @@
 .subckt cdiv4 clk1g25 clk312 vdd_lv gnd
 
 * all four states of the two-bit johnson counter are on its cycle, so it counts from any state.
-* state0 and inverse1 are dynamic while clk1g25 is low, so a simulation sets state0 with .ic.
+* state0 and inverse1 are dynamic while clk1g25 is low, so a simulation sets state0 with .ic
+* to start from a known state.
 
 * first flop, takes not state1
 xm1 first1 state1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos

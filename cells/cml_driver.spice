@@ -1,5 +1,5 @@
 .subckt cml_driver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv gnd
-* dmain and dtap come at collector level; the followers and predrivers below set the output pair bases to vdd - 0.65 V high
+* dmain and dtap come at collector level; the followers and predrivers below set the output pair bases to about vdd - 0.65 V high
 
 * input followers
 xq_follow_mp vdd dmain_p follow_mp gnd npn13G2 Nx=1

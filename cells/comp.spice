@@ -2,16 +2,17 @@
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd vdd_lv gnd
 
 * preamp
-* nx=2 keeps vbe low, so the tail cascode stays out of saturation at a 1.96 v input
-xqi1 c1 in_p e1 gnd npn13G2 Nx=2
-xqi2 c2 in_n e2 gnd npn13G2 Nx=2
-* 4.6k between the emitters: 2.4k a side with re, linear past 1 v
-xrdeg e1 e2 gnd rppd w=1u l=17.5u
-* one unit a side under a cascode at vcas
+* nx=4 keeps vbe low, so the tail stays out of saturation at a 1.96 v input
+xqi1 c1 in_p e1 gnd npn13G2 Nx=4
+xqi2 c2 in_n e2 gnd npn13G2 Nx=4
+* 3k between the emitters: 1.6k a side with re, linear to 0.8 v, gain 0.5
+xrdeg e1 e2 gnd rppd w=1u l=11.4u
+* npn tails at vcas: the 450 mV over 1.8k sets 250 uA a side, and a wide
+* resistor matches far better than an lv unit, whose mismatch the degeneration would multiply
 xqt1 e1 vcas t1 gnd npn13G2 Nx=1
 xqt2 e2 vcas t2 gnd npn13G2 Nx=1
-xmt1 t1 vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
-xmt2 t2 vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xre1 t1 gnd gnd rppd w=2u l=13.8u
+xre2 t2 gnd gnd rppd w=2u l=13.8u
 * 800 ohm, 200 mV under vdd keeps vbc of the pair low with both inputs at vdd
 xrl1 vdd c1 gnd rppd w=2u l=6u
 xrl2 vdd c2 gnd rppd w=2u l=6u
@@ -22,65 +23,66 @@ xwc2 c2 gnd cparasitic c=5f
 * two in series, one alone would see 1.85 v from the collector to vcas
 xqu1 c1 vbu m1 gnd npn13G2 Nx=1
 xqu2 c2 vbu m2 gnd npn13G2 Nx=1
-xqu0 vdd vbu m0 gnd npn13G2 Nx=1
+* nx=4 on the n0 side, which carries most of the dac current
+xqu0 vdd vbu m0 gnd npn13G2 Nx=4
 xql1 m1 vcas n1 gnd npn13G2 Nx=1
 xql2 m2 vcas n2 gnd npn13G2 Nx=1
-xql0 m0 vcas n0 gnd npn13G2 Nx=1
-* vbu at 0.84 vdd, 10 uA
-xrbu1 vdd vbu gnd rppd w=0.5u l=76u
-xrbu2 vbu gnd gnd rppd w=0.5u l=404u
-* two threshold units always on each cascode keep it biased and quick to settle
-xmk1 n1 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
-xmk2 n2 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
-xmk0 n0 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
+xql0 m0 vcas n0 gnd npn13G2 Nx=4
+* vbu at 0.87 vdd, 10 uA
+xrbu1 vdd vbu gnd rppd w=0.5u l=62u
+xrbu2 vbu gnd gnd rppd w=0.5u l=418u
+* one threshold unit always on each cascode keeps it biased and quick to settle
+xmk1 n1 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u
+xmk2 n2 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u
+xmk0 n0 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u
 
 * every bit steers its current to a side or to n0, so the sources never switch
 * and the shared vgn line sees no charge when a code changes
 
-* threshold dac, 2.63 uA a unit is 6.3 mV at the input, switches scaled with the current
-xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=1
+* threshold dac, 3.94 uA a unit is 6.3 mV at the input, switches scaled with the current
+xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=1
 xsh0 n2 thr0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh0 n0 thb0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=2
+xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=2
 xsh1 n2 thr1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh1 n0 thb1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=4
+xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=4
 xsh2 n2 thr2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh2 n0 thb2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=8
+xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=8
 xsh3 n2 thr3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh3 n0 thb3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=16
+xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=16
 xsh4 n2 thr4 h4 gnd sg13_lv_nmos w=1u l=0.13u
 xdh4 n0 thb4 h4 gnd sg13_lv_nmos w=1u l=0.13u
-xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=32
+xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=32
 xsh5 n2 thr5 h5 gnd sg13_lv_nmos w=2u l=0.13u
 xdh5 n0 thb5 h5 gnd sg13_lv_nmos w=2u l=0.13u
-xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=6.6u m=64
+xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=64
 xsh6 n1 thr6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 xdh6 n0 thb6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 
-* trim dac, 0.63 uA a unit is 1.5 mV at the input
-xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=1
+* trim dac, 0.94 uA a unit is 1.5 mV at the input
+xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=1
 xsr0 n2 trim0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr0 n0 trb0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=2
+xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=2
 xsr1 n2 trim1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr1 n0 trb1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=4
+xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=4
 xsr2 n2 trim2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr2 n0 trb2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=8
+xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=8
 xsr3 n2 trim3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr3 n0 trb3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=16
+xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=16
 xsr4 n2 trim4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdr4 n0 trb4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=18u m=32
+xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=32
 xsr5 n1 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
 xdr5 n0 trb5 r5 gnd sg13_lv_nmos w=1u l=0.13u
 
-* code inverters
+* code inverters, minimum size for static codes
 xph0 thb0 thr0 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
 xnh0 thb0 thr0 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xph1 thb1 thr1 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
@@ -109,24 +111,24 @@ xpr5 trb5 trim5 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
 xnr5 trb5 trim5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * followers to the master
-* 50 uA drives one base and keeps the latch kick off the preamp
+* 40 uA drives one base and keeps the latch kick off the preamp
 xqf1 vdd c1 d1 gnd npn13G2 Nx=1
 xqf2 vdd c2 d2 gnd npn13G2 Nx=1
-xrf1 d1 gnd gnd rppd w=0.5u l=56u
-xrf2 d2 gnd gnd rppd w=0.5u l=56u
+xrf1 d1 gnd gnd rppd w=0.5u l=70u
+xrf2 d2 gnd gnd rppd w=0.5u l=70u
 
 * strobe followers for the lower level
-* 80 uA drives two bases each
+* 60 uA drives two bases each
 xqsp vdd strobe_p sp gnd npn13G2 Nx=1
 xqsn vdd strobe_n sn gnd npn13G2 Nx=1
-xrsp sp gnd gnd rppd w=0.5u l=36u
-xrsn sn gnd gnd rppd w=0.5u l=36u
+xrsp sp gnd gnd rppd w=0.5u l=48u
+xrsn sn gnd gnd rppd w=0.5u l=48u
 xwsp sp gnd cparasitic c=5f
 xwsn sn gnd cparasitic c=5f
 
 * master, open while strobe_p is low
 * the data pair sits at follower level and strobe steers its collectors,
-* so no device sees two vbe from a vdd-level node
+* so no device sees two vbe from a vdd-level node; nx=1 pairs on one unit tail each
 xqmd1 x1 d1 md gnd npn13G2 Nx=1
 xqmd2 x2 d2 md gnd npn13G2 Nx=1
 xmmd md vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
@@ -142,18 +144,25 @@ xmmh ht vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 920 ohm for 230 mV, which keeps vbc of the cross pair under 0.3 v at ff
 xrmp vdd mo_p gnd rppd w=1u l=3.4u
 xrmn vdd mo_n gnd rppd w=1u l=3.4u
-* one tail always flows here, 250 mV keeps the steering devices under 1.6 v
+* 1k: one tail always flows here, and 250 mV keeps the steering devices under 1.6 v
 xrdump vdd dump gnd rppd w=1u l=3.7u
 xwmp mo_p gnd cparasitic c=5f
 xwmn mo_n gnd cparasitic c=5f
 
 * slave, open while strobe_p is high
+* nx=1 pairs on one unit tail
 xqsd1 so_n mo_p se_d gnd npn13G2 Nx=1
 xqsd2 so_p mo_n se_d gnd npn13G2 Nx=1
 xqsh1 so_n so_p se_h gnd npn13G2 Nx=1
 xqsh2 so_p so_n se_h gnd npn13G2 Nx=1
-xqsc1 se_d sp st gnd npn13G2 Nx=1
-xqsc2 se_h sn st gnd npn13G2 Nx=1
+* the slave opens some 30 ps after the master closes, so that its own swing
+* no longer reaches a master that is still resolving
+xrsd1 sp spd gnd rppd w=0.5u l=6u
+xrsd2 sn snd gnd rppd w=0.5u l=6u
+xcsd1 spd gnd cparasitic c=10f
+xcsd2 snd gnd cparasitic c=10f
+xqsc1 se_d spd st gnd npn13G2 Nx=1
+xqsc2 se_h snd st gnd npn13G2 Nx=1
 xmst st vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 920 ohm for 230 mV
 xrsop vdd so_p gnd rppd w=1u l=3.4u
@@ -172,32 +181,35 @@ xqon vdd so_n fo_n gnd npn13G2 Nx=1
 xrop fo_p gnd gnd rppd w=0.5u l=76u
 xron fo_n gnd gnd rppd w=0.5u l=76u
 
-* wide swing stage, 500 mV from a level 220 mV under vdd
+* wide swing stage, 550 mV from a level 220 mV under vdd
+* nx=1 pair on one unit tail
 xqw1 wn fo_p we gnd npn13G2 Nx=1
 xqw2 wp fo_n we gnd npn13G2 Nx=1
 xmw we vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
-* 2k for 500 mV
-xrwp wtop wp gnd rppd w=0.5u l=3.75u
-xrwn wtop wn gnd rppd w=0.5u l=3.75u
+* 2.2k for 550 mV
+xrwp wtop wp gnd rppd w=0.5u l=4.15u
+xrwn wtop wn gnd rppd w=0.5u l=4.15u
 * 600 ohm keeps the off device under 1.6 v at cold
 xrwc vdd wtop gnd rppd w=1u l=2.2u
 xwwp wp gnd cparasitic c=5f
 xwwn wn gnd cparasitic c=5f
 
 * level shift, resistors carry the two levels into nmos diodes
-* 28k, about 50 and 30 uA
-xrlp wp np gnd rppd w=0.5u l=53u
-xrln wn nn gnd rppd w=0.5u l=53u
-xmnp np np gnd gnd sg13_lv_nmos w=2u l=0.25u
-xmnn nn nn gnd gnd sg13_lv_nmos w=2u l=0.25u
-* compare the two currents
-xmnp2 pp np gnd gnd sg13_lv_nmos w=2u l=0.25u
-xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
-xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.25u
-xmno o nn gnd gnd sg13_lv_nmos w=2u l=0.25u
-* output buffer, the first inverter switches low to meet the comparator midway
+* 20k, about 70 and 45 uA, and a pole near 1 GHz with the diodes
+xrlp wp np gnd rppd w=0.5u l=38u
+xrln wn nn gnd rppd w=0.5u l=38u
+* small diodes keep the pole of the 20k resistors near 2 GHz
+xmnp np np gnd gnd sg13_lv_nmos w=1u l=0.25u
+xmnn nn nn gnd gnd sg13_lv_nmos w=1u l=0.25u
+* compare the two currents, the pmos sized for the same current at 0.6 v
+xmnp2 pp np gnd gnd sg13_lv_nmos w=1u l=0.25u
+xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.25u
+xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.25u
+xmno o nn gnd gnd sg13_lv_nmos w=1u l=0.25u
+* output buffer, the first inverter switches low in the comparator swing, whose
+* high level sags most with mismatch
 xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
-xni1 ob o gnd gnd sg13_lv_nmos w=1u l=0.13u
+xni1 ob o gnd gnd sg13_lv_nmos w=2u l=0.13u
 xpi2 out ob vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u
 xni2 out ob gnd gnd sg13_lv_nmos w=1u l=0.13u
 xwout out gnd cparasitic c=10f

@@ -28,12 +28,12 @@ xmt tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
 
 * clock followers
 xqf_p vdd ck_p ckf_p gnd npn13G2 Nx=1
-* drives one base, 100 uA is enough
+* drives one base, 70 uA slews it in about 20 ps
 xqf_n vdd ck_n ckf_n gnd npn13G2 Nx=1
 * matches xqf_p
-xrf_p ckf_p gnd gnd rppd w=0.5u l=30u
-* 16 kohm, about 100 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
-xrf_n ckf_n gnd gnd rppd w=0.5u l=30u
+xrf_p ckf_p gnd gnd rppd w=0.5u l=44u
+* 23 kohm, about 70 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
+xrf_n ckf_n gnd gnd rppd w=0.5u l=44u
 * matches xrf_p
 
 * wire loads

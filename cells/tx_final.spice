@@ -1,5 +1,5 @@
 .subckt tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv gnd
-* dmain and dtap are at collector level, vdd high and vdd - 0.28 V low; cml_driver makes its own predriver level
+* dmain and dtap are at collector level, vdd high and vdd - 0.23 V low; cml_driver makes its own predriver level
 
 * clock termination
 xr_term_p ck5in_p centre gnd rppd w=10u l=1.66u
@@ -39,9 +39,9 @@ xr_first_n vdd first_n gnd rppd w=4u l=2.2u
 * Every bit steers its current between the two first-stage tails by switching the gates,
 * because the tail nodes sit too high for an lv series switch. The sign bit steers the other way,
 * and one extra step on the n side makes code 0 balanced.
-xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=1u l=4u m=1
-* 1 step of about 8 uA
-xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=1u l=4u m=1
+xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=1u l=5u m=1
+* 1 step of about 6.5 uA, about 1 ps of even/odd each
+xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=1u l=5u m=1
 * matches the p side
 xp_duty0 duty0_off duty0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -59,9 +59,9 @@ xp_duty0_n_on vgn duty0 gate_duty0_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty0_n_off gate_duty0_n duty0 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty1_p tail_in_p gate_duty1_p gnd gnd sg13_lv_nmos w=1u l=4u m=2
+xm_duty1_p tail_in_p gate_duty1_p gnd gnd sg13_lv_nmos w=1u l=5u m=2
 * 2 steps
-xm_duty1_n tail_in_n gate_duty1_n gnd gnd sg13_lv_nmos w=1u l=4u m=2
+xm_duty1_n tail_in_n gate_duty1_n gnd gnd sg13_lv_nmos w=1u l=5u m=2
 * matches the p side
 xp_duty1 duty1_off duty1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -79,9 +79,9 @@ xp_duty1_n_on vgn duty1 gate_duty1_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty1_n_off gate_duty1_n duty1 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty2_p tail_in_p gate_duty2_p gnd gnd sg13_lv_nmos w=1u l=4u m=4
+xm_duty2_p tail_in_p gate_duty2_p gnd gnd sg13_lv_nmos w=1u l=5u m=4
 * 4 steps
-xm_duty2_n tail_in_n gate_duty2_n gnd gnd sg13_lv_nmos w=1u l=4u m=4
+xm_duty2_n tail_in_n gate_duty2_n gnd gnd sg13_lv_nmos w=1u l=5u m=4
 * matches the p side
 xp_duty2 duty2_off duty2 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -99,9 +99,9 @@ xp_duty2_n_on vgn duty2 gate_duty2_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty2_n_off gate_duty2_n duty2 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty3_p tail_in_p gate_duty3_p gnd gnd sg13_lv_nmos w=1u l=4u m=8
+xm_duty3_p tail_in_p gate_duty3_p gnd gnd sg13_lv_nmos w=1u l=5u m=8
 * 8 steps
-xm_duty3_n tail_in_n gate_duty3_n gnd gnd sg13_lv_nmos w=1u l=4u m=8
+xm_duty3_n tail_in_n gate_duty3_n gnd gnd sg13_lv_nmos w=1u l=5u m=8
 * matches the p side
 xp_duty3 duty3_off duty3 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -119,9 +119,9 @@ xp_duty3_n_on vgn duty3 gate_duty3_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty3_n_off gate_duty3_n duty3 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty4_p tail_in_p gate_duty4_p gnd gnd sg13_lv_nmos w=1u l=4u m=16
+xm_duty4_p tail_in_p gate_duty4_p gnd gnd sg13_lv_nmos w=1u l=5u m=16
 * 16 steps
-xm_duty4_n tail_in_n gate_duty4_n gnd gnd sg13_lv_nmos w=1u l=4u m=16
+xm_duty4_n tail_in_n gate_duty4_n gnd gnd sg13_lv_nmos w=1u l=5u m=16
 * matches the p side
 xp_duty4 duty4_off duty4 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -139,9 +139,9 @@ xp_duty4_n_on vgn duty4 gate_duty4_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty4_n_off gate_duty4_n duty4 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty5_p tail_in_p gate_duty5_p gnd gnd sg13_lv_nmos w=1u l=4u m=32
+xm_duty5_p tail_in_p gate_duty5_p gnd gnd sg13_lv_nmos w=1u l=5u m=32
 * 32 steps
-xm_duty5_n tail_in_n gate_duty5_n gnd gnd sg13_lv_nmos w=1u l=4u m=32
+xm_duty5_n tail_in_n gate_duty5_n gnd gnd sg13_lv_nmos w=1u l=5u m=32
 * matches the p side
 xp_duty5 duty5_off duty5 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
@@ -159,7 +159,7 @@ xp_duty5_n_on vgn duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vgn at ss_cold
 xn_duty5_n_off gate_duty5_n duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty_balance tail_in_n vgn gnd gnd sg13_lv_nmos w=1u l=4u m=1
+xm_duty_balance tail_in_n vgn gnd gnd sg13_lv_nmos w=1u l=5u m=1
 * one step, centres code 0
 
 * second stage
@@ -171,9 +171,9 @@ xq_buffer_cascode buffer vcas buffer_tail gnd npn13G2 Nx=1
 * inputs at collector level keep the emitters over 1.2 V, enough for a vcas cascode
 xm_buffer buffer_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=8
 * eight units, 2 mA
-xr_ck5_p vdd ck5_p gnd rppd w=4u l=1.9u
-* 140 ohm, 0.28 V at 2 mA
-xr_ck5_n vdd ck5_n gnd rppd w=4u l=1.9u
+xr_ck5_p vdd ck5_p gnd rppd w=4u l=1.66u
+* 125 ohm, 0.25 V at 2 mA
+xr_ck5_n vdd ck5_n gnd rppd w=4u l=1.66u
 * matches xr_ck5_p
 xc_ck5_p ck5_p gnd cparasitic c=30f
 * route to the first divider and the strobes
@@ -208,130 +208,130 @@ xq_a_master_cp a_master_data clock_n a_master_tail gnd npn13G2 Nx=1
 xq_a_master_cn a_master_hold clock_p a_master_tail gnd npn13G2 Nx=1
 * matches xq_a_master_cp
 xm_a_master a_master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_a_master_p vdd a_master_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_a_master_n vdd a_master_n gnd rppd w=2u l=1.9u
+* four units, 1 mA; the clock followers keep the node under 0.9 V
+xr_a_master_p vdd a_master_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V at 1 mA; at 0.28 V the edges overshoot past 0.3 V of vbc
+xr_a_master_n vdd a_master_n gnd rppd w=2u l=1.51u
 * matches xr_a_master_p
 
 * a slave
 xq_a_slave_dp a_slave_n a_master_p a_slave_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_a_slave_dn a_slave_p a_master_n a_slave_data gnd npn13G2 Nx=1
 * matches xq_a_slave_dp
 xq_a_slave_hp a_slave_n a_slave_p a_slave_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_a_slave_hn a_slave_p a_slave_n a_slave_hold gnd npn13G2 Nx=1
 * matches xq_a_slave_hp
 xq_a_slave_cp a_slave_data clock_p a_slave_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_a_slave_cn a_slave_hold clock_n a_slave_tail gnd npn13G2 Nx=1
 * matches xq_a_slave_cp
 xm_a_slave a_slave_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_a_slave_p vdd a_slave_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_a_slave_n vdd a_slave_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_a_slave_p vdd a_slave_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_a_slave_n vdd a_slave_n gnd rppd w=2u l=1.51u
 * matches xr_a_slave_p
 
 * a for the tap
 xq_a_late_dp a_late_n a_slave_p a_late_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_a_late_dn a_late_p a_slave_n a_late_data gnd npn13G2 Nx=1
 * matches xq_a_late_dp
 xq_a_late_hp a_late_n a_late_p a_late_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_a_late_hn a_late_p a_late_n a_late_hold gnd npn13G2 Nx=1
 * matches xq_a_late_hp
 xq_a_late_cp a_late_data clock_n a_late_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_a_late_cn a_late_hold clock_p a_late_tail gnd npn13G2 Nx=1
 * matches xq_a_late_cp
 xm_a_late a_late_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_a_late_p vdd a_late_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_a_late_n vdd a_late_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_a_late_p vdd a_late_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_a_late_n vdd a_late_n gnd rppd w=2u l=1.51u
 * matches xr_a_late_p
 
 * b: master, slave, master, then half a period later for the tap
 xq_b_master_dp b_master_n b_p b_master_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_b_master_dn b_master_p b_n b_master_data gnd npn13G2 Nx=1
 * matches xq_b_master_dp
 xq_b_master_hp b_master_n b_master_p b_master_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_b_master_hn b_master_p b_master_n b_master_hold gnd npn13G2 Nx=1
 * matches xq_b_master_hp
 xq_b_master_cp b_master_data clock_n b_master_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_b_master_cn b_master_hold clock_p b_master_tail gnd npn13G2 Nx=1
 * matches xq_b_master_cp
 xm_b_master b_master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_b_master_p vdd b_master_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_b_master_n vdd b_master_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_b_master_p vdd b_master_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_b_master_n vdd b_master_n gnd rppd w=2u l=1.51u
 * matches xr_b_master_p
 
 * b slave
 xq_b_slave_dp b_slave_n b_master_p b_slave_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_b_slave_dn b_slave_p b_master_n b_slave_data gnd npn13G2 Nx=1
 * matches xq_b_slave_dp
 xq_b_slave_hp b_slave_n b_slave_p b_slave_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_b_slave_hn b_slave_p b_slave_n b_slave_hold gnd npn13G2 Nx=1
 * matches xq_b_slave_hp
 xq_b_slave_cp b_slave_data clock_p b_slave_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_b_slave_cn b_slave_hold clock_n b_slave_tail gnd npn13G2 Nx=1
 * matches xq_b_slave_cp
 xm_b_slave b_slave_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_b_slave_p vdd b_slave_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_b_slave_n vdd b_slave_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_b_slave_p vdd b_slave_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_b_slave_n vdd b_slave_n gnd rppd w=2u l=1.51u
 * matches xr_b_slave_p
 
 * b second master
 xq_b_retimed_dp b_retimed_n b_slave_p b_retimed_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_b_retimed_dn b_retimed_p b_slave_n b_retimed_data gnd npn13G2 Nx=1
 * matches xq_b_retimed_dp
 xq_b_retimed_hp b_retimed_n b_retimed_p b_retimed_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_b_retimed_hn b_retimed_p b_retimed_n b_retimed_hold gnd npn13G2 Nx=1
 * matches xq_b_retimed_hp
 xq_b_retimed_cp b_retimed_data clock_n b_retimed_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_b_retimed_cn b_retimed_hold clock_p b_retimed_tail gnd npn13G2 Nx=1
 * matches xq_b_retimed_cp
 xm_b_retimed b_retimed_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_b_retimed_p vdd b_retimed_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_b_retimed_n vdd b_retimed_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_b_retimed_p vdd b_retimed_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_b_retimed_n vdd b_retimed_n gnd rppd w=2u l=1.51u
 * matches xr_b_retimed_p
 
 * b for the tap
 xq_b_late_dp b_late_n b_retimed_p b_late_data gnd npn13G2 Nx=1
-* 1 mA, smallest device for the least load
+* as in a_master
 xq_b_late_dn b_late_p b_retimed_n b_late_data gnd npn13G2 Nx=1
 * matches xq_b_late_dp
 xq_b_late_hp b_late_n b_late_p b_late_hold gnd npn13G2 Nx=1
-* regeneration pair, same size
+* as in a_master
 xq_b_late_hn b_late_p b_late_n b_late_hold gnd npn13G2 Nx=1
 * matches xq_b_late_hp
 xq_b_late_cp b_late_data clock_p b_late_tail gnd npn13G2 Nx=1
-* clock pair carries the whole tail
+* as in a_master
 xq_b_late_cn b_late_hold clock_n b_late_tail gnd npn13G2 Nx=1
 * matches xq_b_late_cp
 xm_b_late b_late_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA; followers keep the node under 0.9 V
-xr_b_late_p vdd b_late_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_b_late_n vdd b_late_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_b_late_p vdd b_late_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V
+xr_b_late_n vdd b_late_n gnd rppd w=2u l=1.51u
 * matches xr_b_late_p
 
 * main mux: a while the clock is low, then b
@@ -348,10 +348,10 @@ xq_main_ca main_a clock_n main_tail gnd npn13G2 Nx=1
 xq_main_cb main_b clock_p main_tail gnd npn13G2 Nx=1
 * matches xq_main_ca
 xm_main main_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=6
-* 6 units, 1.5 mA
-xr_main_p vdd dmain_p gnd rppd w=2u l=1.18u
-* 187 ohm, 0.28 V at 1.5 mA
-xr_main_n vdd dmain_n gnd rppd w=2u l=1.18u
+* six units, 1.5 mA
+xr_main_p vdd dmain_p gnd rppd w=2u l=0.92u
+* 153 ohm, 0.23 V at 1.5 mA
+xr_main_n vdd dmain_n gnd rppd w=2u l=0.92u
 * matches xr_main_p
 
 * post-cursor mux: the same bits one unit interval later
@@ -368,10 +368,10 @@ xq_post_ca post_a clock_p post_tail gnd npn13G2 Nx=1
 xq_post_cb post_b clock_n post_tail gnd npn13G2 Nx=1
 * matches xq_post_ca
 xm_post post_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* 4 units, 1 mA
-xr_post_p vdd dtap_p gnd rppd w=2u l=1.9u
-* 280 ohm, 0.28 V at 1 mA
-xr_post_n vdd dtap_n gnd rppd w=2u l=1.9u
+* four units, 1 mA
+xr_post_p vdd dtap_p gnd rppd w=2u l=1.51u
+* 230 ohm, 0.23 V at 1 mA
+xr_post_n vdd dtap_n gnd rppd w=2u l=1.51u
 * matches xr_post_p
 
 * wire loads

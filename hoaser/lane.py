@@ -1,13 +1,13 @@
 import argparse
 import os
+import resource
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from hoaser import measure, prbs, spice
+from hoaser import measure, netlist, prbs, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 100e-12
@@ -21,10 +21,13 @@ LEVELS = ["mux2", "stage1", "stage2", "lane"]
 STARTUP_LIMIT = 8e-9
 # host launch after the clk312 rise, as a register clock-to-q would
 LAUNCH_DELAY = 0.3e-9
-WORDS = 7
-SETTLE_WORDS = 0
-# stage 1 samples on the rise of its select clock
-STAGE1_EDGE = +1
+# the launches keep half a clk312 period from the ser4 load, so a few hundred ps of drift is harmless
+LAUNCH_TOLERANCE = 0.3e-9
+WORDS = 6
+RAMP = "0.5n"
+# a clk312 edge before this time can be the supply ramp itself
+POWERED = 1e-9
+IMBALANCE = 0.02
 
 
 @dataclass
@@ -152,7 +155,24 @@ def lane_instance():
     return [f"xlane ck5in_p ck5in_n {word} {codes} txp txn clk312 comp0 comp1 bias_ok vdd vdd_lv 0 lane"]
 
 
-STARTUP_IC = [".ic v(xlane.xdiv5.m_p)=2.5 v(xlane.xdiv2g5.m_p)=2.5 v(xlane.xcdiv.state0)=0"]
+def initial_conditions(corner, deck_lines):
+    """A small imbalance on each divider's master, so a noiseless power-up does not rest on its symmetric state."""
+    text = corner.netlist.read_text() + "".join(
+        (ROOT / "levels" / f"{name}.spice").read_text() for name in LEVELS)
+    defined = netlist.subcircuits(netlist.statements(text))
+    tops = [line for line in netlist.statements(deck_lines) if line.startswith("x")
+            and [word for word in line.split() if "=" not in word][-1] in defined]
+    nodes = [f"{item.name}.m_p" for item in netlist.instances(text, "\n".join(tops)) if item.cell == "div2"]
+    if not nodes:
+        raise SystemExit("lane: no divider found for the initial conditions")
+    return [".ic " + " ".join(f"v({node})={IMBALANCE}" for node in nodes)]
+
+
+def supplies(bench=True):
+    """Both supplies ramp up from zero, so every transient starts from a state with no current at all."""
+    lines = [f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vlv vdd_lv 0 pwl(0 0 {RAMP} {{vdd_lv}})"]
+    return lines + (["vbench vdd_bench 0 {vdd_lv}"] if bench else [])
+
 
 PROBES = ["flp", "fln", "txp", "txn", "clk312", "xlane.ck1g25_p", "xlane.ck1g25_n",
           "xlane.strobe1_p", "xlane.strobe1_n"] + \
@@ -164,7 +184,7 @@ def lane_deck(corner, channel, codes, lanes, launch_times, stop, title):
     wave = [f"v({name})" for name in PROBES] + ["i(vdd)", "i(vlv)"]
     lines = [f"hoaser lane {title} at {corner.name}"]
     lines += includes(corner, channel)
-    lines += ["vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}", "vbench vdd_bench 0 {vdd_lv}"]
+    lines += supplies()
     lines += clock_source(corner)
     lines += code_sources(corner, codes)
     lines += word_sources(corner, lanes, launch_times)
@@ -172,10 +192,10 @@ def lane_deck(corner, channel, codes, lanes, launch_times, stop, title):
     lines += ["xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel"]
     lines += aggressors(corner, int(stop / UI) + 2, 1e-9)
     lines += far_ends()
-    lines += STARTUP_IC
+    lines += initial_conditions(corner, "\n".join(lines))
     lines += [".options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5",
               ".save " + " ".join(wave),
-              f".tran 1p {stop:.4e} 0 2p",
+              f".tran 1p {stop:.4e} 0 2p uic",
               ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
     return "\n".join(lines) + "\n", wave
 
@@ -188,13 +208,19 @@ def stream(count):
 
 
 def clock_rises(t, clk, vdd_lv):
+    """clk312 rises once the supplies are up; a whole period must be done by the start-up limit."""
     rises = measure.crossings(t, clk, level=vdd_lv / 2, direction=+1)
-    if len(rises) == 0 or rises[0] > STARTUP_LIMIT:
+    rises = rises[rises > POWERED]
+    if len(rises) < 2 or rises[1] > STARTUP_LIMIT:
         raise SystemExit(f"lane: clk312 did not toggle by {STARTUP_LIMIT * 1e9:.1f} ns (start-up check)")
+    if abs(rises[1] - rises[0] - WORD) > 0.02 * WORD:
+        raise SystemExit(f"lane: clk312 period {(rises[1] - rises[0]) * 1e9:.3f} ns at start-up")
     return rises
 
 
-DETECTOR_SETTLE = 30e-9
+# stage 1 samples on the rise of its select clock
+STAGE1_EDGE = +1
+DETECTOR_SETTLE = 25e-9
 DUTY_PROBES = (-16, 15)
 
 
@@ -203,23 +229,24 @@ def duty_deck(corner, channel, codes, title):
     wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)"]
     lines = [f"hoaser duty detector {title} at {corner.name}"]
     lines += includes(corner, channel)
-    lines += ["vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}"]
+    lines += supplies(bench=False)
     lines += clock_source(corner)
     lines += code_sources(corner, codes)
     lines += ["va_p a_p 0 {vdd}", "va_n a_n 0 {vdd-0.3}", "vb_p b_p 0 {vdd-0.3}", "vb_n b_n 0 {vdd}",
               "xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
               "xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5"
               " dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final",
-              "xdiv ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2",
+              "xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2",
               "xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv 0"
               " cml_driver",
               "xdet txp txn det_p det_n 0 duty_det",
               "xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel",
               "ra1p a1p vdd 50", "ra1n a1n vdd 50", "ra2p a2p vdd 50", "ra2n a2n vdd 50"]
     lines += far_ends()
+    lines += initial_conditions(corner, "\n".join(lines))
     lines += [".options method=gear reltol=1e-3",
               ".save " + " ".join(wave),
-              f".tran 2p {DETECTOR_SETTLE:.4e} 0 4p",
+              f".tran 2p {DETECTOR_SETTLE:.4e} 0 4p uic",
               ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
     return "\n".join(lines) + "\n", wave
 
@@ -243,32 +270,32 @@ def duty_code(corner, channel, tap, log):
 
 
 def run_lane(corner, codes, channel, log):
-    folder = corner.folder
-    # start-up run with idle words gives the clk312 phase
+    """Start-up run for the clk312 phase, then the data run with words launched on it."""
     quiet = np.zeros((2, LANES, 4), dtype=np.uint8)
-    deck, wave = lane_deck(corner, channel, codes, quiet, [0.0, 1.0], STARTUP_LIMIT + 2e-9, "startup")
-    started = time.process_time()
-    spice.run(deck, folder, "startup")
-    t, v = spice.read_wrdata(folder / "startup.txt", wave)
+    deck, wave = lane_deck(corner, channel, codes, quiet, [0.0, 1.0], STARTUP_LIMIT, "startup")
+    spice.run(deck, corner.folder, "startup")
+    t, v = spice.read_wrdata(corner.folder / "startup.txt", wave)
     rises = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
     log(f"clk312_start_ns = {rises[0] * 1e9:.4g}")
-    if len(rises) < 2:
-        raise SystemExit("lane: clk312 rose only once in the start-up run")
-    period = float(np.median(np.diff(rises)))
-    if abs(period - WORD) > 0.02 * WORD:
-        raise SystemExit(f"lane: clk312 period {period * 1e9:.3f} ns, expected {WORD * 1e9:.1f} ns")
 
-    # data run
-    first = rises[0] + SETTLE_WORDS * WORD
-    launch = first + LAUNCH_DELAY + WORD * np.arange(WORDS)
+    # the data run repeats the start-up run exactly until the first launch
+    launch = rises[0] + LAUNCH_DELAY + WORD * np.arange(WORDS)
     bits, lanes = stream(WORDS)
-    stop = launch[-1] + 2 * WORD + 1e-9
+    stop = launch[-1] + 2 * WORD + 0.5e-9
     idle = np.zeros((1, LANES, 4), dtype=np.uint8)
     deck, wave = lane_deck(corner, channel, codes, np.concatenate([idle, lanes]), [0.0] + list(launch),
                            stop, "data")
-    spice.run(deck, folder, "data")
-    t, v = spice.read_wrdata(folder / "data.txt", wave)
-    return bits, launch, t, v, time.process_time() - started
+    spice.run(deck, corner.folder, "data")
+    t, v = spice.read_wrdata(corner.folder / "data.txt", wave)
+
+    own = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
+    shift = abs(own[0] - rises[0])
+    period = float(np.median(np.diff(own)))
+    log(f"clk312_period_ns = {period * 1e9:.5g}")
+    if shift > LAUNCH_TOLERANCE or abs(period - WORD) > 0.01 * WORD:
+        raise SystemExit(f"lane: clk312 started {shift * 1e12:.0f} ps from the start-up run, "
+                         f"period {period * 1e9:.3f} ns")
+    return bits, launch, t, v
 
 
 def latency_bits(received, sent):
@@ -294,7 +321,7 @@ def measure_lane(corner, bits, launch, t, v):
     keep = (sample_times >= span[0]) & (sample_times <= span[1])
     sample_times, samples = sample_times[keep], samples[keep]
     delay = latency_bits((samples > 0).astype(np.uint8), bits)
-    middle = slice(delay + WORD_BITS, min(delay + bits.size - WORD_BITS, samples.size))
+    middle = slice(delay + WORD_BITS, min(delay + bits.size, samples.size))
     window = (sample_times[middle][0] - UI / 2, sample_times[middle][-1] + UI / 2)
 
     pattern = prbs.prbs7(127)
@@ -345,12 +372,12 @@ def main(argv=None):
     codes.duty = duty_code(corner, channel, codes.tap, log) if args.duty is None else args.duty
     log(f"duty_code = {codes.duty}")
 
-    bits, launch, t, v, cpu = run_lane(corner, codes, channel, log)
+    bits, launch, t, v = run_lane(corner, codes, channel, log)
     figures = measure_lane(corner, bits, launch, t, v)
     area_text = corner.netlist.read_text() + "".join(
         (ROOT / "levels" / f"{name}.spice").read_text() for name in LEVELS)
     figures["active_area_um2"] = measure.active_area_um2(area_text, top="lane")
-    figures["lane_cpu_s"] = cpu
+    figures["lane_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         log(f"{name} = {value:.6g}")
     return 0

@@ -47,7 +47,8 @@ xc2e8 q8 s_p s_n vgn vcas vdd vdd_lv gnd c2e
 * mux tree
 xstage1 l0_p l0_n l1_p l1_n l2_p l2_n l3_p l3_n l4_p l4_n l5_p l5_n l6_p l6_n l7_p l7_n s_p s_n
 + ck1g25_p ck1g25_n m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n so_p so_n vgn vdd gnd stage1
-xstage2 m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n ck2g5_p ck2g5_n n0_p n0_n n1_p n1_n vgn vdd gnd stage2
+* stage 2 takes its inputs on the ck2g5 fall, half a period after stage 1 changes them
+xstage2 m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n ck2g5_n ck2g5_p n0_p n0_n n1_p n1_n vgn vdd gnd stage2
 
 * duty detector and comparator 0
 xdet txp txn det_p det_n gnd duty_det

@@ -78,14 +78,23 @@ def test_port_count_mismatch_fails():
         limits.flatten(CELLS, "xt ina inb y vdd top")
 
 
-def test_op_file(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("vdd = 2.500000e+00\nvdd#branch = -1.0e-03\nxt.xp.tail = 1.55e+00\n")
-    table = limits.read_op(path)
+def test_last_point(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time  vdd  xt.xp.tail  i(vdd)  n.xt.xm1#gp\n"
+                    " 1.0e-9  2.5  1.40  -1e-3  0.7\n"
+                    " 1.1e-9  2.5  1.55  -1e-3  0.7\n")
+    table = limits.read_last(path)
     assert table["xt.xp.tail"] == pytest.approx(1.55)
-    assert "vdd#branch" not in table
-    path.write_text("vdd 2.5\n")
+    assert "i(vdd)" not in table and "n.xt.xm1#gp" not in table
+
+
+def test_last_point_garbled(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time vdd tail\n 1.0e-9 2.5\n")
     with pytest.raises(ValueError):
-        limits.read_op(path)
+        limits.read_last(path)
+    path.write_text(" time vdd\n")
+    with pytest.raises(ValueError):
+        limits.read_last(path)
     with pytest.raises(Exception):
-        limits.read_op(tmp_path / "absent.txt")
+        limits.read_last(tmp_path / "absent.txt")
