@@ -102,16 +102,20 @@ tran 10p 60n uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
 let vcas_end = v(vcas)[last]
+* last time either reference is outside 1% of its end value
 let outside = (abs(v(vgn) - vgn_end) gt 0.01*vgn_end) or (abs(v(vcas) - vcas_end) gt 0.01*vcas_end)
 let settle_ns = vecmax(outside*time)*1e9
-let ok_low = v(bias_ok) lt 0.5*v(vdd_lv)
+let ok_low = v(bias_ok) lt 0.6
 let ok_settle_ns = vecmax(ok_low*time)*1e9
+meas tran ok_first when v(bias_ok)=0.6 rise=1
+let ok_glitch_ns = ok_settle_ns - ok_first*1e9
 let powerup_vgn_mv = abs(vgn_end - $vgn_slow)*1e3
 let powerup_vcas_mv = abs(vcas_end - $vcas_slow)*1e3
 let kick_v = v(xdut.kick)[last]
 let inject_off_v = v(vdd)[last] - v(xdut.s)[last]
 echo "settle_ns = $&settle_ns"
 echo "ok_settle_ns = $&ok_settle_ns"
+echo "ok_glitch_ns = $&ok_glitch_ns"
 echo "powerup_vgn_mv = $&powerup_vgn_mv"
 echo "powerup_vcas_mv = $&powerup_vcas_mv"
 echo "kick_v = $&kick_v"

@@ -10,29 +10,41 @@ xq1d x x x1 gnd npn13G2 Nx=2
 xq2 z x y gnd npn13G2 Nx=2
 * 3k: vbe over it is the 250 uA reference that tracks rppd
 xr1 y gnd gnd rppd w=1u l=11.5u
-* 40k start-up, the loop has a state with no current
+* 40k start-up for slow supplies, the loop has a state with no current
 xrs vdd x gnd rppd w=0.5u l=80u
-* 0.6 pF dominant pole on x
+* 0.15 pF dominant pole on x, more slows the power-up past 3 ns
 xcx x gnd cap_cmim w=10u l=10u
 
-* start-up kick
+* power-up kick
+* s and kick start at zero with the supplies and hold the injectors on until the
+* core draws current and vgn is up. Both then rest on a rail, so nothing flows.
+* 2 um lifts x to two vbe within a nanosecond
 xmi x s vdd vdd sg13_lv_pmos w=2u l=0.13u
+* charges s once p1 conducts, which ends the x and vcas kick
 xmup s z vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 55 fF holds s low through the supply ramp
 xcs s gnd cap_cmim w=6u l=6u
-xmv vcas s vdd vdd sg13_lv_pmos w=12u l=0.13u
+* 11 um fills the vcas decoupling in about a nanosecond; 8 or 14 um lands vcas
+* far enough from its value to miss the power-up time at tt
+xmv vcas s vdd vdd sg13_lv_pmos w=11u l=0.13u
+* npn between z and the lv pull-down, which could not stand 1.9 v
 xqk z vdd_lv m gnd npn13G2 Nx=2
+* a weak pull on z, so the mirror outputs overshoot little
 xmk m kick gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+* 0.1 pF lifts kick with vdd_lv
 xck kick vdd_lv cap_cmim w=8u l=8u
+* ends the z pull once vgn is past a threshold
 xmkd kick vgn gnd gnd sg13_lv_nmos w=2u l=0.13u
 
 * pmos mirror from vdd
-* 80 um at 250 uA sits near 0.7 v, so z keeps q2 out of saturation
+* 24 um at 250 uA sits near 0.65 v, so z keeps q2 out of saturation; the short
+* l keeps z light enough for the mirror to follow the kick
 xp1 z z vdd vdd sg13_lv_pmos w=6u l=0.3u m=4
 * half of p1 feeds q1
 xp0 x z vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
-* one unit of current for the vgn replica
+* one unit for the vgn replica, 5.9 um takes out its larger vds
 xp2 g2 z vdd vdd sg13_lv_pmos w=5.9u l=0.3u m=4
-* 3.5 times p1 for a stiff vcas
+* seven times p1, 1.75 mA halves the resistance of vcas
 xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=28
 
 * vgn replica
@@ -43,24 +55,24 @@ xmr r r gnd gnd sg13_lv_nmos w=5u l=0.5u
 xwr r gnd cparasitic c=5f
 
 * vgn follower
-* the follower makes vgn a 25 ohm node, so the lane gates and decoupling settle in
-* well under a nanosecond; a diode node would take 8 ns
-* nx=4 at 1 mA matches q4
+* a diode-connected vgn against 21 pF of lane gates and decoupling has an 8 ns
+* time constant; the follower makes it a 30 ohm node with 0.6 ns
+* nx=4 at 1 mA, same density as q4
 xqf cf g2 vgn gnd npn13G2 Nx=4
-* one vbe keeps qf under 1.6 v and still lets it source many ma at power-up
+* one vbe keeps qf under 1.6 v and still lets it source many mA at power-up
 xqc vdd vdd cf gnd npn13G2 Nx=4
-* four units at four times the unit current, same density as mr
+* four units at four times the unit current set the follower current
 xm1 vgn vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * 11 pF against the gates and kicks of the lane
 xcgn1 vgn gnd cap_cmim w=60u l=60u
 xcgn2 vgn gnd cap_cmim w=60u l=60u
 
 * vcas
-* 0.25 v drop keeps p3 under 1.32 v at ff_cold
+* 0.4 v drop keeps p3 well under 1.32 v at ff_cold
 xrd g3 vcas gnd rppd w=4u l=3u
-* nx=2 at 875 uA is the density of a cascode over one unit
+* nx=4 at 1.75 mA is the density of a cascode over one unit
 xq5 vcas vcas t gnd npn13G2 Nx=4
-* 0.45 v at 875 uA, which the tail under a cascode then sees
+* about 0.45 v at 1.75 mA, which the tail under a cascode then sees
 xrt t gnd gnd rppd w=4u l=3.4u
 * 3.7 pF
 xcas vcas gnd cap_cmim w=50u l=50u
@@ -70,6 +82,7 @@ xcas vcas gnd cap_cmim w=50u l=50u
 xmok k vgn gnd gnd sg13_lv_nmos w=1u l=0.5u
 * weak pull-up, a few uA
 xpok k gnd vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=4u
+* 55 fF carries k up with vdd_lv, so bias_ok stays low through the ramp
 xcok k vdd_lv cap_cmim w=6u l=6u
 * minimum inverter
 xpinv bias_ok k vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u

@@ -115,5 +115,16 @@ Lane
 
 **Lane operating point never converged.**
 ngspice's operating point of the whole lane failed in gmin stepping, source stepping and its transient start, and every node went NaN.
-The TSPC flops of ser4 and cdiv4 leave dynamic nodes floating at DC, and with tx_final driving the dividers the Newton iteration never settled.
-The same deck without the nine ser4 and cdiv4 converges in 13 s.
+The flops of ser4 and cdiv4 leave dynamic nodes floating at DC, and with tx_final driving the dividers the Newton iteration never settled.
+The same deck without the nine ser4 and cdiv4 converged in 13 s, but the regenerative latches of the tree still made the full operating point take more than 10 minutes.
+Every lane deck now starts from zero with both supplies ramping up in 0.5 ns (``uic``), so no operating point is solved, and each divider's master gets a 20 mV imbalance so a noiseless start does not rest on its symmetric state.
+ser4 and cdiv4 were also redrawn as static flops, so every node is driven at DC.
+
+**Bias did not start within the simulation.**
+With a 0.5 ns supply ramp the first bias cell sat at vgn 0.07 V after 15 ns, because its start-up resistor charged 10.8 pF of decoupling and 21 pF of tail gates.
+vgn is now driven by an npn follower from a replica node, the vcas branch runs at 1.75 mA, and a start-up kick injects into the core and vcas until the core draws current, then rests on the rails.
+vgn and vcas settle within 1% in 2.5 ns at tt and 4 ns at the slowest corner, and the bias current rose from 1.85 mA to 3.6 mA.
+
+**Duty code read from an unsettled detector.**
+From a power-up the detector and the self-heating of the driver pair need about 20 ns, and a 15 ns probe read half the detector gain.
+Each duty probe now runs 25 ns and averages the last 2 ns.
