@@ -19,17 +19,15 @@ xbias_cascode cascode_diode cascode_diode 0 0 npn13G2 Nx=1
 vshift vcas cascode_diode 0.45
 
 * 1.25 GHz cml clock at collector levels, 50 ohm and 40 ps edges
-* it starts from its mean level, so the coupling caps of cml2cmos start settled
-vclock_p clock_source_p 0 pwl(0 {vdd-0.15} 0.38n {vdd-0.15} 0.42n {vdd-0.3} 0.78n {vdd-0.3} 0.82n {vdd} 1.18n {vdd} 1.22n {vdd-0.3} r=0.42n)
-vclock_n clock_source_n 0 pwl(0 {vdd-0.15} 0.38n {vdd-0.15} 0.42n {vdd} 0.78n {vdd} 0.82n {vdd-0.3} 1.18n {vdd-0.3} 1.22n {vdd} r=0.42n)
+vclock_p clock_source_p 0 pulse({vdd} {vdd-0.3} 0.4n 40p 40p 360p 800p)
+vclock_n clock_source_n 0 pulse({vdd-0.3} {vdd} 0.4n 40p 40p 360p 800p)
 rclock_p clock_source_p ck1g25_p 50
 rclock_n clock_source_n ck1g25_n 50
 
 xclock ck1g25_p ck1g25_n clk1g25 vdd_clock lv_clock 0 cml2cmos
 xdivider clk1g25 clk312 lv_divider 0 cdiv4
-* divider state for the operating point, where clk1g25 sits high, so that the clk312 phase
-* matches the pattern timing
-.ic v(xdivider.state0)={vdd_lv} v(xdivider.first_master)=0 v(xdivider.state1)=0 v(xdivider.second_master)={vdd_lv}
+* both dynamic nodes of the divider, so that the clk312 phase matches the pattern timing
+.ic v(xdivider.state0)=0 v(xdivider.inverse1)={vdd_lv}
 
 * serialisers, converters and one ecl latch input pair each
 xser0 data0_0 data0_1 data0_2 data0_3 clk1g25 clk312 q0 lv_serial 0 ser4
@@ -80,80 +78,82 @@ ilatch8 latch8 0 1m
 
 * words 4f143040 70be5734 637b5b24 7f54cee9 278a1820 385f2b9a, lane 8 nibbles 2 9 d a d b
 * each word changes shortly after a clk312 rise and drives its pins through kit buffers
-vpattern0_0 pattern0_0 0 pwl(0 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern0_0 pattern0_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern0_0 data0_0 pattern0_0 lv_pattern 0 sg13g2_buf_2
-vpattern0_1 pattern0_1 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 13.475n 0 13.525n {vdd_lv})
+vpattern0_1 pattern0_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 14.525n 0 14.575n {vdd_lv})
 xpattern0_1 data0_1 pattern0_1 lv_pattern 0 sg13g2_buf_2
-vpattern0_2 pattern0_2 0 pwl(0 0 3.875n 0 3.925n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 13.475n 0 13.525n {vdd_lv})
+vpattern0_2 pattern0_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 14.525n 0 14.575n {vdd_lv})
 xpattern0_2 data0_2 pattern0_2 lv_pattern 0 sg13g2_buf_2
-vpattern0_3 pattern0_3 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 3.875n 0 3.925n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern0_3 pattern0_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 4.925n 0 4.975n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern0_3 data0_3 pattern0_3 lv_pattern 0 sg13g2_buf_2
-vpattern1_0 pattern1_0 0 pwl(0 0 13.475n 0 13.525n {vdd_lv})
+vpattern1_0 pattern1_0 0 pwl(0 0 14.525n 0 14.575n {vdd_lv})
 xpattern1_0 data1_0 pattern1_0 lv_pattern 0 sg13g2_buf_2
-vpattern1_1 pattern1_1 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern1_1 pattern1_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern1_1 data1_1 pattern1_1 lv_pattern 0 sg13g2_buf_2
-vpattern1_2 pattern1_2 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 10.275n 0 10.325n {vdd_lv})
+vpattern1_2 pattern1_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
 xpattern1_2 data1_2 pattern1_2 lv_pattern 0 sg13g2_buf_2
-vpattern1_3 pattern1_3 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 3.875n 0 3.925n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern1_3 pattern1_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 4.925n 0 4.975n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern1_3 data1_3 pattern1_3 lv_pattern 0 sg13g2_buf_2
-vpattern2_0 pattern2_0 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0)
+vpattern2_0 pattern2_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0)
 xpattern2_0 data2_0 pattern2_0 lv_pattern 0 sg13g2_buf_2
-vpattern2_1 pattern2_1 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 3.875n {vdd_lv} 3.925n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern2_1 pattern2_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern2_1 data2_1 pattern2_1 lv_pattern 0 sg13g2_buf_2
-vpattern2_2 pattern2_2 0 pwl(0 {vdd_lv} 3.875n {vdd_lv} 3.925n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern2_2 pattern2_2 0 pwl(0 {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern2_2 data2_2 pattern2_2 lv_pattern 0 sg13g2_buf_2
-vpattern2_3 pattern2_3 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 7.075n 0 7.125n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern2_3 pattern2_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern2_3 data2_3 pattern2_3 lv_pattern 0 sg13g2_buf_2
-vpattern3_0 pattern3_0 0 pwl(0 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern3_0 pattern3_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern3_0 data3_0 pattern3_0 lv_pattern 0 sg13g2_buf_2
-vpattern3_1 pattern3_1 0 pwl(0 0 3.875n 0 3.925n {vdd_lv})
+vpattern3_1 pattern3_1 0 pwl(0 0 4.925n 0 4.975n {vdd_lv})
 xpattern3_1 data3_1 pattern3_1 lv_pattern 0 sg13g2_buf_2
-vpattern3_2 pattern3_2 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 10.275n 0 10.325n {vdd_lv})
+vpattern3_2 pattern3_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
 xpattern3_2 data3_2 pattern3_2 lv_pattern 0 sg13g2_buf_2
-vpattern3_3 pattern3_3 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern3_3 pattern3_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern3_3 data3_3 pattern3_3 lv_pattern 0 sg13g2_buf_2
-vpattern4_0 pattern4_0 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 3.875n {vdd_lv} 3.925n 0 13.475n 0 13.525n {vdd_lv})
+vpattern4_0 pattern4_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 14.525n 0 14.575n {vdd_lv})
 xpattern4_0 data4_0 pattern4_0 lv_pattern 0 sg13g2_buf_2
-vpattern4_1 pattern4_1 0 pwl(0 {vdd_lv} 7.075n {vdd_lv} 7.125n 0 10.275n 0 10.325n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern4_1 pattern4_1 0 pwl(0 {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern4_1 data4_1 pattern4_1 lv_pattern 0 sg13g2_buf_2
-vpattern4_2 pattern4_2 0 pwl(0 {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern4_2 pattern4_2 0 pwl(0 {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern4_2 data4_2 pattern4_2 lv_pattern 0 sg13g2_buf_2
-vpattern4_3 pattern4_3 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 3.875n {vdd_lv} 3.925n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern4_3 pattern4_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern4_3 data4_3 pattern4_3 lv_pattern 0 sg13g2_buf_2
-vpattern5_0 pattern5_0 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern5_0 pattern5_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern5_0 data5_0 pattern5_0 lv_pattern 0 sg13g2_buf_2
-vpattern5_1 pattern5_1 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 13.475n 0 13.525n {vdd_lv})
+vpattern5_1 pattern5_1 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 14.525n 0 14.575n {vdd_lv})
 xpattern5_1 data5_1 pattern5_1 lv_pattern 0 sg13g2_buf_2
-vpattern5_2 pattern5_2 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0)
+vpattern5_2 pattern5_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0)
 xpattern5_2 data5_2 pattern5_2 lv_pattern 0 sg13g2_buf_2
-vpattern5_3 pattern5_3 0 pwl(0 0 0.675n 0 0.725n {vdd_lv})
+vpattern5_3 pattern5_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv})
 xpattern5_3 data5_3 pattern5_3 lv_pattern 0 sg13g2_buf_2
-vpattern6_0 pattern6_0 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern6_0 pattern6_0 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern6_0 data6_0 pattern6_0 lv_pattern 0 sg13g2_buf_2
-vpattern6_1 pattern6_1 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern6_1 pattern6_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern6_1 data6_1 pattern6_1 lv_pattern 0 sg13g2_buf_2
-vpattern6_2 pattern6_2 0 pwl(0 0 3.875n 0 3.925n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern6_2 pattern6_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern6_2 data6_2 pattern6_2 lv_pattern 0 sg13g2_buf_2
-vpattern6_3 pattern6_3 0 pwl(0 {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern6_3 pattern6_3 0 pwl(0 {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern6_3 data6_3 pattern6_3 lv_pattern 0 sg13g2_buf_2
-vpattern7_0 pattern7_0 0 pwl(0 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern7_0 pattern7_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern7_0 data7_0 pattern7_0 lv_pattern 0 sg13g2_buf_2
-vpattern7_1 pattern7_1 0 pwl(0 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0)
+vpattern7_1 pattern7_1 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
 xpattern7_1 data7_1 pattern7_1 lv_pattern 0 sg13g2_buf_2
-vpattern7_2 pattern7_2 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 3.875n {vdd_lv} 3.925n 0 10.275n 0 10.325n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern7_2 pattern7_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern7_2 data7_2 pattern7_2 lv_pattern 0 sg13g2_buf_2
 vpattern7_3 pattern7_3 0 pwl(0 0)
 xpattern7_3 data7_3 pattern7_3 lv_pattern 0 sg13g2_buf_2
-vpattern8_0 pattern8_0 0 pwl(0 0 0.675n 0 0.725n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 10.275n 0 10.325n {vdd_lv})
+vpattern8_0 pattern8_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
 xpattern8_0 data8_0 pattern8_0 lv_pattern 0 sg13g2_buf_2
-vpattern8_1 pattern8_1 0 pwl(0 {vdd_lv} 0.675n {vdd_lv} 0.725n 0 7.075n 0 7.125n {vdd_lv} 10.275n {vdd_lv} 10.325n 0 13.475n 0 13.525n {vdd_lv})
+vpattern8_1 pattern8_1 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
 xpattern8_1 data8_1 pattern8_1 lv_pattern 0 sg13g2_buf_2
-vpattern8_2 pattern8_2 0 pwl(0 0 3.875n 0 3.925n {vdd_lv} 7.075n {vdd_lv} 7.125n 0 10.275n 0 10.325n {vdd_lv} 13.475n {vdd_lv} 13.525n 0)
+vpattern8_2 pattern8_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
 xpattern8_2 data8_2 pattern8_2 lv_pattern 0 sg13g2_buf_2
-vpattern8_3 pattern8_3 0 pwl(0 0 0.675n 0 0.725n {vdd_lv})
+vpattern8_3 pattern8_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv})
 xpattern8_3 data8_3 pattern8_3 lv_pattern 0 sg13g2_buf_2
 
-.tran 5p 18n
+* the dynamic flop nodes float at dc, so the operating point needs a leak to ground
+.options rshunt=1e12
+.tran 5p 19n
 .save v(clk1g25) v(clk312) v(lv_clock) v(lv_c2e) v(vgn) v(vcas) v(xclock.gate_p) v(xclock.gate_n)
 + v(xclock.first_p) v(xclock.first_n) v(xclock.second_p) v(xclock.second_n) v(xclock.drive) v(xclock.drive_dummy) v(q0) v(dp0)
 + v(dn0) v(xc2e0.true) v(xc2e0.inverse) v(xc2e0.emitter_n) v(xc2e0.emitter_p) v(xc2e0.tail) v(xc2e0.lower_n) v(xc2e0.lower_p)
@@ -182,7 +182,7 @@ let clock = v(clk1g25)
 let divided = v(clk312)
 let bit_time = 800p
 let sample_phase = 600p
-let first_change = 0.7n
+let first_change = 1.75n
 let word_time = 3.2n
 
 * expected serial streams, d0 first, words 1 to 5
@@ -282,7 +282,7 @@ foreach lane 0 1 2 3 4 5 6 7 8
   end
 end
 
-* swing and device voltages, from the first load on
+* swing and device voltages after the first load
 let first = floor(load_time[0] / step)
 let last = points - 1
 let swing = 10
@@ -294,47 +294,43 @@ foreach lane 0 1 2 3 4 5 6 7 8
   let swing = smaller(swing, vecmax(v(dp$lane)[first, last]) - vecmin(v(dp$lane)[first, last]))
   let swing = smaller(swing, vecmax(v(dn$lane)[first, last]) - vecmin(v(dn$lane)[first, last]))
   let tail_min = smaller(tail_min, vecmin(v(xc2e{$lane}.tail)[first, last]))
-  let lv_max = larger(lv_max, vecmax(abs(v(q$lane)[first, last])))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.inverse)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(lv_c2e) - v(q$lane)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(lv_c2e) - v(xc2e{$lane}.inverse)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(q$lane) - v(xc2e{$lane}.inverse)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_n)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.true)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(lv_c2e) - v(xc2e{$lane}.true)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(q$lane) - v(xc2e{$lane}.true)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_n) - v(xc2e{$lane}.true)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_n) - v(xc2e{$lane}.tail)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_p)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.inverse)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.tail)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.tail) - v(xc2e{$lane}.true)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.tail) - v(xc2e{$lane}.inverse)))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(xc2e{$lane}.tail) - v(vgn)))[first, last]))
-  let vbc_max = larger(vbc_max, vecmax((v(vcas) - v(xc2e{$lane}.lower_n))[first, last]))
-  let vbc_max = larger(vbc_max, vecmax((v(vcas) - v(xc2e{$lane}.lower_p))[first, last]))
-  let vbc_max = larger(vbc_max, vecmax((v(xc2e{$lane}.upper) - v(dn$lane))[first, last]))
-  let vbc_max = larger(vbc_max, vecmax((v(xc2e{$lane}.upper) - v(dp$lane))[first, last]))
-  let vce_max = larger(vce_max, vecmax((v(xc2e{$lane}.lower_n) - v(xc2e{$lane}.emitter_n))[first, last]))
-  let vce_max = larger(vce_max, vecmax((v(xc2e{$lane}.lower_p) - v(xc2e{$lane}.emitter_p))[first, last]))
-  let vce_max = larger(vce_max, vecmax((v(dn$lane) - v(xc2e{$lane}.lower_n))[first, last]))
-  let vce_max = larger(vce_max, vecmax((v(dp$lane) - v(xc2e{$lane}.lower_p))[first, last]))
+  let lv_max = larger(lv_max, vecmax(abs(v(q$lane))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.inverse))))
+  let lv_max = larger(lv_max, vecmax(abs(v(lv_c2e) - v(q$lane))))
+  let lv_max = larger(lv_max, vecmax(abs(v(lv_c2e) - v(xc2e{$lane}.inverse))))
+  let lv_max = larger(lv_max, vecmax(abs(v(q$lane) - v(xc2e{$lane}.inverse))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n) - v(q$lane))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n) - v(xc2e{$lane}.tail))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.inverse))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.tail))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(q$lane))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(xc2e{$lane}.inverse))))
+  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(vgn))))
+  let vbc_max = larger(vbc_max, vecmax(v(vcas) - v(xc2e{$lane}.lower_n)))
+  let vbc_max = larger(vbc_max, vecmax(v(vcas) - v(xc2e{$lane}.lower_p)))
+  let vbc_max = larger(vbc_max, vecmax(v(xc2e{$lane}.upper) - v(dn$lane)))
+  let vbc_max = larger(vbc_max, vecmax(v(xc2e{$lane}.upper) - v(dp$lane)))
+  let vce_max = larger(vce_max, vecmax(v(xc2e{$lane}.lower_n) - v(xc2e{$lane}.emitter_n)))
+  let vce_max = larger(vce_max, vecmax(v(xc2e{$lane}.lower_p) - v(xc2e{$lane}.emitter_p)))
+  let vce_max = larger(vce_max, vecmax(v(dn$lane) - v(xc2e{$lane}.lower_n)))
+  let vce_max = larger(vce_max, vecmax(v(dp$lane) - v(xc2e{$lane}.lower_p)))
 end
-let lv_c2e_max = lv_max
-let lv_max = 0
 foreach node gate_p gate_n first_p first_n second_p second_n drive drive_dummy
-  let lv_max = larger(lv_max, vecmax((abs(v(xclock.{$node})))[first, last]))
-  let lv_max = larger(lv_max, vecmax((abs(v(lv_clock) - v(xclock.{$node})))[first, last]))
+  let lv_max = larger(lv_max, vecmax(abs(v(xclock.{$node}))))
+  let lv_max = larger(lv_max, vecmax(abs(v(lv_clock) - v(xclock.{$node}))))
 end
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.gate_p) - v(xclock.first_p)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.gate_n) - v(xclock.first_n)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.first_p) - v(xclock.second_p)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.first_n) - v(xclock.second_n)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.second_p) - v(xclock.drive)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.second_n) - v(xclock.drive_dummy)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(xclock.drive) - v(clk1g25)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(clk1g25)))[first, last]))
-let lv_max = larger(lv_max, vecmax((abs(v(lv_clock) - v(clk1g25)))[first, last]))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.gate_p) - v(xclock.first_p))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.gate_n) - v(xclock.first_n))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.first_p) - v(xclock.second_p))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.first_n) - v(xclock.second_n))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_p) - v(xclock.second_n))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_p) - v(xclock.drive))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_n) - v(xclock.drive_dummy))))
+let lv_max = larger(lv_max, vecmax(abs(v(xclock.drive) - v(clk1g25))))
+let lv_max = larger(lv_max, vecmax(abs(v(clk1g25))))
+let lv_max = larger(lv_max, vecmax(abs(v(lv_clock) - v(clk1g25))))
 
 * supply currents over three clk312 periods
 let finish = smaller(floor((load_time[0] + 9.6n) / step), last)
@@ -398,11 +394,7 @@ echo "i_cdiv4_ma = $&i_cdiv4_ma"
 echo "i_ser4_ma = $&i_ser4_ma"
 echo "i_c2e_lv_ma = $&i_c2e_lv_ma"
 echo "i_c2e_vdd_ma = $&i_c2e_vdd_ma"
-let lv_cml2cmos_max = lv_max
-let lv_max = larger(lv_c2e_max, lv_cml2cmos_max)
 echo "lv_max_v = $&lv_max"
-echo "lv_c2e_max_v = $&lv_c2e_max"
-echo "lv_cml2cmos_max_v = $&lv_cml2cmos_max"
 echo "vbc_max_v = $&vbc_max"
 echo "vce_max_v = $&vce_max"
 echo "tail_min_v = $&tail_min"
