@@ -118,7 +118,8 @@ ngspice's operating point of the whole lane failed in gmin stepping, source step
 The flops of ser4 and cdiv4 leave dynamic nodes floating at DC, and with tx_final driving the dividers the Newton iteration never settled.
 The same deck without the nine ser4 and cdiv4 converged in 13 s, but the regenerative latches of the tree still made the full operating point take more than 10 minutes.
 Every lane deck now starts from zero with both supplies ramping up in 0.5 ns (``uic``), so no operating point is solved, and each divider's master gets a 20 mV imbalance so a noiseless start does not rest on its symmetric state.
-ser4 and cdiv4 were also redrawn as static flops, so every node is driven at DC.
+A static redraw of ser4 and cdiv4 (clocked-inverter flops with keepers, 122 and 46 transistors) was tried and dropped.
+The lane's operating point still failed with a single static ser4 whose inputs sat at 0, and the cmos bench then gave 32 errors at ss_hot.
 
 **Bias did not start within the simulation.**
 With a 0.5 ns supply ramp the first bias cell sat at vgn 0.07 V after 15 ns, because its start-up resistor charged 10.8 pF of decoupling and 21 pF of tail gates.
@@ -128,3 +129,23 @@ vgn and vcas settle within 1% in 2.5 ns at tt and 4 ns at the slowest corner, an
 **Duty code read from an unsettled detector.**
 From a power-up the detector and the self-heating of the driver pair need about 20 ns, and a 15 ns probe read half the detector gain.
 Each duty probe now runs 25 ns and averages the last 2 ns.
+
+Open problems
+-------------
+
+**Lane data run aborts.**
+The data run stops with "timestep too small" at 16.4 ns at tt and 15.7 ns at ff_cold, with ngspice naming the bench supply of the word buffers.
+The start-up run of the same deck reaches 8 ns without trouble, so the abort comes after the first words are launched.
+The cause is not found yet.
+
+**clk312 starts late at the slow corners.**
+At ss_hot and ss_cold the first clk312 rise comes at 6.4 to 6.5 ns after the supply ramp, so its first period ends after the 8 ns start-up check.
+
+**Driver bench crash at ss_cold.**
+ngspice exits with a heap fault (signal 6) after the driver bench's operating points at ss_cold, and the other three corners run.
+
+**Devices over their limits.**
+The device-limit bench reads every node after 6 ns of powered, clocked operation.
+The driver's lv tails, tap DAC and keeper see 1.4 to 1.6 V and its idle followers Vce 1.6 to 1.7 V.
+Stacked nodes of the TSPC flops in ser4 and cdiv4 are pushed 0.1 to 0.2 V beyond the 1.2 V rails by clock coupling, which puts 1.32 to 1.43 V across some devices.
+At ff_cold some stage-1 and divider pairs reach Vbc 0.33 V.

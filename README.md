@@ -20,12 +20,35 @@ A second comparator samples the pad once per word for a vertical margin scan.
 
 ## Status
 
-The whole lane runs on transistors at the typical corner: every block of `cells/` as hand-written SPICE on the kit's devices, pads, a 25 mm coupled channel with two switching aggressor pairs, and a 45/55 clock.
-The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet, and every row that waits on them is listed in `signoff/pending`.
+Every block of `cells/` exists as hand-written SPICE on the kit's devices, and the lane deck joins them with pads, a 25 mm coupled channel, two switching aggressor pairs and a 45/55 clock.
+The lane does not carry a PRBS yet.
+It powers up, finds its duty and tap codes and starts clk312, but the data run aborts in ngspice at 16.4 ns at tt ("timestep too small"), so no bit has been compared, and at ss_hot and ss_cold clk312 misses the 8 ns start-up check.
+The device-limit check finds devices over their limits at every corner, mostly in the driver and in the TSPC flops.
+The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
+Every unmet row and unbuilt part is listed in `signoff/pending` with its reason.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/hoaser.toml` inside `.ci/run` on a clean clone, on the schematic (no layout is extracted).
+The CI run took 41 minutes of wall time on 8 cores (222 CPU minutes).
+
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| prbs_tt, prbs | PRBS7 errors over 127 bits | 0 | not measured | not measured | not measured | not measured |
+| pad_swing | driver swing, tap off (mVppd) | >= 480 | 632.7 | 573.8 | bench crashed | 695.3 |
+| deemph_range | largest de-emphasis (dB) | >= 6 | 7.04 | 7.01 | bench crashed | 7.07 |
+| deemph_step | largest step up to 6 dB (dB) | <= 1 | 0.49 | 0.48 | bench crashed | 0.49 |
+| comp_offset | trimmed offset, 20 mismatch samples at tt (mV) | <= 8 | 0.075 to 1.275 | 0.075 | 0.075 | 0.075 |
+| comp_shift | offset moved from vdd to the operating common mode (mV) | within 1.5 | 0 | 0.15 | -0.15 | 0 |
+| detector_ripple | 5 GHz ripple at the detector (mV) | <= 1 | 0.51 | 0.35 | 0.36 | 0.77 |
+| strobe_once | ck5 pulses per enable | 1 | 1 | 1 | 1 | 1 |
+| div2_speed | divider locks at 7 GHz | pass | pass | pass | pass | pass |
+| limits | devices over a limit | 0 | 36 | 14 | 38 | 182 |
+| limits_hot | the same at 2.625 V and 105 C | 0 | | | | 73 |
+
+The lane's own codes at tt are tap 5 (from the channel's pulse response) and duty -25 (from the transistor detector).
+The comparator offsets at ss_hot, ss_cold and ff_cold are nominal runs without mismatch.
+The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 
 ## Tools
 
