@@ -180,6 +180,12 @@ PROBES = ["flp", "fln", "txp", "txn", "clk312", "xlane.ck1g25_p", "xlane.ck1g25_
          ["xlane.s_p", "xlane.s_n"]
 
 
+def transient(wave, title, options, step, stop, largest):
+    """Power-up transient from zero that writes the probed waveforms."""
+    return [f".options {options}", ".save " + " ".join(wave), f".tran {step} {stop:.4e} 0 {largest} uic",
+            ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
+
+
 def lane_deck(corner, channel, codes, lanes, launch_times, stop, title):
     wave = [f"v({name})" for name in PROBES] + ["i(vdd)", "i(vlv)"]
     lines = [f"hoaser lane {title} at {corner.name}"]
@@ -193,10 +199,7 @@ def lane_deck(corner, channel, codes, lanes, launch_times, stop, title):
     lines += aggressors(corner, int(stop / UI) + 2, 1e-9)
     lines += far_ends()
     lines += initial_conditions(corner, "\n".join(lines))
-    lines += [".options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5",
-              ".save " + " ".join(wave),
-              f".tran 1p {stop:.4e} 0 2p uic",
-              ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
+    lines += transient(wave, title, "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5", "1p", stop, "2p")
     return "\n".join(lines) + "\n", wave
 
 
@@ -244,10 +247,7 @@ def duty_deck(corner, channel, codes, title):
               "ra1p a1p vdd 50", "ra1n a1n vdd 50", "ra2p a2p vdd 50", "ra2n a2n vdd 50"]
     lines += far_ends()
     lines += initial_conditions(corner, "\n".join(lines))
-    lines += [".options method=gear reltol=1e-3",
-              ".save " + " ".join(wave),
-              f".tran 2p {DETECTOR_SETTLE:.4e} 0 4p uic",
-              ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
+    lines += transient(wave, title, "method=gear reltol=1e-3", "2p", DETECTOR_SETTLE, "4p")
     return "\n".join(lines) + "\n", wave
 
 
