@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had the requirements and the plan and nothing else.
 Each finding below comes with the case that breaks the plan, the change made to the plan, and the run that shows it.
 Findings P1 to P3 come from a second reading of the plan and were worked through on the circuits as built.
-A row whose run does not exist yet points at its entry in ``signoff/pending``.
+A row whose run does not exist yet points at its entry in ``signoff/pending``, and a row whose run exists but does not pass yet (``limits``, ``limits_hot``, ``sample_phase``) is listed there too, with its figures.
 
 .. list-table::
    :header-rows: 1

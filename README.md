@@ -30,7 +30,7 @@ Every unmet row and unbuilt part is listed in `signoff/pending` with its reason.
 ## Results
 
 All figures come from one run of `signoff run signoff/hoaser.toml` inside `.ci/run` on a clean clone, on the schematic (no layout is extracted).
-The CI run took 41 minutes of wall time on 8 cores (222 CPU minutes).
+The CI run took 41 minutes of wall time on 8 cores (222 CPU minutes), above the 30 minutes aimed at, most of it in the four lane runs.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
