@@ -19,7 +19,8 @@ gnd        0 V      common ground and substrate
 Both supplies move 5% with the corner (2.375 to 2.625 V and 1.14 to 1.26 V), and the temperature runs from -40 to 105 C.
 
 Every CML signal between blocks is a differential pair ``NAME_p``/``NAME_n`` at collector level.
-The high level is vdd and the low level is vdd - 0.3 V (600 mVppd differential).
+The high level is vdd and the low level is at most 0.3 V below it.
+The tree swings about 280 mV, and tx_final's ck5, dmain and dtap and the strobe swing 230 to 250 mV, because upper pairs with their bases at collector level see the swing as Vbc.
 A block that needs a lower level for a gated pair makes it with its own emitter followers.
 CMOS signals swing from gnd to vdd_lv.
 Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
