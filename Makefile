@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 
-.PHONY: all setup channel test lane driver comp plots signoff clean
+.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
 
 all: channel test
 
@@ -15,16 +15,19 @@ build/channel/channel.spice: hoaser/channel.py
 	mkdir -p build/channel
 	$(PYTHON) -m hoaser.channel $@
 
-test: channel
+test: setup channel
 	$(PYTHON) -m pytest -q tests
 
-lane driver comp:
+lane: setup channel
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+driver comp bias detector strobe div2 tree final cmos limits: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:
 	$(PYTHON) -m hoaser.channel --plot doc/channel.png
 
-signoff:
+signoff: channel
 	signoff run $(CONFIG)
 
 clean:
