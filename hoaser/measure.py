@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from hoaser import netlist
+
 PS = 1e-12
 
 
@@ -290,18 +292,7 @@ def spice_number(text):
 
 
 def _statements(netlist_text):
-    lines = []
-    for raw in netlist_text.splitlines():
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation with nothing to continue: '{raw}'")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
+    return netlist.statements(netlist_text)
 
 
 def _device_area(name, model, parameters):

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 KIT_DEVICES = {"npn13g2": ("c", "b", "e", "bn"),
@@ -18,7 +19,7 @@ def statements(text):
     """Netlist lines with continuations joined, comments dropped, lower case."""
     joined = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].strip().lower()
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip().lower()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
@@ -27,7 +28,7 @@ def statements(text):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
-    return joined
+    return [re.sub(r"\s*=\s*", "=", line) for line in joined]
 
 
 def subcircuits(lines):
