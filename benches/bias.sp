@@ -18,20 +18,33 @@ xmcasc tcasc vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 vunit dunit 0 0.45
 xmunit dunit vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 
+* tree load resistor at its own swing below vdd, on a supply of its own
+vrtop rtop 0 {vdd}
+vrload rload 0 {vdd-0.25}
+xrload rtop rload 0 rppd w=1u l=3.6u
+
 .control
 tran 1n 2u
 let iunit = -i(vunit)*1e6
 let ivdd = -i(vsup)*1e3
 let ivddlv = -i(vsuplv)*1e3
+let rload = 0.25/i(vrload)
 meas tran vgn_v find v(vgn) at=2u
 meas tran vcas_v find v(vcas) at=2u
 meas tran unit_ua find iunit at=2u
+meas tran load_ohm find rload at=2u
 meas tran i_vdd_ma find ivdd at=2u
 meas tran i_vdd_lv_ma find ivddlv at=2u
 meas tran cascode_tail_v find v(tcasc) at=2u
 meas tran ok_time when v(bias_ok)=0.6 rise=1
 meas tran ok_level find v(bias_ok) at=2u
 meas tran lv_level find v(vdd_lv) at=2u
+* 250 uA through the tree load at tt
+let ir_target_mv = 248.7
+let ir_mv = unit_ua*load_ohm*1e-3
+let ir_error_pct = (ir_mv/ir_target_mv - 1)*100
+echo "ir_mv = $&ir_mv"
+echo "ir_error_pct = $&ir_error_pct"
 let bias_ok_ns = ok_time*1e9
 let bias_ok = ok_level/lv_level
 echo "bias_ok_ns = $&bias_ok_ns"
@@ -48,6 +61,8 @@ let q = v(xdut.x1) - 0
 let vce = max(vce, q[final])
 let q = v(xdut.z) - v(xdut.y)
 let vce = max(vce, q[final])
+let q = v(xdut.b1) - v(xdut.e)
+let vce = max(vce, q[final])
 let q = v(xdut.g2) - v(xdut.r)
 let vce = max(vce, q[final])
 let q = v(xdut.cf) - v(vgn)
@@ -61,6 +76,8 @@ let vce = max(vce, q[final])
 let q = v(xdut.y) - v(xdut.x1)
 let vbc = q[final]
 let q = v(xdut.x) - v(xdut.z)
+let vbc = max(vbc, q[final])
+let q = v(xdut.y) - v(xdut.b1)
 let vbc = max(vbc, q[final])
 let q = v(xdut.g2) - v(xdut.cf)
 let vbc = max(vbc, q[final])
@@ -109,6 +126,9 @@ let ok_low = v(bias_ok) lt 0.6
 let ok_settle_ns = vecmax(ok_low*time)*1e9
 meas tran ok_first when v(bias_ok)=0.6 rise=1
 let ok_glitch_ns = ok_settle_ns - ok_first*1e9
+* bias_ok must not rise while vgn is still more than 5% short
+let vgn_short = v(vgn) lt 0.95*vgn_end
+let ok_early_ns = vecmax(vgn_short*time)*1e9 - ok_first*1e9
 let powerup_vgn_mv = abs(vgn_end - $vgn_slow)*1e3
 let powerup_vcas_mv = abs(vcas_end - $vcas_slow)*1e3
 let kick_v = v(xdut.kick)[last]
@@ -116,6 +136,7 @@ let inject_off_v = v(vdd)[last] - v(xdut.s)[last]
 echo "settle_ns = $&settle_ns"
 echo "ok_settle_ns = $&ok_settle_ns"
 echo "ok_glitch_ns = $&ok_glitch_ns"
+echo "ok_early_ns = $&ok_early_ns"
 echo "powerup_vgn_mv = $&powerup_vgn_mv"
 echo "powerup_vcas_mv = $&powerup_vcas_mv"
 echo "kick_v = $&kick_v"

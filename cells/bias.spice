@@ -1,15 +1,22 @@
 .subckt bias vgn vcas bias_ok vdd vdd_lv gnd
 
-* vbe over r core
-* nx=2 at 70 uA keeps vbe, and with it x, low enough for the mirror at ss_cold
+* vbe and delta-vbe core
+* nx=2 at 125 uA keeps vbe, and with it x, low enough for the mirror at ss_cold
 xq1 x1 y gnd gnd npn13G2 Nx=2
 * a diode, not a resistor, keeps q1 under 1.6 v: a resistor saturates q1 at high
 * current and gives the loop a second, high-current state
 xq1d x x x1 gnd npn13G2 Nx=2
 * nx=2 at 250 uA, same reason as q1
 xq2 z x y gnd npn13G2 Nx=2
-* 3k: vbe over it is the 250 uA reference that tracks rppd
-xr1 y gnd gnd rppd w=1u l=11.5u
+* 4.8k: vbe over it is the part of the unit current that falls with temperature
+xr1 y gnd gnd rppd w=1u l=18.2u
+* ten times the density of q1, so about 77 mV of delta vbe falls over r2; its rise
+* with temperature cancels the fall of vbe over r1 and i r holds from -40 to 105 c
+xqb b1 y e gnd npn13G2 Nx=10 m=2
+* drops a vbe so qb stays under 1.6 v
+xqbd z z b1 gnd npn13G2 Nx=2
+* 0.83k sets the ptat share at about a third of the z current
+xr2 e gnd gnd rppd w=1u l=2.93u
 * 40k start-up for slow supplies, the loop has a state with no current
 xrs vdd x gnd rppd w=0.5u l=80u
 * 0.15 pF dominant pole on x, more slows the power-up past 3 ns
@@ -26,7 +33,7 @@ xmup s z vdd vdd sg13_lv_pmos w=6u l=0.13u
 xcs s gnd cap_cmim w=6u l=6u
 * 11 um fills the vcas decoupling in about a nanosecond; 8 or 14 um lands vcas
 * far enough from its value to miss the power-up time at tt
-xmv vcas s vdd vdd sg13_lv_pmos w=11u l=0.13u
+xmv vcas s vdd vdd sg13_lv_pmos w=13u l=0.13u
 * npn between z and the lv pull-down, which could not stand 1.9 v
 xqk z vdd_lv m gnd npn13G2 Nx=2
 * a weak pull on z, so the mirror outputs overshoot little
