@@ -26,12 +26,14 @@ xrload rtop rload 0 rppd w=1u l=3.6u
 .control
 tran 1n 2u
 let iunit = -i(vunit)*1e6
+let itail = -i(vload)*1e6/400
 let ivdd = -i(vsup)*1e3
 let ivddlv = -i(vsuplv)*1e3
 let rload = 0.25/i(vrload)
 meas tran vgn_v find v(vgn) at=2u
 meas tran vcas_v find v(vcas) at=2u
 meas tran unit_ua find iunit at=2u
+meas tran tail_ua find itail at=2u
 meas tran load_ohm find rload at=2u
 meas tran i_vdd_ma find ivdd at=2u
 meas tran i_vdd_lv_ma find ivddlv at=2u
@@ -39,9 +41,10 @@ meas tran cascode_tail_v find v(tcasc) at=2u
 meas tran ok_time when v(bias_ok)=0.6 rise=1
 meas tran ok_level find v(bias_ok) at=2u
 meas tran lv_level find v(vdd_lv) at=2u
-* 250 uA through the tree load at tt
+* the mean of the 400 lane tails, whose own mismatch averages out, through the tree
+* load; 250 uA at tt is the target
 let ir_target_mv = 248.7
-let ir_mv = unit_ua*load_ohm*1e-3
+let ir_mv = tail_ua*load_ohm*1e-3
 let ir_error_pct = (ir_mv/ir_target_mv - 1)*100
 echo "ir_mv = $&ir_mv"
 echo "ir_error_pct = $&ir_error_pct"
@@ -69,7 +72,7 @@ let q = v(xdut.cf) - v(vgn)
 let vce = max(vce, q[final])
 let q = v(vdd) - v(xdut.cf)
 let vce = max(vce, q[final])
-let q = v(vcas) - v(xdut.t)
+let q = v(vcas)
 let vce = max(vce, q[final])
 let q = v(xdut.z) - v(xdut.m)
 let vce = max(vce, q[final])
@@ -83,6 +86,8 @@ let q = v(xdut.g2) - v(xdut.cf)
 let vbc = max(vbc, q[final])
 let q = v(vdd_lv) - v(xdut.z)
 let vbc = max(vbc, q[final])
+let q = v(xdut.b) - v(vcas)
+let vbc = max(vbc, q[final])
 let q = v(vdd) - v(xdut.z)
 let lv = q[final]
 let q = v(vdd) - v(xdut.x)
@@ -91,15 +96,17 @@ let q = v(vdd) - v(xdut.g2)
 let lv = max(lv, q[final])
 let q = v(vdd) - v(xdut.g3)
 let lv = max(lv, q[final])
-let q = v(vdd) - v(vcas)
-let lv = max(lv, q[final])
 let q = v(xdut.s) - v(xdut.x)
 let lv = max(lv, q[final])
 let q = v(xdut.s) - v(xdut.z)
 let lv = max(lv, q[final])
+let q = v(xdut.s) - v(xdut.g3)
+let lv = max(lv, q[final])
 let q = v(xdut.r)
 let lv = max(lv, q[final])
 let q = v(xdut.m)
+let lv = max(lv, q[final])
+let q = v(xdut.b)
 let lv = max(lv, q[final])
 let q = v(vgn)
 let lv = max(lv, q[final])

@@ -1,8 +1,10 @@
 .subckt bias vgn vcas bias_ok vdd vdd_lv gnd
 
 * vbe and delta-vbe core
-* nx=2 at 125 uA keeps vbe, and with it x, low enough for the mirror at ss_cold
-xq1 x1 y gnd gnd npn13G2 Nx=2
+* nx=2 at 125 uA keeps vbe, and with it x, low enough for the mirror at ss_cold.
+* Two separate devices average the kit's vbe mismatch, which does not shrink with nx.
+xq1a x1 y gnd gnd npn13G2 Nx=1
+xq1b x1 y gnd gnd npn13G2 Nx=1
 * a diode, not a resistor, keeps q1 under 1.6 v: a resistor saturates q1 at high
 * current and gives the loop a second, high-current state
 xq1d x x x1 gnd npn13G2 Nx=2
@@ -10,11 +12,15 @@ xq1d x x x1 gnd npn13G2 Nx=2
 xq2 z x y gnd npn13G2 Nx=2
 * 4.8k: vbe over it is the part of the unit current that falls with temperature
 xr1 y gnd gnd rppd w=1u l=18.2u
-* ten times the density of q1, so about 77 mV of delta vbe falls over r2; its rise
-* with temperature cancels the fall of vbe over r1 and i r holds from -40 to 105 c
-xqb b1 y e gnd npn13G2 Nx=10 m=2
+* a tenth of the density of q1, so about 77 mV of delta vbe falls over r2; its rise
+* with temperature cancels the fall of vbe over r1 and i r holds from -40 to 105 c.
+* Four devices for the same reason as q1.
+xqba b1 y e gnd npn13G2 Nx=5
+xqbb b1 y e gnd npn13G2 Nx=5
+xqbc b1 y e gnd npn13G2 Nx=5
+xqbd b1 y e gnd npn13G2 Nx=5
 * drops a vbe so qb stays under 1.6 v
-xqbd z z b1 gnd npn13G2 Nx=2
+xqbk z z b1 gnd npn13G2 Nx=2
 * 0.83k sets the ptat share at about a third of the z current
 xr2 e gnd gnd rppd w=1u l=2.93u
 * 40k start-up for slow supplies, the loop has a state with no current
@@ -31,17 +37,18 @@ xmi x s vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmup s z vdd vdd sg13_lv_pmos w=6u l=0.13u
 * 55 fF holds s low through the supply ramp
 xcs s gnd cap_cmim w=6u l=6u
-* 11 um fills the vcas decoupling in about a nanosecond; 8 or 14 um lands vcas
-* far enough from its value to miss the power-up time at tt
-xmv vcas s vdd vdd sg13_lv_pmos w=13u l=0.13u
+* 13 um fills the vcas decoupling in about a nanosecond. It feeds g3, not vcas,
+* because vdd to vcas reaches 1.43 v at 2.625 v and 105 c.
+xmv g3 s vdd vdd sg13_lv_pmos w=13u l=0.13u
 * npn between z and the lv pull-down, which could not stand 1.9 v
 xqk z vdd_lv m gnd npn13G2 Nx=2
 * a weak pull on z, so the mirror outputs overshoot little
 xmk m kick gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 * 0.1 pF lifts kick with vdd_lv
 xck kick vdd_lv cap_cmim w=8u l=8u
-* ends the z pull once vgn is past a threshold
-xmkd kick vgn gnd gnd sg13_lv_nmos w=2u l=0.13u
+* ends the z pull once vgn is past a threshold; at 2 um the pull outlasted the
+* power-up at ss_cold and vgn overshot
+xmkd kick vgn gnd gnd sg13_lv_nmos w=4u l=0.13u
 
 * pmos mirror from vdd
 * 24 um at 250 uA sits near 0.65 v, so z keeps q2 out of saturation; the short
@@ -49,23 +56,31 @@ xmkd kick vgn gnd gnd sg13_lv_nmos w=2u l=0.13u
 xp1 z z vdd vdd sg13_lv_pmos w=6u l=0.3u m=4
 * half of p1 feeds q1
 xp0 x z vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
-* one unit for the vgn replica, 5.9 um takes out its larger vds
-xp2 g2 z vdd vdd sg13_lv_pmos w=5.9u l=0.3u m=4
-* seven times p1, 1.75 mA halves the resistance of vcas
-xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=28
+* four units for the vgn replica, 5.9 um takes out its larger vds
+xp2 g2 z vdd vdd sg13_lv_pmos w=5.9u l=0.3u m=16
+* 1 mA for the vcas shunt, with room for the cascode base current of the lane
+xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=16
 
 * vgn replica
-* one vbe between p2 and the replica keeps p2 under 1.32 v
-xq4 g2 g2 r gnd npn13G2 Nx=1
-* one unit at the unit current; its larger vds puts the unit at 250 uA at 0.45 v
-xmr r r gnd gnd sg13_lv_nmos w=5u l=0.5u
+* one vbe between p2 and the replica keeps p2 under 1.32 v. The four devices and
+* the four of qf halve the vbe mismatch that vgn copies from r.
+xq4a g2 g2 r gnd npn13G2 Nx=1
+xq4b g2 g2 r gnd npn13G2 Nx=1
+xq4c g2 g2 r gnd npn13G2 Nx=1
+xq4d g2 g2 r gnd npn13G2 Nx=1
+* four units at four times the unit current, for matching; their larger vds puts
+* the unit at 250 uA at 0.45 v
+xmr r r gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 xwr r gnd cparasitic c=5f
 
 * vgn follower
 * a diode-connected vgn against 21 pF of lane gates and decoupling has an 8 ns
 * time constant; the follower makes it a 30 ohm node with 0.6 ns
-* nx=4 at 1 mA, same density as q4
-xqf cf g2 vgn gnd npn13G2 Nx=4
+* nx=1 at 250 uA each, same density as q4
+xqfa cf g2 vgn gnd npn13G2 Nx=1
+xqfb cf g2 vgn gnd npn13G2 Nx=1
+xqfc cf g2 vgn gnd npn13G2 Nx=1
+xqfd cf g2 vgn gnd npn13G2 Nx=1
 * one vbe keeps qf under 1.6 v and still lets it source many mA at power-up
 xqc vdd vdd cf gnd npn13G2 Nx=4
 * four units at four times the unit current set the follower current
@@ -75,12 +90,16 @@ xcgn1 vgn gnd cap_cmim w=60u l=60u
 xcgn2 vgn gnd cap_cmim w=60u l=60u
 
 * vcas
-* 0.4 v drop keeps p3 well under 1.32 v at ff_cold
-xrd g3 vcas gnd rppd w=4u l=3u
-* nx=4 at 1.75 mA is the density of a cascode over one unit
-xq5 vcas vcas t gnd npn13G2 Nx=4
-* about 0.45 v at 1.75 mA, which the tail under a cascode then sees
-xrt t gnd gnd rppd w=4u l=3.4u
+* 0.2 v drop keeps p3 under 1.32 v at 2.625 v and 105 c
+xrd g3 vcas gnd rppd w=2u l=1.3u
+* q5 shunts what p3 brings beyond the rcb current, so vcas is a low-impedance node
+* one vbe plus the rcb drop above ground. A diode with an emitter resistor left a
+* 1 ns time constant on the decoupling.
+xq5 vcas b gnd gnd npn13G2 Nx=2
+* 1.7k: 0.45 v at the unit current, which the tail under a cascode then sees
+xrcb vcas b gnd rppd w=1u l=5.9u
+* one unit on the replica node, which settles well before vgn
+xma b r gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 3.7 pF
 xcas vcas gnd cap_cmim w=50u l=50u
 
