@@ -133,9 +133,9 @@ let ok_low = v(bias_ok) lt 0.6
 let ok_settle_ns = vecmax(ok_low*time)*1e9
 meas tran ok_first when v(bias_ok)=0.6 rise=1
 let ok_glitch_ns = ok_settle_ns - ok_first*1e9
-* bias_ok must not rise while vgn is still more than 5% short
+* bias_ok must rise only after vgn is within 5% for good
 let vgn_short = v(vgn) lt 0.95*vgn_end
-let ok_early_ns = vecmax(vgn_short*time)*1e9 - ok_first*1e9
+let ok_after_vgn_ns = ok_first*1e9 - vecmax(vgn_short*time)*1e9
 let powerup_vgn_mv = abs(vgn_end - $vgn_slow)*1e3
 let powerup_vcas_mv = abs(vcas_end - $vcas_slow)*1e3
 let kick_v = v(xdut.kick)[last]
@@ -143,7 +143,7 @@ let inject_off_v = v(vdd)[last] - v(xdut.s)[last]
 echo "settle_ns = $&settle_ns"
 echo "ok_settle_ns = $&ok_settle_ns"
 echo "ok_glitch_ns = $&ok_glitch_ns"
-echo "ok_early_ns = $&ok_early_ns"
+echo "ok_after_vgn_ns = $&ok_after_vgn_ns"
 echo "powerup_vgn_mv = $&powerup_vgn_mv"
 echo "powerup_vcas_mv = $&powerup_vcas_mv"
 echo "kick_v = $&kick_v"
