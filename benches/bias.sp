@@ -18,10 +18,26 @@ xmcasc tcasc vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 vunit dunit 0 0.45
 xmunit dunit vgn 0 0 sg13_lv_nmos w=5u l=0.5u
 
-* tree load resistor at its own swing below vdd, on a supply of its own
+* 16 tree load resistors in parallel at their swing below vdd, on a supply of their
+* own; as with the 400 tails, the mean takes out each load's own mismatch
 vrtop rtop 0 {vdd}
 vrload rload 0 {vdd-0.25}
-xrload rtop rload 0 rppd w=1u l=3.6u
+xrload1 rtop rload 0 rppd w=1u l=3.6u
+xrload2 rtop rload 0 rppd w=1u l=3.6u
+xrload3 rtop rload 0 rppd w=1u l=3.6u
+xrload4 rtop rload 0 rppd w=1u l=3.6u
+xrload5 rtop rload 0 rppd w=1u l=3.6u
+xrload6 rtop rload 0 rppd w=1u l=3.6u
+xrload7 rtop rload 0 rppd w=1u l=3.6u
+xrload8 rtop rload 0 rppd w=1u l=3.6u
+xrload9 rtop rload 0 rppd w=1u l=3.6u
+xrload10 rtop rload 0 rppd w=1u l=3.6u
+xrload11 rtop rload 0 rppd w=1u l=3.6u
+xrload12 rtop rload 0 rppd w=1u l=3.6u
+xrload13 rtop rload 0 rppd w=1u l=3.6u
+xrload14 rtop rload 0 rppd w=1u l=3.6u
+xrload15 rtop rload 0 rppd w=1u l=3.6u
+xrload16 rtop rload 0 rppd w=1u l=3.6u
 
 .control
 tran 1n 2u
@@ -29,7 +45,7 @@ let iunit = -i(vunit)*1e6
 let itail = -i(vload)*1e6/400
 let ivdd = -i(vsup)*1e3
 let ivddlv = -i(vsuplv)*1e3
-let rload = 0.25/i(vrload)
+let rload = 16*0.25/i(vrload)
 meas tran vgn_v find v(vgn) at=2u
 meas tran vcas_v find v(vcas) at=2u
 meas tran unit_ua find iunit at=2u
@@ -41,8 +57,7 @@ meas tran cascode_tail_v find v(tcasc) at=2u
 meas tran ok_time when v(bias_ok)=0.6 rise=1
 meas tran ok_level find v(bias_ok) at=2u
 meas tran lv_level find v(vdd_lv) at=2u
-* the mean of the 400 lane tails, whose own mismatch averages out, through the tree
-* load; 250 uA at tt is the target
+* the mean lane tail through the mean tree load, against 250 uA through it at tt
 let ir_target_mv = 248.7
 let ir_mv = tail_ua*load_ohm*1e-3
 let ir_error_pct = (ir_mv/ir_target_mv - 1)*100

@@ -1,28 +1,38 @@
 .subckt bias vgn vcas bias_ok vdd vdd_lv gnd
 
 * vbe and delta-vbe core
-* nx=2 at 125 uA keeps vbe, and with it x, low enough for the mirror at ss_cold.
-* Two separate devices average the kit's vbe mismatch, which does not shrink with nx.
+* nx=4 at 125 uA keeps vbe, and with it x, low enough for the mirror at ss_cold.
+* Four separate devices average the kit's vbe mismatch, which is drawn once for
+* each device whatever its nx.
 xq1a x1 y gnd gnd npn13G2 Nx=1
 xq1b x1 y gnd gnd npn13G2 Nx=1
+xq1c x1 y gnd gnd npn13G2 Nx=1
+xq1d x1 y gnd gnd npn13G2 Nx=1
 * a diode, not a resistor, keeps q1 under 1.6 v: a resistor saturates q1 at high
 * current and gives the loop a second, high-current state
-xq1d x x x1 gnd npn13G2 Nx=2
+xq1k x x x1 gnd npn13G2 Nx=2
 * nx=2 at 250 uA, same reason as q1
 xq2 z x y gnd npn13G2 Nx=2
-* 4.8k: vbe over it is the part of the unit current that falls with temperature
-xr1 y gnd gnd rppd w=1u l=18.2u
-* a tenth of the density of q1, so about 77 mV of delta vbe falls over r2; its rise
+* 4k: vbe over it is the part of the unit current that falls with temperature
+xr1 y gnd gnd rppd w=1u l=15.1u
+* a tenth of the density of q1, so about 70 mV of delta vbe falls over r2; its rise
 * with temperature cancels the fall of vbe over r1 and i r holds from -40 to 105 c.
-* Four devices for the same reason as q1.
+* Eight devices for the same reason as q1.
 xqba b1 y e gnd npn13G2 Nx=5
 xqbb b1 y e gnd npn13G2 Nx=5
 xqbc b1 y e gnd npn13G2 Nx=5
 xqbd b1 y e gnd npn13G2 Nx=5
+xqbe b1 y e gnd npn13G2 Nx=5
+xqbf b1 y e gnd npn13G2 Nx=5
+xqbg b1 y e gnd npn13G2 Nx=5
+xqbh b1 y e gnd npn13G2 Nx=5
 * drops a vbe so qb stays under 1.6 v
 xqbk z z b1 gnd npn13G2 Nx=2
-* 0.83k sets the ptat share at about a third of the z current
-xr2 e gnd gnd rppd w=1u l=2.93u
+* 0.56k sets the ptat share
+xr2 e gnd gnd rppd w=1u l=1.895u
+* 30k from vdd: the current it feeds into y comes off the z current, as much as
+* the mirror outputs gain with vdd through their output conductance
+xrc vdd y gnd rppd w=0.5u l=57.6u
 * 40k start-up for slow supplies, the loop has a state with no current
 xrs vdd x gnd rppd w=0.5u l=80u
 * 0.15 pF dominant pole on x, more slows the power-up past 3 ns
@@ -58,16 +68,20 @@ xp1 z z vdd vdd sg13_lv_pmos w=6u l=0.3u m=4
 xp0 x z vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
 * four units for the vgn replica, 5.9 um takes out its larger vds
 xp2 g2 z vdd vdd sg13_lv_pmos w=5.9u l=0.3u m=16
-* 1 mA for the vcas shunt, with room for the cascode base current of the lane
-xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=16
+* 1.25 mA for the vcas shunt, with room for the cascode base current of the lane
+xp3 g3 z vdd vdd sg13_lv_pmos w=6u l=0.3u m=20
 
 * vgn replica
-* one vbe between p2 and the replica keeps p2 under 1.32 v. The four devices and
-* the four of qf halve the vbe mismatch that vgn copies from r.
+* one vbe between p2 and the replica keeps p2 under 1.32 v. Eight devices here and
+* eight in qf cut the vbe mismatch that vgn copies from r.
 xq4a g2 g2 r gnd npn13G2 Nx=1
 xq4b g2 g2 r gnd npn13G2 Nx=1
 xq4c g2 g2 r gnd npn13G2 Nx=1
 xq4d g2 g2 r gnd npn13G2 Nx=1
+xq4e g2 g2 r gnd npn13G2 Nx=1
+xq4f g2 g2 r gnd npn13G2 Nx=1
+xq4g g2 g2 r gnd npn13G2 Nx=1
+xq4h g2 g2 r gnd npn13G2 Nx=1
 * four units at four times the unit current, for matching; their larger vds puts
 * the unit at 250 uA at 0.45 v
 xmr r r gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
@@ -76,11 +90,15 @@ xwr r gnd cparasitic c=5f
 * vgn follower
 * a diode-connected vgn against 21 pF of lane gates and decoupling has an 8 ns
 * time constant; the follower makes it a 30 ohm node with 0.6 ns
-* nx=1 at 250 uA each, same density as q4
+* nx=1 at 125 uA each, same density as q4
 xqfa cf g2 vgn gnd npn13G2 Nx=1
 xqfb cf g2 vgn gnd npn13G2 Nx=1
 xqfc cf g2 vgn gnd npn13G2 Nx=1
 xqfd cf g2 vgn gnd npn13G2 Nx=1
+xqfe cf g2 vgn gnd npn13G2 Nx=1
+xqff cf g2 vgn gnd npn13G2 Nx=1
+xqfg cf g2 vgn gnd npn13G2 Nx=1
+xqfh cf g2 vgn gnd npn13G2 Nx=1
 * one vbe keeps qf under 1.6 v and still lets it source many mA at power-up
 xqc vdd vdd cf gnd npn13G2 Nx=4
 * four units at four times the unit current set the follower current
@@ -96,9 +114,9 @@ xrd g3 vcas gnd rppd w=2u l=1.3u
 * one vbe plus the rcb drop above ground. A diode with an emitter resistor left a
 * 1 ns time constant on the decoupling.
 xq5 vcas b gnd gnd npn13G2 Nx=2
-* 1.7k: 0.45 v at the unit current, which the tail under a cascode then sees
-xrcb vcas b gnd rppd w=1u l=5.9u
-* one unit on the replica node, which settles well before vgn
+* 1.5k: about 0.45 v at the current of ma, which the tail under a cascode then sees
+xrcb vcas b gnd rppd w=1u l=5.7u
+* one unit on the replica node r, which settles well before vgn
 xma b r gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 3.7 pF
 xcas vcas gnd cap_cmim w=50u l=50u
