@@ -122,8 +122,9 @@ xma b r gnd gnd sg13_lv_nmos w=5u l=0.5u
 xcas vcas gnd cap_cmim w=50u l=50u
 
 * bias_ok
-* a fifth of a unit outruns the pull-up once vgn is near its value
-xmok k vgn gnd gnd sg13_lv_nmos w=1u l=0.5u
+* 0.7 um, a seventh of a unit, outruns the pull-up only once vgn is within 5% of
+* its value; 1 um let bias_ok rise early at 105 c and low supply
+xmok k vgn gnd gnd sg13_lv_nmos w=0.7u l=0.5u
 * weak pull-up, a few uA
 xpok k gnd vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=4u
 * 55 fF carries k up with vdd_lv, so bias_ok stays low through the ramp
