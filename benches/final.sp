@@ -1,15 +1,14 @@
-tx_final clock buffer, duty dac and retiming into cml_driver
+tx_final duty dac, retiming and drive into cml_driver
 .param dcode=0
 .param ucode={dcode + 64*(dcode < 0)}
 .param d0={ucode - 2*floor(ucode/2)} d1={floor(ucode/2) - 2*floor(ucode/4)} d2={floor(ucode/4) - 2*floor(ucode/8)}
 .param d3={floor(ucode/8) - 2*floor(ucode/16)} d4={floor(ucode/16) - 2*floor(ucode/32)} d5={floor(ucode/32)}
 .param pattern=0
 
-* 5 GHz sine, 50 ohm a side, 0.6 V peak differential open circuit (0.3 V peak at the pins),
-* common mode vdd - 0.3 V open circuit, and a differential offset for 45/55
-.param duty_in=0.45 amplitude=0.6
-.param offset={amplitude*sin(3.14159265*(duty_in - 0.5))}
-.param swing=0.3
+* the lane's clock source: ck5in_p is high for 55% of each period
+.param duty_in=0.55 amplitude=0.6
+.param ck_amp={amplitude/2} ck_off={amplitude*sin(3.14159265*(duty_in - 0.5))/2} ck_cm={vdd - 0.3}
+.param swing=0.28
 
 * The operating point stalls on the bistable latches, so it starts from set latch states,
 * a shunt on every node and a larger gmin.
@@ -21,32 +20,30 @@ vdd_final vdd_final 0 {vdd}
 vdd_driver vdd_driver 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
 
-* bench bias, stands in for the bias cell
-* 250 uA at tt, scaled with 1/R of rppd as the bias cell scales it
-vsense sense 0 1
-xr_sense sense 0 0 rppd w=2u l=20u
-bunit vdd vgn i = -250u * 2633 * i(vsense)
-xm_unit vgn vgn 0 0 sg13_lv_nmos w=5u l=0.5u
-ivbe vdd vbe 250u
-xq_vbe vbe vbe 0 0 npn13G2 Nx=1
-vcas vcas vbe 0.45
+xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 
-* clock source
-vclock_p clock_source_p 0 sin({vdd - 0.3 + offset/2} {amplitude/2} 5g)
-vclock_n clock_source_n 0 sin({vdd - 0.3 - offset/2} {-amplitude/2} 5g)
-rclock_p clock_source_p ck5in_p 50
-rclock_n clock_source_n ck5in_n 50
+* clock
+vckp ckp_src 0 sin({ck_cm + ck_off} {ck_amp} 5g 0 0 0)
+vckn ckn_src 0 sin({ck_cm - ck_off} {ck_amp} 5g 0 0 180)
+rckp ckp_src ck5in_p 50
+rckn ckn_src ck5in_n 50
 
-* a and b, cml through 50 ohm: a = 1 and b = 0, or the patterns below
-* the patterns change 150 ps after each 200 ps period starts, half a period from the capturing rise
+* a and b from stage 2's output muxes, both mux inputs on one latch-level source
+* a = 1 and b = 0, or the patterns below, which change 150 ps into each 200 ps period
 va_p a_source_p 0 pwl(0 {vdd} 550p {vdd} 570p {vdd - swing*pattern} 750p {vdd - swing*pattern} 770p {vdd} 950p {vdd} 970p {vdd - swing*pattern} 1550p {vdd - swing*pattern} 1570p {vdd} 1950p {vdd} 1970p {vdd - swing*pattern} 2150p {vdd - swing*pattern} 2170p {vdd} 2750p {vdd} 2770p {vdd - swing*pattern} 3150p {vdd - swing*pattern} 3170p {vdd})
 va_n a_source_n 0 pwl(0 {vdd - swing} 550p {vdd - swing} 570p {vdd - swing + swing*pattern} 750p {vdd - swing + swing*pattern} 770p {vdd - swing} 950p {vdd - swing} 970p {vdd - swing + swing*pattern} 1550p {vdd - swing + swing*pattern} 1570p {vdd - swing} 1950p {vdd - swing} 1970p {vdd - swing + swing*pattern} 2150p {vdd - swing + swing*pattern} 2170p {vdd - swing} 2750p {vdd - swing} 2770p {vdd - swing + swing*pattern} 3150p {vdd - swing + swing*pattern} 3170p {vdd - swing})
 vb_p b_source_p 0 pwl(0 {vdd - swing} 350p {vdd - swing} 370p {vdd - swing + swing*pattern} 950p {vdd - swing + swing*pattern} 970p {vdd - swing} 1350p {vdd - swing} 1370p {vdd - swing + swing*pattern} 1550p {vdd - swing + swing*pattern} 1570p {vdd - swing} 1750p {vdd - swing} 1770p {vdd - swing + swing*pattern} 1950p {vdd - swing + swing*pattern} 1970p {vdd - swing} 2550p {vdd - swing} 2570p {vdd - swing + swing*pattern} 2950p {vdd - swing + swing*pattern} 2970p {vdd - swing} 3150p {vdd - swing} 3170p {vdd - swing + swing*pattern})
 vb_n b_source_n 0 pwl(0 {vdd} 350p {vdd} 370p {vdd - swing*pattern} 950p {vdd - swing*pattern} 970p {vdd} 1350p {vdd} 1370p {vdd - swing*pattern} 1550p {vdd - swing*pattern} 1570p {vdd} 1750p {vdd} 1770p {vdd - swing*pattern} 1950p {vdd - swing*pattern} 1970p {vdd} 2550p {vdd} 2570p {vdd - swing*pattern} 2950p {vdd - swing*pattern} 2970p {vdd} 3150p {vdd} 3170p {vdd - swing*pattern})
-ra_p a_source_p a_p 50
-ra_n a_source_n a_n 50
-rb_p b_source_p b_p 50
-rb_n b_source_n b_n 50
+ra_p a_source_p a_in_p 50
+ra_n a_source_n a_in_n 50
+rb_p b_source_p b_in_p 50
+rb_n b_source_n b_in_n 50
+xstage_a a_in_p a_in_n a_in_p a_in_n ck2g5_p ck2g5_n a_p a_n vgn vdd 0 ecl_mux
+xstage_b b_in_p b_in_n b_in_p b_in_n ck2g5_p ck2g5_n b_p b_n vgn vdd 0 ecl_mux
+xc_a_p a_p 0 cparasitic c=15f
+xc_a_n a_n 0 cparasitic c=15f
+xc_b_p b_p 0 cparasitic c=15f
+xc_b_n b_n 0 cparasitic c=15f
 
 * duty code
 vduty0 duty0 0 {vdd_lv*d0}
@@ -58,17 +55,29 @@ vduty5 duty5 0 {vdd_lv*d5}
 
 xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd_final vdd_lv 0 tx_final
 
-* first divider and two strobes on ck5
-cck5_p ck5_p 0 40f
-cck5_n ck5_n 0 40f
+* ck5 loads: the first divider, and the clock followers that open each strobe cell
+* The strobe latches themselves are left out because their held states stall the operating point.
+xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2
+xq_strobe0_p vdd ck5_p strobe0_p 0 npn13G2 Nx=1
+xq_strobe0_n vdd ck5_n strobe0_n 0 npn13G2 Nx=1
+xr_strobe0_p strobe0_p 0 0 rppd w=0.5u l=28u
+xr_strobe0_n strobe0_n 0 0 rppd w=0.5u l=28u
+xc_strobe0_p strobe0_p 0 cparasitic c=15f
+xc_strobe0_n strobe0_n 0 cparasitic c=15f
+xq_strobe1_p vdd ck5_p strobe1_p 0 npn13G2 Nx=1
+xq_strobe1_n vdd ck5_n strobe1_n 0 npn13G2 Nx=1
+xr_strobe1_p strobe1_p 0 0 rppd w=0.5u l=28u
+xr_strobe1_n strobe1_n 0 0 rppd w=0.5u l=28u
+xc_strobe1_p strobe1_p 0 cparasitic c=15f
+xc_strobe1_n strobe1_n 0 cparasitic c=15f
 
-* driver, tap off, into 100 ohm with 200 fF a side at the far end
-xdriver dmain_p dmain_n dtap_p dtap_n 0 0 0 0 0 txp txn vgn vcas vdd_driver vdd_lv 0 cml_driver
+* driver, tap off, into the far-end termination and the duty detector
+vtap tap_off 0 0
+xdriver dmain_p dmain_n dtap_p dtap_n tap_off tap_off tap_off tap_off tap_off txp txn vgn vcas vdd_driver vdd_lv 0 cml_driver
 rfar_p txp far_centre 50
 rfar_n txn far_centre 50
 cfar_centre far_centre 0 10p
-cfar_p txp 0 200f
-cfar_n txn 0 200f
+xdet txp txn det_p det_n 0 duty_det
 
 * latch states for the operating point
 .ic v(xfinal.a_master_p)={vdd} v(xfinal.a_master_n)={vdd - 0.23}
@@ -80,155 +89,191 @@ cfar_n txn 0 200f
 .ic v(xfinal.b_late_p)={vdd} v(xfinal.b_late_n)={vdd - 0.23}
 * dmain and dtap start balanced, so the driver pairs start near their switching temperature
 * (the self-heating time constant of the output pair is about 7 ns, longer than the run)
-.ic v(dmain_p)={vdd - swing/2} v(dmain_n)={vdd - swing/2} v(dtap_p)={vdd - swing/2} v(dtap_n)={vdd - swing/2}
+.ic v(dmain_p)={vdd - 0.115} v(dmain_n)={vdd - 0.115} v(dtap_p)={vdd - 0.115} v(dtap_n)={vdd - 0.115}
 
 .control
 set noaskquit
 
-* runs: duty codes 0, 16, -16, 31, -32, then the best code and its neighbours (100 to 102), then the data patterns (200)
-* results are kept in shell variables because each run opens a new plot
+* Even bits are those that the main mux takes from a, while ck5_p is low. A positive duty code
+* lengthens the high phase of ck5_p and with it the odd bits, so even minus odd falls as the code rises.
+
+* runs: 0, both ends and -1 (the sign bit's carry), then a walk from the interpolated zero
+* until even minus odd changes sign between neighbouring codes, then the data patterns
 set vbc = -10
 set vce = -10
 set lv = -10
 set tail = 10
-set best = 0
-set residual = 1000
-foreach run 0 16 -16 31 -32 100 101 102 200
-  if $run lt 100
-    set code = $run
-  else
-    let x = $best + $run - 101
-    set code = "$&x"
-  end
-  if $run lt 200
-    alterparam dcode = $code
-    alterparam pattern = 0
-    reset
-    tran 2p 2.4n
+set step = 0
+set failed = 0
+set searching = 1
+set walked = 0
+set index = 0
+set code = 0
+while $searching = 1
+  alterparam dcode = $code
+  alterparam pattern = 0
+  reset
+  tran 2p 2.4n
 
-    * even minus odd bit width at the pad over four periods
-    let d = v(txp) - v(txn)
-    meas tran rise1 when d=0 rise=1 td=1.2n
-    meas tran rise2 when d=0 rise=2 td=1.2n
-    meas tran rise3 when d=0 rise=3 td=1.2n
-    meas tran rise4 when d=0 rise=4 td=1.2n
-    meas tran rise5 when d=0 rise=5 td=1.2n
-    meas tran fall1 when d=0 fall=1 td=1.2n
-    meas tran fall2 when d=0 fall=2 td=1.2n
-    meas tran fall3 when d=0 fall=3 td=1.2n
-    meas tran fall4 when d=0 fall=4 td=1.2n
-    meas tran fall5 when d=0 fall=5 td=1.2n
-    if fall1 lt rise1
-      let next1 = fall2
-      let next2 = fall3
-      let next3 = fall4
-      let next4 = fall5
+  * even minus odd bit width over four periods, at dmain and at the pad
+  let main = v(dmain_p) - v(dmain_n)
+  meas tran rise1 when main=0 rise=1 td=1.2n
+  meas tran rise2 when main=0 rise=2 td=1.2n
+  meas tran rise3 when main=0 rise=3 td=1.2n
+  meas tran rise4 when main=0 rise=4 td=1.2n
+  meas tran rise5 when main=0 rise=5 td=1.2n
+  meas tran fall1 when main=0 fall=1 td=1.2n
+  meas tran fall2 when main=0 fall=2 td=1.2n
+  meas tran fall3 when main=0 fall=3 td=1.2n
+  meas tran fall4 when main=0 fall=4 td=1.2n
+  meas tran fall5 when main=0 fall=5 td=1.2n
+  if fall1 lt rise1
+    let next1 = fall2
+    let next2 = fall3
+    let next3 = fall4
+    let next4 = fall5
+  else
+    let next1 = fall1
+    let next2 = fall2
+    let next3 = fall3
+    let next4 = fall4
+  end
+  let eo = 1e12*(2*(next1 + next2 + next3 + next4) - rise1 - 2*(rise2 + rise3 + rise4) - rise5)/4
+
+  let pad = v(txp) - v(txn)
+  meas tran pad_rise1 when pad=0 rise=1 td=1.3n
+  meas tran pad_rise2 when pad=0 rise=2 td=1.3n
+  meas tran pad_rise3 when pad=0 rise=3 td=1.3n
+  meas tran pad_rise4 when pad=0 rise=4 td=1.3n
+  meas tran pad_rise5 when pad=0 rise=5 td=1.3n
+  meas tran pad_fall1 when pad=0 fall=1 td=1.3n
+  meas tran pad_fall2 when pad=0 fall=2 td=1.3n
+  meas tran pad_fall3 when pad=0 fall=3 td=1.3n
+  meas tran pad_fall4 when pad=0 fall=4 td=1.3n
+  meas tran pad_fall5 when pad=0 fall=5 td=1.3n
+  if pad_fall1 lt pad_rise1
+    let next1 = pad_fall2
+    let next2 = pad_fall3
+    let next3 = pad_fall4
+    let next4 = pad_fall5
+  else
+    let next1 = pad_fall1
+    let next2 = pad_fall2
+    let next3 = pad_fall3
+    let next4 = pad_fall4
+  end
+  let eo_pad = 1e12*(2*(next1 + next2 + next3 + next4) - pad_rise1 - 2*(pad_rise2 + pad_rise3 + pad_rise4) - pad_rise5)/4
+
+  * what the detector settles to: the pad's mean over whole periods
+  let start = pad_rise1
+  let stop = pad_rise5
+  meas tran pad_mean avg pad from=$&start to=$&stop
+  let x = 1e3*pad_mean
+  echo "duty code $code even minus odd $&eo ps, at the pad $&eo_pad ps, pad mean $&x mV"
+
+  if $index = 0
+    set raw = "$&eo"
+    set raw_pad = "$&eo_pad"
+    meas tran current_final avg i(vdd_final) from=1.2n to=2.2n
+    meas tran current_driver avg i(vdd_driver) from=1.2n to=2.2n
+    let x = -1000*current_final
+    set i_final = "$&x"
+    let x = -1000*current_driver
+    set i_driver = "$&x"
+    set code = 31
+  end
+  if $index = 1
+    set top = "$&eo"
+    set top_pad = "$&eo_pad"
+    let x = pad_mean
+    set top_mean = "$&x"
+    set code = -32
+  end
+  if $index = 2
+    set bottom = "$&eo"
+    set bottom_pad = "$&eo_pad"
+    let x = pad_mean
+    set bottom_mean = "$&x"
+    set code = -1
+  end
+  if $index = 3
+    let x = abs(eo - ($raw))
+    set step = "$&x"
+
+    * zero of even minus odd between code 0 and the end on the other side of it
+    if ($raw)*($bottom) le 0
+      let zero = -32*($raw)/(($raw) - ($bottom))
     else
-      let next1 = fall1
-      let next2 = fall2
-      let next3 = fall3
-      let next4 = fall4
-    end
-    let eo = 1e12*(2*(next1 + next2 + next3 + next4) - rise1 - 2*(rise2 + rise3 + rise4) - rise5)/4
-    echo "duty code $code even minus odd $&eo ps"
-    if $run = 0
-      set raw = "$&eo"
-      meas tran current_final avg i(vdd_final) from=1.2n to=2.2n
-      meas tran current_driver avg i(vdd_driver) from=1.2n to=2.2n
-      let x = -1000*current_final
-      set i_final = "$&x"
-      let x = -1000*current_driver
-      set i_driver = "$&x"
-    end
-    if $run = 16
-      set plus = "$&eo"
-    end
-    if $run = -16
-      let gain = ($plus - eo)/32
-      set gain = "$&gain"
-      let x = floor(-$raw/gain + 0.5)
-      let x = min(x, 31)
-      let x = max(x, -32)
-      set best = "$&x"
-    end
-    if $run = 31
-      set top = "$&eo"
-    end
-    if $run = -32
-      set bottom = "$&eo"
-    end
-    if $run gt 99
-      if abs(eo) lt $residual
-        let x = abs(eo)
-        set residual = "$&x"
-        set chosen = $code
+      if ($raw)*($top) le 0
+        let zero = 31*($raw)/(($raw) - ($top))
+      else
+        let gain = (($top) - ($bottom))/63
+        let zero = 0 - ($raw)/gain
+        set failed = 1
+        set searching = 0
+        echo "error: even minus odd keeps one sign over the whole duty code range"
       end
     end
-  else
-    alterparam dcode = 0
-    alterparam pattern = 1
-    reset
-    tran 2p 3.4n
-
-    * sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
-    let main = v(dmain_p) - v(dmain_n)
-    let late = v(dtap_p) - v(dtap_n)
-    meas tran edge when main=0 cross=1 td=1n
-    let main_bits = vector(16)
-    let late_bits = vector(16)
-    let n = 0
-    while n lt 16
-      let t = edge + 50p + n*100p
-      meas tran sample find main at=$&t
-      let main_bits[n] = sample gt 0
-      meas tran sample find late at=$&t
-      let late_bits[n] = sample gt 0
-      let n = n + 1
-    end
-
-    * expected stream a0 b0 a1 b1 ..., searched over the latency
-    compose a_bits values 1 1 0 1 0 0 0 1 1 0 1 1 1 0 0 1
-    compose b_bits values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 1
-    let expected = vector(32)
-    let k = 0
-    while k lt 16
-      let expected[2*k] = a_bits[k]
-      let expected[2*k + 1] = b_bits[k]
-      let k = k + 1
-    end
-    let fewest = 100
-    let latency = 0
-    let shift = 0
-    while shift lt 17
-      let wrong = 0
-      let n = 0
-      while n lt 16
-        let wrong = wrong + abs(main_bits[n] - expected[n + shift])
-        let n = n + 1
-      end
-      if wrong lt fewest
-        let fewest = wrong
-        let latency = shift
-      end
-      let shift = shift + 1
-    end
-
-    * dtap must be dmain one unit interval late
-    let n = 1
-    while n lt 16
-      let fewest = fewest + abs(late_bits[n] - main_bits[n - 1])
-      let n = n + 1
-    end
-    set order = "$&fewest"
-    let x = vecmax(v(dmain_p))
-    set main_high = "$&x"
-    let x = vecmin(v(dmain_p))
-    set main_low = "$&x"
-    let x = vecmax(v(xdriver.pre_mp))
-    set base_high = "$&x"
-    let x = vecmin(v(xdriver.pre_mp))
-    set base_low = "$&x"
+    set zero = "$&zero"
+    let x = floor($zero + 0.5)
+    set code = "$&x"
+    set previous = 1000
   end
+  if $index gt 3
+    if $previous lt 1000
+      let x = abs(eo - ($previous))
+      let x = max(x, $step)
+      set step = "$&x"
+      if ($previous)*eo le 0
+        set searching = 0
+        if abs(eo) lt abs(($previous))
+          let x = abs(eo)
+          set residual = "$&x"
+          set chosen = $code
+          set chosen_pad = "$&eo_pad"
+          let x = pad_mean
+          set chosen_mean = "$&x"
+        else
+          set residual = $previous_abs
+          set chosen = $previous_code
+          set chosen_pad = $previous_pad
+          set chosen_mean = $previous_mean
+        end
+      end
+    end
+    set previous = "$&eo"
+    let x = abs(eo)
+    set previous_abs = "$&x"
+    set previous_code = $code
+    set previous_pad = "$&eo_pad"
+    let x = pad_mean
+    set previous_mean = "$&x"
+
+    * walk toward the zero, the way the range ends say the code moves even minus odd
+    if $searching = 1
+      let x = $code + (($top) lt ($bottom))*(2*(eo gt 0) - 1) - (($top) gt ($bottom))*(2*(eo gt 0) - 1)
+      set code = "$&x"
+      let walked = $walked + 1
+      set walked = "$&walked"
+      if $walked gt 6
+        set failed = 1
+        set searching = 0
+        echo "error: no sign change of even minus odd within six codes of the interpolated zero"
+      end
+      if $code gt 31
+        set failed = 1
+        set searching = 0
+        echo "error: the zero of even minus odd lies above code 31"
+      end
+      if $code lt -32
+        set failed = 1
+        set searching = 0
+        echo "error: the zero of even minus odd lies below code -32"
+      end
+    end
+  end
+  let index = $index + 1
+  set index = "$&index"
 
   * tx_final npn base-collector and collector-emitter
   let bc = v(ck5in_p) - v(xfinal.first_n)
@@ -241,10 +286,10 @@ foreach run 0 16 -16 31 -32 100 101 102 200
   let ce = max(ce, v(ck5_p) - v(xfinal.buffer))
   let bc = max(bc, v(vcas) - v(xfinal.buffer))
   let ce = max(ce, v(xfinal.buffer) - v(xfinal.buffer_tail))
-  let bc = max(bc, v(ck5_p) - v(vdd))
-  let ce = max(ce, v(vdd) - v(xfinal.clock_p))
-  let bc = max(bc, v(ck5_n) - v(vdd))
-  let ce = max(ce, v(vdd) - v(xfinal.clock_n))
+  let bc = max(bc, v(ck5_p) - v(vdd_final))
+  let ce = max(ce, v(vdd_final) - v(xfinal.clock_p))
+  let bc = max(bc, v(ck5_n) - v(vdd_final))
+  let ce = max(ce, v(vdd_final) - v(xfinal.clock_n))
   let bc = max(bc, v(a_p) - v(xfinal.a_master_n))
   let ce = max(ce, v(xfinal.a_master_n) - v(xfinal.a_master_data))
   let bc = max(bc, v(a_n) - v(xfinal.a_master_p))
@@ -364,7 +409,7 @@ foreach run 0 16 -16 31 -32 100 101 102 200
 
   * tx_final lv devices, sources and bulks at gnd or vdd_lv
   let x = vecmax(v(vdd_lv))
-  foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n
+  foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail dac_mirror vdac gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n
     let y = vecmax(v(xfinal.$node))
     let x = max(x, y)
   end
@@ -379,25 +424,104 @@ foreach run 0 16 -16 31 -32 100 101 102 200
   end
 end
 
+* data patterns, to check the retiming order
+alterparam dcode = 0
+alterparam pattern = 1
+reset
+tran 2p 3.4n
+
+* sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
+let main = v(dmain_p) - v(dmain_n)
+let late = v(dtap_p) - v(dtap_n)
+meas tran edge when main=0 cross=1 td=1n
+let main_bits = vector(16)
+let late_bits = vector(16)
+let n = 0
+while n lt 16
+  let t = edge + 50p + n*100p
+  meas tran sample find main at=$&t
+  let main_bits[n] = sample gt 0
+  meas tran sample find late at=$&t
+  let late_bits[n] = sample gt 0
+  let n = n + 1
+end
+
+* expected stream a0 b0 a1 b1 ..., searched over the latency
+compose a_bits values 1 1 0 1 0 0 0 1 1 0 1 1 1 0 0 1
+compose b_bits values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 1
+let expected = vector(32)
+let k = 0
+while k lt 16
+  let expected[2*k] = a_bits[k]
+  let expected[2*k + 1] = b_bits[k]
+  let k = k + 1
+end
+let fewest = 100
+let shift = 0
+while shift lt 17
+  let wrong = 0
+  let n = 0
+  while n lt 16
+    let wrong = wrong + abs(main_bits[n] - expected[n + shift])
+    let n = n + 1
+  end
+  if wrong lt fewest
+    let fewest = wrong
+  end
+  let shift = shift + 1
+end
+
+* dtap must be dmain one unit interval late
+let n = 1
+while n lt 16
+  let fewest = fewest + abs(late_bits[n] - main_bits[n - 1])
+  let n = n + 1
+end
+let order_errors = fewest
+
+let dmain_high_v = vecmax(v(dmain_p))
+let dmain_low_v = vecmin(v(dmain_p))
+let dtap_high_v = vecmax(v(dtap_p))
+let dtap_low_v = vecmin(v(dtap_p))
+let driver_base_high_v = vecmax(v(xdriver.pre_mp))
+let driver_base_low_v = vecmin(v(xdriver.pre_mp))
+let pad = v(txp) - v(txn)
+meas tran pad_high max pad from=1.5n to=3.4n
+meas tran pad_low min pad from=1.5n to=3.4n
+let pad_swing_mvppd = 1e3*(pad_high - pad_low)
+print order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
+
+* figures of the duty dac
+let duty_ps_per_code = abs(($bottom) - ($top))/63
+let duty_sign = (($top) gt ($bottom)) - (($top) lt ($bottom))
+let duty_reach_high_ps = ($raw) - ($top)
+let duty_reach_low_ps = ($bottom) - ($raw)
+let duty_step_ps = max($step, duty_ps_per_code)
+let duty_zero_code = $zero
 let even_odd_raw_ps = $raw
-let duty_ps_per_code = $gain
-let duty_range_high_ps = $top - $raw
-let duty_range_low_ps = $bottom - $raw
-let duty_code = $chosen
-let even_odd_ps = $residual
-let order_errors = $order
+let even_odd_raw_pad_ps = $raw_pad
+print even_odd_raw_ps even_odd_raw_pad_ps duty_ps_per_code duty_sign duty_reach_high_ps duty_reach_low_ps duty_step_ps duty_zero_code
+
+* The corrected figures are printed only when the walk found a sign change inside the code range,
+* so a zero off the range leaves them missing and the run fails.
+if $failed = 0
+  let duty_code = $chosen
+  let even_odd_ps = $residual
+  let even_odd_pad_ps = $chosen_pad
+
+  * pad even minus odd left where the detector reads zero, from the pad mean's slope over the range
+  let mean_per_ps = (($bottom_mean) - ($top_mean))/(($bottom_pad) - ($top_pad))
+  let detector_error_ps = ($chosen_pad) - ($chosen_mean)/mean_per_ps
+  let detector_mv_per_ps = 1e3*mean_per_ps
+  print duty_code even_odd_ps even_odd_pad_ps detector_error_ps detector_mv_per_ps
+end
+
 let i_final_ma = $i_final
 let i_driver_ma = $i_driver
-let dmain_high_v = $main_high
-let dmain_low_v = $main_low
-let driver_base_high_v = $base_high
-let driver_base_low_v = $base_low
 let vbc_max_v = $vbc
 let vce_max_v = $vce
 let lv_max_v = $lv
 let tail_min_v = $tail
-print even_odd_raw_ps duty_ps_per_code duty_range_high_ps duty_range_low_ps duty_code even_odd_ps order_errors
-print i_final_ma i_driver_ma dmain_high_v dmain_low_v driver_base_high_v driver_base_low_v
-print vbc_max_v vce_max_v lv_max_v tail_min_v
+print i_final_ma i_driver_ma vbc_max_v vce_max_v lv_max_v tail_min_v
 .endc
 .end

@@ -30,136 +30,151 @@ xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
 xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * matches xm_in_p
-xr_first_p vdd first_p gnd rppd w=4u l=2.2u
-* 160 ohm, unity gain around the crossing
-xr_first_n vdd first_n gnd rppd w=4u l=2.2u
+xr_first_p vdd first_p gnd rppd w=4u l=1.8u
+* 134 ohm; at the top duty code the input pair then stays under 0.3 V of vbc
+xr_first_n vdd first_n gnd rppd w=4u l=1.8u
 * matches xr_first_p
+
+* duty dac reference
+* The dac units get their own gate voltage from a diode of the same units, fed a fixed share
+* of one tail unit, so their current tracks the tails at every corner. Units mirrored straight
+* from vgn at another length drifted 13% against the tails over the corners.
+xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
+* one tail unit, 250 uA
+xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=2
+* two to one mirror from vdd_lv
+xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=1
+* 125 uA into the dac diode
+xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=9
+* nine units, about 14 uA a unit
+xc_dac vdac gnd cap_cmim w=10u l=10u
+* 0.15 pF holds vdac against the gate kick of a code change
 
 * duty dac
 * Every bit steers its current between the two first-stage tails by switching the gates,
 * because the tail nodes sit too high for an lv series switch. The sign bit steers the other way,
-* and one extra step on the n side makes code 0 balanced.
-xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=1u l=5u m=1
-* 1 step of about 6.5 uA, about 1 ps of even/odd each
-xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=1u l=5u m=1
+* and one extra unit on the n side makes code 0 balanced.
+xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=2u l=2u m=1
+* one unit a side, 1.6 ps of even/odd a code at tt
+xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=2u l=2u m=1
 * matches the p side
 xp_duty0 duty0_off duty0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty0 duty0_off duty0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty0_p_on vgn duty0 gate_duty0_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty0_p_on vdac duty0 gate_duty0_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty0_p_on vgn duty0_off gate_duty0_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty0_p_on vdac duty0_off gate_duty0_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty0_p_off gate_duty0_p duty0_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty0_n_on vgn duty0_off gate_duty0_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty0_n_on vdac duty0_off gate_duty0_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty0_n_on vgn duty0 gate_duty0_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty0_n_on vdac duty0 gate_duty0_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty0_n_off gate_duty0_n duty0 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty1_p tail_in_p gate_duty1_p gnd gnd sg13_lv_nmos w=1u l=5u m=2
+xm_duty1_p tail_in_p gate_duty1_p gnd gnd sg13_lv_nmos w=2u l=2u m=2
 * 2 steps
-xm_duty1_n tail_in_n gate_duty1_n gnd gnd sg13_lv_nmos w=1u l=5u m=2
+xm_duty1_n tail_in_n gate_duty1_n gnd gnd sg13_lv_nmos w=2u l=2u m=2
 * matches the p side
 xp_duty1 duty1_off duty1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty1 duty1_off duty1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty1_p_on vgn duty1 gate_duty1_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty1_p_on vdac duty1 gate_duty1_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty1_p_on vgn duty1_off gate_duty1_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty1_p_on vdac duty1_off gate_duty1_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty1_p_off gate_duty1_p duty1_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty1_n_on vgn duty1_off gate_duty1_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty1_n_on vdac duty1_off gate_duty1_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty1_n_on vgn duty1 gate_duty1_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty1_n_on vdac duty1 gate_duty1_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty1_n_off gate_duty1_n duty1 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty2_p tail_in_p gate_duty2_p gnd gnd sg13_lv_nmos w=1u l=5u m=4
+xm_duty2_p tail_in_p gate_duty2_p gnd gnd sg13_lv_nmos w=2u l=2u m=4
 * 4 steps
-xm_duty2_n tail_in_n gate_duty2_n gnd gnd sg13_lv_nmos w=1u l=5u m=4
+xm_duty2_n tail_in_n gate_duty2_n gnd gnd sg13_lv_nmos w=2u l=2u m=4
 * matches the p side
 xp_duty2 duty2_off duty2 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty2 duty2_off duty2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty2_p_on vgn duty2 gate_duty2_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty2_p_on vdac duty2 gate_duty2_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty2_p_on vgn duty2_off gate_duty2_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty2_p_on vdac duty2_off gate_duty2_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty2_p_off gate_duty2_p duty2_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty2_n_on vgn duty2_off gate_duty2_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty2_n_on vdac duty2_off gate_duty2_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty2_n_on vgn duty2 gate_duty2_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty2_n_on vdac duty2 gate_duty2_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty2_n_off gate_duty2_n duty2 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty3_p tail_in_p gate_duty3_p gnd gnd sg13_lv_nmos w=1u l=5u m=8
+xm_duty3_p tail_in_p gate_duty3_p gnd gnd sg13_lv_nmos w=2u l=2u m=8
 * 8 steps
-xm_duty3_n tail_in_n gate_duty3_n gnd gnd sg13_lv_nmos w=1u l=5u m=8
+xm_duty3_n tail_in_n gate_duty3_n gnd gnd sg13_lv_nmos w=2u l=2u m=8
 * matches the p side
 xp_duty3 duty3_off duty3 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty3 duty3_off duty3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty3_p_on vgn duty3 gate_duty3_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty3_p_on vdac duty3 gate_duty3_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty3_p_on vgn duty3_off gate_duty3_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty3_p_on vdac duty3_off gate_duty3_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty3_p_off gate_duty3_p duty3_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty3_n_on vgn duty3_off gate_duty3_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty3_n_on vdac duty3_off gate_duty3_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty3_n_on vgn duty3 gate_duty3_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty3_n_on vdac duty3 gate_duty3_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty3_n_off gate_duty3_n duty3 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty4_p tail_in_p gate_duty4_p gnd gnd sg13_lv_nmos w=1u l=5u m=16
+xm_duty4_p tail_in_p gate_duty4_p gnd gnd sg13_lv_nmos w=2u l=2u m=16
 * 16 steps
-xm_duty4_n tail_in_n gate_duty4_n gnd gnd sg13_lv_nmos w=1u l=5u m=16
+xm_duty4_n tail_in_n gate_duty4_n gnd gnd sg13_lv_nmos w=2u l=2u m=16
 * matches the p side
 xp_duty4 duty4_off duty4 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty4 duty4_off duty4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty4_p_on vgn duty4 gate_duty4_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty4_p_on vdac duty4 gate_duty4_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty4_p_on vgn duty4_off gate_duty4_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty4_p_on vdac duty4_off gate_duty4_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty4_p_off gate_duty4_p duty4_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty4_n_on vgn duty4_off gate_duty4_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty4_n_on vdac duty4_off gate_duty4_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty4_n_on vgn duty4 gate_duty4_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty4_n_on vdac duty4 gate_duty4_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty4_n_off gate_duty4_n duty4 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty5_p tail_in_p gate_duty5_p gnd gnd sg13_lv_nmos w=1u l=5u m=32
+xm_duty5_p tail_in_p gate_duty5_p gnd gnd sg13_lv_nmos w=2u l=2u m=32
 * 32 steps
-xm_duty5_n tail_in_n gate_duty5_n gnd gnd sg13_lv_nmos w=1u l=5u m=32
+xm_duty5_n tail_in_n gate_duty5_n gnd gnd sg13_lv_nmos w=2u l=2u m=32
 * matches the p side
 xp_duty5 duty5_off duty5 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty5 duty5_off duty5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty5_p_on vgn duty5_off gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_p_on vdac duty5_off gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty5_p_on vgn duty5 gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty5_p_on vdac duty5 gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty5_p_off gate_duty5_p duty5 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty5_n_on vgn duty5 gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_n_on vdac duty5 gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u
 * pass gate
-xp_duty5_n_on vgn duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u
-* pmos half passes vgn at ss_cold
+xp_duty5_n_on vdac duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+* pmos half passes vdac at ss_cold
 xn_duty5_n_off gate_duty5_n duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty_balance tail_in_n vgn gnd gnd sg13_lv_nmos w=1u l=5u m=1
+xm_duty_balance tail_in_n vdac gnd gnd sg13_lv_nmos w=2u l=2u m=1
 * one step, centres code 0
 
 * second stage
@@ -209,9 +224,10 @@ xq_a_master_cn a_master_hold clock_p a_master_tail gnd npn13G2 Nx=1
 * matches xq_a_master_cp
 xm_a_master a_master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA; the clock followers keep the node under 0.9 V
-xr_a_master_p vdd a_master_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V at 1 mA; at 0.28 V the edges overshoot past 0.3 V of vbc
-xr_a_master_n vdd a_master_n gnd rppd w=2u l=1.51u
+xr_a_master_p vdd a_master_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V at the 1.2 mA that four units carry at this drain voltage;
+* at 0.28 V the edges overshoot past 0.3 V of vbc
+xr_a_master_n vdd a_master_n gnd rppd w=2u l=1.2u
 * matches xr_a_master_p
 
 * a slave
@@ -229,9 +245,9 @@ xq_a_slave_cn a_slave_hold clock_n a_slave_tail gnd npn13G2 Nx=1
 * matches xq_a_slave_cp
 xm_a_slave a_slave_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_a_slave_p vdd a_slave_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_a_slave_n vdd a_slave_n gnd rppd w=2u l=1.51u
+xr_a_slave_p vdd a_slave_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_a_slave_n vdd a_slave_n gnd rppd w=2u l=1.2u
 * matches xr_a_slave_p
 
 * a for the tap
@@ -249,9 +265,9 @@ xq_a_late_cn a_late_hold clock_p a_late_tail gnd npn13G2 Nx=1
 * matches xq_a_late_cp
 xm_a_late a_late_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_a_late_p vdd a_late_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_a_late_n vdd a_late_n gnd rppd w=2u l=1.51u
+xr_a_late_p vdd a_late_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_a_late_n vdd a_late_n gnd rppd w=2u l=1.2u
 * matches xr_a_late_p
 
 * b: master, slave, master, then half a period later for the tap
@@ -269,9 +285,9 @@ xq_b_master_cn b_master_hold clock_p b_master_tail gnd npn13G2 Nx=1
 * matches xq_b_master_cp
 xm_b_master b_master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_b_master_p vdd b_master_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_b_master_n vdd b_master_n gnd rppd w=2u l=1.51u
+xr_b_master_p vdd b_master_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_b_master_n vdd b_master_n gnd rppd w=2u l=1.2u
 * matches xr_b_master_p
 
 * b slave
@@ -289,9 +305,9 @@ xq_b_slave_cn b_slave_hold clock_n b_slave_tail gnd npn13G2 Nx=1
 * matches xq_b_slave_cp
 xm_b_slave b_slave_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_b_slave_p vdd b_slave_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_b_slave_n vdd b_slave_n gnd rppd w=2u l=1.51u
+xr_b_slave_p vdd b_slave_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_b_slave_n vdd b_slave_n gnd rppd w=2u l=1.2u
 * matches xr_b_slave_p
 
 * b second master
@@ -309,9 +325,9 @@ xq_b_retimed_cn b_retimed_hold clock_p b_retimed_tail gnd npn13G2 Nx=1
 * matches xq_b_retimed_cp
 xm_b_retimed b_retimed_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_b_retimed_p vdd b_retimed_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_b_retimed_n vdd b_retimed_n gnd rppd w=2u l=1.51u
+xr_b_retimed_p vdd b_retimed_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_b_retimed_n vdd b_retimed_n gnd rppd w=2u l=1.2u
 * matches xr_b_retimed_p
 
 * b for the tap
@@ -329,9 +345,9 @@ xq_b_late_cn b_late_hold clock_n b_late_tail gnd npn13G2 Nx=1
 * matches xq_b_late_cp
 xm_b_late b_late_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_b_late_p vdd b_late_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V
-xr_b_late_n vdd b_late_n gnd rppd w=2u l=1.51u
+xr_b_late_p vdd b_late_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V
+xr_b_late_n vdd b_late_n gnd rppd w=2u l=1.2u
 * matches xr_b_late_p
 
 * main mux: a while the clock is low, then b
@@ -349,9 +365,9 @@ xq_main_cb main_b clock_p main_tail gnd npn13G2 Nx=1
 * matches xq_main_ca
 xm_main main_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=6
 * six units, 1.5 mA
-xr_main_p vdd dmain_p gnd rppd w=2u l=0.92u
-* 153 ohm, 0.23 V at 1.5 mA
-xr_main_n vdd dmain_n gnd rppd w=2u l=0.92u
+xr_main_p vdd dmain_p gnd rppd w=2u l=0.7u
+* 127 ohm, 0.23 V at the 1.8 mA that six units carry
+xr_main_n vdd dmain_n gnd rppd w=2u l=0.7u
 * matches xr_main_p
 
 * post-cursor mux: the same bits one unit interval later
@@ -369,9 +385,9 @@ xq_post_cb post_b clock_n post_tail gnd npn13G2 Nx=1
 * matches xq_post_ca
 xm_post post_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_post_p vdd dtap_p gnd rppd w=2u l=1.51u
-* 230 ohm, 0.23 V at 1 mA
-xr_post_n vdd dtap_n gnd rppd w=2u l=1.51u
+xr_post_p vdd dtap_p gnd rppd w=2u l=1.2u
+* 190 ohm, 0.23 V at 1.2 mA
+xr_post_n vdd dtap_n gnd rppd w=2u l=1.2u
 * matches xr_post_p
 
 * wire loads
