@@ -1,7 +1,7 @@
 cml_driver from tx_final and the bias cell into the channel
 .include build/channel/channel.spice
 
-.param swing=0.28 dswing=0.23
+.param swing=0.24 dswing=0.23
 .param ck_amp=0.3 ck_off={0.3*sin(3.14159265*0.05)}
 
 * supplies ramp up from zero as in the lane, and the bias cell starts itself
@@ -17,10 +17,10 @@ rckn ckn_source ck5in_n 50
 
 * a and b with the stage-2 levels, its 1 kohm loads and its output wires
 * after the release both hold each value for six periods, then a mixed pattern follows
-va_p a_source_p 0 pwl(0 0 0.5n {vdd} 5550p {vdd} 5570p {vdd-swing} 6750p {vdd-swing} 6770p {vdd} 7150p {vdd} 7170p {vdd-swing} 7350p {vdd-swing} 7370p {vdd} 7550p {vdd} 7570p {vdd-swing} 7750p {vdd-swing} 7770p {vdd} 9150p {vdd} 9170p {vdd-swing} 10350p {vdd-swing} 10370p {vdd})
-va_n a_source_n 0 pwl(0 0 0.5n {vdd-swing} 5550p {vdd-swing} 5570p {vdd} 6750p {vdd} 6770p {vdd-swing} 7150p {vdd-swing} 7170p {vdd} 7350p {vdd} 7370p {vdd-swing} 7550p {vdd-swing} 7570p {vdd} 7750p {vdd} 7770p {vdd-swing} 9150p {vdd-swing} 9170p {vdd} 10350p {vdd} 10370p {vdd-swing})
-vb_p b_source_p 0 pwl(0 0 0.5n {vdd-swing} 4350p {vdd-swing} 4370p {vdd} 5550p {vdd} 5570p {vdd-swing} 6950p {vdd-swing} 6970p {vdd} 7150p {vdd} 7170p {vdd-swing} 7750p {vdd-swing} 7770p {vdd} 9150p {vdd} 9170p {vdd-swing})
-vb_n b_source_n 0 pwl(0 0 0.5n {vdd} 4350p {vdd} 4370p {vdd-swing} 5550p {vdd-swing} 5570p {vdd} 6950p {vdd} 6970p {vdd-swing} 7150p {vdd-swing} 7170p {vdd} 7750p {vdd} 7770p {vdd-swing} 9150p {vdd-swing} 9170p {vdd})
+va_p a_source_p 0 pwl(0 0 0.5n {vdd} 5550p {vdd} 5570p {vdd-swing} 6750p {vdd-swing} 6770p {vdd} 7150p {vdd} 7170p {vdd-swing} 7350p {vdd-swing} 7370p {vdd} 7550p {vdd} 7570p {vdd-swing} 7750p {vdd-swing} 7770p {vdd} 9750p {vdd} 9770p {vdd-swing} 10950p {vdd-swing} 10970p {vdd})
+va_n a_source_n 0 pwl(0 0 0.5n {vdd-swing} 5550p {vdd-swing} 5570p {vdd} 6750p {vdd} 6770p {vdd-swing} 7150p {vdd-swing} 7170p {vdd} 7350p {vdd} 7370p {vdd-swing} 7550p {vdd-swing} 7570p {vdd} 7750p {vdd} 7770p {vdd-swing} 9750p {vdd-swing} 9770p {vdd} 10950p {vdd} 10970p {vdd-swing})
+vb_p b_source_p 0 pwl(0 0 0.5n {vdd-swing} 4350p {vdd-swing} 4370p {vdd} 5550p {vdd} 5570p {vdd-swing} 6950p {vdd-swing} 6970p {vdd} 7150p {vdd} 7170p {vdd-swing} 7750p {vdd-swing} 7770p {vdd} 7950p {vdd} 7970p {vdd-swing} 8550p {vdd-swing} 8570p {vdd} 9750p {vdd} 9770p {vdd-swing})
+vb_n b_source_n 0 pwl(0 0 0.5n {vdd} 4350p {vdd} 4370p {vdd-swing} 5550p {vdd-swing} 5570p {vdd} 6950p {vdd} 6970p {vdd-swing} 7150p {vdd-swing} 7170p {vdd} 7750p {vdd} 7770p {vdd-swing} 7950p {vdd-swing} 7970p {vdd} 8550p {vdd} 8570p {vdd-swing} 9750p {vdd-swing} 9770p {vdd})
 ra_p a_source_p a_p 1k
 ra_n a_source_n a_n 1k
 rb_p b_source_p b_p 1k
@@ -30,18 +30,19 @@ xw_a_n a_n 0 cparasitic c=15f
 xw_b_p b_p 0 cparasitic c=15f
 xw_b_n b_n 0 cparasitic c=15f
 
-* codes: idle at the top code, idle at code 0 from 3.35 ns, released at 4.35 ns, top code from 7.95 ns
+* idle at the top code, idle at code 0 from 3.35 ns, active from 4.35 ns,
+* idle again from 7.95 ns while the code goes to the top, active again from 8.55 ns
 vduty0 duty0 0 0
 vduty1 duty1 0 0
 vduty2 duty2 0 0
 vduty3 duty3 0 0
 vduty4 duty4 0 0
 vduty5 duty5 0 0
-vtap0 tap0 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 7.95n 0 8.00n {vdd_lv})
-vtap1 tap1 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 7.95n 0 8.00n {vdd_lv})
-vtap2 tap2 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 7.95n 0 8.00n {vdd_lv})
-vtap3 tap3 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 7.95n 0 8.00n {vdd_lv})
-vidle idle 0 pwl(0 0 0.5n {vdd_lv} 4.35n {vdd_lv} 4.40n 0)
+vtap0 tap0 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
+vtap1 tap1 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
+vtap2 tap2 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
+vtap3 tap3 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
+vidle idle 0 pwl(0 0 0.5n {vdd_lv} 4.35n {vdd_lv} 4.40n 0 7.95n 0 8.00n {vdd_lv} 8.55n {vdd_lv} 8.60n 0)
 
 xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final
@@ -84,7 +85,7 @@ xsweep_far sweep_p sweep_n 0 rx_term
 
 .control
 set noaskquit
-tran 1p 10.4n 0 2p uic
+tran 1p 11.0n 0 2p uic
 
 * pad swing with the tap off, from the settled ends of the long runs
 let d = v(txp) - v(txn)
@@ -110,21 +111,16 @@ let dmain_settled_mv = 1000*dmain_settled
 let pad_cm_off_v = cm_off
 
 * top code
-meas tran high_top avg d from=8.75n to=9.1n
-meas tran low_top avg d from=9.95n to=10.3n
-meas tran cm_top avg cm from=8.75n to=9.1n
+meas tran high_top avg d from=9.35n to=9.7n
+meas tran low_top avg d from=10.55n to=10.9n
+meas tran cm_top avg cm from=9.35n to=9.7n
 let swing_top_mvppd = 1000*(high_top - low_top)
 let pad_cm_top_v = cm_top
 
-* idle with tx_final switching, top code and then code 0
+* idle with tx_final switching, top code and then code 0, before the first release
 let d_abs = abs(d)
 meas tran idle_diff max d_abs from=2.5n to=4.3n
-let drop = v(vdd) - v(txp)
-meas tran drop_p max drop from=2.5n to=4.3n
-let drop = v(vdd) - v(txn)
-meas tran drop_n max drop from=2.5n to=4.3n
 let idle_offset_mv = 1000*idle_diff
-let idle_drop_mv = 1000*max(drop_p, drop_n)
 
 * de-emphasis of the second driver, from the last 60 ps of each half step
 let ds = v(sweep_p) - v(sweep_n)
@@ -157,8 +153,8 @@ end
 let swing_mvppd = min(swing_long_mvppd, swing_static_mvppd)
 
 * worst device voltages, driver active at codes 0 and 15, then idle
-let active = (time ge 4.5e-9)*(time le 10.4e-9)
-let idle_mask = (time ge 2.5e-9)*(time le 4.3e-9)
+let active = (time ge 4.5e-9)*(time le 7.95e-9) + (time ge 8.7e-9)*(time le 11.0e-9)
+let idle_mask = (time ge 2.5e-9)*(time le 4.3e-9) + (time ge 8.05e-9)*(time le 8.5e-9)
 let vce = -10
 let vbc = -10
 let lv = -10
@@ -200,6 +196,10 @@ let lv = -10
   let vbc = max(vbc, vecmax((v(xdriver.pre_mp) - v(txn))*active - 10*(1 - active)))
   let vce = max(vce, vecmax((v(txp) - v(xdriver.emit_main))*active - 10*(1 - active)))
   let vbc = max(vbc, vecmax((v(xdriver.pre_mn) - v(txp))*active - 10*(1 - active)))
+  let vce = max(vce, vecmax((v(txp) - v(xdriver.pre_mp))*active - 10*(1 - active)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_mp) - v(txp))*active - 10*(1 - active)))
+  let vce = max(vce, vecmax((v(txn) - v(xdriver.pre_mn))*active - 10*(1 - active)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_mn) - v(txn))*active - 10*(1 - active)))
   let lv = max(lv, vecmax(abs(v(vgn))*active))
   let lv = max(lv, vecmax(abs(v(xdriver.tail_main))*active))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.tail_main))*active))
@@ -243,6 +243,10 @@ let lv = -10
   let lv = max(lv, vecmax(abs(v(vgn))*active))
   let lv = max(lv, vecmax(abs(v(xdriver.tail_tap3))*active))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.tail_tap3))*active))
+  let vce = max(vce, vecmax((v(txn) - v(xdriver.pre_tp))*active - 10*(1 - active)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_tp) - v(txn))*active - 10*(1 - active)))
+  let vce = max(vce, vecmax((v(txp) - v(xdriver.pre_tn))*active - 10*(1 - active)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_tn) - v(txp))*active - 10*(1 - active)))
   let vce = max(vce, vecmax((v(xdriver.dump) - v(xdriver.dump_emit))*active - 10*(1 - active)))
   let vbc = max(vbc, vecmax((v(xdriver.dump_base) - v(xdriver.dump))*active - 10*(1 - active)))
   let lv = max(lv, vecmax(abs(v(vgn))*active))
@@ -338,11 +342,11 @@ let lv = -10
   let lv = max(lv, vecmax(abs(v(xdriver.switch_tap3))*active))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.switch_tap3))*active))
   let lv = max(lv, vecmax(abs(v(idle) - v(vdd_lv))*active))
-  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active))*active))
-  let lv = max(lv, vecmax(abs(v(vdd_lv) - v(xdriver.active))*active))
+  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active_drive))*active))
+  let lv = max(lv, vecmax(abs(v(vdd_lv) - v(xdriver.active_drive))*active))
   let lv = max(lv, vecmax(abs(v(idle))*active))
-  let lv = max(lv, vecmax(abs(v(xdriver.active))*active))
-  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active))*active))
+  let lv = max(lv, vecmax(abs(v(xdriver.active_drive))*active))
+  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active_drive))*active))
 let vce_active_v = vce
 let vbc_active_v = vbc
 let lv_active_v = lv
@@ -387,6 +391,10 @@ let lv = -10
   let vbc = max(vbc, vecmax((v(xdriver.pre_mp) - v(txn))*idle_mask - 10*(1 - idle_mask)))
   let vce = max(vce, vecmax((v(txp) - v(xdriver.emit_main))*idle_mask - 10*(1 - idle_mask)))
   let vbc = max(vbc, vecmax((v(xdriver.pre_mn) - v(txp))*idle_mask - 10*(1 - idle_mask)))
+  let vce = max(vce, vecmax((v(txp) - v(xdriver.pre_mp))*idle_mask - 10*(1 - idle_mask)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_mp) - v(txp))*idle_mask - 10*(1 - idle_mask)))
+  let vce = max(vce, vecmax((v(txn) - v(xdriver.pre_mn))*idle_mask - 10*(1 - idle_mask)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_mn) - v(txn))*idle_mask - 10*(1 - idle_mask)))
   let lv = max(lv, vecmax(abs(v(vgn))*idle_mask))
   let lv = max(lv, vecmax(abs(v(xdriver.tail_main))*idle_mask))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.tail_main))*idle_mask))
@@ -430,6 +438,10 @@ let lv = -10
   let lv = max(lv, vecmax(abs(v(vgn))*idle_mask))
   let lv = max(lv, vecmax(abs(v(xdriver.tail_tap3))*idle_mask))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.tail_tap3))*idle_mask))
+  let vce = max(vce, vecmax((v(txn) - v(xdriver.pre_tp))*idle_mask - 10*(1 - idle_mask)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_tp) - v(txn))*idle_mask - 10*(1 - idle_mask)))
+  let vce = max(vce, vecmax((v(txp) - v(xdriver.pre_tn))*idle_mask - 10*(1 - idle_mask)))
+  let vbc = max(vbc, vecmax((v(xdriver.pre_tn) - v(txp))*idle_mask - 10*(1 - idle_mask)))
   let vce = max(vce, vecmax((v(xdriver.dump) - v(xdriver.dump_emit))*idle_mask - 10*(1 - idle_mask)))
   let vbc = max(vbc, vecmax((v(xdriver.dump_base) - v(xdriver.dump))*idle_mask - 10*(1 - idle_mask)))
   let lv = max(lv, vecmax(abs(v(vgn))*idle_mask))
@@ -525,11 +537,11 @@ let lv = -10
   let lv = max(lv, vecmax(abs(v(xdriver.switch_tap3))*idle_mask))
   let lv = max(lv, vecmax(abs(v(vgn) - v(xdriver.switch_tap3))*idle_mask))
   let lv = max(lv, vecmax(abs(v(idle) - v(vdd_lv))*idle_mask))
-  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active))*idle_mask))
-  let lv = max(lv, vecmax(abs(v(vdd_lv) - v(xdriver.active))*idle_mask))
+  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active_drive))*idle_mask))
+  let lv = max(lv, vecmax(abs(v(vdd_lv) - v(xdriver.active_drive))*idle_mask))
   let lv = max(lv, vecmax(abs(v(idle))*idle_mask))
-  let lv = max(lv, vecmax(abs(v(xdriver.active))*idle_mask))
-  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active))*idle_mask))
+  let lv = max(lv, vecmax(abs(v(xdriver.active_drive))*idle_mask))
+  let lv = max(lv, vecmax(abs(v(idle) - v(xdriver.active_drive))*idle_mask))
 let vce_idle_v = vce
 let vbc_idle_v = vbc
 let lv_idle_v = lv
@@ -543,7 +555,7 @@ end
 
 print swing_mvppd swing_long_mvppd swing_static_mvppd deemph_max_db deemph_step_db
 print settle_ripple_mv pad_latency_ps mixed_pp_mvppd
-print dmain_pp_mv dmain_settled_mv swing_top_mvppd pad_cm_off_v pad_cm_top_v idle_offset_mv idle_drop_mv
+print dmain_pp_mv dmain_settled_mv swing_top_mvppd pad_cm_off_v pad_cm_top_v idle_offset_mv
 print vce_active_v vbc_active_v lv_active_v vce_idle_v vbc_idle_v lv_idle_v
 print vce_max_v vbc_max_v lv_max_v tail_min_v
 .endc

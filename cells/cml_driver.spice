@@ -36,9 +36,9 @@ xq_pre_mn pre_mp follow_mn pre_main gnd npn13G2 Nx=2
 * matches xq_pre_mp
 xm_pre_main pre_main vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=10
 * ten units, 2.5 mA; two vbe below vdd the node stays between 0.45 and 1.2 V
-xr_pre_mp shift_main pre_mp gnd rppd w=4u l=1.47u
-* 112 ohm gives 0.28 V of swing at 2.5 mA
-xr_pre_mn shift_main pre_mn gnd rppd w=4u l=1.47u
+xr_pre_mp shift_main pre_mp gnd rppd w=4u l=0.96u
+* 80 ohm, 0.2 V of swing at 2.5 mA, which keeps the emitter dip at the crossing small
+xr_pre_mn shift_main pre_mn gnd rppd w=4u l=0.96u
 * matches xr_pre_mp
 xr_shift_main vdd shift_main gnd rppd w=4u l=2.81u
 * 200 ohm carries the whole tail and sets the high level to vdd - 0.5 V, for vce margin at ff_cold
@@ -50,27 +50,31 @@ xq_pre_tn pre_tp follow_tn pre_tap gnd npn13G2 Nx=1
 * matches xq_pre_tp
 xm_pre_tap pre_tap vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA
-xr_pre_tp shift_tap pre_tp gnd rppd w=2u l=1.9u
-* 280 ohm gives 0.28 V at 1 mA
-xr_pre_tn shift_tap pre_tn gnd rppd w=2u l=1.9u
+xr_pre_tp shift_tap pre_tp gnd rppd w=2u l=1.27u
+* 200 ohm, 0.2 V at 1 mA
+xr_pre_tn shift_tap pre_tn gnd rppd w=2u l=1.27u
 * matches xr_pre_tp
 xr_shift_tap vdd shift_tap gnd rppd w=2u l=3.58u
 * 500 ohm sets the same high level as the main predriver
 
 * main pair
-xq_main_p txn pre_mp emit_main gnd npn13G2 Nx=6
-* 2 mA a finger at 12 mA, near peak ft
-xq_main_n txp pre_mn emit_main gnd npn13G2 Nx=6
+xq_main_p txn pre_mp emit_main gnd npn13G2 Nx=10
+* 1.2 mA a finger; the lower density lifts the emitter, so vce stays under 1.6 V at ff_cold
+xq_main_n txp pre_mn emit_main gnd npn13G2 Nx=10
 * matches xq_main_p
+xq_neutral_mp txp pre_mp pre_mp gnd npn13G2 Nx=10
+* never conducts; its base-collector capacitance cancels what xq_main_p couples onto the pads
+xq_neutral_mn txn pre_mn pre_mn gnd npn13G2 Nx=10
+* matches xq_neutral_mp
 xr_drop_main emit_main tail_main gnd rppd w=10u l=1.17u
 * 37.5 ohm drops 0.45 V, so the tail stays under 1.32 V while idle and over 0.45 V at ss_cold
 xm_main tail_main vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=48
 * 48 units, 12 mA
 
 * main dump
-xq_dump_main_a vdd dump emit_main gnd npn13G2 Nx=6
+xq_dump_main_a vdd dump emit_main gnd npn13G2 Nx=10
 * twice the main pair, so it takes the tail while idle at a smaller base step
-xq_dump_main_b vdd dump emit_main gnd npn13G2 Nx=6
+xq_dump_main_b vdd dump emit_main gnd npn13G2 Nx=10
 * matches xq_dump_main_a
 
 * post-cursor segments
@@ -99,27 +103,33 @@ xr_drop_tap1 emit_tap1 tail_tap1 gnd rppd w=1u l=2.94u
 xm_tap1 tail_tap1 vgn gnd gnd sg13_lv_nmos w=6u l=0.5u m=2
 * 0.6 mA
 
-xq_tap2_p txp pre_tp emit_tap2 gnd npn13G2 Nx=1
-* 1.2 mA
-xq_tap2_n txn pre_tn emit_tap2 gnd npn13G2 Nx=1
+xq_tap2_p txp pre_tp emit_tap2 gnd npn13G2 Nx=2
+* 1.2 mA, 0.6 mA a finger as in the bit above
+xq_tap2_n txn pre_tn emit_tap2 gnd npn13G2 Nx=2
 * matches xq_tap2_p
-xq_dump_tap2 vdd dump_tap2 emit_tap2 gnd npn13G2 Nx=1
+xq_dump_tap2 vdd dump_tap2 emit_tap2 gnd npn13G2 Nx=2
 * same size as the pair
 xr_drop_tap2 emit_tap2 tail_tap2 gnd rppd w=2u l=2.94u
 * 417 ohm
 xm_tap2 tail_tap2 vgn gnd gnd sg13_lv_nmos w=6u l=0.5u m=4
 * 1.2 mA
 
-xq_tap3_p txp pre_tp emit_tap3 gnd npn13G2 Nx=2
-* 2.4 mA, 1.2 mA a finger
-xq_tap3_n txn pre_tn emit_tap3 gnd npn13G2 Nx=2
+xq_tap3_p txp pre_tp emit_tap3 gnd npn13G2 Nx=4
+* 2.4 mA, 0.6 mA a finger
+xq_tap3_n txn pre_tn emit_tap3 gnd npn13G2 Nx=4
 * matches xq_tap3_p
-xq_dump_tap3 vdd dump_tap3 emit_tap3 gnd npn13G2 Nx=2
+xq_dump_tap3 vdd dump_tap3 emit_tap3 gnd npn13G2 Nx=4
 * same size as the pair
 xr_drop_tap3 emit_tap3 tail_tap3 gnd rppd w=4u l=2.94u
 * 208 ohm
 xm_tap3 tail_tap3 vgn gnd gnd sg13_lv_nmos w=6u l=0.5u m=8
 * 2.4 mA
+
+* tap neutralisation, one device a side for the eight tap fingers
+xq_neutral_tp txn pre_tp pre_tp gnd npn13G2 Nx=8
+* never conducts, as xq_neutral_mp
+xq_neutral_tn txp pre_tn pre_tn gnd npn13G2 Nx=8
+* matches xq_neutral_tp
 
 * dump bases
 * Each dump base hangs from vdd on a resistor. A small sink always runs, and a larger one
@@ -189,10 +199,15 @@ xm_on_tap3 switch_tap3 vgn gnd gnd sg13_lv_nmos w=6u l=0.5u
 * 1.2 units
 
 * idle inverter
-xp_idle active idle vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
-* minimum inverter, static code
-xn_idle active idle gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+xp_idle active_drive idle vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
+* minimum inverter, static input
+xn_idle active_drive idle gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
+xr_active active_drive active gnd rppd w=0.5u l=5.5u
+* 3 kohm and 0.1 pF ramp the sinks over about 0.5 ns. A fast release lets the emitters fall
+* before the pads do, which puts 1.65 V across the pair and dumps at ff_cold.
+xc_active active gnd cap_cmim w=8.2u l=8.2u
+* also absorbs the charge that the series switches inject when a code changes
 
 * pads
 xr_load_p vdd txp gnd rppd w=10u l=1.66u
