@@ -30,7 +30,7 @@ xw_a_n a_n 0 cparasitic c=15f
 xw_b_p b_p 0 cparasitic c=15f
 xw_b_n b_n 0 cparasitic c=15f
 
-* idle at the top code, idle at code 0 from 3.35 ns, active from 4.35 ns,
+* idle at the top code, idle at code 0 from 3.35 ns, active from 3.95 ns,
 * idle again from 7.95 ns while the code goes to the top, active again from 8.55 ns
 vduty0 duty0 0 0
 vduty1 duty1 0 0
@@ -42,7 +42,7 @@ vtap0 tap0 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv}
 vtap1 tap1 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vtap2 tap2 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vtap3 tap3 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
-vidle idle 0 pwl(0 0 0.5n {vdd_lv} 4.35n {vdd_lv} 4.40n 0 7.95n 0 8.00n {vdd_lv} 8.55n {vdd_lv} 8.60n 0)
+vidle idle 0 pwl(0 0 0.5n {vdd_lv} 3.95n {vdd_lv} 4.00n 0 7.95n 0 8.00n {vdd_lv} 8.55n {vdd_lv} 8.60n 0)
 
 xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final
@@ -119,7 +119,7 @@ let pad_cm_top_v = cm_top
 
 * idle with tx_final switching, top code and then code 0, before the first release
 let d_abs = abs(d)
-meas tran idle_diff max d_abs from=2.5n to=4.3n
+meas tran idle_diff max d_abs from=2.5n to=3.9n
 let idle_offset_mv = 1000*idle_diff
 
 * de-emphasis of the second driver, from the last 60 ps of each half step
@@ -153,8 +153,8 @@ end
 let swing_mvppd = min(swing_long_mvppd, swing_static_mvppd)
 
 * worst device voltages, driver active at codes 0 and 15, then idle
-let active = (time ge 4.5e-9)*(time le 7.95e-9) + (time ge 8.7e-9)*(time le 11.0e-9)
-let idle_mask = (time ge 2.5e-9)*(time le 4.3e-9) + (time ge 8.05e-9)*(time le 8.5e-9)
+let active = (time ge 4.1e-9)*(time le 7.95e-9) + (time ge 8.7e-9)*(time le 11.0e-9)
+let idle_mask = (time ge 2.5e-9)*(time le 3.9e-9) + (time ge 8.05e-9)*(time le 8.5e-9)
 let vce = -10
 let vbc = -10
 let lv = -10

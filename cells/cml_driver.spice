@@ -199,12 +199,12 @@ xm_on_tap3 switch_tap3 vgn gnd gnd sg13_lv_nmos w=6u l=0.5u
 * 1.2 units
 
 * idle inverter
-xp_idle active_drive idle vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
-* minimum inverter, static input
-xn_idle active_drive idle gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-* minimum inverter
-xr_active active_drive active gnd rppd w=0.5u l=5.5u
-* 3 kohm and 0.1 pF ramp the sinks over about 0.5 ns. A fast release lets the emitters fall
+xp_idle active_drive idle vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.13u
+* strong enough that the ramp below sets the release time at ss_cold
+xn_idle active_drive idle gnd gnd sg13_lv_nmos w=2u l=0.13u
+* as xp_idle
+xr_active active_drive active gnd rppd w=0.5u l=3.58u
+* 2 kohm and 0.1 pF ramp the sinks over about 0.4 ns. A fast release lets the emitters fall
 * before the pads do, which puts 1.65 V across the pair and dumps at ff_cold.
 xc_active active gnd cap_cmim w=8.2u l=8.2u
 * also absorbs the charge that the series switches inject when a code changes
