@@ -10,8 +10,12 @@ vlv vdd_lv 0 pwl(0 0 0.5n {vdd_lv})
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 
 * 5 GHz sine with the offset for 45/55, 50 ohm a side
-vckp ckp_source 0 sin({vdd-0.3+ck_off} {ck_amp} 5g 0 0 0)
-vckn ckn_source 0 sin({vdd-0.3-ck_off} {ck_amp} 5g 0 0 180)
+* The common mode ramps with the supplies. A sine centred at vdd - 0.3 V from t = 0 forward-biases
+* the clock input pair while vdd is still near zero, and the start fails at ff_wcs_hot_low.
+vckp_common ckp_common 0 pwl(0 0 0.5n {vdd-0.3+ck_off})
+vckn_common ckn_common 0 pwl(0 0 0.5n {vdd-0.3-ck_off})
+vckp ckp_source ckp_common sin(0 {ck_amp} 5g 0 0 0)
+vckn ckn_source ckn_common sin(0 {ck_amp} 5g 0 0 180)
 rckp ckp_source ck5in_p 50
 rckn ckn_source ck5in_n 50
 
