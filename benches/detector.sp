@@ -22,15 +22,27 @@ rrevp ep txp_e 50
 rrevn en txn_e 50
 xeven txp_e txn_e even_p even_n 0 duty_det
 
-* comparator inputs as load
-xqlp vdd skew_p el_p 0 npn13G2 Nx=4
-xqln vdd skew_n el_n 0 npn13G2 Nx=4
-xqep vdd even_p ee_p 0 npn13G2 Nx=4
-xqen vdd even_n ee_n 0 npn13G2 Nx=4
-ilp el_p 0 250u
-iln el_n 0 250u
-iep ee_p 0 250u
-ien ee_n 0 250u
+* comparator preamp of comp0 as load, on the bias cell
+vlv vdd_lv 0 {vdd_lv}
+xbias vgn vcas bias_ok vdd vdd_lv 0 bias
+xqi1_skew c1_skew skew_p e1_skew 0 npn13G2 Nx=4
+xqi2_skew c2_skew skew_n e2_skew 0 npn13G2 Nx=4
+xrdeg_skew e1_skew e2_skew 0 rppd w=1u l=11.4u
+xqt1_skew e1_skew vcas t1_skew 0 npn13G2 Nx=1
+xqt2_skew e2_skew vcas t2_skew 0 npn13G2 Nx=1
+xre1_skew t1_skew 0 0 rppd w=2u l=13.8u
+xre2_skew t2_skew 0 0 rppd w=2u l=13.8u
+xrl1_skew vdd c1_skew 0 rppd w=2u l=6u
+xrl2_skew vdd c2_skew 0 rppd w=2u l=6u
+xqi1_even c1_even even_p e1_even 0 npn13G2 Nx=4
+xqi2_even c2_even even_n e2_even 0 npn13G2 Nx=4
+xrdeg_even e1_even e2_even 0 rppd w=1u l=11.4u
+xqt1_even e1_even vcas t1_even 0 npn13G2 Nx=1
+xqt2_even e2_even vcas t2_even 0 npn13G2 Nx=1
+xre1_even t1_even 0 0 rppd w=2u l=13.8u
+xre2_even t2_even 0 0 rppd w=2u l=13.8u
+xrl1_even vdd c1_even 0 rppd w=2u l=6u
+xrl2_even vdd c2_even 0 rppd w=2u l=6u
 
 .control
 tran 0.5p 40n 0 1p
@@ -46,9 +58,17 @@ meas tran settle_time when error=1m cross=last
 let settle_ns = settle_time*1e9
 let gain_mv_per_ps = (skew_final - even_final)*1e3/(-20)
 let even_offset_mv = even_final*1e3
+
+* the same figure from the pad's own mean, which the detector must pass unchanged
+let pad = v(txp_s) - v(txn_s)
+meas tran pad_skew avg pad from=38n to=40n
+let pad_even = v(txp_e) - v(txn_e)
+meas tran pad_even_mean avg pad_even from=38n to=40n
+let transfer = (skew_final - even_final)/(pad_skew - pad_even_mean)
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
 echo "gain_mv_per_ps = $&gain_mv_per_ps"
 echo "even_offset_mv = $&even_offset_mv"
+echo "transfer = $&transfer"
 .endc
 .end

@@ -496,11 +496,13 @@ let duty_ps_per_code = abs(($bottom) - ($top))/63
 let duty_sign = (($top) gt ($bottom)) - (($top) lt ($bottom))
 let duty_reach_high_ps = ($raw) - ($top)
 let duty_reach_low_ps = ($bottom) - ($raw)
+let duty_margin_high_ps = 0 - ($top)
+let duty_margin_low_ps = $bottom
 let duty_step_ps = max($step, duty_ps_per_code)
 let duty_zero_code = $zero
 let even_odd_raw_ps = $raw
 let even_odd_raw_pad_ps = $raw_pad
-print even_odd_raw_ps even_odd_raw_pad_ps duty_ps_per_code duty_sign duty_reach_high_ps duty_reach_low_ps duty_step_ps duty_zero_code
+print even_odd_raw_ps even_odd_raw_pad_ps duty_ps_per_code duty_sign duty_reach_high_ps duty_reach_low_ps duty_margin_high_ps duty_margin_low_ps duty_step_ps duty_zero_code
 
 * The corrected figures are printed only when the walk found a sign change inside the code range,
 * so a zero off the range leaves them missing and the run fails.
