@@ -23,7 +23,7 @@ xr_degenerate emitter_p emitter_n gnd rppd w=2u l=2.05u
 * The emitters follow the input down to about 0.93 V at ss_cold, below what a vcas cascode tolerates,
 * so each tail sits under a resistor that drops 0.3 to 0.5 V instead.
 xr_drop_p emitter_p tail_in_p gnd rppd w=2u l=2.28u
-* 330 ohm keeps the sink between 0.35 and 1.3 V over the corners and codes
+* 330 ohm keeps the sink under 1.3 V at ff_cold
 xr_drop_n emitter_n tail_in_n gnd rppd w=2u l=2.28u
 * matches xr_drop_p
 xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
@@ -52,7 +52,7 @@ xc_dac vdac gnd cap_cmim w=10u l=10u
 
 * duty dac
 * Every bit steers its current between the two first-stage tails by switching the gates,
-* because the tail nodes sit too high for an lv series switch. The sign bit steers the other way,
+* because the tail nodes sit too high for an lv series switch. The sign bit steers the other way.
 * Extra units on the n side put the correction of the lane's 45/55 clock near code 0.
 xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=2u l=2u m=1
 * one unit a side, 1.3 ps of even/odd a code at tt
