@@ -10,9 +10,9 @@ tx_final duty dac, retiming and drive into cml_driver
 .param ck_amp={amplitude/2} ck_off={amplitude*sin(3.14159265*(duty_in - 0.5))/2} ck_cm={vdd - 0.3}
 .param swing=0.28
 
-* The operating point stalls on the bistable latches, so it starts from set latch states,
-* a shunt on every node and a larger gmin.
-.option rshunt=1e12 gmin=1e-10 itl1=500
+* The operating point stalls on the bistable latches, so it starts from set latch states.
+* A shunt on every node and gmin at 1e-10 made it fail at ss_bcs_cold with the sign bit set.
+.option gmin=1e-12 itl1=500
 
 * supplies
 vdd vdd 0 {vdd}
@@ -479,6 +479,18 @@ while n lt 16
 end
 let order_errors = fewest
 
+* dmain 20 to 80% edges into the driver
+meas tran main_high max main from=1.2n to=3.4n
+meas tran main_low min main from=1.2n to=3.4n
+let level_low = main_low + 0.2*(main_high - main_low)
+let level_high = main_low + 0.8*(main_high - main_low)
+meas tran rise_start when main=$&level_low rise=1 td=1.2n
+meas tran rise_end when main=$&level_high rise=1 td=$&rise_start
+meas tran fall_start when main=$&level_high fall=1 td=1.2n
+meas tran fall_end when main=$&level_low fall=1 td=$&fall_start
+let dmain_rise_ps = 1e12*(rise_end - rise_start)
+let dmain_fall_ps = 1e12*(fall_end - fall_start)
+
 let dmain_high_v = vecmax(v(dmain_p))
 let dmain_low_v = vecmin(v(dmain_p))
 let dtap_high_v = vecmax(v(dtap_p))
@@ -489,7 +501,7 @@ let pad = v(txp) - v(txn)
 meas tran pad_high max pad from=1.5n to=3.4n
 meas tran pad_low min pad from=1.5n to=3.4n
 let pad_swing_mvppd = 1e3*(pad_high - pad_low)
-print order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
+print dmain_rise_ps dmain_fall_ps order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
 
 * figures of the duty dac
 let duty_ps_per_code = abs(($bottom) - ($top))/63

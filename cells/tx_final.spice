@@ -41,9 +41,9 @@ xr_first_n vdd first_n gnd rppd w=4u l=1.8u
 * from vgn at another length drifted 13% against the tails over the corners.
 xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
 * one tail unit, 250 uA
-xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=2
-* two to one mirror from vdd_lv
-xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=1
+xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=8
+* two to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
+xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=4
 * 125 uA into the dac diode
 xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=11
 * eleven units, about 11 uA a unit
