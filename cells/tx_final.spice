@@ -45,8 +45,8 @@ xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=8
 * two to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
 xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=4
 * 125 uA into the dac diode
-xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=11
-* eleven units, about 11 uA a unit
+xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=12
+* twelve units, about 10 uA a unit
 xc_dac vdac gnd cap_cmim w=10u l=10u
 * 0.15 pF holds vdac against the gate kick of a code change
 
@@ -55,7 +55,7 @@ xc_dac vdac gnd cap_cmim w=10u l=10u
 * because the tail nodes sit too high for an lv series switch. The sign bit steers the other way.
 * Extra units on the n side put the correction of the lane's 45/55 clock near code 0.
 xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=2u l=2u m=1
-* one unit a side, 1.3 ps of even/odd a code at tt
+* one unit a side, 1.4 ps of even/odd a code at tt
 xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=2u l=2u m=1
 * matches the p side
 xp_duty0 duty0_off duty0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
@@ -174,8 +174,8 @@ xp_duty5_n_on vdac duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u
 * pmos half passes vdac at ss_cold
 xn_duty5_n_off gate_duty5_n duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty_balance tail_in_n vdac gnd gnd sg13_lv_nmos w=2u l=2u m=35
-* one unit balances the code, 34 more move even minus odd by about 22 ps
+xm_duty_balance tail_in_n vdac gnd gnd sg13_lv_nmos w=2u l=2u m=31
+* one unit balances the code, 30 more move even minus odd by about 21 ps
 
 * second stage
 xq_buffer_p ck5_n first_p buffer gnd npn13G2 Nx=1
