@@ -1,4 +1,4 @@
-div2 toggle test at 7 GHz, loaded by the next divider
+div2 toggle test at 7 GHz on the bias cell, loaded by the next divider and cml2cmos
 
 .param fclk=7g
 .param tstop=5n
@@ -6,13 +6,11 @@ div2 toggle test at 7 GHz, loaded by the next divider
 
 vsupply vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
 
-* tail bias that follows 1/R of rppd like the bias block
-vsense sense 0 0.981
-xrsense sense 0 0 rppd w=1u l=15u
-bref 0 vgn i=-i(vsense)
-xmref vgn vgn 0 0 sg13_lv_nmos w=5u l=0.5u
-cvgn vgn 0 2p
+* bias
+xbias vgn vcas bias_ok vdd vdd_lv 0 bias
+xc_vgn vgn 0 cparasitic c=200f
 
 * sine clock at collector levels from 50 ohm
 vck_p ck_source_p 0 sin({vdd-0.15} 0.15 {fclk} 0 0 0)
@@ -22,14 +20,22 @@ rck_n ck_source_n ck_n 50
 xcck_p ck_p 0 cparasitic c=10f
 xcck_n ck_n 0 cparasitic c=10f
 
-xdut ck_p ck_n q_p q_n vgn vdd_dut 0 div2
-xnext q_p q_n q2_p q2_n vgn vdd 0 div2
-* stage 2 clock followers and route
-xcq_p q_p 0 cparasitic c=40f
-xcq_n q_n 0 cparasitic c=40f
-* stage 1 clock followers, cml2cmos and route
-xcq2_p q2_p 0 cparasitic c=60f
-xcq2_n q2_n 0 cparasitic c=60f
+xdut ck_p ck_n q_p q_n qm_p qm_n vgn vdd_dut 0 div2
+xnext q_p q_n q2_p q2_n qm2_p qm2_n vgn vdd 0 div2
+
+* stage 2, strobe and divider clock followers with their route
+xcq_p q_p 0 cparasitic c=70f
+xcq_n q_n 0 cparasitic c=70f
+* stage 1 clock followers and route
+xcq2_p q2_p 0 cparasitic c=80f
+xcq2_n q2_n 0 cparasitic c=80f
+
+* quadrature outputs into cml2cmos and its clock tree
+* the divider under test carries the same load as the second one, so the row holds in either place
+xcmos qm2_p qm2_n clk1g25 vdd vdd_lv 0 cml2cmos
+xc_clk1g25 clk1g25 0 cparasitic c=190f
+xcmos_dut qm_p qm_n clk_dut vdd vdd_lv 0 cml2cmos
+xc_clk_dut clk_dut 0 cparasitic c=190f
 
 .ic v(xdut.m_p)={vdd} v(xnext.m_p)={vdd}
 .csparam fclk={fclk}
@@ -51,11 +57,13 @@ let vce_max = -10
 let lv_max = peak(v(vgn))
 let tail_min = 10
 set outputs = ( q q2 )
+set quadratures = ( qm qm2 )
 set inputs = ( ck q )
 let k = 1
 foreach divider xdut xnext
   set out = $outputs[$&k]
   set in = $inputs[$&k]
+  set quadrature = $quadratures[$&k]
   let k = k + 1
   let m_p = v({$divider}.m_p)
   let m_n = v({$divider}.m_n)
@@ -86,6 +94,8 @@ foreach divider xdut xnext
   let vce_max = larger(vce_max, peak(larger(out_p, out_n) - smaller(slave_data, slave_hold)))
   let vce_max = larger(vce_max, peak(larger(slave_data, slave_hold) - slave_tail))
   let vce_max = larger(vce_max, peak(v(vdd) - smaller(ckf_p, ckf_n)))
+  let vbc_max = larger(vbc_max, peak(larger(m_p, m_n) - v(vdd)))
+  let vce_max = larger(vce_max, peak(v(vdd) - smaller(v({$quadrature}_p), v({$quadrature}_n))))
   let lv_max = larger(lv_max, peak(larger(master_tail, slave_tail)))
   let lv_max = larger(lv_max, peak(v(vgn) - smaller(master_tail, slave_tail)))
   let tail_min = smaller(tail_min, dip(smaller(master_tail, slave_tail)))

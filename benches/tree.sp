@@ -34,8 +34,8 @@ rck5_p ck5_source_p ck5_p 50
 rck5_n ck5_source_n ck5_n 50
 
 * dividers
-xdivider5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd_dividers 0 div2
-xdivider2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n vgn vdd_dividers 0 div2
+xdivider5 ck5_p ck5_n ck2g5_p ck2g5_n ck2g5m_p ck2g5m_n vgn vdd_dividers 0 div2
+xdivider2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck1g25m_p ck1g25m_n vgn vdd_dividers 0 div2
 .ic v(xdivider5.m_p)={vdd} v(xdivider2g5.m_p)={vdd}
 
 * strobe blocks and cml2cmos on the divided clocks

@@ -1,4 +1,4 @@
-.subckt div2 ck_p ck_n q_p q_n vgn vdd gnd
+.subckt div2 ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd
 
 * clock followers shared by both latches
 xqf_p vdd ck_p ckf_p gnd npn13G2 Nx=1
@@ -30,6 +30,18 @@ xqmc_n master_hold ckf_p master_tail gnd npn13G2 Nx=1
 xmm master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA for 7 GHz at ss_hot
 
+* quadrature output
+* the master leads q by a quarter of q's period; followers keep the ac-coupled load of
+* cml2cmos off the master collectors, which carry only a base each like the slave's
+xqq_p vdd m_p qm_p gnd npn13G2 Nx=1
+* collector on vdd, vbc never forward
+xqq_n vdd m_n qm_n gnd npn13G2 Nx=1
+* matches xqq_p
+xrq_p qm_p gnd gnd rppd w=1u l=44u
+* 11.4 kohm, about 150 uA at 1.7 V, slews 75 fF by 270 mV in about 130 ps
+xrq_n qm_n gnd gnd rppd w=1u l=44u
+* matches xrq_p
+
 * slave, transparent while ck_p is high
 xrs_p vdd q_p gnd rppd w=4u l=3.9u
 * 270 ohm sets 270 mV at 1 mA
@@ -57,4 +69,6 @@ xc_qp q_p gnd cparasitic c=5f
 xc_qn q_n gnd cparasitic c=5f
 xc_fp ckf_p gnd cparasitic c=4f
 xc_fn ckf_n gnd cparasitic c=4f
+xc_qmp qm_p gnd cparasitic c=3f
+xc_qmn qm_n gnd cparasitic c=3f
 .ends div2
