@@ -11,9 +11,9 @@ xrf_n ckf_n gnd gnd rppd w=1u l=16u
 * matches xrf_p
 
 * master, transparent while ck_p is low, fed back inverted from the slave
-xrm_p vdd m_p gnd rppd w=4u l=3.9u
-* 270 ohm sets 270 mV at 1 mA
-xrm_n vdd m_n gnd rppd w=4u l=3.9u
+xrm_p vdd m_p gnd rppd w=4u l=3.4u
+* 238 ohm, about 240 mV at 1 mA, which is the vbc of the regeneration pair
+xrm_n vdd m_n gnd rppd w=4u l=3.4u
 * matches xrm_p
 xqmd_p m_n q_n master_data gnd npn13G2 Nx=2
 * two emitters halve the collector drop that adds to vbc at 1 mA
@@ -43,9 +43,9 @@ xrq_n qm_n gnd gnd rppd w=1u l=44u
 * matches xrq_p
 
 * slave, transparent while ck_p is high
-xrs_p vdd q_p gnd rppd w=4u l=3.9u
-* 270 ohm sets 270 mV at 1 mA
-xrs_n vdd q_n gnd rppd w=4u l=3.9u
+xrs_p vdd q_p gnd rppd w=4u l=3.4u
+* as xrm_p
+xrs_n vdd q_n gnd rppd w=4u l=3.4u
 * matches xrs_p
 xqsd_p q_n m_p slave_data gnd npn13G2 Nx=2
 * two emitters halve the collector drop that adds to vbc at 1 mA

@@ -1,9 +1,10 @@
 .subckt ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd
 
 * loads
-xrl_p vdd q_p gnd rppd w=1u l=3.6u
-* 1 kohm keeps the swing near 280 mV, so the upper pairs stay under 0.3 V of vbc
-xrl_n vdd q_n gnd rppd w=1u l=3.6u
+xrl_p vdd q_p gnd rppd w=1u l=3.05u
+* 850 ohm, about 240 mV; the swing is the vbc of the regeneration pair and of the next upper pair,
+* so it leaves room for the tail rising cold and for edge overshoot under 0.3 V
+xrl_n vdd q_n gnd rppd w=1u l=3.05u
 * matches xrl_p
 
 * data pair

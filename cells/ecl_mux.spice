@@ -1,9 +1,9 @@
 .subckt ecl_mux a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd
 
 * loads
-xrl_p vdd y_p gnd rppd w=1u l=3.6u
-* 1 kohm keeps the swing near 280 mV, as in the latch
-xrl_n vdd y_n gnd rppd w=1u l=3.6u
+xrl_p vdd y_p gnd rppd w=1u l=3.05u
+* 850 ohm, as in the latch
+xrl_n vdd y_n gnd rppd w=1u l=3.05u
 * matches xrl_p
 
 * input pairs
