@@ -40,6 +40,7 @@ xc_clk_dut clk_dut 0 cparasitic c=190f
 .ic v(xdut.m_p)={vdd} v(xnext.m_p)={vdd}
 .csparam fclk={fclk}
 .csparam tsettle={tsettle}
+.csparam vdd_lv={vdd_lv}
 .tran 0.5p {tstop}
 
 .control
@@ -105,14 +106,17 @@ echo "vce_max_v = $&vce_max"
 echo "lv_max_v = $&lv_max"
 echo "tail_min_v = $&tail_min"
 
-* locked division: rises evenly spaced at two and four input periods
-linearize v(q_p) v(q_n) v(q2_p) v(q2_n) i(vdut)
+* locked division: rises evenly spaced at two and four input periods, on q and on qm
+linearize v(q_p) v(q_n) v(q2_p) v(q2_n) v(qm_p) v(qm_n) v(qm2_p) v(qm2_n) v(clk1g25) i(vdut)
 let n = length(time)
 let later = time[1,n-1]
 let window = later ge tsettle
 let ok = 1
-let period = 2 / fclk
-foreach output q q2
+set periods = ( 2 2 4 4 )
+let k = 1
+foreach output q qm q2 qm2
+  let period = $periods[$&k] / fclk
+  let k = k + 1
   let swing = v({$output}_p) - v({$output}_n)
   let high = swing gt 0
   let rise = ((high[1,n-1] - high[0,n-2]) gt 0.5) * window
@@ -122,12 +126,26 @@ foreach output q q2
   let spread = abs(last - first - (count - 1) * period)
   let swing_top = maximum(swing[1,n-1] * window)
   let swing_bottom = minimum(swing[1,n-1] * window)
+  let first_{$output} = first
   echo "{$output}: $&count rises, spread $&spread s, swing $&swing_bottom to $&swing_top V"
   if (count < 4) | (spread > 3e-12) | (swing_top < 0.2) | (swing_bottom > -0.2)
     let ok = 0
   end
-  let period = 2 * period
 end
+
+* quadrature: qm leads q by a quarter of q's period, and cml2cmos follows qm2
+let period = 2 / fclk
+let lead = first_q - first_qm
+let lead_deg_q = (lead / period - floor(lead / period)) * 360
+let period = 4 / fclk
+let lead = first_q2 - first_qm2
+let lead_deg_q2 = (lead / period - floor(lead / period)) * 360
+echo "qm_lead_deg = $&lead_deg_q2"
+echo "qm_lead_7ghz_deg = $&lead_deg_q"
+let high = v(clk1g25) gt vdd_lv / 2
+let rise = ((high[1,n-1] - high[0,n-2]) gt 0.5) * window
+let clk1g25_rises = mean(rise) * length(rise)
+echo "clk1g25_rises = $&clk1g25_rises"
 let current = -mean(i(vdut)) * 1000
 
 echo "div2_ok_7ghz = $&ok"

@@ -321,10 +321,10 @@ dowhile (r < 1) & (guard < 100)
   let r = minimum(later * pending + 1 - pending)
   if r < 1
     let prior = rises_ck2g5 * (later le r)
-    let launch = maximum(later * prior)
-    let prior = samples_final * (later le launch)
-    let start = maximum(later * prior)
-    let ready = (launch gt 0) * (start gt 0)
+    let ck2g5_edge = maximum(later * prior)
+    let prior = samples_final * (later le ck2g5_edge)
+    let ck5_edge = maximum(later * prior)
+    let anchored = (ck2g5_edge gt 0) * (ck5_edge gt 0)
     let k = 1
     foreach lane $check_lanes
       set output = $check_outputs[$&k]
@@ -332,15 +332,15 @@ dowhile (r < 1) & (guard < 100)
       let k = k + 1
       let x = v({$lane}_p) - v({$lane}_n)
       let sent = x[floor((r - time[0]) / step + 0.5)]
-      let t = start
+      let sample_time = ck5_edge
       let c = 0
-      dowhile (c < count) & (t < 1)
-        let pending = samples_final * (later gt t + step / 2)
-        let t = minimum(later * pending + 1 - pending)
+      dowhile (c < count) & (sample_time < 1)
+        let pending = samples_final * (later gt sample_time + step / 2)
+        let sample_time = minimum(later * pending + 1 - pending)
         let c = c + 1
       end
-      if (t < tstop) & (ready > 0) & (abs(sent) > 0.1)
-        let value = out_{$output}[floor((t - time[0]) / step + 0.5)]
+      if (sample_time < tstop) & (anchored > 0) & (abs(sent) > 0.1)
+        let value = out_{$output}[floor((sample_time - time[0]) / step + 0.5)]
         let errors = errors + ((sent * value) le 0) + (abs(value) lt 0.1)
         let bits = bits + 1
       end

@@ -37,9 +37,10 @@ xqq_p vdd m_p qm_p gnd npn13G2 Nx=1
 * collector on vdd, vbc never forward
 xqq_n vdd m_n qm_n gnd npn13G2 Nx=1
 * matches xqq_p
-xrq_p qm_p gnd gnd rppd w=1u l=44u
-* 11.4 kohm, about 150 uA at 1.7 V, slews 75 fF by 270 mV in about 130 ps
-xrq_n qm_n gnd gnd rppd w=1u l=44u
+xrq_p qm_p gnd gnd rppd w=0.5u l=31.5u
+* 16 kohm, about 100 uA at 1.6 V; the 75 fF coupling caps of cml2cmos sit in series with
+* its inverter gates, so the follower sees far less than 75 fF
+xrq_n qm_n gnd gnd rppd w=0.5u l=31.5u
 * matches xrq_p
 
 * slave, transparent while ck_p is high

@@ -26,12 +26,12 @@ xmt tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
 
 * select followers
 xqf_p vdd s_p sf_p gnd npn13G2 Nx=1
-* drives one base, 70 uA slews it in about 20 ps
+* drives one base, 50 uA as in the latch
 xqf_n vdd s_n sf_n gnd npn13G2 Nx=1
 * matches xqf_p
-xrf_p sf_p gnd gnd rppd w=0.5u l=44u
-* 23 kohm, about 70 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
-xrf_n sf_n gnd gnd rppd w=0.5u l=44u
+xrf_p sf_p gnd gnd rppd w=0.5u l=59u
+* 30 kohm, about 50 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
+xrf_n sf_n gnd gnd rppd w=0.5u l=59u
 * matches xrf_p
 
 * wire loads
