@@ -2,8 +2,8 @@
 
 * loads
 xrl_p vdd q_p gnd rppd w=1u l=3.05u
-* 850 ohm, about 240 mV; the swing is the vbc of the regeneration pair and of the next upper pair,
-* so it leaves room for the tail rising cold and for edge overshoot under 0.3 V
+* 850 ohm, about 215 mV at 250 uA. The swing is the vbc of the regeneration pair and of the
+* next upper pair, so it leaves room for edge overshoot under 0.3 V.
 xrl_n vdd q_n gnd rppd w=1u l=3.05u
 * matches xrl_p
 
