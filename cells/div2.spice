@@ -31,10 +31,10 @@ xmm master_tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * four units, 1 mA for 7 GHz at ss_hot
 
 * quadrature output
-* the master leads q by a quarter of q's period; followers keep the ac-coupled load of
-* cml2cmos off the master collectors, which carry only a base each like the slave's
+* The master leads q by a quarter of q's period. Followers keep the ac-coupled load of
+* cml2cmos off the master collectors, so both latches still toggle at 7 GHz.
 xqq_p vdd m_p qm_p gnd npn13G2 Nx=1
-* collector on vdd, vbc never forward
+* collector on vdd, so vbc stays at or below zero
 xqq_n vdd m_n qm_n gnd npn13G2 Nx=1
 * matches xqq_p
 xrq_p qm_p gnd gnd rppd w=0.5u l=31.5u
