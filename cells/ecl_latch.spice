@@ -1,9 +1,10 @@
 .subckt ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd
 
 * loads
-xrl_p vdd q_p gnd rppd w=1u l=3.6u
-* 1 kohm keeps the swing near 280 mV, so the upper pairs stay under 0.3 V of vbc
-xrl_n vdd q_n gnd rppd w=1u l=3.6u
+xrl_p vdd q_p gnd rppd w=1u l=3.05u
+* 850 ohm, about 215 mV at 250 uA. The swing is the vbc of the regeneration pair and of the
+* next upper pair, so it leaves room for edge overshoot under 0.3 V.
+xrl_n vdd q_n gnd rppd w=1u l=3.05u
 * matches xrl_p
 
 * data pair
@@ -28,12 +29,12 @@ xmt tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
 
 * clock followers
 xqf_p vdd ck_p ckf_p gnd npn13G2 Nx=1
-* drives one base, 70 uA slews it in about 20 ps
+* drives one base, 50 uA slews it in about 30 ps, well inside a 2.5 GHz half period
 xqf_n vdd ck_n ckf_n gnd npn13G2 Nx=1
 * matches xqf_p
-xrf_p ckf_p gnd gnd rppd w=0.5u l=44u
-* 23 kohm, about 70 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
-xrf_n ckf_n gnd gnd rppd w=0.5u l=44u
+xrf_p ckf_p gnd gnd rppd w=0.5u l=59u
+* 30 kohm, about 50 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
+xrf_n ckf_n gnd gnd rppd w=0.5u l=59u
 * matches xrf_p
 
 * wire loads

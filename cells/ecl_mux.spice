@@ -1,9 +1,9 @@
 .subckt ecl_mux a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd
 
 * loads
-xrl_p vdd y_p gnd rppd w=1u l=3.6u
-* 1 kohm keeps the swing near 280 mV, as in the latch
-xrl_n vdd y_n gnd rppd w=1u l=3.6u
+xrl_p vdd y_p gnd rppd w=1u l=3.05u
+* 850 ohm, as in the latch
+xrl_n vdd y_n gnd rppd w=1u l=3.05u
 * matches xrl_p
 
 * input pairs
@@ -26,12 +26,12 @@ xmt tail vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
 
 * select followers
 xqf_p vdd s_p sf_p gnd npn13G2 Nx=1
-* drives one base, 70 uA slews it in about 20 ps
+* drives one base, 50 uA as in the latch
 xqf_n vdd s_n sf_n gnd npn13G2 Nx=1
 * matches xqf_p
-xrf_p sf_p gnd gnd rppd w=0.5u l=44u
-* 23 kohm, about 70 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
-xrf_n sf_n gnd gnd rppd w=0.5u l=44u
+xrf_p sf_p gnd gnd rppd w=0.5u l=59u
+* 30 kohm, about 50 uA at 1.6 V; a resistor because an lv sink would see 1.7 V at ff
+xrf_n sf_n gnd gnd rppd w=0.5u l=59u
 * matches xrf_p
 
 * wire loads
