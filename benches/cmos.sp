@@ -1,402 +1,469 @@
-cmos front end from the 1.25 GHz cml clock to nine c2e outputs
+cmos front end from the 5 GHz clock through both dividers to stage 1, words from kit flops on clk312
+
+.include levels/mux2.spice
+.include levels/stage1.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies, one source a cell group so that each current can be read
-vvdd vdd 0 {vdd}
-vvdd_clock vdd_clock 0 {vdd}
-vlv_clock lv_clock 0 {vdd_lv}
-vlv_divider lv_divider 0 {vdd_lv}
-vlv_serial lv_serial 0 {vdd_lv}
-vlv_c2e lv_c2e 0 {vdd_lv}
-vlv_pattern lv_pattern 0 {vdd_lv}
-vvdd_latch vdd_latch 0 {vdd}
+.param tstop=18n
+* compare only words loaded after this time
+.param tcompare=6n
+* a clk312 edge before tsupply can be the supply ramp itself, and device voltages are judged
+* once the supplies and the bias have settled
+.param tsupply=1n
+.param tsettled=4n
 
-* bench bias replicas, ideal sources standing in for the bias cell
-ibias 0 vgn 250u
-xbias_tail vgn vgn 0 0 sg13_lv_nmos w=5u l=0.5u
-icascode 0 cascode_diode 500u
-xbias_cascode cascode_diode cascode_diode 0 0 npn13G2 Nx=1
-vshift vcas cascode_diode 0.45
+* supplies ramp from zero in 0.5 ns as in the lane, one source a cell group
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+vdd_c2e vdd_c2e 0 pwl(0 0 0.5n {vdd})
+vdd_lv vdd_lv 0 pwl(0 0 0.5n {vdd_lv})
+vlv_clock lv_clock 0 pwl(0 0 0.5n {vdd_lv})
+vlv_divider lv_divider 0 pwl(0 0 0.5n {vdd_lv})
+vlv_serial lv_serial 0 pwl(0 0 0.5n {vdd_lv})
+vlv_c2e lv_c2e 0 pwl(0 0 0.5n {vdd_lv})
+vbench vdd_bench 0 {vdd_lv}
 
-* 1.25 GHz cml clock at collector levels, 50 ohm and 40 ps edges
-vclock_p clock_source_p 0 pulse({vdd} {vdd-0.3} 0.4n 40p 40p 360p 800p)
-vclock_n clock_source_n 0 pulse({vdd-0.3} {vdd} 0.4n 40p 40p 360p 800p)
-rclock_p clock_source_p ck1g25_p 50
-rclock_n clock_source_n ck1g25_n 50
+xbias vgn vcas bias_ok vdd vdd_lv 0 bias
+xw_vgn vgn 0 cparasitic c=200f
 
-xclock ck1g25_p ck1g25_n clk1g25 vdd_clock lv_clock 0 cml2cmos
-xdivider clk1g25 clk312 lv_divider 0 cdiv4
-* both dynamic nodes of the divider, so that the clk312 phase matches the pattern timing
-.ic v(xdivider.state0)=0 v(xdivider.inverse1)={vdd_lv}
+* 5 GHz clock at ck5 levels from 50 ohm, its common mode rising with the supply
+vck5_level ck5_level 0 pwl(0 0 0.5n {vdd - 0.125})
+vck5_p ck5_source_p ck5_level sin(0 0.125 5g 0 0 0)
+vck5_n ck5_source_n ck5_level sin(0 0.125 5g 0 0 180)
+rck5_p ck5_source_p ck5_p 50
+rck5_n ck5_source_n ck5_n 50
 
-* serialisers, converters and one ecl latch input pair each
-xser0 data0_0 data0_1 data0_2 data0_3 clk1g25 clk312 q0 lv_serial 0 ser4
-xc2e0 q0 dp0 dn0 vgn vcas vdd lv_c2e 0 c2e
-xlatch0a vdd_latch dp0 latch0 0 npn13G2 Nx=1
-xlatch0b vdd_latch dn0 latch0 0 npn13G2 Nx=1
-ilatch0 latch0 0 1m
-xser1 data1_0 data1_1 data1_2 data1_3 clk1g25 clk312 q1 lv_serial 0 ser4
-xc2e1 q1 dp1 dn1 vgn vcas vdd lv_c2e 0 c2e
-xlatch1a vdd_latch dp1 latch1 0 npn13G2 Nx=1
-xlatch1b vdd_latch dn1 latch1 0 npn13G2 Nx=1
-ilatch1 latch1 0 1m
-xser2 data2_0 data2_1 data2_2 data2_3 clk1g25 clk312 q2 lv_serial 0 ser4
-xc2e2 q2 dp2 dn2 vgn vcas vdd lv_c2e 0 c2e
-xlatch2a vdd_latch dp2 latch2 0 npn13G2 Nx=1
-xlatch2b vdd_latch dn2 latch2 0 npn13G2 Nx=1
-ilatch2 latch2 0 1m
-xser3 data3_0 data3_1 data3_2 data3_3 clk1g25 clk312 q3 lv_serial 0 ser4
-xc2e3 q3 dp3 dn3 vgn vcas vdd lv_c2e 0 c2e
-xlatch3a vdd_latch dp3 latch3 0 npn13G2 Nx=1
-xlatch3b vdd_latch dn3 latch3 0 npn13G2 Nx=1
-ilatch3 latch3 0 1m
-xser4 data4_0 data4_1 data4_2 data4_3 clk1g25 clk312 q4 lv_serial 0 ser4
-xc2e4 q4 dp4 dn4 vgn vcas vdd lv_c2e 0 c2e
-xlatch4a vdd_latch dp4 latch4 0 npn13G2 Nx=1
-xlatch4b vdd_latch dn4 latch4 0 npn13G2 Nx=1
-ilatch4 latch4 0 1m
-xser5 data5_0 data5_1 data5_2 data5_3 clk1g25 clk312 q5 lv_serial 0 ser4
-xc2e5 q5 dp5 dn5 vgn vcas vdd lv_c2e 0 c2e
-xlatch5a vdd_latch dp5 latch5 0 npn13G2 Nx=1
-xlatch5b vdd_latch dn5 latch5 0 npn13G2 Nx=1
-ilatch5 latch5 0 1m
-xser6 data6_0 data6_1 data6_2 data6_3 clk1g25 clk312 q6 lv_serial 0 ser4
-xc2e6 q6 dp6 dn6 vgn vcas vdd lv_c2e 0 c2e
-xlatch6a vdd_latch dp6 latch6 0 npn13G2 Nx=1
-xlatch6b vdd_latch dn6 latch6 0 npn13G2 Nx=1
-ilatch6 latch6 0 1m
-xser7 data7_0 data7_1 data7_2 data7_3 clk1g25 clk312 q7 lv_serial 0 ser4
-xc2e7 q7 dp7 dn7 vgn vcas vdd lv_c2e 0 c2e
-xlatch7a vdd_latch dp7 latch7 0 npn13G2 Nx=1
-xlatch7b vdd_latch dn7 latch7 0 npn13G2 Nx=1
-ilatch7 latch7 0 1m
-xser8 data8_0 data8_1 data8_2 data8_3 clk1g25 clk312 q8 lv_serial 0 ser4
-xc2e8 q8 dp8 dn8 vgn vcas vdd lv_c2e 0 c2e
-xlatch8a vdd_latch dp8 latch8 0 npn13G2 Nx=1
-xlatch8b vdd_latch dn8 latch8 0 npn13G2 Nx=1
-ilatch8 latch8 0 1m
+* dividers
+xdivider5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd 0 div2
+xdivider2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n vgn vdd 0 div2
+.ic v(xdivider5.m_p)=0.02 v(xdivider2g5.m_p)=0.02
 
-* words 4f143040 70be5734 637b5b24 7f54cee9 278a1820 385f2b9a, lane 8 nibbles 2 9 d a d b
-* each word changes shortly after a clk312 rise and drives its pins through kit buffers
-vpattern0_0 pattern0_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern0_0 data0_0 pattern0_0 lv_pattern 0 sg13g2_buf_2
-vpattern0_1 pattern0_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 14.525n 0 14.575n {vdd_lv})
-xpattern0_1 data0_1 pattern0_1 lv_pattern 0 sg13g2_buf_2
-vpattern0_2 pattern0_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 14.525n 0 14.575n {vdd_lv})
-xpattern0_2 data0_2 pattern0_2 lv_pattern 0 sg13g2_buf_2
-vpattern0_3 pattern0_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 4.925n 0 4.975n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern0_3 data0_3 pattern0_3 lv_pattern 0 sg13g2_buf_2
-vpattern1_0 pattern1_0 0 pwl(0 0 14.525n 0 14.575n {vdd_lv})
-xpattern1_0 data1_0 pattern1_0 lv_pattern 0 sg13g2_buf_2
-vpattern1_1 pattern1_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern1_1 data1_1 pattern1_1 lv_pattern 0 sg13g2_buf_2
-vpattern1_2 pattern1_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
-xpattern1_2 data1_2 pattern1_2 lv_pattern 0 sg13g2_buf_2
-vpattern1_3 pattern1_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 4.925n 0 4.975n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern1_3 data1_3 pattern1_3 lv_pattern 0 sg13g2_buf_2
-vpattern2_0 pattern2_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0)
-xpattern2_0 data2_0 pattern2_0 lv_pattern 0 sg13g2_buf_2
-vpattern2_1 pattern2_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern2_1 data2_1 pattern2_1 lv_pattern 0 sg13g2_buf_2
-vpattern2_2 pattern2_2 0 pwl(0 {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern2_2 data2_2 pattern2_2 lv_pattern 0 sg13g2_buf_2
-vpattern2_3 pattern2_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern2_3 data2_3 pattern2_3 lv_pattern 0 sg13g2_buf_2
-vpattern3_0 pattern3_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern3_0 data3_0 pattern3_0 lv_pattern 0 sg13g2_buf_2
-vpattern3_1 pattern3_1 0 pwl(0 0 4.925n 0 4.975n {vdd_lv})
-xpattern3_1 data3_1 pattern3_1 lv_pattern 0 sg13g2_buf_2
-vpattern3_2 pattern3_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
-xpattern3_2 data3_2 pattern3_2 lv_pattern 0 sg13g2_buf_2
-vpattern3_3 pattern3_3 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern3_3 data3_3 pattern3_3 lv_pattern 0 sg13g2_buf_2
-vpattern4_0 pattern4_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 14.525n 0 14.575n {vdd_lv})
-xpattern4_0 data4_0 pattern4_0 lv_pattern 0 sg13g2_buf_2
-vpattern4_1 pattern4_1 0 pwl(0 {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern4_1 data4_1 pattern4_1 lv_pattern 0 sg13g2_buf_2
-vpattern4_2 pattern4_2 0 pwl(0 {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern4_2 data4_2 pattern4_2 lv_pattern 0 sg13g2_buf_2
-vpattern4_3 pattern4_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern4_3 data4_3 pattern4_3 lv_pattern 0 sg13g2_buf_2
-vpattern5_0 pattern5_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern5_0 data5_0 pattern5_0 lv_pattern 0 sg13g2_buf_2
-vpattern5_1 pattern5_1 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 14.525n 0 14.575n {vdd_lv})
-xpattern5_1 data5_1 pattern5_1 lv_pattern 0 sg13g2_buf_2
-vpattern5_2 pattern5_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0)
-xpattern5_2 data5_2 pattern5_2 lv_pattern 0 sg13g2_buf_2
-vpattern5_3 pattern5_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv})
-xpattern5_3 data5_3 pattern5_3 lv_pattern 0 sg13g2_buf_2
-vpattern6_0 pattern6_0 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern6_0 data6_0 pattern6_0 lv_pattern 0 sg13g2_buf_2
-vpattern6_1 pattern6_1 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern6_1 data6_1 pattern6_1 lv_pattern 0 sg13g2_buf_2
-vpattern6_2 pattern6_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern6_2 data6_2 pattern6_2 lv_pattern 0 sg13g2_buf_2
-vpattern6_3 pattern6_3 0 pwl(0 {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern6_3 data6_3 pattern6_3 lv_pattern 0 sg13g2_buf_2
-vpattern7_0 pattern7_0 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern7_0 data7_0 pattern7_0 lv_pattern 0 sg13g2_buf_2
-vpattern7_1 pattern7_1 0 pwl(0 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0)
-xpattern7_1 data7_1 pattern7_1 lv_pattern 0 sg13g2_buf_2
-vpattern7_2 pattern7_2 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 4.925n {vdd_lv} 4.975n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern7_2 data7_2 pattern7_2 lv_pattern 0 sg13g2_buf_2
-vpattern7_3 pattern7_3 0 pwl(0 0)
-xpattern7_3 data7_3 pattern7_3 lv_pattern 0 sg13g2_buf_2
-vpattern8_0 pattern8_0 0 pwl(0 0 1.725n 0 1.775n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv})
-xpattern8_0 data8_0 pattern8_0 lv_pattern 0 sg13g2_buf_2
-vpattern8_1 pattern8_1 0 pwl(0 {vdd_lv} 1.725n {vdd_lv} 1.775n 0 8.125n 0 8.175n {vdd_lv} 11.325n {vdd_lv} 11.375n 0 14.525n 0 14.575n {vdd_lv})
-xpattern8_1 data8_1 pattern8_1 lv_pattern 0 sg13g2_buf_2
-vpattern8_2 pattern8_2 0 pwl(0 0 4.925n 0 4.975n {vdd_lv} 8.125n {vdd_lv} 8.175n 0 11.325n 0 11.375n {vdd_lv} 14.525n {vdd_lv} 14.575n 0)
-xpattern8_2 data8_2 pattern8_2 lv_pattern 0 sg13g2_buf_2
-vpattern8_3 pattern8_3 0 pwl(0 0 1.725n 0 1.775n {vdd_lv})
-xpattern8_3 data8_3 pattern8_3 lv_pattern 0 sg13g2_buf_2
+* route loads as in the lane
+xw_ck5_p ck5_p 0 cparasitic c=40f
+xw_ck5_n ck5_n 0 cparasitic c=40f
+xw_ck2g5_p ck2g5_p 0 cparasitic c=30f
+xw_ck2g5_n ck2g5_n 0 cparasitic c=30f
+xw_ck1g25_p ck1g25_p 0 cparasitic c=20f
+xw_ck1g25_n ck1g25_n 0 cparasitic c=20f
+xw_quadrature1g25_p quadrature1g25_p 0 cparasitic c=10f
+xw_quadrature1g25_n quadrature1g25_n 0 cparasitic c=10f
+xw_clk1g25 clk1g25 0 cparasitic c=60f
+xw_clk312 clk312 0 cparasitic c=40f
+* stage 2 and both strobe blocks on ck2g5, their clock route and follower bases
+xw_stage2_p ck2g5_p 0 cparasitic c=40f
+xw_stage2_n ck2g5_n 0 cparasitic c=40f
 
-* the dynamic flop nodes float at dc, so the operating point needs a leak to ground
-.options rshunt=1e12
-.tran 5p 19n
-.save v(clk1g25) v(clk312) v(lv_clock) v(lv_c2e) v(vgn) v(vcas) v(xclock.gate_p) v(xclock.gate_n)
-+ v(xclock.first_p) v(xclock.first_n) v(xclock.second_p) v(xclock.second_n) v(xclock.drive) v(xclock.drive_dummy) v(q0) v(dp0)
-+ v(dn0) v(xc2e0.true) v(xc2e0.inverse) v(xc2e0.emitter_n) v(xc2e0.emitter_p) v(xc2e0.tail) v(xc2e0.lower_n) v(xc2e0.lower_p)
-+ v(xc2e0.upper) v(q1) v(dp1) v(dn1) v(xc2e1.true) v(xc2e1.inverse) v(xc2e1.emitter_n) v(xc2e1.emitter_p)
-+ v(xc2e1.tail) v(xc2e1.lower_n) v(xc2e1.lower_p) v(xc2e1.upper) v(q2) v(dp2) v(dn2) v(xc2e2.true)
-+ v(xc2e2.inverse) v(xc2e2.emitter_n) v(xc2e2.emitter_p) v(xc2e2.tail) v(xc2e2.lower_n) v(xc2e2.lower_p) v(xc2e2.upper) v(q3)
-+ v(dp3) v(dn3) v(xc2e3.true) v(xc2e3.inverse) v(xc2e3.emitter_n) v(xc2e3.emitter_p) v(xc2e3.tail) v(xc2e3.lower_n)
-+ v(xc2e3.lower_p) v(xc2e3.upper) v(q4) v(dp4) v(dn4) v(xc2e4.true) v(xc2e4.inverse) v(xc2e4.emitter_n)
-+ v(xc2e4.emitter_p) v(xc2e4.tail) v(xc2e4.lower_n) v(xc2e4.lower_p) v(xc2e4.upper) v(q5) v(dp5) v(dn5)
-+ v(xc2e5.true) v(xc2e5.inverse) v(xc2e5.emitter_n) v(xc2e5.emitter_p) v(xc2e5.tail) v(xc2e5.lower_n) v(xc2e5.lower_p) v(xc2e5.upper)
-+ v(q6) v(dp6) v(dn6) v(xc2e6.true) v(xc2e6.inverse) v(xc2e6.emitter_n) v(xc2e6.emitter_p) v(xc2e6.tail)
-+ v(xc2e6.lower_n) v(xc2e6.lower_p) v(xc2e6.upper) v(q7) v(dp7) v(dn7) v(xc2e7.true) v(xc2e7.inverse)
-+ v(xc2e7.emitter_n) v(xc2e7.emitter_p) v(xc2e7.tail) v(xc2e7.lower_n) v(xc2e7.lower_p) v(xc2e7.upper) v(q8) v(dp8)
-+ v(dn8) v(xc2e8.true) v(xc2e8.inverse) v(xc2e8.emitter_n) v(xc2e8.emitter_p) v(xc2e8.tail) v(xc2e8.lower_n) v(xc2e8.lower_p)
-+ v(xc2e8.upper) i(vvdd) i(vvdd_clock) i(vlv_clock) i(vlv_divider) i(vlv_serial) i(vlv_c2e)
+* front end
+xcmos quadrature1g25_p quadrature1g25_n clk1g25 vdd lv_clock 0 cml2cmos
+xcdiv clk1g25 clk312 lv_divider 0 cdiv4
+xser0 d0_0 d0_1 d0_2 d0_3 clk1g25 clk312 q0 lv_serial 0 ser4
+xser1 d1_0 d1_1 d1_2 d1_3 clk1g25 clk312 q1 lv_serial 0 ser4
+xser2 d2_0 d2_1 d2_2 d2_3 clk1g25 clk312 q2 lv_serial 0 ser4
+xser3 d3_0 d3_1 d3_2 d3_3 clk1g25 clk312 q3 lv_serial 0 ser4
+xser4 d4_0 d4_1 d4_2 d4_3 clk1g25 clk312 q4 lv_serial 0 ser4
+xser5 d5_0 d5_1 d5_2 d5_3 clk1g25 clk312 q5 lv_serial 0 ser4
+xser6 d6_0 d6_1 d6_2 d6_3 clk1g25 clk312 q6 lv_serial 0 ser4
+xser7 d7_0 d7_1 d7_2 d7_3 clk1g25 clk312 q7 lv_serial 0 ser4
+xser8 d8_0 d8_1 d8_2 d8_3 clk1g25 clk312 q8 lv_serial 0 ser4
+xc2e0 q0 l0_p l0_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e1 q1 l1_p l1_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e2 q2 l2_p l2_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e3 q3 l3_p l3_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e4 q4 l4_p l4_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e5 q5 l5_p l5_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e6 q6 l6_p l6_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e7 q7 l7_p l7_n vgn vcas vdd_c2e lv_c2e 0 c2e
+xc2e8 q8 l8_p l8_n vgn vcas vdd_c2e lv_c2e 0 c2e
+
+* stage 1 samples and loads the nine lanes
+xstage1 l0_p l0_n l1_p l1_n l2_p l2_n l3_p l3_n l4_p l4_n l5_p l5_n l6_p l6_n l7_p l7_n
++ l8_p l8_n ck1g25_p ck1g25_n m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n so_p so_n vgn vdd 0 stage1
+
+* word source
+* a prbs7 register of xspice flops on clk312 stands for the logic, which launches on the clk312
+* rise, and each pin is driven through its own kit buffer
+.model threshold adc_bridge(in_low={vdd_lv / 2 - 0.05} in_high={vdd_lv / 2 + 0.05})
+.model register d_dff(clk_delay=150p set_delay=150p reset_delay=150p ic=0)
+.model feedback_gate d_xnor(rise_delay=50p fall_delay=50p)
+.model levels dac_bridge(out_low=0 out_high={vdd_lv} t_rise=50p t_fall=50p)
+aword_clock [clk312] [word_clock] threshold
+afeedback [state5 state6] feedback feedback_gate
+astate0 feedback word_clock null null state0 null register
+astate1 state0 word_clock null null state1 null register
+astate2 state1 word_clock null null state2 null register
+astate3 state2 word_clock null null state3 null register
+astate4 state3 word_clock null null state4 null register
+astate5 state4 word_clock null null state5 null register
+astate6 state5 word_clock null null state6 null register
+* pin d{lane}_{bit} takes state bit (4 lane + bit) mod 7
+aword0 [state0 state1 state2 state3] [word0_0 word0_1 word0_2 word0_3] levels
+aword1 [state4 state5 state6 state0] [word1_0 word1_1 word1_2 word1_3] levels
+aword2 [state1 state2 state3 state4] [word2_0 word2_1 word2_2 word2_3] levels
+aword3 [state5 state6 state0 state1] [word3_0 word3_1 word3_2 word3_3] levels
+aword4 [state2 state3 state4 state5] [word4_0 word4_1 word4_2 word4_3] levels
+aword5 [state6 state0 state1 state2] [word5_0 word5_1 word5_2 word5_3] levels
+aword6 [state3 state4 state5 state6] [word6_0 word6_1 word6_2 word6_3] levels
+aword7 [state0 state1 state2 state3] [word7_0 word7_1 word7_2 word7_3] levels
+aword8 [state4 state5 state6 state0] [word8_0 word8_1 word8_2 word8_3] levels
+xpin0_0 d0_0 word0_0 vdd_bench 0 sg13g2_buf_2
+xpin0_1 d0_1 word0_1 vdd_bench 0 sg13g2_buf_2
+xpin0_2 d0_2 word0_2 vdd_bench 0 sg13g2_buf_2
+xpin0_3 d0_3 word0_3 vdd_bench 0 sg13g2_buf_2
+xpin1_0 d1_0 word1_0 vdd_bench 0 sg13g2_buf_2
+xpin1_1 d1_1 word1_1 vdd_bench 0 sg13g2_buf_2
+xpin1_2 d1_2 word1_2 vdd_bench 0 sg13g2_buf_2
+xpin1_3 d1_3 word1_3 vdd_bench 0 sg13g2_buf_2
+xpin2_0 d2_0 word2_0 vdd_bench 0 sg13g2_buf_2
+xpin2_1 d2_1 word2_1 vdd_bench 0 sg13g2_buf_2
+xpin2_2 d2_2 word2_2 vdd_bench 0 sg13g2_buf_2
+xpin2_3 d2_3 word2_3 vdd_bench 0 sg13g2_buf_2
+xpin3_0 d3_0 word3_0 vdd_bench 0 sg13g2_buf_2
+xpin3_1 d3_1 word3_1 vdd_bench 0 sg13g2_buf_2
+xpin3_2 d3_2 word3_2 vdd_bench 0 sg13g2_buf_2
+xpin3_3 d3_3 word3_3 vdd_bench 0 sg13g2_buf_2
+xpin4_0 d4_0 word4_0 vdd_bench 0 sg13g2_buf_2
+xpin4_1 d4_1 word4_1 vdd_bench 0 sg13g2_buf_2
+xpin4_2 d4_2 word4_2 vdd_bench 0 sg13g2_buf_2
+xpin4_3 d4_3 word4_3 vdd_bench 0 sg13g2_buf_2
+xpin5_0 d5_0 word5_0 vdd_bench 0 sg13g2_buf_2
+xpin5_1 d5_1 word5_1 vdd_bench 0 sg13g2_buf_2
+xpin5_2 d5_2 word5_2 vdd_bench 0 sg13g2_buf_2
+xpin5_3 d5_3 word5_3 vdd_bench 0 sg13g2_buf_2
+xpin6_0 d6_0 word6_0 vdd_bench 0 sg13g2_buf_2
+xpin6_1 d6_1 word6_1 vdd_bench 0 sg13g2_buf_2
+xpin6_2 d6_2 word6_2 vdd_bench 0 sg13g2_buf_2
+xpin6_3 d6_3 word6_3 vdd_bench 0 sg13g2_buf_2
+xpin7_0 d7_0 word7_0 vdd_bench 0 sg13g2_buf_2
+xpin7_1 d7_1 word7_1 vdd_bench 0 sg13g2_buf_2
+xpin7_2 d7_2 word7_2 vdd_bench 0 sg13g2_buf_2
+xpin7_3 d7_3 word7_3 vdd_bench 0 sg13g2_buf_2
+xpin8_0 d8_0 word8_0 vdd_bench 0 sg13g2_buf_2
+xpin8_1 d8_1 word8_1 vdd_bench 0 sg13g2_buf_2
+xpin8_2 d8_2 word8_2 vdd_bench 0 sg13g2_buf_2
+xpin8_3 d8_3 word8_3 vdd_bench 0 sg13g2_buf_2
+
+.options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15
+.tran 5p {tstop} 0 5p uic
+.csparam tcompare={tcompare}
+.csparam tsupply={tsupply}
+.csparam tsettled={tsettled}
 
 .control
+set noaskquit
+set lanes = ( 0 1 2 3 4 5 6 7 8 )
+set ser4_nodes = ( clock_inverse clock divided_inverse phase_master phase_held phase_slave phase_inverse phase late_master late_held late_slave late_inverse selecting load_inverse load bit3_master bit3_held bit3_slave bit3 next2 bit2_master bit2_held bit2_slave bit2 next1 bit1_master bit1_held bit1_slave bit1 next0 bit0_master bit0_held bit0_slave )
+set cdiv4_nodes = ( clock_inverse clock state1_inverse first_master first_held first_slave state0 second_master second_held second_slave state1 drive )
+set cml2cmos_nodes = ( gate_p gate_n first_p first_n second_p second_n drive drive_dummy )
+set c2e_nodes = ( inverse true emitter_n emitter_p tail lower_n lower_p upper )
+
+* probes
+save v(ck1g25_p) v(ck1g25_n) v(quadrature1g25_p) v(quadrature1g25_n) v(clk1g25) v(clk312) v(vdd_lv) v(vgn) v(vcas) v(vdd_c2e)
+save i(vdd_c2e) i(vlv_clock) i(vlv_divider) i(vlv_serial) i(vlv_c2e)
+foreach lane $lanes
+  save v(q$lane) v(l{$lane}_p) v(l{$lane}_n) v(d{$lane}_0) v(d{$lane}_1) v(d{$lane}_2) v(d{$lane}_3)
+  foreach node $ser4_nodes
+    save v(xser{$lane}.{$node})
+  end
+  foreach node $c2e_nodes
+    save v(xc2e{$lane}.{$node})
+  end
+end
+foreach node $cdiv4_nodes
+  save v(xcdiv.{$node})
+end
+foreach node $cml2cmos_nodes
+  save v(xcmos.{$node})
+end
+save v(xstage1.xmux0.a_slave_p) v(xstage1.xmux0.a_slave_n) v(xstage1.xmux1.a_slave_p) v(xstage1.xmux1.a_slave_n)
+save v(xstage1.xmux2.a_slave_p) v(xstage1.xmux2.a_slave_n) v(xstage1.xmux3.a_slave_p) v(xstage1.xmux3.a_slave_n)
+save v(xstage1.xmux0.b_slave_p) v(xstage1.xmux0.b_slave_n) v(xstage1.xmux1.b_slave_p) v(xstage1.xmux1.b_slave_n)
+save v(xstage1.xmux2.b_slave_p) v(xstage1.xmux2.b_slave_n) v(xstage1.xmux3.b_slave_p) v(xstage1.xmux3.b_slave_n)
+save v(so_p) v(so_n)
+
 run
 linearize
 define larger(a, b) (a + b + abs(a - b)) / 2
 define smaller(a, b) (a + b - abs(a - b)) / 2
+let n = length(time)
 let step = time[1] - time[0]
-let points = length(time)
-let half = v(lv_clock)[0] / 2
-let clock = v(clk1g25)
-let divided = v(clk312)
-let bit_time = 800p
-let sample_phase = 600p
-let first_change = 1.75n
-let word_time = 3.2n
+let early = time[0, n - 2]
+let half = v(vdd_lv)[n - 1] / 2
+let period = 800p
+let never = 1
 
-* expected serial streams, d0 first, words 1 to 5
-compose expect0 values 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0
-compose expect1 values 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0
-compose expect2 values 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0
-compose expect3 values 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1
-compose expect4 values 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1
-compose expect5 values 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1
-compose expect6 values 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0
-compose expect7 values 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0
-compose expect8 values 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1
-
-* clk312 falls and the clk1g25 rise that makes each
-compose fall_time values 0 0 0 0 0
-compose load_time values 0 0 0 0 0
-let falls = 0
-let k = 1
-while k < points
-  if (divided[k - 1] ge half) and (divided[k] lt half)
-    let fall_time[falls] = time[k - 1] + step * (divided[k - 1] - half) / (divided[k - 1] - divided[k])
-    let m = k
-    while m > 1
-      if (clock[m - 1] lt half) and (clock[m] ge half)
-        let load_time[falls] = time[m - 1] + step * (half - clock[m - 1]) / (clock[m] - clock[m - 1])
-        break
-      end
-      let m = m - 1
-    end
-    let falls = falls + 1
-    if falls ge 5
-      break
-    end
-  end
-  let k = k + 1
+* crossings: rise and fall flags between points k and k + 1 and the interpolated time
+let s = v(ck1g25_p) - v(ck1g25_n)
+let a = s[0, n - 2]
+let b = s[1, n - 1]
+let sample_up = (a lt 0) and (b ge 0)
+let sample_when = early + step * a / (a - b + (a eq b))
+* the cml2cmos input, from which the words are launched
+let s = v(quadrature1g25_p) - v(quadrature1g25_n)
+let a = s[0, n - 2]
+let b = s[1, n - 1]
+let input_up = (a lt 0) and (b ge 0)
+let input_when = early + step * a / (a - b + (a eq b))
+let s = v(clk1g25) - half
+let a = s[0, n - 2]
+let b = s[1, n - 1]
+let clock_up = (a lt 0) and (b ge 0)
+let clock_when = early + step * a / (a - b + (a eq b))
+let s = v(clk312) - half
+let a = s[0, n - 2]
+let b = s[1, n - 1]
+let divided_down = (a ge 0) and (b lt 0)
+let divided_up = (a lt 0) and (b ge 0)
+let divided_when = early + step * a / (a - b + (a eq b))
+foreach lane $lanes
+  let s = v(q$lane) - half
+  let a = s[0, n - 2]
+  let b = s[1, n - 1]
+  let serial_flip$lane = (a lt 0) ne (b lt 0)
+  let serial_when$lane = early + step * a / (a - b + (a eq b))
+  let s = v(l{$lane}_p) - v(l{$lane}_n)
+  let a = s[0, n - 2]
+  let b = s[1, n - 1]
+  let data_flip$lane = (a lt 0) ne (b lt 0)
+  let data_when$lane = early + step * a / (a - b + (a eq b))
 end
 
-* serial bits against the words, and the delay of every data edge
+* clk312 start and period
+let pick = divided_up * (divided_when gt tsupply)
+let clk312_start_ns = vecmin(divided_when * pick + never * (1 - pick)) * 1e9
+let pick = divided_up * (divided_when gt tcompare)
+let first_rise = vecmin(divided_when * pick + never * (1 - pick))
+let pick = divided_up * (divided_when gt first_rise)
+let clk312_period_ns = (vecmin(divided_when * pick + never * (1 - pick)) - first_rise) * 1e9
+
+* loads: the clk1g25 rise that makes clk312 fall, for every fall after tcompare
+let loads = vector(16) * 0
+let words = 0
+let last = tcompare
+while words < 16
+  let pick = divided_down * (divided_when gt last)
+  let fall = vecmin(divided_when * pick + never * (1 - pick))
+  if fall ge never
+    break
+  end
+  let pick = clock_up * (clock_when lt fall)
+  let loads[words] = vecmax(clock_when * pick)
+  let last = fall
+  let words = words + 1
+end
+
+* pins against each load: the latest and the next change of any pin
+let load_setup_ps = 1e4
+let load_hold_ps = 1e4
+foreach lane $lanes
+  foreach bit 0 1 2 3
+    let s = v(d{$lane}_{$bit}) - half
+    let a = s[0, n - 2]
+    let b = s[1, n - 1]
+    let flip = (a lt 0) ne (b lt 0)
+    let when = early + step * a / (a - b + (a eq b))
+    let w = 0
+    while w < words
+      let pick = flip * (when lt loads[w]) * (when gt loads[w] - 4 * period)
+      if vecmax(pick) gt 0
+        let load_setup_ps = smaller(load_setup_ps, (loads[w] - vecmax(when * pick)) * 1e12)
+      end
+      let pick = flip * (when gt loads[w]) * (when lt loads[w] + 4 * period)
+      if vecmax(pick) gt 0
+        let load_hold_ps = smaller(load_hold_ps, (vecmin(when * pick + never * (1 - pick)) - loads[w]) * 1e12)
+      end
+      let w = w + 1
+    end
+  end
+end
+
+* stage-1 decisions against the loaded words
+* the bit that a sampling rise should take was launched from the latest clock input rise at
+* least half a period before it, through the clk1g25 rise that follows that input rise
+foreach mux 0 1 2 3
+  let held$mux = v(xstage1.xmux{$mux}.a_slave_p) - v(xstage1.xmux{$mux}.a_slave_n)
+end
+let held4 = v(xstage1.xmux0.b_slave_p) - v(xstage1.xmux0.b_slave_n)
+let held5 = v(xstage1.xmux1.b_slave_p) - v(xstage1.xmux1.b_slave_n)
+let held6 = v(xstage1.xmux2.b_slave_p) - v(xstage1.xmux2.b_slave_n)
+let held7 = v(xstage1.xmux3.b_slave_p) - v(xstage1.xmux3.b_slave_n)
+let held8 = v(so_p) - v(so_n)
 let errors = 0
 let bits = 0
-let delay_sum = 0
-let delay_count = 0
-let delay_min = 1
-let delay_max = 0
-let serial_sum = 0
-let serial_count = 0
-let serial_max = 0
-foreach lane 0 1 2 3 4 5 6 7 8
-  let expect = expect$lane
-  let difference = v(dp$lane) - v(dn$lane)
-  let serial = v(q$lane) - half
-  let w = 0
-  while w < 5
-    let j = 0
-    while j < 4
-      let slot = 4 * w + j
-      let bits = bits + 1
-      let start = load_time[w] + j * bit_time
-      let index = floor((start + sample_phase) / step + 0.5)
-      if (w ge falls) or (index ge points)
-        let errors = errors + 1
-      else
-        let seen = difference[index] gt 0
-        let errors = errors + abs(seen - expect[slot])
-        if slot > 0
-          if expect[slot] ne expect[slot - 1]
-            let m = floor(start / step)
-            let last = smaller(m + floor(bit_time / step), points - 1)
-            while m < last
-              if (difference[m] gt 0) ne (difference[m + 1] gt 0)
-                let delay = time[m] + step * difference[m] / (difference[m] - difference[m + 1]) - start
-                let delay_sum = delay_sum + delay
-                let delay_count = delay_count + 1
-                let delay_min = smaller(delay_min, delay)
-                let delay_max = larger(delay_max, delay)
-                break
-              end
-              let m = m + 1
-            end
-            let m = floor(start / step)
-            while m < last
-              if (serial[m] gt 0) ne (serial[m + 1] gt 0)
-                let delay = time[m] + step * serial[m] / (serial[m] - serial[m + 1]) - start
-                let serial_sum = serial_sum + delay
-                let serial_count = serial_count + 1
-                let serial_max = larger(serial_max, delay)
-                break
-              end
-              let m = m + 1
-            end
-          end
-        end
-      end
-      let j = j + 1
+let setup_ps = 1e4
+let hold_ps = 1e4
+let last = loads[0] + period
+let finish = loads[words - 1] + 4 * period
+while last < finish
+  let pick = sample_up * (sample_when gt last)
+  let rise = vecmin(sample_when * pick + never * (1 - pick))
+  if rise + period ge time[n - 1]
+    break
+  end
+  let last = rise
+  let pick = input_up * (input_when lt rise - period / 2)
+  let launch = vecmax(input_when * pick)
+  let pick = clock_up * (clock_when gt launch)
+  let launch = vecmin(clock_when * pick + never * (1 - pick))
+  let slot = floor((launch - loads[0]) / period + 0.5)
+  let w = floor(slot / 4)
+  let j = slot - 4 * w
+  let stale = (slot lt 0) or (w ge words) or (abs(launch - loads[0] - slot * period) gt period / 8)
+  let index = floor((rise + 3 * period / 4 - time[0]) / step + 0.5)
+  let when = loads[smaller(larger(w, 0), words - 1)] - 50p
+  let pin = floor((when - time[0]) / step + 0.5)
+  foreach lane $lanes
+    let held = held{$lane}[index]
+    let sent = (v(d{$lane}_0)[pin] gt half) * (j eq 0) + (v(d{$lane}_1)[pin] gt half) * (j eq 1)
+    let sent = sent + (v(d{$lane}_2)[pin] gt half) * (j eq 2) + (v(d{$lane}_3)[pin] gt half) * (j eq 3)
+    let bits = bits + 1
+    let wrong = (held gt 0) ne sent
+    let errors = errors + larger(stale, wrong)
+    let pick = data_flip$lane * (data_when$lane lt rise)
+    if vecmax(pick) gt 0
+      let setup_ps = smaller(setup_ps, (rise - vecmax(data_when$lane * pick)) * 1e12)
     end
-    let w = w + 1
+    let pick = data_flip$lane * (data_when$lane gt rise)
+    if vecmax(pick) gt 0
+      let hold_ps = smaller(hold_ps, (vecmin(data_when$lane * pick + never * (1 - pick)) - rise) * 1e12)
+    end
   end
 end
 
-* swing and device voltages after the first load
-let first = floor(load_time[0] / step)
-let last = points - 1
-let swing = 10
-let tail_min = 10
-let lv_max = 0
-let vbc_max = -10
-let vce_max = 0
-foreach lane 0 1 2 3 4 5 6 7 8
-  let swing = smaller(swing, vecmax(v(dp$lane)[first, last]) - vecmin(v(dp$lane)[first, last]))
-  let swing = smaller(swing, vecmax(v(dn$lane)[first, last]) - vecmin(v(dn$lane)[first, last]))
-  let tail_min = smaller(tail_min, vecmin(v(xc2e{$lane}.tail)[first, last]))
-  let lv_max = larger(lv_max, vecmax(abs(v(q$lane))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.inverse))))
-  let lv_max = larger(lv_max, vecmax(abs(v(lv_c2e) - v(q$lane))))
-  let lv_max = larger(lv_max, vecmax(abs(v(lv_c2e) - v(xc2e{$lane}.inverse))))
-  let lv_max = larger(lv_max, vecmax(abs(v(q$lane) - v(xc2e{$lane}.inverse))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n) - v(q$lane))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_n) - v(xc2e{$lane}.tail))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.inverse))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.emitter_p) - v(xc2e{$lane}.tail))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(q$lane))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(xc2e{$lane}.inverse))))
-  let lv_max = larger(lv_max, vecmax(abs(v(xc2e{$lane}.tail) - v(vgn))))
-  let vbc_max = larger(vbc_max, vecmax(v(vcas) - v(xc2e{$lane}.lower_n)))
-  let vbc_max = larger(vbc_max, vecmax(v(vcas) - v(xc2e{$lane}.lower_p)))
-  let vbc_max = larger(vbc_max, vecmax(v(xc2e{$lane}.upper) - v(dn$lane)))
-  let vbc_max = larger(vbc_max, vecmax(v(xc2e{$lane}.upper) - v(dp$lane)))
-  let vce_max = larger(vce_max, vecmax(v(xc2e{$lane}.lower_n) - v(xc2e{$lane}.emitter_n)))
-  let vce_max = larger(vce_max, vecmax(v(xc2e{$lane}.lower_p) - v(xc2e{$lane}.emitter_p)))
-  let vce_max = larger(vce_max, vecmax(v(dn$lane) - v(xc2e{$lane}.lower_n)))
-  let vce_max = larger(vce_max, vecmax(v(dp$lane) - v(xc2e{$lane}.lower_p)))
+* path pieces for every c2e output edge after the first load
+let count = 0
+let cml2cmos_sum = 0
+let ser4_sum = 0
+let c2e_sum = 0
+let cml2cmos_max = 0
+let ser4_max = 0
+let c2e_max = 0
+let path_min = never
+let path_max = 0
+foreach lane $lanes
+  let last = loads[0]
+  while 1
+    let pick = data_flip$lane * (data_when$lane gt last)
+    let edge = vecmin(data_when$lane * pick + never * (1 - pick))
+    if edge ge never
+      break
+    end
+    let last = edge
+    let pick = serial_flip$lane * (serial_when$lane lt edge)
+    let serial = vecmax(serial_when$lane * pick)
+    let pick = clock_up * (clock_when lt serial)
+    let clock = vecmax(clock_when * pick)
+    let pick = input_up * (input_when lt clock)
+    let input = vecmax(input_when * pick)
+    let count = count + 1
+    let cml2cmos_sum = cml2cmos_sum + clock - input
+    let ser4_sum = ser4_sum + serial - clock
+    let c2e_sum = c2e_sum + edge - serial
+    let cml2cmos_max = larger(cml2cmos_max, clock - input)
+    let ser4_max = larger(ser4_max, serial - clock)
+    let c2e_max = larger(c2e_max, edge - serial)
+    let path_min = smaller(path_min, edge - input)
+    let path_max = larger(path_max, edge - input)
+  end
 end
-foreach node gate_p gate_n first_p first_n second_p second_n drive drive_dummy
-  let lv_max = larger(lv_max, vecmax(abs(v(xclock.{$node}))))
-  let lv_max = larger(lv_max, vecmax(abs(v(lv_clock) - v(xclock.{$node}))))
-end
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.gate_p) - v(xclock.first_p))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.gate_n) - v(xclock.first_n))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.first_p) - v(xclock.second_p))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.first_n) - v(xclock.second_n))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_p) - v(xclock.second_n))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_p) - v(xclock.drive))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.second_n) - v(xclock.drive_dummy))))
-let lv_max = larger(lv_max, vecmax(abs(v(xclock.drive) - v(clk1g25))))
-let lv_max = larger(lv_max, vecmax(abs(v(clk1g25))))
-let lv_max = larger(lv_max, vecmax(abs(v(lv_clock) - v(clk1g25))))
 
-* supply currents over three clk312 periods
-let finish = smaller(floor((load_time[0] + 9.6n) / step), last)
-let i_cml2cmos_lv = mean(-i(vlv_clock)[first, finish])
-let i_cml2cmos_vdd = mean(-i(vvdd_clock)[first, finish])
-let i_cdiv4 = mean(-i(vlv_divider)[first, finish])
-let i_ser4 = mean(-i(vlv_serial)[first, finish]) / 9
-let i_c2e_lv = mean(-i(vlv_c2e)[first, finish]) / 9
-let i_c2e_vdd = mean(-i(vvdd)[first, finish]) / 9
-let i_lv = i_cml2cmos_lv + i_cdiv4 + 9 * i_ser4 + 9 * i_c2e_lv
-let i_vdd = i_cml2cmos_vdd + 9 * i_c2e_vdd
+* every lv node of the front end against both rails, which are the bodies of its devices
+let settled = time ge tsettled
+define peak(x) vecmax(x * settled - 10 * (1 - settled))
+define dip(x) vecmin(x * settled + 10 * (1 - settled))
+let high = peak(v(vdd_lv))
+let low = 0
+foreach lane $lanes
+  foreach node $ser4_nodes
+    let high = larger(high, peak(v(xser{$lane}.{$node})))
+    let low = smaller(low, dip(v(xser{$lane}.{$node})))
+  end
+  let high = larger(high, peak(v(q$lane)))
+  let low = smaller(low, dip(v(q$lane)))
+  foreach node inverse true emitter_n emitter_p tail
+    let high = larger(high, peak(v(xc2e{$lane}.{$node})))
+    let low = smaller(low, dip(v(xc2e{$lane}.{$node})))
+  end
+end
+foreach node $cdiv4_nodes
+  let high = larger(high, peak(v(xcdiv.{$node})))
+  let low = smaller(low, dip(v(xcdiv.{$node})))
+end
+foreach node $cml2cmos_nodes
+  let high = larger(high, peak(v(xcmos.{$node})))
+  let low = smaller(low, dip(v(xcmos.{$node})))
+end
+let high = larger(high, peak(v(clk1g25)))
+let low = smaller(low, dip(v(clk1g25)))
+let high = larger(high, peak(v(clk312)))
+let low = smaller(low, dip(v(clk312)))
+let lv_max_v = larger(high, peak(v(vdd_lv)) - low)
+let lv_over_rail_mv = (high - peak(v(vdd_lv))) * 1000
+let lv_under_ground_mv = -low * 1000
+
+* c2e cascodes and tail
+let vbc_max_v = -10
+let vce_max_v = 0
+let tail_min_v = 10
+foreach lane $lanes
+  let vbc_max_v = larger(vbc_max_v, peak(v(vcas) - v(xc2e{$lane}.lower_n)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(vcas) - v(xc2e{$lane}.lower_p)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(xc2e{$lane}.upper) - v(l{$lane}_n)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(xc2e{$lane}.upper) - v(l{$lane}_p)))
+  let vce_max_v = larger(vce_max_v, peak(v(xc2e{$lane}.lower_n) - v(xc2e{$lane}.emitter_n)))
+  let vce_max_v = larger(vce_max_v, peak(v(xc2e{$lane}.lower_p) - v(xc2e{$lane}.emitter_p)))
+  let vce_max_v = larger(vce_max_v, peak(v(l{$lane}_n) - v(xc2e{$lane}.lower_n)))
+  let vce_max_v = larger(vce_max_v, peak(v(l{$lane}_p) - v(xc2e{$lane}.lower_p)))
+  let tail_min_v = smaller(tail_min_v, dip(v(xc2e{$lane}.tail)))
+end
+
+* supply currents over three clk312 periods from the first load
+let window = (time ge loads[0]) and (time lt loads[0] + 12 * period)
+let i_cml2cmos_ma = -mean(i(vlv_clock) * window) / mean(window) * 1000
+let i_cdiv4_ma = -mean(i(vlv_divider) * window) / mean(window) * 1000
+let i_ser4_ma = -mean(i(vlv_serial) * window) / mean(window) * 1000 / 9
+let i_c2e_lv_ma = -mean(i(vlv_c2e) * window) / mean(window) * 1000 / 9
+let i_c2e_vdd_ma = -mean(i(vdd_c2e) * window) / mean(window) * 1000 / 9
 
 * figures
-let clk312_mhz = 0
-if falls ge 5
-  let clk312_mhz = 4 / (fall_time[4] - fall_time[0]) / 1e6
-end
-let load_to_fall_ps = mean(fall_time - load_time) * 1e12
-let data_setup_ps = (load_time[0] - first_change) * 1e12
-let data_hold_ps = (first_change + word_time - load_time[0]) * 1e12
-let q_delay_ps = 0
-let q_delay_min_ps = 0
-let q_delay_max_ps = 0
-if delay_count > 0
-  let q_delay_ps = delay_sum / delay_count * 1e12
-  let q_delay_min_ps = delay_min * 1e12
-  let q_delay_max_ps = delay_max * 1e12
-end
-let ser4_delay_ps = 0
-let ser4_delay_max_ps = 0
-if serial_count > 0
-  let ser4_delay_ps = serial_sum / serial_count * 1e12
-  let ser4_delay_max_ps = serial_max * 1e12
-end
-let c2e_swing_mv = swing * 1000
-let i_lv_ma = i_lv * 1000
-let i_vdd_ma = i_vdd * 1000
-let i_cml2cmos_lv_ma = i_cml2cmos_lv * 1000
-let i_cml2cmos_vdd_ma = i_cml2cmos_vdd * 1000
-let i_cdiv4_ma = i_cdiv4 * 1000
-let i_ser4_ma = i_ser4 * 1000
-let i_c2e_lv_ma = i_c2e_lv * 1000
-let i_c2e_vdd_ma = i_c2e_vdd * 1000
+let retime_setup_ps = setup_ps
+let retime_hold_ps = hold_ps
+let retime_margin_ps = smaller(setup_ps, hold_ps)
+let cml2cmos_ps = cml2cmos_sum / count * 1e12
+let cml2cmos_max_ps = cml2cmos_max * 1e12
+let ser4_ps = ser4_sum / count * 1e12
+let ser4_max_ps = ser4_max * 1e12
+let c2e_ps = c2e_sum / count * 1e12
+let c2e_max_ps = c2e_max * 1e12
+let path_min_ps = path_min * 1e12
+let path_max_ps = path_max * 1e12
 echo "errors = $&errors"
 echo "bits = $&bits"
-echo "clk312_mhz = $&clk312_mhz"
-echo "load_to_fall_ps = $&load_to_fall_ps"
-echo "data_setup_ps = $&data_setup_ps"
-echo "data_hold_ps = $&data_hold_ps"
-echo "q_delay_ps = $&q_delay_ps"
-echo "q_delay_min_ps = $&q_delay_min_ps"
-echo "q_delay_max_ps = $&q_delay_max_ps"
-echo "ser4_delay_ps = $&ser4_delay_ps"
-echo "ser4_delay_max_ps = $&ser4_delay_max_ps"
-echo "c2e_swing_mv = $&c2e_swing_mv"
-echo "i_lv_ma = $&i_lv_ma"
-echo "i_vdd_ma = $&i_vdd_ma"
-echo "i_cml2cmos_lv_ma = $&i_cml2cmos_lv_ma"
-echo "i_cml2cmos_vdd_ma = $&i_cml2cmos_vdd_ma"
+echo "words = $&words"
+echo "clk312_start_ns = $&clk312_start_ns"
+echo "clk312_period_ns = $&clk312_period_ns"
+echo "load_setup_ps = $&load_setup_ps"
+echo "load_hold_ps = $&load_hold_ps"
+echo "retime_setup_ps = $&retime_setup_ps"
+echo "retime_hold_ps = $&retime_hold_ps"
+echo "retime_margin_ps = $&retime_margin_ps"
+echo "cml2cmos_ps = $&cml2cmos_ps"
+echo "cml2cmos_max_ps = $&cml2cmos_max_ps"
+echo "ser4_ps = $&ser4_ps"
+echo "ser4_max_ps = $&ser4_max_ps"
+echo "c2e_ps = $&c2e_ps"
+echo "c2e_max_ps = $&c2e_max_ps"
+echo "path_min_ps = $&path_min_ps"
+echo "path_max_ps = $&path_max_ps"
+echo "path_edges = $&count"
+echo "lv_max_v = $&lv_max_v"
+echo "lv_over_rail_mv = $&lv_over_rail_mv"
+echo "lv_under_ground_mv = $&lv_under_ground_mv"
+echo "vbc_max_v = $&vbc_max_v"
+echo "vce_max_v = $&vce_max_v"
+echo "tail_min_v = $&tail_min_v"
+echo "i_cml2cmos_ma = $&i_cml2cmos_ma"
 echo "i_cdiv4_ma = $&i_cdiv4_ma"
 echo "i_ser4_ma = $&i_ser4_ma"
 echo "i_c2e_lv_ma = $&i_c2e_lv_ma"
 echo "i_c2e_vdd_ma = $&i_c2e_vdd_ma"
-echo "lv_max_v = $&lv_max"
-echo "vbc_max_v = $&vbc_max"
-echo "vce_max_v = $&vce_max"
-echo "tail_min_v = $&tail_min"
 .endc
 .end

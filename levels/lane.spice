@@ -17,9 +17,11 @@ xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n duty0 duty1 duty2 duty3 duty4 duty5
 xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv gnd cml_driver
 
 * dividers
-xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd gnd div2
-xdiv2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n vgn vdd gnd div2
-xcmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd cml2cmos
+xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd gnd div2
+xdiv2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n vgn vdd gnd div2
+* the cmos path starts a quarter period ahead of the stage-1 sampling rise, which puts that
+* rise near the middle of the c2e data eye over the whole delay spread of the path
+xcmos quadrature1g25_p quadrature1g25_n clk1g25 vdd vdd_lv gnd cml2cmos
 xcdiv clk1g25 clk312 vdd_lv gnd cdiv4
 
 * serialisers, lane 8 carries strobe_en
@@ -68,6 +70,8 @@ xw_ck2g5_p ck2g5_p gnd cparasitic c=30f
 xw_ck2g5_n ck2g5_n gnd cparasitic c=30f
 xw_ck1g25_p ck1g25_p gnd cparasitic c=20f
 xw_ck1g25_n ck1g25_n gnd cparasitic c=20f
+xw_quadrature1g25_p quadrature1g25_p gnd cparasitic c=10f
+xw_quadrature1g25_n quadrature1g25_n gnd cparasitic c=10f
 xw_clk1g25 clk1g25 gnd cparasitic c=60f
 xw_clk312 clk312 gnd cparasitic c=40f
 xw_so_p so_p gnd cparasitic c=20f
