@@ -32,25 +32,27 @@ xm17 phase_slave phase_inverse vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=1.5u $ keepe
 xm18 phase_slave phase_inverse gnd gnd sg13_lv_nmos w=0.15u l=1.5u $ keeper, long so the slave gate overrides it
 xm19 phase phase_inverse vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one select gate and a pull-down
 xm20 phase phase_inverse gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one select gate and a pull-down
+* the load fall starts at late_inverse, and at ss_hot it must reach the selects within about
+* 400 ps of the clock rise, so that path is sized up
 xm21 phase_inverse clock_inverse late_master gnd sg13_lv_nmos w=0.8u l=0.13u $ as the phase flop
 xm22 phase_inverse clock late_master vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ as the phase flop
 xm23 late_held late_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the phase flop
 xm24 late_held late_master gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ as the phase flop
 xm25 late_master late_held vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=1.5u $ as the phase flop
 xm26 late_master late_held gnd gnd sg13_lv_nmos w=0.15u l=1.5u $ as the phase flop
-xm27 late_held clock late_slave gnd sg13_lv_nmos w=0.8u l=0.13u $ as the phase flop
-xm28 late_held clock_inverse late_slave vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ as the phase flop
-xm29 late_inverse late_slave vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one select gate
-xm30 late_inverse late_slave gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one select gate
+xm27 late_held clock late_slave gnd sg13_lv_nmos w=1.2u l=0.13u $ wide, on the load path
+xm28 late_held clock_inverse late_slave vdd_lv sg13_lv_pmos w=1.2u l=0.13u $ wide, on the load path
+xm29 late_inverse late_slave vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ one wide select gate
+xm30 late_inverse late_slave gnd gnd sg13_lv_nmos w=1u l=0.13u $ one wide select gate
 xm31 late_slave late_inverse vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=1.5u $ as the phase flop
 xm32 late_slave late_inverse gnd gnd sg13_lv_nmos w=0.15u l=1.5u $ as the phase flop
-xm33 late_inverse phase selecting gnd sg13_lv_nmos w=0.5u l=0.13u $ passes late_inverse while phase is high
-xm34 late_inverse phase_inverse selecting vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ passes late_inverse while phase is high
+xm33 late_inverse phase selecting gnd sg13_lv_nmos w=1.2u l=0.13u $ passes late_inverse while phase is high
+xm34 late_inverse phase_inverse selecting vdd_lv sg13_lv_pmos w=1.2u l=0.13u $ passes late_inverse while phase is high
 xm35 selecting phase_inverse gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ holds selecting low while phase is low
-xm36 load_inverse selecting vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ three select gates and the load inverter
-xm37 load_inverse selecting gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ three select gates and the load inverter
-xm38 load load_inverse vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ three select gates
-xm39 load load_inverse gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ three select gates
+xm36 load_inverse selecting vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ three select gates and the load inverter, fan-out near three
+xm37 load_inverse selecting gnd gnd sg13_lv_nmos w=1u l=0.13u $ three select gates and the load inverter, fan-out near three
+xm38 load load_inverse vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.13u $ three select gates
+xm39 load load_inverse gnd gnd sg13_lv_nmos w=1.5u l=0.13u $ three select gates
 
 * bit 3, no shift input because nothing shifted into it is ever read
 xm40 d3 clock_inverse bit3_master gnd sg13_lv_nmos w=0.8u l=0.13u $ as the phase flop
