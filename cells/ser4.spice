@@ -17,7 +17,7 @@ xm6 divided_inverse clk312 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one flop input 
 * phase is clk312 one clk1g25 cycle late and late_inverse is phase one more cycle late and
 * inverted, so both are high only in the clk1g25 cycle before the one in which clk312 falls,
 * and the register loads on the rise that ends it. the selects take them directly, so the shift
-* path opens one flop delay after that rise, well before the masters open, at every corner.
+* path opens one flop delay after that rise.
 xm7 divided_inverse clock_inverse phase_master gnd sg13_lv_nmos w=0.8u l=0.13u $ input gate, open while the clock is low
 xm8 divided_inverse clock phase_master vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ input gate, open while the clock is low
 xm9 phase_held phase_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ slave gate
