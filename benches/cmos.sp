@@ -150,8 +150,8 @@ xpin8_3 d8_3 word8_3 vdd_bench 0 sg13g2_buf_2
 .control
 set noaskquit
 set lanes = ( 0 1 2 3 4 5 6 7 8 )
-set ser4_nodes = ( clock_inverse clock divided_inverse phase_master phase_held phase_slave phase_inverse phase late_master late_held late_slave late_inverse late bit3_master bit3_held bit3_slave bit3 word2 next2 bit2_master bit2_held bit2_slave bit2 word1 next1 bit1_master bit1_held bit1_slave bit1 word0 next0 bit0_master bit0_held bit0_slave )
-set cdiv4_nodes = ( clock_inverse clock state1_inverse first_master first_held first_slave state0 second_master second_held second_slave state1 drive )
+set ser4_nodes = ( bit0a bit0b bit0c bit0d bit0e bit0f bit1 bit1a bit1b bit1c bit1d bit1e bit1f bit2 bit2a bit2b bit2c bit2d bit2e bit2f bit3 bit3a bit3b bit3c bit3d bit3e bit3f load load_inverse nand1 next0 next1 next2 phase phase1 phase2 phase3 phase4 phase5 phase_inverse )
+set cdiv4_nodes = ( drive first1 first2 foot0 foot1 inverse1 lead0 lead1 mid0 mid1 state0 state1 tail0 tail1 )
 set cml2cmos_nodes = ( gate_p gate_n first_p first_n second_p second_n drive drive_dummy )
 set c2e_nodes = ( inverse true emitter_n emitter_p tail lower_n lower_p upper )
 
