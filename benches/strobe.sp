@@ -32,10 +32,10 @@ xdut s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd_dut 0 st
 * comparator strobe input as load: its follower, two steering bases and the route
 xqlp vdd strobe_p lp 0 npn13G2 Nx=1
 xqln vdd strobe_n ln 0 npn13G2 Nx=1
-ilp lp 0 60u
-iln ln 0 60u
-cwp strobe_p 0 40f
-cwn strobe_n 0 40f
+xrlp lp 0 0 rppd w=0.5u l=48u
+xrln ln 0 0 rppd w=0.5u l=48u
+xcwp strobe_p 0 cparasitic c=40f
+xcwn strobe_n 0 cparasitic c=40f
 
 .control
 tran 2p 7.8n 0 2p

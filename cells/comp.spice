@@ -2,20 +2,22 @@
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd vdd_lv gnd
 
 * preamp
-* nx=4 keeps vbe low, so the tail stays out of saturation at a 1.96 v input
+* nx=4 keeps vbe low, so the tail node stays high at a 1.96 v input
 xqi1 c1 in_p e1 gnd npn13G2 Nx=4
 xqi2 c2 in_n e2 gnd npn13G2 Nx=4
-* 3k between the emitters: 1.6k a side with re, linear to 0.8 v, gain 0.5
-xrdeg e1 e2 gnd rppd w=1u l=11.4u
-* npn tails at vcas: the 450 mV over 1.8k sets 250 uA a side, and a wide
-* resistor matches far better than an lv unit, whose mismatch the degeneration would multiply
-xqt1 e1 vcas t1 gnd npn13G2 Nx=1
-xqt2 e2 vcas t2 gnd npn13G2 Nx=1
-xre1 t1 gnd gnd rppd w=2u l=13.8u
-xre2 t2 gnd gnd rppd w=2u l=13.8u
-* 800 ohm, 200 mV under vdd keeps vbc of the pair low with both inputs at vdd
-xrl1 vdd c1 gnd rppd w=2u l=6u
-xrl2 vdd c2 gnd rppd w=2u l=6u
+* 1.4k a side with re sets the dac steps; wide to match
+xre1 e1 tail gnd rppd w=2u l=10.8u
+xre2 e2 tail gnd rppd w=2u l=10.8u
+* one tail, so its mismatch is common mode
+* the npn over the lv tail has its base on vdd_lv: at 1.14 v it keeps vbc at most 0.25 v
+* with the input at 1.96 v, and the lv device under 1.32 v at 2.625 v
+xqt tail vdd_lv te gnd npn13G2 Nx=8
+* 300 uA; a larger tail would pull the collectors too far under the pad high
+xmt te vgn gnd gnd sg13_lv_nmos w=6u l=0.5u
+* 650 ohm: fully steered with the threshold dac at its end, a collector stays within
+* 0.36 v of vdd, so the pair on a pad high 0.11 v under vdd keeps vbc under 0.3 v
+xrl1 vdd c1 gnd rppd w=2u l=5u
+xrl2 vdd c2 gnd rppd w=2u l=5u
 xwc1 c1 gnd cparasitic c=5f
 xwc2 c2 gnd cparasitic c=5f
 
@@ -181,7 +183,7 @@ xqon vdd so_n fo_n gnd npn13G2 Nx=1
 xrop fo_p gnd gnd rppd w=0.5u l=76u
 xron fo_n gnd gnd rppd w=0.5u l=76u
 
-* wide swing stage, 550 mV from a level 220 mV under vdd
+* wide swing stage, 550 mV from a level 240 mV under vdd
 * nx=1 pair on one unit tail
 xqw1 wn fo_p we gnd npn13G2 Nx=1
 xqw2 wp fo_n we gnd npn13G2 Nx=1
@@ -189,27 +191,30 @@ xmw we vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 2.2k for 550 mV
 xrwp wtop wp gnd rppd w=0.5u l=4.15u
 xrwn wtop wn gnd rppd w=0.5u l=4.15u
-* 600 ohm keeps the off device under 1.6 v at cold
+* 600 ohm, which also carries the level shift current, keeps the off device under 1.6 v at cold
 xrwc vdd wtop gnd rppd w=1u l=2.2u
 xwwp wp gnd cparasitic c=5f
 xwwn wn gnd cparasitic c=5f
 
-* level shift, resistors carry the two levels into nmos diodes
-* 20k, about 70 and 45 uA, and a pole near 1 GHz with the diodes
-xrlp wp np gnd rppd w=0.5u l=38u
-xrln wn nn gnd rppd w=0.5u l=38u
-* small diodes keep the pole of the 20k resistors near 2 GHz
-xmnp np np gnd gnd sg13_lv_nmos w=1u l=0.25u
-xmnn nn nn gnd gnd sg13_lv_nmos w=1u l=0.25u
-* compare the two currents, the pmos sized for the same current at 0.6 v
-xmnp2 pp np gnd gnd sg13_lv_nmos w=1u l=0.25u
-xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.25u
-xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=3u l=0.25u
-xmno o nn gnd gnd sg13_lv_nmos w=1u l=0.25u
-* output buffer, the first inverter switches low in the comparator swing, whose
-* high level sags most with mismatch
-xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
-xni1 ob o gnd gnd sg13_lv_nmos w=2u l=0.13u
+* level shift
+* followers lower both levels by a vbe, so the two currents differ by a factor of two or more;
+* their collectors on wtop keep them under 1.6 v at ff_cold
+xqlp wtop wp lp gnd npn13G2 Nx=1
+xqln wtop wn ln gnd npn13G2 Nx=1
+* 8k into the nmos diodes, about 110 and 50 uA at tt
+xrlp lp np gnd rppd w=0.5u l=15.4u
+xrln ln nn gnd rppd w=0.5u l=15.4u
+* mirrors at l=0.5u, so their mismatch stays well inside that factor
+xmnp np np gnd gnd sg13_lv_nmos w=2u l=0.5u
+xmnn nn nn gnd gnd sg13_lv_nmos w=2u l=0.5u
+xmnp2 pp np gnd gnd sg13_lv_nmos w=2u l=0.5u
+xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.5u
+xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.5u
+xmno o nn gnd gnd sg13_lv_nmos w=2u l=0.5u
+
+* output buffer
+xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
+xni1 ob o gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xpi2 out ob vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u
 xni2 out ob gnd gnd sg13_lv_nmos w=1u l=0.13u
 xwout out gnd cparasitic c=10f
