@@ -14,10 +14,10 @@ xre2 e2 tail gnd rppd w=2u l=10.8u
 xqt tail vdd_lv te gnd npn13G2 Nx=8
 * 300 uA; a larger tail would pull the collectors too far under the pad high
 xmt te vgn gnd gnd sg13_lv_nmos w=6u l=0.5u
-* 650 ohm: fully steered with the threshold dac at its end, a collector stays within
-* 0.36 v of vdd, so the pair on a pad high 0.11 v under vdd keeps vbc under 0.3 v
-xrl1 vdd c1 gnd rppd w=2u l=5u
-xrl2 vdd c2 gnd rppd w=2u l=5u
+* 600 ohm: fully steered with the threshold dac at its end, a collector stays within
+* 0.34 v of vdd, so the pair on a pad high 0.11 v under vdd keeps vbc under 0.3 v
+xrl1 vdd c1 gnd rppd w=2u l=4.6u
+xrl2 vdd c2 gnd rppd w=2u l=4.6u
 xwc1 c1 gnd cparasitic c=5f
 xwc2 c2 gnd cparasitic c=5f
 
@@ -148,6 +148,9 @@ xrmp vdd mo_p gnd rppd w=1u l=3.4u
 xrmn vdd mo_n gnd rppd w=1u l=3.4u
 * 1k: one tail always flows here, and 250 mV keeps the steering devices under 1.6 v
 xrdump vdd dump gnd rppd w=1u l=3.7u
+* 0.1 pF holds dump through the strobe fall, when for some 30 ps neither tail flows there
+* and the hold steering device would otherwise see 1.66 v at ss_cold
+xcdump dump gnd cap_cmim w=8u l=8u
 xwmp mo_p gnd cparasitic c=5f
 xwmn mo_n gnd cparasitic c=5f
 
@@ -191,8 +194,8 @@ xmw we vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 2.2k for 550 mV
 xrwp wtop wp gnd rppd w=0.5u l=4.15u
 xrwn wtop wn gnd rppd w=0.5u l=4.15u
-* 600 ohm, which also carries the level shift current, keeps the off device under 1.6 v at cold
-xrwc vdd wtop gnd rppd w=1u l=2.2u
+* 700 ohm, which also carries the level shift current, keeps the off device under 1.6 v at cold
+xrwc vdd wtop gnd rppd w=1u l=2.6u
 xwwp wp gnd cparasitic c=5f
 xwwn wn gnd cparasitic c=5f
 
