@@ -59,6 +59,7 @@ xwout out 0 cparasitic c=20f
 
 * gear with a 10 ps step limit; at 20 ps the trip points move by 2 mV
 .option method=gear
+.options minbreak=1e-15
 
 .control
 save out xdut.so_p xdut.so_n strobe_p strobe_n
@@ -362,6 +363,7 @@ let final = 0
 let tail = 10
 let current = 0
 let current_lv = 0
+let t_stop = 1.8n
 let case = 0
 repeat 7
   let trim = trim_vdd
@@ -380,6 +382,8 @@ repeat 7
     let thr = -64
   end
   if case = 4
+    destroy $curplot
+    let t_stop = 1.8n
     option temp=105
     alter vsup dc = 2.625
     alter vsupc dc = 2.625
@@ -427,10 +431,16 @@ repeat 7
   let level = cm - vd/2
   alter vinn dc = level
 
-  * one strobe inside the window, and the held state at its end
-  tran 4p 1.8n 0 10p
+  * each case runs on from the last one; its window holds one strobe and ends in the held state
+  delete all
+  stop when time > $&t_stop
+  if (case eq 0) | (case eq 4)
+    tran 4p 8n 0 10p
+  else
+    resume
+  end
   let final = length(time) - 1
-  let window = time ge 1n
+  let window = time ge (t_stop - 0.8n)
   let q = v(xdut.c1) - v(xdut.e1)
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
@@ -718,9 +728,10 @@ repeat 7
     let current = -mean(i(vsupc))*1e3
     let current_lv = -mean(i(vsuplv))*1e3
   end
-  destroy $curplot
+  let t_stop = t_stop + 1.6n
   let case = case + 1
 end
+destroy $curplot
 end
 
 let offset_trimmed_vdd_mv = trimmed_vdd*1e3

@@ -316,10 +316,16 @@ let vce_peak = max(vce_peak, vecmax(q))
 let q = v(xdut.xl_n) - v(xdut.g_e)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
-let q = v(strobe_p) - v(xdut.g_t)
+let q = v(xdut.g_c) - v(xdut.g_t)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.xl_p) - v(strobe_p)
+let q = v(xdut.xl_p) - v(xdut.g_c)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_p) - v(xdut.g_c)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vdd_dut) - v(strobe_p)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let tail = min(tail, vecmin(v(xdut.l1_t)))

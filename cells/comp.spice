@@ -143,9 +143,9 @@ xqmh2 mo_p mo_n mh gnd npn13G2 Nx=1
 xqms mh sp ht gnd npn13G2 Nx=1
 xqmt dump sn ht gnd npn13G2 Nx=1
 xmmh ht vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
-* 920 ohm for 230 mV, which keeps vbc of the cross pair under 0.3 v at ff
-xrmp vdd mo_p gnd rppd w=1u l=3.4u
-xrmn vdd mo_n gnd rppd w=1u l=3.4u
+* 850 ohm for 210 mV, which keeps vbc of the cross pair and the steering devices under 0.3 v at 105 c
+xrmp vdd mo_p gnd rppd w=1u l=3.13u
+xrmn vdd mo_n gnd rppd w=1u l=3.13u
 * 1k: one tail always flows here, and 250 mV keeps the steering devices under 1.6 v
 xrdump vdd dump gnd rppd w=1u l=3.7u
 * 0.1 pF holds dump through the strobe fall, when for some 30 ps neither tail flows there
@@ -186,14 +186,14 @@ xqon vdd so_n fo_n gnd npn13G2 Nx=1
 xrop fo_p gnd gnd rppd w=0.5u l=76u
 xron fo_n gnd gnd rppd w=0.5u l=76u
 
-* wide swing stage, 550 mV from a level 240 mV under vdd
+* wide swing stage, 450 mV from a level 290 mV under vdd
 * nx=1 pair on one unit tail
 xqw1 wn fo_p we gnd npn13G2 Nx=1
 xqw2 wp fo_n we gnd npn13G2 Nx=1
 xmw we vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
-* 2.2k for 550 mV
-xrwp wtop wp gnd rppd w=0.5u l=4.15u
-xrwn wtop wn gnd rppd w=0.5u l=4.15u
+* 1.8k for 450 mV, which keeps vbc of the on device under 0.3 v at 105 c
+xrwp wtop wp gnd rppd w=0.5u l=3.4u
+xrwn wtop wn gnd rppd w=0.5u l=3.4u
 * 700 ohm, which also carries the level shift current, keeps the off device under 1.6 v at cold
 xrwc vdd wtop gnd rppd w=1u l=2.6u
 xwwp wp gnd cparasitic c=5f
@@ -204,16 +204,17 @@ xwwn wn gnd cparasitic c=5f
 * their collectors on wtop keep them under 1.6 v at ff_cold
 xqlp wtop wp lp gnd npn13G2 Nx=1
 xqln wtop wn ln gnd npn13G2 Nx=1
-* 8k into the nmos diodes, about 110 and 50 uA at tt
-xrlp lp np gnd rppd w=0.5u l=15.4u
-xrln ln nn gnd rppd w=0.5u l=15.4u
-* mirrors at l=0.5u, so their mismatch stays well inside that factor
-xmnp np np gnd gnd sg13_lv_nmos w=2u l=0.5u
-xmnn nn nn gnd gnd sg13_lv_nmos w=2u l=0.5u
-xmnp2 pp np gnd gnd sg13_lv_nmos w=2u l=0.5u
-xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.5u
-xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.5u
-xmno o nn gnd gnd sg13_lv_nmos w=2u l=0.5u
+* 5k into the nmos diodes, about 170 and 60 uA at tt
+xrlp lp np gnd rppd w=0.5u l=9.6u
+xrln ln nn gnd rppd w=0.5u l=9.6u
+* l=0.35u keeps the mirror mismatch well inside that factor, and the pmos gates small
+* enough that pp follows the falling current within 100 ps at ss_hot
+xmnp np np gnd gnd sg13_lv_nmos w=1.5u l=0.35u
+xmnn nn nn gnd gnd sg13_lv_nmos w=1.5u l=0.35u
+xmnp2 pp np gnd gnd sg13_lv_nmos w=1.5u l=0.35u
+xmpp pp pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.35u
+xmpo o pp vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.35u
+xmno o nn gnd gnd sg13_lv_nmos w=1.5u l=0.35u
 
 * output buffer
 xpi1 ob o vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u

@@ -98,7 +98,10 @@ xrfxn xl_n gnd gnd rppd w=0.5u l=46u
 xqgu1 strobe_n b_p g_e gnd npn13G2 Nx=2
 xqgu2 strobe_p b_n g_e gnd npn13G2 Nx=2
 xqgl1 g_e xl_n g_t gnd npn13G2 Nx=2
-xqgl2 strobe_p xl_p g_t gnd npn13G2 Nx=2
+xqgl2 g_c xl_p g_t gnd npn13G2 Nx=2
+* a cascode at vdd stands in for the upper level, which x bypasses: without it the lower
+* device held 1.70 v while x was low at ss_cold
+xqgc strobe_p vdd g_c gnd npn13G2 Nx=2
 xmg g_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
 xrgp vdd strobe_p gnd rppd w=2u l=3.3u
 xrgn vdd strobe_n gnd rppd w=2u l=3.3u
