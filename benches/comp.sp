@@ -92,6 +92,7 @@ let thr_set = 0
 let decisions = 0
 let t_read = 0
 let t_check = 0
+let base = 0
 let code_lo = 0
 let code_hi = 0
 let code_best = 0
@@ -105,7 +106,7 @@ let strobes = 0
 let expected = 0
 
 * first strobe after the strobe latches have flushed their power-up state
-stop when time > 2.4n
+stop when time > 2.38n
 tran 2p 200n 0 10p
 let count = length(time)
 let strobe = v(strobe_p) - v(strobe_n)
@@ -114,11 +115,15 @@ let up = above[1,count-1] gt above[0,count-2]
 let later = time[1,count-1]
 let found = up*(later gt 1n)
 let t_first = vecmin(later*found + 1*(1 - found))
-if t_first gt 2.4n
-  echo "Error: no strobe between 1 and 2.4 ns"
+if t_first gt 2.38n
+  echo "Error: no strobe between 1 and 2.38 ns"
 end
-* decisions are read 190 ps after a strobe rise, once the slave holds
-let t_read = t_first + 190p + 800p*(floor((2.45n - t_first - 190p)/800p) + 1)
+* decisions are read at least 190 ps after a strobe rise, once the slave holds; every stop
+* falls 80 ps into a ck5 period, clear of the clock edges, because an input step close to an
+* edge has stopped the search at ff_cold with a time step too small
+let base = t_first + 190p
+let base = 80p + 100p*(floor((base - 80p)/100p) + 1)
+let t_read = base + 800p*(floor((2.45n - base)/800p) + 1)
 
 * tasks: 2 trim code, 3 which of the two codes around zero is nearer, 4 the trimmed offset,
 * 5 the same trim at the operating common mode, 6 threshold code 8 there, 7 and 8 the ends
@@ -259,7 +264,7 @@ repeat 6
   let slave = v(xdut.so_p)[last] - v(xdut.so_n)[last]
   let decision = slave gt 0
   let decisions = decisions + 1
-  let t_check = t_read + 580p
+  let t_check = t_read + 500p
   let t_read = t_read + 800p
     if kind = 0
       if decision
@@ -363,7 +368,7 @@ let final = 0
 let tail = 10
 let current = 0
 let current_lv = 0
-let t_stop = 1.8n
+let t_stop = 1.78n
 let case = 0
 repeat 7
   let trim = trim_vdd
@@ -383,7 +388,7 @@ repeat 7
   end
   if case = 4
     destroy $curplot
-    let t_stop = 1.8n
+    let t_stop = 1.78n
     option temp=105
     alter vsup dc = 2.625
     alter vsupc dc = 2.625
