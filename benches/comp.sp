@@ -38,19 +38,46 @@ rsp sp s_p 50
 rsn sn s_n 50
 xstrobe s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd 0 strobe
 
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 0
-vthr0 thr0 0 0
-vthr1 thr1 0 0
-vthr2 thr2 0 0
-vthr3 thr3 0 0
-vthr4 thr4 0 0
-vthr5 thr5 0 0
-vthr6 thr6 0 0
+* codes from the logic through its output resistance and the route, as the lane drives them
+vtrim0 trim0_s 0 0
+rtrim0 trim0_s trim0 2k
+xctrim0 trim0 0 cparasitic c=10f
+vtrim1 trim1_s 0 0
+rtrim1 trim1_s trim1 2k
+xctrim1 trim1 0 cparasitic c=10f
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 2k
+xctrim2 trim2 0 cparasitic c=10f
+vtrim3 trim3_s 0 0
+rtrim3 trim3_s trim3 2k
+xctrim3 trim3 0 cparasitic c=10f
+vtrim4 trim4_s 0 0
+rtrim4 trim4_s trim4 2k
+xctrim4 trim4 0 cparasitic c=10f
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 2k
+xctrim5 trim5 0 cparasitic c=10f
+vthr0 thr0_s 0 0
+rthr0 thr0_s thr0 2k
+xcthr0 thr0 0 cparasitic c=10f
+vthr1 thr1_s 0 0
+rthr1 thr1_s thr1 2k
+xcthr1 thr1 0 cparasitic c=10f
+vthr2 thr2_s 0 0
+rthr2 thr2_s thr2 2k
+xcthr2 thr2 0 cparasitic c=10f
+vthr3 thr3_s 0 0
+rthr3 thr3_s thr3 2k
+xcthr3 thr3 0 cparasitic c=10f
+vthr4 thr4_s 0 0
+rthr4 thr4_s thr4 2k
+xcthr4 thr4 0 cparasitic c=10f
+vthr5 thr5_s 0 0
+rthr5 thr5_s thr5 2k
+xcthr5 thr5 0 cparasitic c=10f
+vthr6 thr6_s 0 0
+rthr6 thr6_s thr6 2k
+xcthr6 thr6 0 cparasitic c=10f
 
 xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd_comp vdd_lv 0 comp
