@@ -84,8 +84,9 @@ xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 * logic input and route
 xwout out 0 cparasitic c=20f
 
-* gear with a 10 ps step limit; at 20 ps the trip points move by 2 mV
-.option method=gear
+* trapezoidal with a 10 ps step limit: at 20 ps the trip points move by 2 mV, and gear has
+* stopped at ff_cold with a time step too small in the bias and strobe followers
+.option method=trap
 .options minbreak=1e-15
 
 .control
