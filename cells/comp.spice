@@ -9,8 +9,8 @@ xqi2 c2 in_n e2 gnd npn13G2 Nx=4
 xre1 e1 tail gnd rppd w=2u l=10.8u
 xre2 e2 tail gnd rppd w=2u l=10.8u
 * one tail, so its mismatch is common mode
-* the npn over the lv tail has its base on vdd_lv: at 1.14 v it keeps vbc at most 0.25 v
-* with the input at 1.96 v, and the lv device under 1.32 v at 2.625 v
+* the npn over the lv tail has its base on vdd_lv, which keeps its vbc under 0.3 v with the
+* input at 1.96 v at ss_cold and the lv device far under 1.32 v at 2.625 v
 xqt tail vdd_lv te gnd npn13G2 Nx=8
 * 300 uA; a larger tail would pull the collectors too far under the pad high
 xmt te vgn gnd gnd sg13_lv_nmos w=6u l=0.5u
@@ -186,7 +186,7 @@ xqon vdd so_n fo_n gnd npn13G2 Nx=1
 xrop fo_p gnd gnd rppd w=0.5u l=76u
 xron fo_n gnd gnd rppd w=0.5u l=76u
 
-* wide swing stage, 450 mV from a level 290 mV under vdd
+* wide swing stage, 450 mV
 * nx=1 pair on one unit tail
 xqw1 wn fo_p we gnd npn13G2 Nx=1
 xqw2 wp fo_n we gnd npn13G2 Nx=1
@@ -200,15 +200,15 @@ xwwp wp gnd cparasitic c=5f
 xwwn wn gnd cparasitic c=5f
 
 * level shift
-* followers lower both levels by a vbe, so the two currents differ by a factor of two or more;
+* followers lower both levels by a vbe, which widens the ratio of the two currents;
 * their collectors on wtop keep them under 1.6 v at ff_cold
 xqlp wtop wp lp gnd npn13G2 Nx=1
 xqln wtop wn ln gnd npn13G2 Nx=1
-* 5k into the nmos diodes, about 170 and 60 uA at tt
+* 5k into the nmos diodes
 xrlp lp np gnd rppd w=0.5u l=9.6u
 xrln ln nn gnd rppd w=0.5u l=9.6u
-* l=0.35u keeps the mirror mismatch well inside that factor, and the pmos gates small
-* enough that pp follows the falling current within 100 ps at ss_hot
+* l=0.35u and small pmos gates: with l=0.5u out crossed 700 ps after the strobe at
+* ss_hot, against 510 ps here
 xmnp np np gnd gnd sg13_lv_nmos w=1.5u l=0.35u
 xmnn nn nn gnd gnd sg13_lv_nmos w=1.5u l=0.35u
 xmnp2 pp np gnd gnd sg13_lv_nmos w=1.5u l=0.35u
