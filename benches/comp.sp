@@ -372,7 +372,8 @@ let up = above[1,count-1] gt above[0,count-2]
 let later = time[1,count-1]
 let strobes = mean(up*(later gt 1n))*(count-1)
 let expected = floor((time[count-1] - t_first)/800p) + 1
-if strobes ne expected
+* both are sums of floating-point values
+if abs(strobes - expected) gt 0.5
   echo "Error: $&strobes strobes where $&expected were expected"
 end
 if failures gt 0
