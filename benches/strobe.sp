@@ -32,10 +32,10 @@ xdut s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd_dut 0 st
 * comparator strobe input as load: its follower, two steering bases and the route
 xqlp vdd strobe_p lp 0 npn13G2 Nx=1
 xqln vdd strobe_n ln 0 npn13G2 Nx=1
-ilp lp 0 60u
-iln ln 0 60u
-cwp strobe_p 0 40f
-cwn strobe_n 0 40f
+xrlp lp 0 0 rppd w=0.5u l=48u
+xrln ln 0 0 rppd w=0.5u l=48u
+xcwp strobe_p 0 cparasitic c=40f
+xcwn strobe_n 0 cparasitic c=40f
 
 .control
 tran 2p 7.8n 0 2p
@@ -316,10 +316,16 @@ let vce_peak = max(vce_peak, vecmax(q))
 let q = v(xdut.xl_n) - v(xdut.g_e)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
-let q = v(strobe_p) - v(xdut.g_t)
+let q = v(xdut.g_c) - v(xdut.g_t)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.xl_p) - v(strobe_p)
+let q = v(xdut.xl_p) - v(xdut.g_c)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_p) - v(xdut.g_c)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vdd_dut) - v(strobe_p)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let tail = min(tail, vecmin(v(xdut.l1_t)))
