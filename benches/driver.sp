@@ -53,7 +53,7 @@ xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5
 xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv 0 cml_driver
 
 * ck5 loads: first divider and the strobe route
-xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2
+xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd 0 div2
 xw_ck5_p ck5_p 0 cparasitic c=40f
 xw_ck5_n ck5_n 0 cparasitic c=40f
 .ic v(xdiv5.m_p)=0.02

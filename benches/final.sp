@@ -57,7 +57,7 @@ xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain
 
 * ck5 loads: the first divider, and the clock followers that open each strobe cell
 * The strobe latches themselves are left out because their held states stall the operating point.
-xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2
+xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd 0 div2
 xq_strobe0_p vdd ck5_p strobe0_p 0 npn13G2 Nx=1
 xq_strobe0_n vdd ck5_n strobe0_n 0 npn13G2 Nx=1
 xr_strobe0_p strobe0_p 0 0 rppd w=0.5u l=28u

@@ -10,7 +10,10 @@ Mux tree and dividers
 **Latch Vbc over the limit.**
 The latch and mux loads first gave 300 mV of swing, and the upper pairs, whose bases sit at collector level, reached Vbc 0.315 V.
 The lv tails carry about 270 uA at their 0.8 to 0.9 V Vds, 10% above the unit current.
-The loads were cut to 1 kohm, so the tree swings about 280 mV.
+The loads were cut to 1 kohm, so the tree swung about 280 mV.
+With the Vbe over R bias the tails carried 25% more current at -40 C, and the regeneration pairs again reached 0.30 V at ff_cold.
+The latch and mux loads are now 854 ohm (about 215 mV) and the divider loads 238 ohm (about 240 mV), and the bias holds I R over temperature.
+The worst Vbc is 0.271 V at ff_cold and 0.284 V at 2.625 V and 105 C (tree bench).
 
 **Divider Vbc read 0.43 V.**
 The first check used the model's internal Vbc, which includes the drop across the collector resistance at 1 mA in an Nx=1 device.
@@ -19,10 +22,19 @@ Every bench now takes Vbc from terminal voltages, and the divider's upper pairs 
 **Stage 1 over its current budget.**
 Twenty-six gates at one 250 uA tail each, with 100 uA followers, drew 12 mA against 8 mA.
 The followers were cut to 70 uA (10.4 mA), with no loss of retime margin.
+On the bias cell stage 1 drew 10.8 mA, and the clock and select followers are now 50 uA (9.9 mA at tt).
 
 **Stage 2 sampled next to the data edge.**
 Stage 1 changes its outputs a divider and a latch delay after the ck2g5 rise, so stage 2 taking its inputs on that same rise had about 70 ps of margin.
 Stage 2 takes its clock inverted in the lane and samples on the ck2g5 fall, half a period from the data edges.
+
+**Tree bench operating point did not converge.**
+With the bias cell, tx_final and the c2e lanes in one deck, gmin and source stepping failed with NaN in the VBIC temperature limit.
+The tree bench ramps its supplies from zero with ``uic`` and unbalances each divider's master by 20 mV, as the lane deck does.
+
+**Tree bench compared nothing.**
+A control variable named ``launch`` resolved to the XSPICE digital node of the same name, so no bit was compared and every bit counted as an error.
+The variables were renamed.
 
 CMOS front end
 --------------
@@ -46,6 +58,17 @@ The feedback resistor is now 20 kohm, the stages are wider, and the keepers are 
 **clk1g25 duty 42%.**
 A weak final pmos and a slow fall on the driving stage skewed the clock.
 The final stage is 48/12 um and the driving nmos 6 um.
+At ss the duty drifted again, and the driving stage is now 14/7 um and the final nmos 24 um.
+
+**Stage 1 sampled on the CMOS data edge.**
+ser4 launches on clk1g25, which follows ck1g25 through cml2cmos, so the data reached stage 1 the whole CMOS path delay after the sampling rise: 535 ps at tt, 475 ps at ff_cold and 720 to 806 ps at the slow corners, within 6 ps of the next rise.
+cml2cmos now takes the second divider's master output (``qm``), which leads ck1g25 by a quarter period (92 to 95 degrees), so the data lands 200 ps earlier.
+The spread of the path is larger than the bit allows, so the margin is still short at the slow and fast corners (see the open problems).
+
+**Static flops in ser4 and cdiv4.**
+Static pass-gate flops were drawn to keep every node within the rails.
+Charge injection from the pass gates still moved held nodes by 100 to 140 mV (1.40 V at ff_cold), the path grew to 777 to 1161 ps at ss_hot (23 errors in 90 bits) and clk312 lost edges at ss_cold.
+ser4 and cdiv4 are the TSPC flops again, which carry every bit at every corner on the quadrature clock.
 
 Final stage and driver
 ----------------------
@@ -56,7 +79,35 @@ The tail is a plain lv device under a 330 ohm rppd drop, and the duty DAC switch
 
 **Driver emitters floating when idle.**
 With both tails off the main pair's emitters drifted above 1.32 V at ff_cold.
-Idle now turns on sinks that hold the predriver outputs at about vdd - 0.85 V, and a 20 uA keeper holds the tail node.
+Idle first turned on sinks that held the predriver outputs low, with a keeper on the tail node, but a tail with little or no current still let its emitter rise to 1.5 to 1.7 V at ff and 105 C.
+The tails now always run, and idle lifts the bases of dump transistors 0.28 V above the predriver high level, so both tails flow to vdd and the pads carry no current.
+
+**Driver tails starved at ss_cold.**
+The main tail gates (about 1.4 pF) charged through an lv pass gate with 0.44 V of Vgs, so after 5 ns the gate sat at 0.44 V against vgn at 0.70 V and the pad swung 341 mVppd in the lane.
+Every tail gate is tied to vgn, and the codes switch series devices in the low-voltage branches.
+
+**Post-cursor tap over the lv limit.**
+A tap tail at a low code let its emitter rise past 1.32 V at ff and 105 C, and no drop resistor fits both that case and ss_cold at full current.
+The tap is four binary segments (0.3, 0.6, 1.2 and 2.4 mA), each with an always-on tail under a 0.5 V drop and a dump to vdd for an off bit.
+
+**Idle feedthrough.**
+With the predriver still toggling in idle, the base-collector capacitance of the pairs put 16 mV spikes on the pads.
+Off-connected npn devices on the opposite pads cancel it, and the worst idle differential is 0.07 to 0.44 mV.
+
+**Dump Vce at ff_cold.**
+The dump collectors sit at vdd, and their Vce reached 1.61 to 1.65 V at release and at a code change.
+The main pair is Nx=10, the predriver swings 0.2 V, and the release is ramped through 2 kohm and 0.1 pF.
+The worst is 1.587 V (ff_wcs_cold).
+A tap code changed while the driver is active still gives 1.618 V on the dumps at ff_cold, so the tap code is changed only while idle.
+
+**Driver bench heap fault.**
+The old driver bench ran a loop of ``op``, ``alter`` and ``set`` on the whole driver, and ngspice aborted once at ss_cold in CI with a heap fault.
+Under valgrind a shortened copy of that loop shows an invalid read and write inside a freed heap block in ngspice itself, so the abort depends on what the allocator puts there later.
+The bench is now one transient from ramped supplies with no ``op``, ``ac`` or ``alter``, and a second driver steps the tap codes.
+
+**Start-up with the clock on.**
+A sine at vdd - 0.3 V from t = 0 forward-biased tx_final's input pair while vdd was still near zero, and the driver bench died with "timestep too small" at ff_wcs_hot_low.
+The clock's common mode ramps with the supplies.
 
 **Final latch Vbc over the limit.**
 At 280 mV of swing the latch and mux upper pairs reached Vbc 0.31 to 0.33 V on edge overshoot.
@@ -67,7 +118,31 @@ The output pair has a thermal time constant of about 7 ns, and the even/odd figu
 The bench starts dmain and dtap balanced, which leaves about 0.7 ps of drift.
 
 **Duty DAC gain 1.22 ps a code.**
-Longer DAC devices bring the gain to 1.01 ps a code at tt.
+Longer DAC devices brought the gain to 1.01 ps a code at tt.
+
+**Duty DAC zero at the end of its range.**
+The DAC devices were mirrored straight from vgn and drifted 13% against the tails, the gain fell to 0.83 ps a code, and the 45/55 correction needed code -25 at tt and code -33.5 at ss_hot.
+The units now take their gate from a diode of equal units fed a fixed share of one tail unit, and 30 extra units on one side put the 45/55 correction between code -3 and +1 at every corner.
+
+**Duty DAC gain spread.**
+With 14 uA units the gain ran from 1.23 ps a code at ss_hot to 2.02 ps at ff_cold (temperature, process and the clock amplitude through the rppd termination each add to it).
+The units are 10 uA, so the largest step is 1.83 ps at ff_cold, and the range reaches 35 ps or more past the 45/55 correction on both sides.
+
+**DAC reference in triode.**
+The reference mirror's diode left the reference unit at 0.18 V at ss_bcs_cold, which cost up to 25% of the DAC current.
+The pmos devices are four times wider.
+
+**Clock input pair Vbc 0.32 V.**
+At the top code the DAC current pulled the first stage down while the input peaked (ss_cold).
+The first-stage loads are 134 ohm.
+
+**Retiming swing on the bias cell.**
+The unit tails carry about 1.2 mA at their drain voltage, which gave 0.28 V of swing.
+The latch loads are 190 ohm and the main mux loads 127 ohm, so dmain swings 0.20 to 0.24 V and the predriver 0.29 to 0.36 V.
+
+**Final bench sign and gain against the lane.**
+The final bench's clock had ck5in_p high for 45% of a period where the lane's is high for 55%, and it ran on an ideal bias, so it corrected at code +24 where the lane needed -25.
+The bench uses the lane's clock source and the bias cell.
 
 Comparator, strobe and bias
 ---------------------------
