@@ -86,9 +86,9 @@ xwout out 0 cparasitic c=20f
 
 * trapezoidal with a 10 ps step limit: at 20 ps the trip points move by 2 mV, and gear has
 * stopped at ff_cold with a time step too small in the bias and strobe followers
-* rshunt puts 1e12 ohm on every node, and reltol is tightened: without them some mismatch
-* samples stop at a strobe edge with a time step too small in the bias core
-.option method=trap rshunt=1e12 reltol=1e-4
+* gear, rshunt of 1e12 ohm on every node and a tighter reltol: under trap some mismatch
+* samples stop with a time step too small where the transient resumes after a code change
+.option method=gear rshunt=1e12 reltol=1e-4
 .options minbreak=1e-15
 
 .control

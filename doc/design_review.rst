@@ -80,3 +80,59 @@ A row whose run does not exist yet points at its entry in ``signoff/pending``, a
      - serious
      - Single-level pairs use lv tails under npn cascodes whose base (vcas) sits about 0.45 V above a Vbe, so the cascode takes the excess. An operating-point check of every device runs at 2.625 V and 105 C with the driver idle and active.
      - ``limits`` bench, row ``limits_hot`` (ff process, 2.625 V, 105 C)
+
+Review of the first transistor lane
+-----------------------------------
+
+The netlists, the benches and the lane bench of the first transistor lane were read as built, the lane was run at every corner, and copies of its decks were varied to find the abort.
+Each finding below was shown by a run before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The tt data run stopped at 16.437 ns with "timestep too small". Past 2^-26 s a PWL corner missed by 101 ulp is larger than ngspice's default minbreak, forces a sub-femtosecond step, and the nearly idle bench supply of the word buffers cannot converge through it.
+     - serious
+     - ``.options minbreak=1e-15`` in every transient that runs past 15 ns (lane, duty probes, limits, comparator, tree), and a test that the lane deck carries it.
+     - ``lane`` at every corner; ``tests/test_lane.py``
+   * - H2
+     - The bias set Vbe over R, so the unit tail carried 197 uA at ss_hot and 312 uA at ff_cold against 250 uA, the pad swing in the lane fell to about 480 mVppd at ss_hot and the tree's Vbc rose cold. Block benches ran on ideal bias.
+     - serious
+     - A delta-Vbe current adds to Vbe over R in the bias core, with a supply feed that cancels the mirror's output conductance, so I R holds within -2.8 to +2.1% over -40 to 105 C, the res corners and every crossed corner. Every block bench instantiates the bias cell.
+     - ``bias`` rows ``bias_ir``, ``bias_ir_temp`` and ``bias_ir_mismatch``; ``pad_swing`` and the tree's ``tree_vbc`` at every corner
+   * - H3
+     - The duty DAC gave 0.83 ps a code, and the 45/55 correction needed code -25 at tt and lay at or past the end of the range at the slow corners. The lane's two probes extrapolated the detector's zero at ss_cold to code -37 and clipped it silently.
+     - serious
+     - The DAC units are mirrored from a reference of equal units and centred on the 45/55 correction, which lies between code -3 and +1 at every corner, with 1.2 to 1.6 ps a code and 35 to 54 ps of range past it on each side. On the bias cell the detector's zero sits within 0.5 ps of the pad's own even/odd zero at every corner and crossing. The lane's duty search fails when the zero would leave the range and checks the sign of the detector at the code it found.
+     - ``final`` rows ``duty_margin_low``, ``duty_margin_high``, ``duty_step``, ``duty_sign``, ``duty_zero``, ``final_corrected`` and ``detector_zero``; ``lane`` duty search at every corner
+   * - H4
+     - Stage 1 sampled on the edge family that launches ser4's data, so its margin was the whole CMOS path delay, which moved from 475 ps at ff_cold to 806 ps at the slow corners against an 800 ps bit (32 errors at ss_hot).
+     - serious
+     - cml2cmos takes the second divider's master output, which leads ck1g25 by a quarter period, and the front end is measured piece by piece in the cmos bench. The spread of the CMOS path (329 to 907 ps, most of it in cml2cmos) is still larger than a fixed phase can centre, so the margin is 110 ps at ss_cold and 120 ps at ff_cold. A phase select among the second divider's four phases, chosen by the logic at bring-up, stays open.
+     - ``cmos`` rows ``cmos_errors``, ``cmos_retime_setup`` and ``cmos_retime_hold``; ``lane`` row ``retime_margin`` (listed in ``signoff/pending``)
+   * - H5
+     - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
+     - serious
+     - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
+     - ``lane`` at every corner; ``tests/test_lane.py`` and ``tests/test_measure.py``
+   * - H6
+     - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
+     - minor
+     - One npn tail with its base on vdd_lv over an lv unit, emitter resistors and 600 ohm loads, so every comparator device is inside its limits from 1.95 V to vdd with the threshold DAC at both ends. The trimmed offset is checked at the operating common mode, and the pad's static offset (3.4 mV, 1.7 to 2.3 ps) is carried in the even/odd budget.
+     - ``comp`` rows ``comp_shift``, ``comp_shift_samples``, ``comp_vbc``, ``comp_vce`` and ``comp_lv`` at every corner and at 2.625 V and 105 C
+   * - H7
+     - signoff runs only the benches that a row uses, so the bias, tree, final and cmos benches never ran in CI. The cmos bench failed its operating point at three corners, and the final bench corrected 45/55 at code +24 where the lane needed -25, because its clock was high 45% of a period and its bias was ideal.
+     - serious
+     - Every bench feeds its block from the bias cell and the lane's own sources and carries rows on what it exists to show. The final bench takes the lane's clock source, and the sign of the duty code is a row: a rising code lengthens ck5_p's high phase, so even minus odd falls.
+     - rows of the ``bias``, ``tree``, ``div2``, ``final``, ``detector``, ``cmos``, ``driver``, ``comp`` and ``strobe`` benches
+   * - H8
+     - The pad swung 341 mVppd at ss_cold in the lane against 589 mVppd on the driver bench, whose inputs and bias were ideal.
+     - serious
+     - The driver's tail gates charged through an lv pass gate with 0.44 V of Vgs and never reached vgn at ss_cold. Every tail gate is tied to vgn and the codes switch series devices. The driver bench is fed by tx_final and the bias cell, and the lane prints its own pad swing.
+     - ``driver`` rows ``pad_swing``, ``deemph_range`` and ``deemph_step``; ``lane`` pad swing at every corner
