@@ -1,206 +1,50 @@
 import argparse
-import os
 import resource
 import sys
-from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from hoaser import measure, netlist, prbs, spice
+from hoaser import deck, measure, prbs, spice
+from hoaser.deck import LANES, UI, WORD, WORD_BITS, Codes, Corner
 
-ROOT = Path(__file__).resolve().parent.parent
-UI = 100e-12
-WORD_BITS = 32
-WORD = WORD_BITS * UI
-LANES = 9
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["mux2", "stage1", "stage2", "lane"]
-
-# start-up: clk312 must toggle by this time, or the run fails
+# clk312 must toggle by this time, or the run fails
 STARTUP_LIMIT = 8e-9
-# host launch after the clk312 rise, as a register clock-to-q would
-LAUNCH_DELAY = 0.3e-9
-# the launches keep half a clk312 period from the ser4 load, so a few hundred ps of drift is harmless
-LAUNCH_TOLERANCE = 0.3e-9
-WORDS = 6
-RAMP = "0.5n"
 # a clk312 edge before this time can be the supply ramp itself
 POWERED = 1e-9
-IMBALANCE = 0.02
+
+# the ROM holds more words than the run needs, and the run stops on the clk312 rise
+# that raises done, about two words after the last compared bit has left the pad
+ROM_WORDS = 10
+DONE_AFTER = 8
+LOCK_WORDS = 1
+COMPARED_BITS = 127
+
+# one strobe a 64-bit word, read by the logic one clk312 period later
+STROBE_PERIOD = 2 * WORD
+COMP_READ = WORD
+
+PROBES = ["flp", "fln", "txp", "txn", "clk312", "comp0", "comp1", "done",
+          "xlane.ck1g25_p", "xlane.ck1g25_n", "xlane.strobe0_p", "xlane.strobe0_n",
+          "xlane.strobe1_p", "xlane.strobe1_n", "xlane.s_p", "xlane.s_n"] + \
+         [f"xlane.l{lane}_p" for lane in range(8)] + [f"xlane.l{lane}_n" for lane in range(8)]
+
+# stage 1 samples on the rise of its select clock
+STAGE1_EDGE = +1
+
+DETECTOR_SETTLE = 25e-9
+SETTLE_SPAN = 2e-9
+DUTY_PROBES = (-16, 15)
+DUTY_RANGE = (-32, 31)
+# the drift of the last two nanoseconds may move the zero by this many codes
+DRIFT_CODES = 0.25
+# strobes for comp0 in the duty probes, and when each decision is read
+PROBE_STROBE_PERIOD = 1.6e-9
+PROBE_READ = 0.75e-9
+PROBE_DECISIONS = 4
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    vdd_lv: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls, cells=None):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
-                   if not os.environ.get(key)]
-        if cells is None and not os.environ.get("SIGNOFF_NETLIST"):
-            missing.append("SIGNOFF_NETLIST")
-        if missing:
-            raise SystemExit(f"lane: environment lacks {', '.join(missing)}")
-        return cls(name=os.environ.get("SIGNOFF_CORNER", "tt"),
-                   vdd=float(os.environ["SIGNOFF_VDD"]),
-                   vdd_lv=float(os.environ["SIGNOFF_VDD_LV"]),
-                   temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
-                   header=Path(os.environ["SIGNOFF_HEADER"]),
-                   netlist=Path(cells or os.environ["SIGNOFF_NETLIST"]).resolve(),
-                   folder=Path(os.environ["SIGNOFF_DIR"]))
-
-
-@dataclass
-class Codes:
-    duty: int = 0
-    tap: int = 0
-    idle: int = 0
-    trim0: int = 0
-    trim1: int = 0
-    thr1: int = 0
-    extra: dict = field(default_factory=dict)
-
-
-def code_bits(value, width, signed):
-    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
-    if not low <= value <= high:
-        raise ValueError(f"code {value} outside {low}..{high}")
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def pwl(times, levels, edge):
-    """Piecewise-linear text for a level sequence that changes at the given times."""
-    points = [(0.0, levels[0])]
-    for when, level, previous in zip(times[1:], levels[1:], levels[:-1]):
-        if level != previous:
-            points.append((when, previous))
-            points.append((when + edge, level))
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
-
-
-def includes(corner, channel):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / 'levels' / (name + '.spice')}" for name in LEVELS]
-    lines += [f".include {channel}", f".include {Path(pdk) / STDCELLS}"]
-    return lines
-
-
-def code_sources(corner, codes):
-    lines = []
-    fields = [("duty", codes.duty, 6, True), ("tap", codes.tap, 4, False),
-              ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
-              ("thr1_", codes.thr1, 7, True)]
-    for name, value, width, signed in fields:
-        for bit, level in enumerate(code_bits(value, width, signed)):
-            lines.append(f"v{name}{bit} {name}{bit} 0 {level * corner.vdd_lv:.4g}")
-    lines.append(f"vidle idle 0 {codes.idle * corner.vdd_lv:.4g}")
-    return lines
-
-
-def clock_source(corner, duty=0.55, amplitude=0.6):
-    """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty."""
-    offset = amplitude * np.sin(np.pi * (duty - 0.5))
-    common = corner.vdd - 0.3
-    return [f".param ck_amp={amplitude / 2:.4g} ck_off={offset / 2:.4g} ck_cm={common:.4g}",
-            "vckp ckp_src 0 sin({ck_cm+ck_off} {ck_amp} 5g 0 0 0)",
-            "vckn ckn_src 0 sin({ck_cm-ck_off} {ck_amp} 5g 0 0 180)",
-            "rckp ckp_src ck5in_p 50",
-            "rckn ckn_src ck5in_n 50"]
-
-
-def aggressors(corner, count_bits, start):
-    """Two aggressor pairs with the lane's swing and edges and their own PRBS31 seeds."""
-    lines = []
-    for pair, (seed, skew) in enumerate([(0x1234567, 37e-12), (0x2ABCDEF, 71e-12)], start=1):
-        bits = prbs.prbs31(count_bits, seed=seed)
-        times = start + skew + UI * np.arange(count_bits)
-        high, low = corner.vdd, corner.vdd - 0.6
-        for side, polarity in (("p", 1), ("n", 0)):
-            levels = [high if bit == polarity else low for bit in bits]
-            lines.append(f"va{pair}{side} a{pair}{side}_src 0 pwl({pwl(times, levels, 25e-12)})")
-            lines.append(f"ra{pair}{side} a{pair}{side}_src a{pair}{side} 50")
-            lines.append(f"xpad_a{pair}{side} a{pair}{side} 0 cparasitic c=200f")
-    return lines
-
-
-def far_ends():
-    return ["xrx flp fln 0 rx_term", "xrxa1 fa1p fa1n 0 rx_term", "xrxa2 fa2p fa2n 0 rx_term"]
-
-
-def word_sources(corner, lanes, launch_times):
-    """PWL for each ser4 input, through a kit buffer on a bench supply of its own."""
-    lines = []
-    for lane in range(LANES):
-        for bit in range(4):
-            levels = [corner.vdd_lv * float(word[lane][bit]) for word in lanes]
-            name = f"d{lane}_{bit}"
-            lines.append(f"vw{name} w{name} 0 pwl({pwl(list(launch_times), levels, 50e-12)})")
-            lines.append(f"xbuf{name} {name} w{name} vdd_bench 0 sg13g2_buf_2")
-    return lines
-
-
-def lane_instance():
-    word = " ".join(f"d{lane}_{bit}" for lane in range(LANES) for bit in range(4))
-    codes = " ".join([f"duty{i}" for i in range(6)] + [f"tap{i}" for i in range(4)] + ["idle"]
-                     + [f"trim0_{i}" for i in range(6)] + [f"trim1_{i}" for i in range(6)]
-                     + [f"thr1_{i}" for i in range(7)])
-    return [f"xlane ck5in_p ck5in_n {word} {codes} txp txn clk312 comp0 comp1 bias_ok vdd vdd_lv 0 lane"]
-
-
-def initial_conditions(corner, deck_lines):
-    """A small imbalance on each divider's master, so a noiseless power-up does not rest on its symmetric state."""
-    text = corner.netlist.read_text() + "".join(
-        (ROOT / "levels" / f"{name}.spice").read_text() for name in LEVELS)
-    defined = netlist.subcircuits(netlist.statements(text))
-    tops = [line for line in netlist.statements(deck_lines) if line.startswith("x")
-            and [word for word in line.split() if "=" not in word][-1] in defined]
-    nodes = [f"{item.name}.m_p" for item in netlist.instances(text, "\n".join(tops)) if item.cell == "div2"]
-    if not nodes:
-        raise SystemExit("lane: no divider found for the initial conditions")
-    return [".ic " + " ".join(f"v({node})={IMBALANCE}" for node in nodes)]
-
-
-def supplies(bench=True):
-    """Both supplies ramp up from zero, so every transient starts from a state with no current at all."""
-    lines = [f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vlv vdd_lv 0 pwl(0 0 {RAMP} {{vdd_lv}})"]
-    return lines + (["vbench vdd_bench 0 {vdd_lv}"] if bench else [])
-
-
-PROBES = ["flp", "fln", "txp", "txn", "clk312", "xlane.ck1g25_p", "xlane.ck1g25_n",
-          "xlane.strobe1_p", "xlane.strobe1_n"] + \
-         [f"xlane.l{lane}_p" for lane in range(8)] + [f"xlane.l{lane}_n" for lane in range(8)] + \
-         ["xlane.s_p", "xlane.s_n"]
-
-
-def transient(wave, title, options, step, stop, largest):
-    """Power-up transient from zero that writes the probed waveforms."""
-    return [f".options {options}", ".save " + " ".join(wave), f".tran {step} {stop:.4e} 0 {largest} uic",
-            ".control", "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
-
-
-def lane_deck(corner, channel, codes, lanes, launch_times, stop, title):
-    wave = [f"v({name})" for name in PROBES] + ["i(vdd)", "i(vlv)"]
-    lines = [f"hoaser lane {title} at {corner.name}"]
-    lines += includes(corner, channel)
-    lines += supplies()
-    lines += clock_source(corner)
-    lines += code_sources(corner, codes)
-    lines += word_sources(corner, lanes, launch_times)
-    lines += lane_instance()
-    lines += ["xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel"]
-    lines += aggressors(corner, int(stop / UI) + 2, 1e-9)
-    lines += far_ends()
-    lines += initial_conditions(corner, "\n".join(lines))
-    lines += transient(wave, title, "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5", "1p", stop, "2p")
-    return "\n".join(lines) + "\n", wave
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def stream(count):
@@ -210,31 +54,46 @@ def stream(count):
     return bits, prbs.word_lanes(bits, strobe_en=strobe)
 
 
+def lane_deck(corner, channel, codes, loads, title):
+    wave = [f"v({name})" for name in PROBES] + ["i(vdd)", "i(vlv)"]
+    stop = STARTUP_LIMIT + (DONE_AFTER + 1) * WORD
+    lines = [f"hoaser lane {title} at {corner.name}"]
+    lines += deck.includes(corner, channel)
+    lines += deck.supplies()
+    lines += deck.clock_source(corner)
+    lines += deck.code_sources(corner, codes)
+    lines += deck.word_source(corner, corner.folder, loads, DONE_AFTER)
+    lines += deck.lane_instance()
+    lines += deck.channel_instance()
+    lines += deck.aggressors(corner, int(stop / UI) + 2, 1e-9)
+    lines += deck.far_ends()
+    lines += deck.initial_conditions(corner, "\n".join(lines))
+    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "1p", stop, "2p",
+                            stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
+    return "\n".join(lines) + "\n", wave
+
+
 def clock_rises(t, clk, vdd_lv):
     """clk312 rises once the supplies are up; a whole period must be done by the start-up limit."""
     rises = measure.crossings(t, clk, level=vdd_lv / 2, direction=+1)
     rises = rises[rises > POWERED]
     if len(rises) < 2 or rises[1] > STARTUP_LIMIT:
         raise SystemExit(f"lane: clk312 did not toggle by {STARTUP_LIMIT * 1e9:.1f} ns (start-up check)")
-    if abs(rises[1] - rises[0] - WORD) > 0.02 * WORD:
-        raise SystemExit(f"lane: clk312 period {(rises[1] - rises[0]) * 1e9:.3f} ns at start-up")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods - WORD) > 0.02 * WORD):
+        raise SystemExit(f"lane: clk312 periods from {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns")
     return rises
 
 
-# stage 1 samples on the rise of its select clock
-STAGE1_EDGE = +1
-DETECTOR_SETTLE = 25e-9
-DUTY_PROBES = (-16, 15)
-
-
 def duty_deck(corner, channel, codes, title):
-    """tx_final, driver and detector on the 1010 pattern, a held high and b held low."""
-    wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)"]
+    """tx_final, driver, detector and comp0 on the 1010 pattern, a held high and b held low."""
+    wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)", "v(comp0)", "v(strobe0_p)", "v(strobe0_n)"]
+    high = PROBE_STROBE_PERIOD / 2
     lines = [f"hoaser duty detector {title} at {corner.name}"]
-    lines += includes(corner, channel)
-    lines += supplies(bench=False)
-    lines += clock_source(corner)
-    lines += code_sources(corner, codes)
+    lines += deck.includes(corner, channel)
+    lines += deck.supplies(bench=False)
+    lines += deck.clock_source(corner)
+    lines += deck.code_sources(corner, codes)
     lines += ["va_p a_p 0 {vdd}", "va_n a_n 0 {vdd-0.3}", "vb_p b_p 0 {vdd-0.3}", "vb_n b_n 0 {vdd}",
               "xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
               "xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5"
@@ -243,113 +102,179 @@ def duty_deck(corner, channel, codes, title):
               "xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv 0"
               " cml_driver",
               "xdet txp txn det_p det_n 0 duty_det",
-              "xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel",
-              "ra1p a1p vdd 50", "ra1n a1n vdd 50", "ra2p a2p vdd 50", "ra2n a2n vdd 50"]
-    lines += far_ends()
-    lines += initial_conditions(corner, "\n".join(lines))
-    lines += transient(wave, title, "method=gear reltol=1e-3", "2p", DETECTOR_SETTLE, "4p")
+              f"vs_p s_src_p 0 pulse({{vdd-0.28}} {{vdd}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
+              f"vs_n s_src_n 0 pulse({{vdd}} {{vdd-0.28}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
+              "rs_p s_src_p s_p 50", "rs_n s_src_n s_n 50",
+              "xstrobe0 s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe0_p strobe0_n vgn vcas vdd 0 strobe",
+              "xcomp0 det_p det_n strobe0_p strobe0_n trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5"
+              " 0 0 0 0 0 0 0 comp0 vgn vcas vdd vdd_lv 0 comp"]
+    lines += deck.channel_instance()
+    lines += deck.quiet_aggressors()
+    lines += deck.far_ends()
+    lines += deck.initial_conditions(corner, "\n".join(lines))
+    lines += deck.transient(wave, title, "method=gear reltol=1e-3", "2p", DETECTOR_SETTLE, "4p")
     return "\n".join(lines) + "\n", wave
 
 
+def probe_duty(corner, channel, codes, title, log):
+    """Settled detector reading (V), its drift over the last span, and comp0's last decisions."""
+    text, wave = duty_deck(corner, channel, codes, title)
+    before = cpu_seconds()
+    spice.run(text, corner.folder, title)
+    log(f"{title}_cpu_s = {cpu_seconds() - before:.4g}")
+    t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
+    reading, drift = measure.settled_mean(t, v["v(det_p)"] - v["v(det_n)"], SETTLE_SPAN)
+    log(f"detector_mv_{title} = {1e3 * reading:.4g}")
+    log(f"detector_drift_mv_{title} = {1e3 * drift:.4g}")
+
+    strobes = measure.crossings(t, v["v(strobe0_p)"] - v["v(strobe0_n)"], direction=+1)
+    strobes = strobes[strobes + PROBE_READ <= t[-1]][-PROBE_DECISIONS:]
+    if strobes.size < PROBE_DECISIONS:
+        raise SystemExit(f"lane: comp0 took {strobes.size} decisions in {title}, fewer than {PROBE_DECISIONS}")
+    decisions = measure.levels_at(t, v["v(comp0)"], strobes + PROBE_READ, corner.vdd_lv)
+    log(f"* comp0 decisions in {title}: {''.join(str(bit) for bit in decisions)}")
+    return reading, drift, decisions
+
+
+def comp0_errors(decisions, reading, dither_allowed):
+    """Decisions against the detector's sign; at the zero a dithering comparator is right too."""
+    decisions = np.asarray(decisions)
+    if decisions.size == 0:
+        raise ValueError("no comp0 decision")
+    if dither_allowed and decisions.min() != decisions.max():
+        return 0
+    return int(np.count_nonzero(decisions != (1 if reading > 0 else 0)))
+
+
 def duty_code(corner, channel, tap, log):
-    """Duty code where the detector's differential output crosses zero, by two probes."""
-    readings = []
+    """Duty code at the detector's zero, from two settled probes and a check probe at the code itself."""
+    readings, errors = [], 0
     for code in DUTY_PROBES:
         title = f"duty{code:+d}".replace("+", "p").replace("-", "m")
-        deck, wave = duty_deck(corner, channel, Codes(duty=code, tap=tap), title)
-        spice.run(deck, corner.folder, title)
-        t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
-        tail = t > t[-1] - 2e-9
-        readings.append(float(np.mean(v["v(det_p)"][tail] - v["v(det_n)"][tail])))
-        log(f"detector_mv_code_{title} = {1e3 * readings[-1]:.4g}")
-    (low, high), (read_low, read_high) = DUTY_PROBES, readings
-    if read_high == read_low:
+        reading, drift, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), title, log)
+        readings.append((reading, drift))
+        errors += comp0_errors(decisions, reading, dither_allowed=False)
+
+    (low, high), ((read_low, drift_low), (read_high, drift_high)) = DUTY_PROBES, readings
+    slope = (read_high - read_low) / (high - low)
+    log(f"detector_mv_per_code = {1e3 * slope:.4g}")
+    if slope == 0:
         raise SystemExit("lane: the duty code does not move the detector")
-    code = low - read_low * (high - low) / (read_high - read_low)
-    return int(np.clip(round(code), -32, 31))
+    for drift in (drift_low, drift_high):
+        if abs(drift) > DRIFT_CODES * abs(slope):
+            raise SystemExit(f"lane: detector drifted {1e3 * drift:.3g} mV in its last "
+                             f"{SETTLE_SPAN * 1e9:.0f} ns, more than {DRIFT_CODES} code")
+    try:
+        zero = measure.zero_code(DUTY_PROBES, (read_low, read_high), *DUTY_RANGE)
+    except ValueError as exc:
+        raise SystemExit(f"lane: duty search failed, {exc}") from None
+    code = int(round(zero))
+    log(f"duty_zero_code = {zero:.4g}")
+
+    reading, drift, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), "duty_check", log)
+    errors += comp0_errors(decisions, reading, dither_allowed=True)
+    check = code - reading / slope
+    log(f"duty_code_check = {check:.4g}")
+    log(f"comp0_errors = {errors}")
+    if abs(check - code) > 1 or abs(drift) > DRIFT_CODES * abs(slope):
+        raise SystemExit(f"lane: the detector at code {code} reads {1e3 * reading:.3g} mV "
+                         f"(drift {1e3 * drift:.3g} mV), which puts the zero at code {check:.2f}")
+    return code
 
 
 def run_lane(corner, codes, channel, log):
-    """Start-up run for the clk312 phase, then the data run with words launched on it."""
-    quiet = np.zeros((2, LANES, 4), dtype=np.uint8)
-    deck, wave = lane_deck(corner, channel, codes, quiet, [0.0, 1.0], STARTUP_LIMIT, "startup")
-    spice.run(deck, corner.folder, "startup")
-    t, v = spice.read_wrdata(corner.folder / "startup.txt", wave)
+    """One run from power-up: clk312 clocks the word ROM, so words launch as the host launches them."""
+    bits, loads = stream(ROM_WORDS)
+    text, wave = lane_deck(corner, channel, codes, loads, "data")
+    before = cpu_seconds()
+    spice.run(text, corner.folder, "data")
+    log(f"data_cpu_s = {cpu_seconds() - before:.4g}")
+    t, v = spice.read_wrdata(corner.folder / "data.txt", wave)
+    if v["v(done)"][-1] < corner.vdd_lv / 2:
+        raise SystemExit(f"lane: the run ended at {t[-1] * 1e9:.2f} ns before the word ROM raised done")
     rises = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
     log(f"clk312_start_ns = {rises[0] * 1e9:.4g}")
-
-    # the data run repeats the start-up run exactly until the first launch
-    launch = rises[0] + LAUNCH_DELAY + WORD * np.arange(WORDS)
-    bits, lanes = stream(WORDS)
-    stop = launch[-1] + 2 * WORD + 0.5e-9
-    idle = np.zeros((1, LANES, 4), dtype=np.uint8)
-    deck, wave = lane_deck(corner, channel, codes, np.concatenate([idle, lanes]), [0.0] + list(launch),
-                           stop, "data")
-    spice.run(deck, corner.folder, "data")
-    t, v = spice.read_wrdata(corner.folder / "data.txt", wave)
-
-    own = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
-    shift = abs(own[0] - rises[0])
-    period = float(np.median(np.diff(own)))
-    log(f"clk312_period_ns = {period * 1e9:.5g}")
-    if shift > LAUNCH_TOLERANCE or abs(period - WORD) > 0.01 * WORD:
-        raise SystemExit(f"lane: clk312 started {shift * 1e12:.0f} ps from the start-up run, "
-                         f"period {period * 1e9:.3f} ns")
-    return bits, launch, t, v
+    log(f"clk312_period_ns = {float(np.median(np.diff(rises))) * 1e9:.5g}")
+    return bits, rises, t, v
 
 
-def latency_bits(received, sent):
-    """Bit delay that best lines the received decisions up with the sent stream."""
-    best, best_matches = None, -1
-    for delay in range(received.size - sent.size // 2):
-        overlap = min(sent.size, received.size - delay)
-        matches = np.count_nonzero(received[delay:delay + overlap] == sent[:overlap])
-        if overlap >= sent.size // 2 and matches > best_matches:
-            best, best_matches = delay, matches
-    if best is None:
-        raise ValueError("record is too short to line up the sent stream")
-    return best
+def decisions(t, v, span):
+    """Decisions of v at its best phase inside span, with their times."""
+    phase = measure.best_phase(t, v, UI, span)
+    times, values = measure.sample_bits(t, v, UI, phase)
+    keep = (times >= span[0]) & (times <= span[1])
+    return times[keep], values[keep]
 
 
-def measure_lane(corner, bits, launch, t, v):
+def measure_lane(corner, bits, rises, t, v):
     far = v["v(flp)"] - v["v(fln)"]
+    pad = v["v(txp)"] - v["v(txn)"]
+    span = (rises[0] + deck.LAUNCH_DELAY, t[-1] - UI)
 
-    # decisions over the whole data run, then the words away from both ends
-    span = (launch[0], t[-1] - UI)
-    phase = measure.best_phase(t, far, UI, span)
-    sample_times, samples = measure.sample_bits(t, far, UI, phase)
-    keep = (sample_times >= span[0]) & (sample_times <= span[1])
-    sample_times, samples = sample_times[keep], samples[keep]
-    delay = latency_bits((samples > 0).astype(np.uint8), bits)
-    middle = slice(delay + WORD_BITS, min(delay + bits.size, samples.size))
-    window = (sample_times[middle][0] - UI / 2, sample_times[middle][-1] + UI / 2)
-
-    pattern = prbs.prbs7(127)
-    errors, compared, shift = measure.compare_prbs(samples[middle], pattern, expected_count=127)
-    figures = {"prbs_errors": errors, "prbs_bits": compared}
-    sent = pattern[(shift + np.arange(compared)) % pattern.size]
-    through = t <= sample_times[middle][-1] + UI / 2
+    # far-end decisions lined up with the sent stream; the first word is the lock-up
+    times, values = decisions(t, far, span)
+    received = (values > 0).astype(np.uint8)
+    offset = measure.align_bits(received, bits, COMPARED_BITS)
+    index = np.arange(received.size)
+    keep = (index - offset >= LOCK_WORDS * WORD_BITS) & (index - offset < bits.size)
+    if not keep.any():
+        raise SystemExit("lane: no far-end bit left after the lock-up word")
+    sent = bits[index[keep] - offset]
+    compared = int(np.count_nonzero(keep))
+    figures = {"prbs_errors": int(np.count_nonzero(received[keep] != sent)) + max(0, COMPARED_BITS - compared),
+               "prbs_bits": compared}
+    window = (times[keep][0] - UI / 2, times[keep][-1] + UI / 2)
+    phase = (times[0] - t[0]) % UI
+    through = t <= window[1]
     figures["eye_height_mv"] = measure.eye_height(t[through], far[through], UI, phase, sent)
     figures["eye_width_ui"] = measure.eye_width(t, far, UI, window)
+    figures["far_swing_mvppd"] = measure.peak_to_peak_mv(t, far, window)
 
     supplies = {"vdd": (corner.vdd, v["i(vdd)"]), "vdd_lv": (corner.vdd_lv, v["i(vlv)"])}
     figures["energy_pj_bit"] = measure.energy_pj_bit(t, supplies, 1 / UI, window)
+
+    # near-end pad, lined up on its own
+    pad_times, pad_values = decisions(t, pad, span)
+    pad_received = (pad_values > 0).astype(np.uint8)
+    pad_offset = measure.align_bits(pad_received, bits, COMPARED_BITS)
+    lag = times[0] + offset * UI - (pad_times[0] + pad_offset * UI)
+    pad_window = (window[0] - lag, window[1] - lag)
+    figures["pad_swing_mvppd"] = measure.peak_to_peak_mv(t, pad, pad_window)
 
     # stage-1 sampling against the c2e outputs
     clock = v["v(xlane.ck1g25_p)"] - v["v(xlane.ck1g25_n)"]
     sampling = measure.crossings(t, clock, level=0.0, direction=STAGE1_EDGE)
     data = np.concatenate([measure.crossings(t, v[f"v(xlane.l{lane}_p)"] - v[f"v(xlane.l{lane}_n)"])
                            for lane in range(8)])
-    edges = sampling[(sampling > launch[0] + WORD) & (sampling < t[-1] - WORD)]
+    edges = sampling[(sampling > rises[0] + WORD) & (sampling < t[-1] - WORD)]
     figures["retime_margin_ps"] = measure.retime_margin(data, edges)
 
-    # monitor strobe against the near-end pad
-    pad = v["v(txp)"] - v["v(txn)"]
-    strobe = measure.crossings(t, v["v(xlane.strobe1_p)"] - v["v(xlane.strobe1_n)"], level=0.0, direction=+1)
-    strobe = strobe[(strobe > window[0]) & (strobe < window[1])]
-    near = (t >= window[0]) & (t <= window[1])
-    figures["sample_phase_ui"] = measure.sampling_phase(strobe, measure.crossings(t[near], pad[near]), UI)[1]
-    figures["strobes"] = strobe.size
+    # strobes, one a 64-bit word, in the pad's compared window
+    strobes = {}
+    figures["strobe_errors"] = 0
+    for name in ("strobe0", "strobe1"):
+        found = measure.crossings(t, v[f"v(xlane.{name}_p)"] - v[f"v(xlane.{name}_n)"], direction=+1)
+        strobes[name] = found
+        figures["strobe_errors"] += measure.strobe_errors(found, pad_window, STROBE_PERIOD, UI / 2)
+    inside = strobes["strobe1"][(strobes["strobe1"] >= pad_window[0]) & (strobes["strobe1"] <= pad_window[1])]
+    figures["strobes"] = inside.size
+    if inside.size == 0:
+        raise SystemExit("lane: no strobe in the compared window")
+    near = (t >= pad_window[0]) & (t <= pad_window[1])
+    figures["sample_phase_ui"] = measure.sampling_phase(inside, measure.crossings(t[near], pad[near]), UI)[1]
+
+    # comp1 at mid threshold against the bit that each strobe samples at the pad
+    read = strobes["strobe1"][(strobes["strobe1"] >= pad_window[0]) & (strobes["strobe1"] + COMP_READ <= t[-1])]
+    pad_index = np.rint((read - pad_times[0]) / UI).astype(int) - pad_offset
+    if read.size < 2 or pad_index.min() < 0 or pad_index.max() >= bits.size:
+        raise SystemExit(f"lane: {read.size} comp1 decisions can be read against sent bits")
+    expected = bits[pad_index]
+    taken = measure.levels_at(t, v["v(comp1)"], read + COMP_READ, corner.vdd_lv)
+    print(f"* comp1 decisions {''.join(map(str, taken))} against sent {''.join(map(str, expected))}")
+    if expected.min() == expected.max():
+        raise SystemExit("lane: every bit that comp1 sampled was the same, so a stuck comparator would pass")
+    figures["comp1_errors"] = int(np.count_nonzero(taken != expected))
+    figures["comp1_decisions"] = int(taken.size)
     return figures
 
 
@@ -369,19 +294,22 @@ def main(argv=None):
     channel_model.build(channel)
     codes = Codes(tap=channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True)))
     log(f"tap_code = {codes.tap}")
+    before = cpu_seconds()
     codes.duty = duty_code(corner, channel, codes.tap, log) if args.duty is None else args.duty
+    log(f"duty_cpu_s = {cpu_seconds() - before:.4g}")
     log(f"duty_code = {codes.duty}")
 
-    bits, launch, t, v = run_lane(corner, codes, channel, log)
-    figures = measure_lane(corner, bits, launch, t, v)
-    area_text = corner.netlist.read_text() + "".join(
-        (ROOT / "levels" / f"{name}.spice").read_text() for name in LEVELS)
-    figures["active_area_um2"] = measure.active_area_um2(area_text, top="lane")
-    figures["lane_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bits, rises, t, v = run_lane(corner, codes, channel, log)
+    figures = measure_lane(corner, bits, rises, t, v)
+    figures["active_area_um2"] = measure.active_area_um2(corner.cell_text(), top="lane")
+    figures["lane_cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         log(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as exc:
+        sys.exit(f"lane: {exc}")

@@ -1,13 +1,16 @@
 import argparse
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from hoaser import lane, netlist, spice
+from hoaser import deck, netlist, spice
 
 VCE_MAX = 1.6
 VBC_MAX = 0.3
 LV_MAX = 1.32
+# both pads within this of vdd once the driver idles
+IDLE_PAD_TOLERANCE = 0.02
 
 
 @dataclass
@@ -35,26 +38,44 @@ def flatten(text, top):
             if item.cell in netlist.KIT_DEVICES]
 
 
-def read_last(path):
-    """Node voltages at the last point of an ngspice wrdata file with a name row and one time column."""
+def read_rows(path, times):
+    """Node voltages at the last point at or before each time, from an ngspice wrdata file with a name row."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path}: no node voltages written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data row")
-    names = lines[0].split()
-    values = lines[-1].split()
-    if len(names) != len(values) or names[0] != "time":
-        raise ValueError(f"{path}: {len(names)} names against {len(values)} values")
-    volts = {"0": 0.0}
-    for name, value in zip(names[1:], values[1:]):
-        if name.startswith(("v(", "V(")) and name.endswith(")"):
-            name = name[2:-1]
-        if "#" in name or name.startswith("i(") or name == "time":
-            continue
-        volts[name.lower()] = float(value)
-    return volts
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names or names[0] != "time":
+            raise ValueError(f"{path}: no name row starting with time")
+        wanted = [float(when) for when in times]
+        chosen = [None] * len(wanted)
+        for line in handle:
+            values = line.split()
+            if len(values) != len(names):
+                raise ValueError(f"{path}: {len(names)} names against {len(values)} values")
+            now = float(values[0])
+            for position, when in enumerate(wanted):
+                if now <= when * (1 + 1e-9):
+                    chosen[position] = values
+    if any(row is None for row in chosen):
+        raise ValueError(f"{path}: no data row at or before {wanted[chosen.index(None)]:.4e} s")
+
+    tables = []
+    for values in chosen:
+        volts = {"0": 0.0}
+        for name, value in zip(names[1:], values[1:]):
+            if name.startswith(("v(", "V(")) and name.endswith(")"):
+                name = name[2:-1]
+            if "#" in name or name.startswith("i(") or name == "time":
+                continue
+            volts[name.lower()] = float(value)
+        tables.append(volts)
+    return tables
+
+
+def read_last(path):
+    """Node voltages at the last point of an ngspice wrdata file with a name row and one time column."""
+    return read_rows(path, [float("inf")])[0]
 
 
 def stresses(devices, volts):
@@ -83,29 +104,31 @@ def worst(found, quantity):
     return max(chosen, key=lambda stress: stress.volts)
 
 
-STATES = {"active": dict(idle=0, tap=15), "idle": dict(idle=1, tap=15)}
-# powered up and clocked for this long, then every node is read at the last point
-SETTLE = 6e-9
+TAP = 15
+# powered up and clocked with the driver active, then idle from this time on
+ACTIVE = 6e-9
+IDLE = 2e-9
+READS = {"active": ACTIVE, "idle": ACTIVE + IDLE}
 
 
-def settle_deck(corner, channel, state):
-    codes = lane.Codes(**STATES[state])
-    quiet = lane.np.zeros((2, lane.LANES, 4), dtype=lane.np.uint8)
-    lines = [f"hoaser device limits, driver {state}, at {corner.name}"]
-    lines += lane.includes(corner, channel)
-    lines += lane.supplies()
-    lines += lane.clock_source(corner)
-    lines += lane.code_sources(corner, codes)
-    lines += lane.word_sources(corner, quiet, [0.0, 1.0])
-    lines += lane.lane_instance()
-    lines += ["xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel"]
-    lines += ["ra1p a1p vdd 50", "ra1n a1n vdd 50", "ra2p a2p vdd 50", "ra2n a2n vdd 50"]
-    lines += lane.far_ends()
-    lines += lane.initial_conditions(corner, "\n".join(lines))
-    lines += [".options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5",
+def settle_deck(corner, channel):
+    codes = deck.Codes(tap=TAP)
+    lines = [f"hoaser device limits, driver active then idle, at {corner.name}"]
+    lines += deck.includes(corner, channel)
+    lines += deck.supplies()
+    lines += deck.clock_source(corner)
+    lines += deck.code_sources(corner, codes, idle_from=ACTIVE)
+    lines += deck.static_words()
+    lines += deck.lane_instance()
+    lines += deck.channel_instance()
+    lines += deck.quiet_aggressors()
+    lines += deck.far_ends()
+    lines += deck.initial_conditions(corner, "\n".join(lines))
+    stop = READS["idle"]
+    lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK}",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran 2p {SETTLE:.4e} {SETTLE - 20e-12:.4e} 2p uic",
-              f"wrdata nodes_{state}.txt all", ".endc", ".end"]
+              f"tran 2p {stop:.4e} {ACTIVE - 20e-12:.4e} 2p uic",
+              "wrdata nodes.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -113,25 +136,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoaser.limits")
     parser.add_argument("--cells", help="cell netlist in place of $SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
-    corner = lane.Corner.from_environment(args.cells)
+    corner = deck.Corner.from_environment(args.cells)
     corner.folder.mkdir(parents=True, exist_ok=True)
 
     from hoaser import channel as channel_model
     channel = channel_model.build(corner.folder / "channel.spice")
-    text = corner.netlist.read_text() + "".join(
-        (lane.ROOT / "levels" / f"{name}.spice").read_text() for name in lane.LEVELS)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(settle_deck(corner, channel), corner.folder, "settle")
+    print(f"limits_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.4g}")
+
+    devices = flatten(corner.cell_text(), "\n".join(deck.lane_instance()))
+    tables = dict(zip(READS, read_rows(corner.folder / "nodes.txt", READS.values())))
     found = []
-    for state in STATES:
-        spice.run(settle_deck(corner, channel, state), corner.folder, f"settle_{state}")
-        devices = flatten(text, "\n".join(lane.lane_instance()))
-        found += stresses(devices, read_last(corner.folder / f"nodes_{state}.txt"))
+    for state, volts in tables.items():
+        print(f"* driver {state} at {READS[state] * 1e9:.1f} ns: txp {volts['txp']:.3f} V, txn {volts['txn']:.3f} V")
+        for stress in stresses(devices, volts):
+            found.append(Stress(f"{stress.device} ({state})", stress.quantity, stress.volts, stress.limit))
+
+    # idle must have taken both pads to vdd
+    idle = tables["idle"]
+    if max(abs(idle["txp"] - corner.vdd), abs(idle["txn"] - corner.vdd)) > IDLE_PAD_TOLERANCE:
+        raise SystemExit(f"limits: the idle driver left the pads at {idle['txp']:.3f} and {idle['txn']:.3f} V")
 
     for quantity, label in (("vce", "vce_max_v"), ("vbc", "vbc_max_v"), ("lv", "lv_max_v")):
         stress = worst(found, quantity)
         print(f"* worst {quantity}: {stress.device} {stress.volts:.3f} V", flush=True)
         print(f"{label} = {stress.volts:.4g}")
-    exceeded = [stress for stress in found if stress.exceeded]
-    for stress in exceeded[:20]:
+    exceeded = sorted((stress for stress in found if stress.exceeded), key=lambda item: item.device)
+    for stress in exceeded:
         print(f"* over the limit: {stress.device} {stress.quantity} {stress.volts:.3f} V > {stress.limit} V")
     print(f"limit_violations = {len(exceeded)}")
     print(f"devices_checked = {len(found)}")
@@ -139,4 +171,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as exc:
+        sys.exit(f"limits: {exc}")

@@ -269,6 +269,108 @@ def energy_pj_bit(t, currents_by_supply, bit_rate, window):
     return float(mean / bit_rate / PS)
 
 
+def align_bits(received, sent, minimum):
+    """Offset d with received[d + i] == sent[i] that best lines the two streams up.
+
+    Offsets are scored by matches less mismatches over an overlap of at least minimum bits,
+    so a periodic stream is placed where the overlap is longest.
+    """
+    received = _bits("received bits", received)
+    sent = _bits("sent bits", sent)
+    if int(minimum) != minimum or minimum < 1:
+        raise ValueError(f"minimum overlap must be a positive whole number, not {minimum}")
+    minimum = int(minimum)
+    if min(received.size, sent.size) < minimum:
+        raise ValueError(f"streams of {received.size} and {sent.size} bits cannot overlap by {minimum}")
+
+    best, best_score = None, None
+    for offset in range(minimum - sent.size, received.size - minimum + 1):
+        first, last = max(0, offset), min(received.size, offset + sent.size)
+        matches = np.count_nonzero(received[first:last] == sent[first - offset:last - offset])
+        score = 2 * matches - (last - first)
+        if best_score is None or score > best_score:
+            best, best_score = offset, score
+    return best
+
+
+def levels_at(t, v, times, high):
+    """CMOS decisions (0 or 1) of v at the given times; a level between 20% and 80% of high fails."""
+    t, v = _trace(t, v)
+    times = _times("read times", times)
+    high = _positive("logic high", high)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a read time lies outside the record")
+    values = np.interp(times, t, v)
+    undecided = (values > 0.2 * high) & (values < 0.8 * high)
+    if undecided.any():
+        raise ValueError(f"undecided logic level {values[undecided][0]:.3f} V at {times[undecided][0]:.4e} s")
+    return (values >= 0.5 * high).astype(np.uint8)
+
+
+def strobe_errors(strobe_times, window, period, tolerance):
+    """Strobes missing or extra against one every period in window, plus intervals off the period."""
+    start, stop = (float(x) for x in window)
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise ValueError(f"window {window} is not an interval")
+    period = _positive("strobe period", period)
+    tolerance = _positive("tolerance", tolerance)
+    strobes = np.sort(np.asarray(strobe_times, dtype=float).reshape(-1))
+    if not np.all(np.isfinite(strobes)):
+        raise ValueError("strobe times hold NaN or infinite values")
+    strobes = strobes[(strobes >= start) & (strobes <= stop)]
+
+    # a window of n periods holds floor(n) or ceil(n) strobes
+    periods = (stop - start) / period
+    fewest, most = math.floor(periods), math.ceil(periods)
+    count = strobes.size
+    errors = max(0, fewest - count) + max(0, count - most)
+    errors += int(np.count_nonzero(np.abs(np.diff(strobes) - period) > tolerance))
+    return errors
+
+
+def settled_mean(t, v, span):
+    """Mean of v over the last span of the record and its change from the span before (drift)."""
+    t, v = _trace(t, v)
+    span = _positive("span", span)
+    if t[-1] - 2 * span < t[0]:
+        raise ValueError("record is shorter than two spans")
+
+    def mean(start, stop):
+        grid = np.linspace(start, stop, 201)
+        values = np.interp(grid, t, v)
+        return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+    last = mean(t[-1] - span, t[-1])
+    return last, last - mean(t[-1] - 2 * span, t[-1] - span)
+
+
+def zero_code(codes, readings, low, high):
+    """Code where a straight line through two (code, reading) probes crosses zero.
+
+    A zero outside low..high, or probes that do not move the reading, fail; the code is never clipped.
+    """
+    (first, second), (read_first, read_second) = codes, readings
+    values = [float(x) for x in (first, second, read_first, read_second)]
+    if not all(math.isfinite(x) for x in values) or first == second:
+        raise ValueError(f"probes {codes} with readings {readings} cannot set a line")
+    if read_first == read_second:
+        raise ValueError("the code does not move the reading")
+    code = first - read_first * (second - first) / (read_second - read_first)
+    if not low <= round(code) <= high:
+        raise ValueError(f"zero at code {code:.2f}, outside {low}..{high}")
+    return code
+
+
+def peak_to_peak_mv(t, v, window):
+    """Largest less smallest value (mV) inside window."""
+    t, v = _trace(t, v)
+    start, stop = _window(t, window)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("window holds fewer than two points")
+    return float((v[inside].max() - v[inside].min()) * 1e3)
+
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 

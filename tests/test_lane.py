@@ -1,40 +1,26 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
-from hoaser import lane, prbs
+from hoaser import deck, lane, limits, measure, prbs
 
-
-def test_latency_found():
-    sent = prbs.prbs7(192)
-    received = np.concatenate([np.zeros(37, dtype=np.uint8), sent, sent[-32:]])
-    assert lane.latency_bits(received, sent) == 37
-
-
-def test_latency_with_errors():
-    sent = prbs.prbs7(192)
-    received = np.concatenate([np.zeros(12, dtype=np.uint8), sent]).copy()
-    received[[20, 60, 100]] ^= 1
-    assert lane.latency_bits(received, sent) == 12
-
-
-def test_latency_short_record_fails():
-    sent = prbs.prbs7(192)
-    with pytest.raises(ValueError):
-        lane.latency_bits(sent[:50], sent)
+ROOT = deck.ROOT
 
 
 def test_code_bits():
-    assert lane.code_bits(5, 4, signed=False) == [1, 0, 1, 0]
-    assert lane.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
-    assert lane.code_bits(-32, 6, signed=True) == [0, 0, 0, 0, 0, 1]
-    assert lane.code_bits(31, 6, signed=True) == [1, 1, 1, 1, 1, 0]
+    assert deck.code_bits(5, 4, signed=False) == [1, 0, 1, 0]
+    assert deck.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
+    assert deck.code_bits(-32, 6, signed=True) == [0, 0, 0, 0, 0, 1]
+    assert deck.code_bits(31, 6, signed=True) == [1, 1, 1, 1, 1, 0]
     for value, width, signed in ((16, 4, False), (32, 6, True), (-33, 6, True), (-1, 4, False)):
         with pytest.raises(ValueError):
-            lane.code_bits(value, width, signed)
+            deck.code_bits(value, width, signed)
 
 
 def test_pwl_edges():
-    text = lane.pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0], 50e-12)
+    text = deck.pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0], 50e-12)
     values = [float(x) for x in text.split()]
     times, levels = values[0::2], values[1::2]
     assert times == pytest.approx([0, 1e-9, 1.05e-9, 3e-9, 3.05e-9])
@@ -46,3 +32,130 @@ def test_stream_strobe_every_second_word():
     assert loads.shape == (4, 9, 4)
     assert loads[:, 8, :].tolist() == [[1, 0, 0, 0], [0, 0, 0, 0], [1, 0, 0, 0], [0, 0, 0, 0]]
     assert np.array_equal(prbs.serial_bits(loads), bits)
+
+
+# decks
+
+@pytest.fixture
+def corner(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
+    return deck.Corner("tt", 2.5, 1.2, 27.0, header, cells, tmp_path / "run")
+
+
+def options(text):
+    return [line for line in text.splitlines() if line.startswith(".options")]
+
+
+def stop_time(text):
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in (".tran", "tran"):
+            return measure.spice_number(words[2])
+    raise AssertionError("no transient")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed for the word ROM")
+def test_lane_deck_carries_minbreak(corner, tmp_path):
+    _, loads = lane.stream(lane.ROM_WORDS)
+    text, wave = lane.lane_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=-25, tap=5), loads, "data")
+    assert stop_time(text) > 15e-9
+    assert any("minbreak=1e-15" in line for line in options(text))
+    assert "stop when v(done) > 0.6" in text
+    assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+
+
+def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
+    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=3, tap=5), "probe")
+    assert stop_time(text) > 15e-9
+    assert any("minbreak=1e-15" in line for line in options(text))
+    text = limits.settle_deck(corner, tmp_path / "channel.spice")
+    assert any("minbreak=1e-15" in line for line in options(text))
+    assert "pwl(0 0 6.0000e-09 0 6.0500e-09 1.2)" in text
+
+
+def test_bridges_have_real_edges(corner, tmp_path):
+    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1) if shutil.which("iverilog") else []
+    models = [line for line in lines if line.startswith(".model")]
+    if not models:
+        pytest.skip("iverilog is needed for the word ROM")
+    assert "rise_delay=1p fall_delay=1p" in models[0]
+    assert "t_rise=5e-11 t_fall=5e-11" in models[2]
+    assert "delay=1p" in models[1]
+    instance = next(line for line in lines if line.startswith("awords"))
+    assert instance.split("[")[2].split()[:3] == ["wdone", "wd8_3", "wd8_2"]
+
+
+# word ROM in Icarus
+
+BENCH = """`timescale 1ps/1ps
+module bench;
+  reg clk = 0;
+  wire [36:0] out;
+  words rom(.clk(clk), .out(out));
+  integer rise;
+  initial begin
+    for (rise = 0; rise < 5; rise = rise + 1) begin
+      #1000 clk = 1;
+      #200 $display("early %b", out);
+      #200 $display("late %b", out);
+      #1000 clk = 0;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed for the word ROM")
+def test_rom_launches_a_word_each_rise(tmp_path):
+    _, loads = lane.stream(3)
+    (tmp_path / "words.v").write_text(deck.rom_verilog(loads, 2))
+    (tmp_path / "bench.v").write_text(BENCH)
+    subprocess.run(["iverilog", "-o", "bench.vvp", "words.v", "bench.v"], cwd=tmp_path, check=True)
+    lines = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True,
+                           text=True).stdout.split("\n")
+    early = [line.split()[1] for line in lines if line.startswith("early")]
+    late = [line.split()[1] for line in lines if line.startswith("late")]
+    assert len(late) == 5
+
+    # the word changes 300 ps after the rise, done does not wait
+    assert early[0] == "0" * 37
+    assert early[1][0] == "1" and early[1][1:] == late[0][1:]
+    for rise, text in enumerate(late):
+        word = np.zeros(36, dtype=int) if rise >= 3 else loads[rise].reshape(-1)
+        assert [int(bit) for bit in reversed(text[1:])] == word.tolist()
+        assert text[0] == ("1" if rise >= 1 else "0")
+
+
+@pytest.mark.parametrize("loads, done", [
+    (np.zeros((2, 8, 4)), 1),
+    (np.full((2, 9, 4), 2), 1),
+    (np.zeros((2, 9, 4)), 0),
+])
+def test_rom_bad_input(loads, done):
+    with pytest.raises(ValueError):
+        deck.rom_verilog(loads, done)
+
+
+# comp0 against the detector
+
+def test_comp0_agrees_with_the_detector_sign():
+    assert lane.comp0_errors([1, 1, 1, 1], 0.012, dither_allowed=False) == 0
+    assert lane.comp0_errors([0, 0, 0, 0], -0.012, dither_allowed=False) == 0
+    assert lane.comp0_errors([0, 0, 0, 0], 0.012, dither_allowed=False) == 4
+    assert lane.comp0_errors([1, 1, 1, 1], -0.012, dither_allowed=False) == 4
+
+
+def test_comp0_may_dither_only_at_the_zero():
+    assert lane.comp0_errors([1, 0, 1, 0], 0.0003, dither_allowed=True) == 0
+    assert lane.comp0_errors([0, 1, 0, 1], -0.0003, dither_allowed=True) == 0
+    assert lane.comp0_errors([1, 0, 1, 0], 0.012, dither_allowed=False) == 2
+    assert lane.comp0_errors([0, 0, 0, 0], 0.0003, dither_allowed=True) == 4
+
+
+def test_comp0_without_decisions_fails():
+    with pytest.raises(ValueError):
+        lane.comp0_errors([], 0.01, dither_allowed=True)

@@ -98,3 +98,17 @@ def test_last_point_garbled(tmp_path):
         limits.read_last(path)
     with pytest.raises(Exception):
         limits.read_last(tmp_path / "absent.txt")
+
+
+def test_rows_at_two_times(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time  vdd  txp\n"
+                    " 5.98e-9  2.5  2.20\n"
+                    " 6.00e-9  2.5  2.21\n"
+                    " 7.00e-9  2.5  2.45\n"
+                    " 8.00e-9  2.5  2.50\n")
+    idle, active = limits.read_rows(path, [8e-9, 6e-9])
+    assert active["txp"] == pytest.approx(2.21)
+    assert idle["txp"] == pytest.approx(2.50)
+    with pytest.raises(ValueError):
+        limits.read_rows(path, [5e-9])

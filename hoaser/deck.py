@@ -1,0 +1,246 @@
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from hoaser import netlist, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 100e-12
+WORD_BITS = 32
+WORD = WORD_BITS * UI
+LANES = 9
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = ["mux2", "stage1", "stage2", "lane"]
+RAMP = "0.5n"
+IMBALANCE = 0.02
+
+# past 2^-26 s a PWL corner missed by a rounding error forces a sub-femtosecond step
+# that an idle ideal source cannot converge through, so every transient carries this
+MINBREAK = "minbreak=1e-15"
+# trap at 2 ps stays within 2 mV of gear at 1 ps on the pad for about 60% of the CPU
+DATA_OPTIONS = "method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5"
+
+# host register clock-to-q after the clk312 rise
+LAUNCH_DELAY = 300e-12
+WORD_EDGE = 50e-12
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vdd_lv: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls, cells=None):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
+                   if not os.environ.get(key)]
+        if cells is None and not os.environ.get("SIGNOFF_NETLIST"):
+            missing.append("SIGNOFF_NETLIST")
+        if missing:
+            raise SystemExit(f"environment lacks {', '.join(missing)}")
+        return cls(name=os.environ.get("SIGNOFF_CORNER", "tt"),
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   vdd_lv=float(os.environ["SIGNOFF_VDD_LV"]),
+                   temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+                   header=Path(os.environ["SIGNOFF_HEADER"]),
+                   netlist=Path(cells or os.environ["SIGNOFF_NETLIST"]).resolve(),
+                   folder=Path(os.environ["SIGNOFF_DIR"]))
+
+    def cell_text(self):
+        return self.netlist.read_text() + "".join(
+            (ROOT / "levels" / f"{name}.spice").read_text() for name in LEVELS)
+
+
+@dataclass
+class Codes:
+    duty: int = 0
+    tap: int = 0
+    idle: int = 0
+    trim0: int = 0
+    trim1: int = 0
+    thr1: int = 0
+    extra: dict = field(default_factory=dict)
+
+
+def code_bits(value, width, signed):
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} outside {low}..{high}")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def pwl(times, levels, edge):
+    """Piecewise-linear text for a level sequence that changes at the given times."""
+    points = [(0.0, levels[0])]
+    for when, level, previous in zip(times[1:], levels[1:], levels[:-1]):
+        if level != previous:
+            points.append((when, previous))
+            points.append((when + edge, level))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def includes(corner, channel):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'levels' / (name + '.spice')}" for name in LEVELS]
+    lines += [f".include {channel}", f".include {Path(pdk) / STDCELLS}"]
+    return lines
+
+
+def supplies(bench=True):
+    """Both supplies ramp up from zero, so every transient starts from a state with no current at all."""
+    lines = [f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vlv vdd_lv 0 pwl(0 0 {RAMP} {{vdd_lv}})"]
+    return lines + (["vbench vdd_bench 0 {vdd_lv}"] if bench else [])
+
+
+def clock_source(corner, duty=0.55, amplitude=0.6):
+    """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty."""
+    offset = amplitude * np.sin(np.pi * (duty - 0.5))
+    common = corner.vdd - 0.3
+    return [f".param ck_amp={amplitude / 2:.4g} ck_off={offset / 2:.4g} ck_cm={common:.4g}",
+            "vckp ckp_src 0 sin({ck_cm+ck_off} {ck_amp} 5g 0 0 0)",
+            "vckn ckn_src 0 sin({ck_cm-ck_off} {ck_amp} 5g 0 0 180)",
+            "rckp ckp_src ck5in_p 50",
+            "rckn ckn_src ck5in_n 50"]
+
+
+def code_sources(corner, codes, idle_from=None):
+    """Code pins from the bench supply; idle_from asserts idle at that time with a 50 ps edge."""
+    lines = []
+    fields = [("duty", codes.duty, 6, True), ("tap", codes.tap, 4, False),
+              ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
+              ("thr1_", codes.thr1, 7, True)]
+    for name, value, width, signed in fields:
+        for bit, level in enumerate(code_bits(value, width, signed)):
+            lines.append(f"v{name}{bit} {name}{bit} 0 {level * corner.vdd_lv:.4g}")
+    if idle_from is None:
+        lines.append(f"vidle idle 0 {codes.idle * corner.vdd_lv:.4g}")
+    else:
+        lines.append(f"vidle idle 0 pwl(0 0 {idle_from:.4e} 0 {idle_from + 50e-12:.4e} {corner.vdd_lv:.4g})")
+    return lines
+
+
+def channel_instance():
+    return ["xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel"]
+
+
+def aggressors(corner, count_bits, start):
+    """Two aggressor pairs with the lane's swing and edges and their own PRBS31 seeds."""
+    lines = []
+    for pair, (seed, skew) in enumerate([(0x1234567, 37e-12), (0x2ABCDEF, 71e-12)], start=1):
+        bits = prbs.prbs31(count_bits, seed=seed)
+        times = start + skew + UI * np.arange(count_bits)
+        high, low = corner.vdd, corner.vdd - 0.6
+        for side, polarity in (("p", 1), ("n", 0)):
+            levels = [high if bit == polarity else low for bit in bits]
+            lines.append(f"va{pair}{side} a{pair}{side}_src 0 pwl({pwl(times, levels, 25e-12)})")
+            lines.append(f"ra{pair}{side} a{pair}{side}_src a{pair}{side} 50")
+            lines.append(f"xpad_a{pair}{side} a{pair}{side} 0 cparasitic c=200f")
+    return lines
+
+
+def quiet_aggressors():
+    return ["ra1p a1p vdd 50", "ra1n a1n vdd 50", "ra2p a2p vdd 50", "ra2n a2n vdd 50"]
+
+
+def far_ends():
+    return ["xrx flp fln 0 rx_term", "xrxa1 fa1p fa1n 0 rx_term", "xrxa2 fa2p fa2n 0 rx_term"]
+
+
+def word_names():
+    return [f"d{lane}_{bit}" for lane in range(LANES) for bit in range(4)]
+
+
+def lane_instance():
+    codes = " ".join([f"duty{i}" for i in range(6)] + [f"tap{i}" for i in range(4)] + ["idle"]
+                     + [f"trim0_{i}" for i in range(6)] + [f"trim1_{i}" for i in range(6)]
+                     + [f"thr1_{i}" for i in range(7)])
+    return [f"xlane ck5in_p ck5in_n {' '.join(word_names())} {codes} txp txn clk312 comp0 comp1 bias_ok"
+            " vdd vdd_lv 0 lane"]
+
+
+def rom_verilog(loads, done_after):
+    """Word ROM that the host logic stands for: a new ser4 load on every clk312 rise.
+
+    Output bit 36 is done, raised on rise done_after; bits 35..0 are the loads, lane * 4 + d.
+    """
+    loads = np.asarray(loads)
+    if loads.ndim != 3 or loads.shape[1:] != (LANES, 4) or loads.shape[0] < 1:
+        raise ValueError(f"loads must have shape (words, {LANES}, 4)")
+    if not np.all((loads == 0) | (loads == 1)):
+        raise ValueError("loads hold values other than 0 and 1")
+    if int(done_after) != done_after or done_after < 1:
+        raise ValueError(f"done_after must be a positive whole number, not {done_after}")
+    count = loads.shape[0]
+    lines = ["`timescale 1ps/1ps", "module words(input clk, output reg [36:0] out);",
+             f"  reg [35:0] rom [0:{count - 1}];", "  integer index;", "  initial begin",
+             "    index = 0;", "    out = 37'd0;"]
+    for number, load in enumerate(loads):
+        flat = load.reshape(-1)
+        text = "".join(str(int(flat[position])) for position in reversed(range(flat.size)))
+        lines.append(f"    rom[{number}] = 36'b{text};")
+    lines += ["  end", "  always @(posedge clk) begin",
+              f"    out[35:0] <= #{round(LAUNCH_DELAY * 1e12)} (index < {count}) ? rom[index] : 36'd0;",
+              f"    out[36] <= (index + 1 >= {int(done_after)});",
+              "    index <= index + 1;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def word_source(corner, folder, loads, done_after):
+    """clk312 clocks a word ROM in Icarus; each ser4 input is driven through a kit buffer."""
+    if shutil.which("iverilog") is None:
+        raise SystemExit("iverilog is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "words.v").write_text(rom_verilog(loads, done_after))
+    result = subprocess.run(["iverilog", "-o", "words.vvp", "words.v"], cwd=folder,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"iverilog failed on the word ROM: {result.stderr.strip()}")
+
+    digital = ["wdone"] + [f"w{name}" for name in reversed(word_names())]
+    analog = ["done"] + [f"b{name}" for name in reversed(word_names())]
+    edge = f"{WORD_EDGE:.3g}"
+    lines = ["aclock [clk312] [clk312_digital] clock_bridge",
+             f".model clock_bridge adc_bridge in_low={corner.vdd_lv / 2:.4g} in_high={corner.vdd_lv / 2:.4g}"
+             " rise_delay=1p fall_delay=1p",
+             f"awords [clk312_digital] [{' '.join(digital)}] word_rom",
+             '.model word_rom d_cosim simulation="ivlng" sim_args=["words.vvp"] delay=1p',
+             f"aloads [{' '.join(digital)}] [{' '.join(analog)}] load_bridge",
+             f".model load_bridge dac_bridge out_low=0 out_high={corner.vdd_lv:.4g} t_rise={edge} t_fall={edge}"]
+    lines += [f"xbuf{name} {name} b{name} vdd_bench 0 sg13g2_buf_2" for name in word_names()]
+    return lines
+
+
+def static_words():
+    """ser4 inputs held low through the same kit buffers."""
+    return [f"xbuf{name} {name} 0 vdd_bench 0 sg13g2_buf_2" for name in word_names()]
+
+
+def initial_conditions(corner, deck_lines):
+    """A small imbalance on each divider's master, so a noiseless power-up does not rest on its symmetric state."""
+    text = corner.cell_text()
+    defined = netlist.subcircuits(netlist.statements(text))
+    tops = [line for line in netlist.statements(deck_lines) if line.startswith("x")
+            and [word for word in line.split() if "=" not in word][-1] in defined]
+    nodes = [f"{item.name}.m_p" for item in netlist.instances(text, "\n".join(tops)) if item.cell == "div2"]
+    if not nodes:
+        raise SystemExit("no divider found for the initial conditions")
+    return [".ic " + " ".join(f"v({node})={IMBALANCE}" for node in nodes)]
+
+
+def transient(wave, title, options, step, stop, largest, stop_when=None):
+    """Power-up transient from zero that writes the probed waveforms."""
+    control = [".control"] + ([f"stop when {stop_when}"] if stop_when else [])
+    return [f".options {options} {MINBREAK}", ".save " + " ".join(wave),
+            f".tran {step} {stop:.4e} 0 {largest} uic"] + control + [
+            "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
