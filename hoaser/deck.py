@@ -17,12 +17,14 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["mux2", "stage1", "stage2", "lane"]
 RAMP = "0.5n"
 IMBALANCE = 0.02
+SUPPLY_PORTS = {"vdd", "vdd_lv", "gnd", "vgn", "vcas"}
 
 # past 2^-26 s a PWL corner missed by a rounding error forces a sub-femtosecond step
 # that an idle ideal source cannot converge through, so every transient carries this
 MINBREAK = "minbreak=1e-15"
-# trap at 2 ps stays within 2 mV of gear at 1 ps on the pad for about 60% of the CPU
-DATA_OPTIONS = "method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5"
+# trap would be cheaper, but it stops with "timestep too small" on the comparator tails while the
+# bias starts up, so the lane integrates with gear at a 2 ps largest step
+DATA_OPTIONS = "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5"
 
 # host register clock-to-q after the clk312 rise
 LAUNCH_DELAY = 300e-12
@@ -224,6 +226,21 @@ def word_source(corner, folder, loads, done_after):
 def static_words():
     """ser4 inputs held low through the same kit buffers."""
     return [f"xbuf{name} {name} 0 vdd_bench 0 sg13g2_buf_2" for name in word_names()]
+
+
+def instance(cells, name, cell, **nets):
+    """Instance line of a cell with its ports named by keyword; ports left out get a net of their own."""
+    defined = netlist.subcircuits(netlist.statements(cells))
+    if cell not in defined:
+        raise ValueError(f"no subcircuit {cell}")
+    ports = defined[cell][0]
+    unknown = set(nets) - set(ports)
+    if unknown:
+        raise ValueError(f"{cell} has no port {', '.join(sorted(unknown))}")
+    unpowered = [port for port in ports if port in SUPPLY_PORTS and port not in nets]
+    if unpowered:
+        raise ValueError(f"{name}: {cell} port {', '.join(unpowered)} left open")
+    return f"{name} {' '.join(nets.get(port, f'{name}_{port}') for port in ports)} {cell}"
 
 
 def initial_conditions(corner, deck_lines):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from hoaser import deck, measure, prbs, spice
+from hoaser import deck, measure, netlist, prbs, spice
 from hoaser.deck import LANES, UI, WORD, WORD_BITS, Codes, Corner
 
 # clk312 must toggle by this time, or the run fails
@@ -94,20 +94,34 @@ def duty_deck(corner, channel, codes, title):
     lines += deck.supplies(bench=False)
     lines += deck.clock_source(corner)
     lines += deck.code_sources(corner, codes)
+    cells = corner.cell_text()
+    power = dict(vgn="vgn", vcas="vcas", vdd="vdd", vdd_lv="vdd_lv", gnd="0")
+
+    def place(name, cell, **nets):
+        ports = netlist.subcircuits(netlist.statements(cells))[cell][0]
+        return deck.instance(cells, name, cell, **{key: value for key, value in power.items() if key in ports},
+                             **nets)
+
+    duty = {f"duty{bit}": f"duty{bit}" for bit in range(6)}
+    taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
+    trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(6)}
+    thresholds = {f"thr{bit}": "0" for bit in range(7)}
     lines += ["va_p a_p 0 {vdd}", "va_n a_n 0 {vdd-0.3}", "vb_p b_p 0 {vdd-0.3}", "vb_n b_n 0 {vdd}",
-              "xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
-              "xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5"
-              " dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final",
-              "xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2",
-              "xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv 0"
-              " cml_driver",
-              "xdet txp txn det_p det_n 0 duty_det",
+              place("xbias", "bias", bias_ok="bias_ok"),
+              place("xfinal", "tx_final", ck5in_p="ck5in_p", ck5in_n="ck5in_n", a_p="a_p", a_n="a_n",
+                    b_p="b_p", b_n="b_n", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
+                    dtap_n="dtap_n", ck5_p="ck5_p", ck5_n="ck5_n", **duty),
+              place("xdiv5", "div2", ck_p="ck5_p", ck_n="ck5_n", q_p="ck2g5_p", q_n="ck2g5_n"),
+              place("xdriver", "cml_driver", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
+                    dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
+              place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n"),
               f"vs_p s_src_p 0 pulse({{vdd-0.28}} {{vdd}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
               f"vs_n s_src_n 0 pulse({{vdd}} {{vdd-0.28}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
               "rs_p s_src_p s_p 50", "rs_n s_src_n s_n 50",
-              "xstrobe0 s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe0_p strobe0_n vgn vcas vdd 0 strobe",
-              "xcomp0 det_p det_n strobe0_p strobe0_n trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5"
-              " 0 0 0 0 0 0 0 comp0 vgn vcas vdd vdd_lv 0 comp"]
+              place("xstrobe0", "strobe", s_p="s_p", s_n="s_n", ck2g5_p="ck2g5_p", ck2g5_n="ck2g5_n",
+                    ck5_p="ck5_p", ck5_n="ck5_n", strobe_p="strobe0_p", strobe_n="strobe0_n"),
+              place("xcomp0", "comp", in_p="det_p", in_n="det_n", strobe_p="strobe0_p", strobe_n="strobe0_n",
+                    out="comp0", **trims, **thresholds)]
     lines += deck.channel_instance()
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()

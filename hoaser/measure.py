@@ -272,8 +272,8 @@ def energy_pj_bit(t, currents_by_supply, bit_rate, window):
 def align_bits(received, sent, minimum):
     """Offset d with received[d + i] == sent[i] that best lines the two streams up.
 
-    Offsets are scored by matches less mismatches over an overlap of at least minimum bits,
-    so a periodic stream is placed where the overlap is longest.
+    The offset with the smallest share of mismatches over an overlap of at least minimum bits wins,
+    and of equal shares the longest overlap, so a periodic stream is not placed over the idle bits before it.
     """
     received = _bits("received bits", received)
     sent = _bits("sent bits", sent)
@@ -286,9 +286,9 @@ def align_bits(received, sent, minimum):
     best, best_score = None, None
     for offset in range(minimum - sent.size, received.size - minimum + 1):
         first, last = max(0, offset), min(received.size, offset + sent.size)
-        matches = np.count_nonzero(received[first:last] == sent[first - offset:last - offset])
-        score = 2 * matches - (last - first)
-        if best_score is None or score > best_score:
+        mismatches = np.count_nonzero(received[first:last] != sent[first - offset:last - offset])
+        score = (mismatches / (last - first), -(last - first))
+        if best_score is None or score < best_score:
             best, best_score = offset, score
     return best
 

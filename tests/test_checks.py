@@ -25,6 +25,17 @@ def test_align_with_errors_and_a_late_start():
     assert align_bits(received, sent, 127) == -40
 
 
+def test_align_is_not_drawn_over_the_idle_bits_by_the_period():
+    # one period earlier the overlap is longer and only the start-up bits disagree, in 10 places
+    sent = prbs7(320)
+    startup = sent[97:127].copy()
+    startup[::3] ^= 1
+    received = np.concatenate([startup, sent[:170]])
+    assert align_bits(received, sent, 127) == 30
+    received[[40, 90, 150]] ^= 1
+    assert align_bits(received, sent, 127) == 30
+
+
 def test_align_prefers_the_longest_overlap_of_a_periodic_stream():
     # sent repeats after 127 bits, so offsets 0 and -127 both match without error
     sent = prbs7(256)
