@@ -35,7 +35,7 @@ DETECTOR_SETTLE = 25e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)
-# the drift of the last two nanoseconds may move the zero by this many codes
+# the zero may move this many codes between the last two spans of the probes
 DRIFT_CODES = 0.25
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
@@ -131,7 +131,7 @@ def duty_deck(corner, channel, codes, title):
 
 
 def probe_duty(corner, channel, codes, title, log):
-    """Settled detector reading (V), its drift over the last span, and comp0's last decisions."""
+    """Detector reading (V) over the last span and over the span before it, and comp0's last decisions."""
     text, wave = duty_deck(corner, channel, codes, title)
     before = cpu_seconds()
     spice.run(text, corner.folder, title)
@@ -147,7 +147,7 @@ def probe_duty(corner, channel, codes, title, log):
         raise SystemExit(f"lane: comp0 took {strobes.size} decisions in {title}, fewer than {PROBE_DECISIONS}")
     decisions = measure.levels_at(t, v["v(comp0)"], strobes + PROBE_READ, corner.vdd_lv)
     log(f"* comp0 decisions in {title}: {''.join(str(bit) for bit in decisions)}")
-    return reading, drift, decisions
+    return (reading, reading - drift), decisions
 
 
 def comp0_errors(decisions, reading, dither_allowed):
@@ -161,38 +161,41 @@ def comp0_errors(decisions, reading, dither_allowed):
 
 
 def duty_code(corner, channel, tap, log):
-    """Duty code at the detector's zero, from two settled probes and a check probe at the code itself."""
+    """Duty code at the detector's zero, from two probes and a check probe at the code itself.
+
+    The zero is worked out from the last span of each probe and from the span before it, and the
+    two must agree, so a detector that is still moving fails the search rather than steering it.
+    """
     readings, errors = [], 0
     for code in DUTY_PROBES:
         title = f"duty{code:+d}".replace("+", "p").replace("-", "m")
-        reading, drift, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), title, log)
-        readings.append((reading, drift))
-        errors += comp0_errors(decisions, reading, dither_allowed=False)
+        spans, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), title, log)
+        readings.append(spans)
+        errors += comp0_errors(decisions, spans[0], dither_allowed=False)
 
-    (low, high), ((read_low, drift_low), (read_high, drift_high)) = DUTY_PROBES, readings
-    slope = (read_high - read_low) / (high - low)
+    zeros = []
+    for span in range(2):
+        try:
+            zeros.append(measure.zero_code(DUTY_PROBES, [pair[span] for pair in readings], *DUTY_RANGE))
+        except ValueError as exc:
+            raise SystemExit(f"lane: duty search failed, {exc}") from None
+    slope = (readings[1][0] - readings[0][0]) / (DUTY_PROBES[1] - DUTY_PROBES[0])
     log(f"detector_mv_per_code = {1e3 * slope:.4g}")
-    if slope == 0:
-        raise SystemExit("lane: the duty code does not move the detector")
-    for drift in (drift_low, drift_high):
-        if abs(drift) > DRIFT_CODES * abs(slope):
-            raise SystemExit(f"lane: detector drifted {1e3 * drift:.3g} mV in its last "
-                             f"{SETTLE_SPAN * 1e9:.0f} ns, more than {DRIFT_CODES} code")
-    try:
-        zero = measure.zero_code(DUTY_PROBES, (read_low, read_high), *DUTY_RANGE)
-    except ValueError as exc:
-        raise SystemExit(f"lane: duty search failed, {exc}") from None
-    code = int(round(zero))
-    log(f"duty_zero_code = {zero:.4g}")
+    log(f"duty_zero_code = {zeros[0]:.4g}")
+    log(f"duty_zero_moved_codes = {zeros[0] - zeros[1]:.4g}")
+    if abs(zeros[0] - zeros[1]) > DRIFT_CODES:
+        raise SystemExit(f"lane: the detector's zero moved from code {zeros[1]:.2f} to {zeros[0]:.2f} in the "
+                         f"last {SETTLE_SPAN * 1e9:.0f} ns of the probes, so the detector has not settled")
+    code = int(round(zeros[0]))
 
-    reading, drift, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), "duty_check", log)
-    errors += comp0_errors(decisions, reading, dither_allowed=True)
-    check = code - reading / slope
-    log(f"duty_code_check = {check:.4g}")
+    spans, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), "duty_check", log)
+    errors += comp0_errors(decisions, spans[0], dither_allowed=True)
+    checks = [code - reading / slope for reading in spans]
+    log(f"duty_code_check = {checks[0]:.4g}")
     log(f"comp0_errors = {errors}")
-    if abs(check - code) > 1 or abs(drift) > DRIFT_CODES * abs(slope):
-        raise SystemExit(f"lane: the detector at code {code} reads {1e3 * reading:.3g} mV "
-                         f"(drift {1e3 * drift:.3g} mV), which puts the zero at code {check:.2f}")
+    if abs(checks[0] - code) > 1 or abs(checks[0] - checks[1]) > DRIFT_CODES:
+        raise SystemExit(f"lane: the detector at code {code} puts the zero at code {checks[0]:.2f} "
+                         f"({checks[1]:.2f} one span before)")
     return code
 
 

@@ -105,10 +105,13 @@ def worst(found, quantity):
 
 
 TAP = 15
-# powered up and clocked with the driver active, then idle from this time on
+# powered up and clocked with the driver active, then idle from this time on; the pads
+# rise to vdd with a time constant of about 0.9 ns through the channel's far-end centre tap
 ACTIVE = 6e-9
-IDLE = 2e-9
+IDLE = 3.5e-9
 READS = {"active": ACTIVE, "idle": ACTIVE + IDLE}
+# every node is written on this grid only, interpolated, to keep the file small
+GRID = 0.5e-9
 
 
 def settle_deck(corner, channel):
@@ -125,9 +128,9 @@ def settle_deck(corner, channel):
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
     stop = READS["idle"]
-    lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK}",
+    lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran 2p {stop:.4e} {ACTIVE - 20e-12:.4e} 2p uic",
+              f"tran {GRID:.4e} {stop:.4e} {ACTIVE - GRID:.4e} 2p uic",
               "wrdata nodes.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
