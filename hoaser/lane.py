@@ -19,6 +19,10 @@ DONE_AFTER = 8
 LOCK_WORDS = 1
 COMPARED_BITS = 127
 
+# aggressors start switching once the bias has settled and before the first word reaches the pad;
+# their PWL corners inside the bias start-up stopped the run with "timestep too small"
+AGGRESSOR_START = 4e-9
+
 # one strobe a 64-bit word, read by the logic one clk312 period later
 STROBE_PERIOD = 2 * WORD
 COMP_READ = WORD
@@ -65,7 +69,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.word_source(corner, corner.folder, loads, DONE_AFTER)
     lines += deck.lane_instance()
     lines += deck.channel_instance()
-    lines += deck.aggressors(corner, int(stop / UI) + 2, 1e-9)
+    lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
     lines += deck.transient(wave, title, deck.DATA_OPTIONS, "1p", stop, "2p",
