@@ -1,6 +1,4 @@
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -170,10 +168,11 @@ def lane_instance():
             " vdd vdd_lv 0 lane"]
 
 
-def rom_verilog(loads, done_after):
-    """Word ROM that the host logic stands for: a new ser4 load on every clk312 rise.
+def rom_states(loads, done_after):
+    """State table of the word ROM that the host logic stands for, one state a clk312 rise.
 
-    Output bit 36 is done, raised on rise done_after; bits 35..0 are the loads, lane * 4 + d.
+    State 0 holds every output low until the first rise, state k sends word k - 1, and the state
+    after the last word holds the loads low. Outputs are done first, then lane 8 d3 down to lane 0 d0.
     """
     loads = np.asarray(loads)
     if loads.ndim != 3 or loads.shape[1:] != (LANES, 4) or loads.shape[0] < 1:
@@ -183,31 +182,23 @@ def rom_verilog(loads, done_after):
     if int(done_after) != done_after or done_after < 1:
         raise ValueError(f"done_after must be a positive whole number, not {done_after}")
     count = loads.shape[0]
-    lines = ["`timescale 1ps/1ps", "module words(input clk, output reg [36:0] out);",
-             f"  reg [35:0] rom [0:{count - 1}];", "  integer index;", "  initial begin",
-             "    index = 0;", "    out = 37'd0;"]
-    for number, load in enumerate(loads):
-        flat = load.reshape(-1)
-        text = "".join(str(int(flat[position])) for position in reversed(range(flat.size)))
-        lines.append(f"    rom[{number}] = 36'b{text};")
-    lines += ["  end", "  always @(posedge clk) begin",
-              f"    out[35:0] <= #{round(LAUNCH_DELAY * 1e12)} (index < {count}) ? rom[index] : 36'd0;",
-              f"    out[36] <= (index + 1 >= {int(done_after)});",
-              "    index <= index + 1;", "  end", "endmodule"]
-    return "\n".join(lines) + "\n"
+    quiet = np.zeros(LANES * 4, dtype=int)
+    rows = []
+    for state in range(count + 2):
+        word = loads[state - 1].reshape(-1) if 1 <= state <= count else quiet
+        done = 1 if state >= done_after else 0
+        outputs = [done] + [int(bit) for bit in reversed(word)]
+        following = min(state + 1, count + 1)
+        rows.append(f"{state} {' '.join(f'{bit}s' for bit in outputs)} 0 -> {following}")
+    # the reader takes a trailing blank line for a state, so the table ends without one
+    return "\n".join(rows)
 
 
 def word_source(corner, folder, loads, done_after):
-    """clk312 clocks a word ROM in Icarus; each ser4 input is driven through a kit buffer."""
-    if shutil.which("iverilog") is None:
-        raise SystemExit("iverilog is not installed")
+    """clk312 steps a word ROM; each ser4 input is driven through a kit buffer."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "words.v").write_text(rom_verilog(loads, done_after))
-    result = subprocess.run(["iverilog", "-o", "words.vvp", "words.v"], cwd=folder,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"iverilog failed on the word ROM: {result.stderr.strip()}")
+    (folder / "words.state").write_text(rom_states(loads, done_after))
 
     digital = ["wdone"] + [f"w{name}" for name in reversed(word_names())]
     analog = ["done"] + [f"b{name}" for name in reversed(word_names())]
@@ -215,8 +206,11 @@ def word_source(corner, folder, loads, done_after):
     lines = ["aclock [clk312] [clk312_digital] clock_bridge",
              f".model clock_bridge adc_bridge in_low={corner.vdd_lv / 2:.4g} in_high={corner.vdd_lv / 2:.4g}"
              " rise_delay=1p fall_delay=1p",
-             f"awords [clk312_digital] [{' '.join(digital)}] word_rom",
-             '.model word_rom d_cosim simulation="ivlng" sim_args=["words.vvp"] delay=1p',
+             "alow low_digital low",
+             ".model low d_pulldown",
+             f"awords [low_digital] clk312_digital low_digital [{' '.join(digital)}] word_rom",
+             f'.model word_rom d_state clk_delay={LAUNCH_DELAY:.4g} reset_delay=1p state_file="words.state"'
+             " reset_state=0",
              f"aloads [{' '.join(digital)}] [{' '.join(analog)}] load_bridge",
              f".model load_bridge dac_bridge out_low=0 out_high={corner.vdd_lv:.4g} t_rise={edge} t_fall={edge}"]
     lines += [f"xbuf{name} {name} b{name} vdd_bench 0 sg13g2_buf_2" for name in word_names()]

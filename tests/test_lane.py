@@ -57,7 +57,6 @@ def stop_time(text):
     raise AssertionError("no transient")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed for the word ROM")
 def test_lane_deck_carries_minbreak(corner, tmp_path):
     _, loads = lane.stream(lane.ROM_WORDS)
     text, wave = lane.lane_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=-25, tap=5), loads, "data")
@@ -65,6 +64,7 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert any("minbreak=1e-15" in line for line in options(text))
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+    assert (corner.folder / "words.state").exists()
 
 
 def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
@@ -77,57 +77,52 @@ def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
 
 
 def test_bridges_have_real_edges(corner, tmp_path):
-    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1) if shutil.which("iverilog") else []
+    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1)
     models = [line for line in lines if line.startswith(".model")]
-    if not models:
-        pytest.skip("iverilog is needed for the word ROM")
     assert "rise_delay=1p fall_delay=1p" in models[0]
-    assert "t_rise=5e-11 t_fall=5e-11" in models[2]
-    assert "delay=1p" in models[1]
+    assert "clk_delay=3e-10" in models[2]
+    assert "t_rise=5e-11 t_fall=5e-11" in models[3]
     instance = next(line for line in lines if line.startswith("awords"))
     assert instance.split("[")[2].split()[:3] == ["wdone", "wd8_3", "wd8_2"]
 
 
-# word ROM in Icarus
+# word ROM in ngspice
 
-BENCH = """`timescale 1ps/1ps
-module bench;
-  reg clk = 0;
-  wire [36:0] out;
-  words rom(.clk(clk), .out(out));
-  integer rise;
-  initial begin
-    for (rise = 0; rise < 5; rise = rise + 1) begin
-      #1000 clk = 1;
-      #200 $display("early %b", out);
-      #200 $display("late %b", out);
-      #1000 clk = 0;
-    end
-    $finish;
-  end
-endmodule
+ROM_BENCH = """word rom
+vclk clk312 0 pulse(0 1.2 1n 50p 50p 1.55n 3.2n)
+{lines}
+.options minbreak=1e-15
+.tran 1p 14n 0 5p
+.control
+run
+wrdata rom.txt {probes}
+.endc
+.end
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is needed for the word ROM")
-def test_rom_launches_a_word_each_rise(tmp_path):
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
+def test_rom_launches_a_word_each_rise(corner, tmp_path):
     _, loads = lane.stream(3)
-    (tmp_path / "words.v").write_text(deck.rom_verilog(loads, 2))
-    (tmp_path / "bench.v").write_text(BENCH)
-    subprocess.run(["iverilog", "-o", "bench.vvp", "words.v", "bench.v"], cwd=tmp_path, check=True)
-    lines = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True,
-                           text=True).stdout.split("\n")
-    early = [line.split()[1] for line in lines if line.startswith("early")]
-    late = [line.split()[1] for line in lines if line.startswith("late")]
-    assert len(late) == 5
+    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
+    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
+    (tmp_path / "rom.sp").write_text(ROM_BENCH.format(lines="\n".join(lines), probes=" ".join(probes)))
+    subprocess.run(["ngspice", "-b", "rom.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "rom.txt")
+    t = data[:, 0]
 
-    # the word changes 300 ps after the rise, done does not wait
-    assert early[0] == "0" * 37
-    assert early[1][0] == "1" and early[1][1:] == late[0][1:]
-    for rise, text in enumerate(late):
-        word = np.zeros(36, dtype=int) if rise >= 3 else loads[rise].reshape(-1)
-        assert [int(bit) for bit in reversed(text[1:])] == word.tolist()
-        assert text[0] == ("1" if rise >= 1 else "0")
+    def levels(when):
+        row = np.searchsorted(t, when)
+        return [int(data[row, 2 * k + 1] > 0.6) for k in range(len(probes))]
+
+    # rises at 1.025, 4.225, 7.425 and 10.625 ns; the words follow 300 ps later
+    assert levels(1.2e-9) == [0] * 37
+    for rise, start in enumerate((1.025e-9, 4.225e-9, 7.425e-9, 10.625e-9)):
+        before, after = levels(start + 0.25e-9), levels(start + 0.4e-9)
+        word = loads[rise].reshape(-1).tolist() if rise < 3 else [0] * 36
+        assert after[1:] == word
+        assert after[0] == (1 if rise >= 1 else 0)
+        assert before[1:] == (loads[rise - 1].reshape(-1).tolist() if 1 <= rise <= 3 else [0] * 36)
 
 
 @pytest.mark.parametrize("loads, done", [
@@ -137,7 +132,15 @@ def test_rom_launches_a_word_each_rise(tmp_path):
 ])
 def test_rom_bad_input(loads, done):
     with pytest.raises(ValueError):
-        deck.rom_verilog(loads, done)
+        deck.rom_states(loads, done)
+
+
+def test_rom_table_has_no_trailing_line():
+    text = deck.rom_states(lane.stream(2)[1], 1)
+    assert not text.endswith("\n")
+    rows = text.split("\n")
+    assert len(rows) == 4 and rows[-1].endswith("-> 3")
+    assert rows[1].split()[1] == "1s" and rows[0].split()[1] == "0s"
 
 
 # comp0 against the detector
