@@ -39,6 +39,9 @@ DETECTOR_SETTLE = 25e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)
+# even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
+# so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
+DUTY_SIGN = -1
 # the zero may move this many codes between the last two spans of the probes
 DRIFT_CODES = 0.25
 # strobes for comp0 in the duty probes, and when each decision is read
@@ -185,6 +188,8 @@ def duty_code(corner, channel, tap, log):
             raise SystemExit(f"lane: duty search failed, {exc}") from None
     slope = (readings[1][0] - readings[0][0]) / (DUTY_PROBES[1] - DUTY_PROBES[0])
     log(f"detector_mv_per_code = {1e3 * slope:.4g}")
+    if np.sign(slope) != DUTY_SIGN:
+        raise SystemExit(f"lane: the detector moves {1e3 * slope:+.3g} mV a duty code, against the duty code's sign")
     log(f"duty_zero_code = {zeros[0]:.4g}")
     log(f"duty_zero_moved_codes = {zeros[0] - zeros[1]:.4g}")
     if abs(zeros[0] - zeros[1]) > DRIFT_CODES:

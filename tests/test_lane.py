@@ -162,3 +162,43 @@ def test_comp0_may_dither_only_at_the_zero():
 def test_comp0_without_decisions_fails():
     with pytest.raises(ValueError):
         lane.comp0_errors([], 0.01, dither_allowed=True)
+
+
+# duty search on a detector model
+
+def detector(zero, gain, moved=0.0, check_offset=0.0, decisions=(0, 0, 0, 0)):
+    """probe_duty stand-in: reading gain * (code - zero), the span before with the zero moved."""
+    def probe(corner, channel, codes, title, log):
+        now = gain * (codes.duty - zero) + (check_offset if title == "duty_check" else 0.0)
+        before = gain * (codes.duty - zero - moved) + (check_offset if title == "duty_check" else 0.0)
+        bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
+        return (now, before), bits
+    return probe
+
+
+def test_duty_search_finds_the_zero(monkeypatch):
+    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013))
+    assert lane.duty_code(None, None, 5, lambda line: None) == -7
+    monkeypatch.setattr(lane, "probe_duty", detector(12.6, -0.0013, decisions=(1, 0, 1, 0)))
+    assert lane.duty_code(None, None, 5, lambda line: None) == 13
+
+
+@pytest.mark.parametrize("model", [
+    detector(-40.0, -0.0013),
+    detector(35.0, -0.0013),
+    detector(-7.4, 0.0013),
+    detector(-7.4, -0.0013, moved=0.7),
+    detector(-7.4, -0.0013, check_offset=0.004),
+])
+def test_duty_search_fails_loudly(monkeypatch, model):
+    monkeypatch.setattr(lane, "probe_duty", model)
+    with pytest.raises(SystemExit):
+        lane.duty_code(None, None, 5, lambda line: None)
+
+
+def test_duty_search_counts_comp0_against_the_detector(monkeypatch):
+    lines = []
+    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013, decisions=(1, 1, 1, 1)))
+    lane.duty_code(None, None, 5, lines.append)
+    # at code -7 the detector reads -0.52 mV, so four steady highs disagree with it
+    assert "comp0_errors = 4" in lines
