@@ -12,20 +12,21 @@ STARTUP_LIMIT = 8e-9
 # a clk312 edge before this time can be the supply ramp itself
 POWERED = 1e-9
 
-# the ROM holds more words than the run needs, and the run stops on the clk312 rise
-# that raises done, about two words after the last compared bit has left the pad
-ROM_WORDS = 10
-DONE_AFTER = 8
-LOCK_WORDS = 1
+# the run stops DONE_DELAY after the clk312 rise DONE_AFTER, once the far end has carried the
+# lock-up and 127 more bits and comp1 has decided on two strobes
+ROM_WORDS = 8
+DONE_AFTER = 6
+DONE_DELAY = 2e-9
+LOCK_BITS = 7
 COMPARED_BITS = 127
 
 # aggressors start switching once the bias has settled and before the first word reaches the pad;
 # their PWL corners inside the bias start-up stopped the run with "timestep too small"
 AGGRESSOR_START = 4e-9
 
-# one strobe a 64-bit word, read by the logic one clk312 period later
+# one strobe a 64-bit word, read by the logic half a clk312 period later
 STROBE_PERIOD = 2 * WORD
-COMP_READ = WORD
+COMP_READ = WORD / 2
 
 PROBES = ["flp", "fln", "txp", "txn", "clk312", "comp0", "comp1", "done",
           "xlane.ck1g25_p", "xlane.ck1g25_n", "xlane.strobe0_p", "xlane.strobe0_n",
@@ -63,13 +64,13 @@ def stream(count):
 
 def lane_deck(corner, channel, codes, loads, title):
     wave = [f"v({name})" for name in PROBES] + ["i(vdd)", "i(vlv)"]
-    stop = STARTUP_LIMIT + (DONE_AFTER + 1) * WORD
+    stop = STARTUP_LIMIT + DONE_AFTER * WORD + DONE_DELAY
     lines = [f"hoaser lane {title} at {corner.name}"]
     lines += deck.includes(corner, channel)
     lines += deck.supplies()
     lines += deck.clock_source(corner)
     lines += deck.code_sources(corner, codes)
-    lines += deck.word_source(corner, corner.folder, loads, DONE_AFTER)
+    lines += deck.word_source(corner, corner.folder, loads, DONE_AFTER, DONE_DELAY)
     lines += deck.lane_instance()
     lines += deck.channel_instance()
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
@@ -237,14 +238,14 @@ def measure_lane(corner, bits, rises, t, v):
     pad = v["v(txp)"] - v["v(txn)"]
     span = (rises[0] + deck.LAUNCH_DELAY, t[-1] - UI)
 
-    # far-end decisions lined up with the sent stream; the first word is the lock-up
+    # far-end decisions lined up with the sent stream; the first seven bits seed a PRBS7 checker
     times, values = decisions(t, far, span)
     received = (values > 0).astype(np.uint8)
     offset = measure.align_bits(received, bits, COMPARED_BITS)
     index = np.arange(received.size)
-    keep = (index - offset >= LOCK_WORDS * WORD_BITS) & (index - offset < bits.size)
+    keep = (index - offset >= LOCK_BITS) & (index - offset < bits.size)
     if not keep.any():
-        raise SystemExit("lane: no far-end bit left after the lock-up word")
+        raise SystemExit("lane: no far-end bit left after the lock-up")
     sent = bits[index[keep] - offset]
     compared = int(np.count_nonzero(keep))
     figures = {"prbs_errors": int(np.count_nonzero(received[keep] != sent)) + max(0, COMPARED_BITS - compared),

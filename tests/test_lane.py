@@ -77,11 +77,12 @@ def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
 
 
 def test_bridges_have_real_edges(corner, tmp_path):
-    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1)
-    models = [line for line in lines if line.startswith(".model")]
-    assert "rise_delay=1p fall_delay=1p" in models[0]
-    assert "clk_delay=3e-10" in models[2]
-    assert "t_rise=5e-11 t_fall=5e-11" in models[3]
+    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1, 2e-9)
+    models = {line.split()[1]: line for line in lines if line.startswith(".model")}
+    assert "rise_delay=1p fall_delay=1p" in models["clock_bridge"]
+    assert "clk_delay=3e-10" in models["word_rom"]
+    assert "rise_delay=2e-09 fall_delay=2e-09" in models["done_delay"]
+    assert "t_rise=5e-11 t_fall=5e-11" in models["load_bridge"]
     instance = next(line for line in lines if line.startswith("awords"))
     assert instance.split("[")[2].split()[:3] == ["wdone", "wd8_3", "wd8_2"]
 
