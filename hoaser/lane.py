@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from hoaser import deck, measure, netlist, prbs, spice
-from hoaser.deck import LANES, UI, WORD, WORD_BITS, Codes, Corner
+from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 
 # clk312 must toggle by this time, or the run fails
 STARTUP_LIMIT = 8e-9
