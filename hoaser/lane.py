@@ -217,9 +217,9 @@ def run_lane(corner, codes, channel, log):
     spice.run(text, corner.folder, "data")
     log(f"data_cpu_s = {cpu_seconds() - before:.4g}")
     t, v = spice.read_wrdata(corner.folder / "data.txt", wave)
+    rises = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
     if v["v(done)"][-1] < corner.vdd_lv / 2:
         raise SystemExit(f"lane: the run ended at {t[-1] * 1e9:.2f} ns before the word ROM raised done")
-    rises = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
     log(f"clk312_start_ns = {rises[0] * 1e9:.4g}")
     log(f"clk312_period_ns = {float(np.median(np.diff(rises))) * 1e9:.5g}")
     return bits, rises, t, v
