@@ -84,8 +84,11 @@ xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 * logic input and route
 xwout out 0 cparasitic c=20f
 
-* gear with a 10 ps step limit; at 20 ps the trip points move by 2 mV
-.option method=gear
+* trapezoidal with a 10 ps step limit: at 20 ps the trip points move by 2 mV, and gear has
+* stopped at ff_cold with a time step too small in the bias and strobe followers
+* rshunt puts 1e12 ohm on every node, and reltol is tightened: without them some mismatch
+* samples stop at a strobe edge with a time step too small in the bias core
+.option method=trap rshunt=1e12 reltol=1e-4
 .options minbreak=1e-15
 
 .control
@@ -369,7 +372,8 @@ let up = above[1,count-1] gt above[0,count-2]
 let later = time[1,count-1]
 let strobes = mean(up*(later gt 1n))*(count-1)
 let expected = floor((time[count-1] - t_first)/800p) + 1
-if strobes ne expected
+* both are sums of floating-point values
+if abs(strobes - expected) gt 0.5
   echo "Error: $&strobes strobes where $&expected were expected"
 end
 if failures gt 0

@@ -10,9 +10,9 @@ tx_final duty dac, retiming and drive into cml_driver
 .param ck_amp={amplitude/2} ck_off={amplitude*sin(3.14159265*(duty_in - 0.5))/2} ck_cm={vdd - 0.3}
 .param swing=0.28
 
-* The operating point stalls on the bistable latches, so it starts from set latch states,
-* a shunt on every node and a larger gmin.
-.option rshunt=1e12 gmin=1e-10 itl1=500
+* The operating point stalls on the bistable latches, so it starts from set latch states.
+* A shunt on every node and gmin at 1e-10 made it fail at ss_bcs_cold with the sign bit set.
+.option gmin=1e-12 itl1=500
 
 * supplies
 vdd vdd 0 {vdd}
@@ -57,7 +57,7 @@ xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain
 
 * ck5 loads: the first divider, and the clock followers that open each strobe cell
 * The strobe latches themselves are left out because their held states stall the operating point.
-xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n vgn vdd 0 div2
+xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd 0 div2
 xq_strobe0_p vdd ck5_p strobe0_p 0 npn13G2 Nx=1
 xq_strobe0_n vdd ck5_n strobe0_n 0 npn13G2 Nx=1
 xr_strobe0_p strobe0_p 0 0 rppd w=0.5u l=28u
@@ -479,6 +479,18 @@ while n lt 16
 end
 let order_errors = fewest
 
+* dmain 20 to 80% edges into the driver
+meas tran main_high max main from=1.2n to=3.4n
+meas tran main_low min main from=1.2n to=3.4n
+let level_low = main_low + 0.2*(main_high - main_low)
+let level_high = main_low + 0.8*(main_high - main_low)
+meas tran rise_start when main=$&level_low rise=1 td=1.2n
+meas tran rise_end when main=$&level_high rise=1 td=$&rise_start
+meas tran fall_start when main=$&level_high fall=1 td=1.2n
+meas tran fall_end when main=$&level_low fall=1 td=$&fall_start
+let dmain_rise_ps = 1e12*(rise_end - rise_start)
+let dmain_fall_ps = 1e12*(fall_end - fall_start)
+
 let dmain_high_v = vecmax(v(dmain_p))
 let dmain_low_v = vecmin(v(dmain_p))
 let dtap_high_v = vecmax(v(dtap_p))
@@ -489,18 +501,20 @@ let pad = v(txp) - v(txn)
 meas tran pad_high max pad from=1.5n to=3.4n
 meas tran pad_low min pad from=1.5n to=3.4n
 let pad_swing_mvppd = 1e3*(pad_high - pad_low)
-print order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
+print dmain_rise_ps dmain_fall_ps order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
 
 * figures of the duty dac
 let duty_ps_per_code = abs(($bottom) - ($top))/63
 let duty_sign = (($top) gt ($bottom)) - (($top) lt ($bottom))
 let duty_reach_high_ps = ($raw) - ($top)
 let duty_reach_low_ps = ($bottom) - ($raw)
+let duty_margin_high_ps = 0 - ($top)
+let duty_margin_low_ps = $bottom
 let duty_step_ps = max($step, duty_ps_per_code)
 let duty_zero_code = $zero
 let even_odd_raw_ps = $raw
 let even_odd_raw_pad_ps = $raw_pad
-print even_odd_raw_ps even_odd_raw_pad_ps duty_ps_per_code duty_sign duty_reach_high_ps duty_reach_low_ps duty_step_ps duty_zero_code
+print even_odd_raw_ps even_odd_raw_pad_ps duty_ps_per_code duty_sign duty_reach_high_ps duty_reach_low_ps duty_margin_high_ps duty_margin_low_ps duty_step_ps duty_zero_code
 
 * The corrected figures are printed only when the walk found a sign change inside the code range,
 * so a zero off the range leaves them missing and the run fails.
