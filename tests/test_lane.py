@@ -1,40 +1,26 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
-from hoaser import lane, prbs
+from hoaser import deck, lane, limits, measure, prbs
 
-
-def test_latency_found():
-    sent = prbs.prbs7(192)
-    received = np.concatenate([np.zeros(37, dtype=np.uint8), sent, sent[-32:]])
-    assert lane.latency_bits(received, sent) == 37
-
-
-def test_latency_with_errors():
-    sent = prbs.prbs7(192)
-    received = np.concatenate([np.zeros(12, dtype=np.uint8), sent]).copy()
-    received[[20, 60, 100]] ^= 1
-    assert lane.latency_bits(received, sent) == 12
-
-
-def test_latency_short_record_fails():
-    sent = prbs.prbs7(192)
-    with pytest.raises(ValueError):
-        lane.latency_bits(sent[:50], sent)
+ROOT = deck.ROOT
 
 
 def test_code_bits():
-    assert lane.code_bits(5, 4, signed=False) == [1, 0, 1, 0]
-    assert lane.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
-    assert lane.code_bits(-32, 6, signed=True) == [0, 0, 0, 0, 0, 1]
-    assert lane.code_bits(31, 6, signed=True) == [1, 1, 1, 1, 1, 0]
+    assert deck.code_bits(5, 4, signed=False) == [1, 0, 1, 0]
+    assert deck.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
+    assert deck.code_bits(-32, 6, signed=True) == [0, 0, 0, 0, 0, 1]
+    assert deck.code_bits(31, 6, signed=True) == [1, 1, 1, 1, 1, 0]
     for value, width, signed in ((16, 4, False), (32, 6, True), (-33, 6, True), (-1, 4, False)):
         with pytest.raises(ValueError):
-            lane.code_bits(value, width, signed)
+            deck.code_bits(value, width, signed)
 
 
 def test_pwl_edges():
-    text = lane.pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0], 50e-12)
+    text = deck.pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0], 50e-12)
     values = [float(x) for x in text.split()]
     times, levels = values[0::2], values[1::2]
     assert times == pytest.approx([0, 1e-9, 1.05e-9, 3e-9, 3.05e-9])
@@ -46,3 +32,174 @@ def test_stream_strobe_every_second_word():
     assert loads.shape == (4, 9, 4)
     assert loads[:, 8, :].tolist() == [[1, 0, 0, 0], [0, 0, 0, 0], [1, 0, 0, 0], [0, 0, 0, 0]]
     assert np.array_equal(prbs.serial_bits(loads), bits)
+
+
+# decks
+
+@pytest.fixture
+def corner(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
+    return deck.Corner("tt", 2.5, 1.2, 27.0, header, cells, tmp_path / "run")
+
+
+def options(text):
+    return [line for line in text.splitlines() if line.startswith(".options")]
+
+
+def stop_time(text):
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in (".tran", "tran"):
+            return measure.spice_number(words[2])
+    raise AssertionError("no transient")
+
+
+def test_lane_deck_carries_minbreak(corner, tmp_path):
+    _, loads = lane.stream(lane.ROM_WORDS)
+    text, wave = lane.lane_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=-25, tap=5), loads, "data")
+    assert stop_time(text) > 15e-9
+    assert any("minbreak=1e-15" in line for line in options(text))
+    assert "stop when v(done) > 0.6" in text
+    assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+    assert (corner.folder / "words.state").exists()
+
+
+def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
+    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=3, tap=5), "probe")
+    assert stop_time(text) > 15e-9
+    assert any("minbreak=1e-15" in line for line in options(text))
+    text = limits.settle_deck(corner, tmp_path / "channel.spice")
+    assert any("minbreak=1e-15" in line for line in options(text))
+    assert "pwl(0 0 6.0000e-09 0 6.0500e-09 1.2)" in text
+
+
+def test_bridges_have_real_edges(corner, tmp_path):
+    lines = deck.word_source(corner, tmp_path, lane.stream(2)[1], 1, 2e-9)
+    models = {line.split()[1]: line for line in lines if line.startswith(".model")}
+    assert "rise_delay=1p fall_delay=1p" in models["clock_bridge"]
+    assert "clk_delay=3e-10" in models["word_rom"]
+    assert "rise_delay=2e-09 fall_delay=2e-09" in models["done_delay"]
+    assert "t_rise=5e-11 t_fall=5e-11" in models["load_bridge"]
+    instance = next(line for line in lines if line.startswith("awords"))
+    assert instance.split("[")[2].split()[:3] == ["wdone", "wd8_3", "wd8_2"]
+
+
+# word ROM in ngspice
+
+ROM_BENCH = """word rom
+vclk clk312 0 pulse(0 1.2 1n 50p 50p 1.55n 3.2n)
+{lines}
+.options minbreak=1e-15
+.tran 1p 14n 0 5p
+.control
+run
+wrdata rom.txt {probes}
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
+def test_rom_launches_a_word_each_rise(corner, tmp_path):
+    _, loads = lane.stream(3)
+    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
+    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
+    (tmp_path / "rom.sp").write_text(ROM_BENCH.format(lines="\n".join(lines), probes=" ".join(probes)))
+    subprocess.run(["ngspice", "-b", "rom.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "rom.txt")
+    t = data[:, 0]
+
+    def levels(when):
+        row = np.searchsorted(t, when)
+        return [int(data[row, 2 * k + 1] > 0.6) for k in range(len(probes))]
+
+    # rises at 1.025, 4.225, 7.425 and 10.625 ns; the words follow 300 ps later
+    assert levels(1.2e-9) == [0] * 37
+    for rise, start in enumerate((1.025e-9, 4.225e-9, 7.425e-9, 10.625e-9)):
+        before, after = levels(start + 0.25e-9), levels(start + 0.4e-9)
+        word = loads[rise].reshape(-1).tolist() if rise < 3 else [0] * 36
+        assert after[1:] == word
+        assert after[0] == (1 if rise >= 1 else 0)
+        assert before[1:] == (loads[rise - 1].reshape(-1).tolist() if 1 <= rise <= 3 else [0] * 36)
+
+
+@pytest.mark.parametrize("loads, done", [
+    (np.zeros((2, 8, 4)), 1),
+    (np.full((2, 9, 4), 2), 1),
+    (np.zeros((2, 9, 4)), 0),
+])
+def test_rom_bad_input(loads, done):
+    with pytest.raises(ValueError):
+        deck.rom_states(loads, done)
+
+
+def test_rom_table_has_no_trailing_line():
+    text = deck.rom_states(lane.stream(2)[1], 1)
+    assert not text.endswith("\n")
+    rows = text.split("\n")
+    assert len(rows) == 4 and rows[-1].endswith("-> 3")
+    assert rows[1].split()[1] == "1s" and rows[0].split()[1] == "0s"
+
+
+# comp0 against the detector
+
+def test_comp0_agrees_with_the_detector_sign():
+    assert lane.comp0_errors([1, 1, 1, 1], 0.012, dither_allowed=False) == 0
+    assert lane.comp0_errors([0, 0, 0, 0], -0.012, dither_allowed=False) == 0
+    assert lane.comp0_errors([0, 0, 0, 0], 0.012, dither_allowed=False) == 4
+    assert lane.comp0_errors([1, 1, 1, 1], -0.012, dither_allowed=False) == 4
+
+
+def test_comp0_may_dither_only_at_the_zero():
+    assert lane.comp0_errors([1, 0, 1, 0], 0.0003, dither_allowed=True) == 0
+    assert lane.comp0_errors([0, 1, 0, 1], -0.0003, dither_allowed=True) == 0
+    assert lane.comp0_errors([1, 0, 1, 0], 0.012, dither_allowed=False) == 2
+    assert lane.comp0_errors([0, 0, 0, 0], 0.0003, dither_allowed=True) == 4
+
+
+def test_comp0_without_decisions_fails():
+    with pytest.raises(ValueError):
+        lane.comp0_errors([], 0.01, dither_allowed=True)
+
+
+# duty search on a detector model
+
+def detector(zero, gain, moved=0.0, check_offset=0.0, decisions=(0, 0, 0, 0)):
+    """probe_duty stand-in: reading gain * (code - zero), the span before with the zero moved."""
+    def probe(corner, channel, codes, title, log):
+        now = gain * (codes.duty - zero) + (check_offset if title == "duty_check" else 0.0)
+        before = gain * (codes.duty - zero - moved) + (check_offset if title == "duty_check" else 0.0)
+        bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
+        return (now, before), bits
+    return probe
+
+
+def test_duty_search_finds_the_zero(monkeypatch):
+    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013))
+    assert lane.duty_code(None, None, 5, lambda line: None) == -7
+    monkeypatch.setattr(lane, "probe_duty", detector(12.6, -0.0013, decisions=(1, 0, 1, 0)))
+    assert lane.duty_code(None, None, 5, lambda line: None) == 13
+
+
+@pytest.mark.parametrize("model", [
+    detector(-40.0, -0.0013),
+    detector(35.0, -0.0013),
+    detector(-7.4, 0.0013),
+    detector(-7.4, -0.0013, moved=0.7),
+    detector(-7.4, -0.0013, check_offset=0.004),
+])
+def test_duty_search_fails_loudly(monkeypatch, model):
+    monkeypatch.setattr(lane, "probe_duty", model)
+    with pytest.raises(SystemExit):
+        lane.duty_code(None, None, 5, lambda line: None)
+
+
+def test_duty_search_counts_comp0_against_the_detector(monkeypatch):
+    lines = []
+    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013, decisions=(1, 1, 1, 1)))
+    lane.duty_code(None, None, 5, lines.append)
+    # at code -7 the detector reads -0.52 mV, so four steady highs disagree with it
+    assert "comp0_errors = 4" in lines
