@@ -144,12 +144,8 @@ The latch loads are 190 ohm and the main mux loads 127 ohm, so dmain swings 0.20
 The final bench's clock had ck5in_p high for 45% of a period where the lane's is high for 55%, and it ran on an ideal bias, so it corrected at code +24 where the lane needed -25.
 The bench uses the lane's clock source and the bias cell.
 
-Comparator, strobe and bias
----------------------------
-
-**Bias with a second operating point.**
-A collector resistor on the core transistor let it saturate at high current, and one mismatch sample settled there with vgn at 1.28 V.
-The resistor was replaced by a diode-connected npn.
+Comparator and strobe
+---------------------
 
 **Comparator master latch over the device limits.**
 With the whole latch at follower level the steering devices saw about 1.76 V at cold.
@@ -168,11 +164,71 @@ Two dummy transistors cancel the kick, and the slave clock is delayed about 30 p
 
 **Comparator offset about 25 mV.**
 The npn mismatch model gives about 3.5 mV of Vbe spread whatever the emitter count, and the first preamp had a gain of 0.33.
-The preamp gain is now 0.5 with npn tails, and the raw offset spans -21 to +17 mV over 20 samples, inside the trim range.
+The preamp gain was raised to 0.5 with npn tails, and the raw offset spanned -21 to +17 mV over 20 samples, inside the trim range.
+
+**Comparator tails over the Vbc limit at ss_cold.**
+The split npn tails had their bases at vcas while their collectors sat one Vbe under the input, so with the pad's common mode at 1.96 V they reached about +0.4 V.
+The preamp has one npn tail with its base on vdd_lv over an lv unit, and 1.4 kohm in each emitter, so tail mismatch is common mode.
+The worst Vbc on the comparator bench is 0.268 V (ff_cold).
+
+**Input pair saturated with the threshold DAC at its end.**
+A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
+A 300 uA tail and 600 ohm loads keep the collector within 0.34 V of vdd, and the preamp gain is about 0.38.
+
+**CMOS output disagreed with the latch.**
+The level shift compared about 85 and 58 uA through three small mirrors, a margin that lv mismatch could consume, so up to 10 of 61 decisions disagreed in mismatch samples.
+Followers ahead of the resistors widen the current ratio, and the mirrors are 0.35 um long.
+The output crosses 510 ps after the strobe at ss_hot, and no decision disagrees in any of 20 samples or at any corner.
+
+**Master hold device at 1.66 V on the real strobe.**
+At the strobe cell's falling edge neither tail flowed into the dump node for about 30 ps.
+A 0.1 pF capacitor on the dump node brings the peak to 1.56 V at ss_cold.
+
+**Strobe gate device at 1.70 V.**
+The lower pair took its collector straight from strobe_p, so with its input low at ss_cold the device held 1.70 V, which a check of the final point had missed.
+A cascode with its base at vdd brings every strobe device under 1.29 V.
+
+**Comparator bench time steps.**
+With the bias cell and the strobe cell in the bench, some mismatch samples stopped with "timestep too small" where the transient resumed after a code change, under trap in the strobe followers and under gear in the bias core.
+The codes reach the comparator through 2 kohm and 10 fF, as from the logic, every stop falls 80 ps into a ck5 period, every node carries 1e12 ohm, and the bench integrates with gear at a reltol of 1e-4.
+All 20 samples then run at tt.
 
 **Strobe gave a spurious first pulse at ss_cold.**
 The latches' power-up state let one pulse through before the first enable.
-The bench counts pulses after 600 ps, and the lane's strobe figure counts only strobes inside the compared window.
+The bench counts pulses after 600 ps, and the lane counts only strobes inside the compared window.
+
+Bias
+----
+
+**Bias with a second operating point.**
+A collector resistor on the core transistor let it saturate at high current, and one mismatch sample settled there with vgn at 1.28 V.
+The resistor was replaced by a diode-connected npn.
+
+**Bias did not start within the simulation.**
+With a 0.5 ns supply ramp the first bias cell sat at vgn 0.07 V after 15 ns, because its start-up resistor charged 10.8 pF of decoupling and 21 pF of tail gates.
+vgn is driven by an npn follower from a replica node, and a start-up kick injects into the core until the core draws current, then rests on the rails.
+
+**I R fell with temperature.**
+With Vbe over rppd alone, the unit current times the tree load fell from 270 to 222 mV between -40 and 105 C at tt.
+A group of tenth-density npn devices on the Vbe node adds delta-Vbe over 0.56 kohm to the core current, which cancels the fall.
+A diode between the mirror and that group keeps its Vce under 1.6 V.
+
+**Supply dependence of the mirror.**
+The pmos output conductance moved the unit current by 1.7% for a 5% change in vdd, which put ss_cold at -4.3%.
+30 kohm from vdd into the core takes the same current off the mirror, and ss_cold is at -2.4%.
+
+**Mismatch of the reference.**
+The kit draws HBT mismatch once for each device whatever its emitter count, so the follower-to-replica Vbe offset and the core's delta-Vbe gave 3.7% rms of I R.
+The core, replica and follower are groups of separate devices and the replica is four units, which brings it to 1.5% rms, at the cost of 3.9 mA at tt against 3.6 mA before.
+
+**vcas settling.**
+A diode with an emitter resistor left a 1 ns time constant on 3.7 pF, and the start-up kick landed vcas 4% high cold and 6% low hot, so vcas took 5.1 to 5.5 ns to settle.
+A shunt npn holds vcas at one Vbe plus one unit's drop over 1.5 kohm, taken from the replica node, and the worst settling time is 3.65 ns.
+The kick that fed vcas saw 1.43 V at 2.625 V and 105 C and now feeds the mirror branch instead.
+
+**bias_ok early at hot, low supply.**
+At ff_hot_low bias_ok rose 35 ps before vgn was within 5%.
+A 0.7 um sensing device gives at least 0.2 ns of margin.
 
 Channel
 -------
@@ -191,36 +247,49 @@ Lane
 **Lane operating point never converged.**
 ngspice's operating point of the whole lane failed in gmin stepping, source stepping and its transient start, and every node went NaN.
 The flops of ser4 and cdiv4 leave dynamic nodes floating at DC, and with tx_final driving the dividers the Newton iteration never settled.
-The same deck without the nine ser4 and cdiv4 converged in 13 s, but the regenerative latches of the tree still made the full operating point take more than 10 minutes.
-Every lane deck now starts from zero with both supplies ramping up in 0.5 ns (``uic``), so no operating point is solved, and each divider's master gets a 20 mV imbalance so a noiseless start does not rest on its symmetric state.
-A static redraw of ser4 and cdiv4 (clocked-inverter flops with keepers, 122 and 46 transistors) was tried and dropped.
-The lane's operating point still failed with a single static ser4 whose inputs sat at 0, and the cmos bench then gave 32 errors at ss_hot.
+Every lane deck starts from zero with both supplies ramping up in 0.5 ns (``uic``), so no operating point is solved, and each divider's master gets a 20 mV imbalance so that a noiseless start does not rest on its symmetric state.
 
-**Bias did not start within the simulation.**
-With a 0.5 ns supply ramp the first bias cell sat at vgn 0.07 V after 15 ns, because its start-up resistor charged 10.8 pF of decoupling and 21 pF of tail gates.
-vgn is now driven by an npn follower from a replica node, the vcas branch runs at 1.75 mA, and a start-up kick injects into the core and vcas until the core draws current, then rests on the rails.
-vgn and vcas settle within 1% in 2.5 ns at tt and 4 ns at the slowest corner, and the bias current rose from 1.85 mA to 3.6 mA.
+**Data run aborted past 15 ns.**
+The tt data run stopped at 16.437 ns with "timestep too small" at the bench supply of the word buffers.
+Past 2^-26 s (14.9 ns) 100 ulp of time is larger than ngspice's default minbreak, so a PWL corner missed by a rounding error forced a sub-femtosecond step that a nearly idle source could not converge through.
+Every transient deck carries ``.options minbreak=1e-15``, and a test checks that the lane, duty and limit decks do.
+
+**Aggressor corners inside the bias start-up.**
+The data run then stopped with "timestep too small" at 1.94 to 2.40 ns in a comparator tail, under gear and trap alike, each time on an aggressor PWL corner while the bias was still settling.
+The aggressors start switching at 4 ns, after the bias has settled and before the first word reaches the pad.
+
+**Word ROM on Icarus stalled.**
+A d_cosim word source on Icarus made no progress past the first word launch (4.07 ns) in more than 10 CPU minutes, while the same deck with static words ran through.
+The words come from an XSPICE ``d_state`` machine stepped by clk312 through an ``adc_bridge`` with 1 ps delays, and reach ser4 through a ``dac_bridge`` with 50 ps edges and the kit's buffers, so there is one run for each corner and no phase is carried from another run.
+
+**Stream alignment picked the wrong period.**
+Lining up a periodic PRBS by matches less mismatches could choose a shift that put the start-up bits into the compared window.
+The alignment uses the share of mismatches, and a test shows that the old score fails.
+
+**Idle pads settle through the channel.**
+Two nanoseconds after idle the pads of the limits run were still 28 mV under vdd, because they settle through the far end's centre tap with about 0.9 ns.
+The idle state is read 3.5 ns after idle is asserted, where the pads are within 15 mV of vdd, and the run fails if they are more than 20 mV away.
 
 **Duty code read from an unsettled detector.**
-From a power-up the detector and the self-heating of the driver pair need about 20 ns, and a 15 ns probe read half the detector gain.
-Each duty probe now runs 25 ns and averages the last 2 ns.
+From a power-up the detector and the self-heating of the driver pair needed about 20 ns, and a 15 ns probe read half the detector gain, so each probe ran 25 ns and averaged its last 2 ns.
+With the driver's tail gates on vgn the pad mean of the 1010 pattern at code -16 still moves 72 mV (about 24 ps of even/odd) between 3 and 25 ns at tt, and about 1 mV a ns at 25 ns.
+The detector's own poles are 1.2 ns, so the drift comes from tx_final.
+The duty search takes its zero from the last 2 ns and from the 2 ns before, and fails when the two are more than a quarter code apart, so it fails at tt and ss_cold instead of returning a code that is not settled.
 
 Open problems
 -------------
 
-**Lane data run aborts.**
-The data run stops with "timestep too small" at 16.4 ns at tt and 15.7 ns at ff_cold, with ngspice naming the bench supply of the word buffers.
-The start-up run of the same deck reaches 8 ns without trouble, so the abort comes after the first words are launched.
-The cause is not found yet.
+**Stage-1 margin over corners.**
+The CMOS path from the quadrature edge to the c2e output runs 477 to 538 ps at tt, 714 to 798 ps at ss_hot, 822 to 907 ps at ss_cold and 329 to 370 ps at ff_cold (cmos bench), 518 ps of it in cml2cmos at ss_cold.
+No fixed clock phase keeps 200 ps from the data edges on both sides over that spread: the margin is 110 ps at ss_cold and 120 ps at ff_cold, with no bit error at any corner.
+The logic is to pick one of the second divider's four phases at bring-up.
 
-**clk312 starts late at the slow corners.**
-At ss_hot and ss_cold the first clk312 rise comes at 6.4 to 6.5 ns after the supply ramp, so its first period ends after the 8 ns start-up check.
+**TSPC nodes over the lv limit.**
+Clock coupling lifts the stacked nodes of the TSPC flops in ser4 and cdiv4 0.1 to 0.3 V beyond the rails, 1.39 to 1.53 V across some devices.
+Static flops that stay within the rails were too slow at ss (see the CMOS front end).
 
-**Driver bench crash at ss_cold.**
-ngspice exits with a heap fault (signal 6) after the driver bench's operating points at ss_cold, and the other three corners run.
+**Duty settling from power-up.**
+tx_final's even/odd drifts for more than 25 ns after the supplies ramp, so the lane's duty probes do not settle.
 
-**Devices over their limits.**
-The device-limit bench reads every node after 6 ns of powered, clocked operation.
-The driver's lv tails, tap DAC and keeper see 1.4 to 1.6 V and its idle followers Vce 1.6 to 1.7 V.
-Stacked nodes of the TSPC flops in ser4 and cdiv4 are pushed 0.1 to 0.2 V beyond the 1.2 V rails by clock coupling, which puts 1.32 to 1.43 V across some devices.
-At ff_cold some stage-1 and divider pairs reach Vbc 0.33 V.
+**Monitor sampling phase.**
+comp1's strobe lands 0.28 UI from the pad's bit centre at tt against 0.2 UI.

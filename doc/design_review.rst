@@ -136,3 +136,25 @@ Each finding below was shown by a run before it was fixed.
      - serious
      - The driver's tail gates charged through an lv pass gate with 0.44 V of Vgs and never reached vgn at ss_cold. Every tail gate is tied to vgn and the codes switch series devices. The driver bench is fed by tx_final and the bias cell, and the lane prints its own pad swing.
      - ``driver`` rows ``pad_swing``, ``deemph_range`` and ``deemph_step``; ``lane`` pad swing at every corner
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with hot or cold and fast devices with cold.
+The crossings that the specification's ranges also allow are in ``corners/crossed.toml`` and are run by hand with ``signoff sim corners/crossed.toml BENCH --corner NAME``, not in CI.
+
+============== ======= ====== ======== ======== ======= ==================================================
+corner         devices temp   vdd      res, cap hbt     case
+============== ======= ====== ======== ======== ======= ==================================================
+ff_hot_low     ff      105 C  2.375 V  bcs      bcs     fast and hot at low supply
+ff_wcs_cold    ff      -40 C  2.625 V  wcs      bcs     fast devices against slow passives
+ff_wcs_hot_low ff      105 C  2.375 V  wcs      bcs     fast devices against slow passives, hot, low supply
+ss_bcs_cold    ss      -40 C  2.375 V  bcs      wcs     slow devices against fast passives
+ss_bcs_hot     ss      105 C  2.375 V  bcs      wcs     slow devices against fast passives, hot
+ss_cold_high   ss      -40 C  2.625 V  wcs      wcs     slow and cold at high supply
+============== ======= ====== ======== ======== ======= ==================================================
+
+The bias, driver, final, tree and div2 benches were run once at each of the six crossings on the schematic, and every row of those benches held.
+The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.276 V (ff_wcs_cold) and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
+The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
+The cmos, comp, strobe and detector benches and the lane have not been run at the crossings yet, so the crossed corners are not closed.

@@ -20,7 +20,7 @@ Both supplies move 5% with the corner (2.375 to 2.625 V and 1.14 to 1.26 V), and
 
 Every CML signal between blocks is a differential pair ``NAME_p``/``NAME_n`` at collector level.
 The high level is vdd and the low level is at most 0.3 V below it.
-The tree swings about 280 mV, and tx_final's ck5, dmain and dtap and the strobe swing 230 to 250 mV, because upper pairs with their bases at collector level see the swing as Vbc.
+The latches and muxes of the tree swing about 215 mV and the dividers about 240 mV, tx_final's ck5 swings 250 mV and its dmain and dtap 200 to 240 mV, and the strobe about 220 mV, because upper pairs with their bases at collector level see the swing as Vbc.
 A block that needs a lower level for a gated pair makes it with its own emitter followers.
 CMOS signals swing from gnd to vdd_lv.
 Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
@@ -41,7 +41,8 @@ vcas   base of an npn13G2 cascode over an lv tail, about Vbe + 0.45 V, so the ta
 ====== ===========================================================================================
 
 A tail of k times 250 uA is k unit devices in parallel (``m=k``).
-The unit current follows 1/R of rppd, so a swing of I times an rppd load holds over the res corners.
+The unit current follows 1/R of rppd and holds I R over temperature, so a swing of I times an rppd load holds within 3% over the res corners and from -40 to 105 C.
+vcas is held by a shunt npn and moves about 44 ohm times its load current, so the cascode bases on it must draw well under 1 mA in all.
 
 Blocks
 ------
@@ -52,11 +53,14 @@ block    ports                                                                  
 bias     vgn vcas bias_ok vdd vdd_lv gnd                                                    tail references, bias_ok (CMOS) once settled
 cdiv4    clk1g25 clk312 vdd_lv gnd                                                          CMOS divide by 4
 ser4     d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                            loads d on the clk312 fall, shifts d0 out first on clk1g25
-cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                           CML clock to a CMOS clock for 9 ser4 and cdiv4
+cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                           CML clock to a CMOS clock for 9 ser4 and cdiv4,
+                                                                                            driven in the lane from the second divider's qm
 c2e      q d_p d_n vgn vcas vdd vdd_lv gnd                                                  CMOS bit to CML, d_p high when q is high
 ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd                                             transparent while ck_p is high, holds while low
 ecl_mux  a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                                        y = a while s_p is high, else b
-div2     ck_p ck_n q_p q_n vgn vdd gnd                                                      master-slave divide by 2, toggles on the ck_p rise
+div2     ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd                                            master-slave divide by 2, toggles on the ck_p rise;
+                                                                                            qm is the master through followers, a quarter
+                                                                                            period ahead of q
 tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty5 dmain_p dmain_n dtap_p dtap_n         clock buffer with duty DAC, retiming latches,
          ck5_p ck5_n vgn vcas vdd vdd_lv gnd                                                main mux and post-cursor mux
 cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd    12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
@@ -80,9 +84,15 @@ Codes
 ===== ===== ===================================================================
 code  bits  meaning
 ===== ===== ===================================================================
-duty  6     two's complement, about 1 ps of even/odd change a code, -32 to +31
-tap   4     post-cursor tail in 0.3 mA steps, 0 to 4.5 mA
+duty  6     two's complement, -32 to +31, 1.2 to 1.6 ps of even/odd a code; a rising
+            code lengthens ck5_p's high phase, so even minus odd falls, and the
+            lane's 45/55 clock is corrected between code -3 and +1
+tap   4     post-cursor current in 0.3 mA steps, 0 to 4.5 mA, from four binary
+            segments; it is changed only while the driver idles
 trim  6     two's complement, 1.5 mV a code at the comparator input
 thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
-idle  1     high turns both driver tails off, so both pads sit at vdd
+idle  1     high steers both driver tails into vdd through dump transistors, so
+            both pads carry no current and sit at vdd
 ===== ===== ===================================================================
+
+The even bits are the ones the main mux takes from a, while ck5_p is low.

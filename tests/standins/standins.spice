@@ -43,13 +43,14 @@ by yl 0 v = (0.5+0.5*tanh(30*(v(s_p)-v(s_n))))*(0.5+0.5*tanh(30*(v(a_p)-v(a_n)))
 xo yl y_p y_n vdd gnd sb_cml
 .ends ecl_mux
 
-.subckt div2 ck_p ck_n q_p q_n vgn vdd gnd
+.subckt div2 ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd
 bc cl 0 v = 0.5+0.5*tanh(30*(v(ck_p)-v(ck_n)))
 bcb clb 0 v = 1 - v(cl)
 bnot nq 0 v = 1 - v(s)
 xm nq clb m_p sb_th
 xs m_p cl s sb_th
 xo s q_p q_n vdd gnd sb_cml
+xom m_p qm_p qm_n vdd gnd sb_cml
 .ends div2
 
 .subckt cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd
