@@ -86,8 +86,9 @@ xwout out 0 cparasitic c=20f
 
 * trapezoidal with a 10 ps step limit: at 20 ps the trip points move by 2 mV, and gear has
 * stopped at ff_cold with a time step too small in the bias and strobe followers
-* gear, rshunt of 1e12 ohm on every node and a tighter reltol: under trap some mismatch
-* samples stop with a time step too small where the transient resumes after a code change
+* gear, rshunt of 1e12 ohm on every node, a tighter reltol and a 4 ps largest step: without
+* them some mismatch samples and ff_cold stop with a time step too small in the bias core
+* where the transient resumes after a code or supply change
 .option method=gear rshunt=1e12 reltol=1e-4
 .options minbreak=1e-15
 
@@ -137,7 +138,7 @@ let expected = 0
 
 * first strobe after the strobe latches have flushed their power-up state
 stop when time > 2.38n
-tran 2p 200n 0 10p
+tran 2p 200n 0 4p
 let count = length(time)
 let strobe = v(strobe_p) - v(strobe_n)
 let above = strobe gt 0
@@ -471,7 +472,7 @@ repeat 7
   delete all
   stop when time > $&t_stop
   if (case eq 0) | (case eq 4)
-    tran 4p 8n 0 10p
+    tran 4p 8n 0 4p
   else
     resume
   end

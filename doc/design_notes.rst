@@ -191,7 +191,9 @@ A cascode with its base at vdd brings every strobe device under 1.29 V.
 **Comparator bench time steps.**
 With the bias cell and the strobe cell in the bench, some mismatch samples stopped with "timestep too small" where the transient resumed after a code change, under trap in the strobe followers and under gear in the bias core.
 The codes reach the comparator through 2 kohm and 10 fF, as from the logic, every stop falls 80 ps into a ck5 period, every node carries 1e12 ohm, and the bench integrates with gear at a reltol of 1e-4.
-All 20 samples then run at tt.
+That carried all 20 samples at tt, but ff_cold then stopped in the bias core at 11.7 ns, after a resume.
+Trap with xmu, a larger gmin, a looser or tighter minbreak and more iterations did not help, and a reltol of 5e-4 broke three samples instead.
+A largest step of 4 ps carries every sample and every corner.
 
 **Strobe gave a spurious first pulse at ss_cold.**
 The latches' power-up state let one pulse through before the first enable.
@@ -280,8 +282,8 @@ Open problems
 -------------
 
 **Stage-1 margin over corners.**
-The CMOS path from the quadrature edge to the c2e output runs 477 to 538 ps at tt, 714 to 798 ps at ss_hot, 822 to 907 ps at ss_cold and 329 to 370 ps at ff_cold (cmos bench), 518 ps of it in cml2cmos at ss_cold.
-No fixed clock phase keeps 200 ps from the data edges on both sides over that spread: the margin is 110 ps at ss_cold and 120 ps at ff_cold, with no bit error at any corner.
+The CMOS path from the quadrature edge to the c2e output runs 489 to 548 ps at tt, 734 to 819 ps at ss_hot, 857 to 942 ps at ss_cold and 334 to 375 ps at ff_cold (cmos bench in CI), 552 ps of it in cml2cmos at ss_cold.
+No fixed clock phase keeps 200 ps from the data edges on both sides over that spread: the margin is 71 ps at ss_cold, 196 ps at ss_hot and 127 ps at ff_cold on the cmos bench, with no bit error at any corner.
 The logic is to pick one of the second divider's four phases at bring-up.
 
 **TSPC nodes over the lv limit.**

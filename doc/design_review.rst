@@ -100,7 +100,7 @@ Each finding below was shown by a run before it was fixed.
      - The tt data run stopped at 16.437 ns with "timestep too small". Past 2^-26 s a PWL corner missed by 101 ulp is larger than ngspice's default minbreak, forces a sub-femtosecond step, and the nearly idle bench supply of the word buffers cannot converge through it.
      - serious
      - ``.options minbreak=1e-15`` in every transient that runs past 15 ns (lane, duty probes, limits, comparator, tree), and a test that the lane deck carries it.
-     - ``lane`` at every corner; ``tests/test_lane.py``
+     - the ff_cold data run in CI (29 ns, 0 errors over 140 bits); ``tests/test_lane.py``. tt, ss_hot and ss_cold stop at the duty search before their data runs (``signoff/pending``)
    * - H2
      - The bias set Vbe over R, so the unit tail carried 197 uA at ss_hot and 312 uA at ff_cold against 250 uA, the pad swing in the lane fell to about 480 mVppd at ss_hot and the tree's Vbc rose cold. Block benches ran on ideal bias.
      - serious
@@ -110,17 +110,17 @@ Each finding below was shown by a run before it was fixed.
      - The duty DAC gave 0.83 ps a code, and the 45/55 correction needed code -25 at tt and lay at or past the end of the range at the slow corners. The lane's two probes extrapolated the detector's zero at ss_cold to code -37 and clipped it silently.
      - serious
      - The DAC units are mirrored from a reference of equal units and centred on the 45/55 correction, which lies between code -3 and +1 at every corner, with 1.2 to 1.6 ps a code and 35 to 54 ps of range past it on each side. On the bias cell the detector's zero sits within 0.5 ps of the pad's own even/odd zero at every corner and crossing. The lane's duty search fails when the zero would leave the range and checks the sign of the detector at the code it found.
-     - ``final`` rows ``duty_margin_low``, ``duty_margin_high``, ``duty_step``, ``duty_sign``, ``duty_zero``, ``final_corrected`` and ``detector_zero``; ``lane`` duty search at every corner
+     - ``final`` rows ``duty_margin_low``, ``duty_margin_high``, ``duty_step``, ``duty_sign``, ``duty_zero``, ``final_corrected`` and ``detector_zero``; ``lane`` duty search at every corner, which at tt, ss_hot and ss_cold still finds tx_final's even/odd drifting 25 ns after power-up and stops the run (``signoff/pending``)
    * - H4
      - Stage 1 sampled on the edge family that launches ser4's data, so its margin was the whole CMOS path delay, which moved from 475 ps at ff_cold to 806 ps at the slow corners against an 800 ps bit (32 errors at ss_hot).
      - serious
-     - cml2cmos takes the second divider's master output, which leads ck1g25 by a quarter period, and the front end is measured piece by piece in the cmos bench. The spread of the CMOS path (329 to 907 ps, most of it in cml2cmos) is still larger than a fixed phase can centre, so the margin is 110 ps at ss_cold and 120 ps at ff_cold. A phase select among the second divider's four phases, chosen by the logic at bring-up, stays open.
+     - cml2cmos takes the second divider's master output, which leads ck1g25 by a quarter period, and the front end is measured piece by piece in the cmos bench. The spread of the CMOS path (334 to 942 ps, most of it in cml2cmos) is still larger than a fixed phase can centre, so the margin on the cmos bench is 71 ps at ss_cold, 196 ps at ss_hot and 127 ps at ff_cold, with no bit error at any corner. A phase select among the second divider's four phases, chosen by the logic at bring-up, stays open.
      - ``cmos`` rows ``cmos_errors``, ``cmos_retime_setup`` and ``cmos_retime_hold``; ``lane`` row ``retime_margin`` (listed in ``signoff/pending``)
    * - H5
      - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
      - serious
      - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
-     - ``lane`` at every corner; ``tests/test_lane.py`` and ``tests/test_measure.py``
+     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check``, met at ff_cold except comp1 (1 of 2 decisions wrong while its strobe lands 0.35 UI off centre) and listed in ``signoff/pending``; ``tests/test_checks.py`` and ``tests/test_lane.py``
    * - H6
      - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
      - minor
@@ -135,7 +135,7 @@ Each finding below was shown by a run before it was fixed.
      - The pad swung 341 mVppd at ss_cold in the lane against 589 mVppd on the driver bench, whose inputs and bias were ideal.
      - serious
      - The driver's tail gates charged through an lv pass gate with 0.44 V of Vgs and never reached vgn at ss_cold. Every tail gate is tied to vgn and the codes switch series devices. The driver bench is fed by tx_final and the bias cell, and the lane prints its own pad swing.
-     - ``driver`` rows ``pad_swing``, ``deemph_range`` and ``deemph_step``; ``lane`` pad swing at every corner
+     - ``driver`` rows ``pad_swing``, ``deemph_range`` and ``deemph_step`` at every corner; the lane's pad swing (778 mVppd at ff_cold with the tap at code 5)
 
 Crossed corners
 ---------------
