@@ -298,16 +298,16 @@ let vce_peak = max(vce_peak, vecmax(q))
 let q = v(xdut.x_n) - v(vdd_dut)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
-let q = v(strobe_n) - v(xdut.g_e)
+let q = v(xdut.gate_n) - v(xdut.g_e)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.b_p) - v(strobe_n)
+let q = v(xdut.b_p) - v(xdut.gate_n)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
-let q = v(strobe_p) - v(xdut.g_e)
+let q = v(xdut.gate_p) - v(xdut.g_e)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.b_n) - v(strobe_p)
+let q = v(xdut.b_n) - v(xdut.gate_p)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let q = v(xdut.g_e) - v(xdut.g_t)
@@ -322,10 +322,28 @@ let vce_peak = max(vce_peak, vecmax(q))
 let q = v(xdut.xl_p) - v(xdut.g_c)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
-let q = v(strobe_p) - v(xdut.g_c)
+let q = v(xdut.gate_p) - v(xdut.g_c)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(vdd_dut) - v(strobe_p)
+let q = v(vdd_dut) - v(xdut.gate_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_n) - v(xdut.o_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.gate_p) - v(strobe_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(strobe_p) - v(xdut.o_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.gate_n) - v(strobe_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.o_e) - v(xdut.o_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vcas) - v(xdut.o_e)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let tail = min(tail, vecmin(v(xdut.l1_t)))
@@ -340,6 +358,8 @@ let tail = min(tail, vecmin(v(xdut.l5_t)))
 let lvmax = max(lvmax, vecmax(v(xdut.l5_t)))
 let tail = min(tail, vecmin(v(xdut.g_t)))
 let lvmax = max(lvmax, vecmax(v(xdut.g_t)))
+let tail = min(tail, vecmin(v(xdut.o_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.o_t)))
 let lvmax = max(lvmax, vecmax(v(vgn)))
 let vce_max_v = vce
 let vbc_max_v = vbc

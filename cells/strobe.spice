@@ -2,7 +2,7 @@
 
 * every latch: nx=1 pairs on one unit tail, 900 ohm loads for 250 mV, which keeps
 * vbc of the cross pair under 0.3 v at ff_cold; the tails sit on the clock pairs
-* without a cascode, so vcas is not used
+* without a cascode
 
 * clock followers
 * 50 uA is enough at 2.5 GHz
@@ -93,18 +93,33 @@ xrfxp xl_p gnd gnd rppd w=0.5u l=46u
 xrfxn xl_n gnd gnd rppd w=0.5u l=46u
 
 * strobe = b and not x
-* high from the ck5 rise that takes b to the fall that takes x, exactly one ck5 phase;
-* two units and 450 ohm loads drive the comparator input and its route in time
-xqgu1 strobe_n b_p g_e gnd npn13G2 Nx=2
-xqgu2 strobe_p b_n g_e gnd npn13G2 Nx=2
-xqgl1 g_e xl_n g_t gnd npn13G2 Nx=2
-xqgl2 g_c xl_p g_t gnd npn13G2 Nx=2
+* high from the ck5 rise that takes b to the fall that takes x, exactly one ck5 phase
+xqgu1 gate_n b_p g_e gnd npn13G2 Nx=1
+xqgu2 gate_p b_n g_e gnd npn13G2 Nx=1
+xqgl1 g_e xl_n g_t gnd npn13G2 Nx=1
+xqgl2 g_c xl_p g_t gnd npn13G2 Nx=1
 * a cascode at vdd stands in for the upper level, which x bypasses: without it the lower
 * device held 1.70 v while x was low at ss_cold
-xqgc strobe_p vdd g_c gnd npn13G2 Nx=2
-xmg g_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
-xrgp vdd strobe_p gnd rppd w=2u l=3.3u
-xrgn vdd strobe_n gnd rppd w=2u l=3.3u
-xwgp strobe_p gnd cparasitic c=10f
-xwgn strobe_n gnd cparasitic c=10f
+xqgc gate_p vdd g_c gnd npn13G2 Nx=1
+* 100 uA into 2.2k: the slow gate output carries most of the delay that puts the strobe
+* mid-bit at the pad
+xmg g_t vgn gnd gnd sg13_lv_nmos w=2u l=0.5u
+xrgp vdd gate_p gnd rppd w=0.5u l=4.1u
+xrgn vdd gate_n gnd rppd w=0.5u l=4.1u
+xwgp gate_p gnd cparasitic c=5f
+xwgn gate_n gnd cparasitic c=5f
+
+* output stage
+* the pad's path has the driver stages after the final mux; this stage and the slow gate
+* give the strobe the same lag, so it lands within 0.14 UI of the bit centre at every corner
+* two units and 450 ohm loads drive the comparator input and its route
+xqop strobe_n gate_p o_e gnd npn13G2 Nx=2
+xqon strobe_p gate_n o_e gnd npn13G2 Nx=2
+* the emitters follow the gate high level, so an npn on vcas shields the lv tail
+xqoc o_e vcas o_t gnd npn13G2 Nx=2
+xmo o_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
+xrop vdd strobe_p gnd rppd w=2u l=3.3u
+xron vdd strobe_n gnd rppd w=2u l=3.3u
+xwop strobe_p gnd cparasitic c=10f
+xwon strobe_n gnd cparasitic c=10f
 .ends strobe
