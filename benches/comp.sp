@@ -3,7 +3,11 @@ comparator offset, trim search, threshold steps and headroom
 .csparam supply = {vdd}
 .csparam supply_lv = {vdd_lv}
 .csparam operating = {vdd - 25*16.5m}
-* part 0 trims and measures the offset, part 1 the threshold dac and the device voltages
+* the lane's detector outputs at the top tap code, settled: 0.434 V under vdd at tt and
+* 0.419 V at ss_hot, where the driver tails run above their 16.5 mA
+.csparam lowest = {vdd - 0.47}
+* part 0 trims and measures the offset for the mismatch samples; part 1 does the same and
+* goes on to the threshold dac and the device voltages, which the corners need
 .param part = 0
 .csparam part = {part}
 .param hi = {vdd}
@@ -161,10 +165,10 @@ let t_read = base + 800p*(floor((2.45n - base)/800p) + 1)
 * of the threshold range
 compose plan values 2 3 4 5
 if part = 1
-  compose plan values 2 3 5 6 7 8
+  compose plan values 2 3 4 5 6 7 8
 end
 let index = 0
-repeat 6
+repeat 7
   if index lt length(plan)
   let task = plan[index]
   let kind = 0
@@ -389,7 +393,8 @@ if part = 1
 
 * headroom with the vdd trim
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
-* with the threshold dac at its end on the conducting side, 4 to 6 the same at 2.625 V and 105 C
+* with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
+* tap code, 5 to 8 the same at 2.625 V and 105 C
 let vce = 0
 let vbc = -10
 let vce_peak = 0
@@ -398,11 +403,12 @@ let lv = 0
 let q = 0
 let final = 0
 let tail = 10
+let tail_vbc = -10
 let current = 0
 let current_lv = 0
 let t_stop = 1.78n
 let case = 0
-repeat 7
+repeat 9
   let trim = trim_vdd
   let thr = 0
   let vd = 0
@@ -410,15 +416,18 @@ repeat 7
   if case = 0
     let cm = supply
   end
-  if (case eq 2) | (case eq 5)
+  if (case eq 2) | (case eq 6)
     let vd = -0.6
     let thr = 63
   end
-  if (case eq 3) | (case eq 6)
+  if (case eq 3) | (case eq 7)
     let vd = 0.6
     let thr = -64
   end
   if case = 4
+    let cm = lowest
+  end
+  if case = 5
     destroy $curplot
     let t_stop = 1.78n
     option temp=105
@@ -431,11 +440,14 @@ repeat 7
     alter @vsp[pulse] = [ 2.325 2.625 730p 30p 30p 370p 800p ]
     alter @vsn[pulse] = [ 2.625 2.325 730p 30p 30p 370p 800p ]
   end
-  if case = 4
+  if case = 5
     let cm = 2.625
   end
-  if case ge 5
+  if (case eq 6) | (case eq 7)
     let cm = 2.625 - 25*16.5m
+  end
+  if case = 8
+    let cm = 2.625 - (supply - lowest)
   end
   let u = trim
   if u < 0
@@ -471,7 +483,7 @@ repeat 7
   * each case runs on from the last one; its window holds one strobe and ends in the held state
   delete all
   stop when time > $&t_stop
-  if (case eq 0) | (case eq 4)
+  if (case eq 0) | (case eq 5)
     tran 4p 8n 0 4p
   else
     resume
@@ -495,6 +507,7 @@ repeat 7
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(vdd_lv) - v(xdut.tail)
   let vbc = max(vbc, q[final])
+  let tail_vbc = max(tail_vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(xdut.c1) - v(xdut.m1)
   let vce = max(vce, q[final])
@@ -779,11 +792,9 @@ let search_failures = failures
 let output_mismatches = mismatches
 echo "trim_vdd = $&trim_vdd"
 echo "offset_trimmed_op_mv = $&offset_trimmed_op_mv"
-if part = 0
-  echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
-  echo "offset_trimmed_mv = $&offset_trimmed_mv"
-  echo "offset_shift_mv = $&offset_shift_mv"
-end
+echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
+echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "offset_shift_mv = $&offset_shift_mv"
 if part = 1
   let thr_step_mv = (thr_plus - op_with_vdd_trim)*1e3/8
   let thr_range_mv = min(thr_top, -thr_bottom)*1e3
@@ -792,6 +803,7 @@ if part = 1
   let tail_min_v = tail
   let lv_max_v = lv
   let vbc_max_v = vbc
+  let tail_vbc_v = tail_vbc
   let vce_max_v = vce
   let vbc_peak_v = vbc_peak
   let vce_peak_v = vce_peak
@@ -804,6 +816,7 @@ if part = 1
   echo "tail_min_v = $&tail_min_v"
   echo "lv_max_v = $&lv_max_v"
   echo "vbc_max_v = $&vbc_max_v"
+  echo "tail_vbc_v = $&tail_vbc_v"
   echo "vce_max_v = $&vce_max_v"
   echo "vbc_peak_v = $&vbc_peak_v"
   echo "vce_peak_v = $&vce_peak_v"
