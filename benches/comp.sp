@@ -3,8 +3,8 @@ comparator offset, trim search, threshold steps and headroom
 .csparam supply = {vdd}
 .csparam supply_lv = {vdd_lv}
 .csparam operating = {vdd - 25*16.5m}
-* the lane's detector outputs at the top tap code, settled: 0.434 V under vdd at tt and
-* 0.419 V at ss_hot, where the driver tails run above their 16.5 mA
+* with the top tap code the lane's pads settle 0.434 V under vdd at tt and 0.419 V at
+* ss_hot, more than the 16.5 mA of the tails gives, and the detector outputs follow them
 .csparam lowest = {vdd - 0.47}
 * part 0 trims and measures the offset for the mismatch samples; part 1 does the same and
 * goes on to the threshold dac and the device voltages, which the corners need
