@@ -36,19 +36,23 @@ PROBES = ["flp", "fln", "txp", "txn", "clk312", "comp0", "comp1", "done",
 # stage 1 samples on the rise of its select clock
 STAGE1_EDGE = +1
 
-DETECTOR_SETTLE = 25e-9
+# the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP;
+# the check at the found code runs alone for PROBE_SWITCH
+PROBE_SWITCH = 25e-9
+PROBE_STOP = 35e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)
 # even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
 # so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
 DUTY_SIGN = -1
-# the zero may move this many codes between the last two spans of the probes
+# the zero may move this many codes between the last two spans of each probe
 DRIFT_CODES = 0.25
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
 PROBE_READ = 0.75e-9
 PROBE_DECISIONS = 4
+DECISION_SPAN = PROBE_DECISIONS * PROBE_STROBE_PERIOD + PROBE_READ
 
 
 def cpu_seconds():
@@ -76,7 +80,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "1p", stop, "2p",
+    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "1p", stop, deck.DATA_STEP,
                             stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
     return "\n".join(lines) + "\n", wave
 
@@ -93,15 +97,29 @@ def clock_rises(t, clk, vdd_lv):
     return rises
 
 
-def duty_deck(corner, channel, codes, title):
-    """tx_final, driver, detector and comp0 on the 1010 pattern, a held high and b held low."""
+def duty_sources(corner, steps):
+    """Duty code pins that take each (time, code) of steps in turn, with a 50 ps edge."""
+    times = [when for when, _ in steps]
+    bits = [deck.code_bits(code, 6, True) for _, code in steps]
+    return [f"vduty{bit} duty{bit} 0 pwl({deck.pwl(times, [word[bit] * corner.vdd_lv for word in bits], 50e-12)})"
+            for bit in range(6)]
+
+
+def duty_deck(corner, channel, codes, title, steps, stop):
+    """tx_final, driver, detector and comp0 on the 1010 pattern, a held high and b held low.
+
+    steps lists (time, duty code) from time 0; the other codes come from codes.
+    """
+    if not steps or steps[0][0] != 0:
+        raise ValueError("the duty steps must start at time 0")
     wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)", "v(comp0)", "v(strobe0_p)", "v(strobe0_n)"]
     high = PROBE_STROBE_PERIOD / 2
     lines = [f"hoaser duty detector {title} at {corner.name}"]
     lines += deck.includes(corner, channel)
     lines += deck.supplies(bench=False)
     lines += deck.clock_source(corner)
-    lines += deck.code_sources(corner, codes)
+    lines += [line for line in deck.code_sources(corner, codes) if not line.startswith("vduty")]
+    lines += duty_sources(corner, steps)
     cells = corner.cell_text()
     power = dict(vgn="vgn", vcas="vcas", vdd="vdd", vdd_lv="vdd_lv", gnd="0")
 
@@ -134,28 +152,37 @@ def duty_deck(corner, channel, codes, title):
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, "method=gear reltol=1e-3", "2p", DETECTOR_SETTLE, "4p")
+    lines += deck.transient(wave, title, "method=gear reltol=1e-3", "2p", stop, "4p")
     return "\n".join(lines) + "\n", wave
 
 
-def probe_duty(corner, channel, codes, title, log):
-    """Detector reading (V) over the last span and over the span before it, and comp0's last decisions."""
-    text, wave = duty_deck(corner, channel, codes, title)
+def probe_duty(corner, channel, codes, title, steps, stop, log):
+    """For each duty step, the detector reading (V) over the span before the step ends, the reading
+    one span earlier, and comp0's last decisions in the step."""
+    text, wave = duty_deck(corner, channel, codes, title, steps, stop)
     before = cpu_seconds()
     spice.run(text, corner.folder, title)
     log(f"{title}_cpu_s = {cpu_seconds() - before:.4g}")
     t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
-    reading, drift = measure.settled_mean(t, v["v(det_p)"] - v["v(det_n)"], SETTLE_SPAN)
-    log(f"detector_mv_{title} = {1e3 * reading:.4g}")
-    log(f"detector_drift_mv_{title} = {1e3 * drift:.4g}")
-
+    if t[-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"lane: {title} ended at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     strobes = measure.crossings(t, v["v(strobe0_p)"] - v["v(strobe0_n)"], direction=+1)
-    strobes = strobes[strobes + PROBE_READ <= t[-1]][-PROBE_DECISIONS:]
-    if strobes.size < PROBE_DECISIONS:
-        raise SystemExit(f"lane: comp0 took {strobes.size} decisions in {title}, fewer than {PROBE_DECISIONS}")
-    decisions = measure.levels_at(t, v["v(comp0)"], strobes + PROBE_READ, corner.vdd_lv)
-    log(f"* comp0 decisions in {title}: {''.join(str(bit) for bit in decisions)}")
-    return (reading, reading - drift), decisions
+
+    results = []
+    ends = [when for when, _ in steps[1:]] + [stop]
+    for (_, code), end in zip(steps, ends):
+        name = f"{title}_code{code:+d}"
+        reading, drift = measure.settled_mean(t, v["v(det_p)"] - v["v(det_n)"], SETTLE_SPAN, end=end)
+        log(f"detector_mv_{name} = {1e3 * reading:.4g}")
+        log(f"detector_drift_mv_{name} = {1e3 * drift:.4g}")
+        chosen = strobes[(strobes > end - DECISION_SPAN) & (strobes + PROBE_READ <= end)][-PROBE_DECISIONS:]
+        if chosen.size < PROBE_DECISIONS:
+            raise SystemExit(f"lane: comp0 took {chosen.size} decisions at code {code} in {title}, "
+                             f"fewer than {PROBE_DECISIONS}")
+        decisions = measure.levels_at(t, v["v(comp0)"], chosen + PROBE_READ, corner.vdd_lv)
+        log(f"* comp0 decisions at code {code} in {title}: {''.join(str(bit) for bit in decisions)}")
+        results.append(((reading, reading - drift), decisions))
+    return results
 
 
 def comp0_errors(decisions, reading, dither_allowed):
@@ -169,17 +196,15 @@ def comp0_errors(decisions, reading, dither_allowed):
 
 
 def duty_code(corner, channel, tap, log):
-    """Duty code at the detector's zero, from two probes and a check probe at the code itself.
+    """Duty code at the detector's zero, from two probe codes in one run and a check run at the code itself.
 
     The zero is worked out from the last span of each probe and from the span before it, and the
     two must agree, so a detector that is still moving fails the search rather than steering it.
     """
-    readings, errors = [], 0
-    for code in DUTY_PROBES:
-        title = f"duty{code:+d}".replace("+", "p").replace("-", "m")
-        spans, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), title, log)
-        readings.append(spans)
-        errors += comp0_errors(decisions, spans[0], dither_allowed=False)
+    probes = probe_duty(corner, channel, Codes(tap=tap), "duty_probes",
+                        [(0.0, DUTY_PROBES[0]), (PROBE_SWITCH, DUTY_PROBES[1])], PROBE_STOP, log)
+    readings = [spans for spans, _ in probes]
+    errors = sum(comp0_errors(decisions, spans[0], dither_allowed=False) for spans, decisions in probes)
 
     zeros = []
     for span in range(2):
@@ -198,7 +223,8 @@ def duty_code(corner, channel, tap, log):
                          f"last {SETTLE_SPAN * 1e9:.0f} ns of the probes, so the detector has not settled")
     code = int(round(zeros[0]))
 
-    spans, decisions = probe_duty(corner, channel, Codes(duty=code, tap=tap), "duty_check", log)
+    [(spans, decisions)] = probe_duty(corner, channel, Codes(tap=tap), "duty_check", [(0.0, code)],
+                                      PROBE_SWITCH, log)
     errors += comp0_errors(decisions, spans[0], dither_allowed=True)
     checks = [code - reading / slope for reading in spans]
     log(f"duty_code_check = {checks[0]:.4g}")

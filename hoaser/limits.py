@@ -130,7 +130,7 @@ def settle_deck(corner, channel):
     stop = READS["idle"]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {GRID:.4e} {stop:.4e} {ACTIVE - GRID:.4e} 2p uic",
+              f"tran {GRID:.4e} {stop:.4e} {ACTIVE - GRID:.4e} {deck.DATA_STEP} uic",
               "wrdata nodes.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -328,20 +328,21 @@ def strobe_errors(strobe_times, window, period, tolerance):
     return errors
 
 
-def settled_mean(t, v, span):
-    """Mean of v over the last span of the record and its change from the span before (drift)."""
+def settled_mean(t, v, span, end=None):
+    """Mean of v over the span that ends at end (the record's end by default) and its change from the span before (drift)."""
     t, v = _trace(t, v)
     span = _positive("span", span)
-    if t[-1] - 2 * span < t[0]:
-        raise ValueError("record is shorter than two spans")
+    end = t[-1] if end is None else float(end)
+    if not t[0] + 2 * span <= end <= t[-1]:
+        raise ValueError(f"two spans of {span:.3g} s before {end:.4g} s do not fit the record")
 
     def mean(start, stop):
         grid = np.linspace(start, stop, 201)
         values = np.interp(grid, t, v)
         return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
-    last = mean(t[-1] - span, t[-1])
-    return last, last - mean(t[-1] - 2 * span, t[-1] - span)
+    last = mean(end - span, end)
+    return last, last - mean(end - 2 * span, end - span)
 
 
 def zero_code(codes, readings, low, high):

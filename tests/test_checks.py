@@ -131,6 +131,19 @@ def test_settled_mean_of_a_decay():
     assert falling == pytest.approx(-drift, rel=1e-6)
 
 
+def test_settled_mean_before_a_step():
+    t = np.linspace(0, 20e-9, 4001)
+    v = np.where(t < 10e-9, 0.004, -0.006)
+    assert settled_mean(t, v, 2e-9, end=10e-9) == pytest.approx((0.004, 0.0), abs=5e-5)
+    last, drift = settled_mean(t, v, 2e-9, end=11e-9)
+    assert last == pytest.approx(-0.001, abs=5e-5)
+    assert drift == pytest.approx(-0.005, abs=5e-5)
+    with pytest.raises(ValueError):
+        settled_mean(t, v, 2e-9, end=21e-9)
+    with pytest.raises(ValueError):
+        settled_mean(t, v, 2e-9, end=3e-9)
+
+
 def test_settled_mean_short_record_fails():
     t = np.linspace(0, 3e-9, 301)
     with pytest.raises(ValueError):

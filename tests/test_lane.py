@@ -68,8 +68,17 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
 
 
 def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
-    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=3, tap=5), "probe")
+    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe",
+                             [(0.0, 3), (lane.PROBE_SWITCH, -3)], lane.PROBE_STOP)
     assert stop_time(text) > 15e-9
+    # 3 is 000011 and -3 is 111101 in two's complement
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vduty")}
+    assert len(sources) == 6
+    assert sources["vduty0"].endswith("pwl(0.0000e+00 1.2)")
+    assert sources["vduty1"].endswith(f"pwl(0.0000e+00 1.2 {lane.PROBE_SWITCH:.4e} 1.2 {lane.PROBE_SWITCH + 50e-12:.4e} 0)")
+    assert sources["vduty5"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
+    with pytest.raises(ValueError):
+        lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe", [(1e-9, 3)], 10e-9)
     assert any("minbreak=1e-15" in line for line in options(text))
     text = limits.settle_deck(corner, tmp_path / "channel.spice")
     assert any("minbreak=1e-15" in line for line in options(text))
@@ -168,12 +177,16 @@ def test_comp0_without_decisions_fails():
 # duty search on a detector model
 
 def detector(zero, gain, moved=0.0, check_offset=0.0, decisions=(0, 0, 0, 0)):
-    """probe_duty stand-in: reading gain * (code - zero), the span before with the zero moved."""
-    def probe(corner, channel, codes, title, log):
-        now = gain * (codes.duty - zero) + (check_offset if title == "duty_check" else 0.0)
-        before = gain * (codes.duty - zero - moved) + (check_offset if title == "duty_check" else 0.0)
-        bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
-        return (now, before), bits
+    """probe_duty stand-in: reading gain * (code - zero) at each step, the span before with the zero moved."""
+    def probe(corner, channel, codes, title, steps, stop, log):
+        results = []
+        for _, code in steps:
+            offset = check_offset if title == "duty_check" else 0.0
+            now = gain * (code - zero) + offset
+            before = gain * (code - zero - moved) + offset
+            bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
+            results.append(((now, before), bits))
+        return results
     return probe
 
 
