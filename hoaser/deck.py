@@ -104,12 +104,18 @@ def supplies(bench=True):
 
 
 def clock_source(corner, duty=0.55, amplitude=0.6):
-    """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty."""
+    """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty.
+
+    The common mode ramps with the supplies: held at vdd - 0.3 V while vdd is still near zero, it
+    forward biased the input collectors and stopped the tt data run 1 ps after power-up.
+    """
     offset = amplitude * np.sin(np.pi * (duty - 0.5))
     common = corner.vdd - 0.3
     return [f".param ck_amp={amplitude / 2:.4g} ck_off={offset / 2:.4g} ck_cm={common:.4g}",
-            "vckp ckp_src 0 sin({ck_cm+ck_off} {ck_amp} 5g 0 0 0)",
-            "vckn ckn_src 0 sin({ck_cm-ck_off} {ck_amp} 5g 0 0 180)",
+            f"vckp_cm ckp_cm 0 pwl(0 0 {RAMP} {{ck_cm+ck_off}})",
+            f"vckn_cm ckn_cm 0 pwl(0 0 {RAMP} {{ck_cm-ck_off}})",
+            "vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)",
+            "vckn ckn_src ckn_cm sin(0 {ck_amp} 5g 0 0 180)",
             "rckp ckp_src ck5in_p 50",
             "rckn ckn_src ck5in_n 50"]
 

@@ -64,6 +64,9 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert any("minbreak=1e-15" in line for line in options(text))
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+    # the clock's common mode ramps with the supplies
+    assert "vckp_cm ckp_cm 0 pwl(0 0 0.5n {ck_cm+ck_off})" in text
+    assert "vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)" in text
     assert (corner.folder / "words.state").exists()
 
 
