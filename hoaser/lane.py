@@ -80,7 +80,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "1p", stop, deck.DATA_STEP,
+    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "0.5p", stop, deck.DATA_STEP,
                             stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
     return "\n".join(lines) + "\n", wave
 
