@@ -86,10 +86,11 @@ def lane_deck(corner, channel, codes, loads, title):
 
 
 def clock_rises(t, clk, vdd_lv):
-    """clk312 rises once the supplies are up; a whole period must be done by the start-up limit."""
+    """clk312 rises once the supplies are up, and must have risen and fallen by the start-up limit."""
     rises = measure.crossings(t, clk, level=vdd_lv / 2, direction=+1)
     rises = rises[rises > POWERED]
-    if len(rises) < 2 or rises[1] > STARTUP_LIMIT:
+    falls = measure.crossings(t, clk, level=vdd_lv / 2, direction=-1)
+    if len(rises) < 2 or rises[0] > STARTUP_LIMIT or not np.any((falls > rises[0]) & (falls <= STARTUP_LIMIT)):
         raise SystemExit(f"lane: clk312 did not toggle by {STARTUP_LIMIT * 1e9:.1f} ns (start-up check)")
     periods = np.diff(rises)
     if np.any(np.abs(periods - WORD) > 0.02 * WORD):

@@ -219,3 +219,34 @@ def test_duty_search_counts_comp0_against_the_detector(monkeypatch):
     lane.duty_code(None, None, 5, lines.append)
     # at code -7 the detector reads -0.52 mV, so four steady highs disagree with it
     assert "comp0_errors = 4" in lines
+
+
+# start-up check
+
+def clock(first_rise, stop=20e-9, period=lane.WORD, level=1.2):
+    t = np.arange(0, stop, 5e-12)
+    phase = (t - first_rise) % period
+    return t, np.where((t >= first_rise) & (phase < period / 2), level, 0.0)
+
+
+def test_clock_that_rises_and_falls_in_time_passes():
+    t, clk = clock(5.69e-9)
+    rises = lane.clock_rises(t, clk, 1.2)
+    assert rises[0] == pytest.approx(5.69e-9, abs=10e-12)
+    assert rises[1] == pytest.approx(5.69e-9 + lane.WORD, abs=10e-12)
+
+
+@pytest.mark.parametrize("first_rise", [7.0e-9, 9.0e-9])
+def test_clock_that_has_not_fallen_by_the_limit_fails(first_rise):
+    t, clk = clock(first_rise)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, 1.2)
+
+
+def test_dead_or_wrong_clock_fails():
+    t = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, np.zeros_like(t), 1.2)
+    t, clk = clock(3e-9, period=1.5 * lane.WORD)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, 1.2)
