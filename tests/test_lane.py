@@ -64,12 +64,24 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert any("minbreak=1e-15" in line for line in options(text))
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+    # the clock's common mode ramps with the supplies
+    assert "vckp_cm ckp_cm 0 pwl(0 0 0.5n {ck_cm+ck_off})" in text
+    assert "vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)" in text
     assert (corner.folder / "words.state").exists()
 
 
 def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
-    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=3, tap=5), "probe")
+    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe",
+                             [(0.0, 3), (lane.PROBE_SWITCH, -3)], lane.PROBE_STOP)
     assert stop_time(text) > 15e-9
+    # 3 is 000011 and -3 is 111101 in two's complement
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vduty")}
+    assert len(sources) == 6
+    assert sources["vduty0"].endswith("pwl(0.0000e+00 1.2)")
+    assert sources["vduty1"].endswith(f"pwl(0.0000e+00 1.2 {lane.PROBE_SWITCH:.4e} 1.2 {lane.PROBE_SWITCH + 50e-12:.4e} 0)")
+    assert sources["vduty5"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
+    with pytest.raises(ValueError):
+        lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe", [(1e-9, 3)], 10e-9)
     assert any("minbreak=1e-15" in line for line in options(text))
     text = limits.settle_deck(corner, tmp_path / "channel.spice")
     assert any("minbreak=1e-15" in line for line in options(text))
@@ -168,12 +180,16 @@ def test_comp0_without_decisions_fails():
 # duty search on a detector model
 
 def detector(zero, gain, moved=0.0, check_offset=0.0, decisions=(0, 0, 0, 0)):
-    """probe_duty stand-in: reading gain * (code - zero), the span before with the zero moved."""
-    def probe(corner, channel, codes, title, log):
-        now = gain * (codes.duty - zero) + (check_offset if title == "duty_check" else 0.0)
-        before = gain * (codes.duty - zero - moved) + (check_offset if title == "duty_check" else 0.0)
-        bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
-        return (now, before), bits
+    """probe_duty stand-in: reading gain * (code - zero) at each step, the span before with the zero moved."""
+    def probe(corner, channel, codes, title, steps, stop, log):
+        results = []
+        for _, code in steps:
+            offset = check_offset if title == "duty_check" else 0.0
+            now = gain * (code - zero) + offset
+            before = gain * (code - zero - moved) + offset
+            bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
+            results.append(((now, before), bits))
+        return results
     return probe
 
 
@@ -203,3 +219,34 @@ def test_duty_search_counts_comp0_against_the_detector(monkeypatch):
     lane.duty_code(None, None, 5, lines.append)
     # at code -7 the detector reads -0.52 mV, so four steady highs disagree with it
     assert "comp0_errors = 4" in lines
+
+
+# start-up check
+
+def clock(first_rise, stop=20e-9, period=lane.WORD, level=1.2):
+    t = np.arange(0, stop, 5e-12)
+    phase = (t - first_rise) % period
+    return t, np.where((t >= first_rise) & (phase < period / 2), level, 0.0)
+
+
+def test_clock_that_rises_and_falls_in_time_passes():
+    t, clk = clock(5.69e-9)
+    rises = lane.clock_rises(t, clk, 1.2)
+    assert rises[0] == pytest.approx(5.69e-9, abs=10e-12)
+    assert rises[1] == pytest.approx(5.69e-9 + lane.WORD, abs=10e-12)
+
+
+@pytest.mark.parametrize("first_rise", [7.0e-9, 9.0e-9])
+def test_clock_that_has_not_fallen_by_the_limit_fails(first_rise):
+    t, clk = clock(first_rise)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, 1.2)
+
+
+def test_dead_or_wrong_clock_fails():
+    t = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, np.zeros_like(t), 1.2)
+    t, clk = clock(3e-9, period=1.5 * lane.WORD)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, 1.2)
