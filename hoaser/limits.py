@@ -105,32 +105,36 @@ def worst(found, quantity):
 
 
 TAP = 15
-# powered up and clocked with the driver active, then idle from this time on; the pads
-# rise to vdd with a time constant of about 0.9 ns through the channel's far-end centre tap
-ACTIVE = 6e-9
-IDLE = 3.5e-9
-READS = {"active": ACTIVE, "idle": ACTIVE + IDLE}
+# powered up and clocked with the driver idle, as the bring-up holds it, then active from RELEASE on.
+# The duty detector charges from zero for several ns after power-up, and comp0's tail read on that
+# rising level showed a Vbc that the settled lane never has; the comparator bench checks its tail at
+# the detector's settled level with the top tap code.
+RELEASE = 6e-9
+ACTIVE = 3.5e-9
+READS = {"idle": RELEASE, "active": RELEASE + ACTIVE}
 # every node is written on this grid only, interpolated, to keep the file small
 GRID = 0.5e-9
 
 
 def settle_deck(corner, channel):
     codes = deck.Codes(tap=TAP)
-    lines = [f"hoaser device limits, driver active then idle, at {corner.name}"]
+    lines = [f"hoaser device limits, driver idle then active, at {corner.name}"]
     lines += deck.includes(corner, channel)
     lines += deck.supplies()
     lines += deck.clock_source(corner)
-    lines += deck.code_sources(corner, codes, idle_from=ACTIVE)
+    lines += [line for line in deck.code_sources(corner, codes) if not line.startswith("vidle ")]
+    lines += [f"vidle idle 0 pwl(0 {corner.vdd_lv:.4g} {RELEASE:.4e} {corner.vdd_lv:.4g} "
+              f"{RELEASE + 50e-12:.4e} 0)"]
     lines += deck.static_words()
     lines += deck.lane_instance()
     lines += deck.channel_instance()
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    stop = READS["idle"]
+    stop = READS["active"]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {GRID:.4e} {stop:.4e} {ACTIVE - GRID:.4e} {deck.DATA_STEP} uic",
+              f"tran {GRID:.4e} {stop:.4e} {RELEASE - GRID:.4e} {deck.DATA_STEP} uic",
               "wrdata nodes.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -85,7 +85,9 @@ def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
     assert any("minbreak=1e-15" in line for line in options(text))
     text = limits.settle_deck(corner, tmp_path / "channel.spice")
     assert any("minbreak=1e-15" in line for line in options(text))
-    assert "pwl(0 0 6.0000e-09 0 6.0500e-09 1.2)" in text
+    # idle from power-up, released at 6 ns
+    assert "vidle idle 0 pwl(0 1.2 6.0000e-09 1.2 6.0500e-09 0)" in text
+    assert sum(line.startswith("vidle ") for line in text.splitlines()) == 1
 
 
 def test_bridges_have_real_edges(corner, tmp_path):
