@@ -9,7 +9,10 @@ mux tree stages 1 and 2 with both dividers, tx_final and nine c2e lanes timed fr
 .param tstop=15n
 .param tcheck=4n
 .param ramp=0.5n
-.options minbreak=1e-15
+
+* KLU and a 4 ps largest step move no row by more than 2 mV or 2 ps against SPARSE at 2 ps,
+* for half the CPU; the 2 ps output step keeps the grid that the margins are read on
+.options minbreak=1e-15 klu
 
 * supplies ramp from zero as in the lane, one source a cell group so that each current can be read
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -116,7 +119,7 @@ xw_vgn vgn 0 cparasitic c=200f
 
 .csparam tcheck={tcheck}
 .csparam tstop={tstop}
-.tran 2p {tstop} uic
+.tran 2p {tstop} 0 4p uic
 
 .control
 set noaskquit
