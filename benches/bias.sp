@@ -40,7 +40,8 @@ xrload15 rtop rload 0 rppd w=1u l=3.6u
 xrload16 rtop rload 0 rppd w=1u l=3.6u
 
 .control
-tran 1n 2u
+* a 20 ns largest step moves vgn and vcas at 2 us by under 30 uV
+tran 1n 2u 0 20n
 let iunit = -i(vunit)*1e6
 let itail = -i(vload)*1e6/400
 let ivdd = -i(vsup)*1e3
@@ -137,7 +138,8 @@ set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
 alterparam ramp=0.5n
 reset
-tran 10p 60n uic
+* a 20 ps largest step moves the settling times by about 5 ps
+tran 10p 60n 0 20p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
 let vcas_end = v(vcas)[last]

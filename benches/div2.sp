@@ -41,7 +41,8 @@ xc_clk_dut clk_dut 0 cparasitic c=190f
 .csparam fclk={fclk}
 .csparam tsettle={tsettle}
 .csparam vdd_lv={vdd_lv}
-.tran 0.5p {tstop}
+* largest step 1 ps; the 0.5 ps output step sets the grid that the edges are read on
+.tran 0.5p {tstop} 0 1p
 
 .control
 set noaskquit
