@@ -40,8 +40,8 @@ xrload15 rtop rload 0 rppd w=1u l=3.6u
 xrload16 rtop rload 0 rppd w=1u l=3.6u
 
 .control
-* a 20 ns largest step moves vgn and vcas at 2 us by under 30 uV
-tran 1n 2u 0 20n
+* 5 ns largest step; at 20 ns some 105 C runs stop on a time step too small during the ramp
+tran 1n 2u 0 5n
 let iunit = -i(vunit)*1e6
 let itail = -i(vload)*1e6/400
 let ivdd = -i(vsup)*1e3
