@@ -138,7 +138,7 @@ set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
 alterparam ramp=0.5n
 reset
-* a 20 ps largest step moves the settling times by about 5 ps
+* a 20 ps largest step moves the settling times by at most 15 ps
 tran 10p 60n 0 20p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
