@@ -10,7 +10,7 @@ mux tree stages 1 and 2 with both dividers, tx_final and nine c2e lanes timed fr
 .param tcheck=4n
 .param ramp=0.5n
 
-* KLU and a 4 ps largest step move no row by more than 3 mV or 2 ps against SPARSE at 2 ps,
+* KLU and a 4 ps largest step move no row by more than 5 mV or 2 ps against SPARSE at 2 ps,
 * for half the CPU; the 2 ps output step keeps the grid that the margins are read on
 .options minbreak=1e-15 klu
 
