@@ -153,7 +153,7 @@ def duty_deck(corner, channel, codes, title, steps, stop):
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, "method=gear reltol=1e-3", "2p", stop, "4p")
+    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "4p")
     return "\n".join(lines) + "\n", wave
 
 
