@@ -4,6 +4,7 @@ tx_final duty dac, retiming and drive into cml_driver
 .param d0={ucode - 2*floor(ucode/2)} d1={floor(ucode/2) - 2*floor(ucode/4)} d2={floor(ucode/4) - 2*floor(ucode/8)}
 .param d3={floor(ucode/8) - 2*floor(ucode/16)} d4={floor(ucode/16) - 2*floor(ucode/32)} d5={floor(ucode/32)}
 .param pattern=0
+.param ramp=0
 
 * the lane's clock source: ck5in_p is high for 55% of each period
 .param duty_in=0.55 amplitude=0.6
@@ -13,12 +14,13 @@ tx_final duty dac, retiming and drive into cml_driver
 * The operating point stalls on the bistable latches, so it starts from set latch states.
 * A shunt on every node and gmin at 1e-10 made it fail at ss_bcs_cold with the sign bit set.
 .option gmin=1e-12 itl1=500
+.option minbreak=1e-15
 
-* supplies
-vdd vdd 0 {vdd}
-vdd_final vdd_final 0 {vdd}
-vdd_driver vdd_driver 0 {vdd}
-vlv vdd_lv 0 {vdd_lv}
+* supplies, held or ramped in 0.5 ns from zero as at the lane's power-up
+vdd vdd 0 pwl(0 {vdd*(1 - ramp)} 0.5n {vdd})
+vdd_final vdd_final 0 pwl(0 {vdd*(1 - ramp)} 0.5n {vdd})
+vdd_driver vdd_driver 0 pwl(0 {vdd*(1 - ramp)} 0.5n {vdd})
+vlv vdd_lv 0 pwl(0 {vdd_lv*(1 - ramp)} 0.5n {vdd_lv})
 
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 
@@ -79,17 +81,17 @@ rfar_n txn far_centre 50
 cfar_centre far_centre 0 10p
 xdet txp txn det_p det_n 0 duty_det
 
-* latch states for the operating point
-.ic v(xfinal.a_master_p)={vdd} v(xfinal.a_master_n)={vdd - 0.23}
-.ic v(xfinal.a_slave_p)={vdd} v(xfinal.a_slave_n)={vdd - 0.23}
-.ic v(xfinal.a_late_p)={vdd} v(xfinal.a_late_n)={vdd - 0.23}
-.ic v(xfinal.b_master_p)={vdd} v(xfinal.b_master_n)={vdd - 0.23}
-.ic v(xfinal.b_slave_p)={vdd} v(xfinal.b_slave_n)={vdd - 0.23}
-.ic v(xfinal.b_retimed_p)={vdd} v(xfinal.b_retimed_n)={vdd - 0.23}
-.ic v(xfinal.b_late_p)={vdd} v(xfinal.b_late_n)={vdd - 0.23}
+* latch states for the operating point, all nodes at zero for the power-up runs
+.ic v(xfinal.a_master_p)={vdd*(1 - ramp)} v(xfinal.a_master_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.a_slave_p)={vdd*(1 - ramp)} v(xfinal.a_slave_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.a_late_p)={vdd*(1 - ramp)} v(xfinal.a_late_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.b_master_p)={vdd*(1 - ramp)} v(xfinal.b_master_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.b_slave_p)={vdd*(1 - ramp)} v(xfinal.b_slave_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.b_retimed_p)={vdd*(1 - ramp)} v(xfinal.b_retimed_n)={(vdd - 0.23)*(1 - ramp)}
+.ic v(xfinal.b_late_p)={vdd*(1 - ramp)} v(xfinal.b_late_n)={(vdd - 0.23)*(1 - ramp)}
 * dmain and dtap start balanced, so the driver pairs start near their switching temperature
 * (the self-heating time constant of the output pair is about 7 ns, longer than the run)
-.ic v(dmain_p)={vdd - 0.115} v(dmain_n)={vdd - 0.115} v(dtap_p)={vdd - 0.115} v(dtap_n)={vdd - 0.115}
+.ic v(dmain_p)={(vdd - 0.115)*(1 - ramp)} v(dmain_n)={(vdd - 0.115)*(1 - ramp)} v(dtap_p)={(vdd - 0.115)*(1 - ramp)} v(dtap_n)={(vdd - 0.115)*(1 - ramp)}
 
 .control
 set noaskquit
@@ -424,6 +426,53 @@ while $searching = 1
   end
 end
 
+* power-up runs at the lane's probe codes and at the chosen code
+* Even minus odd at the pad is taken over ten periods from 11 ns and from 13 ns after the start of
+* the supply ramp; their difference is what the lane's probes see of a duty that is still moving.
+set settle = 0
+set settled = 0
+if $failed = 0
+  foreach settle_code -16 15 $chosen
+    alterparam dcode = $settle_code
+    alterparam pattern = 0
+    alterparam ramp = 1
+    reset
+    tran 2p 15.2n 0 4p uic
+    let pad = v(txp) - v(txn)
+    foreach window 11n 13n
+      meas tran first_rise when pad=0 rise=1 td=$window
+      meas tran first_fall when pad=0 fall=1 td=$window
+      let later = first_fall lt first_rise
+      let total = 0
+      let k = 1
+      while k le 10
+        let kf = k + later
+        let kr = k + 1
+        meas tran this_rise when pad=0 rise=$&k td=$window
+        meas tran this_fall when pad=0 fall=$&kf td=$window
+        meas tran next_rise when pad=0 rise=$&kr td=$window
+        let total = total + 2*this_fall - this_rise - next_rise
+        let k = k + 1
+      end
+      let x = 1e12*total/10
+      if $window = 11n
+        set early = "$&x"
+      else
+        set late = "$&x"
+      end
+    end
+    let x = ($late) - ($early)
+    echo "power-up at duty code $settle_code: even minus odd at the pad $early ps from 11 ns, $late ps from 13 ns"
+    if abs(x) gt $settle
+      let x = abs(x)
+      set settle = "$&x"
+    end
+    let settled = $settled + 1
+    set settled = "$&settled"
+  end
+  alterparam ramp = 0
+end
+
 * data patterns, to check the retiming order
 alterparam dcode = 0
 alterparam pattern = 1
@@ -528,6 +577,11 @@ if $failed = 0
   let detector_error_ps = ($chosen_pad) - ($chosen_mean)/mean_per_ps
   let detector_mv_per_ps = 1e3*mean_per_ps
   print duty_code even_odd_ps even_odd_pad_ps detector_error_ps detector_mv_per_ps
+end
+
+if $settled = 3
+  let settle_ps = $settle
+  print settle_ps
 end
 
 let i_final_ma = $i_final

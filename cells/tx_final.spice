@@ -14,9 +14,10 @@ xr_centre_bottom centre gnd gnd rppd w=1u l=33.6u
 * 8.8 kohm, 0.25 mA in the divider
 
 * first stage with the duty dac
-xq_in_p first_n ck5in_p emitter_p gnd npn13G2 Nx=1
-* 1.25 mA a side
-xq_in_n first_p ck5in_n emitter_n gnd npn13G2 Nx=1
+xq_in_p first_n ck5in_p emitter_p gnd npn13G2 Nx=4
+* 1.25 mA a side; four emitters cut the thermal resistance, because the dac shifts up to 0.6 mA
+* between the sides and at Nx=1 the heating that follows moved even minus odd by 0.5 ps from 11 ns on
+xq_in_n first_p ck5in_n emitter_n gnd npn13G2 Nx=4
 * matches xq_in_p
 xr_degenerate emitter_p emitter_n gnd rppd w=2u l=2.05u
 * 300 ohm keeps the stage linear over the sine, so an offset current moves the crossings
@@ -37,16 +38,18 @@ xr_first_n vdd first_n gnd rppd w=4u l=1.8u
 
 * duty dac reference
 * The dac units get their own gate voltage from a diode of the same units, fed a fixed share
-* of one tail unit, so their current tracks the tails at every corner. Units mirrored straight
+* of two tail units, so their current tracks the tails at every corner. Units mirrored straight
 * from vgn at another length drifted 13% against the tails over the corners.
-xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=1
-* one tail unit, 250 uA
-xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=8
-* two to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
-xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=4
-* 125 uA into the dac diode
-xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=12
-* twelve units, about 10 uA a unit
+* vdac settles from power-up with the diode's transconductance against the gates of the 94 units
+* that are always on. With 12 diode units that took 6 ns, and the duty probes of the lane saw it.
+xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
+* two tail units, 500 uA
+xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=16
+* one to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
+xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=16
+* 500 uA into the dac diode
+xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=48
+* 48 units, about 10 uA a unit, settle vdac in about 1.5 ns
 xc_dac vdac gnd cap_cmim w=10u l=10u
 * 0.15 pF holds vdac against the gate kick of a code change
 
@@ -62,15 +65,15 @@ xp_duty0 duty0_off duty0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty0 duty0_off duty0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty0_p_on vdac duty0 gate_duty0_p gnd sg13_lv_nmos w=1u l=0.13u
-* pass gate
-xp_duty0_p_on vdac duty0_off gate_duty0_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xn_duty0_p_on vdac duty0 gate_duty0_p gnd sg13_lv_nmos w=1u l=0.13u m=1
+* pass gate, one for each unit, so every bit's gates follow vdac equally fast
+xp_duty0_p_on vdac duty0_off gate_duty0_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=1
 * pmos half passes vdac at ss_cold
 xn_duty0_p_off gate_duty0_p duty0_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty0_n_on vdac duty0_off gate_duty0_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty0_n_on vdac duty0_off gate_duty0_n gnd sg13_lv_nmos w=1u l=0.13u m=1
 * pass gate
-xp_duty0_n_on vdac duty0 gate_duty0_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty0_n_on vdac duty0 gate_duty0_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=1
 * pmos half passes vdac at ss_cold
 xn_duty0_n_off gate_duty0_n duty0 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
@@ -82,15 +85,15 @@ xp_duty1 duty1_off duty1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty1 duty1_off duty1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty1_p_on vdac duty1 gate_duty1_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty1_p_on vdac duty1 gate_duty1_p gnd sg13_lv_nmos w=1u l=0.13u m=2
 * pass gate
-xp_duty1_p_on vdac duty1_off gate_duty1_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty1_p_on vdac duty1_off gate_duty1_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=2
 * pmos half passes vdac at ss_cold
 xn_duty1_p_off gate_duty1_p duty1_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty1_n_on vdac duty1_off gate_duty1_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty1_n_on vdac duty1_off gate_duty1_n gnd sg13_lv_nmos w=1u l=0.13u m=2
 * pass gate
-xp_duty1_n_on vdac duty1 gate_duty1_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty1_n_on vdac duty1 gate_duty1_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=2
 * pmos half passes vdac at ss_cold
 xn_duty1_n_off gate_duty1_n duty1 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
@@ -102,15 +105,15 @@ xp_duty2 duty2_off duty2 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty2 duty2_off duty2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty2_p_on vdac duty2 gate_duty2_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty2_p_on vdac duty2 gate_duty2_p gnd sg13_lv_nmos w=1u l=0.13u m=4
 * pass gate
-xp_duty2_p_on vdac duty2_off gate_duty2_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty2_p_on vdac duty2_off gate_duty2_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=4
 * pmos half passes vdac at ss_cold
 xn_duty2_p_off gate_duty2_p duty2_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty2_n_on vdac duty2_off gate_duty2_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty2_n_on vdac duty2_off gate_duty2_n gnd sg13_lv_nmos w=1u l=0.13u m=4
 * pass gate
-xp_duty2_n_on vdac duty2 gate_duty2_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty2_n_on vdac duty2 gate_duty2_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=4
 * pmos half passes vdac at ss_cold
 xn_duty2_n_off gate_duty2_n duty2 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
@@ -122,15 +125,15 @@ xp_duty3 duty3_off duty3 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty3 duty3_off duty3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty3_p_on vdac duty3 gate_duty3_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty3_p_on vdac duty3 gate_duty3_p gnd sg13_lv_nmos w=1u l=0.13u m=8
 * pass gate
-xp_duty3_p_on vdac duty3_off gate_duty3_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty3_p_on vdac duty3_off gate_duty3_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=8
 * pmos half passes vdac at ss_cold
 xn_duty3_p_off gate_duty3_p duty3_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty3_n_on vdac duty3_off gate_duty3_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty3_n_on vdac duty3_off gate_duty3_n gnd sg13_lv_nmos w=1u l=0.13u m=8
 * pass gate
-xp_duty3_n_on vdac duty3 gate_duty3_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty3_n_on vdac duty3 gate_duty3_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=8
 * pmos half passes vdac at ss_cold
 xn_duty3_n_off gate_duty3_n duty3 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
@@ -142,15 +145,15 @@ xp_duty4 duty4_off duty4 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty4 duty4_off duty4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty4_p_on vdac duty4 gate_duty4_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty4_p_on vdac duty4 gate_duty4_p gnd sg13_lv_nmos w=1u l=0.13u m=16
 * pass gate
-xp_duty4_p_on vdac duty4_off gate_duty4_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty4_p_on vdac duty4_off gate_duty4_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=16
 * pmos half passes vdac at ss_cold
 xn_duty4_p_off gate_duty4_p duty4_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty4_n_on vdac duty4_off gate_duty4_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty4_n_on vdac duty4_off gate_duty4_n gnd sg13_lv_nmos w=1u l=0.13u m=16
 * pass gate
-xp_duty4_n_on vdac duty4 gate_duty4_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty4_n_on vdac duty4 gate_duty4_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=16
 * pmos half passes vdac at ss_cold
 xn_duty4_n_off gate_duty4_n duty4 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
@@ -162,15 +165,15 @@ xp_duty5 duty5_off duty5 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty5 duty5_off duty5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty5_p_on vdac duty5_off gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_p_on vdac duty5_off gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u m=32
 * pass gate
-xp_duty5_p_on vdac duty5 gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty5_p_on vdac duty5 gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
 * pmos half passes vdac at ss_cold
 xn_duty5_p_off gate_duty5_p duty5 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty5_n_on vdac duty5 gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_n_on vdac duty5 gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u m=32
 * pass gate
-xp_duty5_n_on vdac duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u
+xp_duty5_n_on vdac duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
 * pmos half passes vdac at ss_cold
 xn_duty5_n_off gate_duty5_n duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
