@@ -444,15 +444,24 @@ if $failed = 0
       meas tran first_fall when pad=0 fall=1 td=$window
       let later = first_fall lt first_rise
       let total = 0
+      let periods = 0
       let k = 1
       while k le 10
         let kf = k + later
         let kr = k + 1
+        unlet this_rise this_fall next_rise
         meas tran this_rise when pad=0 rise=$&k td=$window
         meas tran this_fall when pad=0 fall=$&kf td=$window
         meas tran next_rise when pad=0 rise=$&kr td=$window
         let total = total + 2*this_fall - this_rise - next_rise
+        let periods = periods + (this_rise lt this_fall)*(this_fall lt next_rise)
         let k = k + 1
+      end
+
+      * a missed crossing leaves a period out of the count, and the settling figure with it
+      if periods ne 10
+        set settled = -10
+        echo "error: $&periods of ten periods found from $window in the power-up run at duty code $settle_code"
       end
       let x = 1e12*total/10
       if $window = 11n
