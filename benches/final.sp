@@ -437,7 +437,7 @@ if $failed = 0
     alterparam pattern = 0
     alterparam ramp = 1
     reset
-    tran 2p 15.2n 0 4p uic
+    tran 2p 15.4n 0 4p uic
     let pad = v(txp) - v(txn)
     foreach window 11n 13n
       meas tran first_rise when pad=0 rise=1 td=$window

@@ -38,18 +38,18 @@ xr_first_n vdd first_n gnd rppd w=4u l=1.8u
 
 * duty dac reference
 * The dac units get their own gate voltage from a diode of the same units, fed a fixed share
-* of two tail units, so their current tracks the tails at every corner. Units mirrored straight
+* of four tail units, so their current tracks the tails at every corner. Units mirrored straight
 * from vgn at another length drifted 13% against the tails over the corners.
 * vdac settles from power-up with the diode's transconductance against the gates of the 94 units
 * that are always on. With 12 diode units that took 6 ns, and the duty probes of the lane saw it.
-xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
-* two tail units, 500 uA
-xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=16
+xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
+* four tail units, 1 mA
+xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=32
 * one to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
-xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=16
-* 500 uA into the dac diode
-xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=48
-* 48 units, about 10 uA a unit, settle vdac in about 1.5 ns
+xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=32
+* 1 mA into the dac diode
+xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=96
+* 96 units, about 10 uA a unit, settle vdac with a time constant of about 1 ns at ss_hot
 xc_dac vdac gnd cap_cmim w=10u l=10u
 * 0.15 pF holds vdac against the gate kick of a code change
 
