@@ -15,8 +15,8 @@ xr_centre_bottom centre gnd gnd rppd w=1u l=33.6u
 
 * first stage with the duty dac
 xq_in_p first_n ck5in_p emitter_p gnd npn13G2 Nx=4
-* 1.25 mA a side; four emitters cut the thermal resistance, because the dac shifts up to 0.6 mA
-* between the sides and at Nx=1 the heating that follows moved even minus odd by 0.5 ps from 11 ns on
+* 1.25 mA a side; four emitters cut the thermal resistance, because the code moves dac current from
+* one side to the other and at Nx=1 the heating that follows moved even minus odd by 0.5 ps after 11 ns
 xq_in_n first_p ck5in_n emitter_n gnd npn13G2 Nx=4
 * matches xq_in_p
 xr_degenerate emitter_p emitter_n gnd rppd w=2u l=2.05u
