@@ -92,6 +92,8 @@ xdet txp txn det_p det_n 0 duty_det
 * dmain and dtap start balanced, so the driver pairs start near their switching temperature
 * (the self-heating time constant of the output pair is about 7 ns, longer than the run)
 .ic v(dmain_p)={(vdd - 0.115)*(1 - ramp)} v(dmain_n)={(vdd - 0.115)*(1 - ramp)} v(dtap_p)={(vdd - 0.115)*(1 - ramp)} v(dtap_n)={(vdd - 0.115)*(1 - ramp)}
+* bias levels as a start for the operating point, which failed at tt without them
+.nodeset v(vgn)=0.7 v(vcas)=1.27 v(xfinal.vdac)=0.5
 
 .control
 set noaskquit
