@@ -93,7 +93,7 @@ xdet txp txn det_p det_n 0 duty_det
 * (the self-heating time constant of the output pair is about 7 ns, longer than the run)
 .ic v(dmain_p)={(vdd - 0.115)*(1 - ramp)} v(dmain_n)={(vdd - 0.115)*(1 - ramp)} v(dtap_p)={(vdd - 0.115)*(1 - ramp)} v(dtap_n)={(vdd - 0.115)*(1 - ramp)}
 * bias levels as a start for the operating point, which failed at tt without them
-.nodeset v(vgn)=0.7 v(vcas)=1.27 v(xfinal.vdac)=0.5
+.nodeset v(vgn)={0.7*(1 - ramp)} v(vcas)={1.27*(1 - ramp)} v(xfinal.vdac)={0.5*(1 - ramp)}
 
 .control
 set noaskquit
