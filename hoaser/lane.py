@@ -38,8 +38,8 @@ STAGE1_EDGE = +1
 
 # the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP;
 # the check at the found code runs alone for PROBE_SWITCH
-PROBE_SWITCH = 25e-9
-PROBE_STOP = 35e-9
+PROBE_SWITCH = 17e-9
+PROBE_STOP = 29e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)
