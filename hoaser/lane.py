@@ -36,10 +36,11 @@ PROBES = ["flp", "fln", "txp", "txn", "clk312", "comp0", "comp1", "done",
 # stage 1 samples on the rise of its select clock
 STAGE1_EDGE = +1
 
-# the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP;
+# the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP,
+# longer because the detector swings through twice the reading after the step;
 # the check at the found code runs alone for PROBE_SWITCH
 PROBE_SWITCH = 17e-9
-PROBE_STOP = 29e-9
+PROBE_STOP = 33e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)
