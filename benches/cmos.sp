@@ -1,4 +1,4 @@
-cmos front end from the 5 GHz clock through both dividers to stage 1, words from kit flops on clk312
+cmos front end from the 5 GHz clock through both dividers and the phase select to stage 1, words from kit flops on clk312
 
 .include levels/mux2.spice
 .include levels/stage1.spice
@@ -17,6 +17,8 @@ vdd vdd 0 pwl(0 0 0.5n {vdd})
 vdd_c2e vdd_c2e 0 pwl(0 0 0.5n {vdd})
 vdd_lv vdd_lv 0 pwl(0 0 0.5n {vdd_lv})
 vlv_clock lv_clock 0 pwl(0 0 0.5n {vdd_lv})
+vdd_select vdd_select 0 pwl(0 0 0.5n {vdd})
+vlv_select lv_select 0 pwl(0 0 0.5n {vdd_lv})
 vlv_divider lv_divider 0 pwl(0 0 0.5n {vdd_lv})
 vlv_serial lv_serial 0 pwl(0 0 0.5n {vdd_lv})
 vlv_c2e lv_c2e 0 pwl(0 0 0.5n {vdd_lv})
@@ -46,14 +48,25 @@ xw_ck1g25_p ck1g25_p 0 cparasitic c=20f
 xw_ck1g25_n ck1g25_n 0 cparasitic c=20f
 xw_quadrature1g25_p quadrature1g25_p 0 cparasitic c=10f
 xw_quadrature1g25_n quadrature1g25_n 0 cparasitic c=10f
+xw_launch_p launch_p 0 cparasitic c=10f
+xw_launch_n launch_n 0 cparasitic c=10f
 xw_clk1g25 clk1g25 0 cparasitic c=60f
 xw_clk312 clk312 0 cparasitic c=40f
 * stage 2 and both strobe blocks on ck2g5, their clock route and follower bases
 xw_stage2_p ck2g5_p 0 cparasitic c=40f
 xw_stage2_n ck2g5_n 0 cparasitic c=40f
 
+* phase code, set by the bench script
+.param phase0=0 phase1=0
+vphase0 phase0 0 {phase0 * vdd_lv}
+vphase1 phase1 0 {phase1 * vdd_lv}
+.csparam phase0={phase0}
+.csparam phase1={phase1}
+
 * front end
-xcmos quadrature1g25_p quadrature1g25_n clk1g25 vdd lv_clock 0 cml2cmos
+xphase ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n phase0 phase1 launch_p launch_n
++ vgn vcas vdd_select lv_select 0 phase_sel
+xcmos launch_p launch_n clk1g25 vdd lv_clock 0 cml2cmos
 xcdiv clk1g25 clk312 lv_divider 0 cdiv4
 xser0 d0_0 d0_1 d0_2 d0_3 clk1g25 clk312 q0 lv_serial 0 ser4
 xser1 d1_0 d1_1 d1_2 d1_3 clk1g25 clk312 q1 lv_serial 0 ser4
@@ -153,11 +166,13 @@ set lanes = ( 0 1 2 3 4 5 6 7 8 )
 set ser4_nodes = ( bit0a bit0b bit0c bit0d bit0e bit0f bit1 bit1a bit1b bit1c bit1d bit1e bit1f bit2 bit2a bit2b bit2c bit2d bit2e bit2f bit3 bit3a bit3b bit3c bit3d bit3e bit3f load load_inverse nand1 next0 next1 next2 phase phase1 phase2 phase3 phase4 phase5 phase_inverse )
 set cdiv4_nodes = ( drive first1 first2 foot0 foot1 inverse1 lead0 lead1 mid0 mid1 state0 state1 tail0 tail1 )
 set cml2cmos_nodes = ( gate_p gate_n first_p first_n second_p second_n drive drive_dummy )
+set select_nodes = ( q_base_p q_base_n qm_base_p qm_base_n level emitter0 emitter1 emitter2 emitter3 )
+set select_lv_nodes = ( tail0 tail1 tail2 tail3 gate0 gate1 gate2 gate3 phase0_inverse phase1_inverse enable0 enable1 enable2 enable3 disable0 disable1 disable2 disable3 stack0 stack1 stack2 stack3 )
 set c2e_nodes = ( inverse true emitter_n emitter_p tail lower_n lower_p upper )
 
 * probes
-save v(ck1g25_p) v(ck1g25_n) v(quadrature1g25_p) v(quadrature1g25_n) v(clk1g25) v(clk312) v(vdd_lv) v(vgn) v(vcas) v(vdd_c2e)
-save i(vdd_c2e) i(vlv_clock) i(vlv_divider) i(vlv_serial) i(vlv_c2e)
+save v(ck1g25_p) v(ck1g25_n) v(quadrature1g25_p) v(quadrature1g25_n) v(launch_p) v(launch_n) v(clk1g25) v(clk312) v(vdd_lv) v(vgn) v(vcas) v(vdd_c2e)
+save i(vdd_select) i(vlv_select) i(vdd_c2e) i(vlv_clock) i(vlv_divider) i(vlv_serial) i(vlv_c2e)
 foreach lane $lanes
   save v(q$lane) v(l{$lane}_p) v(l{$lane}_n) v(d{$lane}_0) v(d{$lane}_1) v(d{$lane}_2) v(d{$lane}_3)
   foreach node $ser4_nodes
@@ -172,6 +187,12 @@ foreach node $cdiv4_nodes
 end
 foreach node $cml2cmos_nodes
   save v(xcmos.{$node})
+end
+foreach node $select_nodes
+  save v(xphase.{$node})
+end
+foreach node $select_lv_nodes
+  save v(xphase.{$node})
 end
 save v(xstage1.xmux0.a_slave_p) v(xstage1.xmux0.a_slave_n) v(xstage1.xmux1.a_slave_p) v(xstage1.xmux1.a_slave_n)
 save v(xstage1.xmux2.a_slave_p) v(xstage1.xmux2.a_slave_n) v(xstage1.xmux3.a_slave_p) v(xstage1.xmux3.a_slave_n)
@@ -196,8 +217,14 @@ let a = s[0, n - 2]
 let b = s[1, n - 1]
 let sample_up = (a lt 0) and (b ge 0)
 let sample_when = early + step * a / (a - b + (a eq b))
-* the cml2cmos input, from which the words are launched
-let s = v(quadrature1g25_p) - v(quadrature1g25_n)
+* the divider phase that the code selects, and the cml2cmos input behind the select
+let s = (v(quadrature1g25_p) - v(quadrature1g25_n)) * (1 - phase0) + (v(ck1g25_p) - v(ck1g25_n)) * phase0
+let s = s * (1 - 2 * phase1)
+let a = s[0, n - 2]
+let b = s[1, n - 1]
+let chosen_up = (a lt 0) and (b ge 0)
+let chosen_when = early + step * a / (a - b + (a eq b))
+let s = v(launch_p) - v(launch_n)
 let a = s[0, n - 2]
 let b = s[1, n - 1]
 let input_up = (a lt 0) and (b ge 0)
@@ -275,9 +302,58 @@ foreach lane $lanes
   end
 end
 
+* path pieces for every c2e output edge after the first load
+let count = 0
+let select_sum = 0
+let cml2cmos_sum = 0
+let ser4_sum = 0
+let c2e_sum = 0
+let select_max = 0
+let cml2cmos_max = 0
+let ser4_max = 0
+let c2e_max = 0
+let path_min = never
+let path_max = 0
+foreach lane $lanes
+  let last = loads[0]
+  while 1
+    let pick = data_flip$lane * (data_when$lane gt last)
+    let edge = vecmin(data_when$lane * pick + never * (1 - pick))
+    if edge ge never
+      break
+    end
+    let last = edge
+    let pick = serial_flip$lane * (serial_when$lane lt edge)
+    let serial = vecmax(serial_when$lane * pick)
+    let pick = clock_up * (clock_when lt serial)
+    let clock = vecmax(clock_when * pick)
+    let pick = input_up * (input_when lt clock)
+    let input = vecmax(input_when * pick)
+    let pick = chosen_up * (chosen_when lt input)
+    let chosen = vecmax(chosen_when * pick)
+    let count = count + 1
+    let select_sum = select_sum + input - chosen
+    let select_max = larger(select_max, input - chosen)
+    let cml2cmos_sum = cml2cmos_sum + clock - input
+    let ser4_sum = ser4_sum + serial - clock
+    let c2e_sum = c2e_sum + edge - serial
+    let cml2cmos_max = larger(cml2cmos_max, clock - input)
+    let ser4_max = larger(ser4_max, serial - clock)
+    let c2e_max = larger(c2e_max, edge - serial)
+    let path_min = smaller(path_min, edge - chosen)
+    let path_max = larger(path_max, edge - chosen)
+  end
+end
+
+if count lt 1
+  echo "no c2e output edge after the first load"
+  quit 1
+end
+let serial_path = (ser4_sum + c2e_sum) / count
+
 * stage-1 decisions against the loaded words
-* the bit that a sampling rise should take was launched from the latest clock input rise at
-* least half a period before it, through the clk1g25 rise that follows that input rise
+* the bit that a sampling rise takes was launched by the latest clk1g25 rise whose mean ser4 and
+* c2e delay ends before it; the phase code moves that rise over the whole period
 foreach mux 0 1 2 3
   let held$mux = v(xstage1.xmux{$mux}.a_slave_p) - v(xstage1.xmux{$mux}.a_slave_n)
 end
@@ -299,10 +375,8 @@ while last < finish
     break
   end
   let last = rise
-  let pick = input_up * (input_when lt rise - period / 2)
-  let launch = vecmax(input_when * pick)
-  let pick = clock_up * (clock_when gt launch)
-  let launch = vecmin(clock_when * pick + never * (1 - pick))
+  let pick = clock_up * (clock_when + serial_path lt rise)
+  let launch = vecmax(clock_when * pick)
   let slot = floor((launch - loads[0]) / period + 0.5)
   let w = floor(slot / 4)
   let j = slot - 4 * w
@@ -325,43 +399,6 @@ while last < finish
     if vecmax(pick) gt 0
       let hold_ps = smaller(hold_ps, (vecmin(data_when$lane * pick + never * (1 - pick)) - rise) * 1e12)
     end
-  end
-end
-
-* path pieces for every c2e output edge after the first load
-let count = 0
-let cml2cmos_sum = 0
-let ser4_sum = 0
-let c2e_sum = 0
-let cml2cmos_max = 0
-let ser4_max = 0
-let c2e_max = 0
-let path_min = never
-let path_max = 0
-foreach lane $lanes
-  let last = loads[0]
-  while 1
-    let pick = data_flip$lane * (data_when$lane gt last)
-    let edge = vecmin(data_when$lane * pick + never * (1 - pick))
-    if edge ge never
-      break
-    end
-    let last = edge
-    let pick = serial_flip$lane * (serial_when$lane lt edge)
-    let serial = vecmax(serial_when$lane * pick)
-    let pick = clock_up * (clock_when lt serial)
-    let clock = vecmax(clock_when * pick)
-    let pick = input_up * (input_when lt clock)
-    let input = vecmax(input_when * pick)
-    let count = count + 1
-    let cml2cmos_sum = cml2cmos_sum + clock - input
-    let ser4_sum = ser4_sum + serial - clock
-    let c2e_sum = c2e_sum + edge - serial
-    let cml2cmos_max = larger(cml2cmos_max, clock - input)
-    let ser4_max = larger(ser4_max, serial - clock)
-    let c2e_max = larger(c2e_max, edge - serial)
-    let path_min = smaller(path_min, edge - input)
-    let path_max = larger(path_max, edge - input)
   end
 end
 
@@ -391,6 +428,10 @@ foreach node $cml2cmos_nodes
   let high = larger(high, peak(v(xcmos.{$node})))
   let low = smaller(low, dip(v(xcmos.{$node})))
 end
+foreach node $select_lv_nodes
+  let high = larger(high, peak(v(xphase.{$node})))
+  let low = smaller(low, dip(v(xphase.{$node})))
+end
 let high = larger(high, peak(v(clk1g25)))
 let low = smaller(low, dip(v(clk1g25)))
 let high = larger(high, peak(v(clk312)))
@@ -415,8 +456,25 @@ foreach lane $lanes
   let tail_min_v = smaller(tail_min_v, dip(v(xc2e{$lane}.tail)))
 end
 
+* phase select pairs and cascodes, all four whichever code is set
+foreach code 0 1 2 3
+  let vce_max_v = larger(vce_max_v, peak(v(launch_p) - v(xphase.emitter$code)))
+  let vce_max_v = larger(vce_max_v, peak(v(launch_n) - v(xphase.emitter$code)))
+  let vce_max_v = larger(vce_max_v, peak(v(xphase.emitter$code) - v(xphase.tail$code)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(vcas) - v(xphase.emitter$code)))
+end
+foreach base q_base_p q_base_n qm_base_p qm_base_n
+  let vbc_max_v = larger(vbc_max_v, peak(v(xphase.{$base}) - v(launch_p)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(xphase.{$base}) - v(launch_n)))
+end
+let chosen_tail = v(xphase.tail0) * (1 - phase0) * (1 - phase1) + v(xphase.tail1) * phase0 * (1 - phase1)
+let chosen_tail = chosen_tail + v(xphase.tail2) * (1 - phase0) * phase1 + v(xphase.tail3) * phase0 * phase1
+let select_tail_min_v = dip(chosen_tail)
+
 * supply currents over three clk312 periods from the first load
 let window = (time ge loads[0]) and (time lt loads[0] + 12 * period)
+let i_select_ma = -mean(i(vdd_select) * window) / mean(window) * 1000
+let i_select_lv_ma = -mean(i(vlv_select) * window) / mean(window) * 1000
 let i_cml2cmos_ma = -mean(i(vlv_clock) * window) / mean(window) * 1000
 let i_cdiv4_ma = -mean(i(vlv_divider) * window) / mean(window) * 1000
 let i_ser4_ma = -mean(i(vlv_serial) * window) / mean(window) * 1000 / 9
@@ -427,6 +485,9 @@ let i_c2e_vdd_ma = -mean(i(vdd_c2e) * window) / mean(window) * 1000 / 9
 let retime_setup_ps = setup_ps
 let retime_hold_ps = hold_ps
 let retime_margin_ps = smaller(setup_ps, hold_ps)
+let phase_code = phase0 + 2 * phase1
+let select_ps = select_sum / count * 1e12
+let select_max_ps = select_max * 1e12
 let cml2cmos_ps = cml2cmos_sum / count * 1e12
 let cml2cmos_max_ps = cml2cmos_max * 1e12
 let ser4_ps = ser4_sum / count * 1e12
@@ -445,6 +506,9 @@ echo "load_hold_ps = $&load_hold_ps"
 echo "retime_setup_ps = $&retime_setup_ps"
 echo "retime_hold_ps = $&retime_hold_ps"
 echo "retime_margin_ps = $&retime_margin_ps"
+echo "phase_code = $&phase_code"
+echo "select_ps = $&select_ps"
+echo "select_max_ps = $&select_max_ps"
 echo "cml2cmos_ps = $&cml2cmos_ps"
 echo "cml2cmos_max_ps = $&cml2cmos_max_ps"
 echo "ser4_ps = $&ser4_ps"
@@ -460,6 +524,9 @@ echo "lv_under_ground_mv = $&lv_under_ground_mv"
 echo "vbc_max_v = $&vbc_max_v"
 echo "vce_max_v = $&vce_max_v"
 echo "tail_min_v = $&tail_min_v"
+echo "select_tail_min_v = $&select_tail_min_v"
+echo "i_select_ma = $&i_select_ma"
+echo "i_select_lv_ma = $&i_select_lv_ma"
 echo "i_cml2cmos_ma = $&i_cml2cmos_ma"
 echo "i_cdiv4_ma = $&i_cdiv4_ma"
 echo "i_ser4_ma = $&i_ser4_ma"

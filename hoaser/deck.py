@@ -67,6 +67,7 @@ class Codes:
     trim0: int = 0
     trim1: int = 0
     thr1: int = 0
+    phase: int = 0
     extra: dict = field(default_factory=dict)
 
 
@@ -117,7 +118,7 @@ def code_sources(corner, codes, idle_from=None):
     lines = []
     fields = [("duty", codes.duty, 6, True), ("tap", codes.tap, 4, False),
               ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
-              ("thr1_", codes.thr1, 7, True)]
+              ("thr1_", codes.thr1, 7, True), ("phase", codes.phase, 2, False)]
     for name, value, width, signed in fields:
         for bit, level in enumerate(code_bits(value, width, signed)):
             lines.append(f"v{name}{bit} {name}{bit} 0 {level * corner.vdd_lv:.4g}")
@@ -162,7 +163,7 @@ def word_names():
 def lane_instance():
     codes = " ".join([f"duty{i}" for i in range(6)] + [f"tap{i}" for i in range(4)] + ["idle"]
                      + [f"trim0_{i}" for i in range(6)] + [f"trim1_{i}" for i in range(6)]
-                     + [f"thr1_{i}" for i in range(7)])
+                     + [f"thr1_{i}" for i in range(7)] + [f"phase{i}" for i in range(2)])
     return [f"xlane ck5in_p ck5in_n {' '.join(word_names())} {codes} txp txn clk312 comp0 comp1 bias_ok"
             " vdd vdd_lv 0 lane"]
 

@@ -5,7 +5,7 @@
 + duty0 duty1 duty2 duty3 duty4 duty5 tap0 tap1 tap2 tap3 idle
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
-+ thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6
++ thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6 phase0 phase1
 + txp txn clk312 comp0 comp1 bias_ok vdd vdd_lv gnd
 
 * bias
@@ -19,9 +19,11 @@ xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas 
 * dividers
 xdiv5 ck5_p ck5_n ck2g5_p ck2g5_n quadrature5_p quadrature5_n vgn vdd gnd div2
 xdiv2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n vgn vdd gnd div2
-* the cmos path starts a quarter period ahead of the stage-1 sampling rise, which puts that
-* rise near the middle of the c2e data eye over the whole delay spread of the path
-xcmos quadrature1g25_p quadrature1g25_n clk1g25 vdd vdd_lv gnd cml2cmos
+* the cmos path starts on one of the four phases of the second divider, chosen at each corner
+* so that the stage-1 sampling rise falls in the middle of the c2e data eye
+xphase ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n phase0 phase1 launch_p launch_n
++ vgn vcas vdd vdd_lv gnd phase_sel
+xcmos launch_p launch_n clk1g25 vdd vdd_lv gnd cml2cmos
 xcdiv clk1g25 clk312 vdd_lv gnd cdiv4
 
 * serialisers, lane 8 carries strobe_en
@@ -72,6 +74,8 @@ xw_ck1g25_p ck1g25_p gnd cparasitic c=20f
 xw_ck1g25_n ck1g25_n gnd cparasitic c=20f
 xw_quadrature1g25_p quadrature1g25_p gnd cparasitic c=10f
 xw_quadrature1g25_n quadrature1g25_n gnd cparasitic c=10f
+xw_launch_p launch_p gnd cparasitic c=10f
+xw_launch_n launch_n gnd cparasitic c=10f
 xw_clk1g25 clk1g25 gnd cparasitic c=60f
 xw_clk312 clk312 gnd cparasitic c=40f
 xw_so_p so_p gnd cparasitic c=20f
