@@ -496,7 +496,7 @@ let c2e_ps = c2e_sum / count * 1e12
 let c2e_max_ps = c2e_max * 1e12
 let path_min_ps = path_min * 1e12
 let path_max_ps = path_max * 1e12
-echo "errors = $&errors"
+echo "bit_errors = $&errors"
 echo "bits = $&bits"
 echo "words = $&words"
 echo "clk312_start_ns = $&clk312_start_ns"

@@ -27,7 +27,7 @@ WORDS = [(1, 0, 1, 1) if lane % 2 else (1, 0, 1, 0) for lane in range(LANES)]
 # the launching edge of each code: the divider output and the direction of its crossing
 LAUNCH = {0: ("quadrature", +1), 1: ("clock", +1), 2: ("quadrature", -1), 3: ("clock", -1)}
 
-FIGURES = ["errors", "bits", "retime_setup_ps", "retime_hold_ps", "lv_max_v", "vce_max_v", "vbc_max_v"]
+FIGURES = ["bit_errors", "bits", "retime_setup_ps", "retime_hold_ps", "lv_max_v", "vce_max_v", "vbc_max_v"]
 
 
 def cpu_seconds():

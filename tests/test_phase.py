@@ -164,18 +164,18 @@ def test_probe_edges_missing_waveform_fails():
 
 # the bench's figures
 
-GOOD = "\n".join(["Circuit: cmos", "errors = 0", "bits = 90", "retime_setup_ps = 390.5",
+GOOD = "\n".join(["Circuit: cmos", "bit_errors = 0", "bits = 90", "retime_setup_ps = 390.5",
                   "retime_hold_ps = 402", "lv_max_v = 1.25", "vce_max_v = 1.1", "vbc_max_v = 0.2"])
 
 
 def test_figures_read():
     found = phase.figures(GOOD)
-    assert found["retime_setup_ps"] == 390.5 and found["errors"] == 0
+    assert found["retime_setup_ps"] == 390.5 and found["bit_errors"] == 0
 
 
 @pytest.mark.parametrize("output", [
     GOOD.replace("bits = 90", ""),
-    GOOD.replace("errors = 0", "errors = nan"),
+    GOOD.replace("bit_errors = 0", "bit_errors = nan"),
     GOOD.replace("bits = 90", "bits = ninety"),
     "",
 ])
