@@ -14,15 +14,17 @@ CODES = 4
 MARGIN = 200e-12
 PROBE_CODE = 0
 
-# q edges are launched by clk1g25 alone whatever the register holds, so timing is taken from
-# the first settled clock on, before and after the first load alike
+# q edges are launched by clk1g25 alone whatever the register holds, so edges count from the
+# first clk312 rise (cdiv4 runs on a settled clk1g25) or PROBE_FROM, whichever is later
+POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 9.2e-9
+PROBE_STOP = 8.6e-9
 PROBE_EDGES = 12
-PROBE_RISES = 4
+PROBE_RISES = 3
 
-# odd lanes carry a run of three ones, so the edges after one and after three equal bits are seen
-WORDS = [(1, 0, 1, 1) if lane % 2 else (1, 0, 1, 0) for lane in range(LANES)]
+# the last three lanes carry a run of three ones, so the edges after one and after three equal
+# bits are both seen
+WORDS = [(1, 0, 1, 1) if lane >= 6 else (1, 0, 1, 0) for lane in range(LANES)]
 
 # the launching edge of each code: the divider output and the direction of its crossing
 LAUNCH = {0: ("quadrature", +1), 1: ("clock", +1), 2: ("quadrature", -1), 3: ("clock", -1)}
@@ -114,7 +116,7 @@ def probe_deck(corner, code, title):
                             q_n="ck1g25_n", qm_p="quadrature_p", qm_n="quadrature_n", vgn="vgn", vdd="vdd", gnd="0"),
               deck.instance(cells, "xphase", "phase_sel", q_p="ck1g25_p", q_n="ck1g25_n", qm_p="quadrature_p",
                             qm_n="quadrature_n", phase0="phase0", phase1="phase1", ck_p="launch_p", ck_n="launch_n",
-                            **bias),
+                            vgn="vgn", **power),
               deck.instance(cells, "xcmos", "cml2cmos", ck1g25_p="launch_p", ck1g25_n="launch_n",
                             clk1g25="clk1g25", **power),
               deck.instance(cells, "xcdiv", "cdiv4", clk1g25="clk1g25", clk312="clk312", vdd_lv="vdd_lv", gnd="0")]
@@ -138,26 +140,31 @@ def probe_deck(corner, code, title):
     return "\n".join(lines) + "\n", wave
 
 
-def probe_edges(t, v):
+def probe_edges(t, v, vdd_lv):
     """Data edges and the launching edge of every code, as offsets after the stage-1 sampling rises."""
-    keep = t >= PROBE_FROM
+    divided = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
+    divided = divided[divided > POWERED]
+    if divided.size == 0:
+        raise ValueError(f"clk312 did not rise by {t[-1] * 1e9:.1f} ns")
+    start = max(PROBE_FROM, divided[0])
+    keep = t >= start
     t = t[keep]
     clock = v["v(ck1g25_p)"][keep] - v["v(ck1g25_n)"][keep]
     quadrature = v["v(quadrature_p)"][keep] - v["v(quadrature_n)"][keep]
     rises = measure.crossings(t, clock, direction=+1)
     if rises.size < PROBE_RISES:
-        raise ValueError(f"{rises.size} sampling rises after {PROBE_FROM * 1e9:.1f} ns, {PROBE_RISES} needed")
+        raise ValueError(f"{rises.size} sampling rises after {start * 1e9:.2f} ns, {PROBE_RISES} needed")
     data = np.concatenate([measure.crossings(t, v[f"v(l{lane}_p)"][keep] - v[f"v(l{lane}_n)"][keep])
                            for lane in range(LANES)])
     if data.size < PROBE_EDGES:
-        raise ValueError(f"{data.size} c2e data edges after {PROBE_FROM * 1e9:.1f} ns, {PROBE_EDGES} needed")
+        raise ValueError(f"{data.size} c2e data edges after {start * 1e9:.2f} ns, {PROBE_EDGES} needed")
     edges = offsets(data, rises)
     if edges.size < PROBE_EDGES:
-        raise ValueError(f"{edges.size} c2e data edges after {PROBE_FROM * 1e9:.1f} ns, {PROBE_EDGES} needed")
+        raise ValueError(f"{edges.size} c2e data edges after {start * 1e9:.2f} ns, {PROBE_EDGES} needed")
     signals = {"clock": clock, "quadrature": quadrature}
     launches = {code: measure.crossings(t, signals[name], direction=direction)
                 for code, (name, direction) in LAUNCH.items()}
-    return edges, launch_shifts(launches, rises)
+    return edges, launch_shifts(launches, rises), start
 
 
 def phase_code(corner, log):
@@ -167,11 +174,12 @@ def phase_code(corner, log):
     try:
         spice.run(text, corner.folder, "phase_probe")
         t, v = spice.read_wrdata(corner.folder / "phase_probe.txt", wave)
-        edges, shifts = probe_edges(t, v)
+        edges, shifts, start = probe_edges(t, v, corner.vdd_lv)
         code, table = choose(edges, shifts)
     except (spice.SimulationError, ValueError) as exc:
         raise SystemExit(f"phase: {exc}") from None
     log(f"phase_probe_cpu_s = {cpu_seconds() - before:.4g}")
+    log(f"phase_probe_from_ns = {start * 1e9:.4g}")
     log(f"phase_probe_edges = {edges.size}")
     log(f"phase_probe_edge_spread_ps = {np.ptp(edges) * 1e12:.4g}")
     for each, (setup, hold) in enumerate(table):

@@ -116,7 +116,7 @@ def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=12e-9):
     quadrature = np.sin(2 * np.pi * (t - first_rise + 200 * PS) / PERIOD)
     v = {"v(ck1g25_p)": 0.1 * clock, "v(ck1g25_n)": -0.1 * clock,
          "v(quadrature_p)": 0.1 * quadrature, "v(quadrature_n)": -0.1 * quadrature,
-         "v(clk312)": np.zeros_like(t)}
+         "v(clk312)": np.where((t > 3.4e-9) & ((t - 3.4e-9) % 3.2e-9 < 1.6e-9), 1.2, 0.0)}
     for lane in range(deck.LANES):
         # every lane toggles each period, launched at the quadrature rise
         launch = first_rise - 200 * PS + data_delay + lane * PS
@@ -129,7 +129,8 @@ def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=12e-9):
 
 def test_probe_edges_known_answer():
     t, v = probe_waves()
-    edges, shifts = phase.probe_edges(t, v)
+    edges, shifts, start = phase.probe_edges(t, v, 1.2)
+    assert start == phase.PROBE_FROM
     # data launched 620 ps after the quadrature rise lands 420 ps after the sampling rise
     assert edges.min() / PS == pytest.approx(420, abs=1.5)
     assert edges.max() / PS == pytest.approx(428, abs=1.5)
@@ -145,21 +146,37 @@ def test_probe_edges_missing_data_fails():
         v[f"v(l{lane}_p)"] = np.full_like(t, 2.5)
         v[f"v(l{lane}_n)"] = np.full_like(t, 2.4)
     with pytest.raises(ValueError, match="data edges"):
-        phase.probe_edges(t, v)
+        phase.probe_edges(t, v, 1.2)
 
 
 def test_probe_edges_dead_divider_fails():
     t, v = probe_waves()
     v["v(ck1g25_p)"] = np.full_like(t, 2.4)
     with pytest.raises(ValueError, match="sampling rises"):
-        phase.probe_edges(t, v)
+        phase.probe_edges(t, v, 1.2)
+
+
+def test_probe_edges_start_at_the_first_clk312_rise():
+    t, v = probe_waves()
+    early, _, _ = phase.probe_edges(t, v, 1.2)
+    v["v(clk312)"] = np.where(t > 6.3e-9, 1.2, 0.0)
+    late, _, start = phase.probe_edges(t, v, 1.2)
+    assert start / PS == pytest.approx(6300, abs=1)
+    assert late.size == early.size - 9
+
+
+def test_probe_edges_dead_clk312_fails():
+    t, v = probe_waves()
+    v["v(clk312)"] = np.where(t > 0.5e-9, 1.2, 0.0)
+    with pytest.raises(ValueError, match="clk312"):
+        phase.probe_edges(t, v, 1.2)
 
 
 def test_probe_edges_missing_waveform_fails():
     t, v = probe_waves()
     del v["v(quadrature_n)"]
     with pytest.raises(KeyError):
-        phase.probe_edges(t, v)
+        phase.probe_edges(t, v, 1.2)
 
 
 # the bench's figures
