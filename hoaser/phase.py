@@ -14,11 +14,12 @@ CODES = 4
 MARGIN = 200e-12
 PROBE_CODE = 0
 
-# q edges are launched by clk1g25 alone whatever the register holds, so edges count from the
-# first clk312 rise (cdiv4 runs on a settled clk1g25) or PROBE_FROM, whichever is later
+# q carries the words from the first load on, and cdiv4 runs only on a settled clk1g25, so edges
+# count from one clk1g25 period after the first clk312 fall, or from PROBE_FROM if that is later.
+# The stop leaves two periods of edges when clk312 first falls at 7.5 ns (ss_cold).
 POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 8.6e-9
+PROBE_STOP = 10.2e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
 
@@ -142,11 +143,13 @@ def probe_deck(corner, code, title):
 
 def probe_edges(t, v, vdd_lv):
     """Data edges and the launching edge of every code, as offsets after the stage-1 sampling rises."""
-    divided = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
-    divided = divided[divided > POWERED]
-    if divided.size == 0:
-        raise ValueError(f"clk312 did not rise by {t[-1] * 1e9:.1f} ns")
-    start = max(PROBE_FROM, divided[0])
+    rises = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
+    rises = rises[rises > POWERED]
+    falls = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=-1)
+    falls = falls[falls > rises[0]] if rises.size else falls[:0]
+    if falls.size == 0:
+        raise ValueError(f"clk312 did not rise and fall by {t[-1] * 1e9:.1f} ns, so no word was loaded")
+    start = max(PROBE_FROM, falls[0] + PERIOD)
     keep = t >= start
     t = t[keep]
     clock = v["v(ck1g25_p)"][keep] - v["v(ck1g25_n)"][keep]

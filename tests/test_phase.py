@@ -130,7 +130,8 @@ def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=12e-9):
 def test_probe_edges_known_answer():
     t, v = probe_waves()
     edges, shifts, start = phase.probe_edges(t, v, 1.2)
-    assert start == phase.PROBE_FROM
+    # words load on the clk312 fall at 5.0 ns and leave ser4 one clk1g25 period later
+    assert start / PS == pytest.approx(5800, abs=1)
     # data launched 620 ps after the quadrature rise lands 420 ps after the sampling rise
     assert edges.min() / PS == pytest.approx(420, abs=1.5)
     assert edges.max() / PS == pytest.approx(428, abs=1.5)
@@ -159,15 +160,20 @@ def test_probe_edges_dead_divider_fails():
 def test_probe_edges_start_at_the_first_clk312_rise():
     t, v = probe_waves()
     early, _, _ = phase.probe_edges(t, v, 1.2)
-    v["v(clk312)"] = np.where(t > 6.3e-9, 1.2, 0.0)
+    v["v(clk312)"] = np.where((t > 3.9e-9) & (t < 6.0e-9), 1.2, 0.0)
     late, _, start = phase.probe_edges(t, v, 1.2)
-    assert start / PS == pytest.approx(6300, abs=1)
+    assert start / PS == pytest.approx(6800, abs=1)
     assert late.size == early.size - 9
 
 
-def test_probe_edges_dead_clk312_fails():
+@pytest.mark.parametrize("clk312", [
+    lambda t: np.where(t > 0.5e-9, 1.2, 0.0),
+    lambda t: np.where(t > 4e-9, 1.2, 0.0),
+    lambda t: np.zeros_like(t),
+])
+def test_probe_edges_dead_clk312_fails(clk312):
     t, v = probe_waves()
-    v["v(clk312)"] = np.where(t > 0.5e-9, 1.2, 0.0)
+    v["v(clk312)"] = clk312(t)
     with pytest.raises(ValueError, match="clk312"):
         phase.probe_edges(t, v, 1.2)
 
