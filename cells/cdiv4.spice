@@ -1,7 +1,7 @@
 .subckt cdiv4 clk1g25 clk312 vdd_lv gnd
 
-* flops as in ser4
-* all four states of the two-bit johnson counter are on its cycle, so it counts from any state
+* flops as in ser4. all four states of the two-bit johnson counter are on its cycle, so it counts
+* from any state.
 
 * local clock
 xm1 clock_inverse clk1g25 vdd_lv vdd_lv sg13_lv_pmos w=0.7u l=0.13u $ eight flop gates
@@ -26,9 +26,9 @@ xm17 first_slave_keep state0 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper,
 xm18 first_slave_keep state0 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, holds the node only
 xm19 first_slave_keep clock_inverse first_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ keeper gate
 xm20 first_slave_keep clock first_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
-xc18 first_held gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
-xc19 first_master_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
-xc20 first_slave_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
+xc1 first_held gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
+xc2 first_master_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
+xc3 first_slave_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
 
 * second flop, takes state0
 xm21 state0 clock_inverse second_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the first flop
@@ -47,11 +47,12 @@ xm33 second_slave_keep state1 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the
 xm34 second_slave_keep state1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the first flop
 xm35 second_slave_keep clock_inverse second_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the first flop
 xm36 second_slave_keep clock second_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
-xc21 second_held gnd cap_cmim w=1.5u l=1.5u $ as the first flop
-xc22 second_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
-xc23 second_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
+xc4 second_held gnd cap_cmim w=1.5u l=1.5u $ as the first flop
+xc5 second_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
+xc6 second_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
 xm37 state1_inverse state1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one input gate
 xm38 state1_inverse state1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one input gate
+xc7 state1_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
 
 * output buffer
 xm39 drive state0 vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ fan-out of four into the last stage
@@ -59,8 +60,6 @@ xm40 drive state0 gnd gnd sg13_lv_nmos w=1u l=0.13u $ fan-out of four into the l
 xm41 clk312 drive vdd_lv vdd_lv sg13_lv_pmos w=8u l=0.13u $ 9 ser4 pins, logic and 30 fF of route in 100 ps
 xm42 clk312 drive gnd gnd sg13_lv_nmos w=4u l=0.13u $ 9 ser4 pins, logic and 30 fF of route in 100 ps
 
-xc24 state1_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
-xc25 select_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
 * wire loads
 xcw1 state0 gnd cparasitic c=2f
 xcw2 state1 gnd cparasitic c=2f

@@ -13,6 +13,9 @@ xm3 clock vdd_lv clk1g25 gnd sg13_lv_nmos w=0.75u l=0.13u $ on resistance times 
 xm4 clock gnd clk1g25 vdd_lv sg13_lv_pmos w=1.5u l=0.13u $ on resistance times the flop gates near the inverter delay
 
 * load select
+* phase is clk312 one clk1g25 cycle late, so load is high only in the clk1g25 cycle before the
+* clk312 fall. the register takes d on the clk1g25 rise that makes clk312 fall, and the cdiv4
+* delay after that rise is the hold margin of load.
 xm5 clk312 clock_inverse phase_master gnd sg13_lv_nmos w=0.4u l=0.13u $ input gate, narrow to slow the master edge
 xm6 clk312 clock phase_master vdd_lv sg13_lv_pmos w=0.4u l=0.13u $ input gate, narrow to slow the master edge
 xm7 phase_held phase_master vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ slave gate and keeper, narrow to slow its edge
@@ -32,6 +35,7 @@ xm20 phase_slave_keep clock phase_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ kee
 xc1 phase_held gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
 xc2 phase_master_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
 xc3 phase_slave_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
+
 * clk312 falls while phase is still high, so clk312 sits at the foot of the stack and nand1 is
 * never left floating at ground
 xm21 load_inverse clk312 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ parallel pull-up
@@ -42,6 +46,7 @@ xm25 load load_inverse vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ six pass gate
 xm26 load load_inverse gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ six pass gates
 xm27 select_inverse vdd_lv load_inverse gnd sg13_lv_nmos w=0.7u l=0.13u $ matches the inverter delay, so the select halves switch together
 xm28 select_inverse gnd load_inverse vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ matches the inverter delay, so the select halves switch together
+xc4 select_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
 
 * bit 3, no shift input because nothing shifted into it is ever read
 xm29 d3 clock_inverse bit3_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the phase flop
@@ -60,9 +65,9 @@ xm41 bit3_slave_keep bit3 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the pha
 xm42 bit3_slave_keep bit3 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm43 bit3_slave_keep clock_inverse bit3_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm44 bit3_slave_keep clock bit3_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc4 bit3_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc5 bit3_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc6 bit3_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc5 bit3_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc6 bit3_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc7 bit3_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 2
 xm45 d2 load next2 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -85,9 +90,9 @@ xm61 bit2_slave_keep bit2 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the pha
 xm62 bit2_slave_keep bit2 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm63 bit2_slave_keep clock_inverse bit2_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm64 bit2_slave_keep clock bit2_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc7 bit2_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc8 bit2_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc9 bit2_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc8 bit2_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc9 bit2_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc10 bit2_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 1
 xm65 d1 load next1 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -110,9 +115,9 @@ xm81 bit1_slave_keep bit1 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the pha
 xm82 bit1_slave_keep bit1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm83 bit1_slave_keep clock_inverse bit1_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm84 bit1_slave_keep clock bit1_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc10 bit1_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc11 bit1_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc12 bit1_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc11 bit1_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc12 bit1_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc13 bit1_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 0, out first
 xm85 d0 load next0 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -135,12 +140,10 @@ xm101 bit0_slave_keep q vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase
 xm102 bit0_slave_keep q gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm103 bit0_slave_keep clock_inverse bit0_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm104 bit0_slave_keep clock bit0_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc13 bit0_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc14 bit0_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xc15 bit0_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc14 bit0_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc15 bit0_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc16 bit0_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
-xc16 state1_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
-xc17 select_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
 * wire loads
 xcw1 load gnd cparasitic c=3f
 xcw2 load_inverse gnd cparasitic c=3f
