@@ -12,47 +12,43 @@ xm4 clock gnd clk1g25 vdd_lv sg13_lv_pmos w=0.7u l=0.13u $ on resistance times t
 * first flop, takes not state1
 xm5 state1_inverse clock_inverse first_master gnd sg13_lv_nmos w=0.4u l=0.13u $ input gate, narrow to slow the master edge
 xm6 state1_inverse clock first_master vdd_lv sg13_lv_pmos w=0.4u l=0.13u $ input gate, narrow to slow the master edge
-xm7 first_held first_master vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ slave gate and keeper, narrow to slow its edge
-xm8 first_held first_master gnd gnd sg13_lv_nmos w=0.25u l=0.13u $ slave gate and keeper, narrow to slow its edge
-xm9 first_master_keep first_held vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper, holds the node only
-xm10 first_master_keep first_held gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, holds the node only
+xm7 first_held first_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ drives the slave gate and keeper
+xm8 first_held first_master gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ drives the slave gate and keeper
+xm9 first_master_keep first_held vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
+xm10 first_master_keep first_held gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
 xm11 first_master_keep clock first_master gnd sg13_lv_nmos w=0.3u l=0.13u $ keeper gate
 xm12 first_master_keep clock_inverse first_master vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
-xm13 first_held clock first_slave gnd sg13_lv_nmos w=0.5u l=0.13u $ slave gate, on the clock to output path
-xm14 first_held clock_inverse first_slave vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ slave gate, on the clock to output path
+xm13 first_held clock first_slave gnd sg13_lv_nmos w=0.8u l=0.13u $ slave gate, on the clock to output path
+xm14 first_held clock_inverse first_slave vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ slave gate, on the clock to output path
 xm15 state0 first_slave vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ drives the output buffer and the second flop
 xm16 state0 first_slave gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ drives the output buffer and the second flop
-xm17 first_slave_keep state0 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper, holds the node only
-xm18 first_slave_keep state0 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, holds the node only
+xm17 first_slave_keep state0 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
+xm18 first_slave_keep state0 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
 xm19 first_slave_keep clock_inverse first_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ keeper gate
 xm20 first_slave_keep clock first_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
-xc1 first_held gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
-xc2 first_master_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
-xc3 first_slave_keep gnd cap_cmim w=1.5u l=1.5u $ about 3.4 fF against clock and miller kicks
+xc1 first_held gnd cap_cmim w=1.5u l=1.5u $ about 3.5 fF against clock and miller kicks
 
 * second flop, takes state0
 xm21 state0 clock_inverse second_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the first flop
 xm22 state0 clock second_master vdd_lv sg13_lv_pmos w=0.4u l=0.13u $ as the first flop
-xm23 second_held second_master vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ as the first flop
-xm24 second_held second_master gnd gnd sg13_lv_nmos w=0.25u l=0.13u $ as the first flop
-xm25 second_master_keep second_held vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
+xm23 second_held second_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the first flop
+xm24 second_held second_master gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ as the first flop
+xm25 second_master_keep second_held vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the first flop
 xm26 second_master_keep second_held gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the first flop
 xm27 second_master_keep clock second_master gnd sg13_lv_nmos w=0.3u l=0.13u $ as the first flop
 xm28 second_master_keep clock_inverse second_master vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
-xm29 second_held clock second_slave gnd sg13_lv_nmos w=0.5u l=0.13u $ as the first flop
-xm30 second_held clock_inverse second_slave vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ as the first flop
+xm29 second_held clock second_slave gnd sg13_lv_nmos w=0.8u l=0.13u $ as the first flop
+xm30 second_held clock_inverse second_slave vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ as the first flop
 xm31 state1 second_slave vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one inverter and its keeper
 xm32 state1 second_slave gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one inverter and its keeper
-xm33 second_slave_keep state1 vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
+xm33 second_slave_keep state1 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the first flop
 xm34 second_slave_keep state1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the first flop
 xm35 second_slave_keep clock_inverse second_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the first flop
 xm36 second_slave_keep clock second_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
-xc4 second_held gnd cap_cmim w=1.5u l=1.5u $ as the first flop
-xc5 second_master_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
-xc6 second_slave_keep gnd cap_cmim w=1.5u l=1.5u $ as the first flop
+xc2 second_held gnd cap_cmim w=1.5u l=1.5u $ as the first flop
 xm37 state1_inverse state1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one input gate
 xm38 state1_inverse state1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one input gate
-xc7 state1_inverse gnd cap_cmim w=1.5u l=1.5u $ as the flop nodes
+xc3 state1_inverse gnd cap_cmim w=2u l=2u $ against miller kicks
 
 * output buffer
 xm39 drive state0 vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ fan-out of four into the last stage
