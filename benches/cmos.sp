@@ -163,8 +163,8 @@ xpin8_3 d8_3 word8_3 vdd_bench 0 sg13g2_buf_2
 .control
 set noaskquit
 set lanes = ( 0 1 2 3 4 5 6 7 8 )
-set ser4_nodes = ( bit0a bit0b bit0c bit0d bit0e bit0f bit1 bit1a bit1b bit1c bit1d bit1e bit1f bit2 bit2a bit2b bit2c bit2d bit2e bit2f bit3 bit3a bit3b bit3c bit3d bit3e bit3f load load_inverse nand1 next0 next1 next2 phase phase1 phase2 phase3 phase4 phase5 phase_inverse )
-set cdiv4_nodes = ( drive first1 first2 foot0 foot1 inverse1 lead0 lead1 mid0 mid1 state0 state1 tail0 tail1 )
+set ser4_nodes = ( clock_inverse clock phase_master phase_held phase_master_keep phase_slave phase phase_slave_keep late_master late_held late_master_keep late_slave late late_slave_keep late_inverse window load_inverse load select_inverse bit3_master bit3_held bit3_master_keep bit3_slave bit3 bit3_slave_keep next2 bit2_master bit2_held bit2_master_keep bit2_slave bit2 bit2_slave_keep next1 bit1_master bit1_held bit1_master_keep bit1_slave bit1 bit1_slave_keep next0 bit0_master bit0_held bit0_master_keep bit0_slave bit0_slave_keep )
+set cdiv4_nodes = ( clock_inverse clock state1_inverse first_master first_held first_master_keep first_slave state0 first_slave_keep second_master second_held second_master_keep second_slave state1 second_slave_keep drive )
 set cml2cmos_nodes = ( gate_p gate_n first_p first_n second_p second_n drive drive_dummy )
 set select_nodes = ( q_base_p q_base_n qm_base_p qm_base_n level emitter0 emitter1 emitter2 emitter3 )
 set select_lv_nodes = ( tail0 tail1 tail2 tail3 gate0 gate1 gate2 gate3 phase0_inverse phase1_inverse enable0 enable1 enable2 enable3 disable0 disable1 disable2 disable3 stack0 stack1 stack2 stack3 )
