@@ -14,12 +14,12 @@ CODES = 4
 MARGIN = 200e-12
 PROBE_CODE = 0
 
-# q carries the words from the first load on, and cdiv4 runs only on a settled clk1g25, so edges
-# count from one clk1g25 period after the first clk312 fall, or from PROBE_FROM if that is later.
-# The stop leaves two periods of edges when clk312 first falls at 7.5 ns (ss_cold).
+# q carries the words from the first load on, so edges count from one clk1g25 period after the
+# first clk312 fall, or from PROBE_FROM if that is later. The stop leaves two and a half periods
+# of edges when clk312 first falls at 6.5 ns (ss_cold).
 POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 10.2e-9
+PROBE_STOP = 9.4e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
 
@@ -137,20 +137,21 @@ def probe_deck(corner, code, title):
     lines += ["xw_clk1g25 clk1g25 0 cparasitic c=60f", "xw_clk312 clk312 0 cparasitic c=40f",
               "xw_vgn vgn 0 cparasitic c=200f"]
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, "method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5", "5p", PROBE_STOP, "5p")
+    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "5p", PROBE_STOP, "5p")
     return "\n".join(lines) + "\n", wave
 
 
 def probe_edges(t, v, vdd_lv):
     """Data edges and the launching edge of every code, as offsets after the stage-1 sampling rises."""
-    rises = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
-    rises = rises[rises > POWERED]
     falls = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=-1)
-    falls = falls[falls > rises[0]] if rises.size else falls[:0]
+    falls = falls[falls > POWERED]
     if falls.size == 0:
-        raise ValueError(f"clk312 did not rise and fall by {t[-1] * 1e9:.1f} ns, so no word was loaded")
+        raise ValueError(f"clk312 did not fall by {t[-1] * 1e9:.1f} ns, so no word was loaded")
     start = max(PROBE_FROM, falls[0] + PERIOD)
     keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"the word loaded on the first clk312 fall leaves ser4 at {start * 1e9:.2f} ns, "
+                         "after the probe stops")
     t = t[keep]
     clock = v["v(ck1g25_p)"][keep] - v["v(ck1g25_n)"][keep]
     quadrature = v["v(quadrature_p)"][keep] - v["v(quadrature_n)"][keep]

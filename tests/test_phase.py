@@ -169,6 +169,8 @@ def test_probe_edges_start_at_the_first_clk312_rise():
 @pytest.mark.parametrize("clk312", [
     lambda t: np.where(t > 0.5e-9, 1.2, 0.0),
     lambda t: np.where(t > 4e-9, 1.2, 0.0),
+    lambda t: np.where((t > 0.5e-9) & (t < 0.9e-9), 1.2, 0.0),
+    lambda t: np.where((t > 4e-9) & (t < 11.9e-9), 1.2, 0.0),
     lambda t: np.zeros_like(t),
 ])
 def test_probe_edges_dead_clk312_fails(clk312):
