@@ -65,7 +65,7 @@ vphase1 phase1 0 {phase1 * vdd_lv}
 
 * front end
 xphase ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n phase0 phase1 launch_p launch_n
-+ vgn vdd_select lv_select 0 phase_sel
++ vgn vcas vdd_select lv_select 0 phase_sel
 xcmos launch_p launch_n clk1g25 vdd lv_clock 0 cml2cmos
 xcdiv clk1g25 clk312 lv_divider 0 cdiv4
 xser0 d0_0 d0_1 d0_2 d0_3 clk1g25 clk312 q0 lv_serial 0 ser4
@@ -456,10 +456,12 @@ foreach lane $lanes
   let tail_min_v = smaller(tail_min_v, dip(v(xc2e{$lane}.tail)))
 end
 
-* phase select pairs, all four whichever code is set
+* phase select pairs and cascodes, all four whichever code is set
 foreach code 0 1 2 3
   let vce_max_v = larger(vce_max_v, peak(v(launch_p) - v(xphase.emitter$code)))
   let vce_max_v = larger(vce_max_v, peak(v(launch_n) - v(xphase.emitter$code)))
+  let vce_max_v = larger(vce_max_v, peak(v(xphase.emitter$code) - v(xphase.tail$code)))
+  let vbc_max_v = larger(vbc_max_v, peak(v(vcas) - v(xphase.emitter$code)))
 end
 foreach base q_base_p q_base_n qm_base_p qm_base_n
   let vbc_max_v = larger(vbc_max_v, peak(v(xphase.{$base}) - v(launch_p)))

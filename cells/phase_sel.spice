@@ -1,4 +1,4 @@
-.subckt phase_sel q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vdd vdd_lv gnd
+.subckt phase_sel q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vcas vdd vdd_lv gnd
 
 * code 0 passes qm, 1 passes q, 2 and 3 the same phases inverted, so every code step moves the
 * output a quarter period later. Every divider output sees one coupling cap into two bases
@@ -15,9 +15,9 @@ xr3 qm_base_p level gnd rhigh w=0.5u l=7u $ matches xr1
 xr4 qm_base_n level gnd rhigh w=0.5u l=7u $ matches xr1
 
 * base level
-* the bases rest 0.25 V under vdd, level with a low collector, so the emitters and tails sit low
-xr5 vdd level gnd rppd w=1u l=9.6u $ 2.5 kohm, a tenth of the divider
-xr6 level gnd gnd rppd w=1u l=86u $ 22.5 kohm, about 100 uA
+* the bases rest 0.15 V under vdd, so a base at its peak stays under 0.3 V above a low collector
+xr5 vdd level gnd rppd w=1u l=5.5u $ 1.5 kohm, a sixteenth of the divider
+xr6 level gnd gnd rppd w=1u l=86u $ 22 kohm, about 100 uA
 xc5 level gnd cap_cmim w=10u l=10u $ holds the level against the base currents
 
 * pairs, each with its own tail
@@ -30,13 +30,14 @@ xq6 ck_n qm_base_n emitter2 gnd npn13G2 Nx=1 $ code 2
 xq7 ck_p q_base_p emitter3 gnd npn13G2 Nx=1 $ code 3, crossed collectors invert
 xq8 ck_n q_base_n emitter3 gnd npn13G2 Nx=1 $ code 3
 
-* tails
-* each tail sits under a resistor rather than a vcas cascode, so the clock path starts with vgn
-* and does not wait for vcas to settle. i r of rppd holds, so the drop is the same at every corner.
-xr9 emitter0 tail0 gnd rppd w=2u l=10u $ 1.3 kohm, 0.65 V keeps the tail under 1.2 V at 2.625 V and 105 C
-xr10 emitter1 tail1 gnd rppd w=2u l=10u $ as xr9
-xr11 emitter2 tail2 gnd rppd w=2u l=10u $ as xr9
-xr12 emitter3 tail3 gnd rppd w=2u l=10u $ as xr9
+* cascodes and tails
+* the emitters sit one vbe under vdd, over the lv limit at ff, so each tail is under a cascode.
+* A drop resistor would not do, because an idle pair carries no current and its tail drain would
+* follow the emitter to 1.75 V. The cascode holds every tail drain under vcas whatever the code.
+xq9 emitter0 vcas tail0 gnd npn13G2 Nx=1 $ as the pair
+xq10 emitter1 vcas tail1 gnd npn13G2 Nx=1 $ as the pair
+xq11 emitter2 vcas tail2 gnd npn13G2 Nx=1 $ as the pair
+xq12 emitter3 vcas tail3 gnd npn13G2 Nx=1 $ as the pair
 xm1 tail0 gate0 gnd gnd sg13_lv_nmos w=5u l=0.5u m=2 $ two units, 0.5 mA
 xm2 tail1 gate1 gnd gnd sg13_lv_nmos w=5u l=0.5u m=2 $ two units, 0.5 mA
 xm3 tail2 gate2 gnd gnd sg13_lv_nmos w=5u l=0.5u m=2 $ two units, 0.5 mA

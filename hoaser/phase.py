@@ -117,7 +117,7 @@ def probe_deck(corner, code, title):
                             q_n="ck1g25_n", qm_p="quadrature_p", qm_n="quadrature_n", vgn="vgn", vdd="vdd", gnd="0"),
               deck.instance(cells, "xphase", "phase_sel", q_p="ck1g25_p", q_n="ck1g25_n", qm_p="quadrature_p",
                             qm_n="quadrature_n", phase0="phase0", phase1="phase1", ck_p="launch_p", ck_n="launch_n",
-                            vgn="vgn", **power),
+                            **bias),
               deck.instance(cells, "xcmos", "cml2cmos", ck1g25_p="launch_p", ck1g25_n="launch_n",
                             clk1g25="clk1g25", **power),
               deck.instance(cells, "xcdiv", "cdiv4", clk1g25="clk1g25", clk312="clk312", vdd_lv="vdd_lv", gnd="0")]

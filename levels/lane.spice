@@ -22,7 +22,7 @@ xdiv2g5 ck2g5_p ck2g5_n ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n vgn 
 * the cmos path starts on one of the four phases of the second divider, chosen at each corner
 * so that the stage-1 sampling rise falls in the middle of the c2e data eye
 xphase ck1g25_p ck1g25_n quadrature1g25_p quadrature1g25_n phase0 phase1 launch_p launch_n
-+ vgn vdd vdd_lv gnd phase_sel
++ vgn vcas vdd vdd_lv gnd phase_sel
 xcmos launch_p launch_n clk1g25 vdd vdd_lv gnd cml2cmos
 xcdiv clk1g25 clk312 vdd_lv gnd cdiv4
 
