@@ -26,7 +26,6 @@ xm17 first_slave_keep state0 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ keeper
 xm18 first_slave_keep state0 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
 xm19 first_slave_keep clock_inverse first_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ keeper gate
 xm20 first_slave_keep clock first_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
-xc1 first_held gnd cap_cmim w=1.5u l=1.5u $ about 3.5 fF against clock and miller kicks
 
 * second flop, takes state0
 xm21 state0 clock_inverse second_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the first flop
@@ -45,10 +44,9 @@ xm33 second_slave_keep state1 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as th
 xm34 second_slave_keep state1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the first flop
 xm35 second_slave_keep clock_inverse second_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the first flop
 xm36 second_slave_keep clock second_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the first flop
-xc2 second_held gnd cap_cmim w=1.5u l=1.5u $ as the first flop
 xm37 state1_inverse state1 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ one input gate
 xm38 state1_inverse state1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ one input gate
-xc3 state1_inverse gnd cap_cmim w=2u l=2u $ against miller kicks
+xc1 state1_inverse gnd cap_cmim w=2u l=2u $ against miller kicks
 
 * output buffer
 xm39 drive state0 vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ fan-out of four into the last stage

@@ -2,16 +2,16 @@
 
 * static flops with clocked keepers, so no node floats while the clocks move. the mim
 * capacitors take the charge of the clock gates and the miller charge of fast edges, which
-* would otherwise lift the lightly loaded nodes past the rails. the keepers carry no capacitor,
+* would otherwise lift lightly loaded nodes past the rails. the keepers carry no capacitor,
 * because a slow keeper restores the old bit when the short clk1g25 high phase ends at ss_cold.
 
 * local clock
 * clock goes through a pass gate with the inverter delay, so both halves of every flop gate
 * switch together
-xm1 clock_inverse clk1g25 vdd_lv vdd_lv sg13_lv_pmos w=1.5u l=0.13u $ twenty flop gates, slow edges keep the kicks small
-xm2 clock_inverse clk1g25 gnd gnd sg13_lv_nmos w=0.75u l=0.13u $ twenty flop gates, slow edges keep the kicks small
-xm3 clock vdd_lv clk1g25 gnd sg13_lv_nmos w=0.75u l=0.13u $ on resistance times the flop gates near the inverter delay
-xm4 clock gnd clk1g25 vdd_lv sg13_lv_pmos w=1.5u l=0.13u $ on resistance times the flop gates near the inverter delay
+xm1 clock_inverse clk1g25 vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ twenty-four flop gates
+xm2 clock_inverse clk1g25 gnd gnd sg13_lv_nmos w=1u l=0.13u $ twenty-four flop gates
+xm3 clock vdd_lv clk1g25 gnd sg13_lv_nmos w=1u l=0.13u $ on resistance times the flop gates near the inverter delay
+xm4 clock gnd clk1g25 vdd_lv sg13_lv_pmos w=2u l=0.13u $ on resistance times the flop gates near the inverter delay
 
 * load select
 * phase is clk312 one clk1g25 cycle late and late is phase one cycle later, so the window
@@ -27,13 +27,14 @@ xm11 phase_master_keep clock phase_master gnd sg13_lv_nmos w=0.3u l=0.13u $ keep
 xm12 phase_master_keep clock_inverse phase_master vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
 xm13 phase_held clock phase_slave gnd sg13_lv_nmos w=0.8u l=0.13u $ slave gate, on the clock to output path
 xm14 phase_held clock_inverse phase_slave vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ slave gate, on the clock to output path
-xm15 phase phase_slave vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u $ late flop, window gate and keeper
-xm16 phase phase_slave gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ late flop, window gate and keeper
+xm15 phase phase_slave vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ late flop, window gate and keeper
+xm16 phase phase_slave gnd gnd sg13_lv_nmos w=1u l=0.13u $ late flop, window gate and keeper
 xm17 phase_slave_keep phase vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
 xm18 phase_slave_keep phase gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum so that a new bit overrides it
 xm19 phase_slave_keep clock_inverse phase_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ keeper gate
 xm20 phase_slave_keep clock phase_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
-xc1 phase_held gnd cap_cmim w=1.5u l=1.5u $ about 3.5 fF against clock and miller kicks
+xc1 phase_held gnd cap_cmim w=1.5u l=1.5u $ about 3.5 fF against the miller kick of the clk312 edge
+
 xm21 phase clock_inverse late_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the phase flop
 xm22 phase clock late_master vdd_lv sg13_lv_pmos w=0.4u l=0.13u $ as the phase flop
 xm23 late_held late_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the phase flop
@@ -44,22 +45,22 @@ xm27 late_master_keep clock late_master gnd sg13_lv_nmos w=0.3u l=0.13u $ as the
 xm28 late_master_keep clock_inverse late_master vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
 xm29 late_held clock late_slave gnd sg13_lv_nmos w=0.8u l=0.13u $ as the phase flop
 xm30 late_held clock_inverse late_slave vdd_lv sg13_lv_pmos w=0.8u l=0.13u $ as the phase flop
-xm31 late late_slave vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u $ one inverter and its keeper
-xm32 late late_slave gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ one inverter and its keeper
+xm31 late late_slave vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ one inverter and its keeper
+xm32 late late_slave gnd gnd sg13_lv_nmos w=1u l=0.13u $ one inverter and its keeper
 xm33 late_slave_keep late vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the phase flop
 xm34 late_slave_keep late gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm35 late_slave_keep clock_inverse late_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm36 late_slave_keep clock late_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
 xc2 late_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
-xm37 late_inverse late vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u $ one select gate
-xm38 late_inverse late gnd gnd sg13_lv_nmos w=0.3u l=0.13u $ one select gate
+xm37 late_inverse late vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ one select gate
+xm38 late_inverse late gnd gnd sg13_lv_nmos w=1u l=0.13u $ one select gate
 xc3 late_inverse gnd cap_cmim w=2u l=2u $ against miller kicks
-xm39 phase late_inverse window gnd sg13_lv_nmos w=0.5u l=0.13u $ passes phase while late is low
-xm40 phase late window vdd_lv sg13_lv_pmos w=0.5u l=0.13u $ passes phase while late is low
-xm41 window late gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ holds the window low while late is high
+xm39 phase late_inverse window gnd sg13_lv_nmos w=1u l=0.13u $ passes phase while late is low
+xm40 phase late window vdd_lv sg13_lv_pmos w=1u l=0.13u $ passes phase while late is low
+xm41 window late gnd gnd sg13_lv_nmos w=1u l=0.13u $ holds the window low while late is high
 xc4 window gnd cap_cmim w=2u l=2u $ against miller kicks
-xm42 load_inverse window vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ load inverter and select gate
-xm43 load_inverse window gnd gnd sg13_lv_nmos w=0.5u l=0.13u $ load inverter and select gate
+xm42 load_inverse window vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ load inverter and select gate
+xm43 load_inverse window gnd gnd sg13_lv_nmos w=1u l=0.13u $ load inverter and select gate
 xm44 load load_inverse vdd_lv vdd_lv sg13_lv_pmos w=1.4u l=0.13u $ six pass gates
 xm45 load load_inverse gnd gnd sg13_lv_nmos w=0.7u l=0.13u $ six pass gates
 xm46 select_inverse vdd_lv load_inverse gnd sg13_lv_nmos w=0.7u l=0.13u $ matches the inverter delay, so the select halves switch together
@@ -83,7 +84,6 @@ xm60 bit3_slave_keep bit3 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the ph
 xm61 bit3_slave_keep bit3 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm62 bit3_slave_keep clock_inverse bit3_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm63 bit3_slave_keep clock bit3_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc6 bit3_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 2
 xm64 d2 load next2 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -106,7 +106,6 @@ xm80 bit2_slave_keep bit2 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the ph
 xm81 bit2_slave_keep bit2 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm82 bit2_slave_keep clock_inverse bit2_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm83 bit2_slave_keep clock bit2_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc7 bit2_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 1
 xm84 d1 load next1 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -129,7 +128,6 @@ xm100 bit1_slave_keep bit1 vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the p
 xm101 bit1_slave_keep bit1 gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm102 bit1_slave_keep clock_inverse bit1_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm103 bit1_slave_keep clock bit1_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc8 bit1_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * bit 0, out first
 xm104 d0 load next0 gnd sg13_lv_nmos w=0.4u l=0.13u $ pass gate into one flop input
@@ -152,13 +150,12 @@ xm120 bit0_slave_keep q vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the phas
 xm121 bit0_slave_keep q gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm122 bit0_slave_keep clock_inverse bit0_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm123 bit0_slave_keep clock bit0_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc9 bit0_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
 
 * input capacitors
-xc10 d0 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
-xc11 d1 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
-xc12 d2 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
-xc13 d3 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
+xc6 d0 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
+xc7 d1 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
+xc8 d2 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
+xc9 d3 gnd cap_cmim w=2u l=2u $ soaks the miller dip of the driving buffer
 
 * wire loads
 xcw1 load gnd cparasitic c=3f
