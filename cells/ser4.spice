@@ -35,6 +35,7 @@ xm19 phase_slave_keep clock_inverse phase_slave gnd sg13_lv_nmos w=0.3u l=0.13u 
 xm20 phase_slave_keep clock phase_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ keeper gate
 xc1 phase_held gnd cap_cmim w=1.5u l=1.5u $ about 3.5 fF against the miller kick of the clk312 edge
 
+* late flop and window
 xm21 phase clock_inverse late_master gnd sg13_lv_nmos w=0.4u l=0.13u $ as the phase flop
 xm22 phase clock late_master vdd_lv sg13_lv_pmos w=0.4u l=0.13u $ as the phase flop
 xm23 late_held late_master vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u $ as the phase flop
