@@ -15,11 +15,11 @@ MARGIN = 200e-12
 PROBE_CODE = 0
 
 # q carries the words from the first load on, so edges count from one clk1g25 period after the
-# first clk312 fall, or from PROBE_FROM if that is later. The stop leaves two and a half periods
-# of edges when clk312 first falls at 6.5 ns (ss_cold).
+# first clk312 fall, or from PROBE_FROM if that is later. The stop leaves three periods of edges
+# when clk312 first falls at 6.9 ns (ss_cold).
 POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 9.4e-9
+PROBE_STOP = 10.4e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
 
