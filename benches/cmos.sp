@@ -4,7 +4,7 @@ cmos front end from the 5 GHz clock through both dividers and the phase select t
 .include levels/stage1.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tstop=18n
+.param tstop=19.6n
 * compare only words loaded after this time
 .param tcompare=6n
 * a clk312 edge before tsupply can be the supply ramp itself, and device voltages are judged

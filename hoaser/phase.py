@@ -14,12 +14,13 @@ CODES = 4
 MARGIN = 200e-12
 PROBE_CODE = 0
 
-# q carries the words from the first load on, so edges count from one clk1g25 period after the
-# first clk312 fall, or from PROBE_FROM if that is later. The stop leaves three periods of edges
-# when clk312 first falls at 6.9 ns (ss_cold).
+# q carries the words from the first load on. ser4 opens its load window only after it has seen
+# clk312 rise on a running clk1g25, so edges count from one clk1g25 period after the first
+# clk312 fall that follows a rise after power-up, or from PROBE_FROM if that is later. The stop
+# leaves three periods of edges when that fall comes at 10.1 ns (ss_cold).
 POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 10.4e-9
+PROBE_STOP = 13.4e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
 
@@ -145,8 +146,11 @@ def probe_edges(t, v, vdd_lv):
     """Data edges and the launching edge of every code, as offsets after the stage-1 sampling rises."""
     falls = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=-1)
     falls = falls[falls > POWERED]
+    rises = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
+    rises = rises[rises > falls[0]] if falls.size else rises[:0]
+    falls = falls[falls > rises[0]] if rises.size else falls[:0]
     if falls.size == 0:
-        raise ValueError(f"clk312 did not fall by {t[-1] * 1e9:.1f} ns, so no word was loaded")
+        raise ValueError(f"clk312 did not fall, rise and fall again by {t[-1] * 1e9:.1f} ns, so no word was loaded")
     start = max(PROBE_FROM, falls[0] + PERIOD)
     keep = t >= start
     if np.count_nonzero(keep) < 2:

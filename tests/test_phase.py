@@ -109,7 +109,7 @@ def test_choose_bad_input(edges, shifts):
 
 # the probe's waveforms
 
-def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=12e-9):
+def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=14e-9):
     """Divider outputs and c2e lanes as a probe writes them, with known crossings."""
     t = np.arange(0, stop, 1 * PS)
     clock = np.sin(2 * np.pi * (t - first_rise) / PERIOD)
@@ -130,8 +130,8 @@ def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=12e-9):
 def test_probe_edges_known_answer():
     t, v = probe_waves()
     edges, shifts, start = phase.probe_edges(t, v, 1.2)
-    # words load on the clk312 fall at 5.0 ns and leave ser4 one clk1g25 period later
-    assert start / PS == pytest.approx(5800, abs=1)
+    # words load on the clk312 fall at 8.2 ns, the first after a whole clk312 cycle
+    assert start / PS == pytest.approx(9000, abs=1)
     # data launched 620 ps after the quadrature rise lands 420 ps after the sampling rise
     assert edges.min() / PS == pytest.approx(420, abs=1.5)
     assert edges.max() / PS == pytest.approx(428, abs=1.5)
@@ -160,9 +160,9 @@ def test_probe_edges_dead_divider_fails():
 def test_probe_edges_start_at_the_first_clk312_rise():
     t, v = probe_waves()
     early, _, _ = phase.probe_edges(t, v, 1.2)
-    v["v(clk312)"] = np.where((t > 3.9e-9) & (t < 6.0e-9), 1.2, 0.0)
+    v["v(clk312)"] = np.where((t < 4.0e-9) | ((t > 5.6e-9) & (t < 9.0e-9)), 1.2, 0.0)
     late, _, start = phase.probe_edges(t, v, 1.2)
-    assert start / PS == pytest.approx(6800, abs=1)
+    assert start / PS == pytest.approx(9800, abs=1)
     assert late.size == early.size - 9
 
 
