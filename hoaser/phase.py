@@ -189,7 +189,7 @@ def phase_code(corner, log):
     log(f"phase_probe_cpu_s = {cpu_seconds() - before:.4g}")
     log(f"phase_probe_from_ns = {start * 1e9:.4g}")
     log(f"phase_probe_edges = {edges.size}")
-    log(f"phase_probe_edge_spread_ps = {np.ptp(edges) * 1e12:.4g}")
+    log(f"phase_probe_edge_spread_ps = {(PERIOD - sum(table[code])) * 1e12:.4g}")
     for each, (setup, hold) in enumerate(table):
         log(f"phase_shift{each}_ps = {shifts[each] * 1e12:.4g}")
         log(f"phase_setup{each}_ps = {setup * 1e12:.4g}")
