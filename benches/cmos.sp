@@ -4,7 +4,7 @@ cmos front end from the 5 GHz clock through both dividers and the phase select t
 .include levels/stage1.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tstop=19.6n
+.param tstop=20.4n
 * compare only words loaded after this time
 .param tcompare=6n
 * a clk312 edge before tsupply can be the supply ramp itself, and device voltages are judged
@@ -262,9 +262,15 @@ let pick = divided_up * (divided_when gt first_rise)
 let clk312_period_ns = (vecmin(divided_when * pick + never * (1 - pick)) - first_rise) * 1e9
 
 * loads: the clk1g25 rise that makes clk312 fall, for every fall after tcompare
+* ser4 opens its load window only once it has seen clk312 rise on a running clk1g25, so the
+* falls counted also follow a whole clk312 cycle after the supply ramp
+let pick = divided_down * (divided_when gt tsupply)
+let first_fall = vecmin(divided_when * pick + never * (1 - pick))
+let pick = divided_up * (divided_when gt first_fall)
+let first_cycle = vecmin(divided_when * pick + never * (1 - pick))
 let loads = vector(16) * 0
 let words = 0
-let last = tcompare
+let last = larger(tcompare, first_cycle)
 while words < 16
   let pick = divided_down * (divided_when gt last)
   let fall = vecmin(divided_when * pick + never * (1 - pick))
