@@ -52,7 +52,7 @@ xm33 late_slave_keep late vdd_lv vdd_lv sg13_lv_pmos w=0.15u l=0.13u $ as the ph
 xm34 late_slave_keep late gnd gnd sg13_lv_nmos w=0.15u l=0.13u $ as the phase flop
 xm35 late_slave_keep clock_inverse late_slave gnd sg13_lv_nmos w=0.3u l=0.13u $ as the phase flop
 xm36 late_slave_keep clock late_slave vdd_lv sg13_lv_pmos w=0.3u l=0.13u $ as the phase flop
-xc2 late_held gnd cap_cmim w=1.5u l=1.5u $ as the phase flop
+xc2 late_held vdd_lv cap_cmim w=1.5u l=1.5u $ to vdd_lv, so late powers up low and the first window after the clocks start opens
 xm37 late_inverse late vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u $ one select gate
 xm38 late_inverse late gnd gnd sg13_lv_nmos w=1u l=0.13u $ one select gate
 xc3 late_inverse gnd cap_cmim w=2u l=2u $ against miller kicks
