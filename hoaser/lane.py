@@ -4,10 +4,10 @@ import sys
 
 import numpy as np
 
-from hoaser import deck, measure, netlist, prbs, spice
+from hoaser import deck, measure, netlist, phase, prbs, spice
 from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 
-# clk312 must toggle by this time, or the run fails
+# the words are allowed this long to start; the row startup bounds clk312's first rise
 STARTUP_LIMIT = 8e-9
 # a clk312 edge before this time can be the supply ramp itself
 POWERED = 1e-9
@@ -87,12 +87,11 @@ def lane_deck(corner, channel, codes, loads, title):
 
 
 def clock_rises(t, clk, vdd_lv):
-    """clk312 rises once the supplies are up, and must have risen and fallen by the start-up limit."""
+    """clk312 rises once the supplies are up and then runs at its period; the row startup bounds the first rise."""
     rises = measure.crossings(t, clk, level=vdd_lv / 2, direction=+1)
     rises = rises[rises > POWERED]
-    falls = measure.crossings(t, clk, level=vdd_lv / 2, direction=-1)
-    if len(rises) < 2 or rises[0] > STARTUP_LIMIT or not np.any((falls > rises[0]) & (falls <= STARTUP_LIMIT)):
-        raise SystemExit(f"lane: clk312 did not toggle by {STARTUP_LIMIT * 1e9:.1f} ns (start-up check)")
+    if len(rises) < 2:
+        raise SystemExit(f"lane: clk312 rose {len(rises)} times, so it never ran")
     periods = np.diff(rises)
     if np.any(np.abs(periods - WORD) > 0.02 * WORD):
         raise SystemExit(f"lane: clk312 periods from {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns")
@@ -337,6 +336,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoaser.lane")
     parser.add_argument("--cells", help="cell netlist in place of $SIGNOFF_NETLIST")
     parser.add_argument("--duty", type=int, help="duty code in place of the detector search")
+    parser.add_argument("--phase", type=int, help="stage-1 phase code in place of the probe")
     args = parser.parse_args(argv)
     corner = Corner.from_environment(args.cells)
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -353,6 +353,10 @@ def main(argv=None):
     codes.duty = duty_code(corner, channel, codes.tap, log) if args.duty is None else args.duty
     log(f"duty_cpu_s = {cpu_seconds() - before:.4g}")
     log(f"duty_code = {codes.duty}")
+    before = cpu_seconds()
+    codes.phase = phase.phase_code(corner, log) if args.phase is None else args.phase
+    log(f"phase_cpu_s = {cpu_seconds() - before:.4g}")
+    log(f"phase_code = {codes.phase}")
 
     bits, rises, t, v = run_lane(corner, codes, channel, log)
     figures = measure_lane(corner, bits, rises, t, v)

@@ -238,11 +238,9 @@ def test_clock_that_rises_and_falls_in_time_passes():
     assert rises[1] == pytest.approx(5.69e-9 + lane.WORD, abs=10e-12)
 
 
-@pytest.mark.parametrize("first_rise", [7.0e-9, 9.0e-9])
-def test_clock_that_has_not_fallen_by_the_limit_fails(first_rise):
-    t, clk = clock(first_rise)
-    with pytest.raises(SystemExit):
-        lane.clock_rises(t, clk, 1.2)
+def test_late_clock_is_measured_not_refused():
+    t, clk = clock(9.0e-9)
+    assert lane.clock_rises(t, clk, 1.2)[0] == pytest.approx(9.0e-9, abs=10e-12)
 
 
 def test_dead_or_wrong_clock_fails():
