@@ -38,9 +38,10 @@ STAGE1_EDGE = +1
 
 # the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP,
 # longer because the detector swings through twice the reading after the step;
-# the check at the found code runs alone for PROBE_SWITCH
-PROBE_SWITCH = 17e-9
-PROBE_STOP = 33e-9
+# the check at the found code runs alone for PROBE_SWITCH. Both times lie between strobe edges:
+# a run that ended on one stopped with "timestep too small" at ss_hot.
+PROBE_SWITCH = 17.4e-9
+PROBE_STOP = 33.4e-9
 SETTLE_SPAN = 2e-9
 DUTY_PROBES = (-16, 15)
 DUTY_RANGE = (-32, 31)

@@ -250,3 +250,11 @@ def test_dead_or_wrong_clock_fails():
     t, clk = clock(3e-9, period=1.5 * lane.WORD)
     with pytest.raises(SystemExit):
         lane.clock_rises(t, clk, 1.2)
+
+
+def test_probe_times_fall_between_strobe_edges():
+    # strobe source edges: rise from 1 ns every period, fall half a period later, 50 ps each
+    period = lane.PROBE_STROBE_PERIOD
+    edges = [1e-9 + k * period + offset for k in range(40) for offset in (0, 50e-12, period / 2, period / 2 + 50e-12)]
+    for when in (lane.PROBE_SWITCH, lane.PROBE_STOP):
+        assert min(abs(when - edge) for edge in edges) > 100e-12
