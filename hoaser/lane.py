@@ -134,7 +134,11 @@ def duty_deck(corner, channel, codes, title, steps, stop):
     taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
     trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(6)}
     thresholds = {f"thr{bit}": "0" for bit in range(7)}
-    lines += ["va_p a_p 0 {vdd}", "va_n a_n 0 {vdd-0.3}", "vb_p b_p 0 {vdd-0.3}", "vb_n b_n 0 {vdd}",
+    # the held data and the strobe enable ramp with the supplies; held data at its level from t = 0
+    # stopped ff_cold at 0.1 ps
+    held = {"a_p": "{vdd}", "a_n": "{vdd-0.3}", "b_p": "{vdd-0.3}", "b_n": "{vdd}"}
+    lines += [f"v{net} {net} 0 pwl(0 0 {deck.RAMP} {level})" for net, level in held.items()]
+    lines += [
               place("xbias", "bias", bias_ok="bias_ok"),
               place("xfinal", "tx_final", ck5in_p="ck5in_p", ck5in_n="ck5in_n", a_p="a_p", a_n="a_n",
                     b_p="b_p", b_n="b_n", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
@@ -143,8 +147,9 @@ def duty_deck(corner, channel, codes, title, steps, stop):
               place("xdriver", "cml_driver", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
                     dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
               place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n"),
-              f"vs_p s_src_p 0 pulse({{vdd-0.28}} {{vdd}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
-              f"vs_n s_src_n 0 pulse({{vdd}} {{vdd-0.28}} 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
+              f"vs_high s_high 0 pwl(0 0 {deck.RAMP} {{vdd}})",
+              f"vs_p s_src_p s_high pulse(-0.28 0 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
+              f"vs_n s_src_n s_high pulse(0 -0.28 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
               "rs_p s_src_p s_p 50", "rs_n s_src_n s_n 50",
               place("xstrobe0", "strobe", s_p="s_p", s_n="s_n", ck2g5_p="ck2g5_p", ck2g5_n="ck2g5_n",
                     ck5_p="ck5_p", ck5_n="ck5_n", strobe_p="strobe0_p", strobe_n="strobe0_n"),

@@ -74,6 +74,7 @@ def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
     text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe",
                              [(0.0, 3), (lane.PROBE_SWITCH, -3)], lane.PROBE_STOP)
     assert stop_time(text) > 15e-9
+    assert "va_p a_p 0 pwl(0 0 0.5n {vdd})" in text and "vb_p b_p 0 pwl(0 0 0.5n {vdd-0.3})" in text
     # 3 is 000011 and -3 is 111101 in two's complement
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vduty")}
     assert len(sources) == 6
