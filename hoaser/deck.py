@@ -212,12 +212,16 @@ def word_source(corner, folder, loads, done_after, done_delay=1e-12):
     digital = ["wdone"] + [f"w{name}" for name in reversed(word_names())]
     analog = ["done"] + [f"b{name}" for name in reversed(word_names())]
     edge = f"{WORD_EDGE:.3g}"
-    lines = ["aclock [clk312] [clk312_digital] clock_bridge",
+    # the host holds its words in reset until bias_ok, as the sequencer does, so a clk312 edge
+    # from the power-up of cdiv4 launches nothing
+    lines = ["aclock [clk312 bias_ok] [clk312_digital bias_ok_digital] clock_bridge",
              f".model clock_bridge adc_bridge in_low={corner.vdd_lv / 2:.4g} in_high={corner.vdd_lv / 2:.4g}"
              " rise_delay=1p fall_delay=1p",
+             "areset bias_ok_digital rom_reset reset_inverse",
+             ".model reset_inverse d_inverter rise_delay=1p fall_delay=1p",
              "alow low_digital low",
              ".model low d_pulldown",
-             f"awords [low_digital] clk312_digital low_digital [{' '.join(digital)}] word_rom",
+             f"awords [low_digital] clk312_digital rom_reset [{' '.join(digital)}] word_rom",
              f'.model word_rom d_state clk_delay={LAUNCH_DELAY:.4g} reset_delay=1p state_file="words.state"'
              " reset_state=0",
              "adone wdone wdone_late done_delay",

@@ -9,8 +9,6 @@ from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 
 # the words are allowed this long to start; the row startup bounds clk312's first rise
 STARTUP_LIMIT = 8e-9
-# a clk312 edge before this time can be the supply ramp itself
-POWERED = 1e-9
 
 # the run stops DONE_DELAY after the clk312 rise DONE_AFTER, once the far end has carried the
 # lock-up and 127 more bits and comp1 has decided on two strobes
@@ -28,7 +26,7 @@ AGGRESSOR_START = 4e-9
 STROBE_PERIOD = 2 * WORD
 COMP_READ = WORD / 2
 
-PROBES = ["flp", "fln", "txp", "txn", "clk312", "comp0", "comp1", "done",
+PROBES = ["flp", "fln", "txp", "txn", "clk312", "bias_ok", "comp0", "comp1", "done",
           "xlane.ck1g25_p", "xlane.ck1g25_n", "xlane.strobe0_p", "xlane.strobe0_n",
           "xlane.strobe1_p", "xlane.strobe1_n", "xlane.s_p", "xlane.s_n"] + \
          [f"xlane.l{lane}_p" for lane in range(8)] + [f"xlane.l{lane}_n" for lane in range(8)]
@@ -87,12 +85,18 @@ def lane_deck(corner, channel, codes, loads, title):
     return "\n".join(lines) + "\n", wave
 
 
-def clock_rises(t, clk, vdd_lv):
-    """clk312 rises once the supplies are up and then runs at its period; the row startup bounds the first rise."""
+def clock_rises(t, clk, bias_ok, vdd_lv):
+    """clk312 rises from bias_ok on, when the host starts listening; every period must be on time.
+
+    cdiv4 can give a rise during power-up, before bias_ok, that the host ignores.
+    """
+    ready = measure.crossings(t, bias_ok, level=vdd_lv / 2, direction=+1)
+    if ready.size == 0:
+        raise SystemExit("lane: bias_ok never rose")
     rises = measure.crossings(t, clk, level=vdd_lv / 2, direction=+1)
-    rises = rises[rises > POWERED]
+    rises = rises[rises > ready[0]]
     if len(rises) < 2:
-        raise SystemExit(f"lane: clk312 rose {len(rises)} times, so it never ran")
+        raise SystemExit(f"lane: clk312 rose {len(rises)} times after bias_ok, so it never ran")
     periods = np.diff(rises)
     if np.any(np.abs(periods - WORD) > 0.02 * WORD):
         raise SystemExit(f"lane: clk312 periods from {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns")
@@ -250,7 +254,7 @@ def run_lane(corner, codes, channel, log):
     spice.run(text, corner.folder, "data")
     log(f"data_cpu_s = {cpu_seconds() - before:.4g}")
     t, v = spice.read_wrdata(corner.folder / "data.txt", wave)
-    rises = clock_rises(t, v["v(clk312)"], corner.vdd_lv)
+    rises = clock_rises(t, v["v(clk312)"], v["v(bias_ok)"], corner.vdd_lv)
     if v["v(done)"][-1] < corner.vdd_lv / 2:
         raise SystemExit(f"lane: the run ended at {t[-1] * 1e9:.2f} ns before the word ROM raised done")
     log(f"clk312_start_ns = {rises[0] * 1e9:.4g}")

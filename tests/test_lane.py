@@ -106,6 +106,7 @@ def test_bridges_have_real_edges(corner, tmp_path):
 
 ROM_BENCH = """word rom
 vclk clk312 0 pulse(0 1.2 1n 50p 50p 1.55n 3.2n)
+vok bias_ok 0 pwl(0 0 {ok} 0 {ok_end} 1.2)
 {lines}
 .options minbreak=1e-15
 .tran 1p 14n 0 5p
@@ -117,19 +118,39 @@ wrdata rom.txt {probes}
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
-def test_rom_launches_a_word_each_rise(corner, tmp_path):
-    _, loads = lane.stream(3)
-    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
-    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
-    (tmp_path / "rom.sp").write_text(ROM_BENCH.format(lines="\n".join(lines), probes=" ".join(probes)))
-    subprocess.run(["ngspice", "-b", "rom.sp"], cwd=tmp_path, check=True, capture_output=True)
-    data = np.loadtxt(tmp_path / "rom.txt")
+def run_rom(folder, lines, probes, ok):
+    """Run the ROM bench with bias_ok rising at ok; levels(when) reads every probe at a time."""
+    text = ROM_BENCH.format(lines="\n".join(lines), probes=" ".join(probes), ok=f"{ok:.4g}",
+                            ok_end=f"{ok + 50e-12:.4g}")
+    (folder / "rom.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "rom.sp"], cwd=folder, check=True, capture_output=True)
+    data = np.loadtxt(folder / "rom.txt")
     t = data[:, 0]
 
     def levels(when):
         row = np.searchsorted(t, when)
         return [int(data[row, 2 * k + 1] > 0.6) for k in range(len(probes))]
+    return levels
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
+def test_rom_waits_for_bias_ok(corner, tmp_path):
+    _, loads = lane.stream(3)
+    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
+    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
+    levels = run_rom(tmp_path, lines, probes, 2.5e-9)
+    # the rise at 1.025 ns comes before bias_ok and launches nothing; the first word follows 4.225 ns
+    assert levels(1.5e-9) == [0] * 37
+    assert levels(4.3e-9) == [0] * 37
+    assert levels(4.7e-9)[1:] == loads[0].reshape(-1).tolist()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
+def test_rom_launches_a_word_each_rise(corner, tmp_path):
+    _, loads = lane.stream(3)
+    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
+    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
+    levels = run_rom(tmp_path, lines, probes, 0.5e-9)
 
     # rises at 1.025, 4.225, 7.425 and 10.625 ns; the words follow 300 ps later
     assert levels(1.2e-9) == [0] * 37
@@ -232,27 +253,41 @@ def clock(first_rise, stop=20e-9, period=lane.WORD, level=1.2):
     return t, np.where((t >= first_rise) & (phase < period / 2), level, 0.0)
 
 
-def test_clock_that_rises_and_falls_in_time_passes():
+def ready(t, when):
+    return np.where(t >= when, 1.2, 0.0)
+
+
+def test_clock_from_bias_ok_passes():
     t, clk = clock(5.69e-9)
-    rises = lane.clock_rises(t, clk, 1.2)
+    rises = lane.clock_rises(t, clk, ready(t, 3e-9), 1.2)
     assert rises[0] == pytest.approx(5.69e-9, abs=10e-12)
     assert rises[1] == pytest.approx(5.69e-9 + lane.WORD, abs=10e-12)
 
 
+def test_power_up_rise_before_bias_ok_is_ignored():
+    t, clk = clock(5.7e-9)
+    clk = np.where((t >= 1.0e-9) & (t < 1.3e-9), 1.2, clk)
+    rises = lane.clock_rises(t, clk, ready(t, 3e-9), 1.2)
+    assert rises[0] == pytest.approx(5.7e-9, abs=10e-12)
+    # the same rise after bias_ok is a period off time
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, ready(t, 0.5e-9), 1.2)
+
+
 def test_late_clock_is_measured_not_refused():
     t, clk = clock(9.0e-9)
-    assert lane.clock_rises(t, clk, 1.2)[0] == pytest.approx(9.0e-9, abs=10e-12)
+    assert lane.clock_rises(t, clk, ready(t, 3e-9), 1.2)[0] == pytest.approx(9.0e-9, abs=10e-12)
 
 
-def test_dead_or_wrong_clock_fails():
-    t = np.arange(0, 20e-9, 5e-12)
+def test_dead_clock_missing_bias_ok_or_wrong_period_fails():
+    t, clk = clock(5e-9)
     with pytest.raises(SystemExit):
-        lane.clock_rises(t, np.zeros_like(t), 1.2)
+        lane.clock_rises(t, np.zeros_like(t), ready(t, 3e-9), 1.2)
+    with pytest.raises(SystemExit):
+        lane.clock_rises(t, clk, np.zeros_like(t), 1.2)
     t, clk = clock(3e-9, period=1.5 * lane.WORD)
     with pytest.raises(SystemExit):
-        lane.clock_rises(t, clk, 1.2)
-
-
+        lane.clock_rises(t, clk, ready(t, 2e-9), 1.2)
 def test_probe_times_fall_between_strobe_edges():
     # strobe source edges: rise from 1 ns every period, fall half a period later, 50 ps each
     period = lane.PROBE_STROBE_PERIOD
