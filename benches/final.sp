@@ -24,18 +24,23 @@ vlv vdd_lv 0 pwl(0 {vdd_lv*(1 - ramp)} 0.5n {vdd_lv})
 
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 
-* clock
-vckp ckp_src 0 sin({ck_cm + ck_off} {ck_amp} 5g 0 0 0)
-vckn ckn_src 0 sin({ck_cm - ck_off} {ck_amp} 5g 0 0 180)
+* clock, its common mode ramped with the supplies
+vckp_cm ckp_cm 0 pwl(0 {(ck_cm + ck_off)*(1 - ramp)} 0.5n {ck_cm + ck_off})
+vckn_cm ckn_cm 0 pwl(0 {(ck_cm - ck_off)*(1 - ramp)} 0.5n {ck_cm - ck_off})
+vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)
+vckn ckn_src ckn_cm sin(0 {ck_amp} 5g 0 0 180)
 rckp ckp_src ck5in_p 50
 rckn ckn_src ck5in_n 50
 
 * a and b from stage 2's output muxes, both mux inputs on one latch-level source
 * a = 1 and b = 0, or the patterns below, which change 150 ps into each 200 ps period
-va_p a_source_p 0 pwl(0 {vdd} 550p {vdd} 570p {vdd - swing*pattern} 750p {vdd - swing*pattern} 770p {vdd} 950p {vdd} 970p {vdd - swing*pattern} 1550p {vdd - swing*pattern} 1570p {vdd} 1950p {vdd} 1970p {vdd - swing*pattern} 2150p {vdd - swing*pattern} 2170p {vdd} 2750p {vdd} 2770p {vdd - swing*pattern} 3150p {vdd - swing*pattern} 3170p {vdd})
-va_n a_source_n 0 pwl(0 {vdd - swing} 550p {vdd - swing} 570p {vdd - swing + swing*pattern} 750p {vdd - swing + swing*pattern} 770p {vdd - swing} 950p {vdd - swing} 970p {vdd - swing + swing*pattern} 1550p {vdd - swing + swing*pattern} 1570p {vdd - swing} 1950p {vdd - swing} 1970p {vdd - swing + swing*pattern} 2150p {vdd - swing + swing*pattern} 2170p {vdd - swing} 2750p {vdd - swing} 2770p {vdd - swing + swing*pattern} 3150p {vdd - swing + swing*pattern} 3170p {vdd - swing})
-vb_p b_source_p 0 pwl(0 {vdd - swing} 350p {vdd - swing} 370p {vdd - swing + swing*pattern} 950p {vdd - swing + swing*pattern} 970p {vdd - swing} 1350p {vdd - swing} 1370p {vdd - swing + swing*pattern} 1550p {vdd - swing + swing*pattern} 1570p {vdd - swing} 1750p {vdd - swing} 1770p {vdd - swing + swing*pattern} 1950p {vdd - swing + swing*pattern} 1970p {vdd - swing} 2550p {vdd - swing} 2570p {vdd - swing + swing*pattern} 2950p {vdd - swing + swing*pattern} 2970p {vdd - swing} 3150p {vdd - swing} 3170p {vdd - swing + swing*pattern})
-vb_n b_source_n 0 pwl(0 {vdd} 350p {vdd} 370p {vdd - swing*pattern} 950p {vdd - swing*pattern} 970p {vdd} 1350p {vdd} 1370p {vdd - swing*pattern} 1550p {vdd - swing*pattern} 1570p {vdd} 1750p {vdd} 1770p {vdd - swing*pattern} 1950p {vdd - swing*pattern} 1970p {vdd} 2550p {vdd} 2570p {vdd - swing*pattern} 2950p {vdd - swing*pattern} 2970p {vdd} 3150p {vdd} 3170p {vdd - swing*pattern})
+* The levels hang from a top that ramps with the supplies. Held at vdd from the start, they
+* forward biased the ecl_mux input collectors during the ramp and stopped the power-up run at ss_cold_high.
+vdata data_top 0 pwl(0 {vdd*(1 - ramp)} 0.5n {vdd})
+va_p a_source_p data_top pwl(0 0 550p 0 570p {-swing*pattern} 750p {-swing*pattern} 770p 0 950p 0 970p {-swing*pattern} 1550p {-swing*pattern} 1570p 0 1950p 0 1970p {-swing*pattern} 2150p {-swing*pattern} 2170p 0 2750p 0 2770p {-swing*pattern} 3150p {-swing*pattern} 3170p 0)
+va_n a_source_n data_top pwl(0 {-swing} 550p {-swing} 570p {swing*pattern - swing} 750p {swing*pattern - swing} 770p {-swing} 950p {-swing} 970p {swing*pattern - swing} 1550p {swing*pattern - swing} 1570p {-swing} 1950p {-swing} 1970p {swing*pattern - swing} 2150p {swing*pattern - swing} 2170p {-swing} 2750p {-swing} 2770p {swing*pattern - swing} 3150p {swing*pattern - swing} 3170p {-swing})
+vb_p b_source_p data_top pwl(0 {-swing} 350p {-swing} 370p {swing*pattern - swing} 950p {swing*pattern - swing} 970p {-swing} 1350p {-swing} 1370p {swing*pattern - swing} 1550p {swing*pattern - swing} 1570p {-swing} 1750p {-swing} 1770p {swing*pattern - swing} 1950p {swing*pattern - swing} 1970p {-swing} 2550p {-swing} 2570p {swing*pattern - swing} 2950p {swing*pattern - swing} 2970p {-swing} 3150p {-swing} 3170p {swing*pattern - swing})
+vb_n b_source_n data_top pwl(0 0 350p 0 370p {-swing*pattern} 950p {-swing*pattern} 970p 0 1350p 0 1370p {-swing*pattern} 1550p {-swing*pattern} 1570p 0 1750p 0 1770p {-swing*pattern} 1950p {-swing*pattern} 1970p 0 2550p 0 2570p {-swing*pattern} 2950p {-swing*pattern} 2970p 0 3150p 0 3170p {-swing*pattern})
 ra_p a_source_p a_in_p 50
 ra_n a_source_n a_in_n 50
 rb_p b_source_p b_in_p 50
