@@ -62,13 +62,48 @@ At ss the duty drifted again, and the driving stage is now 14/7 um and the final
 
 **Stage 1 sampled on the CMOS data edge.**
 ser4 launches on clk1g25, which follows ck1g25 through cml2cmos, so the data reached stage 1 the whole CMOS path delay after the sampling rise: 535 ps at tt, 475 ps at ff_cold and 720 to 806 ps at the slow corners, within 6 ps of the next rise.
-cml2cmos now takes the second divider's master output (``qm``), which leads ck1g25 by a quarter period (92 to 95 degrees), so the data lands 200 ps earlier.
-The spread of the path is larger than the bit allows, so the margin is still short at the slow and fast corners (see the open problems).
+cml2cmos then took the second divider's master output (``qm``), which leads ck1g25 by a quarter period (92 to 95 degrees), so the data landed 200 ps earlier.
+The path from the divider edge to the c2e output still runs from 388 ps (ff_cold) to 1023 ps (ss_cold), more than one 800 ps bit, so no fixed phase leaves 200 ps on both sides at every corner.
+A selector (``phase_sel``) ahead of cml2cmos passes one of the divider's four phases, 200 ps apart, and a probe of the CMOS path at each corner picks the code that puts the c2e edges mid-bit.
+The worst margin on the cmos bench is then 299 ps (ss_hot, code 3).
 
-**Static flops in ser4 and cdiv4.**
-Static pass-gate flops were drawn to keep every node within the rails.
-Charge injection from the pass gates still moved held nodes by 100 to 140 mV (1.40 V at ff_cold), the path grew to 777 to 1161 ps at ss_hot (23 errors in 90 bits) and clk312 lost edges at ss_cold.
-ser4 and cdiv4 are the TSPC flops again, which carry every bit at every corner on the quadrature clock.
+**Selector loads on the divider.**
+Each of the four divider outputs feeds two npn bases through an identical 75 fF capacitor, biased 0.15 V under vdd through 20 kohm, so the divider sees the same load whichever code is set.
+
+**Selector tails on drop resistors.**
+rppd drops in place of the vcas cascodes were tried to take vcas out of the clock path.
+An idle pair carries no current, so its drop was zero and the tail drain followed the emitter to 1.76 V at tt.
+The cascodes are back, and they hold every idle tail drain under vcas.
+
+**Bench figure read as an error.**
+The project's ngspice runner treats a line that starts with "error" as a failure, so the cmos bench's ``errors = 0`` voided every run.
+The figure is ``bit_errors``.
+
+**TSPC nodes over the lv limit.**
+Clock coupling pushed the floating stacked nodes of the TSPC flops in ser4 and cdiv4 0.23 to 0.29 V past the rails, which put up to 1.54 V across lv devices at ff_cold.
+The flops are static master-slave flops of pass gates and inverters with clocked keepers, so no node floats and no gate has a stack.
+A first static version was dropped before the phase select existed, because its path was 777 to 1161 ps at ss_hot; the selector now absorbs that spread.
+
+**Pass-gate kicks past the rails.**
+A pass gate that turns off at a rail injects charge from one half only, and a small inverter behind a fast edge bumps past the rail, so lightly loaded nodes moved 85 to 115 mV beyond the rails at ff_cold.
+The local clock comes from an inverter and a pass gate matched to its delay, with slower edges, and MIM capacitors sit on the nodes behind fast edges.
+The worst lv figure is 1.315 V at ff_cold.
+
+**Slave lost bits at ss_cold.**
+clk1g25 is high for only about 300 ps at ss_cold, and a keeper that carried a capacitor still held the old bit when the clock fell and wrote it back.
+The keepers are minimum devices without capacitors and the slave path is wider.
+
+**Load window closed too late at ss_cold.**
+With load as clk312 and the phase flop, it fell after the cdiv4 delay (about 500 ps) and two gates, and the next shift took the old bit.
+A second flop closes the window one flop delay after the capture, and the window is a pass gate with a pull-down, since a NAND and a NOR left their stack nodes at -0.24 and 1.45 V after power-up.
+
+**First word lost after a late clock start.**
+At ss_cold clk1g25 starts only at 5.7 ns, and both window flops powered up high, so the first window never opened.
+The late flop's holding capacitor goes to vdd_lv, so it powers up low.
+
+**Word buffer dip.**
+The kit buffer that stands for the logic dips 77 mV under ground on its rising edge, which put 1.34 V across a select pmos at ff_cold in a reduced bench.
+A 6 fF MIM capacitor sits on every d pin.
 
 Final stage and driver
 ----------------------
@@ -140,6 +175,24 @@ The first-stage loads are 134 ohm.
 The unit tails carry about 1.2 mA at their drain voltage, which gave 0.28 V of swing.
 The latch loads are 190 ohm and the main mux loads 127 ohm, so dmain swings 0.20 to 0.24 V and the predriver 0.29 to 0.36 V.
 
+**Duty DAC reference settled for 25 ns.**
+After power-up vdac rose from 0.32 V at 3 ns to 0.48 V at 23 ns at tt, still moving 1 mV every 2 ns, and even minus odd followed it from +13.7 to -17.4 ps at code -16, so the lane's duty probes never settled.
+The twelve-unit diode on 125 uA had too little transconductance for the gates of the 94 units that are always on, and each bit's gates charged through one pass gate.
+The diode is 96 units on 1 mA (still about 10 uA a unit) with one pass gate per unit, and vdac settles with about 1 ns at ss_hot, for 1.6 mA more from vdd_lv.
+
+**Input pair self-heating.**
+The code moves DAC current from one side of the clock input pair to the other, and at Nx=1 the thermal resistance is about 11 kK/W, so heating moved even minus odd by 0.45 ps after 11 ns.
+The pair is Nx=4, which cuts that to about 0.06 ps.
+What is left, 0.10 to 0.21 ps between the windows at 11 and 13 ns at the probe codes, comes from the second-stage buffer, the latches and muxes and the driver's output pair in roughly equal parts, and is nearly the same at -16 and +15, so it barely moves the zero.
+
+**Held-supply operating point with the larger diode.**
+The final bench's operating point with held supplies failed at tt once the diode had 96 units.
+A nodeset for vgn, vcas and vdac carries it, and is zero in the runs that ramp the supplies.
+
+**Final bench power-up at ss_cold_high.**
+The final bench's power-up run stopped with "timestep too small" at 350 ps at ss_cold_high, in the a-side input stage, because its data sources held their full levels from t = 0 while vdd ramped from zero.
+The data sources and the clock's common mode ramp with the supplies.
+
 **Final bench sign and gain against the lane.**
 The final bench's clock had ck5in_p high for 45% of a period where the lane's is high for 55%, and it ran on an ideal bias, so it corrected at code +24 where the lane needed -25.
 The bench uses the lane's clock source and the bias cell.
@@ -195,6 +248,17 @@ That carried all 20 samples at tt, but ff_cold then stopped in the bias core at 
 Trap with xmu, a larger gmin, a looser or tighter minbreak and more iterations did not help, and a reltol of 5e-4 broke three samples instead.
 A largest step of 4 ps carries every sample and every corner.
 
+**Strobe sampled 0.2 to 0.35 UI early.**
+The strobe rose one latch and one gate after the ck5 rise, while the pad's bits start after the final mux and three driver stages, so it sat 14 to 27 ps after a bit edge.
+An output stage behind the gate alone moved it only 6 ps at ff_cold, because the gate, relieved of the comparator's input and route, got faster by almost as much.
+The gate runs on 100 uA into 2.2 kohm and drives an output stage of its own, which puts the strobe within 0.14 UI of the bit centre at every corner in the lane's duty decks.
+The strobe's peak falls to 153 mVppd at ss_hot, and the comparator still steers fully at every corner and in every sample.
+
+**comp0's tail on a rising detector.**
+The limits bench read the active lane at 6 ns from power-up, while the duty detector was still charging, and found comp0's tail at Vbc 0.325 to 0.530 V.
+Settled, the tail is at 0.143 V at tt, and the comparator bench checks it at the detector's level with the top tap code, vdd - 0.47 V (0.275 V at ss_cold).
+The limits bench holds the driver idle from power-up, as the bring-up does, and reads the active lane after release.
+
 **Strobe gave a spurious first pulse at ss_cold.**
 The latches' power-up state let one pulse through before the first enable.
 The bench counts pulses after 600 ps, and the lane counts only strobes inside the compared window.
@@ -231,6 +295,10 @@ The kick that fed vcas saw 1.43 V at 2.625 V and 105 C and now feeds the mirror 
 **bias_ok early at hot, low supply.**
 At ff_hot_low bias_ok rose 35 ps before vgn was within 5%.
 A 0.7 um sensing device gives at least 0.2 ns of margin.
+
+**Bias start-up at a long largest step.**
+With a 20 ns largest step the 2 us slow-ramp runs at 105 C stopped with "timestep too small" 52 to 92 ns into the ramp, where xq1a turns on.
+The slow ramp runs at a 5 ns largest step, for the same CPU as 10 ns.
 
 Channel
 -------
@@ -273,25 +341,50 @@ Two nanoseconds after idle the pads of the limits run were still 28 mV under vdd
 The idle state is read 3.5 ns after idle is asserted, where the pads are within 15 mV of vdd, and the run fails if they are more than 20 mV away.
 
 **Duty code read from an unsettled detector.**
-From a power-up the detector and the self-heating of the driver pair needed about 20 ns, and a 15 ns probe read half the detector gain, so each probe ran 25 ns and averaged its last 2 ns.
-With the driver's tail gates on vgn the pad mean of the 1010 pattern at code -16 still moves 72 mV (about 24 ps of even/odd) between 3 and 25 ns at tt, and about 1 mV a ns at 25 ns.
-The detector's own poles are 1.2 ns, so the drift comes from tx_final.
-The duty search takes its zero from the last 2 ns and from the 2 ns before, and fails when the two are more than a quarter code apart, so it fails at tt and ss_cold instead of returning a code that is not settled.
+From power-up the duty DAC's reference took more than 25 ns to settle, so the detector's zero still moved 0.3 to 0.9 codes in the last 2 ns of 25 ns probes at tt, ss_hot and ss_cold and the search stopped the run (see the final stage).
+With the reference fixed, the first probe code runs from power-up to 17.4 ns and the second from there to 33.4 ns in the same run, since after the step the detector swings through twice its reading, and the check at the found code runs alone for 17.4 ns.
+The zero is taken from each code's last 2 ns and from the 2 ns before, and the search still fails when the two zeros are more than a quarter code apart.
+
+**Probe that ended on a strobe edge.**
+A probe that ended at 33.0 ns, on an edge of the strobe-enable source, stopped with "timestep too small" at its last point at ss_hot.
+The step and the end of the probes lie between strobe edges, and a test keeps them there.
+
+**Held sources at full level from t = 0.**
+The duty probes held tx_final's data inputs at vdd and vdd - 0.3 V from t = 0, so the retiming latches' inputs forward-biased their collectors while vdd was near zero, and ff_cold stopped at 0.1 ps once the DAC reference had grown.
+The held data and the strobe enable ramp with the supplies, as the clock's common mode does.
+
+**Start-up check stricter than its row.**
+The lane refused a run whose second clk312 rise came after 8 ns, while the row startup bounds only the first rise, so ss_hot and ss_cold stopped with every bit carried (first rise at 5.7 and 6.0 ns).
+The lane only requires clk312 to run at its period, and the row judges the start.
+
+**Data run at 1 ps.**
+In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
+The cause was not found; the data run starts on a 0.5 ps step.
+
+**Lane CPU.**
+The data run at a 2 ps largest step on SPARSE cost about 50 CPU s a ns.
+A 3 ps largest step moves the pad by at most 9 mV and the far end by 4.4 mV against 2 ps over the first 8 ns at ff_cold, and KLU gives the same waveforms as SPARSE, which together cut the CPU by 40%.
+An early note that KLU aborts on a VBIC transistor no longer holds with these cells.
 
 Open problems
 -------------
 
-**Stage-1 margin over corners.**
-The CMOS path from the quadrature edge to the c2e output runs 489 to 548 ps at tt, 734 to 819 ps at ss_hot, 857 to 942 ps at ss_cold and 334 to 375 ps at ff_cold (cmos bench in CI), 552 ps of it in cml2cmos at ss_cold.
-No fixed clock phase keeps 200 ps from the data edges on both sides over that spread: the margin is 71 ps at ss_cold, 196 ps at ss_hot and 127 ps at ff_cold on the cmos bench, with no bit error at any corner.
-The logic is to pick one of the second divider's four phases at bring-up.
+**Even/odd settling from power-up.**
+After the DAC reference was fixed, self-heating of the second-stage buffer, the latches and muxes and the driver's output pair still moves even minus odd by 0.10 to 0.21 ps between 11 and 13 ns after power-up at the probe codes (row ``final_settle``).
+It is nearly the same at both probe codes, so the lane's zero moves at most 0.08 codes, but the row's 0.1 ps is not met.
 
-**TSPC nodes over the lv limit.**
-Clock coupling lifts the stacked nodes of the TSPC flops in ser4 and cdiv4 0.1 to 0.3 V beyond the rails, 1.39 to 1.53 V across some devices.
-Static flops that stay within the rails were too slow at ss (see the CMOS front end).
+**comp1 samples after its strobe.**
+With the strobe's crossing moved to the pad's bit centre (0.01 UI at tt), comp1 decided the bit that follows: at 14.29 ns the pad was at -285 mV from 100 ps before the strobe to 25 ps after it and crossed 45 ps after it, and comp1 read high.
+The comparator's own sampling instant therefore lies at least 45 ps after its strobe's crossing, and the row ``sample_phase`` measures the crossing only.
+The aperture delay is to be measured on the comparator bench and taken into the strobe's delay and into ``sample_phase``.
 
-**Duty settling from power-up.**
-tx_final's even/odd drifts for more than 25 ns after the supplies ramp, so the lane's duty probes do not settle.
+**Lane and CI cost.**
+The lane costs about 21 to 26 CPU minutes a corner, of which the duty probes take 4 to 6 and the phase probe 3, and the whole CI about 260 CPU minutes.
+The codes that the logic finds on the model are to replace both probes.
 
-**Monitor sampling phase.**
-comp1's strobe lands 0.28 UI from the pad's bit centre at tt against 0.2 UI.
+**cmos_lv at ss_cold_high.**
+At slow devices, -40 C and 2.625 V an lv node of the CMOS path rises 80 mV above the 1.26 V rail, 1.340 V across a device; at ss_cold the same overshoot stays under the limit on the 1.14 V rail.
+The node has not been identified yet.
+
+**Data run at 1 ps.**
+The stop described under the lane has not been explained.

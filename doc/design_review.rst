@@ -100,7 +100,7 @@ Each finding below was shown by a run before it was fixed.
      - The tt data run stopped at 16.437 ns with "timestep too small". Past 2^-26 s a PWL corner missed by 101 ulp is larger than ngspice's default minbreak, forces a sub-femtosecond step, and the nearly idle bench supply of the word buffers cannot converge through it.
      - serious
      - ``.options minbreak=1e-15`` in every transient that runs past 15 ns (lane, duty probes, limits, comparator, tree), and a test that the lane deck carries it.
-     - the ff_cold data run in CI (29 ns, 0 errors over 140 bits); ``tests/test_lane.py``. tt, ss_hot and ss_cold stop at the duty search before their data runs (``signoff/pending``)
+     - the lane's data run at every corner; ``tests/test_lane.py``
    * - H2
      - The bias set Vbe over R, so the unit tail carried 197 uA at ss_hot and 312 uA at ff_cold against 250 uA, the pad swing in the lane fell to about 480 mVppd at ss_hot and the tree's Vbc rose cold. Block benches ran on ideal bias.
      - serious
@@ -110,22 +110,22 @@ Each finding below was shown by a run before it was fixed.
      - The duty DAC gave 0.83 ps a code, and the 45/55 correction needed code -25 at tt and lay at or past the end of the range at the slow corners. The lane's two probes extrapolated the detector's zero at ss_cold to code -37 and clipped it silently.
      - serious
      - The DAC units are mirrored from a reference of equal units and centred on the 45/55 correction, which lies between code -3 and +1 at every corner, with 1.2 to 1.6 ps a code and 35 to 54 ps of range past it on each side. On the bias cell the detector's zero sits within 0.5 ps of the pad's own even/odd zero at every corner and crossing. The lane's duty search fails when the zero would leave the range and checks the sign of the detector at the code it found.
-     - ``final`` rows ``duty_margin_low``, ``duty_margin_high``, ``duty_step``, ``duty_sign``, ``duty_zero``, ``final_corrected`` and ``detector_zero``; ``lane`` duty search at every corner, which at tt, ss_hot and ss_cold still finds tx_final's even/odd drifting 25 ns after power-up and stops the run (``signoff/pending``)
+     - ``final`` rows ``duty_margin_low``, ``duty_margin_high``, ``duty_step``, ``duty_sign``, ``duty_zero``, ``final_corrected``, ``detector_zero`` and ``final_settle``; ``lane`` duty search at every corner. The DAC reference that drifted for more than 25 ns after power-up settles with about 1 ns, and the lane's zero moves at most 0.08 codes between its last two spans; the self-heating left after 11 ns (0.10 to 0.21 ps, row ``final_settle``) is listed in ``signoff/pending``
    * - H4
      - Stage 1 sampled on the edge family that launches ser4's data, so its margin was the whole CMOS path delay, which moved from 475 ps at ff_cold to 806 ps at the slow corners against an 800 ps bit (32 errors at ss_hot).
      - serious
-     - cml2cmos takes the second divider's master output, which leads ck1g25 by a quarter period, and the front end is measured piece by piece in the cmos bench. The spread of the CMOS path (334 to 942 ps, most of it in cml2cmos) is still larger than a fixed phase can centre, so the margin on the cmos bench is 71 ps at ss_cold, 196 ps at ss_hot and 127 ps at ff_cold, with no bit error at any corner. A phase select among the second divider's four phases, chosen by the logic at bring-up, stays open.
-     - ``cmos`` rows ``cmos_errors``, ``cmos_retime_setup`` and ``cmos_retime_hold``; ``lane`` row ``retime_margin`` (listed in ``signoff/pending``)
+     - The front end is measured piece by piece in the cmos bench, and its path from the divider edge to the c2e output runs 388 to 1023 ps over the corners, more than a fixed phase can centre. A selector ahead of cml2cmos passes one of the second divider's four phases, and a probe of the CMOS path at each corner picks the code that puts the c2e edges mid-bit (codes 0, 3, 2 and 1 at tt, ss_hot, ss_cold and ff_cold). The logic is to make the same choice at bring-up.
+     - ``cmos`` rows ``cmos_errors``, ``cmos_retime_setup`` and ``cmos_retime_hold`` at the probe's code; ``lane`` row ``retime_margin``
    * - H5
      - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
      - serious
      - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
-     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check``, met at ff_cold except comp1 (1 of 2 decisions wrong while its strobe lands 0.35 UI off centre) and listed in ``signoff/pending``; ``tests/test_checks.py`` and ``tests/test_lane.py``
+     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner; ``tests/test_checks.py`` and ``tests/test_lane.py``
    * - H6
      - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
      - minor
      - One npn tail with its base on vdd_lv over an lv unit, emitter resistors and 600 ohm loads, so every comparator device is inside its limits from 1.95 V to vdd with the threshold DAC at both ends. The trimmed offset is checked at the operating common mode, and the pad's static offset (3.4 mV, 1.7 to 2.3 ps) is carried in the even/odd budget.
-     - ``comp`` rows ``comp_shift``, ``comp_shift_samples``, ``comp_vbc``, ``comp_vce`` and ``comp_lv`` at every corner and at 2.625 V and 105 C
+     - ``comp`` rows ``comp_shift``, ``comp_shift_samples``, ``comp_vbc``, ``comp_vce`` and ``comp_lv`` at every corner and at 2.625 V and 105 C, with a case at the detector's level for the top tap code (vdd - 0.47 V). The limits bench had read comp0's tail at Vbc 0.325 to 0.530 V on a detector still charging 6 ns after power-up; it now holds the driver idle from power-up and reads it active after release, and finds no device over a limit
    * - H7
      - signoff runs only the benches that a row uses, so the bias, tree, final and cmos benches never ran in CI. The cmos bench failed its operating point at three corners, and the final bench corrected 45/55 at code +24 where the lane needed -25, because its clock was high 45% of a period and its bias was ideal.
      - serious
@@ -154,7 +154,9 @@ ss_bcs_hot     ss      105 C  2.375 V  bcs      wcs     slow devices against fas
 ss_cold_high   ss      -40 C  2.625 V  wcs      wcs     slow and cold at high supply
 ============== ======= ====== ======== ======== ======= ==================================================
 
-The bias, driver, final, tree and div2 benches were run once at each of the six crossings on the schematic, and every row of those benches held.
-The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.276 V (ff_wcs_cold) and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
+Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, and final, cmos, comp, strobe and detector on the cells of this tree.
+Every row held except ``cmos_lv`` at ss_cold_high, where an lv node of the CMOS path reaches 1.340 V (80 mV above the 1.26 V rail), and ``final_settle``, which misses at most corners and crossings (0.10 to 0.21 ps) and is listed in ``signoff/pending`` for the locked corners.
+The final bench first stopped at 350 ps at ss_cold_high on its data sources, which now ramp with the supplies.
+The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.582 V (ss_bcs_cold) and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
 The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
-The cmos, comp, strobe and detector benches and the lane have not been run at the crossings yet, so the crossed corners are not closed.
+The lane was not run at the crossings, and ``cmos_lv`` at ss_cold_high is open, so the crossed corners are not closed.

@@ -20,7 +20,7 @@ Both supplies move 5% with the corner (2.375 to 2.625 V and 1.14 to 1.26 V), and
 
 Every CML signal between blocks is a differential pair ``NAME_p``/``NAME_n`` at collector level.
 The high level is vdd and the low level is at most 0.3 V below it.
-The latches and muxes of the tree swing about 215 mV and the dividers about 240 mV, tx_final's ck5 swings 250 mV and its dmain and dtap 200 to 240 mV, and the strobe about 220 mV, because upper pairs with their bases at collector level see the swing as Vbc.
+The latches and muxes of the tree swing about 215 mV and the dividers about 240 mV, tx_final's ck5 swings 250 mV and its dmain and dtap 200 to 240 mV, and the strobe about 225 mV, because upper pairs with their bases at collector level see the swing as Vbc.
 A block that needs a lower level for a gated pair makes it with its own emitter followers.
 CMOS signals swing from gnd to vdd_lv.
 Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
@@ -53,8 +53,10 @@ block    ports                                                                  
 bias     vgn vcas bias_ok vdd vdd_lv gnd                                                    tail references, bias_ok (CMOS) once settled
 cdiv4    clk1g25 clk312 vdd_lv gnd                                                          CMOS divide by 4
 ser4     d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                            loads d on the clk312 fall, shifts d0 out first on clk1g25
+phase_sel q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vcas vdd vdd_lv gnd                CML select of one of the second divider's four
+                                                                                            phases; code k launches k quarter periods after qm
 cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                           CML clock to a CMOS clock for 9 ser4 and cdiv4,
-                                                                                            driven in the lane from the second divider's qm
+                                                                                            driven in the lane from phase_sel
 c2e      q d_p d_n vgn vcas vdd vdd_lv gnd                                                  CMOS bit to CML, d_p high when q is high
 ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd                                             transparent while ck_p is high, holds while low
 ecl_mux  a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                                        y = a while s_p is high, else b
@@ -93,6 +95,9 @@ trim  6     two's complement, 1.5 mV a code at the comparator input
 thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
 idle  1     high steers both driver tails into vdd through dump transistors, so
             both pads carry no current and sit at vdd
+phase 2     unsigned; selects the clock that launches ser4 (0 = qm, 1 = q, 2 and
+            3 their complements), chosen at each corner to put stage 1's sample
+            mid-bit; it is changed only while the driver idles
 ===== ===== ===================================================================
 
 The even bits are the ones the main mux takes from a, while ck5_p is low.
