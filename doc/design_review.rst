@@ -120,7 +120,7 @@ Each finding below was shown by a run before it was fixed.
      - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
      - serious
      - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
-     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner; ``tests/test_checks.py`` and ``tests/test_lane.py``
+     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner, with ``comp1_check`` listed in ``signoff/pending`` (comp1 samples about 45 ps after its strobe's crossing); ``tests/test_checks.py`` and ``tests/test_lane.py``
    * - H6
      - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
      - minor

@@ -22,10 +22,9 @@ A second comparator samples the pad once per word for a vertical margin scan.
 
 Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane deck joins them with pads, a 25 mm coupled channel, two switching aggressor pairs and a 45/55 clock.
 Every block bench is fed by the bias cell and the lane's own sources and is gated in CI by rows on what it exists to show.
-The lane launches its words from its own clk312 in one run a corner, finds its duty code with three detector probes, and checks its strobes and both comparators.
-Only at ff_cold does it get past the duty search, and there it carries PRBS7 with 0 errors over 140 bits.
-At tt, ss_hot and ss_cold the detector's zero still moves by 0.3 to 0.9 codes in the last 2 ns of a 25 ns probe, because tx_final's even/odd drifts after power-up, so the search stops the run instead of returning an unsettled code.
-The stage-1 margin against the CMOS data is short at ss_hot, ss_cold and ff_cold, and the TSPC flops of ser4 and cdiv4 put up to 1.54 V across lv devices.
+The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
+It carries PRBS7 through the channel at every locked corner.
+comp1 samples its pad about 45 ps after its strobe's crossing, the even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, and the lane and CI cost more CPU than two cores allow within CI's limit.
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
