@@ -6,7 +6,6 @@ import pytest
 
 from hoaser import deck, lane, limits, measure, prbs
 
-ROOT = deck.ROOT
 
 
 def test_code_bits():
@@ -35,15 +34,6 @@ def test_stream_strobe_every_second_word():
 
 
 # decks
-
-@pytest.fixture
-def corner(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
-    return deck.Corner("tt", 2.5, 1.2, 27.0, header, cells, tmp_path / "run")
-
 
 def options(text):
     return [line for line in text.splitlines() if line.startswith(".options")]
@@ -118,8 +108,11 @@ wrdata rom.txt {probes}
 """
 
 
-def run_rom(folder, lines, probes, ok):
-    """Run the ROM bench with bias_ok rising at ok; levels(when) reads every probe at a time."""
+def run_rom(corner, folder, ok):
+    """Run the ROM on three words with bias_ok rising at ok; levels(when) reads done and every load at a time."""
+    _, loads = lane.stream(3)
+    lines = [line for line in deck.word_source(corner, folder, loads, 2) if not line.startswith("xbuf")]
+    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
     text = ROM_BENCH.format(lines="\n".join(lines), probes=" ".join(probes), ok=f"{ok:.4g}",
                             ok_end=f"{ok + 50e-12:.4g}")
     (folder / "rom.sp").write_text(text)
@@ -130,15 +123,12 @@ def run_rom(folder, lines, probes, ok):
     def levels(when):
         row = np.searchsorted(t, when)
         return [int(data[row, 2 * k + 1] > 0.6) for k in range(len(probes))]
-    return levels
+    return loads, levels
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
 def test_rom_waits_for_bias_ok(corner, tmp_path):
-    _, loads = lane.stream(3)
-    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
-    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
-    levels = run_rom(tmp_path, lines, probes, 2.5e-9)
+    loads, levels = run_rom(corner, tmp_path, 2.5e-9)
     # the rise at 1.025 ns comes before bias_ok and launches nothing; the first word follows 4.225 ns
     assert levels(1.5e-9) == [0] * 37
     assert levels(4.3e-9) == [0] * 37
@@ -147,10 +137,7 @@ def test_rom_waits_for_bias_ok(corner, tmp_path):
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice runs the word ROM")
 def test_rom_launches_a_word_each_rise(corner, tmp_path):
-    _, loads = lane.stream(3)
-    lines = [line for line in deck.word_source(corner, tmp_path, loads, 2) if not line.startswith("xbuf")]
-    probes = ["v(done)"] + [f"v(b{name})" for name in deck.word_names()]
-    levels = run_rom(tmp_path, lines, probes, 0.5e-9)
+    loads, levels = run_rom(corner, tmp_path, 0.5e-9)
 
     # rises at 1.025, 4.225, 7.425 and 10.625 ns; the words follow 300 ps later
     assert levels(1.2e-9) == [0] * 37

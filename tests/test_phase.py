@@ -211,15 +211,6 @@ def test_figures_missing_or_garbled_fail(output):
 
 # decks
 
-@pytest.fixture
-def corner(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))))
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=2.5\n.param vdd_lv=1.2\n")
-    return deck.Corner("tt", 2.5, 1.2, 27.0, header, cells, tmp_path / "run")
-
-
 def test_bench_deck_sets_the_code(corner):
     text = phase.bench_deck(corner, 2)
     assert ".param phase0=0 phase1=1" in text.splitlines()
