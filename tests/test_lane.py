@@ -7,7 +7,6 @@ import pytest
 from hoaser import deck, lane, limits, measure, prbs
 
 
-
 def test_code_bits():
     assert deck.code_bits(5, 4, signed=False) == [1, 0, 1, 0]
     assert deck.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
