@@ -30,39 +30,41 @@ Every unmet row and unbuilt part is listed in `signoff/pending` with its reason 
 
 ## Results
 
-All figures come from one run of `signoff run signoff/hoaser.toml` on the schematic (no layout is extracted), made on the tree of this commit before its last changes to documents, to the unused stand-ins and to the comparator bench's largest time step.
-The comparator rows come from `signoff sim` of the comparator bench at the four corners and 20 samples after that change, because in the whole run the ff_cold comparator runs stopped with "timestep too small".
-That run took 34 minutes of wall time on 8 cores and 190 CPU minutes, with the lane stopping at its duty search at three corners.
-A lane run to its end costs 31 CPU minutes a corner (ff_cold), so the whole run would take about 250 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI on two cores.
+All figures come from the CI run (`.ci/run`, `signoff run signoff/hoaser.toml`) on a clean clone of the tree of this commit before its last changes, which touched tests and documents only; they are from the schematic (no layout is extracted).
+That run took 2762 s of wall time on 8 cores and 316 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs | PRBS7 errors at the far end | 0 | duty search fails | duty search fails | duty search fails | 0 of 140 |
-| eye_height | far-end eye (mVppd) | >= 140 | | | | 402 |
-| eye_width | far-end eye (UI) | >= 0.6 | | | | 0.95 |
-| energy | all supplies (pJ/bit) | <= 30 at tt | | | | 25.2 |
-| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | | | | 124 |
-| sample_phase | comp1 strobe from bit centre (UI) | <= 0.2 | | | | 0.35 |
-| cmos_retime_setup, cmos_retime_hold | stage-1 margins on the cmos bench (ps) | >= 200 | 463, 280 | 196, 519 | 71, 644 | 633, 127 |
-| pad_swing | driver swing, tap off (mVppd) | >= 480 | 621 | 557 | 568 | 675 |
+| prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | 0 |
+| prbs_bits | bits compared | >= 127 | 142 | 144 | 143 | 143 |
+| eye_height | far-end eye (mVppd) | >= 140 | 356 | 318 | 328 | 392 |
+| eye_width | far-end eye (UI) | >= 0.6 | 0.92 | 0.91 | 0.91 | 0.93 |
+| energy | all supplies (pJ/bit) | <= 30 at tt | 21.6 |  |  |  |
+| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 344 | 299 | 309 | 379 |
+| sample_phase | comp1 strobe crossing from bit centre (UI) | <= 0.2 | 0.01 | 0.19 | 0.10 | 0.12 |
+| startup | first clk312 rise after bias_ok (ns) | <= 8 | 5.25 | 5.98 | 7.86 | 4.86 |
+| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 1 | 0 | 0 | 1 |
+| comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
+| strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | 0 |
+| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 378 |
+| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 348 | 423 | 314 | 388 |
+| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.257 | 1.205 | 1.229 | 1.316 |
+| pad_swing | driver swing, tap off (mVppd) | >= 480 | 621 | 556 | 568 | 675 |
 | deemph_range | largest de-emphasis (dB) | >= 6 | 6.99 | 7.01 | 7.03 | 7.00 |
 | deemph_step | largest step up to 6 dB (dB) | <= 1 | 0.54 | 0.51 | 0.54 | 0.56 |
-| comp_offset | trimmed offset, 20 mismatch samples at tt (mV) | <= 8 | 0.075 to 0.975 | | | |
-| comp_shift | trimmed offset moved to the operating common mode (mV) | within 1.5 | 0 | -0.15 | 0 | 0 |
-| duty_step | duty DAC step (ps) | <= 2 | 1.44 | 1.23 | 1.26 | 1.83 |
-| duty_zero | code that corrects 45/55 | -32 to 31 | -0.5 | -2.1 | -3.2 | 1.3 |
-| duty_margin_low, high | range past the 45/55 correction (ps) | >= 20 | 44, 45 | 37, 41 | 35, 41 | 54, 49 |
-| final_corrected | even/odd at tx_final after correction (ps) | <= 6 | 0.68 | 0.08 | 0.16 | 0.29 |
-| detector_zero | detector's zero against the pad's even/odd (ps) | within 2 | -0.26 | -0.38 | -0.28 | -0.15 |
-| detector_ripple | 5 GHz ripple at the detector (mV) | <= 1 | 0.51 | 0.34 | 0.36 | 0.77 |
+| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | 0.075 to 0.975 |  |  |  |
+| duty_step | duty DAC step (ps) | <= 2 | 1.44 | 1.20 | 1.21 | 1.77 |
+| duty_zero | code that corrects 45/55 | -32 to 31 | -0.4 | -1.9 | -3.0 | 1.3 |
+| final_corrected | even/odd at tx_final after correction (ps) | <= 6 | 0.52 | 0.19 | 0.11 | 0.31 |
+| final_settle | even/odd change 11 to 13 ns after power-up (ps) | <= 0.1 | 0.122 | 0.155 | 0.099 | 0.123 |
+| detector_zero | detector's zero against the pad's even/odd (ps) | within 2 | -0.23 | -0.37 | -0.23 | -0.28 |
 | bias_ir | unit current times R against tt (%) | within 5 | 0.01 | -1.16 | -2.39 | 0.85 |
-| tree_errors | bits through stage 2 and the final latches | 0 | 0 of 108 | 0 of 108 | 0 of 99 | 0 of 108 |
-| strobe_once | ck5 pulses per enable | 1 | 1 | 1 | 1 | 1 |
-| div2_speed | divider locks at 7 GHz | pass | pass | pass | pass | pass |
-| limits | devices over a limit | 0 | 48 | 3 | 2 | 163 |
-| limits_hot | the same at 2.625 V and 105 C | 0 | | | | 168 |
+| tree_errors | bits through stage 2 and the final latches, wrong | 0 | 0 | 0 | 0 | 0 |
+| limits | devices over a limit | 0 | 0 | 0 | 0 | 0 |
 
-The devices over a limit are the stacked nodes of the TSPC flops in ser4 and cdiv4 (1.32 to 1.54 V) and, at tt, ss_hot and ss_cold, comp0's tail in the lane (Vbc 0.325 to 0.530 V), which the comparator bench does not reproduce.
+No device is over a limit at 2.625 V and 105 C either (`limits_hot`).
+The rows `comp1_check` and `final_settle` are listed in `signoff/pending` with their reasons.
+
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 
