@@ -108,8 +108,8 @@ def supplies(bench=True):
 def clock_source(corner, duty=0.55, amplitude=0.6):
     """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty.
 
-    The common mode ramps with the supplies: held at vdd - 0.3 V while vdd is still near zero, it
-    forward biased the input collectors and stopped the tt data run 1 ps after power-up.
+    The common mode ramps with the supplies, because held at vdd - 0.3 V while vdd is still near
+    zero it forward biases the input collectors during the ramp.
     """
     offset = amplitude * np.sin(np.pi * (duty - 0.5))
     common = corner.vdd - 0.3
@@ -122,8 +122,8 @@ def clock_source(corner, duty=0.55, amplitude=0.6):
             "rckn ckn_src ck5in_n 50"]
 
 
-def code_sources(corner, codes, idle_from=None):
-    """Code pins from the bench supply; idle_from asserts idle at that time with a 50 ps edge."""
+def code_sources(corner, codes, release_at=None):
+    """Code pins from the bench supply; release_at holds idle from power-up and releases it then, with a 50 ps edge."""
     lines = []
     fields = [("duty", codes.duty, 6, True), ("tap", codes.tap, 4, False),
               ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
@@ -131,10 +131,11 @@ def code_sources(corner, codes, idle_from=None):
     for name, value, width, signed in fields:
         for bit, level in enumerate(code_bits(value, width, signed)):
             lines.append(f"v{name}{bit} {name}{bit} 0 {level * corner.vdd_lv:.4g}")
-    if idle_from is None:
+    if release_at is None:
         lines.append(f"vidle idle 0 {codes.idle * corner.vdd_lv:.4g}")
     else:
-        lines.append(f"vidle idle 0 pwl(0 0 {idle_from:.4e} 0 {idle_from + 50e-12:.4e} {corner.vdd_lv:.4g})")
+        high = f"{corner.vdd_lv:.4g}"
+        lines.append(f"vidle idle 0 pwl(0 {high} {release_at:.4e} {high} {release_at + 50e-12:.4e} 0)")
     return lines
 
 

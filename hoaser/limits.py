@@ -122,9 +122,7 @@ def settle_deck(corner, channel):
     lines += deck.includes(corner, channel)
     lines += deck.supplies()
     lines += deck.clock_source(corner)
-    lines += [line for line in deck.code_sources(corner, codes) if not line.startswith("vidle ")]
-    lines += [f"vidle idle 0 pwl(0 {corner.vdd_lv:.4g} {RELEASE:.4e} {corner.vdd_lv:.4g} "
-              f"{RELEASE + 50e-12:.4e} 0)"]
+    lines += deck.code_sources(corner, codes, release_at=RELEASE)
     lines += deck.static_words()
     lines += deck.lane_instance()
     lines += deck.channel_instance()
