@@ -11,10 +11,11 @@ from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 STARTUP_LIMIT = 8e-9
 
 # the run stops DONE_DELAY after the clk312 rise DONE_AFTER, once the far end has carried the
-# lock-up and 127 more bits and comp1 has decided on two strobes
+# lock-up and 127 more bits and comp1 has decided on two strobes. At 1 ns the far end compares 132 to
+# 134 bits at the four corners, and at 0.6 ns comp1 is left with one decision
 ROM_WORDS = 8
 DONE_AFTER = 6
-DONE_DELAY = 2e-9
+DONE_DELAY = 1e-9
 LOCK_BITS = 7
 COMPARED_BITS = 127
 
@@ -48,6 +49,13 @@ DUTY_RANGE = (-32, 31)
 DUTY_SIGN = -1
 # the zero may move this many codes between the last two spans of each probe
 DRIFT_CODES = 0.25
+# the word ROM's XSPICE devices make ngspice cut trtol from 7 to 1, which only the largest step then
+# bounds. Back at 7 with a 6 ps largest step the tt data run takes 46% fewer points; against trtol 1
+# at 3 ps it moves every far-end crossing 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye
+# height by +2.6 mV and the eye width by -0.008 UI
+DATA_TRTOL = "xtrtol=7"
+DATA_STEP = "6p"
+
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
 PROBE_READ = 0.75e-9
@@ -80,7 +88,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "0.5p", stop, deck.DATA_STEP,
+    lines += deck.transient(wave, title, f"{deck.DATA_OPTIONS} {DATA_TRTOL}", "0.5p", stop, DATA_STEP,
                             stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
     return "\n".join(lines) + "\n", wave
 
@@ -163,7 +171,9 @@ def duty_deck(corner, channel, codes, title, steps, stop):
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "4p")
+    # gear holds the step near 5 ps through the edges, so a 10 ps largest step costs 25% fewer points
+    # and moved the zero by 0.01 code at tt; trap at 10 ps stopped on a comparator npn at 2.1 ns
+    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "10p")
     return "\n".join(lines) + "\n", wave
 
 
