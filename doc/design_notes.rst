@@ -365,6 +365,10 @@ The cause was not found; the data run starts on a 0.5 ps step.
 The data run at a 2 ps largest step on SPARSE cost about 50 CPU s a ns.
 A 3 ps largest step moves the pad by at most 9 mV and the far end by 4.4 mV against 2 ps over the first 8 ns at ff_cold, and KLU gives the same waveforms as SPARSE, which together cut the CPU by 40%.
 An early note that KLU aborts on a VBIC transistor no longer holds with these cells.
+The word ROM's XSPICE devices then made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error rather than the largest step held the run near 2.5 ps.
+With ``xtrtol=7`` and a 6 ps largest step the tt data run takes 5068 points instead of 9459 and 620 CPU s instead of 1035.
+Against the old settings every far-end crossing moves 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye height by +2.6 mV and the eye width by -0.008 UI, and every other figure by less than 1%.
+The duty probes run at a 10 ps largest step, where gear still holds the step near 5 ps through the edges, and their zero moved by 0.01 code; trap at 10 ps stopped on a comparator npn at 2.1 ns.
 
 Open problems
 -------------
