@@ -1,9 +1,11 @@
 bias references under the lane load
 
 * supplies ramp from zero, so start-up is part of the run
+* Each ramp is written in ten straight pieces, whose corners hold the time step short while the
+* supplies rise: with a 50 ps largest step one mismatch sample stopped there on a time step too small.
 .param ramp=200n
-vsup vdd 0 pwl(0 0 {ramp} {vdd})
-vsuplv vdd_lv 0 pwl(0 0 {ramp} {vdd_lv})
+vsup vdd 0 pwl(0 0 {ramp*0.1} {vdd*0.1} {ramp*0.2} {vdd*0.2} {ramp*0.3} {vdd*0.3} {ramp*0.4} {vdd*0.4} {ramp*0.5} {vdd*0.5} {ramp*0.6} {vdd*0.6} {ramp*0.7} {vdd*0.7} {ramp*0.8} {vdd*0.8} {ramp*0.9} {vdd*0.9} {ramp} {vdd})
+vsuplv vdd_lv 0 pwl(0 0 {ramp*0.1} {vdd_lv*0.1} {ramp*0.2} {vdd_lv*0.2} {ramp*0.3} {vdd_lv*0.3} {ramp*0.4} {vdd_lv*0.4} {ramp*0.5} {vdd_lv*0.5} {ramp*0.6} {vdd_lv*0.6} {ramp*0.7} {vdd_lv*0.7} {ramp*0.8} {vdd_lv*0.8} {ramp*0.9} {vdd_lv*0.9} {ramp} {vdd_lv})
 xdut vgn vcas bias_ok vdd vdd_lv 0 bias
 
 * lane load: 400 unit tail gates on vgn, and the base current of 25 mA of cascodes on vcas
@@ -138,8 +140,8 @@ set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
 alterparam ramp=0.5n
 reset
-* a 20 ps largest step moves the settling times by at most 15 ps
-tran 10p 60n 0 20p uic
+* a 50 ps largest step moves the settling times by at most 35 ps against 20 ps, for half the CPU
+tran 10p 60n 0 50p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
 let vcas_end = v(vcas)[last]
