@@ -1,11 +1,12 @@
 bias references under the lane load
 
 * supplies ramp from zero, so start-up is part of the run
-* Each ramp is written in ten straight pieces, whose corners hold the time step short while the
-* supplies rise: with a 50 ps largest step one mismatch sample stopped there on a time step too small.
+* The first 0.45 ns of each ramp is written in 50 ps pieces on the same line, whose corners hold the
+* time step short while the supplies rise in the 0.5 ns power-up: with a 50 ps largest step one
+* mismatch sample stopped there on a time step too small.
 .param ramp=200n
-vsup vdd 0 pwl(0 0 {ramp*0.1} {vdd*0.1} {ramp*0.2} {vdd*0.2} {ramp*0.3} {vdd*0.3} {ramp*0.4} {vdd*0.4} {ramp*0.5} {vdd*0.5} {ramp*0.6} {vdd*0.6} {ramp*0.7} {vdd*0.7} {ramp*0.8} {vdd*0.8} {ramp*0.9} {vdd*0.9} {ramp} {vdd})
-vsuplv vdd_lv 0 pwl(0 0 {ramp*0.1} {vdd_lv*0.1} {ramp*0.2} {vdd_lv*0.2} {ramp*0.3} {vdd_lv*0.3} {ramp*0.4} {vdd_lv*0.4} {ramp*0.5} {vdd_lv*0.5} {ramp*0.6} {vdd_lv*0.6} {ramp*0.7} {vdd_lv*0.7} {ramp*0.8} {vdd_lv*0.8} {ramp*0.9} {vdd_lv*0.9} {ramp} {vdd_lv})
+vsup vdd 0 pwl(0 0 0.05n {vdd*0.05e-9/ramp} 0.10n {vdd*0.10e-9/ramp} 0.15n {vdd*0.15e-9/ramp} 0.20n {vdd*0.20e-9/ramp} 0.25n {vdd*0.25e-9/ramp} 0.30n {vdd*0.30e-9/ramp} 0.35n {vdd*0.35e-9/ramp} 0.40n {vdd*0.40e-9/ramp} 0.45n {vdd*0.45e-9/ramp} {ramp} {vdd})
+vsuplv vdd_lv 0 pwl(0 0 0.05n {vdd_lv*0.05e-9/ramp} 0.10n {vdd_lv*0.10e-9/ramp} 0.15n {vdd_lv*0.15e-9/ramp} 0.20n {vdd_lv*0.20e-9/ramp} 0.25n {vdd_lv*0.25e-9/ramp} 0.30n {vdd_lv*0.30e-9/ramp} 0.35n {vdd_lv*0.35e-9/ramp} 0.40n {vdd_lv*0.40e-9/ramp} 0.45n {vdd_lv*0.45e-9/ramp} {ramp} {vdd_lv})
 xdut vgn vcas bias_ok vdd vdd_lv 0 bias
 
 * lane load: 400 unit tail gates on vgn, and the base current of 25 mA of cascodes on vcas
@@ -140,7 +141,7 @@ set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
 alterparam ramp=0.5n
 reset
-* a 50 ps largest step moves the settling times by at most 35 ps against 20 ps, for half the CPU
+* a 50 ps largest step moves the settling times by at most 45 ps against 20 ps, for half the CPU
 tran 10p 60n 0 50p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
