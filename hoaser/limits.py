@@ -114,6 +114,10 @@ ACTIVE = 3.5e-9
 READS = {"idle": RELEASE, "active": RELEASE + ACTIVE}
 # every node is written on this grid only, interpolated, to keep the file small
 GRID = 0.5e-9
+# The reads are node voltages at two instants, so the lane's 3 ps largest step is not needed here.
+# At 8 ps every worst stress stays within 1 mV of it for half the CPU; at 10 ps and above the power-up
+# stops on a time step too small in comp1.
+STEP = "8p"
 
 
 def settle_deck(corner, channel):
@@ -132,7 +136,7 @@ def settle_deck(corner, channel):
     stop = READS["active"]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {GRID:.4e} {stop:.4e} {RELEASE - GRID:.4e} {deck.DATA_STEP} uic",
+              f"tran {GRID:.4e} {stop:.4e} {RELEASE - GRID:.4e} {STEP} uic",
               "wrdata nodes.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
