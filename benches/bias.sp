@@ -1,12 +1,9 @@
 bias references under the lane load
 
 * supplies ramp from zero, so start-up is part of the run
-* The first 0.45 ns of each ramp is written in 50 ps pieces on the same line, whose corners hold the
-* time step short while the supplies rise in the 0.5 ns power-up: with a 50 ps largest step one
-* mismatch sample stopped there on a time step too small.
 .param ramp=200n
-vsup vdd 0 pwl(0 0 0.05n {vdd*0.05e-9/ramp} 0.10n {vdd*0.10e-9/ramp} 0.15n {vdd*0.15e-9/ramp} 0.20n {vdd*0.20e-9/ramp} 0.25n {vdd*0.25e-9/ramp} 0.30n {vdd*0.30e-9/ramp} 0.35n {vdd*0.35e-9/ramp} 0.40n {vdd*0.40e-9/ramp} 0.45n {vdd*0.45e-9/ramp} {ramp} {vdd})
-vsuplv vdd_lv 0 pwl(0 0 0.05n {vdd_lv*0.05e-9/ramp} 0.10n {vdd_lv*0.10e-9/ramp} 0.15n {vdd_lv*0.15e-9/ramp} 0.20n {vdd_lv*0.20e-9/ramp} 0.25n {vdd_lv*0.25e-9/ramp} 0.30n {vdd_lv*0.30e-9/ramp} 0.35n {vdd_lv*0.35e-9/ramp} 0.40n {vdd_lv*0.40e-9/ramp} 0.45n {vdd_lv*0.45e-9/ramp} {ramp} {vdd_lv})
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+vsuplv vdd_lv 0 pwl(0 0 {ramp} {vdd_lv})
 xdut vgn vcas bias_ok vdd vdd_lv 0 bias
 
 * lane load: 400 unit tail gates on vgn, and the base current of 25 mA of cascodes on vcas
@@ -139,9 +136,28 @@ echo "lv_max_v = $&lv_max_v"
 * power-up in 0.5 ns with every node at zero, as the lane starts
 set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
+* The fast ramps are written in ten pieces on the same line, whose corners hold the time step
+* short while the supplies rise, because with a 50 ps largest step one mismatch sample stopped there
+* on a time step too small. The slow ramps stay in one piece: corners there change the steps of
+* that run, which then stopped on a time step too small at 67 ns at ff_cold and 27 C.
+let supply = v(vdd)[length(time) - 1]
+let supply_lv = v(vdd_lv)[length(time) - 1]
+set pieces = ( 0 0 )
+set pieces_lv = ( 0 0 )
+let k = 1
+dowhile k <= 10
+  let corner_time = k*50e-12
+  let level = supply*k/10
+  let level_lv = supply_lv*k/10
+  set pieces = ( $pieces $&corner_time $&level )
+  set pieces_lv = ( $pieces_lv $&corner_time $&level_lv )
+  let k = k + 1
+end
 alterparam ramp=0.5n
 reset
-* a 50 ps largest step moves the settling times by at most 45 ps against 20 ps, for half the CPU
+alter @vsup[pwl] = [ $pieces ]
+alter @vsuplv[pwl] = [ $pieces_lv ]
+* a 50 ps largest step moves the settling times by at most 45 ps against 20 ps, for a third less CPU
 tran 10p 60n 0 50p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
