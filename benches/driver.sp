@@ -86,12 +86,13 @@ xsweep sweep_mp sweep_mn sweep_tp sweep_tn sweep0 sweep1 sweep2 sweep3 0 sweep_p
 xsweep_far sweep_p sweep_n 0 rx_term
 
 * KLU and a 4 ps largest step move every row by under 1.5 mV or 0.001 dB against SPARSE at 2 ps,
-* and an 8 ps step moves them by under 0.1 mV or 0.001 dB against 4 ps for 30% fewer iterations
+* and a 6 ps step moves them by under 1.2 mV or 0.003 dB against 4 ps for a fifth fewer Newton
+* iterations. At 8 ps the tap sweep stopped on a time step too small at ff_cold.
 .options method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15 klu
 
 .control
 set noaskquit
-tran 1p 11.0n 0 8p uic
+tran 1p 11.0n 0 6p uic
 
 * pad swing with the tap off, from the settled ends of the long runs
 let d = v(txp) - v(txn)
