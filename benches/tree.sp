@@ -10,8 +10,9 @@ mux tree stages 1 and 2 with both dividers, tx_final and nine c2e lanes timed fr
 .param tcheck=4n
 .param ramp=0.5n
 
-* KLU with a 6 ps largest step moves no row by more than 5 mV or 2 ps against a 4 ps step, and
-* the 2 ps output step keeps the grid that the margins are read on. The window from tcheck to
+* KLU and a 4 ps largest step move no row by more than 5 mV or 2 ps against SPARSE at 2 ps, and
+* a 6 ps step moves none by more than 5 mV or 2 ps against 4 ps for a third less CPU. The 2 ps
+* output step keeps the grid that the margins are read on. The window from tcheck to
 * tstop - 1.6 ns holds eleven ck1g25 periods, the 99 bits that a run must compare.
 .options minbreak=1e-15 klu abstol=1e-11 vntol=1e-5
 
