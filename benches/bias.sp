@@ -136,10 +136,29 @@ echo "lv_max_v = $&lv_max_v"
 * power-up in 0.5 ns with every node at zero, as the lane starts
 set vgn_slow = $&vgn_v
 set vcas_slow = $&vcas_v
+* The fast ramps are written in ten pieces on the same line, whose corners hold the time step
+* short while the supplies rise, because with a 50 ps largest step one mismatch sample stopped there
+* on a time step too small. The slow ramps stay in one piece: corners there change the steps of
+* that run, which then stopped on a time step too small at 67 ns at ff_cold and 27 C.
+let supply = v(vdd)[length(time) - 1]
+let supply_lv = v(vdd_lv)[length(time) - 1]
+set pieces = ( 0 0 )
+set pieces_lv = ( 0 0 )
+let k = 1
+dowhile k <= 10
+  let corner_time = k*50e-12
+  let level = supply*k/10
+  let level_lv = supply_lv*k/10
+  set pieces = ( $pieces $&corner_time $&level )
+  set pieces_lv = ( $pieces_lv $&corner_time $&level_lv )
+  let k = k + 1
+end
 alterparam ramp=0.5n
 reset
-* a 20 ps largest step moves the settling times by at most 15 ps
-tran 10p 60n 0 20p uic
+alter @vsup[pwl] = [ $pieces ]
+alter @vsuplv[pwl] = [ $pieces_lv ]
+* a 50 ps largest step moves the settling times by at most 45 ps against 20 ps, for a third less CPU
+tran 10p 60n 0 50p uic
 let last = length(time) - 1
 let vgn_end = v(vgn)[last]
 let vcas_end = v(vcas)[last]
