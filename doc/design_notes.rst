@@ -370,6 +370,11 @@ With ``xtrtol=7`` and a 6 ps largest step the tt data run takes 5068 points inst
 Against the old settings every far-end crossing moves 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye height by +2.6 mV and the eye width by -0.008 UI, and every other figure by less than 1%.
 The duty probes run at a 10 ps largest step, where gear still holds the step near 5 ps through the edges, and their zero moved by 0.01 code; trap at 10 ps stopped on a comparator npn at 2.1 ns.
 
+**Largest steps of the block benches.**
+Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.
+The limits run stopped with "timestep too small" in comp1's input npn between 1.8 and 2.7 ns at 10, 12 and 16 ps and runs at 8 ps, the driver's tap sweep stopped at ff_cold at 8 ps and runs at 6 ps, and the tree runs at 6 ps, where 8 ps moved a Vce by 9 mV.
+The bias bench's fast power-up at a 50 ps step stopped inside the 0.5 ns supply ramp in one mismatch sample, so the fast run alone gets its ramp in ten 50 ps pieces, and the slow ramp keeps its one piece because any corner in it changed that run's steps and stopped it at ss_cold 105 C and ff_cold.
+
 Open problems
 -------------
 
