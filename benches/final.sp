@@ -13,7 +13,8 @@ tx_final duty dac, retiming and drive into cml_driver
 
 * The operating point stalls on the bistable latches, so it starts from set latch states.
 * A shunt on every node and gmin at 1e-10 made it fail at ss_bcs_cold with the sign bit set.
-.option gmin=1e-12 itl1=500
+* The direct attempt fails wherever gmin stepping is needed, so it is cut to 50 iterations.
+.option gmin=1e-12 itl1=50
 .option minbreak=1e-15
 
 * supplies, held or ramped in 0.5 ns from zero as at the lane's power-up
@@ -100,6 +101,54 @@ xdet txp txn det_p det_n 0 duty_det
 * bias levels as a start for the operating point, which failed at tt without them
 .nodeset v(vgn)={0.7*(1 - ramp)} v(vcas)={1.27*(1 - ramp)} v(xfinal.vdac)={0.5*(1 - ramp)}
 
+* The rest of the tt operating point, with the dac gates at the run's code, starts every corner's.
+* Newton then converges in about 20 iterations at tt, against 2400 through gmin stepping.
+* A uic run starts from these values, so they are zero in the power-up runs.
+.param from_op={1 - ramp}
+.nodeset v(a_in_n)={2.220*from_op} v(a_in_p)={2.500*from_op} v(a_n)={2.270*from_op} v(a_p)={2.499*from_op}
+.nodeset v(b_in_n)={2.500*from_op} v(b_in_p)={2.220*from_op} v(b_n)={2.499*from_op} v(b_p)={2.270*from_op}
+.nodeset v(bias_ok)={1.200*from_op} v(ck2g5_n)={2.374*from_op} v(ck2g5_p)={2.374*from_op} v(ck5_n)={2.379*from_op}
+.nodeset v(ck5_p)={2.381*from_op} v(ck5in_n)={2.176*from_op} v(ck5in_p)={2.223*from_op} v(det_n)={2.191*from_op}
+.nodeset v(det_p)={2.191*from_op} v(far_centre)={2.191*from_op} v(quadrature5_n)={1.584*from_op} v(quadrature5_p)={1.584*from_op}
+.nodeset v(strobe0_n)={1.586*from_op} v(strobe0_p)={1.588*from_op} v(strobe1_n)={1.586*from_op} v(strobe1_p)={1.588*from_op}
+.nodeset v(txn)={2.191*from_op} v(txp)={2.191*from_op} v(xbias.b)={0.844*from_op} v(xbias.b1)={1.061*from_op}
+.nodeset v(xbias.cf)={1.680*from_op} v(xbias.e)={0.069*from_op} v(xbias.g2)={1.472*from_op} v(xbias.g3)={1.535*from_op}
+.nodeset v(xbias.k)={0.015*from_op} v(xbias.kick)={0.000*from_op} v(xbias.m)={0.813*from_op} v(xbias.r)={0.674*from_op}
+.nodeset v(xbias.s)={2.500*from_op} v(xbias.x)={1.542*from_op} v(xbias.x1)={0.759*from_op} v(xbias.y)={0.764*from_op}
+.nodeset v(xbias.z)={1.837*from_op} v(xdet.m_n)={2.191*from_op} v(xdet.m_p)={2.191*from_op} v(xdiv5.ckf_n)={1.546*from_op}
+.nodeset v(xdiv5.ckf_p)={1.549*from_op} v(xdiv5.m_n)={2.374*from_op} v(xdiv5.m_p)={2.374*from_op} v(xdiv5.master_data)={1.576*from_op}
+.nodeset v(xdiv5.master_hold)={1.575*from_op} v(xdiv5.master_tail)={0.700*from_op} v(xdiv5.slave_data)={1.575*from_op} v(xdiv5.slave_hold)={1.576*from_op}
+.nodeset v(xdiv5.slave_tail)={0.700*from_op} v(xdriver.active)={1.200*from_op} v(xdriver.active_drive)={1.200*from_op} v(xdriver.dump)={1.614*from_op}
+.nodeset v(xdriver.dump_base)={1.634*from_op} v(xdriver.dump_emit)={0.768*from_op} v(xdriver.dump_switch)={0.307*from_op} v(xdriver.dump_tap0)={2.283*from_op}
+.nodeset v(xdriver.dump_tap1)={2.282*from_op} v(xdriver.dump_tap2)={2.280*from_op} v(xdriver.dump_tap3)={2.275*from_op} v(xdriver.emit_main)={1.013*from_op}
+.nodeset v(xdriver.emit_tap0)={1.454*from_op} v(xdriver.emit_tap1)={1.426*from_op} v(xdriver.emit_tap2)={1.424*from_op} v(xdriver.emit_tap3)={1.420*from_op}
+.nodeset v(xdriver.follow_mn)={1.538*from_op} v(xdriver.follow_mp)={1.538*from_op} v(xdriver.follow_tn)={1.538*from_op} v(xdriver.follow_tp)={1.538*from_op}
+.nodeset v(xdriver.pre_main)={0.683*from_op} v(xdriver.pre_mn)={1.863*from_op} v(xdriver.pre_mp)={1.863*from_op} v(xdriver.pre_tap)={0.692*from_op}
+.nodeset v(xdriver.pre_tn)={1.868*from_op} v(xdriver.pre_tp)={1.868*from_op} v(xdriver.series_tap0)={0.845*from_op} v(xdriver.series_tap1)={0.845*from_op}
+.nodeset v(xdriver.series_tap2)={0.845*from_op} v(xdriver.series_tap3)={0.845*from_op} v(xdriver.shift_main)={1.969*from_op} v(xdriver.shift_tap)={1.973*from_op}
+.nodeset v(xdriver.sink_mn)={0.793*from_op} v(xdriver.sink_mp)={0.793*from_op} v(xdriver.sink_tap0)={0.845*from_op} v(xdriver.sink_tap1)={0.845*from_op}
+.nodeset v(xdriver.sink_tap2)={0.845*from_op} v(xdriver.sink_tap3)={0.845*from_op} v(xdriver.sink_tn)={0.793*from_op} v(xdriver.sink_tp)={0.793*from_op}
+.nodeset v(xdriver.switch_tap0)={0.000*from_op} v(xdriver.switch_tap1)={0.000*from_op} v(xdriver.switch_tap2)={0.000*from_op} v(xdriver.switch_tap3)={0.000*from_op}
+.nodeset v(xdriver.tail_main)={0.552*from_op} v(xdriver.tail_tap0)={0.904*from_op} v(xdriver.tail_tap1)={0.872*from_op} v(xdriver.tail_tap2)={0.867*from_op}
+.nodeset v(xdriver.tail_tap3)={0.863*from_op} v(xfinal.a_late_data)={1.653*from_op} v(xfinal.a_late_hold)={1.651*from_op} v(xfinal.a_late_tail)={0.628*from_op}
+.nodeset v(xfinal.a_master_data)={1.653*from_op} v(xfinal.a_master_hold)={1.651*from_op} v(xfinal.a_master_tail)={0.628*from_op} v(xfinal.a_slave_data)={1.651*from_op}
+.nodeset v(xfinal.a_slave_hold)={1.653*from_op} v(xfinal.a_slave_tail)={0.628*from_op} v(xfinal.b_late_data)={1.651*from_op} v(xfinal.b_late_hold)={1.653*from_op}
+.nodeset v(xfinal.b_late_tail)={0.628*from_op} v(xfinal.b_master_data)={1.654*from_op} v(xfinal.b_master_hold)={1.651*from_op} v(xfinal.b_master_tail)={0.628*from_op}
+.nodeset v(xfinal.b_retimed_data)={1.653*from_op} v(xfinal.b_retimed_hold)={1.651*from_op} v(xfinal.b_retimed_tail)={0.628*from_op} v(xfinal.b_slave_data)={1.651*from_op}
+.nodeset v(xfinal.b_slave_hold)={1.653*from_op} v(xfinal.b_slave_tail)={0.628*from_op} v(xfinal.buffer)={1.409*from_op} v(xfinal.buffer_tail)={0.346*from_op}
+.nodeset v(xfinal.centre)={2.200*from_op} v(xfinal.clock_n)={1.473*from_op} v(xfinal.clock_p)={1.475*from_op} v(xfinal.clock_sink_n)={0.823*from_op}
+.nodeset v(xfinal.clock_sink_p)={0.824*from_op} v(xfinal.dac_mirror)={0.525*from_op} v(xfinal.emitter_n)={1.341*from_op} v(xfinal.emitter_p)={1.388*from_op}
+.nodeset v(xfinal.first_n)={2.282*from_op} v(xfinal.first_p)={2.283*from_op} v(xfinal.main_a)={1.636*from_op} v(xfinal.main_b)={1.633*from_op}
+.nodeset v(xfinal.main_tail)={0.610*from_op} v(xfinal.post_a)={1.652*from_op} v(xfinal.post_b)={1.654*from_op} v(xfinal.post_tail)={0.628*from_op}
+.nodeset v(xfinal.tail_in_n)={0.757*from_op} v(xfinal.tail_in_p)={0.904*from_op} v(xstage_a.sf_n)={1.602*from_op} v(xstage_a.sf_p)={1.602*from_op}
+.nodeset v(xstage_a.tail)={0.803*from_op} v(xstage_a.upper_a)={1.700*from_op} v(xstage_a.upper_b)={1.700*from_op} v(xstage_b.sf_n)={1.602*from_op}
+.nodeset v(xstage_b.sf_p)={1.602*from_op} v(xstage_b.tail)={0.803*from_op} v(xstage_b.upper_a)={1.700*from_op} v(xstage_b.upper_b)={1.700*from_op}
+.nodeset v(xfinal.gate_duty0_p)={0.5*d0*from_op} v(xfinal.gate_duty0_n)={0.5*(1 - d0)*from_op} v(xfinal.duty0_off)={vdd_lv*(1 - d0)*from_op} v(xfinal.gate_duty1_p)={0.5*d1*from_op}
+.nodeset v(xfinal.gate_duty1_n)={0.5*(1 - d1)*from_op} v(xfinal.duty1_off)={vdd_lv*(1 - d1)*from_op} v(xfinal.gate_duty2_p)={0.5*d2*from_op} v(xfinal.gate_duty2_n)={0.5*(1 - d2)*from_op}
+.nodeset v(xfinal.duty2_off)={vdd_lv*(1 - d2)*from_op} v(xfinal.gate_duty3_p)={0.5*d3*from_op} v(xfinal.gate_duty3_n)={0.5*(1 - d3)*from_op} v(xfinal.duty3_off)={vdd_lv*(1 - d3)*from_op}
+.nodeset v(xfinal.gate_duty4_p)={0.5*d4*from_op} v(xfinal.gate_duty4_n)={0.5*(1 - d4)*from_op} v(xfinal.duty4_off)={vdd_lv*(1 - d4)*from_op} v(xfinal.gate_duty5_p)={0.5*d5*from_op}
+.nodeset v(xfinal.gate_duty5_n)={0.5*(1 - d5)*from_op} v(xfinal.duty5_off)={vdd_lv*(1 - d5)*from_op}
+
 .control
 set noaskquit
 
@@ -119,70 +168,255 @@ set walked = 0
 set index = 0
 set code = 0
 while $searching = 1
-  alterparam dcode = $code
-  alterparam pattern = 0
-  reset
-  tran 2p 2.4n
 
-  * even minus odd bit width over four periods, at dmain and at the pad
-  let main = v(dmain_p) - v(dmain_n)
-  meas tran rise1 when main=0 rise=1 td=1.2n
-  meas tran rise2 when main=0 rise=2 td=1.2n
-  meas tran rise3 when main=0 rise=3 td=1.2n
-  meas tran rise4 when main=0 rise=4 td=1.2n
-  meas tran rise5 when main=0 rise=5 td=1.2n
-  meas tran fall1 when main=0 fall=1 td=1.2n
-  meas tran fall2 when main=0 fall=2 td=1.2n
-  meas tran fall3 when main=0 fall=3 td=1.2n
-  meas tran fall4 when main=0 fall=4 td=1.2n
-  meas tran fall5 when main=0 fall=5 td=1.2n
-  if fall1 lt rise1
-    let next1 = fall2
-    let next2 = fall3
-    let next3 = fall4
-    let next4 = fall5
-  else
-    let next1 = fall1
-    let next2 = fall2
-    let next3 = fall3
-    let next4 = fall4
+  * Codes 0, -1 and the range ends are not run again when the walk comes back to them.
+  set known = 0
+  if $index gt 3
+    if $code = 0
+      let eo = $raw
+      let eo_pad = $raw_pad
+      let pad_mean = $raw_mean
+      set known = 1
+    end
+    if $code = -1
+      let eo = $carry
+      let eo_pad = $carry_pad
+      let pad_mean = $carry_mean
+      set known = 1
+    end
+    if $code = 31
+      let eo = $top
+      let eo_pad = $top_pad
+      let pad_mean = $top_mean
+      set known = 1
+    end
+    if $code = -32
+      let eo = $bottom
+      let eo_pad = $bottom_pad
+      let pad_mean = $bottom_mean
+      set known = 1
+    end
   end
-  let eo = 1e12*(2*(next1 + next2 + next3 + next4) - rise1 - 2*(rise2 + rise3 + rise4) - rise5)/4
 
-  let pad = v(txp) - v(txn)
-  meas tran pad_rise1 when pad=0 rise=1 td=1.3n
-  meas tran pad_rise2 when pad=0 rise=2 td=1.3n
-  meas tran pad_rise3 when pad=0 rise=3 td=1.3n
-  meas tran pad_rise4 when pad=0 rise=4 td=1.3n
-  meas tran pad_rise5 when pad=0 rise=5 td=1.3n
-  meas tran pad_fall1 when pad=0 fall=1 td=1.3n
-  meas tran pad_fall2 when pad=0 fall=2 td=1.3n
-  meas tran pad_fall3 when pad=0 fall=3 td=1.3n
-  meas tran pad_fall4 when pad=0 fall=4 td=1.3n
-  meas tran pad_fall5 when pad=0 fall=5 td=1.3n
-  if pad_fall1 lt pad_rise1
-    let next1 = pad_fall2
-    let next2 = pad_fall3
-    let next3 = pad_fall4
-    let next4 = pad_fall5
+  if $known = 0
+    alterparam dcode = $code
+    alterparam pattern = 0
+    reset
+    tran 2p 2.4n
+
+    * even minus odd bit width over four periods, at dmain and at the pad
+    let main = v(dmain_p) - v(dmain_n)
+    meas tran rise1 when main=0 rise=1 td=1.2n
+    meas tran rise2 when main=0 rise=2 td=1.2n
+    meas tran rise3 when main=0 rise=3 td=1.2n
+    meas tran rise4 when main=0 rise=4 td=1.2n
+    meas tran rise5 when main=0 rise=5 td=1.2n
+    meas tran fall1 when main=0 fall=1 td=1.2n
+    meas tran fall2 when main=0 fall=2 td=1.2n
+    meas tran fall3 when main=0 fall=3 td=1.2n
+    meas tran fall4 when main=0 fall=4 td=1.2n
+    meas tran fall5 when main=0 fall=5 td=1.2n
+    if fall1 lt rise1
+      let next1 = fall2
+      let next2 = fall3
+      let next3 = fall4
+      let next4 = fall5
+    else
+      let next1 = fall1
+      let next2 = fall2
+      let next3 = fall3
+      let next4 = fall4
+    end
+    let eo = 1e12*(2*(next1 + next2 + next3 + next4) - rise1 - 2*(rise2 + rise3 + rise4) - rise5)/4
+
+    let pad = v(txp) - v(txn)
+    meas tran pad_rise1 when pad=0 rise=1 td=1.3n
+    meas tran pad_rise2 when pad=0 rise=2 td=1.3n
+    meas tran pad_rise3 when pad=0 rise=3 td=1.3n
+    meas tran pad_rise4 when pad=0 rise=4 td=1.3n
+    meas tran pad_rise5 when pad=0 rise=5 td=1.3n
+    meas tran pad_fall1 when pad=0 fall=1 td=1.3n
+    meas tran pad_fall2 when pad=0 fall=2 td=1.3n
+    meas tran pad_fall3 when pad=0 fall=3 td=1.3n
+    meas tran pad_fall4 when pad=0 fall=4 td=1.3n
+    meas tran pad_fall5 when pad=0 fall=5 td=1.3n
+    if pad_fall1 lt pad_rise1
+      let next1 = pad_fall2
+      let next2 = pad_fall3
+      let next3 = pad_fall4
+      let next4 = pad_fall5
+    else
+      let next1 = pad_fall1
+      let next2 = pad_fall2
+      let next3 = pad_fall3
+      let next4 = pad_fall4
+    end
+    let eo_pad = 1e12*(2*(next1 + next2 + next3 + next4) - pad_rise1 - 2*(pad_rise2 + pad_rise3 + pad_rise4) - pad_rise5)/4
+
+    * what the detector settles to: the pad's mean over whole periods
+    let start = pad_rise1
+    let stop = pad_rise5
+    meas tran pad_mean avg pad from=$&start to=$&stop
+    let x = 1e3*pad_mean
+    echo "duty code $code even minus odd $&eo ps, at the pad $&eo_pad ps, pad mean $&x mV"
+
+    * tx_final npn base-collector and collector-emitter
+    let bc = v(ck5in_p) - v(xfinal.first_n)
+    let ce = v(xfinal.first_n) - v(xfinal.emitter_p)
+    let bc = max(bc, v(ck5in_n) - v(xfinal.first_p))
+    let ce = max(ce, v(xfinal.first_p) - v(xfinal.emitter_n))
+    let bc = max(bc, v(xfinal.first_p) - v(ck5_n))
+    let ce = max(ce, v(ck5_n) - v(xfinal.buffer))
+    let bc = max(bc, v(xfinal.first_n) - v(ck5_p))
+    let ce = max(ce, v(ck5_p) - v(xfinal.buffer))
+    let bc = max(bc, v(vcas) - v(xfinal.buffer))
+    let ce = max(ce, v(xfinal.buffer) - v(xfinal.buffer_tail))
+    let bc = max(bc, v(ck5_p) - v(vdd_final))
+    let ce = max(ce, v(vdd_final) - v(xfinal.clock_p))
+    let bc = max(bc, v(ck5_n) - v(vdd_final))
+    let ce = max(ce, v(vdd_final) - v(xfinal.clock_n))
+    let bc = max(bc, v(a_p) - v(xfinal.a_master_n))
+    let ce = max(ce, v(xfinal.a_master_n) - v(xfinal.a_master_data))
+    let bc = max(bc, v(a_n) - v(xfinal.a_master_p))
+    let ce = max(ce, v(xfinal.a_master_p) - v(xfinal.a_master_data))
+    let bc = max(bc, v(xfinal.a_master_p) - v(xfinal.a_master_n))
+    let ce = max(ce, v(xfinal.a_master_n) - v(xfinal.a_master_hold))
+    let bc = max(bc, v(xfinal.a_master_n) - v(xfinal.a_master_p))
+    let ce = max(ce, v(xfinal.a_master_p) - v(xfinal.a_master_hold))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_master_data))
+    let ce = max(ce, v(xfinal.a_master_data) - v(xfinal.a_master_tail))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_master_hold))
+    let ce = max(ce, v(xfinal.a_master_hold) - v(xfinal.a_master_tail))
+    let bc = max(bc, v(xfinal.a_master_p) - v(xfinal.a_slave_n))
+    let ce = max(ce, v(xfinal.a_slave_n) - v(xfinal.a_slave_data))
+    let bc = max(bc, v(xfinal.a_master_n) - v(xfinal.a_slave_p))
+    let ce = max(ce, v(xfinal.a_slave_p) - v(xfinal.a_slave_data))
+    let bc = max(bc, v(xfinal.a_slave_p) - v(xfinal.a_slave_n))
+    let ce = max(ce, v(xfinal.a_slave_n) - v(xfinal.a_slave_hold))
+    let bc = max(bc, v(xfinal.a_slave_n) - v(xfinal.a_slave_p))
+    let ce = max(ce, v(xfinal.a_slave_p) - v(xfinal.a_slave_hold))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_slave_data))
+    let ce = max(ce, v(xfinal.a_slave_data) - v(xfinal.a_slave_tail))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_slave_hold))
+    let ce = max(ce, v(xfinal.a_slave_hold) - v(xfinal.a_slave_tail))
+    let bc = max(bc, v(xfinal.a_slave_p) - v(xfinal.a_late_n))
+    let ce = max(ce, v(xfinal.a_late_n) - v(xfinal.a_late_data))
+    let bc = max(bc, v(xfinal.a_slave_n) - v(xfinal.a_late_p))
+    let ce = max(ce, v(xfinal.a_late_p) - v(xfinal.a_late_data))
+    let bc = max(bc, v(xfinal.a_late_p) - v(xfinal.a_late_n))
+    let ce = max(ce, v(xfinal.a_late_n) - v(xfinal.a_late_hold))
+    let bc = max(bc, v(xfinal.a_late_n) - v(xfinal.a_late_p))
+    let ce = max(ce, v(xfinal.a_late_p) - v(xfinal.a_late_hold))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_late_data))
+    let ce = max(ce, v(xfinal.a_late_data) - v(xfinal.a_late_tail))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_late_hold))
+    let ce = max(ce, v(xfinal.a_late_hold) - v(xfinal.a_late_tail))
+    let bc = max(bc, v(b_p) - v(xfinal.b_master_n))
+    let ce = max(ce, v(xfinal.b_master_n) - v(xfinal.b_master_data))
+    let bc = max(bc, v(b_n) - v(xfinal.b_master_p))
+    let ce = max(ce, v(xfinal.b_master_p) - v(xfinal.b_master_data))
+    let bc = max(bc, v(xfinal.b_master_p) - v(xfinal.b_master_n))
+    let ce = max(ce, v(xfinal.b_master_n) - v(xfinal.b_master_hold))
+    let bc = max(bc, v(xfinal.b_master_n) - v(xfinal.b_master_p))
+    let ce = max(ce, v(xfinal.b_master_p) - v(xfinal.b_master_hold))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_master_data))
+    let ce = max(ce, v(xfinal.b_master_data) - v(xfinal.b_master_tail))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_master_hold))
+    let ce = max(ce, v(xfinal.b_master_hold) - v(xfinal.b_master_tail))
+    let bc = max(bc, v(xfinal.b_master_p) - v(xfinal.b_slave_n))
+    let ce = max(ce, v(xfinal.b_slave_n) - v(xfinal.b_slave_data))
+    let bc = max(bc, v(xfinal.b_master_n) - v(xfinal.b_slave_p))
+    let ce = max(ce, v(xfinal.b_slave_p) - v(xfinal.b_slave_data))
+    let bc = max(bc, v(xfinal.b_slave_p) - v(xfinal.b_slave_n))
+    let ce = max(ce, v(xfinal.b_slave_n) - v(xfinal.b_slave_hold))
+    let bc = max(bc, v(xfinal.b_slave_n) - v(xfinal.b_slave_p))
+    let ce = max(ce, v(xfinal.b_slave_p) - v(xfinal.b_slave_hold))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_slave_data))
+    let ce = max(ce, v(xfinal.b_slave_data) - v(xfinal.b_slave_tail))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_slave_hold))
+    let ce = max(ce, v(xfinal.b_slave_hold) - v(xfinal.b_slave_tail))
+    let bc = max(bc, v(xfinal.b_slave_p) - v(xfinal.b_retimed_n))
+    let ce = max(ce, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_data))
+    let bc = max(bc, v(xfinal.b_slave_n) - v(xfinal.b_retimed_p))
+    let ce = max(ce, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_data))
+    let bc = max(bc, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_n))
+    let ce = max(ce, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_hold))
+    let bc = max(bc, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_p))
+    let ce = max(ce, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_hold))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_retimed_data))
+    let ce = max(ce, v(xfinal.b_retimed_data) - v(xfinal.b_retimed_tail))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_retimed_hold))
+    let ce = max(ce, v(xfinal.b_retimed_hold) - v(xfinal.b_retimed_tail))
+    let bc = max(bc, v(xfinal.b_retimed_p) - v(xfinal.b_late_n))
+    let ce = max(ce, v(xfinal.b_late_n) - v(xfinal.b_late_data))
+    let bc = max(bc, v(xfinal.b_retimed_n) - v(xfinal.b_late_p))
+    let ce = max(ce, v(xfinal.b_late_p) - v(xfinal.b_late_data))
+    let bc = max(bc, v(xfinal.b_late_p) - v(xfinal.b_late_n))
+    let ce = max(ce, v(xfinal.b_late_n) - v(xfinal.b_late_hold))
+    let bc = max(bc, v(xfinal.b_late_n) - v(xfinal.b_late_p))
+    let ce = max(ce, v(xfinal.b_late_p) - v(xfinal.b_late_hold))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_late_data))
+    let ce = max(ce, v(xfinal.b_late_data) - v(xfinal.b_late_tail))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_late_hold))
+    let ce = max(ce, v(xfinal.b_late_hold) - v(xfinal.b_late_tail))
+    let bc = max(bc, v(xfinal.a_slave_p) - v(dmain_n))
+    let ce = max(ce, v(dmain_n) - v(xfinal.main_a))
+    let bc = max(bc, v(xfinal.a_slave_n) - v(dmain_p))
+    let ce = max(ce, v(dmain_p) - v(xfinal.main_a))
+    let bc = max(bc, v(xfinal.b_retimed_p) - v(dmain_n))
+    let ce = max(ce, v(dmain_n) - v(xfinal.main_b))
+    let bc = max(bc, v(xfinal.b_retimed_n) - v(dmain_p))
+    let ce = max(ce, v(dmain_p) - v(xfinal.main_b))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.main_a))
+    let ce = max(ce, v(xfinal.main_a) - v(xfinal.main_tail))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.main_b))
+    let ce = max(ce, v(xfinal.main_b) - v(xfinal.main_tail))
+    let bc = max(bc, v(xfinal.a_late_p) - v(dtap_n))
+    let ce = max(ce, v(dtap_n) - v(xfinal.post_a))
+    let bc = max(bc, v(xfinal.a_late_n) - v(dtap_p))
+    let ce = max(ce, v(dtap_p) - v(xfinal.post_a))
+    let bc = max(bc, v(xfinal.b_late_p) - v(dtap_n))
+    let ce = max(ce, v(dtap_n) - v(xfinal.post_b))
+    let bc = max(bc, v(xfinal.b_late_n) - v(dtap_p))
+    let ce = max(ce, v(dtap_p) - v(xfinal.post_b))
+    let bc = max(bc, v(xfinal.clock_p) - v(xfinal.post_a))
+    let ce = max(ce, v(xfinal.post_a) - v(xfinal.post_tail))
+    let bc = max(bc, v(xfinal.clock_n) - v(xfinal.post_b))
+    let ce = max(ce, v(xfinal.post_b) - v(xfinal.post_tail))
+    let x = vecmax(bc)
+    if x gt $vbc
+      set vbc = "$&x"
+    end
+    let x = vecmax(ce)
+    if x gt $vce
+      set vce = "$&x"
+    end
+
+    * tx_final lv devices, sources and bulks at gnd or vdd_lv
+    let x = vecmax(v(vdd_lv))
+    foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail dac_mirror vdac gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n
+      let y = vecmax(v(xfinal.$node))
+      let x = max(x, y)
+    end
+    if x gt $lv
+      set lv = "$&x"
+    end
+    foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail
+      let x = vecmin(v(xfinal.$node))
+      if x lt $tail
+        set tail = "$&x"
+      end
+    end
   else
-    let next1 = pad_fall1
-    let next2 = pad_fall2
-    let next3 = pad_fall3
-    let next4 = pad_fall4
+    let x = 1e3*pad_mean
+    echo "duty code $code as run before: even minus odd $&eo ps, at the pad $&eo_pad ps, pad mean $&x mV"
   end
-  let eo_pad = 1e12*(2*(next1 + next2 + next3 + next4) - pad_rise1 - 2*(pad_rise2 + pad_rise3 + pad_rise4) - pad_rise5)/4
-
-  * what the detector settles to: the pad's mean over whole periods
-  let start = pad_rise1
-  let stop = pad_rise5
-  meas tran pad_mean avg pad from=$&start to=$&stop
-  let x = 1e3*pad_mean
-  echo "duty code $code even minus odd $&eo ps, at the pad $&eo_pad ps, pad mean $&x mV"
 
   if $index = 0
     set raw = "$&eo"
     set raw_pad = "$&eo_pad"
+    let x = pad_mean
+    set raw_mean = "$&x"
     meas tran current_final avg i(vdd_final) from=1.2n to=2.2n
     meas tran current_driver avg i(vdd_driver) from=1.2n to=2.2n
     let x = -1000*current_final
@@ -206,6 +440,10 @@ while $searching = 1
     set code = -1
   end
   if $index = 3
+    set carry = "$&eo"
+    set carry_pad = "$&eo_pad"
+    let x = pad_mean
+    set carry_mean = "$&x"
     let x = abs(eo - ($raw))
     set step = "$&x"
 
@@ -283,154 +521,6 @@ while $searching = 1
   end
   let index = $index + 1
   set index = "$&index"
-
-  * tx_final npn base-collector and collector-emitter
-  let bc = v(ck5in_p) - v(xfinal.first_n)
-  let ce = v(xfinal.first_n) - v(xfinal.emitter_p)
-  let bc = max(bc, v(ck5in_n) - v(xfinal.first_p))
-  let ce = max(ce, v(xfinal.first_p) - v(xfinal.emitter_n))
-  let bc = max(bc, v(xfinal.first_p) - v(ck5_n))
-  let ce = max(ce, v(ck5_n) - v(xfinal.buffer))
-  let bc = max(bc, v(xfinal.first_n) - v(ck5_p))
-  let ce = max(ce, v(ck5_p) - v(xfinal.buffer))
-  let bc = max(bc, v(vcas) - v(xfinal.buffer))
-  let ce = max(ce, v(xfinal.buffer) - v(xfinal.buffer_tail))
-  let bc = max(bc, v(ck5_p) - v(vdd_final))
-  let ce = max(ce, v(vdd_final) - v(xfinal.clock_p))
-  let bc = max(bc, v(ck5_n) - v(vdd_final))
-  let ce = max(ce, v(vdd_final) - v(xfinal.clock_n))
-  let bc = max(bc, v(a_p) - v(xfinal.a_master_n))
-  let ce = max(ce, v(xfinal.a_master_n) - v(xfinal.a_master_data))
-  let bc = max(bc, v(a_n) - v(xfinal.a_master_p))
-  let ce = max(ce, v(xfinal.a_master_p) - v(xfinal.a_master_data))
-  let bc = max(bc, v(xfinal.a_master_p) - v(xfinal.a_master_n))
-  let ce = max(ce, v(xfinal.a_master_n) - v(xfinal.a_master_hold))
-  let bc = max(bc, v(xfinal.a_master_n) - v(xfinal.a_master_p))
-  let ce = max(ce, v(xfinal.a_master_p) - v(xfinal.a_master_hold))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_master_data))
-  let ce = max(ce, v(xfinal.a_master_data) - v(xfinal.a_master_tail))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_master_hold))
-  let ce = max(ce, v(xfinal.a_master_hold) - v(xfinal.a_master_tail))
-  let bc = max(bc, v(xfinal.a_master_p) - v(xfinal.a_slave_n))
-  let ce = max(ce, v(xfinal.a_slave_n) - v(xfinal.a_slave_data))
-  let bc = max(bc, v(xfinal.a_master_n) - v(xfinal.a_slave_p))
-  let ce = max(ce, v(xfinal.a_slave_p) - v(xfinal.a_slave_data))
-  let bc = max(bc, v(xfinal.a_slave_p) - v(xfinal.a_slave_n))
-  let ce = max(ce, v(xfinal.a_slave_n) - v(xfinal.a_slave_hold))
-  let bc = max(bc, v(xfinal.a_slave_n) - v(xfinal.a_slave_p))
-  let ce = max(ce, v(xfinal.a_slave_p) - v(xfinal.a_slave_hold))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_slave_data))
-  let ce = max(ce, v(xfinal.a_slave_data) - v(xfinal.a_slave_tail))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_slave_hold))
-  let ce = max(ce, v(xfinal.a_slave_hold) - v(xfinal.a_slave_tail))
-  let bc = max(bc, v(xfinal.a_slave_p) - v(xfinal.a_late_n))
-  let ce = max(ce, v(xfinal.a_late_n) - v(xfinal.a_late_data))
-  let bc = max(bc, v(xfinal.a_slave_n) - v(xfinal.a_late_p))
-  let ce = max(ce, v(xfinal.a_late_p) - v(xfinal.a_late_data))
-  let bc = max(bc, v(xfinal.a_late_p) - v(xfinal.a_late_n))
-  let ce = max(ce, v(xfinal.a_late_n) - v(xfinal.a_late_hold))
-  let bc = max(bc, v(xfinal.a_late_n) - v(xfinal.a_late_p))
-  let ce = max(ce, v(xfinal.a_late_p) - v(xfinal.a_late_hold))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.a_late_data))
-  let ce = max(ce, v(xfinal.a_late_data) - v(xfinal.a_late_tail))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.a_late_hold))
-  let ce = max(ce, v(xfinal.a_late_hold) - v(xfinal.a_late_tail))
-  let bc = max(bc, v(b_p) - v(xfinal.b_master_n))
-  let ce = max(ce, v(xfinal.b_master_n) - v(xfinal.b_master_data))
-  let bc = max(bc, v(b_n) - v(xfinal.b_master_p))
-  let ce = max(ce, v(xfinal.b_master_p) - v(xfinal.b_master_data))
-  let bc = max(bc, v(xfinal.b_master_p) - v(xfinal.b_master_n))
-  let ce = max(ce, v(xfinal.b_master_n) - v(xfinal.b_master_hold))
-  let bc = max(bc, v(xfinal.b_master_n) - v(xfinal.b_master_p))
-  let ce = max(ce, v(xfinal.b_master_p) - v(xfinal.b_master_hold))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_master_data))
-  let ce = max(ce, v(xfinal.b_master_data) - v(xfinal.b_master_tail))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_master_hold))
-  let ce = max(ce, v(xfinal.b_master_hold) - v(xfinal.b_master_tail))
-  let bc = max(bc, v(xfinal.b_master_p) - v(xfinal.b_slave_n))
-  let ce = max(ce, v(xfinal.b_slave_n) - v(xfinal.b_slave_data))
-  let bc = max(bc, v(xfinal.b_master_n) - v(xfinal.b_slave_p))
-  let ce = max(ce, v(xfinal.b_slave_p) - v(xfinal.b_slave_data))
-  let bc = max(bc, v(xfinal.b_slave_p) - v(xfinal.b_slave_n))
-  let ce = max(ce, v(xfinal.b_slave_n) - v(xfinal.b_slave_hold))
-  let bc = max(bc, v(xfinal.b_slave_n) - v(xfinal.b_slave_p))
-  let ce = max(ce, v(xfinal.b_slave_p) - v(xfinal.b_slave_hold))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_slave_data))
-  let ce = max(ce, v(xfinal.b_slave_data) - v(xfinal.b_slave_tail))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_slave_hold))
-  let ce = max(ce, v(xfinal.b_slave_hold) - v(xfinal.b_slave_tail))
-  let bc = max(bc, v(xfinal.b_slave_p) - v(xfinal.b_retimed_n))
-  let ce = max(ce, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_data))
-  let bc = max(bc, v(xfinal.b_slave_n) - v(xfinal.b_retimed_p))
-  let ce = max(ce, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_data))
-  let bc = max(bc, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_n))
-  let ce = max(ce, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_hold))
-  let bc = max(bc, v(xfinal.b_retimed_n) - v(xfinal.b_retimed_p))
-  let ce = max(ce, v(xfinal.b_retimed_p) - v(xfinal.b_retimed_hold))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_retimed_data))
-  let ce = max(ce, v(xfinal.b_retimed_data) - v(xfinal.b_retimed_tail))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_retimed_hold))
-  let ce = max(ce, v(xfinal.b_retimed_hold) - v(xfinal.b_retimed_tail))
-  let bc = max(bc, v(xfinal.b_retimed_p) - v(xfinal.b_late_n))
-  let ce = max(ce, v(xfinal.b_late_n) - v(xfinal.b_late_data))
-  let bc = max(bc, v(xfinal.b_retimed_n) - v(xfinal.b_late_p))
-  let ce = max(ce, v(xfinal.b_late_p) - v(xfinal.b_late_data))
-  let bc = max(bc, v(xfinal.b_late_p) - v(xfinal.b_late_n))
-  let ce = max(ce, v(xfinal.b_late_n) - v(xfinal.b_late_hold))
-  let bc = max(bc, v(xfinal.b_late_n) - v(xfinal.b_late_p))
-  let ce = max(ce, v(xfinal.b_late_p) - v(xfinal.b_late_hold))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.b_late_data))
-  let ce = max(ce, v(xfinal.b_late_data) - v(xfinal.b_late_tail))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.b_late_hold))
-  let ce = max(ce, v(xfinal.b_late_hold) - v(xfinal.b_late_tail))
-  let bc = max(bc, v(xfinal.a_slave_p) - v(dmain_n))
-  let ce = max(ce, v(dmain_n) - v(xfinal.main_a))
-  let bc = max(bc, v(xfinal.a_slave_n) - v(dmain_p))
-  let ce = max(ce, v(dmain_p) - v(xfinal.main_a))
-  let bc = max(bc, v(xfinal.b_retimed_p) - v(dmain_n))
-  let ce = max(ce, v(dmain_n) - v(xfinal.main_b))
-  let bc = max(bc, v(xfinal.b_retimed_n) - v(dmain_p))
-  let ce = max(ce, v(dmain_p) - v(xfinal.main_b))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.main_a))
-  let ce = max(ce, v(xfinal.main_a) - v(xfinal.main_tail))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.main_b))
-  let ce = max(ce, v(xfinal.main_b) - v(xfinal.main_tail))
-  let bc = max(bc, v(xfinal.a_late_p) - v(dtap_n))
-  let ce = max(ce, v(dtap_n) - v(xfinal.post_a))
-  let bc = max(bc, v(xfinal.a_late_n) - v(dtap_p))
-  let ce = max(ce, v(dtap_p) - v(xfinal.post_a))
-  let bc = max(bc, v(xfinal.b_late_p) - v(dtap_n))
-  let ce = max(ce, v(dtap_n) - v(xfinal.post_b))
-  let bc = max(bc, v(xfinal.b_late_n) - v(dtap_p))
-  let ce = max(ce, v(dtap_p) - v(xfinal.post_b))
-  let bc = max(bc, v(xfinal.clock_p) - v(xfinal.post_a))
-  let ce = max(ce, v(xfinal.post_a) - v(xfinal.post_tail))
-  let bc = max(bc, v(xfinal.clock_n) - v(xfinal.post_b))
-  let ce = max(ce, v(xfinal.post_b) - v(xfinal.post_tail))
-  let x = vecmax(bc)
-  if x gt $vbc
-    set vbc = "$&x"
-  end
-  let x = vecmax(ce)
-  if x gt $vce
-    set vce = "$&x"
-  end
-
-  * tx_final lv devices, sources and bulks at gnd or vdd_lv
-  let x = vecmax(v(vdd_lv))
-  foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail dac_mirror vdac gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n
-    let y = vecmax(v(xfinal.$node))
-    let x = max(x, y)
-  end
-  if x gt $lv
-    set lv = "$&x"
-  end
-  foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail
-    let x = vecmin(v(xfinal.$node))
-    if x lt $tail
-      set tail = "$&x"
-    end
-  end
 end
 
 * power-up runs at the lane's probe codes and at the chosen code
