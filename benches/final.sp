@@ -101,8 +101,9 @@ xdet txp txn det_p det_n 0 duty_det
 * bias levels as a start for the operating point, which failed at tt without them
 .nodeset v(vgn)={0.7*(1 - ramp)} v(vcas)={1.27*(1 - ramp)} v(xfinal.vdac)={0.5*(1 - ramp)}
 
-* The rest of the tt operating point, with the dac gates at the run's code, starts every corner's.
-* Newton then converges in about 20 iterations at tt, against 2400 through gmin stepping.
+* The rest of the tt operating point, with the dac gates set for the run's code, is where every
+* corner's operating point starts. Newton then converges in about 30 iterations at tt, against 2400
+* through gmin stepping.
 * A uic run starts from these values, so they are zero in the power-up runs.
 .param from_op={1 - ramp}
 .nodeset v(a_in_n)={2.220*from_op} v(a_in_p)={2.500*from_op} v(a_n)={2.270*from_op} v(a_p)={2.499*from_op}
