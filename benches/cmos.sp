@@ -154,8 +154,10 @@ xpin8_1 d8_1 word8_1 vdd_bench 0 sg13g2_buf_2
 xpin8_2 d8_2 word8_2 vdd_bench 0 sg13g2_buf_2
 xpin8_3 d8_3 word8_3 vdd_bench 0 sg13g2_buf_2
 
-.options klu method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15
-.tran 5p {tstop} 0 5p uic
+* trap at a 10 ps largest step moves no row by more than 2 mV or 1 ps against gear at 5 ps, for
+* 45% less CPU. xtrtol=7 undoes the cut of trtol to 1 that ngspice makes for xspice devices.
+.options klu method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15 xtrtol=7
+.tran 5p {tstop} 0 10p uic
 .csparam tcompare={tcompare}
 .csparam tsupply={tsupply}
 .csparam tsettled={tsettled}

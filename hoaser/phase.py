@@ -14,15 +14,22 @@ CODES = 4
 MARGIN = 200e-12
 PROBE_CODE = 0
 
-# q carries the words from the first load on. ser4 opens its load window only after it has seen
-# clk312 rise on a running clk1g25, so edges count from one clk1g25 period after the first
-# clk312 fall that follows a rise after power-up, or from PROBE_FROM if that is later. The stop
-# leaves three periods of edges when that fall comes at 10.1 ns (ss_cold).
+# ser4 takes its first word once clk1g25 runs, close to the first clk312 fall after power-up. The
+# first bit out follows the long run since power-up and its edge comes up to 30 ps late at
+# ss_cold, so edges count from two clk1g25 periods after that fall, or from PROBE_FROM if that is
+# later. Edges before the first regular load can follow a run that the words do not hold, which
+# moves no offset by more than 1 ps. The stop leaves three periods of edges when that fall comes
+# at 6.3 ns (ss_cold).
 POWERED = 1e-9
 PROBE_FROM = 5e-9
-PROBE_STOP = 13.4e-9
+PROBE_SKIP = 2
+PROBE_STOP = 10.4e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
+
+# a 10 ps largest step moves no edge offset by more than 2 ps against 5 ps, and 15 ps fails to
+# converge in the strobe latch during power-up
+PROBE_STEP = "10p"
 
 # the last three lanes carry a run of three ones, so the edges after one and after three equal
 # bits are both seen
@@ -138,7 +145,7 @@ def probe_deck(corner, code, title):
     lines += ["xw_clk1g25 clk1g25 0 cparasitic c=60f", "xw_clk312 clk312 0 cparasitic c=40f",
               "xw_vgn vgn 0 cparasitic c=200f"]
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "5p", PROBE_STOP, "5p")
+    lines += deck.transient(wave, title, deck.DATA_OPTIONS, "5p", PROBE_STOP, PROBE_STEP)
     return "\n".join(lines) + "\n", wave
 
 
@@ -146,12 +153,9 @@ def probe_edges(t, v, vdd_lv):
     """Data edges and the launching edge of every code, as offsets after the stage-1 sampling rises."""
     falls = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=-1)
     falls = falls[falls > POWERED]
-    rises = measure.crossings(t, v["v(clk312)"], level=vdd_lv / 2, direction=+1)
-    rises = rises[rises > falls[0]] if falls.size else rises[:0]
-    falls = falls[falls > rises[0]] if rises.size else falls[:0]
     if falls.size == 0:
-        raise ValueError(f"clk312 did not fall, rise and fall again by {t[-1] * 1e9:.1f} ns, so no word was loaded")
-    start = max(PROBE_FROM, falls[0] + PERIOD)
+        raise ValueError(f"clk312 did not fall by {t[-1] * 1e9:.1f} ns, so no word was loaded")
+    start = max(PROBE_FROM, falls[0] + PROBE_SKIP * PERIOD)
     keep = t >= start
     if np.count_nonzero(keep) < 2:
         raise ValueError(f"the word loaded on the first clk312 fall leaves ser4 at {start * 1e9:.2f} ns, "

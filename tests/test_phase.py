@@ -130,8 +130,8 @@ def probe_waves(first_rise=900 * PS, data_delay=620 * PS, stop=14e-9):
 def test_probe_edges_known_answer():
     t, v = probe_waves()
     edges, shifts, start = phase.probe_edges(t, v, 1.2)
-    # words load on the clk312 fall at 8.2 ns, the first after a whole clk312 cycle
-    assert start / PS == pytest.approx(9000, abs=1)
+    # words load on the first clk312 fall, at 5.0 ns, and edges count two periods later
+    assert start / PS == pytest.approx(6600, abs=1)
     # data launched 620 ps after the quadrature rise lands 420 ps after the sampling rise
     assert edges.min() / PS == pytest.approx(420, abs=1.5)
     assert edges.max() / PS == pytest.approx(428, abs=1.5)
@@ -157,20 +157,20 @@ def test_probe_edges_dead_divider_fails():
         phase.probe_edges(t, v, 1.2)
 
 
-def test_probe_edges_start_at_the_first_clk312_rise():
+def test_probe_edges_start_after_the_first_clk312_fall():
     t, v = probe_waves()
     early, _, _ = phase.probe_edges(t, v, 1.2)
-    v["v(clk312)"] = np.where((t < 4.0e-9) | ((t > 5.6e-9) & (t < 9.0e-9)), 1.2, 0.0)
+    v["v(clk312)"] = np.where((t > 0.5e-9) & (t < 7.0e-9), 1.2, 0.0)
     late, _, start = phase.probe_edges(t, v, 1.2)
-    assert start / PS == pytest.approx(9800, abs=1)
-    assert late.size == early.size - 9
+    assert start / PS == pytest.approx(8600, abs=1)
+    assert late.size == early.size - 2 * deck.LANES
 
 
 @pytest.mark.parametrize("clk312", [
     lambda t: np.where(t > 0.5e-9, 1.2, 0.0),
     lambda t: np.where(t > 4e-9, 1.2, 0.0),
     lambda t: np.where((t > 0.5e-9) & (t < 0.9e-9), 1.2, 0.0),
-    lambda t: np.where((t > 4e-9) & (t < 11.9e-9), 1.2, 0.0),
+    lambda t: np.where((t > 4e-9) & (t < 12.9e-9), 1.2, 0.0),
     lambda t: np.zeros_like(t),
 ])
 def test_probe_edges_dead_clk312_fails(clk312):
