@@ -4,7 +4,9 @@ cmos front end from the 5 GHz clock through both dividers and the phase select t
 .include levels/stage1.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tstop=20.4n
+* the stop sits off the 10 ps step grid, because runs stopped on it (12.4 and 12.8 ns at
+* ss_cold_high) ended on a 1e-23 s step that ngspice refused
+.param tstop=20.405n
 * compare only words loaded after this time
 .param tcompare=6n
 * a clk312 edge before tsupply can be the supply ramp itself, and device voltages are judged
