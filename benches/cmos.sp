@@ -4,9 +4,7 @@ cmos front end from the 5 GHz clock through both dividers and the phase select t
 .include levels/stage1.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* the stop sits off the 10 ps step grid, because runs stopped on it (12.4 and 12.8 ns at
-* ss_cold_high) ended on a 1e-23 s step that ngspice refused
-.param tstop=20.405n
+.param tstop=20.4n
 * compare only words loaded after this time
 .param tcompare=6n
 * a clk312 edge before tsupply can be the supply ramp itself, and device voltages are judged
@@ -156,10 +154,8 @@ xpin8_1 d8_1 word8_1 vdd_bench 0 sg13g2_buf_2
 xpin8_2 d8_2 word8_2 vdd_bench 0 sg13g2_buf_2
 xpin8_3 d8_3 word8_3 vdd_bench 0 sg13g2_buf_2
 
-* trap at a 10 ps largest step moves no row by more than 2 mV or 1 ps against gear at 5 ps, for
-* 45% less CPU. xtrtol=7 undoes the cut of trtol to 1 that ngspice makes for xspice devices.
-.options klu method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15 xtrtol=7
-.tran 5p {tstop} 0 10p uic
+.options klu method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 minbreak=1e-15
+.tran 5p {tstop} 0 5p uic
 .csparam tcompare={tcompare}
 .csparam tsupply={tsupply}
 .csparam tsettled={tsettled}

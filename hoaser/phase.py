@@ -23,14 +23,13 @@ PROBE_CODE = 0
 POWERED = 1e-9
 PROBE_FROM = 5e-9
 PROBE_SKIP = 2
-PROBE_STOP = 10.405e-9
+PROBE_STOP = 10.4e-9
 PROBE_EDGES = 12
 PROBE_RISES = 3
 
-# a 10 ps largest step moves no edge offset by more than 2 ps against 5 ps, and 15 ps fails to
-# converge in the strobe latch during power-up. The stop sits 5 ps off that step grid, because a
-# run stopped on it can end on a 1e-23 s step that ngspice refuses.
-PROBE_STEP = "10p"
+# a 10 ps largest step stops with "timestep too small" in the strobe latch's follower at
+# ff_cold 105 C, so the probe keeps 5 ps
+PROBE_STEP = "5p"
 
 # the last three lanes carry a run of three ones, so the edges after one and after three equal
 # bits are both seen
