@@ -92,10 +92,11 @@ xstage1 l0_p l0_n l1_p l1_n l2_p l2_n l3_p l3_n l4_p l4_n l5_p l5_n l6_p l6_n l7
 + l8_p l8_n ck1g25_p ck1g25_n m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n so_p so_n vgn vdd 0 stage1
 
 * word source
-* a prbs7 register of xspice flops on clk312 stands for the logic, which launches on the clk312
-* rise, and each pin is driven through its own kit buffer
-.model threshold adc_bridge(in_low={vdd_lv / 2 - 0.05} in_high={vdd_lv / 2 + 0.05})
-.model register d_dff(clk_delay=150p set_delay=150p reset_delay=150p ic=0)
+* a prbs7 register of xspice flops on clk312 stands for the logic, which launches 300 ps after the
+* clk312 rise as the lane's word rom does, and each pin is driven through its own kit buffer. the
+* bridge's default 1 ns delay had put the launch 1.2 ns after the rise
+.model threshold adc_bridge(in_low={vdd_lv / 2 - 0.05} in_high={vdd_lv / 2 + 0.05} rise_delay=1p fall_delay=1p)
+.model register d_dff(clk_delay=300p set_delay=300p reset_delay=300p ic=0)
 .model feedback_gate d_xnor(rise_delay=50p fall_delay=50p)
 .model levels dac_bridge(out_low=0 out_high={vdd_lv} t_rise=50p t_fall=50p)
 aword_clock [clk312] [word_clock] threshold

@@ -56,6 +56,9 @@ DRIFT_CODES = 0.25
 DATA_TRTOL = "xtrtol=7"
 DATA_STEP = "6p"
 
+# comp1 takes the pad this long after its strobe's crossing (comp bench, row comp_aperture)
+APERTURE = {"tt": None, "ss_hot": None, "ss_cold": None, "ff_cold": None}
+
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
 PROBE_READ = 0.75e-9
@@ -272,6 +275,18 @@ def run_lane(corner, codes, channel, log):
     return bits, rises, t, v
 
 
+def aperture(corner_name):
+    """comp1's sampling instant after its strobe's crossing, from the comparator bench at the corner."""
+    if corner_name not in APERTURE:
+        raise SystemExit(f"lane: no comparator aperture delay is known at {corner_name}")
+    return APERTURE[corner_name]
+
+
+def sampled_bits(instants, first_centre, offset):
+    """Index in the sent stream of the pad bit whose centre lies nearest each sampling instant."""
+    return np.rint((np.asarray(instants) - first_centre) / UI).astype(int) - offset
+
+
 def decisions(t, v, span):
     """Decisions of v at its best phase inside span, with their times."""
     phase = measure.best_phase(t, v, UI, span)
@@ -335,11 +350,14 @@ def measure_lane(corner, bits, rises, t, v):
     if inside.size == 0:
         raise SystemExit("lane: no strobe in the compared window")
     near = (t >= pad_window[0]) & (t <= pad_window[1])
-    figures["sample_phase_ui"] = measure.sampling_phase(inside, measure.crossings(t[near], pad[near]), UI)[1]
+    delay = aperture(corner.name)
+    positions, figures["sample_phase_ui"] = measure.sampling_phase(inside + delay,
+                                                                   measure.crossings(t[near], pad[near]), UI)
+    print(f"* comp1 samples at {', '.join(f'{position:+.3f}' for position in positions)} UI from the bit centre")
 
-    # comp1 at mid threshold against the bit that each strobe samples at the pad
+    # comp1 at mid threshold against the bit that it samples at the pad
     read = strobes["strobe1"][(strobes["strobe1"] >= pad_window[0]) & (strobes["strobe1"] + COMP_READ <= t[-1])]
-    pad_index = np.rint((read - pad_times[0]) / UI).astype(int) - pad_offset
+    pad_index = sampled_bits(read + delay, pad_times[0], pad_offset)
     if read.size < 2 or pad_index.min() < 0 or pad_index.max() >= bits.size:
         raise SystemExit(f"lane: {read.size} comp1 decisions can be read against sent bits")
     expected = bits[pad_index]

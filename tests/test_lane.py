@@ -280,3 +280,21 @@ def test_probe_times_fall_between_strobe_edges():
     edges = [1e-9 + k * period + offset for k in range(40) for offset in (0, 50e-12, period / 2, period / 2 + 50e-12)]
     for when in (lane.PROBE_SWITCH, lane.PROBE_STOP):
         assert min(abs(when - edge) for edge in edges) > 100e-12
+
+
+def test_comp1_bit_follows_its_sampling_instant():
+    # bit centres at 1 ns + k UI; the stream starts two bits into the pad's decisions
+    first, offset = 1e-9, 2
+    strobe = 1e-9 + 9.3 * lane.UI
+    assert lane.sampled_bits([strobe], first, offset)[0] == 7
+    # a delay past the bit's end takes the next bit, the same delay the other way the same bit
+    assert lane.sampled_bits([strobe + 45e-12], first, offset)[0] == 8
+    assert lane.sampled_bits([strobe - 45e-12], first, offset)[0] == 7
+    assert list(lane.sampled_bits([strobe, strobe + 2 * lane.UI], first, offset)) == [7, 9]
+
+
+def test_aperture_is_known_at_every_lane_corner():
+    for name in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        assert 0 < lane.aperture(name) < lane.UI
+    with pytest.raises(SystemExit):
+        lane.aperture("ss_cold_high")
