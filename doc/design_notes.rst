@@ -105,6 +105,20 @@ The late flop's holding capacitor goes to vdd_lv, so it powers up low.
 The kit buffer that stands for the logic dips 77 mV under ground on its rising edge, which put 1.34 V across a select pmos at ff_cold in a reduced bench.
 A 6 fF MIM capacitor sits on every d pin.
 
+**Phase probe counted a late first edge.**
+At ss_cold the first c2e edge after the first load came 30 ps later than the rest, because it follows the long idle run from power-up, and a probe counting from one period after the first clk312 fall lost 31 ps of margin.
+The probe counts from two clk1g25 periods after that fall and stops at 10.4 ns, and no code's setup or hold moved by more than 1 ps against the old 13.4 ns probe at tt and ss_cold.
+A 10 ps largest step, which would have saved 45%, stopped with "timestep too small" in a stage-1 latch at ff_cold 105 C under trap and gear, KLU and SPARSE alike, so the probe and the cmos bench keep 5 ps.
+
+**Words launched late on the cmos bench.**
+The bench's XSPICE word register read clk312 through a bridge with the default 1 ns delay, so its words changed about 1.2 ns after the clk312 rise where the lane's change 300 ps after it.
+The bridge has 1 ps delays and the register launches 300 ps after the rise.
+
+**Leaner serialiser.**
+A ser4 that sends bits 0 to 2 straight from the held word through a pass-gate mux on cdiv4's counter bits, with one flop for bit 3 and one output flop, has 52 MOSFETs against 123 and cut the lane's device evaluation by 28%.
+It held every cmos row at tt, ss_cold and ff_cold, but one-hot selects decoded once in cdiv4 rose too late at ss_cold, the counter-driven mux lost bits at ss_cold until the flops sampled two inverter delays late, and its flops still reached 1.324 to 1.333 V at ss_cold_high.
+The tree keeps the shift-register serialiser.
+
 Final stage and driver
 ----------------------
 
@@ -196,6 +210,12 @@ The data sources and the clock's common mode ramp with the supplies.
 **Final bench sign and gain against the lane.**
 The final bench's clock had ck5in_p high for 45% of a period where the lane's is high for 55%, and it ran on an ideal bias, so it corrected at code +24 where the lane needed -25.
 The bench uses the lane's clock source and the bias cell.
+
+**Final bench operating points.**
+Each run that starts from an operating point spent about 2400 Newton iterations on it at tt, more than a third of the run, because the direct attempt failed on a NaN in the VBIC temperature limit and only gmin stepping converged.
+The tt operating point of every node is a nodeset, scaled to zero in the runs that ramp the supplies (unscaled, it stopped them at the bias), and Newton now converges in 33 iterations at tt.
+KLU aborted that operating point with "out of memory", so the bench stays on SPARSE.
+The three power-up runs that ``final_settle`` needs are more than half the bench's CPU, and a 5 ps step there moves the figure by 0.012 ps, so they keep 4 ps.
 
 Comparator and strobe
 ---------------------
@@ -392,8 +412,9 @@ The lane costs about 21 to 26 CPU minutes a corner, of which the duty probes tak
 The codes that the logic finds on the model are to replace both probes.
 
 **cmos_lv at ss_cold_high.**
-At slow devices, -40 C and 2.625 V an lv node of the CMOS path rises 80 mV above the 1.26 V rail, 1.340 V across a device; at ss_cold the same overshoot stays under the limit on the 1.14 V rail.
-The node has not been identified yet.
+At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.
+At ss_cold the same overshoot stays under the limit on the 1.14 V rail.
+3.5 fF on every master output gave 1.329 V, 6 fF with capacitors on ``late`` and ``load_inverse`` gave 1.315 V but 22 stage-1 errors at ss_cold, and the same without the ``load_inverse`` capacitors lost 29 ps of setup at ss_cold and still read 1.334 V.
 
 **Data run at 1 ps.**
 The stop described under the lane has not been explained.
