@@ -1,4 +1,4 @@
-comparator offset, trim search, threshold steps and headroom
+comparator offset, trim search, threshold steps, aperture and headroom
 
 .csparam supply = {vdd}
 .csparam supply_lv = {vdd_lv}
@@ -7,7 +7,7 @@ comparator offset, trim search, threshold steps and headroom
 * ss_hot, more than the 16.5 mA of the tails gives, and the detector outputs follow them
 .csparam lowest = {vdd - 0.47}
 * part 0 trims and measures the offset for the mismatch samples; part 1 does the same and
-* goes on to the threshold dac and the device voltages, which the corners need
+* goes on to the threshold dac, the aperture and the device voltages, which the corners need
 .param part = 0
 .csparam part = {part}
 .param hi = {vdd}
@@ -19,9 +19,12 @@ vsupc vdd_comp 0 {vdd}
 vsuplv vdd_lv 0 {vdd_lv}
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 
-* pads from 50 ohm, with the pad and esd capacitance
-vinp pad_p 0 dc {vdd}
-vinn pad_n 0 dc {vdd}
+* pads from 50 ohm, with the pad and esd capacitance; the step sources idle at zero
+* until the aperture search
+vinp pad_p0 0 dc {vdd}
+vinn pad_n0 0 dc {vdd}
+vstepp pad_p pad_p0 pulse(0 0 1 20p 20p 1 2)
+vstepn pad_n pad_n0 pulse(0 0 1 20p 20p 1 2)
 rinp pad_p in_p 50
 rinn pad_n in_n 50
 xcpadp in_p 0 cparasitic c=200f
@@ -97,7 +100,7 @@ xwout out 0 cparasitic c=20f
 .options minbreak=1e-15
 
 .control
-save out xdut.so_p xdut.so_n strobe_p strobe_n
+save out xdut.so_p xdut.so_n strobe_p strobe_n in_p in_n
 let cm = supply
 let vd = 0
 let trim = 0
@@ -139,6 +142,8 @@ let thr_top = 0
 let thr_bottom = 0
 let strobes = 0
 let expected = 0
+let aperture_rise = 0
+let aperture_fall = 0
 
 * first strobe after the strobe latches have flushed their power-up state
 stop when time > 2.38n
@@ -367,6 +372,132 @@ let level = v(out)[last]
 let agree = (level gt supply_lv/2) eq decision
 if agree eq 0
   let mismatches = mismatches + 1
+end
+
+* aperture delay: a 600 mVppd step at the operating common mode, moved against the strobe's
+* crossing until the decision flips, rising and falling steps in turn
+if part = 1
+  let trim = trim_vdd
+  let thr = 0
+  let u = trim
+  if u < 0
+    let u = u + 64
+  end
+  let k = 0
+  repeat 6
+    let bit = u - 2*floor(u/2)
+    let u = floor(u/2)
+    let level = bit*supply_lv
+    set kk = "$&k"
+    alter vtrim$kk dc = level
+    let k = k + 1
+  end
+  let u = thr
+  let k = 0
+  repeat 7
+    let bit = u - 2*floor(u/2)
+    let u = floor(u/2)
+    let level = bit*supply_lv
+    set kk = "$&k"
+    alter vthr$kk dc = level
+    let k = k + 1
+  end
+  alter vinp dc = operating
+  alter vinn dc = operating
+  let level = -0.15
+  let level_n = 0.15
+  alter @vstepp[pulse] = [ $&level $&level 1 20p 20p 1 2 ]
+  alter @vstepn[pulse] = [ $&level_n $&level_n 1 20p 20p 1 2 ]
+
+  * the codes and the pads move here, so one strobe passes before the first step
+  let t_read = t_read + 800p
+  let lag = base - t_first
+  let rise_lo = -130p
+  let rise_hi = 30p
+  let fall_lo = -130p
+  let fall_hi = 30p
+  let rise_lo_at = 0
+  let rise_hi_at = 0
+  let fall_lo_at = 0
+  let fall_hi_at = 0
+  let trial = 0
+  repeat 16
+    let rising = (trial - 2*floor(trial/2)) eq 0
+    if rising
+      let mid = (rise_lo + rise_hi)/2
+    else
+      let mid = (fall_lo + fall_hi)/2
+    end
+    let t_strobe = t_read - lag
+    let t_step = t_strobe + mid - 10p
+    let new = -level
+    let new_n = -level_n
+    alter @vstepp[pulse] = [ $&level $&new $&t_step 20p 20p 1 2 ]
+    alter @vstepn[pulse] = [ $&level_n $&new_n $&t_step 20p 20p 1 2 ]
+    delete all
+    stop when time > $&t_read
+    resume
+    let last = length(time) - 1
+    let slave = v(xdut.so_p)[last] - v(xdut.so_n)[last]
+    let took = (slave gt 0) eq (new gt 0)
+
+    * strobe rise and pad crossing of this trial, interpolated between time points
+    let count = length(time)
+    let t_early = time[0,count-2]
+    let t_late = time[1,count-1]
+    let q = v(strobe_p) - v(strobe_n)
+    let q_early = q[0,count-2]
+    let q_late = q[1,count-1]
+    let near = (t_late gt (t_strobe - 60p)) * (t_early lt (t_strobe + 60p))
+    let hit = (q_early le 0) * (q_late gt 0) * near
+    let t_hit = t_early + (t_late - t_early)*q_early/(q_early - q_late + (hit eq 0))
+    let hits = mean(hit)*(count - 1)
+    let t_cross = vecmax(t_hit*hit - (1 - hit))
+    let q = v(in_p) - v(in_n)
+    let q_early = q[0,count-2]
+    let q_late = q[1,count-1]
+    let near = (t_late gt (t_strobe - 150p)) * (t_early lt (t_strobe + 250p))
+    let hit = ((q_early le 0) * (q_late gt 0) + (q_early ge 0) * (q_late lt 0)) * near
+    let t_hit = t_early + (t_late - t_early)*q_early/(q_early - q_late + (hit eq 0))
+    let hits = hits + 10*mean(hit)*(count - 1)
+    let t_pads = vecmax(t_hit*hit - (1 - hit))
+    * both are sums of floating-point values
+    if abs(hits - 11) gt 0.5
+      echo "Error: $&hits where one strobe rise and one pad crossing near $&t_strobe were expected"
+    end
+    let offset = t_pads - t_cross
+    if rising
+      if took
+        let rise_lo = mid
+        let rise_lo_at = offset
+      else
+        let rise_hi = mid
+        let rise_hi_at = offset
+      end
+    else
+      if took
+        let fall_lo = mid
+        let fall_lo_at = offset
+      else
+        let fall_hi = mid
+        let fall_hi_at = offset
+      end
+    end
+    let t_read = t_read + 800p
+    let level = new
+    let level_n = new_n
+    let trial = trial + 1
+  end
+  alter @vstepp[pulse] = [ 0 0 1 20p 20p 1 2 ]
+  alter @vstepn[pulse] = [ 0 0 1 20p 20p 1 2 ]
+
+  * a search that ends on an end of its range has not found the flip
+  if (rise_lo eq -130p) | (rise_hi eq 30p) | (fall_lo eq -130p) | (fall_hi eq 30p)
+    let failures = failures + 1
+    echo "Error: the aperture search ended at an end of its range"
+  end
+  let aperture_rise = (rise_lo_at + rise_hi_at)/2
+  let aperture_fall = (fall_lo_at + fall_hi_at)/2
 end
 
 * strobes in the search, one every 800 ps
@@ -656,13 +787,13 @@ repeat 9
   let q = v(xdut.se_d) - v(xdut.st)
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
-  let q = v(xdut.spd) - v(xdut.se_d)
+  let q = v(xdut.sp) - v(xdut.se_d)
   let vbc = max(vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(xdut.se_h) - v(xdut.st)
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
-  let q = v(xdut.snd) - v(xdut.se_h)
+  let q = v(xdut.sn) - v(xdut.se_h)
   let vbc = max(vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(xdut.so_p) - v(xdut.mo_p)
@@ -813,6 +944,12 @@ if part = 1
   echo "thr_range_mv = $&thr_range_mv"
   echo "thr_top_mv = $&thr_top_mv"
   echo "thr_bottom_mv = $&thr_bottom_mv"
+  let aperture_ps = (aperture_rise + aperture_fall)*1e12/2
+  let aperture_rise_ps = aperture_rise*1e12
+  let aperture_fall_ps = aperture_fall*1e12
+  echo "aperture_ps = $&aperture_ps"
+  echo "aperture_rise_ps = $&aperture_rise_ps"
+  echo "aperture_fall_ps = $&aperture_fall_ps"
   echo "tail_min_v = $&tail_min_v"
   echo "lv_max_v = $&lv_max_v"
   echo "vbc_max_v = $&vbc_max_v"

@@ -328,16 +328,70 @@ let vce_peak = max(vce_peak, vecmax(q))
 let q = v(vdd_dut) - v(xdut.gate_p)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d1_n) - v(xdut.d1_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.gate_p) - v(xdut.d1_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d1_p) - v(xdut.d1_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.gate_n) - v(xdut.d1_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d1_e) - v(xdut.d1_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vcas) - v(xdut.d1_e)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d2_n) - v(xdut.d2_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.d1_p) - v(xdut.d2_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d2_p) - v(xdut.d2_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.d1_n) - v(xdut.d2_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d2_e) - v(xdut.d2_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vcas) - v(xdut.d2_e)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d3_n) - v(xdut.d3_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.d2_p) - v(xdut.d3_n)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d3_p) - v(xdut.d3_e)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(xdut.d2_n) - v(xdut.d3_p)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
+let q = v(xdut.d3_e) - v(xdut.d3_t)
+let vce = max(vce, q[final])
+let vce_peak = max(vce_peak, vecmax(q))
+let q = v(vcas) - v(xdut.d3_e)
+let vbc = max(vbc, q[final])
+let vbc_peak = max(vbc_peak, vecmax(q))
 let q = v(strobe_n) - v(xdut.o_e)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.gate_p) - v(strobe_n)
+let q = v(xdut.d3_p) - v(strobe_n)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let q = v(strobe_p) - v(xdut.o_e)
 let vce = max(vce, q[final])
 let vce_peak = max(vce_peak, vecmax(q))
-let q = v(xdut.gate_n) - v(strobe_p)
+let q = v(xdut.d3_n) - v(strobe_p)
 let vbc = max(vbc, q[final])
 let vbc_peak = max(vbc_peak, vecmax(q))
 let q = v(xdut.o_e) - v(xdut.o_t)
@@ -358,6 +412,12 @@ let tail = min(tail, vecmin(v(xdut.l5_t)))
 let lvmax = max(lvmax, vecmax(v(xdut.l5_t)))
 let tail = min(tail, vecmin(v(xdut.g_t)))
 let lvmax = max(lvmax, vecmax(v(xdut.g_t)))
+let tail = min(tail, vecmin(v(xdut.d1_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.d1_t)))
+let tail = min(tail, vecmin(v(xdut.d2_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.d2_t)))
+let tail = min(tail, vecmin(v(xdut.d3_t)))
+let lvmax = max(lvmax, vecmax(v(xdut.d3_t)))
 let tail = min(tail, vecmin(v(xdut.o_t)))
 let lvmax = max(lvmax, vecmax(v(xdut.o_t)))
 let lvmax = max(lvmax, vecmax(v(vgn)))

@@ -160,14 +160,10 @@ xqsd1 so_n mo_p se_d gnd npn13G2 Nx=1
 xqsd2 so_p mo_n se_d gnd npn13G2 Nx=1
 xqsh1 so_n so_p se_h gnd npn13G2 Nx=1
 xqsh2 so_p so_n se_h gnd npn13G2 Nx=1
-* the slave opens some 30 ps after the master closes, so that its own swing
-* no longer reaches a master that is still resolving
-xrsd1 sp spd gnd rppd w=0.5u l=6u
-xrsd2 sn snd gnd rppd w=0.5u l=6u
-xcsd1 spd gnd cparasitic c=10f
-xcsd2 snd gnd cparasitic c=10f
-xqsc1 se_d spd st gnd npn13G2 Nx=1
-xqsc2 se_h snd st gnd npn13G2 Nx=1
+* the slave is clocked from the same followers as the master hold pair: a slave that closed
+* 30 ps after the master reopened passed the next bit through at the strobe's fall
+xqsc1 se_d sp st gnd npn13G2 Nx=1
+xqsc2 se_h sn st gnd npn13G2 Nx=1
 xmst st vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 920 ohm for 230 mV
 xrsop vdd so_p gnd rppd w=1u l=3.4u

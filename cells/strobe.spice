@@ -101,20 +101,48 @@ xqgl2 g_c xl_p g_t gnd npn13G2 Nx=1
 * a cascode at vdd stands in for the upper level, which x bypasses: without it the lower
 * device held 1.70 v while x was low at ss_cold
 xqgc gate_p vdd g_c gnd npn13G2 Nx=1
-* 100 uA into 2.2k: the slow gate output carries most of the delay that puts the strobe
-* mid-bit at the pad
+* 100 uA into 2.2k, a slow gate that the delay stages below sharpen again
 xmg g_t vgn gnd gnd sg13_lv_nmos w=2u l=0.5u
 xrgp vdd gate_p gnd rppd w=0.5u l=4.1u
 xrgn vdd gate_n gnd rppd w=0.5u l=4.1u
 xwgp gate_p gnd cparasitic c=5f
 xwgn gate_n gnd cparasitic c=5f
 
+* delay stages
+* the comparator decides on the pad as it was some 45 to 75 ps before its strobe's crossing,
+* which put its sampling instant half a bit early; three unit stages, each with a 3 um mim cap
+* on its loads, move the strobe later by about half a bit
+xqd1p d1_n gate_p d1_e gnd npn13G2 Nx=1
+xqd1n d1_p gate_n d1_e gnd npn13G2 Nx=1
+xqd1c d1_e vcas d1_t gnd npn13G2 Nx=1
+xmd1 d1_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xrd1p vdd d1_p gnd rppd w=1u l=3.3u
+xrd1n vdd d1_n gnd rppd w=1u l=3.3u
+xcd1p d1_p gnd cap_cmim w=3u l=3u
+xcd1n d1_n gnd cap_cmim w=3u l=3u
+
+xqd2p d2_n d1_p d2_e gnd npn13G2 Nx=1
+xqd2n d2_p d1_n d2_e gnd npn13G2 Nx=1
+xqd2c d2_e vcas d2_t gnd npn13G2 Nx=1
+xmd2 d2_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xrd2p vdd d2_p gnd rppd w=1u l=3.3u
+xrd2n vdd d2_n gnd rppd w=1u l=3.3u
+xcd2p d2_p gnd cap_cmim w=3u l=3u
+xcd2n d2_n gnd cap_cmim w=3u l=3u
+
+xqd3p d3_n d2_p d3_e gnd npn13G2 Nx=1
+xqd3n d3_p d2_n d3_e gnd npn13G2 Nx=1
+xqd3c d3_e vcas d3_t gnd npn13G2 Nx=1
+xmd3 d3_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
+xrd3p vdd d3_p gnd rppd w=1u l=3.3u
+xrd3n vdd d3_n gnd rppd w=1u l=3.3u
+xcd3p d3_p gnd cap_cmim w=3u l=3u
+xcd3n d3_n gnd cap_cmim w=3u l=3u
+
 * output stage
-* the pad's path has the driver stages after the final mux; this stage and the slow gate
-* give the strobe the same lag, so it lands within 0.14 UI of the bit centre at every corner
 * two units and 450 ohm loads drive the comparator input and its route
-xqop strobe_n gate_p o_e gnd npn13G2 Nx=2
-xqon strobe_p gate_n o_e gnd npn13G2 Nx=2
+xqop strobe_n d3_p o_e gnd npn13G2 Nx=2
+xqon strobe_p d3_n o_e gnd npn13G2 Nx=2
 * the emitters follow the gate high level, so an npn on vcas shields the lv tail
 xqoc o_e vcas o_t gnd npn13G2 Nx=2
 xmo o_t vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=2
