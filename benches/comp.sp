@@ -787,13 +787,25 @@ repeat 9
   let q = v(xdut.se_d) - v(xdut.st)
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
-  let q = v(xdut.sp) - v(xdut.se_d)
+  let q = v(xdut.vref) - v(xdut.se_d)
   let vbc = max(vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(xdut.se_h) - v(xdut.st)
   let vce = max(vce, q[final])
   let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
-  let q = v(xdut.sn) - v(xdut.se_h)
+  let q = v(xdut.snd) - v(xdut.se_h)
+  let vbc = max(vbc, q[final])
+  let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
+  let q = v(vdd_comp) - v(xdut.snd)
+  let vce = max(vce, q[final])
+  let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
+  let q = v(strobe_n) - v(vdd_comp)
+  let vbc = max(vbc, q[final])
+  let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
+  let q = v(vdd_comp) - v(xdut.vref)
+  let vce = max(vce, q[final])
+  let vce_peak = max(vce_peak, vecmax(q*window - 10*(1 - window)))
+  let q = v(xdut.scm) - v(vdd_comp)
   let vbc = max(vbc, q[final])
   let vbc_peak = max(vbc_peak, vecmax(q*window - 10*(1 - window)))
   let q = v(xdut.so_p) - v(xdut.mo_p)

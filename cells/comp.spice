@@ -160,10 +160,21 @@ xqsd1 so_n mo_p se_d gnd npn13G2 Nx=1
 xqsd2 so_p mo_n se_d gnd npn13G2 Nx=1
 xqsh1 so_n so_p se_h gnd npn13G2 Nx=1
 xqsh2 so_p so_n se_h gnd npn13G2 Nx=1
-* the slave is clocked from the same followers as the master hold pair: a slave that closed
-* 30 ps after the master reopened passed the next bit through at the strobe's fall
-xqsc1 se_d sp st gnd npn13G2 Nx=1
-xqsc2 se_h sn st gnd npn13G2 Nx=1
+* slave clock, late to open and early to close
+* snd follows strobe_n up through its follower and falls at the slew of its own current into
+* the cap, so the slave opens about 30 ps after the master closes, which keeps its swing off
+* a master that is still resolving, and closes as the master reopens; a slave that closed 30 ps
+* after the master reopened passed the next bit through at the strobe's fall
+xqsh vdd strobe_n snd gnd npn13G2 Nx=1
+xrsh snd gnd gnd rppd w=0.5u l=48u
+xcsh snd gnd cap_cmim w=3u l=3u
+* the strobe's common mode, one vbe down, as the reference
+xrcm1 strobe_p scm gnd rppd w=0.5u l=20u
+xrcm2 strobe_n scm gnd rppd w=0.5u l=20u
+xqsr vdd scm vref gnd npn13G2 Nx=1
+xrsr vref gnd gnd rppd w=0.5u l=48u
+xqsc1 se_d vref st gnd npn13G2 Nx=1
+xqsc2 se_h snd st gnd npn13G2 Nx=1
 xmst st vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
 * 920 ohm for 230 mV
 xrsop vdd so_p gnd rppd w=1u l=3.4u
