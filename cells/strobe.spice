@@ -109,7 +109,7 @@ xwgp gate_p gnd cparasitic c=5f
 xwgn gate_n gnd cparasitic c=5f
 
 * delay stages
-* the comparator decides on the pad as it was some 45 to 75 ps before its strobe's crossing,
+* the comparator decides on the pad as it was some 40 to 65 ps before its strobe's crossing,
 * which put its sampling instant half a bit early; three unit stages, each with a 3 um mim cap
 * on its loads, move the strobe later by about half a bit
 xqd1p d1_n gate_p d1_e gnd npn13G2 Nx=1
