@@ -56,8 +56,9 @@ DRIFT_CODES = 0.25
 DATA_TRTOL = "xtrtol=7"
 DATA_STEP = "6p"
 
-# comp1 takes the pad this long after its strobe's crossing (comp bench, row comp_aperture)
-APERTURE = {"tt": None, "ss_hot": None, "ss_cold": None, "ff_cold": None}
+# comp1 decides on the pad as it was this long after its strobe's crossing (comp bench, row
+# comp_aperture, part 1 at each corner); the master closes before the crossing, so it is negative
+APERTURE = {"tt": -49e-12, "ss_hot": -65e-12, "ss_cold": -57e-12, "ff_cold": -37e-12}
 
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
@@ -276,7 +277,7 @@ def run_lane(corner, codes, channel, log):
 
 
 def aperture(corner_name):
-    """comp1's sampling instant after its strobe's crossing, from the comparator bench at the corner."""
+    """Time from comp1's strobe crossing to the pad instant that it decides on, from the comp bench."""
     if corner_name not in APERTURE:
         raise SystemExit(f"lane: no comparator aperture delay is known at {corner_name}")
     return APERTURE[corner_name]
