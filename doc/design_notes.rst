@@ -233,7 +233,7 @@ Two cascodes are stacked, the upper one at 0.87 vdd.
 
 **Hysteresis from the slave latch.**
 The slave's swing kicked a master that was still resolving, which gave more than 2 mV of hysteresis in mismatch samples.
-Two dummy transistors cancel the kick, and the slave clock is delayed about 30 ps.
+Two dummy transistors cancel the kick, and the slave opens about 30 ps after the master closes (see below).
 
 **Comparator offset about 25 mV.**
 The npn mismatch model gives about 3.5 mV of Vbe spread whatever the emitter count, and the first preamp had a gain of 0.33.
@@ -273,6 +273,17 @@ The strobe rose one latch and one gate after the ck5 rise, while the pad's bits 
 An output stage behind the gate alone moved it only 6 ps at ff_cold, because the gate, relieved of the comparator's input and route, got faster by almost as much.
 The gate runs on 100 uA into 2.2 kohm and drives an output stage of its own, which puts the strobe within 0.14 UI of the bit centre at every corner in the lane's duty decks.
 The strobe's peak falls to 153 mVppd at ss_hot, and the comparator still steers fully at every corner and in every sample.
+
+**Comparator passed the next bit through its slave.**
+With the strobe's crossing at the pad's bit centre, comp1 still decided the bit that followed in one of two decisions at tt and ff_cold.
+The slave's clock was delayed about 30 ps on both edges, so the slave closed 30 ps after the master reopened, and the decision followed pad steps up to 57 ps (tt) and 77 ps (ff_cold) after the strobe's crossing, while at ss_hot a rising step never flipped it.
+The slave is clocked from a slow follower of strobe_n against the strobe's common mode taken one Vbe down, so it opens about 30 ps after the master closes and closes as the master reopens, and rising and falling steps now give the same aperture within 0.7 ps.
+
+**Sampling instant ahead of the strobe.**
+The master decides on the pad as it was 37 to 65 ps before the strobe's crossing (the preamp and follower delay, and the master closing ahead of the zero crossing), which the comparator bench measures as ``aperture_ps`` with a bisected pad step.
+Three delay stages with MIM capacitors on their loads sit between the strobe's gate and its output stage and move the strobe 33 to 56 ps later, and the lane takes comp1's sampling instant as the strobe's crossing plus that aperture.
+A single stage moved the strobe only 3 to 6 ps, because it sharpened the output stage's input by nearly as much as it delayed it.
+The strobe cell draws 3.2 to 3.6 mA, against 2.4 mA before.
 
 **comp0's tail on a rising detector.**
 The limits bench read the active lane at 6 ns from power-up, while the duty detector was still charging, and found comp0's tail at Vbc 0.325 to 0.530 V.
@@ -401,11 +412,6 @@ Open problems
 **Even/odd settling from power-up.**
 After the DAC reference was fixed, self-heating of the second-stage buffer, the latches and muxes and the driver's output pair still moves even minus odd by 0.10 to 0.21 ps between 11 and 13 ns after power-up at the probe codes (row ``final_settle``).
 It is nearly the same at both probe codes, so the lane's zero moves at most 0.08 codes, but the row's 0.1 ps is not met.
-
-**comp1 samples after its strobe.**
-With the strobe's crossing moved to the pad's bit centre (0.01 UI at tt), comp1 decided the bit that follows: at 14.29 ns the pad was at -285 mV from 100 ps before the strobe to 25 ps after it and crossed 45 ps after it, and comp1 read high.
-The comparator's own sampling instant therefore lies at least 45 ps after its strobe's crossing, and the row ``sample_phase`` measures the crossing only.
-The aperture delay is to be measured on the comparator bench and taken into the strobe's delay and into ``sample_phase``.
 
 **Lane and CI cost.**
 The lane costs about 21 to 26 CPU minutes a corner, of which the duty probes take 4 to 6 and the phase probe 3, and the whole CI about 260 CPU minutes.
