@@ -399,7 +399,7 @@ An early note that KLU aborts on a VBIC transistor no longer holds with these ce
 The word ROM's XSPICE devices then made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error rather than the largest step held the run near 2.5 ps.
 With ``xtrtol=7`` and a 6 ps largest step the tt data run takes 5068 points instead of 9459 and 620 CPU s instead of 1035.
 Against the old settings every far-end crossing moves 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye height by +2.6 mV and the eye width by -0.008 UI, and every other figure by less than 1%.
-The duty probes run at a 10 ps largest step, where gear still holds the step near 5 ps through the edges, and their zero moved by 0.01 code; trap at 10 ps stopped on a comparator npn at 2.1 ns.
+The duty probes at a 10 ps largest step took 25% fewer points and moved their zero by 0.01 code, but with the comparator's new slave clock they stopped with "timestep too small" in comp0's input and tail npn at tt, ss_cold and ff_cold, so they keep 4 ps.
 
 **Largest steps of the block benches.**
 Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.

@@ -175,9 +175,9 @@ def duty_deck(corner, channel, codes, title, steps, stop):
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    # gear holds the step near 5 ps through the edges, so a 10 ps largest step costs 25% fewer points
-    # and moved the zero by 0.01 code at tt; trap at 10 ps stopped on a comparator npn at 2.1 ns
-    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "10p")
+    # a 10 ps largest step stopped with "timestep too small" in comp0's input and tail npn at tt,
+    # ss_cold and ff_cold, and 6 ps cost as much as 4 ps at ff_cold
+    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "4p")
     return "\n".join(lines) + "\n", wave
 
 

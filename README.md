@@ -23,8 +23,8 @@ A second comparator samples the pad once per word for a vertical margin scan.
 Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane deck joins them with pads, a 25 mm coupled channel, two switching aggressor pairs and a 45/55 clock.
 Every block bench is fed by the bias cell and the lane's own sources and is gated in CI by rows on what it exists to show.
 The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
-It carries PRBS7 through the channel at every locked corner.
-comp1 samples its pad about 45 ps after its strobe's crossing, the even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, and the lane and CI cost more CPU than two cores allow within CI's limit.
+It carries PRBS7 through the channel at every locked corner, and comp1 decides the pad bit that its strobe places mid-bit.
+The even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, and at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV.
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
