@@ -120,7 +120,7 @@ Each finding below was shown by a run before it was fixed.
      - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
      - serious
      - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
-     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner, with ``comp1_check`` listed in ``signoff/pending`` (comp1 samples about 45 ps after its strobe's crossing); ``tests/test_checks.py`` and ``tests/test_lane.py``
+     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner; ``tests/test_checks.py`` and ``tests/test_lane.py``. comp1_check first found one wrong decision in two at tt and ff_cold: the comparator's slave closed after its master reopened and passed the next bit through. The slave now closes as the master reopens, the comparator bench measures the aperture (row ``comp_aperture``), and the strobe is delayed so that crossing plus aperture lands mid-bit
    * - H6
      - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
      - minor
@@ -154,8 +154,8 @@ ss_bcs_hot     ss      105 C  2.375 V  bcs      wcs     slow devices against fas
 ss_cold_high   ss      -40 C  2.625 V  wcs      wcs     slow and cold at high supply
 ============== ======= ====== ======== ======== ======= ==================================================
 
-Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, and final, cmos, comp, strobe and detector on the cells of this tree.
-Every row held except ``cmos_lv`` at ss_cold_high, where an lv node of the CMOS path reaches 1.340 V (80 mV above the 1.26 V rail), and ``final_settle``, which misses at most corners and crossings (0.10 to 0.21 ps) and is listed in ``signoff/pending`` for the locked corners.
+Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, final, cmos and detector on the cells of this tree, and comp and strobe before the comparator's slave clock and the strobe's delay stages changed, which have not been run at the crossings since.
+Every row held except ``cmos_lv`` at ss_cold_high, where Miller kicks lift flop nodes of ser4 and cdiv4 to 1.340 V (80 mV above the 1.26 V rail), and ``final_settle``, which misses at most corners and crossings (0.10 to 0.21 ps) and is listed in ``signoff/pending`` for the locked corners.
 The final bench first stopped at 350 ps at ss_cold_high on its data sources, which now ramp with the supplies.
 The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.582 V (ss_bcs_cold) and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
 The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
