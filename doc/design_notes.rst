@@ -413,9 +413,9 @@ Open problems
 After the DAC reference was fixed, self-heating of the second-stage buffer, the latches and muxes and the driver's output pair still moves even minus odd by 0.10 to 0.21 ps between 11 and 13 ns after power-up at the probe codes (row ``final_settle``).
 It is nearly the same at both probe codes, so the lane's zero moves at most 0.08 codes, but the row's 0.1 ps is not met.
 
-**Lane and CI cost.**
-The lane costs about 21 to 26 CPU minutes a corner, of which the duty probes take 4 to 6 and the phase probe 3, and the whole CI about 260 CPU minutes.
-The codes that the logic finds on the model are to replace both probes.
+**CI cost.**
+The whole CI takes about 200 CPU minutes, of which the lane takes 14 to 19 a corner (its duty and phase probes 6 to 8 of them) and the cmos bench 42 over its five cases, against 180 that fit two cores within CI's limit.
+The codes that the logic finds on the model are to replace the lane's probes, and most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs.
 
 **cmos_lv at ss_cold_high.**
 At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.

@@ -24,35 +24,38 @@ Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane
 Every block bench is fed by the bias cell and the lane's own sources and is gated in CI by rows on what it exists to show.
 The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
 It carries PRBS7 through the channel at every locked corner, and comp1 decides the pad bit that its strobe places mid-bit.
-The even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, and at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV.
+The even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV, and CI takes 200 CPU minutes where two cores allow 180.
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
 ## Results
 
-All figures come from the CI run (`.ci/run`, `signoff run signoff/hoaser.toml`) on a clean clone of the tree of this commit before its last changes, which touched tests and documents only; they are from the schematic (no layout is extracted).
-That run took 2762 s of wall time on 8 cores and 316 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+All figures come from the CI run (`.ci/run`, `signoff run signoff/hoaser.toml`) on a clean clone of the tree of this commit before its last changes, which touched documents and the texts of `signoff/pending` only; they are from the schematic (no layout is extracted).
+That run took 1801 s of wall time on 8 cores and 200.6 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+The lane took 14.1 to 18.7 CPU minutes a corner (66 in all), the cmos bench 42 over its five cases, the limits bench 13, and the other benches and the tests the remaining 80.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | 0 |
-| prbs_bits | bits compared | >= 127 | 142 | 144 | 143 | 143 |
-| eye_height | far-end eye (mVppd) | >= 140 | 356 | 318 | 328 | 392 |
-| eye_width | far-end eye (UI) | >= 0.6 | 0.92 | 0.91 | 0.91 | 0.93 |
-| energy | all supplies (pJ/bit) | <= 30 at tt | 21.6 |  |  |  |
-| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 344 | 299 | 309 | 379 |
-| sample_phase | comp1 strobe crossing from bit centre (UI) | <= 0.2 | 0.01 | 0.19 | 0.10 | 0.12 |
+| prbs_bits | bits compared | >= 127 | 133 | 134 | 133 | 133 |
+| eye_height | far-end eye (mVppd) | >= 140 | 359 | 315 | 326 | 391 |
+| eye_width | far-end eye (UI) | >= 0.6 | 0.91 | 0.91 | 0.91 | 0.92 |
+| energy | all supplies (pJ/bit) | <= 30 at tt | 22.1 |  |  |  |
+| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | 378 |
+| sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.06 | 0.11 | 0.01 | 0.17 |
 | startup | first clk312 rise after bias_ok (ns) | <= 8 | 5.25 | 5.98 | 7.86 | 4.86 |
-| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 1 | 0 | 0 | 1 |
+| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | 0 |
 | comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
 | strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | 0 |
-| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 378 |
-| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 348 | 423 | 314 | 388 |
-| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.257 | 1.205 | 1.229 | 1.316 |
+| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 374 |
+| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | 316 | 389 |
+| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | 1.229 | 1.317 |
 | pad_swing | driver swing, tap off (mVppd) | >= 480 | 621 | 556 | 568 | 675 |
 | deemph_range | largest de-emphasis (dB) | >= 6 | 6.99 | 7.01 | 7.03 | 7.00 |
 | deemph_step | largest step up to 6 dB (dB) | <= 1 | 0.54 | 0.51 | 0.54 | 0.56 |
-| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | 0.075 to 0.975 |  |  |  |
+| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | 0.075 to 1.575 |  |  |  |
+| comp_aperture | pad instant decided, after the strobe crossing (ps) | -95 to 0 | -49 | -65 | -57 | -37 |
+| comp_shift | offset moved to the operating common mode (mV) | within 1.5 | 0.00 | 0.00 | 0.00 | -0.15 |
 | duty_step | duty DAC step (ps) | <= 2 | 1.44 | 1.20 | 1.21 | 1.77 |
 | duty_zero | code that corrects 45/55 | -32 to 31 | -0.4 | -1.9 | -3.0 | 1.3 |
 | final_corrected | even/odd at tx_final after correction (ps) | <= 6 | 0.52 | 0.19 | 0.11 | 0.31 |
@@ -62,8 +65,9 @@ That run took 2762 s of wall time on 8 cores and 316 CPU minutes, above the 150 
 | tree_errors | bits through stage 2 and the final latches, wrong | 0 | 0 | 0 | 0 | 0 |
 | limits | devices over a limit | 0 | 0 | 0 | 0 | 0 |
 
-No device is over a limit at 2.625 V and 105 C either (`limits_hot`).
-The rows `comp1_check` and `final_settle` are listed in `signoff/pending` with their reasons.
+No device is over a limit at 2.625 V and 105 C either (`limits_hot`), and `cmos_lv` there is 1.315 V.
+comp1's sampling instant is its strobe's crossing plus the comparator's aperture (`comp_aperture`, negative because the comparator decides on the pad as it was before the crossing).
+The row `final_settle` is listed in `signoff/pending` with its reason.
 
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
