@@ -154,9 +154,9 @@ ss_bcs_hot     ss      105 C  2.375 V  bcs      wcs     slow devices against fas
 ss_cold_high   ss      -40 C  2.625 V  wcs      wcs     slow and cold at high supply
 ============== ======= ====== ======== ======== ======= ==================================================
 
-Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, final, cmos and detector on the cells of this tree, and comp and strobe before the comparator's slave clock and the strobe's delay stages changed, which have not been run at the crossings since.
+Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, and final, cmos, detector, comp and strobe on the cells of this tree (comp at part 1, without its mismatch samples).
 Every row held except ``cmos_lv`` at ss_cold_high, where Miller kicks lift flop nodes of ser4 and cdiv4 to 1.340 V (80 mV above the 1.26 V rail), and ``final_settle``, which misses at most corners and crossings (0.10 to 0.21 ps) and is listed in ``signoff/pending`` for the locked corners.
 The final bench first stopped at 350 ps at ss_cold_high on its data sources, which now ramp with the supplies.
-The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.582 V (ss_bcs_cold) and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
+The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.585 V (ss_bcs_cold), its aperture from -44 to -56 ps against -37 to -65 ps at the locked corners and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
 The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
 The lane was not run at the crossings, and ``cmos_lv`` at ss_cold_high is open, so the crossed corners are not closed.
