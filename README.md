@@ -33,6 +33,7 @@ Every unmet row and unbuilt part is listed in `signoff/pending` with its reason 
 All figures come from the CI run (`.ci/run`, `signoff run signoff/hoaser.toml`) on a clean clone of the tree of this commit before its last changes, which touched documents and the texts of `signoff/pending` only; they are from the schematic (no layout is extracted).
 That run took 1801 s of wall time on 8 cores and 200.6 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
 The lane took 14.1 to 18.7 CPU minutes a corner (66 in all), the cmos bench 42 over its five cases, the limits bench 13, and the other benches and the tests the remaining 80.
+A second run of the same tree gave the same figures in 2045 s and 227.1 CPU minutes, with the lane at 16.5 to 22.0 a corner (`lane_cpu` in `signoff/pending`).
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
