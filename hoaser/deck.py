@@ -20,11 +20,9 @@ SUPPLY_PORTS = {"vdd", "vdd_lv", "gnd", "vgn", "vcas"}
 # past 2^-26 s a PWL corner missed by a rounding error forces a sub-femtosecond step
 # that an idle ideal source cannot converge through, so every transient carries this
 MINBREAK = "minbreak=1e-15"
-# trap at 2 ps stays within 2 mV of gear at 1 ps on the pad for less CPU, and a 3 ps
-# largest step stays within 9 mV of it at the pad and 4.4 mV at the far end for 23% less again;
-# KLU gives the same waveforms as SPARSE for 22% less
+# trap at 2 ps stays within 2 mV of gear at 1 ps on the pad for less CPU, and KLU gives the
+# same waveforms as SPARSE for 22% less; each deck sets its own largest step
 DATA_OPTIONS = "klu method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5"
-DATA_STEP = "3p"
 
 # host register clock-to-q after the clk312 rise
 LAUNCH_DELAY = 300e-12
