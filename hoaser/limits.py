@@ -114,7 +114,7 @@ ACTIVE = 3.5e-9
 READS = {"idle": RELEASE, "active": RELEASE + ACTIVE}
 # every node is written on this grid only, interpolated, to keep the file small
 GRID = 0.5e-9
-# The reads are node voltages at two instants, so the lane's 3 ps largest step is not needed here.
+# The reads are node voltages at two instants, so the 3 ps largest step it ran at is not needed.
 # At 8 ps every worst stress stays within 3 mV of it at every corner and at 2.625 V and 105 C, for
 # half the CPU; at 10 ps and above the power-up stops on a time step too small in comp1.
 STEP = "8p"
