@@ -42,13 +42,14 @@ vduty2 duty2 0 0
 vduty3 duty3 0 0
 vduty4 duty4 0 0
 vduty5 duty5 0 0
+vduty6 duty6 0 0
 vtap0 tap0 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vtap1 tap1 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vtap2 tap2 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vtap3 tap3 0 pwl(0 0 0.5n {vdd_lv} 3.35n {vdd_lv} 3.40n 0 8.15n 0 8.20n {vdd_lv})
 vidle idle 0 pwl(0 0 0.5n {vdd_lv} 3.95n {vdd_lv} 4.00n 0 7.95n 0 8.00n {vdd_lv} 8.55n {vdd_lv} 8.60n 0)
 
-xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5
+xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 duty6
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final
 xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv 0 cml_driver
 

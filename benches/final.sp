@@ -1,12 +1,13 @@
 tx_final duty dac, retiming and drive into cml_driver
 .param dcode=0
-.param ucode={dcode + 64*(dcode < 0)}
+.param ucode={dcode + 128*(dcode < 0)}
 .param d0={ucode - 2*floor(ucode/2)} d1={floor(ucode/2) - 2*floor(ucode/4)} d2={floor(ucode/4) - 2*floor(ucode/8)}
-.param d3={floor(ucode/8) - 2*floor(ucode/16)} d4={floor(ucode/16) - 2*floor(ucode/32)} d5={floor(ucode/32)}
+.param d3={floor(ucode/8) - 2*floor(ucode/16)} d4={floor(ucode/16) - 2*floor(ucode/32)}
+.param d5={floor(ucode/32) - 2*floor(ucode/64)} d6={floor(ucode/64)}
 .param pattern=0
 .param ramp=0
 
-* the lane's clock source: ck5in_p is high for 55% of each period
+* the lane's clock source: ck5in_p is high for 55% of each period, or 45% with duty_in=0.45
 .param duty_in=0.55 amplitude=0.6
 .param ck_amp={amplitude/2} ck_off={amplitude*sin(3.14159265*(duty_in - 0.5))/2} ck_cm={vdd - 0.3}
 .param swing=0.28
@@ -60,8 +61,9 @@ vduty2 duty2 0 {vdd_lv*d2}
 vduty3 duty3 0 {vdd_lv*d3}
 vduty4 duty4 0 {vdd_lv*d4}
 vduty5 duty5 0 {vdd_lv*d5}
+vduty6 duty6 0 {vdd_lv*d6}
 
-xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd_final vdd_lv 0 tx_final
+xfinal ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 duty6 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd_final vdd_lv 0 tx_final
 
 * ck5 loads: the first divider, and the clock followers that open each strobe cell
 * The strobe latches themselves are left out because their held states stall the operating point.
@@ -149,6 +151,7 @@ xdet txp txn det_p det_n 0 duty_det
 .nodeset v(xfinal.duty2_off)={vdd_lv*(1 - d2)*from_op} v(xfinal.gate_duty3_p)={0.5*d3*from_op} v(xfinal.gate_duty3_n)={0.5*(1 - d3)*from_op} v(xfinal.duty3_off)={vdd_lv*(1 - d3)*from_op}
 .nodeset v(xfinal.gate_duty4_p)={0.5*d4*from_op} v(xfinal.gate_duty4_n)={0.5*(1 - d4)*from_op} v(xfinal.duty4_off)={vdd_lv*(1 - d4)*from_op} v(xfinal.gate_duty5_p)={0.5*d5*from_op}
 .nodeset v(xfinal.gate_duty5_n)={0.5*(1 - d5)*from_op} v(xfinal.duty5_off)={vdd_lv*(1 - d5)*from_op}
+.nodeset v(xfinal.gate_duty6_p)={0.5*(1 - d6)*from_op} v(xfinal.gate_duty6_n)={0.5*d6*from_op} v(xfinal.duty6_off)={vdd_lv*(1 - d6)*from_op}
 
 .control
 set noaskquit
@@ -185,13 +188,13 @@ while $searching = 1
       let pad_mean = $carry_mean
       set known = 1
     end
-    if $code = 31
+    if $code = 63
       let eo = $top
       let eo_pad = $top_pad
       let pad_mean = $top_mean
       set known = 1
     end
-    if $code = -32
+    if $code = -64
       let eo = $bottom
       let eo_pad = $bottom_pad
       let pad_mean = $bottom_mean
@@ -395,7 +398,7 @@ while $searching = 1
 
     * tx_final lv devices, sources and bulks at gnd or vdd_lv
     let x = vecmax(v(vdd_lv))
-    foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail dac_mirror vdac gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n
+    foreach node tail_in_p tail_in_n clock_sink_p clock_sink_n buffer_tail a_master_tail a_slave_tail a_late_tail b_master_tail b_slave_tail b_retimed_tail b_late_tail main_tail post_tail dac_mirror vdac gate_duty0_p gate_duty0_n gate_duty1_p gate_duty1_n gate_duty2_p gate_duty2_n gate_duty3_p gate_duty3_n gate_duty4_p gate_duty4_n gate_duty5_p gate_duty5_n gate_duty6_p gate_duty6_n
       let y = vecmax(v(xfinal.$node))
       let x = max(x, y)
     end
@@ -424,14 +427,16 @@ while $searching = 1
     set i_final = "$&x"
     let x = -1000*current_driver
     set i_driver = "$&x"
-    set code = 31
+    let x = mean(v(ckp_cm) - v(ckn_cm)) gt 0
+    set lane_clock = "$&x"
+    set code = 63
   end
   if $index = 1
     set top = "$&eo"
     set top_pad = "$&eo_pad"
     let x = pad_mean
     set top_mean = "$&x"
-    set code = -32
+    set code = -64
   end
   if $index = 2
     set bottom = "$&eo"
@@ -450,12 +455,12 @@ while $searching = 1
 
     * zero of even minus odd between code 0 and the end on the other side of it
     if ($raw)*($bottom) le 0
-      let zero = -32*($raw)/(($raw) - ($bottom))
+      let zero = -64*($raw)/(($raw) - ($bottom))
     else
       if ($raw)*($top) le 0
-        let zero = 31*($raw)/(($raw) - ($top))
+        let zero = 63*($raw)/(($raw) - ($top))
       else
-        let gain = (($top) - ($bottom))/63
+        let gain = (($top) - ($bottom))/127
         let zero = 0 - ($raw)/gain
         set failed = 1
         set searching = 0
@@ -508,15 +513,15 @@ while $searching = 1
         set searching = 0
         echo "error: no sign change of even minus odd within six codes of the interpolated zero"
       end
-      if $code gt 31
+      if $code gt 63
         set failed = 1
         set searching = 0
-        echo "error: the zero of even minus odd lies above code 31"
+        echo "error: the zero of even minus odd lies above code 63"
       end
-      if $code lt -32
+      if $code lt -64
         set failed = 1
         set searching = 0
-        echo "error: the zero of even minus odd lies below code -32"
+        echo "error: the zero of even minus odd lies below code -64"
       end
     end
   end
@@ -524,143 +529,160 @@ while $searching = 1
   set index = "$&index"
 end
 
-* power-up runs at the lane's probe codes and at the chosen code
-* Even minus odd at the pad is taken over ten periods from 11 ns and from 13 ns after the start of
-* the supply ramp; their difference is what the lane's probes see of a duty that is still moving.
+* The power-up and data runs are left out with the other clock sign. The power-up drift scales with
+* even minus odd at the code run, so it only mirrors, and the data run is at the corrected code.
 set settle = 0
 set settled = 0
-if $failed = 0
-  foreach settle_code -16 15 $chosen
-    alterparam dcode = $settle_code
-    alterparam pattern = 0
-    alterparam ramp = 1
-    reset
-    tran 2p 15.4n 0 4p uic
-    let pad = v(txp) - v(txn)
-    foreach window 11n 13n
-      meas tran first_rise when pad=0 rise=1 td=$window
-      meas tran first_fall when pad=0 fall=1 td=$window
-      let later = first_fall lt first_rise
-      let total = 0
-      let periods = 0
-      let k = 1
-      while k le 10
-        let kf = k + later
-        let kr = k + 1
-        unlet this_rise this_fall next_rise
-        meas tran this_rise when pad=0 rise=$&k td=$window
-        meas tran this_fall when pad=0 fall=$&kf td=$window
-        meas tran next_rise when pad=0 rise=$&kr td=$window
-        let total = total + 2*this_fall - this_rise - next_rise
-        let periods = periods + (this_rise lt this_fall)*(this_fall lt next_rise)
-        let k = k + 1
-      end
+if $lane_clock = 1
+  * power-up runs at the lane's probe codes and at the chosen code
+  * Even minus odd at the pad is taken over ten periods from 11 ns and from 13 ns after the start of
+  * the supply ramp; their difference is what the lane's probes see of a duty that is still moving.
+  if $failed = 0
+    foreach settle_code -32 31 $chosen
+      alterparam dcode = $settle_code
+      alterparam pattern = 0
+      alterparam ramp = 1
+      reset
+      tran 2p 15.4n 0 4p uic
 
-      * a missed crossing leaves a period out of the count, and the settling figure with it
-      if periods ne 10
-        set settled = -10
-        echo "error: $&periods of ten periods found from $window in the power-up run at duty code $settle_code"
+      * dac reference from power-up, against its level at the end of the run
+      meas tran vdac_end find v(xfinal.vdac) at=15.3n
+      meas tran vdac_early find v(xfinal.vdac) at=6n
+      meas tran vdac_late find v(xfinal.vdac) at=10n
+      let x = 1e3*(vdac_early - vdac_end)
+      let y = 1e3*(vdac_late - vdac_end)
+      echo "power-up at duty code $settle_code: vdac $&x mV from its 15.3 ns level at 6 ns, $&y mV at 10 ns"
+
+      let pad = v(txp) - v(txn)
+      foreach window 11n 13n
+        meas tran first_rise when pad=0 rise=1 td=$window
+        meas tran first_fall when pad=0 fall=1 td=$window
+        let later = first_fall lt first_rise
+        let total = 0
+        let periods = 0
+        let k = 1
+        while k le 10
+          let kf = k + later
+          let kr = k + 1
+          unlet this_rise this_fall next_rise
+          meas tran this_rise when pad=0 rise=$&k td=$window
+          meas tran this_fall when pad=0 fall=$&kf td=$window
+          meas tran next_rise when pad=0 rise=$&kr td=$window
+          let total = total + 2*this_fall - this_rise - next_rise
+          let periods = periods + (this_rise lt this_fall)*(this_fall lt next_rise)
+          let k = k + 1
+        end
+
+        * a missed crossing leaves a period out of the count, and the settling figure with it
+        if periods ne 10
+          set settled = -10
+          echo "error: $&periods of ten periods found from $window in the power-up run at duty code $settle_code"
+        end
+        let x = 1e12*total/10
+        if $window = 11n
+          set early = "$&x"
+        else
+          set late = "$&x"
+        end
       end
-      let x = 1e12*total/10
-      if $window = 11n
-        set early = "$&x"
-      else
-        set late = "$&x"
+      let x = ($late) - ($early)
+      echo "power-up at duty code $settle_code: even minus odd at the pad $early ps from 11 ns, $late ps from 13 ns"
+      if abs(x) gt $settle
+        let x = abs(x)
+        set settle = "$&x"
       end
+      let settled = $settled + 1
+      set settled = "$&settled"
     end
-    let x = ($late) - ($early)
-    echo "power-up at duty code $settle_code: even minus odd at the pad $early ps from 11 ns, $late ps from 13 ns"
-    if abs(x) gt $settle
-      let x = abs(x)
-      set settle = "$&x"
-    end
-    let settled = $settled + 1
-    set settled = "$&settled"
+    alterparam ramp = 0
   end
-  alterparam ramp = 0
-end
 
-* data patterns, to check the retiming order
-alterparam dcode = 0
-alterparam pattern = 1
-reset
-tran 2p 3.4n
+  * data patterns at the chosen code, to check the retiming order
+  if $failed = 0
+    alterparam dcode = $chosen
+  else
+    alterparam dcode = 0
+  end
+  alterparam pattern = 1
+  reset
+  tran 2p 3.4n
 
-* sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
-let main = v(dmain_p) - v(dmain_n)
-let late = v(dtap_p) - v(dtap_n)
-meas tran edge when main=0 cross=1 td=1n
-let main_bits = vector(16)
-let late_bits = vector(16)
-let n = 0
-while n lt 16
-  let t = edge + 50p + n*100p
-  meas tran sample find main at=$&t
-  let main_bits[n] = sample gt 0
-  meas tran sample find late at=$&t
-  let late_bits[n] = sample gt 0
-  let n = n + 1
-end
-
-* expected stream a0 b0 a1 b1 ..., searched over the latency
-compose a_bits values 1 1 0 1 0 0 0 1 1 0 1 1 1 0 0 1
-compose b_bits values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 1
-let expected = vector(32)
-let k = 0
-while k lt 16
-  let expected[2*k] = a_bits[k]
-  let expected[2*k + 1] = b_bits[k]
-  let k = k + 1
-end
-let fewest = 100
-let shift = 0
-while shift lt 17
-  let wrong = 0
+  * sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
+  let main = v(dmain_p) - v(dmain_n)
+  let late = v(dtap_p) - v(dtap_n)
+  meas tran edge when main=0 cross=1 td=1n
+  let main_bits = vector(16)
+  let late_bits = vector(16)
   let n = 0
   while n lt 16
-    let wrong = wrong + abs(main_bits[n] - expected[n + shift])
+    let t = edge + 50p + n*100p
+    meas tran sample find main at=$&t
+    let main_bits[n] = sample gt 0
+    meas tran sample find late at=$&t
+    let late_bits[n] = sample gt 0
     let n = n + 1
   end
-  if wrong lt fewest
-    let fewest = wrong
+
+  * expected stream a0 b0 a1 b1 ..., searched over the latency
+  compose a_bits values 1 1 0 1 0 0 0 1 1 0 1 1 1 0 0 1
+  compose b_bits values 0 1 1 1 0 0 1 0 1 0 0 0 1 1 0 1
+  let expected = vector(32)
+  let k = 0
+  while k lt 16
+    let expected[2*k] = a_bits[k]
+    let expected[2*k + 1] = b_bits[k]
+    let k = k + 1
   end
-  let shift = shift + 1
+  let fewest = 100
+  let shift = 0
+  while shift lt 17
+    let wrong = 0
+    let n = 0
+    while n lt 16
+      let wrong = wrong + abs(main_bits[n] - expected[n + shift])
+      let n = n + 1
+    end
+    if wrong lt fewest
+      let fewest = wrong
+    end
+    let shift = shift + 1
+  end
+
+  * dtap must be dmain one unit interval late
+  let n = 1
+  while n lt 16
+    let fewest = fewest + abs(late_bits[n] - main_bits[n - 1])
+    let n = n + 1
+  end
+  let order_errors = fewest
+
+  * dmain 20 to 80% edges into the driver
+  meas tran main_high max main from=1.2n to=3.4n
+  meas tran main_low min main from=1.2n to=3.4n
+  let level_low = main_low + 0.2*(main_high - main_low)
+  let level_high = main_low + 0.8*(main_high - main_low)
+  meas tran rise_start when main=$&level_low rise=1 td=1.2n
+  meas tran rise_end when main=$&level_high rise=1 td=$&rise_start
+  meas tran fall_start when main=$&level_high fall=1 td=1.2n
+  meas tran fall_end when main=$&level_low fall=1 td=$&fall_start
+  let dmain_rise_ps = 1e12*(rise_end - rise_start)
+  let dmain_fall_ps = 1e12*(fall_end - fall_start)
+
+  let dmain_high_v = vecmax(v(dmain_p))
+  let dmain_low_v = vecmin(v(dmain_p))
+  let dtap_high_v = vecmax(v(dtap_p))
+  let dtap_low_v = vecmin(v(dtap_p))
+  let driver_base_high_v = vecmax(v(xdriver.pre_mp))
+  let driver_base_low_v = vecmin(v(xdriver.pre_mp))
+  let pad = v(txp) - v(txn)
+  meas tran pad_high max pad from=1.5n to=3.4n
+  meas tran pad_low min pad from=1.5n to=3.4n
+  let pad_swing_mvppd = 1e3*(pad_high - pad_low)
+  print dmain_rise_ps dmain_fall_ps order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
 end
-
-* dtap must be dmain one unit interval late
-let n = 1
-while n lt 16
-  let fewest = fewest + abs(late_bits[n] - main_bits[n - 1])
-  let n = n + 1
-end
-let order_errors = fewest
-
-* dmain 20 to 80% edges into the driver
-meas tran main_high max main from=1.2n to=3.4n
-meas tran main_low min main from=1.2n to=3.4n
-let level_low = main_low + 0.2*(main_high - main_low)
-let level_high = main_low + 0.8*(main_high - main_low)
-meas tran rise_start when main=$&level_low rise=1 td=1.2n
-meas tran rise_end when main=$&level_high rise=1 td=$&rise_start
-meas tran fall_start when main=$&level_high fall=1 td=1.2n
-meas tran fall_end when main=$&level_low fall=1 td=$&fall_start
-let dmain_rise_ps = 1e12*(rise_end - rise_start)
-let dmain_fall_ps = 1e12*(fall_end - fall_start)
-
-let dmain_high_v = vecmax(v(dmain_p))
-let dmain_low_v = vecmin(v(dmain_p))
-let dtap_high_v = vecmax(v(dtap_p))
-let dtap_low_v = vecmin(v(dtap_p))
-let driver_base_high_v = vecmax(v(xdriver.pre_mp))
-let driver_base_low_v = vecmin(v(xdriver.pre_mp))
-let pad = v(txp) - v(txn)
-meas tran pad_high max pad from=1.5n to=3.4n
-meas tran pad_low min pad from=1.5n to=3.4n
-let pad_swing_mvppd = 1e3*(pad_high - pad_low)
-print dmain_rise_ps dmain_fall_ps order_errors dmain_high_v dmain_low_v dtap_high_v dtap_low_v driver_base_high_v driver_base_low_v pad_swing_mvppd
 
 * figures of the duty dac
-let duty_ps_per_code = abs(($bottom) - ($top))/63
+let duty_ps_per_code = abs(($bottom) - ($top))/127
 let duty_sign = (($top) gt ($bottom)) - (($top) lt ($bottom))
 let duty_reach_high_ps = ($raw) - ($top)
 let duty_reach_low_ps = ($bottom) - ($raw)

@@ -35,7 +35,7 @@ rck5_p ck5_source_p ck5in_p 50
 rck5_n ck5_source_n ck5in_n 50
 
 * clock buffer and final stage at duty code 0
-xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n 0 0 0 0 0 0
+xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n 0 0 0 0 0 0 0
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final
 * driver follower bases
 xc_dmain_p dmain_p 0 cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv gnd
+.subckt tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 duty6 dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv gnd
 * dmain and dtap are at collector level, vdd high and vdd - 0.23 V low; cml_driver makes its own predriver level
 
 * clock termination
@@ -27,38 +27,39 @@ xr_drop_p emitter_p tail_in_p gnd rppd w=2u l=2.28u
 * 330 ohm keeps the sink under 1.3 V at ff_cold
 xr_drop_n emitter_n tail_in_n gnd rppd w=2u l=2.28u
 * matches xr_drop_p
-xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four units, 1 mA
-xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
+xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
+* three units, 0.75 mA; with the 1.33 mA of the dac the stage carries less than it did with four
+* units and 94 dac units, which keeps the input pair under 0.3 V of vbc at the end codes
+xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
 * matches xm_in_p
-xr_first_p vdd first_p gnd rppd w=4u l=1.8u
-* 134 ohm; at the top duty code the input pair then stays under 0.3 V of vbc
-xr_first_n vdd first_n gnd rppd w=4u l=1.8u
+xr_first_p vdd first_p gnd rppd w=4u l=1.5u
+* 115 ohm; at the end codes the heavy side carries nearly the whole stage at the clock's peak,
+* and the input pair then stays under 0.3 V of vbc
+xr_first_n vdd first_n gnd rppd w=4u l=1.5u
 * matches xr_first_p
 
 * duty dac reference
 * The dac units get their own gate voltage from a diode of the same units, fed a fixed share
-* of four tail units, so their current tracks the tails at every corner. Units mirrored straight
+* of the tail units, so their current tracks the tails at every corner. Units mirrored straight
 * from vgn at another length drifted 13% against the tails over the corners.
-* vdac settles from power-up with the diode's transconductance against the gates of the 94 units
+* vdac settles from power-up with the diode's transconductance against the gates of the 128 units
 * that are always on. With 12 diode units that took 6 ns, and the duty probes of the lane saw it.
-xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
-* four tail units, 1 mA
-xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=32
+xm_dac_unit dac_mirror vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=6
+* 6 tail units, 1.5 mA
+xp_dac_diode dac_mirror dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=48
 * one to one mirror from vdd_lv, wide so that the unit above keeps 0.35 V at ss_cold
-xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=32
-* 1 mA into the dac diode
-xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=96
-* 96 units, about 10 uA a unit, settle vdac with a time constant of about 1 ns at ss_hot
+xp_dac_copy vdac dac_mirror vdd_lv vdd_lv sg13_lv_pmos w=4u l=0.5u m=48
+* 1.5 mA into the dac diode
+xm_dac_diode vdac vdac gnd gnd sg13_lv_nmos w=2u l=2u m=144
+* 144 units, about 10 uA a unit, with as much transconductance for each gate it drives as 96 had for 94
 xc_dac vdac gnd cap_cmim w=10u l=10u
 * 0.15 pF holds vdac against the gate kick of a code change
 
 * duty dac
 * Every bit steers its current between the two first-stage tails by switching the gates,
 * because the tail nodes sit too high for an lv series switch. The sign bit steers the other way.
-* Extra units on the n side put the correction of the lane's 45/55 clock near code 0.
 xm_duty0_p tail_in_p gate_duty0_p gnd gnd sg13_lv_nmos w=2u l=2u m=1
-* one unit a side, 1.4 ps of even/odd a code at tt
+* one unit a side
 xm_duty0_n tail_in_n gate_duty0_n gnd gnd sg13_lv_nmos w=2u l=2u m=1
 * matches the p side
 xp_duty0 duty0_off duty0 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
@@ -165,20 +166,40 @@ xp_duty5 duty5_off duty5 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
 * minimum inverter, static code
 xn_duty5 duty5_off duty5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
-xn_duty5_p_on vdac duty5_off gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u m=32
+xn_duty5_p_on vdac duty5 gate_duty5_p gnd sg13_lv_nmos w=1u l=0.13u m=32
 * pass gate
-xp_duty5_p_on vdac duty5 gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
+xp_duty5_p_on vdac duty5_off gate_duty5_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
 * pmos half passes vdac at ss_cold
-xn_duty5_p_off gate_duty5_p duty5 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_p_off gate_duty5_p duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xn_duty5_n_on vdac duty5 gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u m=32
+xn_duty5_n_on vdac duty5_off gate_duty5_n gnd sg13_lv_nmos w=1u l=0.13u m=32
 * pass gate
-xp_duty5_n_on vdac duty5_off gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
+xp_duty5_n_on vdac duty5 gate_duty5_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=32
 * pmos half passes vdac at ss_cold
-xn_duty5_n_off gate_duty5_n duty5_off gnd gnd sg13_lv_nmos w=1u l=0.13u
+xn_duty5_n_off gate_duty5_n duty5 gnd gnd sg13_lv_nmos w=1u l=0.13u
 * grounds the gate
-xm_duty_balance tail_in_n vdac gnd gnd sg13_lv_nmos w=2u l=2u m=31
-* one unit balances the code, 30 more move even minus odd by about 21 ps
+xm_duty6_p tail_in_p gate_duty6_p gnd gnd sg13_lv_nmos w=2u l=2u m=64
+* sign bit, 64 units a side
+xm_duty6_n tail_in_n gate_duty6_n gnd gnd sg13_lv_nmos w=2u l=2u m=64
+* matches the p side
+xp_duty6 duty6_off duty6 vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u
+* minimum inverter, static code
+xn_duty6 duty6_off duty6 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* minimum inverter
+xn_duty6_p_on vdac duty6_off gate_duty6_p gnd sg13_lv_nmos w=1u l=0.13u m=64
+* pass gate
+xp_duty6_p_on vdac duty6 gate_duty6_p vdd_lv sg13_lv_pmos w=2u l=0.13u m=64
+* pmos half passes vdac at ss_cold
+xn_duty6_p_off gate_duty6_p duty6 gnd gnd sg13_lv_nmos w=1u l=0.13u
+* grounds the gate
+xn_duty6_n_on vdac duty6 gate_duty6_n gnd sg13_lv_nmos w=1u l=0.13u m=64
+* pass gate
+xp_duty6_n_on vdac duty6_off gate_duty6_n vdd_lv sg13_lv_pmos w=2u l=0.13u m=64
+* pmos half passes vdac at ss_cold
+xn_duty6_n_off gate_duty6_n duty6_off gnd gnd sg13_lv_nmos w=1u l=0.13u
+* grounds the gate
+xm_duty_balance tail_in_n vdac gnd gnd sg13_lv_nmos w=2u l=2u m=1
+* the bits put one unit more on the p side than on the n side, and this one evens them at code 0
 
 * second stage
 xq_buffer_p ck5_n first_p buffer gnd npn13G2 Nx=1

@@ -42,8 +42,8 @@ STAGE1_EDGE = +1
 PROBE_SWITCH = 17.4e-9
 PROBE_STOP = 33.4e-9
 SETTLE_SPAN = 2e-9
-DUTY_PROBES = (-16, 15)
-DUTY_RANGE = (-32, 31)
+DUTY_PROBES = (-32, 31)
+DUTY_RANGE = (-64, 63)
 # even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
 # so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
 DUTY_SIGN = -1
@@ -118,9 +118,9 @@ def clock_rises(t, clk, bias_ok, vdd_lv):
 def duty_sources(corner, steps):
     """Duty code pins that take each (time, code) of steps in turn, with a 50 ps edge."""
     times = [when for when, _ in steps]
-    bits = [deck.code_bits(code, 6, True) for _, code in steps]
+    bits = [deck.code_bits(code, 7, True) for _, code in steps]
     return [f"vduty{bit} duty{bit} 0 pwl({deck.pwl(times, [word[bit] * corner.vdd_lv for word in bits], 50e-12)})"
-            for bit in range(6)]
+            for bit in range(7)]
 
 
 def duty_deck(corner, channel, codes, title, steps, stop):
@@ -146,7 +146,7 @@ def duty_deck(corner, channel, codes, title, steps, stop):
         return deck.instance(cells, name, cell, **{key: value for key, value in power.items() if key in ports},
                              **nets)
 
-    duty = {f"duty{bit}": f"duty{bit}" for bit in range(6)}
+    duty = {f"duty{bit}": f"duty{bit}" for bit in range(7)}
     taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
     trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(6)}
     thresholds = {f"thr{bit}": "0" for bit in range(7)}

@@ -2,7 +2,7 @@
 + d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
 + d3_0 d3_1 d3_2 d3_3 d4_0 d4_1 d4_2 d4_3 d5_0 d5_1 d5_2 d5_3
 + d6_0 d6_1 d6_2 d6_3 d7_0 d7_1 d7_2 d7_3 d8_0 d8_1 d8_2 d8_3
-+ duty0 duty1 duty2 duty3 duty4 duty5 tap0 tap1 tap2 tap3 idle
++ duty0 duty1 duty2 duty3 duty4 duty5 duty6 tap0 tap1 tap2 tap3 idle
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6 phase0 phase1
@@ -12,7 +12,7 @@
 xbias vgn vcas bias_ok vdd vdd_lv gnd bias
 
 * clock buffer, final stage and driver
-xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n duty0 duty1 duty2 duty3 duty4 duty5
+xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n duty0 duty1 duty2 duty3 duty4 duty5 duty6
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv gnd tx_final
 xdriver dmain_p dmain_n dtap_p dtap_n tap0 tap1 tap2 tap3 idle txp txn vgn vcas vdd vdd_lv gnd cml_driver
 

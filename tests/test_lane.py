@@ -12,7 +12,10 @@ def test_code_bits():
     assert deck.code_bits(-1, 6, signed=True) == [1, 1, 1, 1, 1, 1]
     assert deck.code_bits(-32, 6, signed=True) == [0, 0, 0, 0, 0, 1]
     assert deck.code_bits(31, 6, signed=True) == [1, 1, 1, 1, 1, 0]
-    for value, width, signed in ((16, 4, False), (32, 6, True), (-33, 6, True), (-1, 4, False)):
+    assert deck.code_bits(-64, 7, signed=True) == [0, 0, 0, 0, 0, 0, 1]
+    assert deck.code_bits(63, 7, signed=True) == [1, 1, 1, 1, 1, 1, 0]
+    for value, width, signed in ((16, 4, False), (32, 6, True), (-33, 6, True), (64, 7, True), (-65, 7, True),
+                                 (-1, 4, False)):
         with pytest.raises(ValueError):
             deck.code_bits(value, width, signed)
 
@@ -64,12 +67,13 @@ def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
                              [(0.0, 3), (lane.PROBE_SWITCH, -3)], lane.PROBE_STOP)
     assert stop_time(text) > 15e-9
     assert "va_p a_p 0 pwl(0 0 0.5n {vdd})" in text and "vb_p b_p 0 pwl(0 0 0.5n {vdd-0.3})" in text
-    # 3 is 000011 and -3 is 111101 in two's complement
+    # 3 is 0000011 and -3 is 1111101 in two's complement
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vduty")}
-    assert len(sources) == 6
+    assert len(sources) == 7
     assert sources["vduty0"].endswith("pwl(0.0000e+00 1.2)")
     assert sources["vduty1"].endswith(f"pwl(0.0000e+00 1.2 {lane.PROBE_SWITCH:.4e} 1.2 {lane.PROBE_SWITCH + 50e-12:.4e} 0)")
     assert sources["vduty5"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
+    assert sources["vduty6"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
     with pytest.raises(ValueError):
         lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe", [(1e-9, 3)], 10e-9)
     assert any("minbreak=1e-15" in line for line in options(text))
@@ -208,11 +212,16 @@ def test_duty_search_finds_the_zero(monkeypatch):
     assert lane.duty_code(None, None, 5, lambda line: None) == -7
     monkeypatch.setattr(lane, "probe_duty", detector(12.6, -0.0013, decisions=(1, 0, 1, 0)))
     assert lane.duty_code(None, None, 5, lambda line: None) == 13
+    # the zeros of the 45/55 clock of either sign lie well inside the probes
+    monkeypatch.setattr(lane, "probe_duty", detector(-40.4, -0.0013))
+    assert lane.duty_code(None, None, 5, lambda line: None) == -40
+    monkeypatch.setattr(lane, "probe_duty", detector(35.0, -0.0013))
+    assert lane.duty_code(None, None, 5, lambda line: None) == 35
 
 
 @pytest.mark.parametrize("model", [
-    detector(-40.0, -0.0013),
-    detector(35.0, -0.0013),
+    detector(-65.0, -0.0013),
+    detector(63.6, -0.0013),
     detector(-7.4, 0.0013),
     detector(-7.4, -0.0013, moved=0.7),
     detector(-7.4, -0.0013, check_offset=0.004),

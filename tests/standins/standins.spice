@@ -100,10 +100,10 @@ bq ql 0 v = 0.5+0.5*tanh(20*(v(q)/v(vdd_lv)-0.5))
 xo ql d_p d_n vdd gnd sb_cml
 .ends c2e
 
-.subckt tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5
+.subckt tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0 duty1 duty2 duty3 duty4 duty5 duty6
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv gnd
 * about 2.35 mV of input offset a code, 1 ps of even/odd for a 0.3 V pin amplitude
-bcode code 0 v = (v(duty0)+2*v(duty1)+4*v(duty2)+8*v(duty3)+16*v(duty4)-32*v(duty5))/v(vdd_lv)
+bcode code 0 v = (v(duty0)+2*v(duty1)+4*v(duty2)+8*v(duty3)+16*v(duty4)+32*v(duty5)-64*v(duty6))/v(vdd_lv)
 bc cl 0 v = 0.5+0.5*tanh(60*(v(ck5in_p)-v(ck5in_n)+2.35m*v(code)))
 bcb clb 0 v = 1 - v(cl)
 xck cl ck5_p ck5_n vdd gnd sb_cml
