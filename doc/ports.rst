@@ -23,7 +23,7 @@ The high level is vdd and the low level is at most 0.3 V below it.
 The latches and muxes of the tree swing about 215 mV and the dividers about 240 mV, tx_final's ck5 swings 250 mV and its dmain and dtap 200 to 240 mV, and the strobe about 225 mV, because upper pairs with their bases at collector level see the swing as Vbc.
 A block that needs a lower level for a gated pair makes it with its own emitter followers.
 CMOS signals swing from gnd to vdd_lv.
-Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
+Digital codes are separate pins, bit 0 first (``duty0`` to ``duty6``).
 
 Device limits hold at every corner: sg13_lv at most 1.32 V across any two terminals, npn13G2 Vce at most 1.6 V and Vbc at most +0.3 V.
 Single-level pairs can see emitters up to 1.9 V (inputs at vdd, 2.625 V, 105 C), so their lv tails sit under npn cascodes.
@@ -63,7 +63,7 @@ ecl_mux  a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                            
 div2     ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd                                            master-slave divide by 2, toggles on the ck_p rise;
                                                                                             qm is the master through followers, a quarter
                                                                                             period ahead of q
-tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty5 dmain_p dmain_n dtap_p dtap_n         clock buffer with duty DAC, retiming latches,
+tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty6 dmain_p dmain_n dtap_p dtap_n         clock buffer with duty DAC, retiming latches,
          ck5_p ck5_n vgn vcas vdd vdd_lv gnd                                                main mux and post-cursor mux
 cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd    12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
                                                                                             rppd to vdd a side, pad ESD and capacitance

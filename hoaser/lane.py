@@ -42,7 +42,7 @@ STAGE1_EDGE = +1
 PROBE_SWITCH = 17.4e-9
 PROBE_STOP = 33.4e-9
 SETTLE_SPAN = 2e-9
-DUTY_PROBES = (-32, 31)
+DUTY_PROBES = (-20, 19)
 DUTY_RANGE = (-64, 63)
 # even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
 # so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
