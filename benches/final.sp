@@ -108,42 +108,42 @@ xdet txp txn det_p det_n 0 duty_det
 * through gmin stepping.
 * A uic run starts from these values, so they are zero in the power-up runs.
 .param from_op={1 - ramp}
-.nodeset v(a_in_n)={2.220*from_op} v(a_in_p)={2.500*from_op} v(a_n)={2.270*from_op} v(a_p)={2.499*from_op}
-.nodeset v(b_in_n)={2.500*from_op} v(b_in_p)={2.220*from_op} v(b_n)={2.499*from_op} v(b_p)={2.270*from_op}
-.nodeset v(bias_ok)={1.200*from_op} v(ck2g5_n)={2.374*from_op} v(ck2g5_p)={2.374*from_op} v(ck5_n)={2.379*from_op}
-.nodeset v(ck5_p)={2.381*from_op} v(ck5in_n)={2.176*from_op} v(ck5in_p)={2.223*from_op} v(det_n)={2.191*from_op}
-.nodeset v(det_p)={2.191*from_op} v(far_centre)={2.191*from_op} v(quadrature5_n)={1.584*from_op} v(quadrature5_p)={1.584*from_op}
-.nodeset v(strobe0_n)={1.586*from_op} v(strobe0_p)={1.588*from_op} v(strobe1_n)={1.586*from_op} v(strobe1_p)={1.588*from_op}
-.nodeset v(txn)={2.191*from_op} v(txp)={2.191*from_op} v(xbias.b)={0.844*from_op} v(xbias.b1)={1.061*from_op}
+.nodeset v(a_in_n)={2.220*from_op} v(a_in_p)={2.500*from_op} v(a_n)={2.270*from_op} v(a_p)={2.500*from_op}
+.nodeset v(b_in_n)={2.500*from_op} v(b_in_p)={2.220*from_op} v(b_n)={2.500*from_op} v(b_p)={2.270*from_op}
+.nodeset v(bias_ok)={1.200*from_op} v(ck2g5_n)={2.374*from_op} v(ck2g5_p)={2.374*from_op} v(ck5_n)={2.346*from_op}
+.nodeset v(ck5_p)={2.414*from_op} v(ck5in_n)={2.176*from_op} v(ck5in_p)={2.223*from_op} v(det_n)={2.033*from_op}
+.nodeset v(det_p)={2.343*from_op} v(far_centre)={2.188*from_op} v(quadrature5_n)={1.584*from_op} v(quadrature5_p)={1.584*from_op}
+.nodeset v(strobe0_n)={1.554*from_op} v(strobe0_p)={1.620*from_op} v(strobe1_n)={1.554*from_op} v(strobe1_p)={1.620*from_op}
+.nodeset v(txn)={2.033*from_op} v(txp)={2.343*from_op} v(xbias.b)={0.844*from_op} v(xbias.b1)={1.061*from_op}
 .nodeset v(xbias.cf)={1.680*from_op} v(xbias.e)={0.069*from_op} v(xbias.g2)={1.472*from_op} v(xbias.g3)={1.535*from_op}
 .nodeset v(xbias.k)={0.015*from_op} v(xbias.kick)={0.000*from_op} v(xbias.m)={0.813*from_op} v(xbias.r)={0.674*from_op}
 .nodeset v(xbias.s)={2.500*from_op} v(xbias.x)={1.542*from_op} v(xbias.x1)={0.759*from_op} v(xbias.y)={0.764*from_op}
-.nodeset v(xbias.z)={1.837*from_op} v(xdet.m_n)={2.191*from_op} v(xdet.m_p)={2.191*from_op} v(xdiv5.ckf_n)={1.546*from_op}
-.nodeset v(xdiv5.ckf_p)={1.549*from_op} v(xdiv5.m_n)={2.374*from_op} v(xdiv5.m_p)={2.374*from_op} v(xdiv5.master_data)={1.576*from_op}
-.nodeset v(xdiv5.master_hold)={1.575*from_op} v(xdiv5.master_tail)={0.700*from_op} v(xdiv5.slave_data)={1.575*from_op} v(xdiv5.slave_hold)={1.576*from_op}
-.nodeset v(xdiv5.slave_tail)={0.700*from_op} v(xdriver.active)={1.200*from_op} v(xdriver.active_drive)={1.200*from_op} v(xdriver.dump)={1.614*from_op}
+.nodeset v(xbias.z)={1.837*from_op} v(xdet.m_n)={2.033*from_op} v(xdet.m_p)={2.343*from_op} v(xdiv5.ckf_n)={1.515*from_op}
+.nodeset v(xdiv5.ckf_p)={1.580*from_op} v(xdiv5.m_n)={2.374*from_op} v(xdiv5.m_p)={2.374*from_op} v(xdiv5.master_data)={1.608*from_op}
+.nodeset v(xdiv5.master_hold)={1.559*from_op} v(xdiv5.master_tail)={0.709*from_op} v(xdiv5.slave_data)={1.559*from_op} v(xdiv5.slave_hold)={1.608*from_op}
+.nodeset v(xdiv5.slave_tail)={0.709*from_op} v(xdriver.active)={1.200*from_op} v(xdriver.active_drive)={1.200*from_op} v(xdriver.dump)={1.614*from_op}
 .nodeset v(xdriver.dump_base)={1.634*from_op} v(xdriver.dump_emit)={0.768*from_op} v(xdriver.dump_switch)={0.307*from_op} v(xdriver.dump_tap0)={2.283*from_op}
-.nodeset v(xdriver.dump_tap1)={2.282*from_op} v(xdriver.dump_tap2)={2.280*from_op} v(xdriver.dump_tap3)={2.275*from_op} v(xdriver.emit_main)={1.013*from_op}
+.nodeset v(xdriver.dump_tap1)={2.282*from_op} v(xdriver.dump_tap2)={2.280*from_op} v(xdriver.dump_tap3)={2.275*from_op} v(xdriver.emit_main)={1.068*from_op}
 .nodeset v(xdriver.emit_tap0)={1.454*from_op} v(xdriver.emit_tap1)={1.426*from_op} v(xdriver.emit_tap2)={1.424*from_op} v(xdriver.emit_tap3)={1.420*from_op}
-.nodeset v(xdriver.follow_mn)={1.538*from_op} v(xdriver.follow_mp)={1.538*from_op} v(xdriver.follow_tn)={1.538*from_op} v(xdriver.follow_tp)={1.538*from_op}
-.nodeset v(xdriver.pre_main)={0.683*from_op} v(xdriver.pre_mn)={1.863*from_op} v(xdriver.pre_mp)={1.863*from_op} v(xdriver.pre_tap)={0.692*from_op}
-.nodeset v(xdriver.pre_tn)={1.868*from_op} v(xdriver.pre_tp)={1.868*from_op} v(xdriver.series_tap0)={0.845*from_op} v(xdriver.series_tap1)={0.845*from_op}
-.nodeset v(xdriver.series_tap2)={0.845*from_op} v(xdriver.series_tap3)={0.845*from_op} v(xdriver.shift_main)={1.969*from_op} v(xdriver.shift_tap)={1.973*from_op}
-.nodeset v(xdriver.sink_mn)={0.793*from_op} v(xdriver.sink_mp)={0.793*from_op} v(xdriver.sink_tap0)={0.845*from_op} v(xdriver.sink_tap1)={0.845*from_op}
-.nodeset v(xdriver.sink_tap2)={0.845*from_op} v(xdriver.sink_tap3)={0.845*from_op} v(xdriver.sink_tn)={0.793*from_op} v(xdriver.sink_tp)={0.793*from_op}
+.nodeset v(xdriver.follow_mn)={1.495*from_op} v(xdriver.follow_mp)={1.614*from_op} v(xdriver.follow_tn)={1.620*from_op} v(xdriver.follow_tp)={1.486*from_op}
+.nodeset v(xdriver.pre_main)={0.724*from_op} v(xdriver.pre_mn)={1.760*from_op} v(xdriver.pre_mp)={1.954*from_op} v(xdriver.pre_tap)={0.741*from_op}
+.nodeset v(xdriver.pre_tn)={1.965*from_op} v(xdriver.pre_tp)={1.760*from_op} v(xdriver.series_tap0)={0.845*from_op} v(xdriver.series_tap1)={0.845*from_op}
+.nodeset v(xdriver.series_tap2)={0.845*from_op} v(xdriver.series_tap3)={0.845*from_op} v(xdriver.shift_main)={1.964*from_op} v(xdriver.shift_tap)={1.968*from_op}
+.nodeset v(xdriver.sink_mn)={0.755*from_op} v(xdriver.sink_mp)={0.860*from_op} v(xdriver.sink_tap0)={0.845*from_op} v(xdriver.sink_tap1)={0.845*from_op}
+.nodeset v(xdriver.sink_tap2)={0.845*from_op} v(xdriver.sink_tap3)={0.845*from_op} v(xdriver.sink_tn)={0.866*from_op} v(xdriver.sink_tp)={0.747*from_op}
 .nodeset v(xdriver.switch_tap0)={0.000*from_op} v(xdriver.switch_tap1)={0.000*from_op} v(xdriver.switch_tap2)={0.000*from_op} v(xdriver.switch_tap3)={0.000*from_op}
-.nodeset v(xdriver.tail_main)={0.552*from_op} v(xdriver.tail_tap0)={0.904*from_op} v(xdriver.tail_tap1)={0.872*from_op} v(xdriver.tail_tap2)={0.867*from_op}
-.nodeset v(xdriver.tail_tap3)={0.863*from_op} v(xfinal.a_late_data)={1.653*from_op} v(xfinal.a_late_hold)={1.651*from_op} v(xfinal.a_late_tail)={0.628*from_op}
-.nodeset v(xfinal.a_master_data)={1.653*from_op} v(xfinal.a_master_hold)={1.651*from_op} v(xfinal.a_master_tail)={0.628*from_op} v(xfinal.a_slave_data)={1.651*from_op}
-.nodeset v(xfinal.a_slave_hold)={1.653*from_op} v(xfinal.a_slave_tail)={0.628*from_op} v(xfinal.b_late_data)={1.651*from_op} v(xfinal.b_late_hold)={1.653*from_op}
-.nodeset v(xfinal.b_late_tail)={0.628*from_op} v(xfinal.b_master_data)={1.654*from_op} v(xfinal.b_master_hold)={1.651*from_op} v(xfinal.b_master_tail)={0.628*from_op}
-.nodeset v(xfinal.b_retimed_data)={1.653*from_op} v(xfinal.b_retimed_hold)={1.651*from_op} v(xfinal.b_retimed_tail)={0.628*from_op} v(xfinal.b_slave_data)={1.651*from_op}
-.nodeset v(xfinal.b_slave_hold)={1.653*from_op} v(xfinal.b_slave_tail)={0.628*from_op} v(xfinal.buffer)={1.409*from_op} v(xfinal.buffer_tail)={0.346*from_op}
-.nodeset v(xfinal.centre)={2.200*from_op} v(xfinal.clock_n)={1.473*from_op} v(xfinal.clock_p)={1.475*from_op} v(xfinal.clock_sink_n)={0.823*from_op}
-.nodeset v(xfinal.clock_sink_p)={0.824*from_op} v(xfinal.dac_mirror)={0.525*from_op} v(xfinal.emitter_n)={1.341*from_op} v(xfinal.emitter_p)={1.388*from_op}
-.nodeset v(xfinal.first_n)={2.282*from_op} v(xfinal.first_p)={2.283*from_op} v(xfinal.main_a)={1.636*from_op} v(xfinal.main_b)={1.633*from_op}
-.nodeset v(xfinal.main_tail)={0.610*from_op} v(xfinal.post_a)={1.652*from_op} v(xfinal.post_b)={1.654*from_op} v(xfinal.post_tail)={0.628*from_op}
-.nodeset v(xfinal.tail_in_n)={0.757*from_op} v(xfinal.tail_in_p)={0.904*from_op} v(xstage_a.sf_n)={1.602*from_op} v(xstage_a.sf_p)={1.602*from_op}
+.nodeset v(xdriver.tail_main)={0.601*from_op} v(xdriver.tail_tap0)={0.904*from_op} v(xdriver.tail_tap1)={0.872*from_op} v(xdriver.tail_tap2)={0.867*from_op}
+.nodeset v(xdriver.tail_tap3)={0.863*from_op} v(xfinal.a_late_data)={1.691*from_op} v(xfinal.a_late_hold)={1.627*from_op} v(xfinal.a_late_tail)={0.636*from_op}
+.nodeset v(xfinal.a_master_data)={1.695*from_op} v(xfinal.a_master_hold)={1.594*from_op} v(xfinal.a_master_tail)={0.636*from_op} v(xfinal.a_slave_data)={1.594*from_op}
+.nodeset v(xfinal.a_slave_hold)={1.691*from_op} v(xfinal.a_slave_tail)={0.636*from_op} v(xfinal.b_late_data)={1.626*from_op} v(xfinal.b_late_hold)={1.694*from_op}
+.nodeset v(xfinal.b_late_tail)={0.636*from_op} v(xfinal.b_master_data)={1.695*from_op} v(xfinal.b_master_hold)={1.594*from_op} v(xfinal.b_master_tail)={0.636*from_op}
+.nodeset v(xfinal.b_retimed_data)={1.691*from_op} v(xfinal.b_retimed_hold)={1.626*from_op} v(xfinal.b_retimed_tail)={0.636*from_op} v(xfinal.b_slave_data)={1.594*from_op}
+.nodeset v(xfinal.b_slave_hold)={1.691*from_op} v(xfinal.b_slave_tail)={0.636*from_op} v(xfinal.buffer)={1.449*from_op} v(xfinal.buffer_tail)={0.347*from_op}
+.nodeset v(xfinal.centre)={2.200*from_op} v(xfinal.clock_n)={1.441*from_op} v(xfinal.clock_p)={1.506*from_op} v(xfinal.clock_sink_n)={0.794*from_op}
+.nodeset v(xfinal.clock_sink_p)={0.853*from_op} v(xfinal.dac_mirror)={0.525*from_op} v(xfinal.emitter_n)={1.346*from_op} v(xfinal.emitter_p)={1.386*from_op}
+.nodeset v(xfinal.first_n)={2.307*from_op} v(xfinal.first_p)={2.338*from_op} v(xfinal.main_a)={1.671*from_op} v(xfinal.main_b)={1.606*from_op}
+.nodeset v(xfinal.main_tail)={0.616*from_op} v(xfinal.post_a)={1.627*from_op} v(xfinal.post_b)={1.695*from_op} v(xfinal.post_tail)={0.636*from_op}
+.nodeset v(xfinal.tail_in_n)={0.837*from_op} v(xfinal.tail_in_p)={0.874*from_op} v(xstage_a.sf_n)={1.602*from_op} v(xstage_a.sf_p)={1.602*from_op}
 .nodeset v(xstage_a.tail)={0.803*from_op} v(xstage_a.upper_a)={1.700*from_op} v(xstage_a.upper_b)={1.700*from_op} v(xstage_b.sf_n)={1.602*from_op}
 .nodeset v(xstage_b.sf_p)={1.602*from_op} v(xstage_b.tail)={0.803*from_op} v(xstage_b.upper_a)={1.700*from_op} v(xstage_b.upper_b)={1.700*from_op}
 .nodeset v(xfinal.gate_duty0_p)={0.5*d0*from_op} v(xfinal.gate_duty0_n)={0.5*(1 - d0)*from_op} v(xfinal.duty0_off)={vdd_lv*(1 - d0)*from_op} v(xfinal.gate_duty1_p)={0.5*d1*from_op}

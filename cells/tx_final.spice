@@ -15,7 +15,7 @@ xr_centre_bottom centre gnd gnd rppd w=1u l=33.6u
 
 * first stage with the duty dac
 xq_in_p first_n ck5in_p emitter_p gnd npn13G2 Nx=4
-* 1.25 mA a side; four emitters cut the thermal resistance, because the code moves dac current from
+* 1.4 mA a side at code 0; four emitters cut the thermal resistance, because the code moves dac current from
 * one side to the other and at Nx=1 the heating that follows moved even minus odd by 0.5 ps after 11 ns
 xq_in_n first_p ck5in_n emitter_n gnd npn13G2 Nx=4
 * matches xq_in_p
@@ -28,13 +28,12 @@ xr_drop_p emitter_p tail_in_p gnd rppd w=2u l=2.28u
 xr_drop_n emitter_n tail_in_n gnd rppd w=2u l=2.28u
 * matches xr_drop_p
 xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
-* three units, 0.75 mA; with the 1.33 mA of the dac the stage carries less than it did with four
-* units and 94 dac units, which keeps the input pair under 0.3 V of vbc at the end codes
+* three units, 0.75 mA, so that with the dac's 1.33 mA the stage carries 2.8 mA
 xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
 * matches xm_in_p
 xr_first_p vdd first_p gnd rppd w=4u l=1.5u
-* 115 ohm; at the end codes the heavy side carries nearly the whole stage at the clock's peak,
-* and the input pair then stays under 0.3 V of vbc
+* 115 ohm; at the end codes the heavy side carries nearly the whole stage at the clock's peak, and
+* with four tail units and 134 ohm the input pair reached 0.300 V of vbc at code -64
 xr_first_n vdd first_n gnd rppd w=4u l=1.5u
 * matches xr_first_p
 

@@ -42,6 +42,9 @@ STAGE1_EDGE = +1
 PROBE_SWITCH = 17.4e-9
 PROBE_STOP = 33.4e-9
 SETTLE_SPAN = 2e-9
+# The probes sit just outside the zeros of a 45/55 clock of either sign (-18 to +18 over the corners).
+# From -32 and 31 the straight line missed the zero by half a code at tt, because the dac's gain is
+# not quite even over the range and the lane's zero lies much nearer one probe than the other.
 DUTY_PROBES = (-20, 19)
 DUTY_RANGE = (-64, 63)
 # even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
