@@ -171,11 +171,12 @@ Longer DAC devices brought the gain to 1.01 ps a code at tt.
 
 **Duty DAC zero at the end of its range.**
 The DAC devices were mirrored straight from vgn and drifted 13% against the tails, the gain fell to 0.83 ps a code, and the 45/55 correction needed code -25 at tt and code -33.5 at ss_hot.
-The units now take their gate from a diode of equal units fed a fixed share of one tail unit, and 30 extra units on one side put the 45/55 correction between code -3 and +1 at every corner.
+The units take their gate from a diode of equal units fed a fixed share of the tail units, which holds the gain to the tails at every corner.
+Thirty extra units on one side then put the 45/55 correction between code -3 and +1, which centred the DAC on the bench clock's own error (see the seven-bit DAC below).
 
 **Duty DAC gain spread.**
 With 14 uA units the gain ran from 1.23 ps a code at ss_hot to 2.02 ps at ff_cold (temperature, process and the clock amplitude through the rppd termination each add to it).
-The units are 10 uA, so the largest step is 1.83 ps at ff_cold, and the range reaches 35 ps or more past the 45/55 correction on both sides.
+The units are 10 uA, so the largest step is 1.66 ps at ff_cold.
 
 **DAC reference in triode.**
 The reference mirror's diode left the reference unit at 0.18 V at ss_bcs_cold, which cost up to 25% of the DAC current.
@@ -183,7 +184,7 @@ The pmos devices are four times wider.
 
 **Clock input pair Vbc 0.32 V.**
 At the top code the DAC current pulled the first stage down while the input peaked (ss_cold).
-The first-stage loads are 134 ohm.
+The first-stage loads were cut to 134 ohm, and later to 115 ohm for the seven-bit DAC.
 
 **Retiming swing on the bias cell.**
 The unit tails carry about 1.2 mA at their drain voltage, which gave 0.28 V of swing.
@@ -192,12 +193,48 @@ The latch loads are 190 ohm and the main mux loads 127 ohm, so dmain swings 0.20
 **Duty DAC reference settled for 25 ns.**
 After power-up vdac rose from 0.32 V at 3 ns to 0.48 V at 23 ns at tt, still moving 1 mV every 2 ns, and even minus odd followed it from +13.7 to -17.4 ps at code -16, so the lane's duty probes never settled.
 The twelve-unit diode on 125 uA had too little transconductance for the gates of the 94 units that are always on, and each bit's gates charged through one pass gate.
-The diode is 96 units on 1 mA (still about 10 uA a unit) with one pass gate per unit, and vdac settles with about 1 ns at ss_hot, for 1.6 mA more from vdd_lv.
+The diode became 96 units on 1 mA (still about 10 uA a unit) with one pass gate per unit, and vdac settled with about 1 ns at ss_hot, for 1.6 mA more from vdd_lv.
 
 **Input pair self-heating.**
 The code moves DAC current from one side of the clock input pair to the other, and at Nx=1 the thermal resistance is about 11 kK/W, so heating moved even minus odd by 0.45 ps after 11 ns.
 The pair is Nx=4, which cuts that to about 0.06 ps.
-What is left, 0.10 to 0.21 ps between the windows at 11 and 13 ns at the probe codes, comes from the second-stage buffer, the latches and muxes and the driver's output pair in roughly equal parts, and is nearly the same at -16 and +15, so it barely moves the zero.
+What is left between the windows at 11 and 13 ns grows with the even minus odd at the code that runs (see the settling at the lane's probes below).
+
+**Duty DAC centred on the bench clock.**
+The 31 balance units put the correction of the lane's 45/55 clock near code 0, so the DAC was centred on that clock's own error and not on a 50/50 clock.
+With the clock of the other sign (``duty_in=0.45`` on the final bench) even minus odd read +41 ps at code 0 at tt and +38 ps at ss_cold.
+At tt the zero lay at code +30.3 of 31 with 0.9 ps left at the top code, where the input pair reached Vbc 0.301 V, and at ss_cold +2.3 ps remained at code 31, so the bench stopped and the loop would have ended on its rail.
+The DAC has seven bits now (two's complement, -64 to +63), the sign bit steering 64 units a side, and one unit on the n side evens the two sides at code 0, so code 0 leaves a 50/50 clock as it is.
+On the final bench with held supplies a 45/55 clock is 19.5 to 22.1 ps of even minus odd away from 50/50, its zero lies at code -14.6 to -17.9 for the lane's clock and +14.6 to +18.1 for the other sign, and the end codes reach 51 to 123 ps past it.
+
+**Six bits or seven.**
+A six-bit DAC centred on 50/50 must reach 20 ps past a 20.8 ps correction in 31 codes at ss_cold, which takes 1.32 ps a code there against the 1.16 ps of the 10 uA unit.
+The gain moves alike at every corner (1.16 ps a code at ss_cold, 1.22 at ss_hot, 1.36 at tt and 1.54 at ff_cold on average over the range), so the walk's step at ff_cold would grow from 1.66 to about 1.9 ps against the 2 ps of ``duty_step``.
+The seventh bit keeps the 10 uA unit, with steps of 1.18 to 1.66 ps and at least 51 ps to spare at every corner for either sign.
+
+**Clock input pair Vbc at the end codes.**
+With the 128 units of the seven-bit DAC on the old first stage (four tail units and 134 ohm loads) the stage carried 3.33 mA, and near the clock's peak the heavy side took nearly all of it.
+The input pair reached Vbc 0.283 V at code 0 and 0.300 V at code -64 with the clock of the other sign at tt.
+The fixed tails are three units (0.75 mA a side) and the loads 115 ohm, so the stage carries 2.8 mA, less than the 2.94 mA of the six-bit DAC.
+The worst Vbc of tx_final is now 0.230 to 0.257 V over the four corners, the same with either clock sign, and the step is unchanged because it is set by the 300 ohm degeneration.
+
+**DAC reference for 128 units.**
+The seven-bit DAC keeps 128 unit gates on vdac at every code, against 94.
+The diode is 144 units on six tail units (1.5 mA, about 10 uA a unit as before), which gives each gate it drives a little more transconductance than 96 units gave 94.
+A deck of tx_final and the bias cell alone at ss_hot and code 0, from a 0.5 ns supply ramp, put vdac 7.1 mV under its final level at 6 ns and 0.13 mV under it at 10 ns, against 7.5 mV and 0.28 mV with the 96-unit diode.
+In the final bench's power-up runs vdac is 0.6 to 7.8 mV from its 15.3 ns level at 6 ns (the most at ss_hot) and within 0.5 mV of it at 10 ns at every corner.
+
+**Duty probes of the lane.**
+Probes half way to each end (-32 and 31) would put the lane's zero 17 codes from one and 46 from the other.
+In the final bench's power-up runs at tt the straight line through those two codes crossed zero at -15.7, while at code -15 the pad's even minus odd was already -0.28 ps, because the gain below the zero is about 4% lower than above it.
+A gain that rises by 3% between the lane's two probe spans as the lane heats would move that zero by another 0.4 code, and the lane's check at the found code fails past one code.
+The probes are at -20 and 19, just outside the zeros of either sign at every corner, where the same two errors come to about 0.1 code each.
+
+**Settling at the lane's probes.**
+Between 11 and 13 ns after power-up even minus odd at the pad grows by 0.5 to 0.7% of itself at every corner, because whichever pair conducts longer heats more and so conducts longer still.
+At tt and code 19 (-40 ps at the pad) the first stage adds 0.03 ps of that drift, the second-stage buffer 0.08 ps, the latches and main mux 0.05 ps and the driver 0.09 ps (a copy of the final bench's power-up run that takes the same change at each stage).
+Both probes drift in proportion, so the lane's zero does not move with it, but the row ``final_settle`` reads the probe farther from the zero.
+With the DAC centred on 50/50 that probe sits 37 to 42 ps from the lane's zero, where -16 and 15 sat 18 ps from it, so the row reads 0.21 to 0.28 ps against 0.10 to 0.16 ps before.
 
 **Held-supply operating point with the larger diode.**
 The final bench's operating point with held supplies failed at tt once the diode had 96 units.
@@ -410,8 +447,9 @@ Open problems
 -------------
 
 **Even/odd settling from power-up.**
-After the DAC reference was fixed, self-heating of the second-stage buffer, the latches and muxes and the driver's output pair still moves even minus odd by 0.10 to 0.21 ps between 11 and 13 ns after power-up at the probe codes (row ``final_settle``).
-It is nearly the same at both probe codes, so the lane's zero moves at most 0.08 codes, but the row's 0.1 ps is not met.
+Self-heating of the input pair, the second-stage buffer, the latches and main mux and the driver's output pair moves even minus odd at the pad by about 0.6% of itself between 11 and 13 ns after power-up (row ``final_settle``).
+The DAC centred on 50/50 puts the lane's probe at 19 about 40 ps from the lane's zero, so the row reads 0.21 to 0.28 ps against its 0.1 ps.
+The drift is in proportion at both probes and leaves the lane's zero in place, and a cut of the row's figure takes lower thermal resistance in all four stages, the driver included.
 
 **CI cost.**
 The whole CI takes about 200 CPU minutes, of which the lane takes 14 to 19 a corner (its duty and phase probes 6 to 8 of them) and the cmos bench 42 over its five cases, against 180 that fit two cores within CI's limit.
