@@ -34,8 +34,7 @@ vck5_n ck5_source_n 0 sin({ck_cm - ck_off} {ck_amp} 5g 0 0 180)
 rck5_p ck5_source_p ck5in_p 50
 rck5_n ck5_source_n ck5in_n 50
 
-* clock buffer and final stage at duty code 0, which leaves the 45/55 uncorrected, the harder case
-* for the final retiming than the lane's corrected code
+* clock buffer and final stage at duty code 0, which leaves the clock's 45/55 uncorrected
 xfinal ck5in_p ck5in_n n0_p n0_n n1_p n1_n 0 0 0 0 0 0 0
 + dmain_p dmain_n dtap_p dtap_n ck5_p ck5_n vgn vcas vdd vdd_lv 0 tx_final
 * driver follower bases
