@@ -233,7 +233,7 @@ The probes are at -20 and 19, just outside the zeros of either sign at every cor
 **Settling at the lane's probes.**
 Between 11 and 13 ns after power-up even minus odd at the pad grows by 0.5 to 0.7% of itself at every corner, because whichever pair conducts longer heats more and so conducts longer still.
 At tt and code 19 (-40 ps at the pad) the first stage adds 0.03 ps of that drift, the second-stage buffer 0.08 ps, the latches and main mux 0.05 ps and the driver 0.09 ps (a copy of the final bench's power-up run that takes the same change at each stage).
-Both probes drift in proportion, so the lane's zero does not move with it, but the row ``final_settle`` reads the probe farther from the zero.
+Both probes drift in proportion, so the lane's zero does not move with it (0.02 code over the last 2 ns of the lane's probes at tt), but the row ``final_settle`` reads the probe farther from the zero.
 With the DAC centred on 50/50 that probe sits 37 to 42 ps from the lane's zero, where -16 and 15 sat 18 ps from it, so the row reads 0.21 to 0.28 ps against 0.10 to 0.16 ps before.
 
 **Held-supply operating point with the larger diode.**
