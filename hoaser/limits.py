@@ -1,14 +1,29 @@
 import argparse
+import math
+import re
 import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import spsolve
+
 from hoaser import deck, netlist, spice
 
+# npn13G2 ratings from the SG13G2 process specification, section 3.1. Vce is held to the typical
+# BVCEO, and every device over the minimum is listed with the resistance that its base sees.
 VCE_MAX = 1.6
+BVCEO_MIN = 1.4
 VBC_MAX = 0.3
+VEB_MAX = 1.0
+IC_UNIT_MAX = 3.5e-3
 LV_MAX = 1.32
+RESISTORS = {"rppd", "rsil", "rhigh"}
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+# every node leaks this to ground in the base network, as gmin does in the simulator
+LEAK = 1e-12
 # both pads within this of vdd once the driver idles
 IDLE_PAD_TOLERANCE = 0.02
 
@@ -18,28 +33,54 @@ class Device:
     name: str
     model: str
     terminals: dict
+    units: float = 1.0
 
 
 @dataclass
 class Stress:
     device: str
     quantity: str
-    volts: float
+    value: float
     limit: float
 
     @property
     def exceeded(self):
-        return self.volts > self.limit
+        return self.value > self.limit
+
+
+def multiplier(item):
+    """Own m times the m of every enclosing instance; a value that is not a number fails."""
+    total = 1.0
+    for written in item.outer_m + ((item.params["m"],) if "m" in item.params else ()):
+        try:
+            total *= float(written)
+        except ValueError:
+            raise ValueError(f"{item.name}: m={written} is not a number") from None
+    return total
+
+
+def emitter_units(item):
+    written = item.params.get("nx", "1")
+    try:
+        nx = float(written)
+    except ValueError:
+        raise ValueError(f"{item.name}: Nx={written} is not a number") from None
+    return nx * multiplier(item)
 
 
 def flatten(text, top):
-    """Kit devices below the top-level lines, with their terminals."""
-    return [Device(item.name, item.cell, item.pins) for item in netlist.instances(text, top)
-            if item.cell in netlist.KIT_DEVICES]
+    """Kit devices below the top-level lines, with their terminals and, for npn13G2, emitter units."""
+    found = []
+    for item in netlist.instances(text, top):
+        if item.cell not in netlist.KIT_DEVICES:
+            continue
+        units = emitter_units(item) if item.cell == "npn13g2" else 1.0
+        found.append(Device(item.name, item.cell, item.pins, units))
+    return found
 
 
 def read_rows(path, times):
-    """Node voltages at the last point at or before each time, from an ngspice wrdata file with a name row."""
+    """Saved vectors at the last point at or before each time, from an ngspice wrdata file with a name row."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path}: no node voltages written")
@@ -78,6 +119,11 @@ def read_last(path):
     return read_rows(path, [float("inf")])[0]
 
 
+def probe(device, quantity):
+    """ngspice's name for a quantity of the transistor inside the kit's npn13G2."""
+    return f"@q.{device}.qnpn13g2[{quantity}]"
+
+
 def stresses(devices, volts):
     found = []
     for device in devices:
@@ -88,6 +134,9 @@ def stresses(devices, volts):
         if device.model == "npn13g2":
             found.append(Stress(device.name, "vce", v["c"] - v["e"], VCE_MAX))
             found.append(Stress(device.name, "vbc", v["b"] - v["c"], VBC_MAX))
+            # a base tied to its own emitter can never be reverse biased, and would only read 0 V
+            if device.terminals["b"] != device.terminals["e"]:
+                found.append(Stress(device.name, "veb", v["e"] - v["b"], VEB_MAX))
         else:
             values = list(v.values())
             across = max(values) - min(values)
@@ -97,11 +146,136 @@ def stresses(devices, volts):
     return found
 
 
+def densities(devices, table):
+    """Collector current of every npn13G2 for each emitter unit, either direction."""
+    found = []
+    for device in devices:
+        if device.model != "npn13g2":
+            continue
+        if device.units <= 0:
+            raise ValueError(f"{device.name}: {device.units} emitter units")
+        name = probe(device.name, "ic")
+        if name not in table:
+            raise ValueError(f"{device.name}: no collector current saved")
+        found.append(Stress(device.name, "ic", abs(table[name]) / device.units, IC_UNIT_MAX))
+    if not found:
+        raise ValueError("no npn13G2 found to check")
+    return found
+
+
 def worst(found, quantity):
     chosen = [stress for stress in found if stress.quantity == quantity]
     if not chosen:
         raise ValueError(f"no {quantity} stress in the list")
-    return max(chosen, key=lambda stress: stress.volts)
+    return max(chosen, key=lambda stress: stress.value)
+
+
+def resistances(text, top):
+    """Kit resistors below the top-level lines, as (path, node, node, units in parallel)."""
+    return [(item.name, item.pins["1"], item.pins["2"], multiplier(item))
+            for item in netlist.instances(text, top, passives=True) if item.cell in RESISTORS]
+
+
+def resistor_values(log, resistors):
+    """Ohms of each kit resistor from the printed small-signal value of its unit, divided by its m."""
+    printed = {}
+    for match in re.finditer(r"^@n\.(\S+)\.nr1\[r_ac\]\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        printed[match.group(1).lower()] = float(match.group(2))
+    values = []
+    for name, first, second, units in resistors:
+        if name not in printed:
+            raise ValueError(f"{name}: no resistance printed")
+        if not math.isfinite(printed[name]) or printed[name] <= 0 or units <= 0:
+            raise ValueError(f"{name}: {printed[name]} ohm over {units} units")
+        values.append((first, second, printed[name] / units))
+    return values
+
+
+def held_nodes(top):
+    """Nets that a top-level voltage source drives, the ground among them."""
+    held = {"0"}
+    for line in netlist.statements(top):
+        words = line.split()
+        if words[0].startswith("v"):
+            held.update("0" if net in netlist.GROUNDS else net for net in words[1:3])
+    return held
+
+
+def top_resistors(top):
+    found = []
+    for line in netlist.statements(top):
+        words = line.split()
+        if words[0].startswith("r"):
+            try:
+                ohms = float(words[3])
+            except (IndexError, ValueError):
+                raise ValueError(f"unreadable resistor {line!r}") from None
+            found.append(tuple("0" if net in netlist.GROUNDS else net for net in words[1:3]) + (ohms,))
+    return found
+
+
+def base_resistance(device, devices, resistors, held, table, temperature):
+    """Small-signal resistance that looks out of the device's base at the operating point.
+
+    Resistors take their operating values, and every other npn13G2 acts through the gm and base
+    conductance of its own currents with its collector held still, which opens the latches' loops.
+    MOSFETs are open, nets that a source drives are ground, and the device itself is left out.
+    """
+    base = device.terminals["b"]
+    if base in held:
+        return 0.0
+    if base == device.terminals["e"]:
+        return 0.0
+    thermal = BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    index = {}
+
+    def node(net):
+        if net in held:
+            return None
+        return index.setdefault(net, len(index))
+
+    rows, columns, values = [], [], []
+
+    def stamp(row, column, value):
+        if row is not None and column is not None:
+            rows.append(row)
+            columns.append(column)
+            values.append(value)
+
+    def conductance(first, second, siemens):
+        a, b = node(first), node(second)
+        stamp(a, a, siemens)
+        stamp(b, b, siemens)
+        stamp(a, b, -siemens)
+        stamp(b, a, -siemens)
+
+    for first, second, ohms in resistors:
+        conductance(first, second, 1 / ohms)
+    for other in devices:
+        if other.model != "npn13g2" or other.name == device.name:
+            continue
+        emitter, inner = node(other.terminals["e"]), node(other.terminals["b"])
+        try:
+            gm = max(table[probe(other.name, "ic")], 0.0) / thermal
+            gpi = max(table[probe(other.name, "ib")], 0.0) / thermal
+        except KeyError:
+            raise ValueError(f"{other.name}: no collector or base current saved") from None
+        conductance(other.terminals["b"], other.terminals["e"], gpi)
+        # gm (vb - ve) enters the emitter from a collector held still
+        stamp(emitter, inner, -gm)
+        stamp(emitter, emitter, gm)
+
+    start = node(base)
+    size = len(index)
+    for position in range(size):
+        stamp(position, position, LEAK)
+    matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()
+    current = np.zeros(size)
+    current[start] = 1.0
+    ohms = float(spsolve(matrix, current)[start])
+    if not math.isfinite(ohms) or ohms <= 0:
+        raise ValueError(f"{device.name}: base network gives {ohms} ohm")
+    return ohms
 
 
 TAP = 15
@@ -120,7 +294,7 @@ GRID = 0.5e-9
 STEP = "8p"
 
 
-def settle_deck(corner, channel):
+def top_lines(corner, channel):
     codes = deck.Codes(tap=TAP)
     lines = [f"hoaser device limits, driver idle then active, at {corner.name}"]
     lines += deck.includes(corner, channel)
@@ -132,12 +306,24 @@ def settle_deck(corner, channel):
     lines += deck.channel_instance()
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
+    return lines
+
+
+def settle_deck(corner, channel):
+    lines = top_lines(corner, channel)
+    lane = "\n".join(deck.lane_instance())
+    devices = flatten(corner.cell_text(), lane)
+    resistors = resistances(corner.cell_text(), lane)
     lines += deck.initial_conditions(corner, "\n".join(lines))
     stop = READS["active"]
+    saves = ["save all"] + [f"save {probe(device.name, 'ic')} {probe(device.name, 'ib')}"
+                            for device in devices if device.model == "npn13g2"]
+    # resistor values are read once, at the end of the active run
+    prints = [f"print @n.{name}.nr1[r_ac]" for name, *_ in resistors]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
-              ".control", "set wr_vecnames", "set wr_singlescale",
+              ".control", "set wr_vecnames", "set wr_singlescale", *saves,
               f"tran {GRID:.4e} {stop:.4e} {RELEASE - GRID:.4e} {STEP} uic",
-              "wrdata nodes.txt all", ".endc", ".end"]
+              "wrdata nodes.txt all", *prints, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -150,31 +336,53 @@ def main(argv=None):
 
     from hoaser import channel as channel_model
     channel = channel_model.build(corner.folder / "channel.spice")
+    lane = "\n".join(deck.lane_instance())
+    devices = flatten(corner.cell_text(), lane)
+    resistors = resistances(corner.cell_text(), lane)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(settle_deck(corner, channel), corner.folder, "settle")
+    log = spice.run(settle_deck(corner, channel), corner.folder, "settle")
     print(f"limits_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.4g}")
 
-    devices = flatten(corner.cell_text(), "\n".join(deck.lane_instance()))
     tables = dict(zip(READS, read_rows(corner.folder / "nodes.txt", READS.values())))
     found = []
-    for state, volts in tables.items():
-        print(f"* driver {state} at {READS[state] * 1e9:.1f} ns: txp {volts['txp']:.3f} V, txn {volts['txn']:.3f} V")
-        for stress in stresses(devices, volts):
-            found.append(Stress(f"{stress.device} ({state})", stress.quantity, stress.volts, stress.limit))
+    for state, table in tables.items():
+        print(f"* driver {state} at {READS[state] * 1e9:.1f} ns: txp {table['txp']:.3f} V, txn {table['txn']:.3f} V")
+        for stress in stresses(devices, table) + densities(devices, table):
+            found.append(Stress(f"{stress.device} ({state})", stress.quantity, stress.value, stress.limit))
 
     # idle must have taken both pads to vdd
     idle = tables["idle"]
     if max(abs(idle["txp"] - corner.vdd), abs(idle["txn"] - corner.vdd)) > IDLE_PAD_TOLERANCE:
         raise SystemExit(f"limits: the idle driver left the pads at {idle['txp']:.3f} and {idle['txn']:.3f} V")
 
-    for quantity, label in (("vce", "vce_max_v"), ("vbc", "vbc_max_v"), ("lv", "lv_max_v")):
+    for quantity, label in (("vce", "vce_max_v"), ("vbc", "vbc_max_v"), ("veb", "veb_max_v"), ("lv", "lv_max_v")):
         stress = worst(found, quantity)
-        print(f"* worst {quantity}: {stress.device} {stress.volts:.3f} V", flush=True)
-        print(f"{label} = {stress.volts:.4g}")
+        print(f"* worst {quantity}: {stress.device} {stress.value:.3f} V", flush=True)
+        print(f"{label} = {stress.value:.4g}")
+    stress = worst(found, "ic")
+    print(f"* worst collector current: {stress.device} {stress.value * 1e3:.3f} mA an emitter unit")
+    print(f"ic_unit_max_ma = {stress.value * 1e3:.4g}")
+
+    # devices over the minimum BVCEO, with what their base sees
+    wires = resistor_values(log, resistors) + top_resistors("\n".join(top_lines(corner, channel)))
+    held = held_nodes("\n".join(top_lines(corner, channel)))
+    by_name = {device.name: device for device in devices}
+    over = sorted((stress for stress in found if stress.quantity == "vce" and stress.value > BVCEO_MIN),
+                  key=lambda item: item.device)
+    for stress in over:
+        name, state = stress.device.rsplit(" (", 1)
+        table = tables[state.rstrip(")")]
+        ohms = base_resistance(by_name[name], devices, wires, held, table, corner.temp)
+        print(f"* vce over {BVCEO_MIN} V: {stress.device} {stress.value:.3f} V, base sees {ohms:.4g} ohm,"
+              f" ic {table[probe(name, 'ic')] * 1e3:.3f} mA, ib {table[probe(name, 'ib')] * 1e6:.3f} uA")
+    print(f"vce_over_bvceo_min = {len(over)}")
+
     exceeded = sorted((stress for stress in found if stress.exceeded), key=lambda item: item.device)
     for stress in exceeded:
-        print(f"* over the limit: {stress.device} {stress.quantity} {stress.volts:.3f} V > {stress.limit} V")
-    print(f"limit_violations = {len(exceeded)}")
+        scale, unit = (1e3, "mA") if stress.quantity == "ic" else (1, "V")
+        print(f"* over the limit: {stress.device} {stress.quantity} {stress.value * scale:.3f} {unit}"
+              f" > {stress.limit * scale:g} {unit}")
+    print(f"limit_violations = {sum(stress.quantity in ('vce', 'vbc', 'lv') for stress in exceeded)}")
     print(f"devices_checked = {len(found)}")
     return 0
 

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 KIT_DEVICES = {"npn13g2": ("c", "b", "e", "bn"),
                "sg13_lv_nmos": ("d", "g", "s", "b"),
@@ -13,6 +13,9 @@ class Instance:
     name: str
     cell: str
     pins: dict
+    params: dict = field(default_factory=dict)
+    # m of every enclosing instance, outermost first, as written
+    outer_m: tuple = ()
 
 
 def statements(text):
@@ -53,25 +56,33 @@ def subcircuits(lines):
     return cells
 
 
-def instances(text, top):
-    """Every subcircuit instance below the top-level lines, with its pins as ngspice names the nets."""
+def instances(text, top, passives=False):
+    """Every subcircuit instance below the top-level lines, with its pins as ngspice names the nets.
+
+    Passive kit devices are left out unless asked for, and then have their pins numbered from 1.
+    """
     cells = subcircuits(statements(text))
     found = []
 
-    def walk(words, prefix, nets):
+    def walk(words, prefix, nets, outer=()):
         name = words[0]
         nodes = [word for word in words[1:] if "=" not in word]
         if not nodes:
             raise ValueError(f"instance {name} has no cell")
         cell, pins = nodes[-1], nodes[:-1]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         path = prefix + name
         if cell in KIT_DEVICES:
             roles = KIT_DEVICES[cell]
             if len(pins) != len(roles):
                 raise ValueError(f"{path}: {cell} needs {len(roles)} pins, has {len(pins)}")
-            found.append(Instance(path, cell, {role: nets(pin) for role, pin in zip(roles, pins)}))
+            found.append(Instance(path, cell, {role: nets(pin) for role, pin in zip(roles, pins)},
+                                  params, outer))
             return
         if cell in PASSIVE:
+            if passives:
+                found.append(Instance(path, cell, {str(index): nets(pin) for index, pin in enumerate(pins, 1)},
+                                      params, outer))
             return
         if cell not in cells:
             raise ValueError(f"{path}: cell {cell} is neither defined nor a kit device")
@@ -79,7 +90,8 @@ def instances(text, top):
         if len(ports) != len(pins):
             raise ValueError(f"{path}: {cell} has {len(ports)} ports, given {len(pins)}")
         mapping = {port: nets(pin) for port, pin in zip(ports, pins)}
-        found.append(Instance(path, cell, mapping))
+        found.append(Instance(path, cell, mapping, params, outer))
+        inside = outer + ((params["m"],) if "m" in params else ())
 
         def inner(net):
             if net in GROUNDS:
@@ -88,7 +100,7 @@ def instances(text, top):
 
         for line in body:
             if line[0].startswith("x"):
-                walk(line, path + ".", inner)
+                walk(line, path + ".", inner, inside)
 
     def top_net(net):
         return "0" if net in GROUNDS else net

@@ -35,7 +35,7 @@ def test_hierarchy_names():
 
 def test_known_stresses():
     found = limits.stresses(devices(), volts())
-    by = {(stress.device, stress.quantity): stress.volts for stress in found}
+    by = {(stress.device, stress.quantity): stress.value for stress in found}
     assert by[("xt.xp.xq1", "vce")] == pytest.approx(0.65)
     assert by[("xt.xp.xq1", "vbc")] == pytest.approx(0.2)
     assert by[("xt.xp.xq2", "vce")] == pytest.approx(0.95)
@@ -48,9 +48,9 @@ def test_forward_bias_sign():
     # base above collector by 0.4 V is over the limit, collector above base is not
     found = limits.stresses(devices(), volts(y=2.0))
     vbc = {stress.device: stress for stress in found if stress.quantity == "vbc"}
-    assert vbc["xt.xp.xq1"].volts == pytest.approx(0.4)
+    assert vbc["xt.xp.xq1"].value == pytest.approx(0.4)
     assert vbc["xt.xp.xq1"].exceeded
-    assert vbc["xt.xp.xq2"].volts == pytest.approx(-0.3)
+    assert vbc["xt.xp.xq2"].value == pytest.approx(-0.3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -58,7 +58,7 @@ def test_worst_in_both_orders(order):
     found = limits.stresses(devices(), volts())
     worst = limits.worst(found[::order], "vce")
     assert worst.device == "xt.xp.xq2"
-    assert worst.volts == pytest.approx(0.95)
+    assert worst.value == pytest.approx(0.95)
 
 
 def test_missing_node_fails():
@@ -112,3 +112,191 @@ def test_rows_at_two_times(tmp_path):
     assert idle["txp"] == pytest.approx(2.50)
     with pytest.raises(ValueError):
         limits.read_rows(path, [5e-9])
+
+
+# emitter units and collector current
+
+SIZED = """
+.subckt unit c b e
+xq c b e gnd npn13G2 Nx=2
+.ends unit
+.subckt sized c b e
+xa c b e gnd npn13G2 Nx=4
+xb c b e gnd npn13G2
+xc c b e gnd npn13G2 Nx=1 m=3
+xd c b e unit m=2
+.ends sized
+"""
+
+
+def sized(text=SIZED):
+    return {device.name: device for device in limits.flatten(text, "xs c b e sized")}
+
+
+def currents(**amps):
+    return {limits.probe(f"xs.{name}", "ic"): value for name, value in amps.items()}
+
+
+def test_emitter_units():
+    units = {name: device.units for name, device in sized().items()}
+    assert units == {"xs.xa": 4, "xs.xb": 1, "xs.xc": 3, "xs.xd.xq": 4}
+
+
+def test_garbled_size_fails():
+    with pytest.raises(ValueError):
+        sized(SIZED.replace("Nx=4", "Nx=four"))
+    with pytest.raises(ValueError):
+        sized(SIZED.replace("unit m=2", "unit m={k}"))
+
+
+def test_current_an_emitter_unit():
+    table = currents(xa=8e-3, xb=2e-3, xc=9e-3, **{"xd.xq": 16e-3})
+    found = {stress.device: stress for stress in limits.densities(sized().values(), table)}
+    assert found["xs.xa"].value == pytest.approx(2e-3)
+    assert found["xs.xb"].value == pytest.approx(2e-3)
+    assert found["xs.xc"].value == pytest.approx(3e-3)
+    assert found["xs.xd.xq"].value == pytest.approx(4e-3)
+    assert [name for name, stress in found.items() if stress.exceeded] == ["xs.xd.xq"]
+
+
+def test_reverse_collector_current_counts():
+    table = currents(xa=-16e-3, xb=1e-3, xc=1e-3, **{"xd.xq": 1e-3})
+    found = {stress.device: stress for stress in limits.densities(sized().values(), table)}
+    assert found["xs.xa"].value == pytest.approx(4e-3)
+    assert found["xs.xa"].exceeded
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_current_in_both_orders(order):
+    table = currents(xa=12e-3, xb=3.2e-3, xc=3e-3, **{"xd.xq": 4e-3})
+    worst = limits.worst(limits.densities(list(sized().values())[::order], table), "ic")
+    assert worst.device == "xs.xb"
+    assert worst.value == pytest.approx(3.2e-3)
+
+
+def test_missing_current_fails():
+    table = currents(xa=1e-3, xb=1e-3, xc=1e-3)
+    with pytest.raises(ValueError):
+        limits.densities(sized().values(), table)
+
+
+# reverse base-emitter voltage
+
+def test_reverse_vbe():
+    # xq1's emitter 1.1 V over its base is over BVEBO, xq2 forward biased is not
+    found = limits.stresses(devices(), volts(ina=0.5, **{"xt.xp.tail": 1.6}))
+    veb = {stress.device: stress for stress in found if stress.quantity == "veb"}
+    assert veb["xt.xp.xq1"].value == pytest.approx(1.1)
+    assert veb["xt.xp.xq1"].exceeded
+    assert veb["xt.xp.xq2"].value == pytest.approx(-0.6)
+    assert not veb["xt.xp.xq2"].exceeded
+
+
+def test_base_on_emitter_has_no_reverse_vbe():
+    shorted = [limits.Device("xn", "npn13g2", {"c": "vdd", "b": "e", "e": "e", "bn": "0"})]
+    found = limits.stresses(devices() + shorted, volts(e=1.0))
+    assert {stress.quantity for stress in found if stress.device == "xn"} == {"vce", "vbc"}
+    with pytest.raises(ValueError):
+        limits.worst(limits.stresses(shorted, {"0": 0.0, "vdd": 2.5, "e": 1.0}), "veb")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_reverse_vbe_in_both_orders(order):
+    found = limits.stresses(devices(), volts(ina=1.0, inb=1.2, **{"xt.xp.tail": 1.6}))
+    worst = limits.worst(found[::order], "veb")
+    assert worst.device == "xt.xp.xq1"
+    assert worst.value == pytest.approx(0.6)
+
+
+# resistance on the base
+
+def follower_table(ic=1e-3, ib=1e-5):
+    return {limits.probe("xt.xf", "ic"): ic, limits.probe("xt.xf", "ib"): ib,
+            limits.probe("xt.xq", "ic"): 1e-3, limits.probe("xt.xq", "ib"): 1e-5}
+
+
+def base_devices(base, emitter="e"):
+    return [limits.Device("xt.xq", "npn13g2", {"c": "vdd", "b": base, "e": emitter, "bn": "0"}),
+            limits.Device("xt.xf", "npn13g2", {"c": "vdd", "b": "vdd", "e": "f", "bn": "0"}),
+            limits.Device("xt.xm", "sg13_lv_nmos", {"d": "b", "g": "vdd", "s": "0", "b": "0"})]
+
+
+def test_base_on_a_divider():
+    wires = [("vdd", "b", 10e3), ("b", "0", 10e3)]
+    devices = base_devices("b")
+    ohms = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx(5e3, rel=1e-6)
+
+
+def test_base_on_a_follower():
+    # 2 kohm to an emitter at 1 mA and 10 uA: 2000 + Vt / 1.01 mA
+    wires = [("b", "f", 2e3)]
+    devices = base_devices("b")
+    thermal = limits.BOLTZMANN_OVER_CHARGE * 300.15
+    ohms = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx(2e3 + thermal / 1.01e-3, rel=1e-4)
+    hot = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(2e-3, 2e-5), 27)
+    assert hot == pytest.approx(2e3 + thermal / 2.02e-3, rel=1e-4)
+
+
+def test_base_on_a_source_or_its_emitter():
+    devices = base_devices("vdd")
+    assert limits.base_resistance(devices[0], devices, [], {"0", "vdd"}, follower_table(), 27) == 0
+    devices = base_devices("e", emitter="e")
+    assert limits.base_resistance(devices[0], devices, [("e", "0", 1e3)], {"0", "vdd"},
+                                  follower_table(), 27) == 0
+
+
+def test_open_base_reads_high():
+    devices = base_devices("b")
+    ohms = limits.base_resistance(devices[0], devices, [("vdd", "x", 1e3)], {"0", "vdd"}, follower_table(), 27)
+    assert ohms > 1e9
+
+
+def test_base_network_missing_current_fails():
+    devices = base_devices("b")
+    table = follower_table()
+    del table[limits.probe("xt.xf", "ib")]
+    with pytest.raises(ValueError):
+        limits.base_resistance(devices[0], devices, [("b", "f", 2e3)], {"0", "vdd"}, table, 27)
+
+
+RESISTED = """
+.subckt pair a b gnd
+xr1 a b gnd rppd w=1u l=4u
+xr2 a gnd gnd rhigh w=1u l=4u m=2
+xc1 a gnd cap_cmim w=5u l=5u
+.ends pair
+"""
+
+
+def test_resistor_values():
+    resistors = limits.resistances(RESISTED, "xp n1 n2 0 pair m=2")
+    assert resistors == [("xp.xr1", "n1", "n2", 2), ("xp.xr2", "n1", "0", 4)]
+    log = ("@n.xp.xr1.nr1[r_ac] = 1.000000e+03\n"
+           "noise\n"
+           "@n.xp.xr2.nr1[r_ac] = 8.000000e+03\n")
+    assert limits.resistor_values(log, resistors) == [("n1", "n2", 500.0), ("n1", "0", 2000.0)]
+    with pytest.raises(ValueError):
+        limits.resistor_values(log.replace("xr2", "xr3"), resistors)
+    with pytest.raises(ValueError):
+        limits.resistor_values(log.replace("8.000000e+03", "nan"), resistors)
+    with pytest.raises(ValueError):
+        limits.resistor_values(log.replace("8.000000e+03", "-8.0"), resistors)
+
+
+def test_top_level_sources_and_resistors():
+    top = "vdd vdd 0 2.5\nvtap0 tap0 0 0\nrckp ckp_src ck5in_p 50\nxlane ck5in_p tap0 vdd 0 lane\n"
+    assert limits.held_nodes(top) == {"0", "vdd", "tap0"}
+    assert limits.top_resistors(top) == [("ckp_src", "ck5in_p", 50.0)]
+    with pytest.raises(ValueError):
+        limits.top_resistors("rckp ckp_src ck5in_p fifty\n")
+
+
+def test_saved_currents_read(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time  @q.xs.xa.qnpn13g2[ic]  vdd  time  q.xs.xa.qnpn13g2#collci\n"
+                    " 1.0e-9  2.5e-3  2.5  1.0e-9  2.4\n")
+    table = limits.read_last(path)
+    assert table[limits.probe("xs.xa", "ic")] == pytest.approx(2.5e-3)
+    assert set(table) == {"0", "vdd", "@q.xs.xa.qnpn13g2[ic]"}
