@@ -218,8 +218,8 @@ def base_resistance(device, devices, resistors, held, table, temperature):
     """Small-signal resistance that looks out of the device's base at the operating point.
 
     Resistors take their operating values, and every other npn13G2 acts through the gm and base
-    conductance of its own currents with its collector held still, which opens the latches' loops.
-    MOSFETs are open, nets that a source drives are ground, and the device itself is left out.
+    conductance of its own currents. MOSFETs are open, nets that a source drives are ground, and
+    the device itself is left out. A base that reaches nothing but gates reads about 1e12 ohm.
     """
     base = device.terminals["b"]
     if base in held:
@@ -254,16 +254,17 @@ def base_resistance(device, devices, resistors, held, table, temperature):
     for other in devices:
         if other.model != "npn13g2" or other.name == device.name:
             continue
-        emitter, inner = node(other.terminals["e"]), node(other.terminals["b"])
+        collector, inner, emitter = (node(other.terminals[role]) for role in ("c", "b", "e"))
         try:
             gm = max(table[probe(other.name, "ic")], 0.0) / thermal
             gpi = max(table[probe(other.name, "ib")], 0.0) / thermal
         except KeyError:
             raise ValueError(f"{other.name}: no collector or base current saved") from None
         conductance(other.terminals["b"], other.terminals["e"], gpi)
-        # gm (vb - ve) enters the emitter from a collector held still
-        stamp(emitter, inner, -gm)
-        stamp(emitter, emitter, gm)
+        # gm (vb - ve) leaves the collector and enters the emitter
+        for row, sign in ((collector, 1), (emitter, -1)):
+            stamp(row, inner, sign * gm)
+            stamp(row, emitter, -sign * gm)
 
     start = node(base)
     size = len(index)

@@ -1,6 +1,6 @@
 import pytest
 
-from hoaser import limits
+from hoaser import deck, limits
 
 CELLS = """
 .subckt pair inp inn out vdd gnd
@@ -239,6 +239,18 @@ def test_base_on_a_follower():
     assert hot == pytest.approx(2e3 + thermal / 2.02e-3, rel=1e-4)
 
 
+def test_base_on_a_shunt():
+    # a collector on the node and 1.5 kohm back to its own base, as vcas is held:
+    # (1 + R gpi) / (gm + gpi) at 1 mA and 10 uA
+    devices = [limits.Device("xt.xq", "npn13g2", {"c": "vdd", "b": "v", "e": "e", "bn": "0"}),
+               limits.Device("xt.xf", "npn13g2", {"c": "v", "b": "b", "e": "0", "bn": "0"})]
+    thermal = limits.BOLTZMANN_OVER_CHARGE * 300.15
+    gm, gpi = 1e-3 / thermal, 1e-5 / thermal
+    ohms = limits.base_resistance(devices[0], devices, [("v", "b", 1.5e3)], {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx((1 + 1.5e3 * gpi) / (gm + gpi), rel=1e-4)
+    assert 35 < ohms < 45
+
+
 def test_base_on_a_source_or_its_emitter():
     devices = base_devices("vdd")
     assert limits.base_resistance(devices[0], devices, [], {"0", "vdd"}, follower_table(), 27) == 0
@@ -300,3 +312,19 @@ def test_saved_currents_read(tmp_path):
     table = limits.read_last(path)
     assert table[limits.probe("xs.xa", "ic")] == pytest.approx(2.5e-3)
     assert set(table) == {"0", "vdd", "@q.xs.xa.qnpn13g2[ic]"}
+
+
+def test_deck_saves_every_current_and_resistor(corner, tmp_path):
+    text = limits.settle_deck(corner, tmp_path / "channel.spice")
+    lines = text.splitlines()
+    lane = "\n".join(deck.lane_instance())
+    npn = [device for device in limits.flatten(corner.cell_text(), lane) if device.model == "npn13g2"]
+    resistors = limits.resistances(corner.cell_text(), lane)
+    saves = [line for line in lines if line.startswith("save @q.")]
+    prints = [line for line in lines if line.startswith("print @n.")]
+    assert len(saves) == len(npn) > 100 and len(prints) == len(resistors) > 100
+    assert "save @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ic] @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ib]" in lines
+    assert "print @n.xlane.xdriver.xr_dump_top.nr1[r_ac]" in lines
+    # the saves come before the run and the prints after it
+    tran = next(position for position, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(saves[-1]) < tran < lines.index(prints[0])
