@@ -1,6 +1,6 @@
 import pytest
 
-from hoaser import limits
+from hoaser import deck, limits
 
 CELLS = """
 .subckt pair inp inn out vdd gnd
@@ -35,7 +35,7 @@ def test_hierarchy_names():
 
 def test_known_stresses():
     found = limits.stresses(devices(), volts())
-    by = {(stress.device, stress.quantity): stress.volts for stress in found}
+    by = {(stress.device, stress.quantity): stress.value for stress in found}
     assert by[("xt.xp.xq1", "vce")] == pytest.approx(0.65)
     assert by[("xt.xp.xq1", "vbc")] == pytest.approx(0.2)
     assert by[("xt.xp.xq2", "vce")] == pytest.approx(0.95)
@@ -48,9 +48,9 @@ def test_forward_bias_sign():
     # base above collector by 0.4 V is over the limit, collector above base is not
     found = limits.stresses(devices(), volts(y=2.0))
     vbc = {stress.device: stress for stress in found if stress.quantity == "vbc"}
-    assert vbc["xt.xp.xq1"].volts == pytest.approx(0.4)
+    assert vbc["xt.xp.xq1"].value == pytest.approx(0.4)
     assert vbc["xt.xp.xq1"].exceeded
-    assert vbc["xt.xp.xq2"].volts == pytest.approx(-0.3)
+    assert vbc["xt.xp.xq2"].value == pytest.approx(-0.3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -58,7 +58,7 @@ def test_worst_in_both_orders(order):
     found = limits.stresses(devices(), volts())
     worst = limits.worst(found[::order], "vce")
     assert worst.device == "xt.xp.xq2"
-    assert worst.volts == pytest.approx(0.95)
+    assert worst.value == pytest.approx(0.95)
 
 
 def test_missing_node_fails():
@@ -112,3 +112,240 @@ def test_rows_at_two_times(tmp_path):
     assert idle["txp"] == pytest.approx(2.50)
     with pytest.raises(ValueError):
         limits.read_rows(path, [5e-9])
+
+
+# emitter units and collector current
+
+SIZED = """
+.subckt unit c b e
+xq c b e gnd npn13G2 Nx=2
+.ends unit
+.subckt sized c b e
+xa c b e gnd npn13G2 Nx=4
+xb c b e gnd npn13G2
+xc c b e gnd npn13G2 Nx=1 m=3
+xd c b e unit m=2
+.ends sized
+"""
+
+
+def sized(text=SIZED):
+    return {device.name: device for device in limits.flatten(text, "xs c b e sized")}
+
+
+def currents(**amps):
+    return {limits.probe(f"xs.{name}", "ic"): value for name, value in amps.items()}
+
+
+def test_emitter_units():
+    units = {name: device.units for name, device in sized().items()}
+    assert units == {"xs.xa": 4, "xs.xb": 1, "xs.xc": 3, "xs.xd.xq": 4}
+
+
+def test_garbled_size_fails():
+    with pytest.raises(ValueError):
+        sized(SIZED.replace("Nx=4", "Nx=four"))
+    with pytest.raises(ValueError):
+        sized(SIZED.replace("unit m=2", "unit m={k}"))
+
+
+def test_current_an_emitter_unit():
+    table = currents(xa=8e-3, xb=2e-3, xc=9e-3, **{"xd.xq": 16e-3})
+    found = {stress.device: stress for stress in limits.densities(sized().values(), table)}
+    assert found["xs.xa"].value == pytest.approx(2e-3)
+    assert found["xs.xb"].value == pytest.approx(2e-3)
+    assert found["xs.xc"].value == pytest.approx(3e-3)
+    assert found["xs.xd.xq"].value == pytest.approx(4e-3)
+    assert [name for name, stress in found.items() if stress.exceeded] == ["xs.xd.xq"]
+
+
+def test_reverse_collector_current_counts():
+    table = currents(xa=-16e-3, xb=1e-3, xc=1e-3, **{"xd.xq": 1e-3})
+    found = {stress.device: stress for stress in limits.densities(sized().values(), table)}
+    assert found["xs.xa"].value == pytest.approx(4e-3)
+    assert found["xs.xa"].exceeded
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_current_in_both_orders(order):
+    table = currents(xa=12e-3, xb=3.2e-3, xc=3e-3, **{"xd.xq": 4e-3})
+    worst = limits.worst(limits.densities(list(sized().values())[::order], table), "ic")
+    assert worst.device == "xs.xb"
+    assert worst.value == pytest.approx(3.2e-3)
+
+
+def test_missing_current_fails():
+    table = currents(xa=1e-3, xb=1e-3, xc=1e-3)
+    with pytest.raises(ValueError):
+        limits.densities(sized().values(), table)
+
+
+# reverse base-emitter voltage
+
+def test_reverse_vbe():
+    # xq1's emitter 1.1 V over its base is over BVEBO, xq2 forward biased is not
+    found = limits.stresses(devices(), volts(ina=0.5, **{"xt.xp.tail": 1.6}))
+    veb = {stress.device: stress for stress in found if stress.quantity == "veb"}
+    assert veb["xt.xp.xq1"].value == pytest.approx(1.1)
+    assert veb["xt.xp.xq1"].exceeded
+    assert veb["xt.xp.xq2"].value == pytest.approx(-0.6)
+    assert not veb["xt.xp.xq2"].exceeded
+
+
+def test_base_on_emitter_has_no_reverse_vbe():
+    shorted = [limits.Device("xn", "npn13g2", {"c": "vdd", "b": "e", "e": "e", "bn": "0"})]
+    found = limits.stresses(devices() + shorted, volts(e=1.0))
+    assert {stress.quantity for stress in found if stress.device == "xn"} == {"vce", "vbc"}
+    with pytest.raises(ValueError):
+        limits.worst(limits.stresses(shorted, {"0": 0.0, "vdd": 2.5, "e": 1.0}), "veb")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_reverse_vbe_in_both_orders(order):
+    found = limits.stresses(devices(), volts(ina=1.0, inb=1.2, **{"xt.xp.tail": 1.6}))
+    worst = limits.worst(found[::order], "veb")
+    assert worst.device == "xt.xp.xq1"
+    assert worst.value == pytest.approx(0.6)
+
+
+# resistance on the base
+
+def follower_table(ic=1e-3, ib=1e-5):
+    return {limits.probe("xt.xf", "ic"): ic, limits.probe("xt.xf", "ib"): ib,
+            limits.probe("xt.xq", "ic"): 1e-3, limits.probe("xt.xq", "ib"): 1e-5}
+
+
+def base_devices(base, emitter="e"):
+    return [limits.Device("xt.xq", "npn13g2", {"c": "vdd", "b": base, "e": emitter, "bn": "0"}),
+            limits.Device("xt.xf", "npn13g2", {"c": "vdd", "b": "vdd", "e": "f", "bn": "0"}),
+            limits.Device("xt.xm", "sg13_lv_nmos", {"d": "b", "g": "vdd", "s": "0", "b": "0"})]
+
+
+def test_base_on_a_divider():
+    wires = [("vdd", "b", 10e3), ("b", "0", 10e3)]
+    devices = base_devices("b")
+    ohms = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx(5e3, rel=1e-6)
+
+
+def test_base_on_a_follower():
+    # 2 kohm to an emitter at 1 mA and 10 uA: 2000 + Vt / 1.01 mA
+    wires = [("b", "f", 2e3)]
+    devices = base_devices("b")
+    thermal = limits.BOLTZMANN_OVER_CHARGE * 300.15
+    ohms = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx(2e3 + thermal / 1.01e-3, rel=1e-4)
+    hot = limits.base_resistance(devices[0], devices, wires, {"0", "vdd"}, follower_table(2e-3, 2e-5), 27)
+    assert hot == pytest.approx(2e3 + thermal / 2.02e-3, rel=1e-4)
+
+
+def test_base_on_a_shunt():
+    # a collector on the node and 1.5 kohm back to its own base, as vcas is held:
+    # (1 + R gpi) / (gm + gpi) at 1 mA and 10 uA
+    devices = [limits.Device("xt.xq", "npn13g2", {"c": "vdd", "b": "v", "e": "e", "bn": "0"}),
+               limits.Device("xt.xf", "npn13g2", {"c": "v", "b": "b", "e": "0", "bn": "0"})]
+    thermal = limits.BOLTZMANN_OVER_CHARGE * 300.15
+    gm, gpi = 1e-3 / thermal, 1e-5 / thermal
+    ohms = limits.base_resistance(devices[0], devices, [("v", "b", 1.5e3)], {"0", "vdd"}, follower_table(), 27)
+    assert ohms == pytest.approx((1 + 1.5e3 * gpi) / (gm + gpi), rel=1e-4)
+    assert 35 < ohms < 45
+
+
+def test_base_on_a_source_or_its_emitter():
+    devices = base_devices("vdd")
+    assert limits.base_resistance(devices[0], devices, [], {"0", "vdd"}, follower_table(), 27) == 0
+    devices = base_devices("e", emitter="e")
+    assert limits.base_resistance(devices[0], devices, [("e", "0", 1e3)], {"0", "vdd"},
+                                  follower_table(), 27) == 0
+
+
+def test_open_base_reads_high():
+    devices = base_devices("b")
+    ohms = limits.base_resistance(devices[0], devices, [("vdd", "x", 1e3)], {"0", "vdd"}, follower_table(), 27)
+    assert ohms > 1e9
+
+
+def test_base_network_missing_current_fails():
+    devices = base_devices("b")
+    table = follower_table()
+    del table[limits.probe("xt.xf", "ib")]
+    with pytest.raises(ValueError):
+        limits.base_resistance(devices[0], devices, [("b", "f", 2e3)], {"0", "vdd"}, table, 27)
+
+
+RESISTED = """
+.subckt pair a b gnd
+xr1 a b gnd rppd w=1u l=4u
+xr2 a gnd gnd rhigh w=1u l=4u m=2
+xc1 a gnd cap_cmim w=5u l=5u
+.ends pair
+"""
+
+
+def test_resistor_values():
+    resistors = limits.resistances(RESISTED, "xp n1 n2 0 pair m=2")
+    assert resistors == [("xp.xr1", "n1", "n2", 2), ("xp.xr2", "n1", "0", 4)]
+    printed = {"@n.xp.xr1.nr1[r_ac]": 1e3, "@n.xp.xr2.nr1[r_ac]": 8e3}
+    assert limits.resistor_values(printed, resistors) == [("n1", "n2", 500.0), ("n1", "0", 2000.0)]
+    for bad in ({"@n.xp.xr1.nr1[r_ac]": 1e3}, dict(printed, **{"@n.xp.xr2.nr1[r_ac]": float("nan")}),
+                dict(printed, **{"@n.xp.xr2.nr1[r_ac]": -8e3})):
+        with pytest.raises(ValueError):
+            limits.resistor_values(bad, resistors)
+
+
+PRINTED = """Note: Stop condition has to fit the interpolated time data!
+tran simulation interrupted
+limits_read idle
+@q.xs.xa.qnpn13g2[ic] = 2.500000e-03
+@q.xs.xa.qnpn13g2[ib] = 5.000000e-06
+limits_read active
+@q.xs.xa.qnpn13g2[ic] = -1.000000e-04
+@q.xs.xa.qnpn13g2[ib] = 6.000000e-06
+@n.xp.xr1.nr1[r_ac] = 2.107957e+03
+"""
+
+
+def test_printed_values_by_read():
+    printed = limits.read_printed(PRINTED)
+    assert printed["idle"] == {limits.probe("xs.xa", "ic"): 2.5e-3, limits.probe("xs.xa", "ib"): 5e-6}
+    assert printed["active"][limits.probe("xs.xa", "ic")] == pytest.approx(-1e-4)
+    assert printed["active"]["@n.xp.xr1.nr1[r_ac]"] == pytest.approx(2107.957)
+
+
+@pytest.mark.parametrize("garbled", [
+    PRINTED.replace("limits_read active\n", ""),
+    PRINTED.replace("limits_read idle\n", ""),
+    PRINTED.replace("2.500000e-03", "2.5e-03x"),
+    PRINTED.replace("limits_read active", "limits_read idle"),
+    PRINTED + "limits_read\n"])
+def test_printed_values_garbled(garbled):
+    with pytest.raises(ValueError):
+        limits.read_printed(garbled)
+
+
+def test_top_level_sources_and_resistors():
+    top = "vdd vdd 0 2.5\nvtap0 tap0 0 0\nrckp ckp_src ck5in_p 50\nxlane ck5in_p tap0 vdd 0 lane\n"
+    assert limits.held_nodes(top) == {"0", "vdd", "tap0"}
+    assert limits.top_resistors(top) == [("ckp_src", "ck5in_p", 50.0)]
+    with pytest.raises(ValueError):
+        limits.top_resistors("rckp ckp_src ck5in_p fifty\n")
+
+
+def test_deck_prints_every_current_and_resistor(corner, tmp_path):
+    text = limits.settle_deck(corner, tmp_path / "channel.spice")
+    lines = text.splitlines()
+    lane = "\n".join(deck.lane_instance())
+    npn = [device for device in limits.flatten(corner.cell_text(), lane) if device.model == "npn13g2"]
+    resistors = limits.resistances(corner.cell_text(), lane)
+    currents = [line for line in lines if line.startswith("print @q.")]
+    ohms = [line for line in lines if line.startswith("print @n.")]
+    assert len(currents) == 2 * len(npn) > 200 and len(ohms) == len(resistors) > 100
+    assert "print @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ic] @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ib]" in lines
+    assert "print @n.xlane.xdriver.xr_dump_top.nr1[r_ac]" in lines
+    assert not any(line.startswith("save") for line in lines)
+    # pause before the release row, currents, resume, currents and resistors, then the rows
+    order = [lines.index(line) for line in ("stop when time > 5.7500e-09", "echo limits_read idle",
+                                            "resume", "echo limits_read active", "wrdata nodes.txt all")]
+    assert order == sorted(order)
+    tran = next(position for position, line in enumerate(lines) if line.startswith("tran "))
+    assert order[0] < tran < order[1]
