@@ -281,9 +281,15 @@ The slave is clocked from a slow follower of strobe_n against the strobe's commo
 
 **Sampling instant ahead of the strobe.**
 The master decides on the pad as it was 37 to 65 ps before the strobe's crossing (the preamp and follower delay, and the master closing ahead of the zero crossing), which the comparator bench measures as ``aperture_ps`` with a bisected pad step.
-Three delay stages with MIM capacitors on their loads sit between the strobe's gate and its output stage and move the strobe 33 to 56 ps later, and the lane takes comp1's sampling instant as the strobe's crossing plus that aperture.
+Three delay stages with MIM capacitors on their loads sit between the strobe's gate and its output stage and move the strobe 33 to 56 ps later.
 A single stage moved the strobe only 3 to 6 ps, because it sharpened the output stage's input by nearly as much as it delayed it.
 The strobe cell draws 3.2 to 3.6 mA, against 2.4 mA before.
+
+**Comparator outputs with no capture edge.**
+With strobe_en on d0 of every other word, both comparator outputs changed 46 to 274 ps before the next clk312 rise (46 ps at ss_cold), and no clk312 edge was defined to capture them.
+strobe_en now rides lane 8 input d2 of every word, two ck1g25 periods later, which keeps the strobe's ck5 phase and puts the output changes near the middle of a clk312 period.
+The logic captures both comparators on the second clk312 rise after the rise that launches the word (see the block ports), and the lane reads them there.
+SETUP_HOLD_FIGURES
 
 **comp0's tail on a rising detector.**
 The limits bench read the active lane at 6 ns from power-up, while the duty detector was still charging, and found comp0's tail at Vbc 0.325 to 0.530 V.
@@ -387,6 +393,22 @@ The held data and the strobe enable ramp with the supplies, as the clock's commo
 **Start-up check stricter than its row.**
 The lane refused a run whose second clk312 rise came after 8 ns, while the row startup bounds only the first rise, so ss_hot and ss_cold stopped with every bit carried (first rise at 5.7 and 6.0 ns).
 The lane only requires clk312 to run at its period, and the row judges the start.
+
+**comp1's sampling instant typed in from the comparator bench.**
+The lane added the comparator bench's aperture at each corner to comp1's strobe crossing, and comp1_check rested on two decisions, of which only one changed, so a sampler one bit early or late passed in a quarter of strobe positions.
+After its data run the lane now runs a sampler deck: the bias cell, a strobe cell and a comparator, with the strobe cell fed the data run's own ck5, ck2g5 and strobe-lane waveforms in slots of two strobe-lane bits around comp1's last whole strobe.
+The deck decides six isolated bits of the recorded pad, searches the comparator's trip level, decides 1 mV on either side of it, and bisects the flip instant with pad steps of the pad's own swing, common mode and edge, rising and falling in turn.
+comp1's sampling instant is each data-run strobe crossing plus that flip instant, and comp1_check rests on the data run's decisions read at the capture edge and the six sampler decisions, of which a sampler one bit early or late misses every one.
+SAMPLER_FIGURES
+
+**Recorded waveforms on PWL sources.**
+Played on PWL voltage sources, the recorded points broke the time step every few picoseconds, and the first 12 ns of the sampler deck took 11820 points and 110 CPU s at tt.
+On B sources with ``pwl(time, ...)`` the same 12 ns took 2019 points and 25 s, and the deck keeps them.
+A 10 ps largest step stopped the deck with "timestep too small" in comp1's level-shift npn at tt, so it runs at 6 ps.
+
+**Comparator trip level moves with the decisions before it.**
+1 mV of either sign about zero gave three highs at tt with the trim at code 0, so the sampler searches the trip level before its 1 mV decisions.
+At tt the search put the trip at -1.0 mV over +-25.6 mV and at -0.2 mV over +-12.8 mV, on the same strobe and pad, so the trip moves by up to 0.8 mV with the decisions that come before it, and the 1 mV decisions are set about the trip of the search just before them.
 
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.

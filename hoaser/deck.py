@@ -269,3 +269,58 @@ def transient(wave, title, options, step, stop, largest, stop_when=None):
     return [f".options {options} {MINBREAK}", ".save " + " ".join(wave),
             f".tran {step} {stop:.4e} 0 {largest} uic"] + control + [
             "run", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
+
+
+def recorded(t, v, start, length):
+    """A piece of a recorded waveform from start, as times from start and values, both ends included."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    # ngspice writes its first point a few femtoseconds after zero
+    if length <= 0 or start < t[0] - 1e-12 or start + length > t[-1]:
+        raise ValueError(f"piece of {length:.4g} s from {start:.4g} s lies outside the record")
+    inside = (t > start) & (t < start + length)
+    times = np.concatenate([[start], t[inside], [start + length]])
+    return times - start, np.interp(times, t, v)
+
+
+def held(level, length):
+    """A piece that holds one level."""
+    if length <= 0:
+        raise ValueError(f"a held piece needs a positive length, not {length}")
+    return np.array([0.0, length]), np.array([float(level), float(level)])
+
+
+def splice(pieces, join=10e-12):
+    """Points (time, value) that play pieces (times from the piece's start, values) end to end from time 0.
+
+    Each piece but the last gives up its last join to a straight line into the next, so the
+    source never steps in zero time.
+    """
+    times, values = [], []
+    start = 0.0
+    for number, (piece_times, piece_values) in enumerate(pieces):
+        length = float(piece_times[-1])
+        last = number == len(pieces) - 1
+        cut = length if last else length - join
+        if cut <= 0:
+            raise ValueError(f"piece {number} is shorter than the join")
+        keep = piece_times < cut
+        times += list(start + piece_times[keep]) + [start + cut]
+        values += list(piece_values[keep]) + [float(np.interp(cut, piece_times, piece_values))]
+        start += length
+    points = []
+    for when, value in zip(times, values):
+        if points and when - points[-1][0] < 0.05e-12:
+            continue
+        points.append((when, value))
+    return points
+
+
+def played(name, net, pieces):
+    """A behavioural source that plays pieces on net against ground.
+
+    A PWL voltage source breaks the time step at each of its points, and at the few picoseconds
+    between recorded points that cost five times the points of the same deck on a B source.
+    """
+    points = ", ".join(f"{when:.7e}, {value:.7g}" for when, value in splice(pieces))
+    return f"b{name} {net} 0 v=pwl(time, {points})"

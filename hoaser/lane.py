@@ -23,13 +23,18 @@ COMPARED_BITS = 127
 # their PWL corners inside the bias start-up stopped the run with "timestep too small"
 AGGRESSOR_START = 4e-9
 
-# one strobe a 64-bit word, read by the logic half a clk312 period later
-STROBE_PERIOD = 2 * WORD
-COMP_READ = WORD / 2
+# strobe_en rides lane 8 at d2 of every word, so the comparators change near the middle of a clk312
+# period; the logic captures both on the CAPTURE_RISES-th clk312 rise after the rise that launched the word
+STROBE_BIT = 2
+CAPTURE_RISES = 2
+STROBE_PERIOD = WORD
+BIT_PERIOD = WORD / 4
+CLOCK_PERIOD = WORD / 8
 
 PROBES = ["flp", "fln", "txp", "txn", "clk312", "bias_ok", "comp0", "comp1", "done",
           "xlane.ck1g25_p", "xlane.ck1g25_n", "xlane.strobe0_p", "xlane.strobe0_n",
-          "xlane.strobe1_p", "xlane.strobe1_n", "xlane.s_p", "xlane.s_n"] + \
+          "xlane.strobe1_p", "xlane.strobe1_n", "xlane.so_p", "xlane.so_n", "xlane.ck5_p", "xlane.ck5_n",
+          "xlane.ck2g5_p", "xlane.ck2g5_n", "xlane.det_p", "xlane.det_n"] + \
          [f"xlane.l{lane}_p" for lane in range(8)] + [f"xlane.l{lane}_n" for lane in range(8)]
 
 # stage 1 samples on the rise of its select clock
@@ -56,9 +61,21 @@ DRIFT_CODES = 0.25
 DATA_TRTOL = "xtrtol=7"
 DATA_STEP = "6p"
 
-# comp1 decides on the pad as it was this long after its strobe's crossing (comp bench, row
-# comp_aperture, part 1 at each corner); the master closes before the crossing, so it is negative
-APERTURE = {"tt": -49e-12, "ss_hot": -65e-12, "ss_cold": -57e-12, "ff_cold": -37e-12}
+# sampler deck: a trip search of six decisions over +-12.8 mV at the pad's common mode, 1 mV of
+# each sign about the trip for the slowest decisions, comp1 on isolated bits of the recorded pad,
+# and a flip search of six pad steps each way over +-96 ps from the strobe's crossing, which
+# brackets the flip within 3 ps
+TRIP_TRIALS = 6
+TRIP_RANGE = 12.8e-3
+THRESHOLD_V = 1e-3
+THRESHOLD_SIGNS = (-1, 1, -1)
+PAD_DECISIONS = 6
+STEP_TRIALS = 6
+STEP_RANGE = 96e-12
+# every slot's decision is read this long before the next strobe's crossing, ahead of its earliest step
+READ_AHEAD = 250e-12
+SAMPLER_STEP = "6p"
+COMP1_DECISIONS = 8
 
 # strobes for comp0 in the duty probes, and when each decision is read
 PROBE_STROBE_PERIOD = 1.6e-9
@@ -72,9 +89,10 @@ def cpu_seconds():
 
 
 def stream(count):
-    """PRBS7 serial bits and ser4 loads [word, lane, d], strobe_en once every two words."""
+    """PRBS7 serial bits and ser4 loads [word, lane, d], strobe_en in every word."""
     bits = prbs.prbs7(count * WORD_BITS)
-    strobe = np.array([[1, 0, 0, 0] if word % 2 == 0 else [0, 0, 0, 0] for word in range(count)])
+    strobe = np.zeros((count, 4), dtype=int)
+    strobe[:, STROBE_BIT] = 1
     return bits, prbs.word_lanes(bits, strobe_en=strobe)
 
 
@@ -276,13 +294,6 @@ def run_lane(corner, codes, channel, log):
     return bits, rises, t, v
 
 
-def aperture(corner_name):
-    """Time from comp1's strobe crossing to the pad instant that it decides on, from the comp bench."""
-    if corner_name not in APERTURE:
-        raise SystemExit(f"lane: no comparator aperture delay is known at {corner_name}")
-    return APERTURE[corner_name]
-
-
 def sampled_bits(instants, first_centre, offset):
     """Index in the sent stream of the pad bit whose centre lies nearest each sampling instant."""
     return np.rint((np.asarray(instants) - first_centre) / UI).astype(int) - offset
@@ -339,7 +350,7 @@ def measure_lane(corner, bits, rises, t, v):
     edges = sampling[(sampling > rises[0] + WORD) & (sampling < t[-1] - WORD)]
     figures["retime_margin_ps"] = measure.retime_margin(data, edges)
 
-    # strobes, one a 64-bit word, in the pad's compared window
+    # strobes, one a word, in the pad's compared window
     strobes = {}
     figures["strobe_errors"] = 0
     for name in ("strobe0", "strobe1"):
@@ -350,24 +361,373 @@ def measure_lane(corner, bits, rises, t, v):
     figures["strobes"] = inside.size
     if inside.size == 0:
         raise SystemExit("lane: no strobe in the compared window")
-    near = (t >= pad_window[0]) & (t <= pad_window[1])
-    delay = aperture(corner.name)
-    positions, figures["sample_phase_ui"] = measure.sampling_phase(inside + delay,
+    record = {"pad": pad, "pad_first": pad_times[0], "pad_offset": pad_offset, "pad_window": pad_window,
+              "pad_values": pad_values, "strobes": strobes}
+    return figures, record
+
+
+def word_strobes(strobes, rises):
+    """Strobes from the first word on, the k-th of them word k's, with the clk312 rise that captures
+    each decision and the rise before it; edges past the record are NaN."""
+    strobes = np.asarray(strobes, dtype=float)
+    strobes = strobes[strobes > rises[0]]
+    if strobes.size == 0:
+        raise SystemExit("lane: no strobe after the first word's launch")
+    index = np.arange(strobes.size) + CAPTURE_RISES
+    capture = np.full(strobes.size, np.nan)
+    previous = np.full(strobes.size, np.nan)
+    capture[index < rises.size] = rises[index[index < rises.size]]
+    previous[index - 1 < rises.size] = rises[index[index - 1 < rises.size] - 1]
+    return strobes, capture, previous
+
+
+def output_changes(t, out, vdd_lv):
+    return measure.crossings(t, out, level=vdd_lv / 2)
+
+
+def data_run_capture(t, v, rises, strobes, vdd_lv):
+    """Worst setup and hold of both comparators' output changes in the data run against their capture
+    edges, the changes judged, and each comparator's decisions at the edges."""
+    setup, hold, changes, decisions = np.inf, np.inf, 0, {}
+    for number, name in ((0, "strobe0"), (1, "strobe1")):
+        times, capture, previous = word_strobes(strobes[name], rises)
+        judged = np.isfinite(capture)
+        if not judged.any():
+            raise SystemExit(f"lane: no comp{number} decision is captured inside the record")
+        later = times[~judged]
+        end = later[0] if later.size else t[-1]
+        worst = measure.capture_margins(output_changes(t, v[f"v(comp{number})"], vdd_lv), times[judged],
+                                        capture[judged], previous[judged], end)
+        setup, hold, changes = min(setup, worst[0]), min(hold, worst[1]), changes + worst[2]
+        decisions[number] = (times[judged], measure.levels_at(t, v[f"v(comp{number})"], capture[judged], vdd_lv))
+    return setup, hold, changes, decisions
+
+
+def threshold_margins(strobes, capture, previous, delays):
+    """Worst setup and hold (s) of decisions that take the given delays after every strobe."""
+    strobes, capture, previous = (np.asarray(x, dtype=float) for x in (strobes, capture, previous))
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0 or not np.all(np.isfinite(delays)) or strobes.size == 0:
+        raise ValueError("no decision delay or strobe to judge")
+    if not (np.all(np.isfinite(capture)) and np.all(np.isfinite(previous))):
+        raise ValueError("a capture edge is missing")
+    return float((capture - strobes).min() - delays.max()), float((strobes - previous).min() + delays.min())
+
+
+def isolated_bits(bits, first, last, count):
+    """count indices from first to last of bits whose neighbours both differ from them, half of
+    them ones and half zeros, spread over the range; a sampler a bit early or late misses every one."""
+    bits = np.asarray(bits)
+    candidates = np.arange(max(first, 1), min(last, bits.size - 2) + 1)
+    isolated = candidates[(bits[candidates - 1] != bits[candidates]) & (bits[candidates + 1] != bits[candidates])]
+    chosen = []
+    for value in (1, 0):
+        pool = isolated[bits[isolated] == value]
+        if pool.size < count // 2:
+            raise SystemExit(f"lane: {pool.size} isolated {value}s where {count // 2} were needed for comp1")
+        chosen += list(pool[np.linspace(0, pool.size - 1, count // 2).round().astype(int)])
+    return np.sort(np.array(chosen))
+
+
+def comp1_errors(taken, expected):
+    """comp1's decisions against the bits that its sampling instants fall in."""
+    taken, expected = np.asarray(taken), np.asarray(expected)
+    if taken.shape != expected.shape:
+        raise ValueError("decisions and sent bits differ in number")
+    if taken.size < COMP1_DECISIONS:
+        raise SystemExit(f"lane: comp1 took {taken.size} decisions, fewer than {COMP1_DECISIONS}")
+    if expected.min() == expected.max():
+        raise SystemExit("lane: every bit that comp1 sampled was the same, so a stuck comparator would pass")
+    return int(np.count_nonzero(taken != expected))
+
+
+def sampler_plan(t, v, rises, record, bits, ready):
+    """Slots of the sampler deck, each a replayed piece of the data run around the reference strobe.
+
+    The reference is comp1's last strobe whose two strobe-lane bits around it lie in the record. The deck
+    replays the data run until after bias_ok, then slots of two strobe-lane bits: pieces of the recorded
+    pad, a search for the comparator's trip level, 1 mV of each sign about it, pad steps for the flip
+    search, and a last slot that only carries the final read.
+    """
+    so = v["v(xlane.so_p)"] - v["v(xlane.so_n)"]
+    rising = measure.crossings(t, so, direction=+1)
+    strobes = record["strobes"]["strobe1"]
+    fits = [(edge, strobe) for strobe in strobes for edge in rising[(rising < strobe) & (rising > strobe - BIT_PERIOD)]
+            if edge - 0.5 * BIT_PERIOD >= ready and edge + 1.5 * BIT_PERIOD <= t[-1]
+            and strobe >= record["pad_window"][0]]
+    if not fits:
+        raise SystemExit("lane: no comp1 strobe with its word inside the record follows a strobe-lane rise")
+    edge, strobe = fits[-1]
+    window = edge - 0.5 * BIT_PERIOD
+
+    # power-up replayed until bias_ok, to the window's ck2g5 phase
+    up = window - CLOCK_PERIOD * np.floor((window - ready) / CLOCK_PERIOD)
+    if up > window:
+        raise SystemExit("lane: bias_ok rose after the sampler's reference strobe")
+    pad_index = sampled_bits([strobe], record["pad_first"], record["pad_offset"])[0]
+    span = ((record["pad_window"][0] + BIT_PERIOD - strobe) / UI, (t[-1] - BIT_PERIOD - strobe) / UI)
+    chosen = isolated_bits(bits, pad_index + int(np.ceil(span[0])), pad_index + int(np.floor(span[1])),
+                           PAD_DECISIONS)
+    slots = [("pad", int(index - pad_index)) for index in chosen]
+    slots += [("trip", 0)] * TRIP_TRIALS + [("threshold", sign) for sign in THRESHOLD_SIGNS]
+    slots += [("step", 0)] * (2 * STEP_TRIALS) + [("tail", 0)]
+
+    starts = up + 2 * BIT_PERIOD * np.arange(len(slots))
+    crossings = starts + strobe - window
+    return {"up": up, "slots": slots, "window": window, "starts": starts, "crossings": crossings,
+            "strobe": strobe, "reads": crossings[1:] - READ_AHEAD, "stop": crossings[-1] - READ_AHEAD + 20e-12}
+
+
+def slot_control(slots, crossings, reads, first):
+    """Control lines that set each slot's input at the stop before it and read its decision."""
+    lines = []
+    previous = first
+    for index, (kind, value) in enumerate(slots[:-1]):
+        when = previous + 10e-12
+        lines.append(f"* slot {index}, {kind}")
+        if kind in ("trip", "threshold") or (kind == "step" and slots[index - 1][0] != "step"):
+            if kind == "trip":
+                lines.append("let mid = (trip_lo + trip_hi)/2")
+            elif kind == "threshold":
+                lines.append(f"let mid = (trip_lo + trip_hi)/2 + {value * THRESHOLD_V:.4g}")
+            else:
+                lines.append("let mid = 0")
+            lines += ["let half = mid/2", "let half_n = -mid/2",
+                      f"alter @vtripp[pulse] = [ $&trip_now $&half {when:.7e} 20p 20p 1 2 ]",
+                      f"alter @vtripn[pulse] = [ $&trip_now_n $&half_n {when:.7e} 20p 20p 1 2 ]",
+                      "let trip_now = half", "let trip_now_n = half_n"]
+        if kind == "step":
+            edge = "rise" if sum(slot[0] == "step" for slot in slots[:index]) % 2 == 0 else "fall"
+            lines += [f"let mid = ({edge}_lo + {edge}_hi)/2",
+                      f"let t_step = {crossings[index]:.7e} + mid - ramp/2",
+                      "let new = -level", "let new_n = -level_n",
+                      "alter @vstepp[pulse] = [ $&level $&new $&t_step $&ramp $&ramp 1 2 ]",
+                      "alter @vstepn[pulse] = [ $&level_n $&new_n $&t_step $&ramp $&ramp 1 2 ]",
+                      "let level = new", "let level_n = new_n"]
+        lines += ["delete all", f"stop when time > {reads[index]:.7e}", "resume",
+                  "let last = length(time) - 1", "let high = v(out)[last] gt supply_lv/2"]
+        if kind == "trip":
+            lines += ["if high", "  let trip_hi = mid", "else", "  let trip_lo = mid", "end"]
+        if kind == "step":
+            lines += ["if high eq (new gt 0)", f"  let {edge}_lo = mid", "else", f"  let {edge}_hi = mid", "end"]
+        previous = reads[index]
+    return lines
+
+
+def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp):
+    """Bias cell, strobe cell and comparator on pieces of the data run's strobe inputs and pad."""
+    slots, starts, crossings = plan["slots"], plan["starts"], plan["crossings"]
+    lines = [f"hoaser comparator sampler at {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += deck.supplies(bench=False)
+
+    # strobe inputs
+    # stage 1 can hold the strobe lane high from power-up until ser4 first loads, so the strobe
+    # lane ramps with the supplies to its idle level and stays there until the slots; held at that
+    # level from time zero it stopped ss_cold at 0.4 fs in the strobe cell's first latch
+    ramp_end = measure.spice_number(deck.RAMP)
+    for net in ("ck5_p", "ck5_n", "ck2g5_p", "ck2g5_n", "so_p", "so_n"):
+        wave = v[f"v(xlane.{net})"]
+        if net.startswith("so"):
+            idle = float(np.interp(plan["window"], t, wave))
+            pieces = [(np.array([0.0, ramp_end, plan["up"]]), np.array([0.0, idle, idle]))]
+        else:
+            pieces = [deck.recorded(t, wave, 0.0, plan["up"])]
+        pieces += [deck.recorded(t, wave, plan["window"], 2 * BIT_PERIOD)] * len(slots)
+        lines.append(deck.played(net, net, pieces))
+
+    # pad: pieces of the recorded pad, the common mode for the trip search and the 1 mV decisions,
+    # then held for the steps
+    low, high, common = pad_levels
+    pads = {"p": v["v(txp)"], "n": v["v(txn)"]}
+    padded = [index for index, slot in enumerate(slots) if slot[0] == "pad"]
+    stepped = [index for index, slot in enumerate(slots) if slot[0] == "step"]
+    begin, end = crossings[padded[0]] - BIT_PERIOD, crossings[padded[-1]] + BIT_PERIOD
+    switch = crossings[stepped[0]] - BIT_PERIOD
+    for side, sign in (("p", 1), ("n", -1)):
+        pieces = [deck.recorded(t, pads[side], 0.0, begin)]
+        for index in padded:
+            middle = plan["strobe"] + slots[index][1] * UI
+            pieces.append(deck.recorded(t, pads[side], middle - BIT_PERIOD, 2 * BIT_PERIOD))
+        pieces.append(deck.held(common, switch - end))
+        pieces.append(deck.held(common + sign * (high + low) / 4, starts[-1] - switch))
+        lines.append(deck.played(f"pad{side}", f"pad_{side}", pieces))
+    amplitude = (high - low) / 4
+    lines += ["vtripp trip_p pad_p pulse(0 0 1 20p 20p 1 2)", "vtripn trip_n pad_n pulse(0 0 1 20p 20p 1 2)",
+              f"vstepp in_p trip_p pulse(0 {-amplitude:.6g} {switch:.7e} {ramp:.4g} {ramp:.4g} 1 2)",
+              f"vstepn in_n trip_n pulse(0 {amplitude:.6g} {switch:.7e} {ramp:.4g} {ramp:.4g} 1 2)"]
+
+    # codes as the lane sets comp1's
+    trims = deck.code_bits(codes.trim1, 6, True)
+    thresholds = deck.code_bits(codes.thr1, 7, True)
+    lines += [f"vtrim{bit} trim{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(trims)]
+    lines += [f"vthr{bit} thr{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(thresholds)]
+    lines += ["xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
+              "xstrobe so_p so_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd 0 strobe",
+              "xcomp in_p in_n strobe_p strobe_n " + " ".join(f"trim{bit}" for bit in range(6)) + " "
+              + " ".join(f"thr{bit}" for bit in range(7)) + " out vgn vcas vdd vdd_lv 0 comp"]
+
+    # each slot's input is set at the read before it, a quarter nanosecond ahead of its strobe
+    wave = ["v(out)", "v(strobe_p)", "v(strobe_n)", "v(in_p)", "v(in_n)"]
+    first = crossings[0] - 2 * READ_AHEAD
+    if first <= plan["up"]:
+        raise SystemExit("lane: the sampler's first slot starts before its power-up ends")
+    lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
+              f"let supply_lv = {corner.vdd_lv:.4g}",
+              f"let trip_lo = {-TRIP_RANGE:.4g}", f"let trip_hi = {TRIP_RANGE:.4g}",
+              f"let rise_lo = {-STEP_RANGE:.4g}", f"let rise_hi = {STEP_RANGE:.4g}",
+              f"let fall_lo = {-STEP_RANGE:.4g}", f"let fall_hi = {STEP_RANGE:.4g}",
+              f"let ramp = {ramp:.4g}", f"let level = {-amplitude:.6g}", f"let level_n = {amplitude:.6g}",
+              "let trip_now = 0", "let trip_now_n = 0", "let mid = 0", "let half = 0", "let half_n = 0",
+              "let t_step = 0", "let new = 0", "let new_n = 0", "let high = 0", "let last = 0",
+              f"stop when time > {first:.7e}",
+              f"tran 0.5p {plan['stop']:.7e} 0 {SAMPLER_STEP} uic"]
+    lines += slot_control(slots, crossings, plan["reads"], first)
+    lines += ["delete all", "resume", "wrdata sampler.txt " + " ".join(wave), ".endc", ".end"]
+    return "\n".join(lines) + "\n", wave
+
+
+def pad_levels(t, v, record):
+    """Differential low and high of the pad's bit centres, and its common mode, over the compared window."""
+    values = record["pad_values"]
+    if values.min() >= 0 or values.max() <= 0:
+        raise SystemExit("lane: the pad never crosses zero at its bit centres")
+    start, stop = record["pad_window"]
+    inside = (t >= start) & (t <= stop)
+    common = float(np.mean((v["v(txp)"][inside] + v["v(txn)"][inside]) / 2))
+    return float(np.median(values[values < 0])), float(np.median(values[values > 0])), common
+
+
+def run_sampler(corner, codes, t, v, rises, record, bits, log):
+    """The sampler deck: comp1's flip instant against its strobe, its decisions on pieces of the lane's
+    own pad, and the output delays of 1 mV decisions of each sign."""
+    ready = measure.crossings(t, v["v(bias_ok)"], level=corner.vdd_lv / 2, direction=+1)[0]
+    plan = sampler_plan(t, v, rises, record, bits, ready)
+    levels = pad_levels(t, v, record)
+    ramp = measure.edge_time(t, record["pad"], record["pad_window"], levels[1] - levels[0])
+    log(f"pad_low_mv = {levels[0] * 1e3:.4g}")
+    log(f"pad_high_mv = {levels[1] * 1e3:.4g}")
+    log(f"pad_common_v = {levels[2]:.5g}")
+    log(f"pad_edge_ps = {ramp * 1e12:.4g}")
+    text, wave = sampler_deck(corner, codes, t, v, plan, levels, ramp)
+    before = cpu_seconds()
+    spice.run(text, corner.folder, "sampler")
+    log(f"sampler_cpu_s = {cpu_seconds() - before:.4g}")
+    deck_t, deck_v = spice.read_wrdata(corner.folder / "sampler.txt", wave)
+    if deck_t[-1] < plan["stop"] * (1 - 1e-6):
+        raise SystemExit(f"lane: the sampler ended at {deck_t[-1] * 1e9:.3f} ns")
+    return {**read_sampler(corner, plan, deck_t, deck_v, log), "strobe": plan["strobe"]}
+
+
+def read_sampler(corner, plan, t, v, log):
+    slots, predicted = plan["slots"], plan["crossings"]
+    strobe = v["v(strobe_p)"] - v["v(strobe_n)"]
+    found = measure.crossings(t, strobe, direction=+1)
+    found = found[found > plan["up"]]
+    if found.size != len(slots) - 1:
+        raise SystemExit(f"lane: the sampler's strobe crossed {found.size} times in {len(slots) - 1} slots")
+    if np.abs(found - predicted[:-1]).max() > BIT_PERIOD / 2:
+        raise SystemExit("lane: a sampler strobe lies away from its slot")
+    log(f"sampler_strobe_moved_ps = {np.abs(found - predicted[:-1]).max() * 1e12:.3g}")
+    decisions = measure.levels_at(t, v["v(out)"], plan["reads"], corner.vdd_lv)
+    kinds = np.array([slot[0] for slot in slots[:-1]])
+    values = np.array([slot[1] for slot in slots[:-1]])
+    pad = v["v(in_p)"] - v["v(in_n)"]
+    inputs = np.interp(found, t, pad)
+
+    # trip level, then 1 mV of each sign about it
+    trip = kinds == "trip"
+    try:
+        level, width = measure.flip_instant(inputs[trip], 1 - decisions[trip])
+    except ValueError as exc:
+        raise SystemExit(f"lane: the sampler's trip search failed, {exc}") from None
+    log(f"trip_mv = {level * 1e3:.4g}")
+    log(f"trip_bracket_mv = {width * 1e3:.3g}")
+    threshold = kinds == "threshold"
+    overdrive = (inputs[threshold] - level) * values[threshold]
+    log(f"overdrive_mv = {overdrive.min() * 1e3:.4g} to {overdrive.max() * 1e3:.4g}")
+    if np.any(decisions[threshold] != (values[threshold] > 0)):
+        raise SystemExit(f"lane: the comparator decided {decisions[threshold]} on 1 mV of signs {values[threshold]}")
+    delays = measure.output_delays(found[threshold], output_changes(t, v["v(out)"], corner.vdd_lv),
+                                   2 * BIT_PERIOD)
+    # the first decision keeps the level that the trip search left, the others must move it
+    if np.isnan(delays[1:]).any():
+        raise SystemExit("lane: a 1 mV decision of the sampler did not move its output")
+    delays = delays[np.isfinite(delays)]
+    log(f"threshold_delay_ns = {delays.min() * 1e9:.4g} to {delays.max() * 1e9:.4g}")
+
+    # flip search
+    offsets, took, directions = [], [], []
+    edges = measure.crossings(t, pad)
+    for index in np.nonzero(kinds == "step")[0]:
+        near = edges[np.abs(edges - found[index]) < STEP_RANGE + BIT_PERIOD / 4]
+        if near.size != 1:
+            raise SystemExit(f"lane: {near.size} pad steps near the sampler's strobe at {found[index] * 1e9:.3f} ns")
+        after = np.interp(near[0] + 20e-12, t, pad) > 0
+        offsets.append(near[0] - found[index])
+        took.append(int(decisions[index] == after))
+        directions.append(1 if after else -1)
+    offsets, took, directions = np.array(offsets), np.array(took), np.array(directions)
+    flips = {}
+    for direction, name in ((1, "rise"), (-1, "fall")):
+        try:
+            flips[name], width = measure.flip_instant(offsets[directions == direction], took[directions == direction])
+        except ValueError as exc:
+            raise SystemExit(f"lane: comp1's flip search with {name} steps failed, {exc}") from None
+        log(f"aperture_{name}_ps = {flips[name] * 1e12:.4g}")
+        log(f"aperture_{name}_bracket_ps = {width * 1e12:.3g}")
+    return {"aperture": (flips["rise"] + flips["fall"]) / 2, "delays": delays,
+            "pad_decisions": decisions[kinds == "pad"], "pad_shifts": values[kinds == "pad"]}
+
+
+def comparators(corner, bits, rises, t, v, record, sampler, log):
+    """Capture margins, comp1's sampling instants and bits, and comp0 against the detector."""
+    figures = {}
+    strobes = record["strobes"]
+    setup, hold, changes, decisions = data_run_capture(t, v, rises, strobes, corner.vdd_lv)
+    log(f"capture_changes = {changes}")
+    log(f"data_setup_ns = {setup * 1e9:.4g}")
+    log(f"data_hold_ns = {hold * 1e9:.4g}")
+    times, capture, previous = word_strobes(strobes["strobe1"], rises)
+    judged = np.isfinite(capture)
+    slow = threshold_margins(times[judged], capture[judged], previous[judged], sampler["delays"])
+    log(f"threshold_setup_ns = {slow[0] * 1e9:.4g}")
+    log(f"threshold_hold_ns = {slow[1] * 1e9:.4g}")
+    figures["capture_setup_ns"] = min(setup, slow[0]) * 1e9
+    figures["capture_hold_ns"] = min(hold, slow[1]) * 1e9
+
+    # comp1's sampling instants against the pad
+    aperture = sampler["aperture"]
+    log(f"aperture_ps = {aperture * 1e12:.4g}")
+    pad, start, stop = record["pad"], *record["pad_window"]
+    inside = strobes["strobe1"][(strobes["strobe1"] >= start) & (strobes["strobe1"] <= stop)]
+    near = (t >= start) & (t <= stop)
+    positions, figures["sample_phase_ui"] = measure.sampling_phase(inside + aperture,
                                                                    measure.crossings(t[near], pad[near]), UI)
     print(f"* comp1 samples at {', '.join(f'{position:+.3f}' for position in positions)} UI from the bit centre")
 
-    # comp1 at mid threshold against the bit that it samples at the pad
-    read = strobes["strobe1"][(strobes["strobe1"] >= pad_window[0]) & (strobes["strobe1"] + COMP_READ <= t[-1])]
-    pad_index = sampled_bits(read + delay, pad_times[0], pad_offset)
-    if read.size < 2 or pad_index.min() < 0 or pad_index.max() >= bits.size:
-        raise SystemExit(f"lane: {read.size} comp1 decisions can be read against sent bits")
-    expected = bits[pad_index]
-    taken = measure.levels_at(t, v["v(comp1)"], read + COMP_READ, corner.vdd_lv)
+    # comp1 at mid threshold against the bits that it samples, in the data run and the sampler
+    read, taken = decisions[1]
+    index = sampled_bits(read + aperture, record["pad_first"], record["pad_offset"])
+    sent = (read >= start) & (index >= 0) & (index < bits.size)
+    taken, expected = list(taken[sent]), list(bits[index[sent]])
+    reference = sampled_bits([sampler["strobe"] + aperture], record["pad_first"], record["pad_offset"])[0]
+    shifted = reference + sampler["pad_shifts"]
+    if shifted.min() < 0 or shifted.max() >= bits.size:
+        raise SystemExit("lane: a sampler decision falls outside the sent bits")
+    taken += list(sampler["pad_decisions"])
+    expected += list(bits[shifted])
     print(f"* comp1 decisions {''.join(map(str, taken))} against sent {''.join(map(str, expected))}")
-    if expected.min() == expected.max():
-        raise SystemExit("lane: every bit that comp1 sampled was the same, so a stuck comparator would pass")
-    figures["comp1_errors"] = int(np.count_nonzero(taken != expected))
-    figures["comp1_decisions"] = int(taken.size)
+    figures["comp1_errors"] = comp1_errors(np.array(taken), np.array(expected))
+    figures["comp1_decisions"] = len(taken)
+
+    # comp0 against the detector wherever it is past the overdrive that the sampler resolved; the
+    # duty probes print their own comp0_errors, and the row judges both
+    read, taken = decisions[0]
+    detector = np.interp(read, t, v["v(xlane.det_p)"] - v["v(xlane.det_n)"])
+    clear = np.abs(detector) >= THRESHOLD_V
+    figures["comp0_errors"] = int(np.count_nonzero(taken[clear] != (detector[clear] > 0)))
+    figures["comp0_decisions"] = int(np.count_nonzero(clear))
     return figures
 
 
@@ -398,7 +758,9 @@ def main(argv=None):
     log(f"phase_code = {codes.phase}")
 
     bits, rises, t, v = run_lane(corner, codes, channel, log)
-    figures = measure_lane(corner, bits, rises, t, v)
+    figures, record = measure_lane(corner, bits, rises, t, v)
+    sampler = run_sampler(corner, codes, t, v, rises, record, bits, log)
+    figures.update(comparators(corner, bits, rises, t, v, record, sampler, log))
     figures["active_area_um2"] = measure.active_area_um2(corner.cell_text(), top="lane")
     figures["lane_cpu_s"] = cpu_seconds()
     for name, value in figures.items():

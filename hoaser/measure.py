@@ -493,3 +493,85 @@ def active_area_um2(netlist_text, top=None):
     if not toplevel:
         raise ValueError("netlist has no top-level instance")
     return sum(instance_area(tokens, ()) for tokens in toplevel)
+
+
+def capture_margins(changes, strobes, capture, previous, end):
+    """Worst setup and hold (s) of output changes against the clock edges that capture their decisions.
+
+    Each change in [strobes[0], end) belongs to the latest strobe before it; setup runs from the change
+    to that strobe's capture edge, hold from the capture edge of the decision before to the change.
+    Returns the worst setup, the worst hold and the number of changes judged.
+    """
+    strobes = _times("strobe times", strobes)
+    capture = _times("capture edges", capture)
+    previous = _times("previous capture edges", previous)
+    if not (strobes.shape == capture.shape == previous.shape):
+        raise ValueError("strobes and capture edges differ in length")
+    if np.any(np.diff(strobes) <= 0):
+        raise ValueError("strobe times do not increase")
+    if np.any(previous >= capture):
+        raise ValueError("a capture edge lies before the edge of the decision before it")
+    end = float(end)
+    if not math.isfinite(end) or end <= strobes[0]:
+        raise ValueError(f"end {end} lies before the first strobe")
+    changes = np.asarray(changes, dtype=float).reshape(-1)
+    if not np.all(np.isfinite(changes)):
+        raise ValueError("change times hold NaN or infinite values")
+
+    # decisions that the changes belong to
+    changes = changes[(changes >= strobes[0]) & (changes < end)]
+    if changes.size == 0:
+        return math.inf, math.inf, 0
+    owner = np.searchsorted(strobes, changes, side="right") - 1
+    setup = capture[owner] - changes
+    hold = changes - previous[owner]
+    return float(setup.min()), float(hold.min()), int(changes.size)
+
+
+def flip_instant(offsets, took):
+    """Step offset (s) at which a decision stops taking the new level: midpoint of the tightest bracket.
+
+    offsets are step times against the strobe; took is 1 where the decision took the level the step
+    went to. Every offset that took must lie before every offset that did not, and both must occur.
+    Returns the flip instant and the bracket's width.
+    """
+    offsets = _times("step offsets", offsets)
+    took = _bits("decisions", took)
+    if offsets.shape != took.shape:
+        raise ValueError("offsets and decisions differ in length")
+    if took.min() == took.max():
+        raise ValueError("every step gave the same decision, so the flip lies outside the steps")
+    early, late = offsets[took == 1].max(), offsets[took == 0].min()
+    if early >= late:
+        raise ValueError(f"a step at {early / PS:.1f} ps took the new level and one at {late / PS:.1f} ps did not")
+    return float((early + late) / 2), float(late - early)
+
+
+def output_delays(strobe_times, change_times, span):
+    """Delay from each strobe to the first output change within span after it; NaN where none."""
+    strobes = _times("strobe times", strobe_times)
+    changes = np.sort(np.asarray(change_times, dtype=float).reshape(-1))
+    if not np.all(np.isfinite(changes)):
+        raise ValueError("change times hold NaN or infinite values")
+    span = _positive("span", span)
+    following = np.searchsorted(changes, strobes, side="right")
+    delays = np.full(strobes.size, np.nan)
+    found = following < changes.size
+    delays[found] = changes[following[found]] - strobes[found]
+    delays[delays > span] = np.nan
+    return delays
+
+
+def edge_time(t, v, window, swing):
+    """Median time (s) that v takes to cross swing at its slope through zero, over window's crossings."""
+    t, v = _trace(t, v)
+    start, stop = _window(t, window)
+    swing = _positive("swing", swing)
+    found = crossings(t, v)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size == 0:
+        raise ValueError("window holds no zero crossing")
+    slope = np.abs(np.interp(found + PS, t, v) - np.interp(found - PS, t, v)) / (2 * PS)
+    if np.any(slope <= 0):
+        raise ValueError("a zero crossing without slope")
+    return float(np.median(swing / slope))

@@ -25,10 +25,10 @@ def test_pwl_edges():
     assert levels == pytest.approx([0, 0, 1.2, 1.2, 0])
 
 
-def test_stream_strobe_every_second_word():
+def test_stream_strobe_in_every_word_at_d2():
     bits, loads = lane.stream(4)
     assert loads.shape == (4, 9, 4)
-    assert loads[:, 8, :].tolist() == [[1, 0, 0, 0], [0, 0, 0, 0], [1, 0, 0, 0], [0, 0, 0, 0]]
+    assert loads[:, 8, :].tolist() == [[0, 0, 1, 0]] * 4
     assert np.array_equal(prbs.serial_bits(loads), bits)
 
 
@@ -53,6 +53,8 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert any("minbreak=1e-15" in line for line in options(text))
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
+    for net in ("ck5_p", "ck2g5_n", "so_p", "det_n"):
+        assert f"v(xlane.{net})" in wave
     # the clock's common mode ramps with the supplies
     assert "vckp_cm ckp_cm 0 pwl(0 0 0.5n {ck_cm+ck_off})" in text
     assert "vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)" in text
@@ -293,8 +295,96 @@ def test_comp1_bit_follows_its_sampling_instant():
     assert list(lane.sampled_bits([strobe, strobe + 2 * lane.UI], first, offset)) == [7, 9]
 
 
-def test_aperture_is_known_at_every_lane_corner():
-    for name in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        assert -lane.UI < lane.aperture(name) < 0
+# capture edges
+
+def test_word_strobes_capture_two_rises_after_the_launch():
+    rises = 5e-9 + lane.WORD * np.arange(6)
+    # a power-up pulse before the first launch, then one strobe a word 1.3 ns into the next period
+    strobes = np.concatenate([[2e-9], rises + lane.WORD + 1.3e-9])
+    times, capture, previous = lane.word_strobes(strobes, rises)
+    assert times[0] == pytest.approx(rises[1] + 1.3e-9)
+    assert capture[:4] == pytest.approx(rises[2:6])
+    assert previous[:4] == pytest.approx(rises[1:5])
+    assert np.isnan(capture[4:]).all() and previous[4] == pytest.approx(rises[5]) and np.isnan(previous[5])
     with pytest.raises(SystemExit):
-        lane.aperture("ss_cold_high")
+        lane.word_strobes([2e-9], rises)
+
+
+def test_threshold_margins_take_the_slowest_and_fastest_delay():
+    strobes = np.array([1e-9, 4.2e-9])
+    capture, previous = strobes + 2.1e-9, strobes - 1.1e-9
+    for delays in ([0.5e-9, 0.9e-9], [0.9e-9, 0.5e-9]):
+        setup, hold = lane.threshold_margins(strobes, capture, previous, delays)
+        assert setup == pytest.approx(1.2e-9) and hold == pytest.approx(1.6e-9)
+    with pytest.raises(ValueError):
+        lane.threshold_margins(strobes, capture, previous, [])
+    with pytest.raises(ValueError):
+        lane.threshold_margins(strobes, [np.nan, 1e-9], previous, [0.5e-9])
+
+
+# comp1 against the pad
+
+def test_isolated_bits_are_half_ones():
+    bits = np.array([0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 1, 0, 0])
+    chosen = lane.isolated_bits(bits, 0, 12, 4)
+    assert list(chosen) == [1, 6, 9, 10]
+    with pytest.raises(SystemExit):
+        lane.isolated_bits(bits, 0, 12, 8)
+
+
+def test_sampler_a_bit_early_or_late_fails_comp1():
+    bits = prbs.prbs7(127)
+    chosen = lane.isolated_bits(bits, 5, 120, 10)
+    assert lane.comp1_errors(bits[chosen], bits[chosen]) == 0
+    for shift in (-1, 1):
+        assert lane.comp1_errors(bits[chosen + shift], bits[chosen]) == 10
+    # a stuck comparator, too few decisions, one value only
+    assert lane.comp1_errors(np.zeros(10, dtype=int), bits[chosen]) == 5
+    with pytest.raises(SystemExit):
+        lane.comp1_errors(bits[chosen][:7], bits[chosen][:7])
+    with pytest.raises(SystemExit):
+        lane.comp1_errors(np.ones(8, dtype=int), np.ones(8, dtype=int))
+    with pytest.raises(ValueError):
+        lane.comp1_errors(bits[chosen], bits[chosen][:9])
+
+
+# replayed pieces
+
+def test_splice_plays_pieces_end_to_end():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    pieces = [deck.recorded(t, v, 0.5e-9, 1e-9), deck.held(2.0, 0.5e-9), deck.recorded(t, v, 2e-9, 0.5e-9)]
+    times, levels = zip(*deck.splice(pieces, join=10e-12))
+    assert times == pytest.approx([0, 0.5e-9, 0.99e-9, 1e-9, 1.49e-9, 1.5e-9, 2e-9], abs=1e-16)
+    assert levels == pytest.approx([0.5, 1.0, 0.51, 2.0, 2.0, 0.0, 0.5])
+    line = deck.played("ck", "ck5_p", pieces)
+    assert line.startswith("bck ck5_p 0 v=pwl(time, 0.0000000e+00, 0.5, 5.0000000e-10, 1, ")
+    with pytest.raises(ValueError):
+        deck.recorded(t, v, 2.5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        deck.held(1.0, 0.0)
+    with pytest.raises(ValueError):
+        deck.splice([deck.held(1.0, 5e-12), deck.held(0.0, 1e-9)], join=10e-12)
+
+
+# sampler deck control
+
+def test_slot_control_sets_each_input_before_its_strobe():
+    slots = [("pad", 3), ("pad", -5), ("trip", 0), ("trip", 0), ("threshold", -1), ("threshold", 1)] + \
+        [("step", 0)] * 4 + [("tail", 0)]
+    crossings = 10e-9 + 1.6e-9 * np.arange(len(slots))
+    reads = crossings[1:] - lane.READ_AHEAD
+    lines = lane.slot_control(slots, crossings, reads, 9e-9)
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert stops == [f"stop when time > {when:.7e}" for when in reads]
+    text = "\n".join(lines)
+    # the trip input is set just after the stop before each slot and steered by its decision
+    assert text.count("alter @vtripp") == 5
+    assert f"alter @vtripp[pulse] = [ $&trip_now $&half {reads[1] + 10e-12:.7e} 20p 20p 1 2 ]" in text
+    assert text.count("let trip_hi = mid") == 2
+    assert "let mid = (trip_lo + trip_hi)/2 + -0.001" in text and "let mid = (trip_lo + trip_hi)/2 + 0.001" in text
+    # the steps drop the trip input once and take turns rising and falling
+    assert text.count("let mid = 0") == 1
+    assert [line for line in lines if line.startswith("let mid = (r") or line.startswith("let mid = (f")] == \
+        ["let mid = (rise_lo + rise_hi)/2", "let mid = (fall_lo + fall_hi)/2"] * 2
+    assert f"let t_step = {crossings[6]:.7e} + mid - ramp/2" in text

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hoaser.measure import (active_area_um2, best_phase, compare_prbs, crossings, energy_pj_bit,
-                            even_odd, eye_height, eye_width, retime_margin, sample_bits,
-                            sampling_phase, spice_number)
+from hoaser.measure import (active_area_um2, best_phase, capture_margins, compare_prbs, crossings, edge_time,
+                            energy_pj_bit, even_odd, eye_height, eye_width, flip_instant, output_delays,
+                            retime_margin, sample_bits, sampling_phase, spice_number)
 from hoaser.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -343,3 +343,82 @@ def test_area_of_small_netlist():
 def test_area_unreadable_netlist(text):
     with pytest.raises(ValueError):
         active_area_um2(text)
+
+
+# comparator capture and flip
+
+def test_capture_margins_known_changes():
+    strobes = np.array([10e-9, 13.2e-9, 16.4e-9])
+    capture = strobes + 1.8e-9
+    previous = capture - 3.2e-9
+    # a change before the first strobe and one after the end are not judged
+    changes = [5e-9, 10.5e-9, 14.0e-9, 17.0e-9, 20e-9]
+    setup, hold, count = capture_margins(changes, strobes, capture, previous, 19.6e-9)
+    assert count == 3
+    assert setup == pytest.approx(1.0e-9)
+    assert hold == pytest.approx(1.9e-9)
+
+
+@pytest.mark.parametrize("changes", [[10.2e-9, 14.9e-9], [14.9e-9, 10.2e-9]])
+def test_capture_margins_worst_in_either_order(changes):
+    strobes = np.array([10e-9, 13.2e-9])
+    capture = strobes + 1.8e-9
+    setup, hold, count = capture_margins(changes, strobes, capture, capture - 3.2e-9, 16e-9)
+    assert count == 2
+    assert setup == pytest.approx(0.1e-9)
+    assert hold == pytest.approx(1.6e-9)
+
+
+def test_capture_margins_without_changes_and_bad_input():
+    strobes = np.array([10e-9, 13.2e-9])
+    capture = strobes + 1.8e-9
+    assert capture_margins([], strobes, capture, capture - 3.2e-9, 16e-9)[2] == 0
+    with pytest.raises(ValueError):
+        capture_margins([11e-9], strobes, capture[:1], capture[:1] - 3.2e-9, 16e-9)
+    with pytest.raises(ValueError):
+        capture_margins([11e-9], strobes, capture - 3.2e-9, capture, 16e-9)
+    with pytest.raises(ValueError):
+        capture_margins([np.nan], strobes, capture, capture - 3.2e-9, 16e-9)
+    with pytest.raises(ValueError):
+        capture_margins([11e-9], strobes[::-1], capture, capture - 3.2e-9, 16e-9)
+    with pytest.raises(ValueError):
+        capture_margins([11e-9], strobes, capture, capture - 3.2e-9, 9e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_instant_brackets_the_flip(order):
+    offsets = np.array([-128, 0, -64, -32, -48, -56, -52]) * 1e-12
+    took = (offsets < -50e-12).astype(int)
+    flip, width = flip_instant(offsets[::order], took[::order])
+    assert flip == pytest.approx(-50e-12)
+    assert width == pytest.approx(4e-12)
+
+
+def test_flip_instant_fails_without_a_flip_or_out_of_order():
+    offsets = np.array([-100e-12, 0.0, 50e-12])
+    with pytest.raises(ValueError):
+        flip_instant(offsets, [1, 1, 1])
+    with pytest.raises(ValueError):
+        flip_instant(offsets, [0, 1, 0])
+    with pytest.raises(ValueError):
+        flip_instant(offsets, [1, 0])
+
+
+def test_output_delays_first_change_within_the_span():
+    delays = output_delays([1e-9, 4e-9, 7e-9], [0.5e-9, 1.6e-9, 2.0e-9, 9.5e-9], 2e-9)
+    assert delays[0] == pytest.approx(0.6e-9)
+    assert np.isnan(delays[1:]).all()
+    with pytest.raises(ValueError):
+        output_delays([1e-9], [np.inf], 2e-9)
+
+
+def test_edge_time_of_linear_edges():
+    # 0.6 V of swing crossed in 40 ps, rising and falling
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.interp(t, [0, 200e-12, 240e-12, 600e-12, 640e-12, 1e-9], [-0.3, -0.3, 0.3, 0.3, -0.3, -0.3])
+    assert edge_time(t, v, (0, 1e-9), 0.6) == pytest.approx(40e-12, rel=0.01)
+    assert edge_time(t, v, (0, 1e-9), 1.2) == pytest.approx(80e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        edge_time(t, v, (300e-12, 500e-12), 0.6)
+    with pytest.raises(ValueError):
+        edge_time(t, v, (0, 1e-9), 0.0)
