@@ -646,6 +646,8 @@ def read_sampler(corner, plan, t, v, log):
     threshold = kinds == "threshold"
     overdrive = (inputs[threshold] - level) * values[threshold]
     log(f"overdrive_mv = {overdrive.min() * 1e3:.4g} to {overdrive.max() * 1e3:.4g}")
+    if np.abs(overdrive - THRESHOLD_V).max() > 0.1 * THRESHOLD_V:
+        raise SystemExit("lane: the sampler's 1 mV decisions were not set about its trip level")
     if np.any(decisions[threshold] != (values[threshold] > 0)):
         raise SystemExit(f"lane: the comparator decided {decisions[threshold]} on 1 mV of signs {values[threshold]}")
     delays = measure.output_delays(found[threshold], output_changes(t, v["v(out)"], corner.vdd_lv),

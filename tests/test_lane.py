@@ -388,3 +388,117 @@ def test_slot_control_sets_each_input_before_its_strobe():
     assert [line for line in lines if line.startswith("let mid = (r") or line.startswith("let mid = (f")] == \
         ["let mid = (rise_lo + rise_hi)/2", "let mid = (fall_lo + fall_hi)/2"] * 2
     assert f"let t_step = {crossings[6]:.7e} + mid - ramp/2" in text
+
+
+def outputs(t, changes, high=1.2, edge=20e-12):
+    """A CMOS output that starts low and toggles with its mid-level crossing at each change."""
+    level = np.zeros_like(t)
+    for number, when in enumerate(sorted(changes)):
+        ramp = np.clip((t - when) / edge + 0.5, 0, 1)
+        level = level + (ramp if number % 2 == 0 else -ramp) * high
+    return level
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_data_run_capture_worst_of_both_comparators(swap):
+    t = np.arange(0, 25e-9, 1e-12)
+    rises = 5e-9 + lane.WORD * np.arange(6)
+    strobe = rises[1:] + 1.1e-9
+    first, second = [strobe[0] + 0.4e-9, strobe[2] + 0.6e-9], [strobe[1] + 0.3e-9]
+    if swap:
+        first, second = second, first
+    v = {"v(comp1)": outputs(t, first), "v(comp0)": outputs(t, second)}
+    setup, hold, changes, decisions = lane.data_run_capture(t, v, rises, {"strobe0": strobe, "strobe1": strobe}, 1.2)
+    assert changes == 3
+    assert setup == pytest.approx(1.5e-9, abs=2e-12)
+    assert hold == pytest.approx(1.4e-9, abs=2e-12)
+    # four words are captured inside the record, the fifth on a rise past its end
+    assert decisions[1][0] == pytest.approx(strobe[:4])
+    assert list(decisions[1][1]) == ([1, 1, 0, 0] if not swap else [0, 1, 1, 1])
+
+
+def test_data_run_capture_fails_without_a_captured_decision():
+    t = np.arange(0, 25e-9, 1e-12)
+    rises = 5e-9 + lane.WORD * np.arange(6)
+    v = {"v(comp1)": outputs(t, []), "v(comp0)": outputs(t, [])}
+    with pytest.raises(SystemExit):
+        lane.data_run_capture(t, v, rises, {"strobe0": rises[:1] - 1e-9, "strobe1": rises[:1] - 1e-9}, 1.2)
+    with pytest.raises(SystemExit):
+        lane.data_run_capture(t, v, rises[:2], {"strobe0": rises[1:2] + 1e-9, "strobe1": rises[1:2] + 1e-9}, 1.2)
+
+
+def test_pad_levels_from_the_bit_centres():
+    t = np.arange(0, 4e-9, 1e-12)
+    v = {"v(txp)": 2.15 + 0.15 * np.sign(np.sin(2e9 * np.pi * t)), "v(txn)": 2.15 - 0.15 * np.sign(np.sin(2e9 * np.pi * t))}
+    record = {"pad_values": np.array([-0.29, 0.31, -0.3, 0.3, 0.29, -0.31]), "pad_window": (0.5e-9, 3.5e-9)}
+    low, high, common = lane.pad_levels(t, v, record)
+    assert (low, high) == pytest.approx((-0.3, 0.3)) and common == pytest.approx(2.15, abs=1e-3)
+    record["pad_values"] = np.array([0.3, 0.31])
+    with pytest.raises(SystemExit):
+        lane.pad_levels(t, v, record)
+
+
+def sampler_record(trip=-0.3e-3, aperture=-40e-12, flipped=None):
+    """A comparator model in the sampler's slots: it takes the input at its strobe's crossing plus
+    aperture and answers 0.35 ns later; flipped lists slots whose answer is inverted."""
+    slots = [("pad", 1), ("pad", -2)] + [("trip", 0)] * 6 + [("threshold", -1), ("threshold", 1), ("threshold", -1)]
+    steps = [-60e-12, -20e-12, -30e-12, -50e-12, -45e-12, -35e-12]
+    slots += [("step", 0)] * len(steps) + [("tail", 0)]
+    crossings = 3e-9 + 1.6e-9 * np.arange(len(slots))
+    plan = {"slots": slots, "crossings": crossings, "reads": crossings[1:] - lane.READ_AHEAD, "up": 2e-9}
+    t = np.arange(0, crossings[-1] - 0.2e-9, 1e-12)
+    pad, out = np.zeros_like(t), np.zeros_like(t)
+    # the bisection from +-12.8 mV ends between -0.4 and 0 mV
+    levels = {2: 0.0, 3: -6.4e-3, 4: -3.2e-3, 5: -1.6e-3, 6: -0.8e-3, 7: -0.4e-3}
+    centre = -0.2e-3
+    level, answer = -0.3, 0
+    for index, (kind, value) in enumerate(slots[:-1]):
+        start = crossings[index] - lane.READ_AHEAD
+        if kind == "pad":
+            level = 0.3 * (1 if value > 0 else -1)
+        elif kind == "trip":
+            level = levels[index]
+        elif kind == "threshold":
+            level = centre + value * 1e-3
+        span = t >= start
+        if kind == "step":
+            before = -0.3 if sum(slot[0] == "step" for slot in slots[:index]) % 2 == 0 else 0.3
+            edge = crossings[index] + steps[index - 11]
+            pad[span] = np.where(t[span] < edge, before, -before)
+            taken = -before if steps[index - 11] < aperture else before
+        else:
+            pad[span] = level
+            taken = level
+        answer = int(taken > (trip if kind != "step" else 0))
+        if flipped and index in flipped:
+            answer = 1 - answer
+        out[t >= crossings[index] + 0.35e-9] = answer * 1.2
+    strobe = np.where(np.abs(t[:, None] - (crossings[None, :] + 50e-12)).min(axis=1) < 50e-12, 0.2, -0.2)
+    v = {"v(out)": out, "v(strobe_p)": strobe / 2, "v(strobe_n)": -strobe / 2, "v(in_p)": 2.1 + pad / 2,
+         "v(in_n)": 2.1 - pad / 2}
+    return plan, t, v
+
+
+def test_sampler_reads_trip_delays_and_flip():
+    plan, t, v = sampler_record()
+    lines = []
+    found = lane.read_sampler(deck.Corner("tt", 2.5, 1.2, 27, None, None, None), plan, t, v, lines.append)
+    assert found["aperture"] == pytest.approx(-40e-12, abs=3e-12)
+    assert found["delays"] == pytest.approx([0.35e-9, 0.35e-9], abs=2e-12)
+    assert list(found["pad_decisions"]) == [1, 0] and list(found["pad_shifts"]) == [1, -2]
+    assert "trip_mv = -0.2" in lines and "trip_bracket_mv = 0.4" in lines
+    assert "overdrive_mv = 1 to 1" in lines
+
+
+@pytest.mark.parametrize("flipped", [[4], [9], [10], [11], [12]])
+def test_sampler_fails_on_a_wrong_threshold_or_step_decision(flipped):
+    plan, t, v = sampler_record(flipped=flipped)
+    with pytest.raises(SystemExit):
+        lane.read_sampler(deck.Corner("tt", 2.5, 1.2, 27, None, None, None), plan, t, v, lambda line: None)
+
+
+def test_sampler_fails_on_a_missing_strobe():
+    plan, t, v = sampler_record()
+    v["v(strobe_p)"] = np.where(t > 10e-9, -0.3, v["v(strobe_p)"])
+    with pytest.raises(SystemExit):
+        lane.read_sampler(deck.Corner("tt", 2.5, 1.2, 27, None, None, None), plan, t, v, lambda line: None)
