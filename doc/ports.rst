@@ -84,19 +84,19 @@ Comparator outputs
 ------------------
 
 Both comparators decide once for every word that the logic launches with strobe_en set.
-strobe_en is set on lane 8 input d2 alone, so stage 1 retimes it two ck1g25 periods after the word's first bit and both strobe cells pass one ck5 pulse.
-A strobe_en on d0, d1 or d3 moves the strobe by whole ck1g25 periods and keeps comp1's sampling phase, but then the outputs change close to a clk312 rise.
+strobe_en is set on lane 8 input d2 alone, so stage 1 retimes it two ck1g25 periods after the word's first bit and each strobe cell passes one ck5 pulse.
+On d0, d1 or d3 the strobe would move by whole ck1g25 periods and keep comp1's sampling phase, but the outputs would change closer to a clk312 rise.
 The logic captures comp0 and comp1 as follows.
 
 =============== ==================================================================================
 item            requirement
 =============== ==================================================================================
-strobe_en       lane 8, input d2, in the word launched on clk312 rise n (one word in every word
-                period at most)
+strobe_en       lane 8, input d2, of the word launched on clk312 rise n
 capture edge    clk312 rise n + 2
-setup           every output change at least 0.5 ns before rise n + 2 (row ``capture_setup``)
-hold            no output change earlier than 0.5 ns after rise n + 1, so the decision of the word
-                launched on rise n - 1 holds 0.5 ns past its own capture edge (row ``capture_hold``)
+setup           every output change of that decision at least 0.5 ns before rise n + 2 (row
+                ``capture_setup``)
+hold            no output change of the next decision earlier than 0.5 ns after rise n + 2 (row
+                ``capture_hold``)
 =============== ==================================================================================
 
 Both rows hold for every output change of the lane bench's data run and for decisions at 1 mV of overdrive of either sign, where the comparator is slowest.

@@ -11,8 +11,8 @@ from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 STARTUP_LIMIT = 8e-9
 
 # the run stops DONE_DELAY after the clk312 rise DONE_AFTER, once the far end has carried the
-# lock-up and 127 more bits and comp1 has decided on two strobes. At 1 ns the far end compares 132 to
-# 134 bits at the four corners, and at 0.6 ns comp1 is left with one decision
+# lock-up and 127 more bits; at 1 ns the far end compares 132 to 134 bits at the four corners, and
+# four comparator decisions are captured inside the record
 ROM_WORDS = 8
 DONE_AFTER = 6
 DONE_DELAY = 1e-9
