@@ -289,7 +289,7 @@ The strobe cell draws 3.2 to 3.6 mA, against 2.4 mA before.
 With strobe_en on d0 of every other word, both comparator outputs changed 46 to 274 ps before the next clk312 rise (46 ps at ss_cold), and no clk312 edge was defined to capture them.
 strobe_en now rides lane 8 input d2 of every word, two ck1g25 periods later, which keeps the strobe's ck5 phase and puts the output changes near the middle of a clk312 period.
 The logic captures both comparators on the second clk312 rise after the rise that launches the word (see the block ports), and the lane reads them there.
-SETUP_HOLD_FIGURES
+In the lane bench's runs at the four corners (schematic) the worst setup to that edge is 1.64 ns (ss_cold) and the worst hold 1.29 ns (ff_cold), and decisions at 1 mV of each sign move the output 0.25 ns (ff_cold) to 0.54 ns (ss_hot) after the strobe's crossing.
 
 **comp0's tail on a rising detector.**
 The limits bench read the active lane at 6 ns from power-up, while the duty detector was still charging, and found comp0's tail at Vbc 0.325 to 0.530 V.
@@ -395,11 +395,12 @@ The lane refused a run whose second clk312 rise came after 8 ns, while the row s
 The lane only requires clk312 to run at its period, and the row judges the start.
 
 **comp1's sampling instant typed in from the comparator bench.**
-The lane added the comparator bench's aperture at each corner to comp1's strobe crossing, and comp1_check rested on two decisions, of which only one changed, so a sampler one bit early or late passed in a quarter of strobe positions.
+The lane added the comparator bench's aperture at each corner to comp1's strobe crossing, and comp1_check rested on two decisions while comp1's output changed once in the whole run, so a sampler one bit early or late passed in a quarter of strobe positions.
 After its data run the lane now runs a sampler deck: the bias cell, a strobe cell and a comparator, with the strobe cell fed the data run's own ck5, ck2g5 and strobe-lane waveforms in slots of two strobe-lane bits around comp1's last whole strobe.
 The deck decides six isolated bits of the recorded pad, searches the comparator's trip level, decides 1 mV on either side of it, and bisects the flip instant with pad steps of the pad's own swing, common mode and edge, rising and falling in turn.
 comp1's sampling instant is each data-run strobe crossing plus that flip instant, and comp1_check rests on the data run's decisions read at the capture edge and the six sampler decisions, of which a sampler one bit early or late misses every one.
-SAMPLER_FIGURES
+In the lane bench's runs (schematic) the flip instant lies 37.4 ps (ff_cold) to 61.9 ps (ss_hot) before the strobe's crossing, rising and falling steps agree within 2.1 ps, and comp1 samples 0.03 UI (tt) to 0.18 UI (ff_cold) from the bit centre with 10 decisions and no error at every corner.
+The deck costs 62 to 94 CPU s a corner.
 
 **Recorded waveforms on PWL sources.**
 Played on PWL voltage sources, the recorded points broke the time step every few picoseconds, and the first 12 ns of the sampler deck took 11820 points and 110 CPU s at tt.
@@ -408,7 +409,7 @@ A 10 ps largest step stopped the deck with "timestep too small" in comp1's level
 
 **Comparator trip level moves with the decisions before it.**
 1 mV of either sign about zero gave three highs at tt with the trim at code 0, so the sampler searches the trip level before its 1 mV decisions.
-At tt the search put the trip at -1.0 mV over +-25.6 mV and at -0.2 mV over +-12.8 mV, on the same strobe and pad, so the trip moves by up to 0.8 mV with the decisions that come before it, and the 1 mV decisions are set about the trip of the search just before them.
+At tt a search over +-25.6 mV put the trip at -1.0 mV and one over +-12.8 mV at -0.2 mV on the same strobe and pad, so the trip that a search finds moves by up to 0.8 mV with the decisions before it (the cause was not run down), and the 1 mV decisions are set about the trip of the search just before them.
 
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
@@ -437,6 +438,7 @@ It is nearly the same at both probe codes, so the lane's zero moves at most 0.08
 
 **CI cost.**
 The whole CI takes about 200 CPU minutes, of which the lane takes 14 to 19 a corner (its duty and phase probes 6 to 8 of them) and the cmos bench 42 over its five cases, against 180 that fit two cores within CI's limit.
+The lane's sampler deck adds 62 to 94 CPU s a corner.
 The codes that the logic finds on the model are to replace the lane's probes, and most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs.
 
 **cmos_lv at ss_cold_high.**

@@ -100,6 +100,7 @@ hold            no output change of the next decision earlier than 0.5 ns after 
 =============== ==================================================================================
 
 Both rows hold for every output change of the lane bench's data run and for decisions at 1 mV of overdrive of either sign, where the comparator is slowest.
+In the lane bench's runs at the four corners (schematic) the worst setup is 1.64 ns (ss_cold) and the worst hold 1.29 ns (ff_cold).
 
 Codes
 -----
