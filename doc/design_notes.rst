@@ -407,6 +407,11 @@ Played on PWL voltage sources, the recorded points broke the time step every few
 On B sources with ``pwl(time, ...)`` the same 12 ns took 2019 points and 25 s, and the deck keeps them.
 A 10 ps largest step stopped the deck with "timestep too small" in comp1's level-shift npn at tt, so it runs at 6 ps.
 
+**Sampler strobe lane from power-up.**
+Stage 1 held the strobe lane high from 1.0 to 4.9 ns after power-up at tt, until ser4 first loaded, so the recorded strobe lane could not open the sampler deck's slots soon after bias_ok.
+Held at its idle level from time zero instead, it stopped ss_cold at 0.4 fs with "timestep too small" in the strobe cell's first latch, as the held data of the duty probes once did.
+The sampler's strobe lane now ramps with the supplies to its idle level and holds it until the slots, which start on the ck2g5 phase of the replayed window once bias_ok has risen.
+
 **Comparator trip level moves with the decisions before it.**
 1 mV of either sign about zero gave three highs at tt with the trim at code 0, so the sampler searches the trip level before its 1 mV decisions.
 At tt a search over +-25.6 mV put the trip at -1.0 mV and one over +-12.8 mV at -0.2 mV on the same strobe and pad, so the trip that a search finds moves by up to 0.8 mV with the decisions before it (the cause was not run down), and the 1 mV decisions are set about the trip of the search just before them.
