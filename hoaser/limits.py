@@ -80,7 +80,7 @@ def flatten(text, top):
 
 
 def read_rows(path, times):
-    """Node voltages at the last point at or before each time, from an ngspice wrdata file with a name row."""
+    """Node voltages and saved currents at the last point at or before each time, from an ngspice wrdata file with a name row."""
     path = Path(path)
     if not path.exists():
         raise spice.SimulationError(f"{path}: no node voltages written")
@@ -285,7 +285,7 @@ TAP = 15
 RELEASE = 6e-9
 ACTIVE = 3.5e-9
 READS = {"idle": RELEASE, "active": RELEASE + ACTIVE}
-MARK = "limits_read"
+MARK = "limits_printed"
 # every node is written on this grid only, interpolated, to keep the file small
 GRID = 0.5e-9
 # The reads are node voltages at two instants, so the 3 ps largest step it ran at is not needed.
@@ -315,44 +315,39 @@ def settle_deck(corner, channel):
     devices = flatten(corner.cell_text(), lane)
     resistors = resistances(corner.cell_text(), lane)
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    # Transistor currents are printed at the two reads only, because saved vectors of them cost a
-    # lookup a device at every time step. ngspice tests a stop condition on the interpolated rows,
-    # so the run pauses for the idle read at the row of the release, a breakpoint of the idle source.
-    currents = [f"print {probe(device.name, 'ic')} {probe(device.name, 'ib')}"
+    currents = [f"save {probe(device.name, 'ic')} {probe(device.name, 'ib')}"
                 for device in devices if device.model == "npn13g2"]
+    # Each print searches the current plot first, which costs 9 ms in the lane's, so the resistor
+    # values are printed from the small plot of constants. A pause in the run to print currents
+    # instead of saving them changed its steps and cost more than the saved vectors.
     ohms = [f"print @n.{name}.nr1[r_ac]" for name, *_ in resistors]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
-              ".control", "set wr_vecnames", "set wr_singlescale",
-              f"stop when time > {RELEASE - GRID / 2:.4e}",
+              ".control", "set wr_vecnames", "set wr_singlescale", "save all", *currents,
               f"tran {GRID:.4e} {READS['active']:.4e} {RELEASE - GRID:.4e} {STEP} uic",
-              f"echo {MARK} idle", *currents, "delete all", "resume",
-              f"echo {MARK} active", *currents, *ohms,
-              "wrdata nodes.txt all", ".endc", ".end"]
+              "wrdata nodes.txt all", "setplot const", f"echo {MARK}", *ohms, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_printed(log):
-    """Values that the deck printed after each read mark, by state, and those of the last read."""
-    states, current = {}, None
+    """Values that the deck printed after its mark."""
+    values, marked = {}, False
     for line in log.splitlines():
-        words = line.split()
-        if words[:1] == [MARK]:
-            if len(words) != 2 or words[1] in states:
-                raise ValueError(f"unexpected read mark {line!r}")
-            current = states.setdefault(words[1], {})
+        if line.strip() == MARK:
+            if marked:
+                raise ValueError("the print mark appears twice")
+            marked = True
             continue
         match = re.match(r"^(@\S+)\s*=\s*(\S+)\s*$", line)
         if match:
-            if current is None:
-                raise ValueError(f"value printed before any read mark: {line!r}")
+            if not marked:
+                raise ValueError(f"value printed before the mark: {line!r}")
             try:
-                current[match.group(1).lower()] = float(match.group(2))
+                values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 raise ValueError(f"unreadable value {line!r}") from None
-    missing = [state for state in READS if state not in states]
-    if missing:
-        raise ValueError(f"no values printed at the {' or '.join(missing)} read")
-    return states
+    if not marked:
+        raise ValueError("no values printed after the run")
+    return values
 
 
 def main(argv=None):
@@ -371,10 +366,7 @@ def main(argv=None):
     log = spice.run(settle_deck(corner, channel), corner.folder, "settle")
     print(f"limits_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.4g}")
 
-    printed = read_printed(log)
     tables = dict(zip(READS, read_rows(corner.folder / "nodes.txt", READS.values())))
-    for state, table in tables.items():
-        table.update(printed[state])
     found = []
     for state, table in tables.items():
         print(f"* driver {state} at {READS[state] * 1e9:.1f} ns: txp {table['txp']:.3f} V, txn {table['txn']:.3f} V")
@@ -395,7 +387,7 @@ def main(argv=None):
     print(f"ic_unit_max_ma = {stress.value * 1e3:.4g}")
 
     # devices over the minimum BVCEO, with what their base sees
-    wires = resistor_values(printed["active"], resistors) + top_resistors("\n".join(top_lines(corner, channel)))
+    wires = resistor_values(read_printed(log), resistors) + top_resistors("\n".join(top_lines(corner, channel)))
     held = held_nodes("\n".join(top_lines(corner, channel)))
     by_name = {device.name: device for device in devices}
     over = sorted((stress for stress in found if stress.quantity == "vce" and stress.value > BVCEO_MIN),

@@ -293,34 +293,35 @@ def test_resistor_values():
             limits.resistor_values(bad, resistors)
 
 
-PRINTED = """Note: Stop condition has to fit the interpolated time data!
-tran simulation interrupted
-limits_read idle
-@q.xs.xa.qnpn13g2[ic] = 2.500000e-03
-@q.xs.xa.qnpn13g2[ib] = 5.000000e-06
-limits_read active
-@q.xs.xa.qnpn13g2[ic] = -1.000000e-04
-@q.xs.xa.qnpn13g2[ib] = 6.000000e-06
+PRINTED = """Note: No compatibility mode selected!
+limits_printed
 @n.xp.xr1.nr1[r_ac] = 2.107957e+03
+@n.xp.xr2.nr1[r_ac] = 8.000000e+03
 """
 
 
-def test_printed_values_by_read():
+def test_printed_values():
     printed = limits.read_printed(PRINTED)
-    assert printed["idle"] == {limits.probe("xs.xa", "ic"): 2.5e-3, limits.probe("xs.xa", "ib"): 5e-6}
-    assert printed["active"][limits.probe("xs.xa", "ic")] == pytest.approx(-1e-4)
-    assert printed["active"]["@n.xp.xr1.nr1[r_ac]"] == pytest.approx(2107.957)
+    assert printed == {"@n.xp.xr1.nr1[r_ac]": pytest.approx(2107.957), "@n.xp.xr2.nr1[r_ac]": 8000.0}
 
 
 @pytest.mark.parametrize("garbled", [
-    PRINTED.replace("limits_read active\n", ""),
-    PRINTED.replace("limits_read idle\n", ""),
-    PRINTED.replace("2.500000e-03", "2.5e-03x"),
-    PRINTED.replace("limits_read active", "limits_read idle"),
-    PRINTED + "limits_read\n"])
+    PRINTED.replace("limits_printed\n", ""),
+    PRINTED.replace("2.107957e+03", "2.1e+03x"),
+    PRINTED.replace("limits_printed\n", "@n.xq.nr1[r_ac] = 1.0\nlimits_printed\n"),
+    PRINTED + "limits_printed\n"])
 def test_printed_values_garbled(garbled):
     with pytest.raises(ValueError):
         limits.read_printed(garbled)
+
+
+def test_saved_currents_read(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time  @q.xs.xa.qnpn13g2[ic]  vdd  time  q.xs.xa.qnpn13g2#collci\n"
+                    " 1.0e-9  2.5e-3  2.5  1.0e-9  2.4\n")
+    table = limits.read_last(path)
+    assert table[limits.probe("xs.xa", "ic")] == pytest.approx(2.5e-3)
+    assert set(table) == {"0", "vdd", "@q.xs.xa.qnpn13g2[ic]"}
 
 
 def test_top_level_sources_and_resistors():
@@ -331,21 +332,18 @@ def test_top_level_sources_and_resistors():
         limits.top_resistors("rckp ckp_src ck5in_p fifty\n")
 
 
-def test_deck_prints_every_current_and_resistor(corner, tmp_path):
+def test_deck_saves_every_current_and_prints_every_resistor(corner, tmp_path):
     text = limits.settle_deck(corner, tmp_path / "channel.spice")
     lines = text.splitlines()
     lane = "\n".join(deck.lane_instance())
     npn = [device for device in limits.flatten(corner.cell_text(), lane) if device.model == "npn13g2"]
     resistors = limits.resistances(corner.cell_text(), lane)
-    currents = [line for line in lines if line.startswith("print @q.")]
+    saves = [line for line in lines if line.startswith("save @q.")]
     ohms = [line for line in lines if line.startswith("print @n.")]
-    assert len(currents) == 2 * len(npn) > 200 and len(ohms) == len(resistors) > 100
-    assert "print @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ic] @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ib]" in lines
+    assert len(saves) == len(npn) > 100 and len(ohms) == len(resistors) > 100
+    assert "save @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ic] @q.xlane.xdriver.xq_sink_tap0.qnpn13g2[ib]" in lines
     assert "print @n.xlane.xdriver.xr_dump_top.nr1[r_ac]" in lines
-    assert not any(line.startswith("save") for line in lines)
-    # pause before the release row, currents, resume, currents and resistors, then the rows
-    order = [lines.index(line) for line in ("stop when time > 5.7500e-09", "echo limits_read idle",
-                                            "resume", "echo limits_read active", "wrdata nodes.txt all")]
-    assert order == sorted(order)
+    # every node and the currents are saved before the run, the resistors printed after it
     tran = next(position for position, line in enumerate(lines) if line.startswith("tran "))
-    assert order[0] < tran < order[1]
+    assert lines.index("save all") < lines.index(saves[-1]) < tran
+    assert tran < lines.index("echo limits_printed") < lines.index(ohms[0])
