@@ -371,6 +371,15 @@ The alignment uses the share of mismatches, and a test shows that the old score 
 Two nanoseconds after idle the pads of the limits run were still 28 mV under vdd, because they settle through the far end's centre tap with about 0.9 ns.
 The idle state is read 3.5 ns after idle is asserted, where the pads are within 15 mV of vdd, and the run fails if they are more than 20 mV away.
 
+**Base resistance of the vcas cascodes.**
+The limits bench first solved the network out of a base with every collector held still, and read 25.5 kohm for the strobe cascodes on vcas at ff_cold and 105 C.
+The bias cell holds vcas through the collector of its shunt npn, so the network now keeps every collector's gm, and vcas reads 30 ohm there.
+
+**Transistor currents in the limits run.**
+The limits bench saves the collector and base current of every npn13G2, which leaves the run's steps and node voltages exactly as they were.
+Pausing the run at the release to print the currents instead moved its steps (1220 points against 1216 at tt) and spent about 10 CPU s outside the transient.
+Each print from the run's plot also cost about 9 ms, because ngspice searches its 13,700 vectors first, so the resistor values are printed from the plot of constants.
+
 **Duty code read from an unsettled detector.**
 From power-up the duty DAC's reference took more than 25 ns to settle, so the detector's zero still moved 0.3 to 0.9 codes in the last 2 ns of 25 ns probes at tt, ss_hot and ss_cold and the search stopped the run (see the final stage).
 With the reference fixed, the first probe code runs from power-up to 17.4 ns and the second from there to 33.4 ns in the same run, since after the step the detector swings through twice its reading, and the check at the found code runs alone for 17.4 ns.

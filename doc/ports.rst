@@ -25,8 +25,41 @@ A block that needs a lower level for a gated pair makes it with its own emitter 
 CMOS signals swing from gnd to vdd_lv.
 Digital codes are separate pins, bit 0 first (``duty0`` to ``duty5``).
 
-Device limits hold at every corner: sg13_lv at most 1.32 V across any two terminals, npn13G2 Vce at most 1.6 V and Vbc at most +0.3 V.
+Device limits hold at every corner and at 2.625 V and 105 C.
+The npn13G2 ratings are those of the SG13G2 process specification (section 3.1), where one emitter unit is 0.07 x 0.9 um.
+
+=============================== ========== ==================================================
+quantity                        limit      rating
+=============================== ========== ==================================================
+sg13_lv, any two terminals      1.32 V
+npn13G2 Vce                     1.6 V      BVCEO typical, base open (minimum 1.4 V)
+npn13G2 Vbc                     +0.3 V
+npn13G2 emitter above base      1.0 V      BVEBO minimum
+npn13G2 collector current       3.5 mA     ICMAX of one emitter unit, times Nx and m
+=============================== ========== ==================================================
+
 Single-level pairs can see emitters up to 1.9 V (inputs at vdd, 2.625 V, 105 C), so their lv tails sit under npn cascodes.
+
+The Vce limit rests on the typical BVCEO.
+BVCEO is rated with the base open, where the holes that avalanche multiplication makes at the collector junction can only leave through the emitter junction, and the current gain multiplies them.
+A transistor whose emitter current is set by a sink and whose base sits on a resistance far below its own r\ :sub:`pi` passes those holes out of the base, so its collector current stays at the sink's and its breakdown lies well above BVCEO, toward BVCBO (3.8 V minimum).
+Every npn13G2 of the lane over 1.4 V is of that kind or carries no current (the dumps of an active driver and comp's ``xqw1``), which is why the 1.6 V limit stands.
+The model shows the avalanche current at ff_cold: the tap sinks at 1.52 to 1.53 V carry 112 uA on 0.005 to 0.011 uA of base current, where a current gain of about 900 (bias devices at 1.1 to 1.2 V in the same run) would need 0.12 uA, so about 0.11 uA already leaves each base through its 4.8 kohm.
+
+The limits bench lists every npn13G2 over 1.4 V with the small-signal resistance that looks out of its base at the operating point, with resistors at their operating values, every other npn13G2 as its gm and base conductance, and MOSFETs open.
+The table gathers those lists from its runs on the schematic at tt, ss_cold, ff_cold and ff_cold with 105 C (at ss_hot no device is over 1.4 V).
+
+============================== ========================================= ================================ ===============
+devices                        role                                      largest Vce                      base sees
+============================== ========================================= ================================ ===============
+driver xq_sink_tap0 to 3       tap dump sinks, driver idle               1.526 V (ff_cold)                4.8 to 5.9 kohm
+driver xq_dump_sink            main dump sink, driver idle               1.503 V (ff_cold)                4.8 to 5.9 kohm
+driver xq_dump_main_a and b    main dump, off with the driver active     1.484 V (ff_cold)                459 to 560 ohm
+driver xq_dump_tap0 to 3       tap dumps, off with the driver active     1.452 V (ff_cold)                1.9 to 2.3 kohm
+comp0 and comp1 xqmt           master hold tail, dump side               1.475 V (ss_cold)                245 to 347 ohm
+comp0 and comp1 xqw1           wide swing stage, off at both reads       1.437 V (ss_cold)                643 to 645 ohm
+strobe0 and strobe1 cascodes   xqd1c to xqd3c and xqoc, on vcas          1.437 V (ff_cold, 105 C)         30 ohm
+============================== ========================================= ================================ ===============
 
 Bias
 ----
