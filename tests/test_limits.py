@@ -285,6 +285,8 @@ xc1 a gnd cap_cmim w=5u l=5u
 def test_resistor_values():
     resistors = limits.resistances(RESISTED, "xp n1 n2 0 pair m=2")
     assert resistors == [("xp.xr1", "n1", "n2", 2), ("xp.xr2", "n1", "0", 4)]
+    with pytest.raises(ValueError):
+        limits.resistances(RESISTED, "xp n1 n2 0 pair m={k}")
     printed = {"@n.xp.xr1.nr1[r_ac]": 1e3, "@n.xp.xr2.nr1[r_ac]": 8e3}
     assert limits.resistor_values(printed, resistors) == [("n1", "n2", 500.0), ("n1", "0", 2000.0)]
     for bad in ({"@n.xp.xr1.nr1[r_ac]": 1e3}, dict(printed, **{"@n.xp.xr2.nr1[r_ac]": float("nan")}),
