@@ -222,7 +222,7 @@ The worst Vbc of tx_final is now 0.230 to 0.257 V over the four corners, the sam
 The seven-bit DAC keeps 128 unit gates on vdac at every code, against 94.
 The diode is 144 units on six tail units (1.5 mA, about 10 uA a unit as before), which gives each gate it drives a little more transconductance than 96 units gave 94.
 A deck of tx_final and the bias cell alone at ss_hot and code 0, from a 0.5 ns supply ramp, put vdac 7.1 mV under its final level at 6 ns and 0.13 mV under it at 10 ns, against 7.5 mV and 0.28 mV with the 96-unit diode.
-In the final bench's power-up runs vdac is 0.6 to 7.8 mV from its 15.3 ns level at 6 ns (the most at ss_hot) and within 0.5 mV of it at 10 ns at every corner.
+In the final bench's power-up runs vdac is 0.2 to 7.8 mV from its 15.3 ns level at 6 ns (the most at ss_hot) and within 0.5 mV of it at 10 ns at every corner.
 
 **Duty probes of the lane.**
 Probes half way to each end (-32 and 31) would put the lane's zero 17 codes from one and 46 from the other.
@@ -253,6 +253,11 @@ Each run that starts from an operating point spent about 2400 Newton iterations 
 The tt operating point of every node is a nodeset, scaled to zero in the runs that ramp the supplies (unscaled, it stopped them at the bias), and Newton now converges in 33 iterations at tt.
 KLU aborted that operating point with "out of memory", so the bench stays on SPARSE.
 The three power-up runs that ``final_settle`` needs are more than half the bench's CPU, and a 5 ps step there moves the figure by 0.012 ps, so they keep 4 ps.
+
+**Final bench with both clock signs.**
+The final bench runs once with the lane's clock and once with ``duty_in=0.45``, and the rows whose names end in ``_swapped`` read the second run.
+That run leaves out the three power-up runs, whose drift scales with even minus odd and so only changes sign with the clock, and the data run, which runs at the chosen code, where the clock is corrected whatever its sign.
+On a loaded machine it took 127 to 268 CPU s a corner against 330 to 446 s for the run with the lane's clock, the most at ss_hot, where every operating point goes through gmin stepping.
 
 Comparator and strobe
 ---------------------
