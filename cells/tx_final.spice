@@ -27,14 +27,15 @@ xr_drop_p emitter_p tail_in_p gnd rppd w=2u l=2.28u
 * 330 ohm keeps the sink under 1.3 V at ff_cold
 xr_drop_n emitter_n tail_in_n gnd rppd w=2u l=2.28u
 * matches xr_drop_p
-xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
-* three units, 0.75 mA, so that with the dac's 1.33 mA the stage carries 2.8 mA
-xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=3
+xm_in_p tail_in_p vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
+* four units, 1 mA; at an end code the light side carries this alone, and with three units its
+* tail node rose to 1.37 V at ff, 105 C and 2.625 V
+xm_in_n tail_in_n vgn gnd gnd sg13_lv_nmos w=5u l=0.5u m=4
 * matches xm_in_p
-xr_first_p vdd first_p gnd rppd w=4u l=1.5u
-* 115 ohm; at the end codes the heavy side carries nearly the whole stage at the clock's peak, and
-* with four tail units and 134 ohm the input pair reached 0.300 V of vbc at code -64
-xr_first_n vdd first_n gnd rppd w=4u l=1.5u
+xr_first_p vdd first_p gnd rppd w=4u l=1.35u
+* 105 ohm; at the end codes the heavy side carries nearly the whole 3.33 mA of the stage at the
+* clock's peak, and at 134 ohm the input pair reached 0.300 V of vbc at code -64
+xr_first_n vdd first_n gnd rppd w=4u l=1.35u
 * matches xr_first_p
 
 * duty dac reference
