@@ -538,7 +538,7 @@ if $lane_clock = 1
   * Even minus odd at the pad is taken over ten periods from 11 ns and from 13 ns after the start of
   * the supply ramp; their difference is what the lane's probes see of a duty that is still moving.
   if $failed = 0
-    foreach settle_code -20 19 $chosen
+    foreach settle_code -22 21 $chosen
       alterparam dcode = $settle_code
       alterparam pattern = 0
       alterparam ramp = 1

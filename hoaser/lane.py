@@ -42,10 +42,10 @@ STAGE1_EDGE = +1
 PROBE_SWITCH = 17.4e-9
 PROBE_STOP = 33.4e-9
 SETTLE_SPAN = 2e-9
-# The probes sit just outside the zeros of a 45/55 clock of either sign (-18 to +18 over the corners).
+# The probes sit just outside the zeros of a 45/55 clock of either sign (-19 to +19 over the corners).
 # From -32 and 31 the straight line missed the zero by half a code at tt, because the dac's gain is
 # not quite even over the range and the lane's zero lies much nearer one probe than the other.
-DUTY_PROBES = (-20, 19)
+DUTY_PROBES = (-22, 21)
 DUTY_RANGE = (-64, 63)
 # even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
 # so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
