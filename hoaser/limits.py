@@ -318,8 +318,8 @@ def settle_deck(corner, channel):
     currents = [f"save {probe(device.name, 'ic')} {probe(device.name, 'ib')}"
                 for device in devices if device.model == "npn13g2"]
     # Each print searches the current plot first, which costs 9 ms in the lane's, so the resistor
-    # values are printed from the small plot of constants. A pause in the run to print currents
-    # instead of saving them changed its steps and cost more than the saved vectors.
+    # values are printed from the small plot of constants. A pause in the run to print the
+    # currents instead of saving them changed its steps and spent 10 CPU s outside the transient.
     ohms = [f"print @n.{name}.nr1[r_ac]" for name, *_ in resistors]
     lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK} interp",
               ".control", "set wr_vecnames", "set wr_singlescale", "save all", *currents,
