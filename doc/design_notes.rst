@@ -119,6 +119,38 @@ A ser4 that sends bits 0 to 2 straight from the held word through a pass-gate mu
 It held every cmos row at tt, ss_cold and ff_cold, but one-hot selects decoded once in cdiv4 rose too late at ss_cold, the counter-driven mux lost bits at ss_cold until the flops sampled two inverter delays late, and its flops still reached 1.324 to 1.333 V at ss_cold_high.
 The tree keeps the shift-register serialiser.
 
+**No fixed stage-1 phase.**
+A fixed phase would leave nothing to train, so every piece of the path was measured first.
+The table gives the cmos bench at the code that the probe picked (schematic, ``signoff sim signoff/hoaser.toml cmos`` at each corner and at ff_cold with ``--at temp=105``), in ps.
+Each piece runs from the crossing that drives it (select from the chosen divider output, cml2cmos from the select output to the clk1g25 rise, ser4 from that rise to q, c2e from q to the lane), with the largest in parentheses.
+The edges are the c2e data transitions after the stage-1 sampling rise at code 0, from the same run's probe.
+
+================= ==== ====== ======== ========= ========= =========== ========== ============
+case              code select cml2cmos ser4      c2e       path        edges      setup / hold
+================= ==== ====== ======== ========= ========= =========== ========== ============
+tt                0    13     285      212 (239) 74 (77)   560 to 610  345 to 396 403 / 349
+ss_hot            3    16     432      309 (345) 105 (109) 823 to 901  599 to 683 299 / 423
+ss_cold           2    16     530      331 (358) 109 (121) 931 to 1023 738 to 803 393 / 316
+ff_cold           1    11     190      151 (174) 54 (56)   388 to 426  177 to 211 374 / 389
+ff_cold at 105 C  1    11     181      153 (177) 60 (64)   389 to 426  176 to 211 374 / 389
+================= ==== ====== ======== ========= ========= =========== ========== ============
+
+One phase leaves 200 ps on both sides only if every edge of every case falls within 400 ps of the 800 ps bit, and the edges span 627 ps.
+The fast corners do not move with temperature, and the slow ones move by 120 to 140 ps.
+Each CMOS piece of the path is 2.0 to 2.8 times slower at ss_cold than at ff_cold, and the path has nine gate stages (four in cml2cmos, three in ser4 and two in c2e).
+The span shrinks with the delay, so the CMOS part would have to lose about 40% of its delay at every corner before a fixed phase could fit.
+Three attempts were run:
+
+- Bit 0's slave in ser4 opened on the clk1g25 pin, one gate ahead of the local clock, and the last two stages of cml2cmos were skewed for the clk1g25 rise (drive 10/10 um, last stage 72/16 um). The span fell to 560 ps (126 to 686 ps), but the slave nmos, which turns on an inverter delay before its pmos, kicked bit0_slave to 1.327 V at ff_cold. With 3.5 fF on that node the lv figure was 1.319 V and the span 593 ps (144 to 737 ps), and clk312 started 0.8 ns later at ss_cold, so the lane's first clk312 rise came at 8.013 ns against 8 ns.
+- A three-stage cml2cmos behind a select with 0.5 V of swing (bases 0.45 V under vdd, 1 kohm loads) still took 183 ps at ff_cold, and its clk1g25 at ss_cold reached only 0.92 V and was high for about 280 ps.
+- A three-stage cml2cmos with a 10/5 um first stage and 125 fF of coupling gave a clk1g25 that reached 0.77 V at ss_cold, so cdiv4 never counted.
+
+All three ran on a deck of the front end alone, and the first also on the cmos bench and in the lane.
+The tree keeps the path of the table, the phase select and the probe at each corner.
+A fixed code still loses margin with temperature at ss: ss_hot's code 3 leaves 183 ps of setup at ss_cold, and ss_cold's code 2 leaves 199 ps of hold at ss_hot (probe tables of the same runs).
+The logic has no observable of the c2e edges and the select does not switch glitch-free for clk312, so the code is set by the probe and is not trained by the logic.
+The cmos rows at ff_cold with 2.625 V and 105 C hold the margin where no locked corner runs.
+
 Final stage and driver
 ----------------------
 
