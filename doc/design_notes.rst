@@ -176,7 +176,7 @@ Thirty extra units on one side then put the 45/55 correction between code -3 and
 
 **Duty DAC gain spread.**
 With 14 uA units the gain ran from 1.23 ps a code at ss_hot to 2.02 ps at ff_cold (temperature, process and the clock amplitude through the rppd termination each add to it).
-The units are 10 uA, so the largest step is 1.66 ps at ff_cold.
+The units are 10 uA, so the largest step is 1.59 ps at ff_cold.
 
 **DAC reference in triode.**
 The reference mirror's diode left the reference unit at 0.18 V at ss_bcs_cold, which cost up to 25% of the DAC current.
@@ -184,7 +184,7 @@ The pmos devices are four times wider.
 
 **Clock input pair Vbc 0.32 V.**
 At the top code the DAC current pulled the first stage down while the input peaked (ss_cold).
-The first-stage loads were cut to 134 ohm, and later to 115 ohm for the seven-bit DAC.
+The first-stage loads were cut to 134 ohm, and later to 105 ohm for the seven-bit DAC.
 
 **Retiming swing on the bias cell.**
 The unit tails carry about 1.2 mA at their drain voltage, which gave 0.28 V of swing.
@@ -205,36 +205,38 @@ The 31 balance units put the correction of the lane's 45/55 clock near code 0, s
 With the clock of the other sign (``duty_in=0.45`` on the final bench) even minus odd read +41 ps at code 0 at tt and +38 ps at ss_cold.
 At tt the zero lay at code +30.3 of 31 with 0.9 ps left at the top code, where the input pair reached Vbc 0.301 V, and at ss_cold +2.3 ps remained at code 31, so the bench stopped and the loop would have ended on its rail.
 The DAC has seven bits now (two's complement, -64 to +63), the sign bit steering 64 units a side, and one unit on the n side evens the two sides at code 0, so code 0 leaves a 50/50 clock as it is.
-On the final bench with held supplies a 45/55 clock is 19.5 to 22.1 ps of even minus odd away from 50/50, its zero lies at code -14.6 to -17.9 for the lane's clock and +14.6 to +18.1 for the other sign, and the end codes reach 51 to 123 ps past it.
+On the final bench with held supplies a 45/55 clock is 19.5 to 22.2 ps of even minus odd away from 50/50, its zero lies at code -15.2 to -18.8 for the lane's clock and +15.2 to +19.0 for the other sign, and the end codes reach 48 to 118 ps past it.
 
 **Six bits or seven.**
-A six-bit DAC centred on 50/50 must reach 20 ps past a 20.8 ps correction in 31 codes at ss_cold, which takes 1.32 ps a code there against the 1.16 ps of the 10 uA unit.
-The gain moves alike at every corner (1.16 ps a code at ss_cold, 1.22 at ss_hot, 1.36 at tt and 1.54 at ff_cold on average over the range), so the walk's step at ff_cold would grow from 1.66 to about 1.9 ps against the 2 ps of ``duty_step``.
-The seventh bit keeps the 10 uA unit, with steps of 1.18 to 1.66 ps and at least 51 ps to spare at every corner for either sign.
+A six-bit DAC centred on 50/50 must reach 20 ps past a 20.8 ps correction in 31 codes at ss_cold, which takes 1.32 ps a code there against the 1.10 ps of the 10 uA unit.
+The gain moves alike at every corner (1.10 ps a code at ss_cold, 1.16 at ss_hot, 1.30 at tt and 1.48 at ff_cold on average over the range), so the walk's step at ff_cold would grow from 1.59 to about 1.9 ps against the 2 ps of ``duty_step``.
+The seventh bit keeps the 10 uA unit, with steps of 1.12 to 1.59 ps and at least 48 ps to spare at every corner for either sign.
 
 **Clock input pair Vbc at the end codes.**
 With the 128 units of the seven-bit DAC on the old first stage (four tail units and 134 ohm loads) the stage carried 3.33 mA, and near the clock's peak the heavy side took nearly all of it.
 The input pair reached Vbc 0.283 V at code 0 and 0.300 V at code -64 with the clock of the other sign at tt.
-The fixed tails are three units (0.75 mA a side) and the loads 115 ohm, so the stage carries 2.8 mA, less than the 2.94 mA of the six-bit DAC.
-The worst Vbc of tx_final is now 0.230 to 0.257 V over the four corners, the same with either clock sign, and the step is unchanged because it is set by the 300 ohm degeneration.
+Three tail units and 115 ohm loads held Vbc to 0.230 to 0.257 V over the corners, but at an end code the light side then carried 0.76 mA, and its tail node rose to 1.367 V at ff, 105 C and 2.625 V.
+The tails are four units again and the loads 105 ohm.
+Vbc is now 0.231 to 0.255 V over the corners with either clock sign, at ff, 105 C and 2.625 V it is 0.243 V with no lv device over 1.265 V, and the gain is 4% lower than with three units.
 
 **DAC reference for 128 units.**
 The seven-bit DAC keeps 128 unit gates on vdac at every code, against 94.
 The diode is 144 units on six tail units (1.5 mA, about 10 uA a unit as before), which gives each gate it drives a little more transconductance than 96 units gave 94.
 A deck of tx_final and the bias cell alone at ss_hot and code 0, from a 0.5 ns supply ramp, put vdac 7.1 mV under its final level at 6 ns and 0.13 mV under it at 10 ns, against 7.5 mV and 0.28 mV with the 96-unit diode.
-In the final bench's power-up runs vdac is 0.2 to 7.8 mV from its 15.3 ns level at 6 ns (the most at ss_hot) and within 0.5 mV of it at 10 ns at every corner.
+In the final bench's power-up runs vdac is 0.2 to 7.8 mV from its 15.3 ns level at 6 ns (the most at ss_hot) and within 0.53 mV of it at 10 ns at every corner.
 
 **Duty probes of the lane.**
 Probes half way to each end (-32 and 31) would put the lane's zero 17 codes from one and 46 from the other.
-In the final bench's power-up runs at tt the straight line through those two codes crossed zero at -15.7, while at code -15 the pad's even minus odd was already -0.28 ps, because the gain below the zero is about 4% lower than above it.
+In the final bench's power-up runs at tt (three tail units and 115 ohm loads) the straight line through those two codes crossed zero at -15.7, while at code -15 the pad's even minus odd was already -0.28 ps, because the gain below the zero is about 4% lower than above it.
 A gain that rises by 3% between the lane's two probe spans as the lane heats would move that zero by another 0.4 code, and the lane's check at the found code fails past one code.
-The probes are at -20 and 19, just outside the zeros of either sign at every corner, where the same two errors come to about 0.1 code each.
+The probes are at -22 and 21, just outside the zeros of either sign at every corner, where the same two errors come to about 0.15 code each.
+In the lane at tt they put the zero at -15.94, and the check at code -16 read -15.88.
 
 **Settling at the lane's probes.**
-Between 11 and 13 ns after power-up even minus odd at the pad grows by 0.5 to 0.7% of itself at every corner, because whichever pair conducts longer heats more and so conducts longer still.
-At tt and code 19 (-40 ps at the pad) the first stage adds 0.03 ps of that drift, the second-stage buffer 0.08 ps, the latches and main mux 0.05 ps and the driver 0.09 ps (a copy of the final bench's power-up run that takes the same change at each stage).
+Between 11 and 13 ns after power-up even minus odd at the pad grows by 0.6 to 0.8% of itself at the probe codes at every corner, because whichever pair conducts longer heats more and so conducts longer still.
+At tt and code 19 (-40 ps at the pad, with three tail units and 115 ohm loads) the first stage adds 0.03 ps of that drift, the second-stage buffer 0.08 ps, the latches and main mux 0.05 ps and the driver 0.09 ps (a copy of the final bench's power-up run that takes the same change at each stage).
 Both probes drift in proportion, so the lane's zero does not move with it (0.02 code over the last 2 ns of the lane's probes at tt), but the row ``final_settle`` reads the probe farther from the zero.
-With the DAC centred on 50/50 that probe sits 37 to 42 ps from the lane's zero, where -16 and 15 sat 18 ps from it, so the row reads 0.21 to 0.28 ps against 0.10 to 0.16 ps before.
+With the DAC centred on 50/50 that probe sits 38 to 44 ps from the lane's zero, where -16 and 15 sat 18 ps from it, so the row reads 0.25 to 0.31 ps against 0.10 to 0.16 ps before.
 
 **Held-supply operating point with the larger diode.**
 The final bench's operating point with held supplies failed at tt once the diode had 96 units.
@@ -257,7 +259,7 @@ The three power-up runs that ``final_settle`` needs are more than half the bench
 **Final bench with both clock signs.**
 The final bench runs once with the lane's clock and once with ``duty_in=0.45``, and the rows whose names end in ``_swapped`` read the second run.
 That run leaves out the three power-up runs, whose drift scales with even minus odd and so only changes sign with the clock, and the data run, which runs at the chosen code, where the clock is corrected whatever its sign.
-On a loaded machine it took 127 to 268 CPU s a corner against 330 to 446 s for the run with the lane's clock, the most at ss_hot, where every operating point goes through gmin stepping.
+On a loaded machine it took 91 to 227 CPU s a corner against 293 to 383 s for the run with the lane's clock, the most at ss_hot, where every operating point goes through gmin stepping.
 
 Comparator and strobe
 ---------------------
@@ -453,7 +455,7 @@ Open problems
 
 **Even/odd settling from power-up.**
 Self-heating of the input pair, the second-stage buffer, the latches and main mux and the driver's output pair moves even minus odd at the pad by about 0.6% of itself between 11 and 13 ns after power-up (row ``final_settle``).
-The DAC centred on 50/50 puts the lane's probe at 19 about 40 ps from the lane's zero, so the row reads 0.21 to 0.28 ps against its 0.1 ps.
+The DAC centred on 50/50 puts the lane's probe at 21 about 40 ps from the lane's zero, so the row reads 0.25 to 0.31 ps against its 0.1 ps.
 The drift is in proportion at both probes and leaves the lane's zero in place, and a cut of the row's figure takes lower thermal resistance in all four stages, the driver included.
 
 **CI cost.**

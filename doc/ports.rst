@@ -86,11 +86,11 @@ Codes
 ===== ===== ===================================================================
 code  bits  meaning
 ===== ===== ===================================================================
-duty  7     two's complement, -64 to +63, 1.2 to 1.7 ps of even/odd a code; a rising
+duty  7     two's complement, -64 to +63, 1.1 to 1.6 ps of even/odd a code; a rising
             code lengthens ck5_p's high phase, so even minus odd falls; code 0
             leaves a 50/50 clock as it is, the lane's 45/55 clock is corrected
-            between code -18 and -15, and a 45/55 clock of the other sign
-            between +15 and +18
+            between code -19 and -15, and a 45/55 clock of the other sign
+            between +15 and +19
 tap   4     post-cursor current in 0.3 mA steps, 0 to 4.5 mA, from four binary
             segments; it is changed only while the driver idles
 trim  6     two's complement, 1.5 mV a code at the comparator input
