@@ -6,8 +6,9 @@ comparator offset, trim search, threshold steps, aperture and headroom
 * with the top tap code the lane's pads settle 0.434 V under vdd at tt and 0.419 V at
 * ss_hot, more than the 16.5 mA of the tails gives, and the detector outputs follow them
 .csparam lowest = {vdd - 0.47}
-* part 0 trims and measures the offset for the mismatch samples; part 1 does the same and
-* goes on to the threshold dac, the aperture and the device voltages, which the corners need
+* part 0 trims and measures the offset and the reach of the trim for the mismatch samples;
+* part 1 trims and goes on to the threshold dac, the aperture and the device voltages, which
+* the corners need
 .param part = 0
 .csparam part = {part}
 .param hi = {vdd}
@@ -97,6 +98,8 @@ xwout out 0 cparasitic c=20f
 * them some mismatch samples and ff_cold stop with a time step too small in the bias core
 * where the transient resumes after a code or supply change
 .option method=gear rshunt=1e12 reltol=1e-4
+* klu takes 11% less cpu than sparse here, with the same decisions
+.option klu
 .options minbreak=1e-15
 
 .control
@@ -140,10 +143,13 @@ let op_with_vdd_trim = 0
 let thr_plus = 0
 let thr_top = 0
 let thr_bottom = 0
+let trim_top = 0
+let trim_bottom = 0
 let strobes = 0
 let expected = 0
 let aperture_rise = 0
 let aperture_fall = 0
+let decision_delay_ps = 0
 
 * first strobe after the strobe latches have flushed their power-up state
 stop when time > 2.38n
@@ -167,8 +173,8 @@ let t_read = base + 800p*(floor((2.45n - base)/800p) + 1)
 
 * tasks: 2 trim code, 3 which of the two codes around zero is nearer, 4 the trimmed offset,
 * 5 the same trim at the operating common mode, 6 threshold code 8 there, 7 and 8 the ends
-* of the threshold range
-compose plan values 2 3 4 5
+* of the threshold range, 9 and 10 the offset left at the ends of the trim range
+compose plan values 2 3 4 5 9 10
 if part = 1
   compose plan values 2 3 4 5 6 7 8
 end
@@ -200,14 +206,14 @@ repeat 7
     let hi = 2.4m
     let steps = 5
   end
-  if task ge 5
+  if (task ge 5) & (task le 8)
     let trim = trim_vdd
   end
   if task = 5
     let lo = -4.8m
     let hi = 4.8m
   end
-  if task ge 6
+  if (task ge 6) & (task le 8)
     let steps = 5
   end
   if task = 6
@@ -224,6 +230,23 @@ repeat 7
     let thr = -64
     let lo = -500m
     let hi = -300m
+  end
+  * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
+  if task = 9
+    let trim = 31
+    let cm = supply
+    let mid = trimmed_vdd + (31 - trim_vdd)*1.5m
+    let lo = mid - 6m
+    let hi = mid + 6m
+    let steps = 2
+  end
+  if task = 10
+    let trim = -32
+    let cm = supply
+    let mid = trimmed_vdd - (32 + trim_vdd)*1.5m
+    let lo = mid - 6m
+    let hi = mid + 6m
+    let steps = 2
   end
   let lo_start = lo
   let hi_start = hi
@@ -358,6 +381,12 @@ repeat 7
   end
   if task = 8
     let thr_bottom = trip
+  end
+  if task = 9
+    let trim_top = trip
+  end
+  if task = 10
+    let trim_bottom = trip
   end
   end
   let index = index + 1
@@ -515,6 +544,19 @@ end
 if failures gt 0
   echo "Error: $&failures searches ended at an end of their range"
 end
+
+* decision delay: out's mid-level crossings after the strobe rise that starts their period,
+* largest of the run, near-threshold decisions of the searches included
+let high = v(out) gt supply_lv/2
+let flip = high[1,count-1] ne high[0,count-2]
+let since = later - t_first
+let delay = since - 800p*floor(since/800p)
+let flip = flip*(later gt (t_first + 800p))
+let flips = mean(flip)*(count-1)
+if flips lt 0.5
+  echo "Error: out never changed"
+end
+let decision_delay_ps = vecmax(delay*flip)*1e12
 
 destroy $curplot
 delete all
@@ -938,6 +980,17 @@ echo "offset_trimmed_op_mv = $&offset_trimmed_op_mv"
 echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "offset_shift_mv = $&offset_shift_mv"
+if part = 0
+  * the offset that the codes +31 and -32 leave; each is the reach of the trim at that end less
+  * the untrimmed offset, so its sigma over its mean across the samples is the reciprocal of the
+  * trim's coverage in sigmas
+  let trim_margin_top_mv = trim_top*1e3
+  let trim_margin_bottom_mv = -trim_bottom*1e3
+  let trim_span_mv = (trim_top - trim_bottom)*1e3
+  echo "trim_margin_top_mv = $&trim_margin_top_mv"
+  echo "trim_margin_bottom_mv = $&trim_margin_bottom_mv"
+  echo "trim_span_mv = $&trim_span_mv"
+end
 if part = 1
   let thr_step_mv = (thr_plus - op_with_vdd_trim)*1e3/8
   let thr_range_mv = min(thr_top, -thr_bottom)*1e3
@@ -972,6 +1025,7 @@ if part = 1
   echo "i_vdd_ma = $&i_vdd_ma"
   echo "i_vdd_lv_ma = $&i_vdd_lv_ma"
 end
+echo "decision_delay_ps = $&decision_delay_ps"
 echo "search_failures = $&search_failures"
 echo "decisions = $&decisions"
 echo "strobes = $&strobes"
