@@ -248,6 +248,25 @@ The worst Vbc on the comparator bench is 0.268 V (ff_cold).
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
 A 300 uA tail and 600 ohm loads keep the collector within 0.34 V of vdd, and the preamp gain is about 0.38.
 
+**Trim covers 3 sigma of the untrimmed offset (unmet).**
+The 20 fixed-seed samples trim to codes from -10 to +28 of -32 to +31, and their untrimmed offset has a sigma of 14.7 mV and a mean 4.7 mV toward the +31 end, against a trim span of 91.5 to 97.5 mV.
+The comparator bench (``signoff sim signoff/hoaser.toml comp --samples 20``) measures the offset that codes +31 and -32 leave in each sample, and its sigma over its mean is 0.34 at +31 and 0.28 at -32 (3.0 and 3.6 sigma of coverage), against at most 0.2 (``comp_trim_sigma`` and ``comp_trim_sigma_bottom``).
+The kit gives every npn13G2 instance the same 10% spread of emitter area whatever its Nx, about 2.6 mV of Vbe, and the followers and the master's data pair reach the input through the preamp's gain of 0.38.
+A DC sweep of the master's input over 30 seeds put 17.7 mV of sigma there, 4.2 mV of it from the preamp.
+More preamp gain does not fit.
+The pair must stay linear over the threshold DAC's 400 mV, so the tail current times the degenerated emitter resistance is at least 0.47 V, and the collector that carries the whole tail and the whole DAC then falls 0.87 V times the gain below vdd.
+At 0.38 that is already 0.34 V, and the DC operating point at each corner puts the input pair at Vbc 0.23 to 0.25 V with the pads 300 mV either side of the lowest operating common mode.
+A wider trim at the same step needs a seventh code bit through the lane and its scripts, and the trimmed offset moves with the common mode in proportion to the code (1.5 mV at code 20 in one sample).
+Four Nx=1 units a side for the input pair, the followers and the master's data pair let the kit average their spreads, and the DC sweep then gave 8.3 mV, but the comparator bench still found a sigma of 12 mV over 18 samples (3.9 sigma at +31, in a run whose trim search also went without the settling strobe of the note below), while the aperture at ff_cold moved from -37 to -51 ps and the highest lv node rose from 1.275 to 1.301 V.
+The cell therefore keeps its single devices, and the row stays unmet.
+
+**Comparator bench CPU.**
+The two searches at the ends of the trim range add six strobes to each sample, each in a 12 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
+A sample then takes 106 to 132 s of CPU at tt (117 s on average) against 99.5 s for the first sample before, the corners are unchanged, and none of three ways to win the difference back held.
+KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
+A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
+Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.
+
 **CMOS output disagreed with the latch.**
 The level shift compared about 85 and 58 uA through three small mirrors, a margin that lv mismatch could consume, so up to 10 of 61 decisions disagreed in mismatch samples.
 Followers ahead of the resistors widen the current ratio, and the mirrors are 0.35 um long.
