@@ -98,8 +98,6 @@ xwout out 0 cparasitic c=20f
 * them some mismatch samples and ff_cold stop with a time step too small in the bias core
 * where the transient resumes after a code or supply change
 .option method=gear rshunt=1e12 reltol=1e-4
-* klu takes 11% less cpu than sparse here, with the same decisions
-.option klu
 .options minbreak=1e-15
 
 .control
@@ -981,9 +979,8 @@ echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "offset_shift_mv = $&offset_shift_mv"
 if part = 0
-  * the offset that the codes +31 and -32 leave; each is the reach of the trim at that end less
-  * the untrimmed offset, so its sigma over its mean across the samples is the reciprocal of the
-  * trim's coverage in sigmas
+  * the offsets that codes +31 and -32 leave are the trim's reach at each end less the untrimmed
+  * offset, so their sigma over their mean across the samples is the reciprocal of the coverage
   let trim_margin_top_mv = trim_top*1e3
   let trim_margin_bottom_mv = -trim_bottom*1e3
   let trim_span_mv = (trim_top - trim_bottom)*1e3
