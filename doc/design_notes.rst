@@ -262,7 +262,7 @@ The cell therefore keeps its single devices, and the row stays unmet.
 
 **Comparator bench CPU.**
 The two searches at the ends of the trim range add six strobes to each sample, each in a 12 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
-A sample then takes 106 to 132 s of CPU at tt (117 s on average) against 99.5 s for the first sample before, the corners are unchanged, and none of three ways to win the difference back held.
+The first sample then takes 127 s of CPU against 104 s before, run back to back, the 20 samples took 106 to 132 s each in one loaded run, the corners run the same transient as before, and none of three ways to win the difference back held.
 KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
 A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
 Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.
