@@ -15,7 +15,7 @@ xr_centre_bottom centre gnd gnd rppd w=1u l=33.6u
 
 * first stage with the duty dac
 xq_in_p first_n ck5in_p emitter_p gnd npn13G2 Nx=4
-* 1.4 mA a side at code 0; four emitters cut the thermal resistance, because the code moves dac current from
+* 1.7 mA a side at code 0; four emitters cut the thermal resistance, because the code moves dac current from
 * one side to the other and at Nx=1 the heating that follows moved even minus odd by 0.5 ps after 11 ns
 xq_in_n first_p ck5in_n emitter_n gnd npn13G2 Nx=4
 * matches xq_in_p
