@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had the requirements and the plan and nothing else.
 Each finding below comes with the case that breaks the plan, the change made to the plan, and the run that shows it.
 Findings P1 to P3 come from a second reading of the plan and were worked through on the circuits as built.
-A row whose run does not exist yet points at its entry in ``signoff/pending``, and a row whose run exists but does not pass yet (``limits``, ``limits_hot``, ``sample_phase``) is listed there too, with its figures.
+A row whose run does not exist yet, or that is not met yet, points at its entry in ``signoff/pending``, where its best figure is given.
 
 .. list-table::
    :header-rows: 1
@@ -114,13 +114,13 @@ Each finding below was shown by a run before it was fixed.
    * - H4
      - Stage 1 sampled on the edge family that launches ser4's data, so its margin was the whole CMOS path delay, which moved from 475 ps at ff_cold to 806 ps at the slow corners against an 800 ps bit (32 errors at ss_hot).
      - serious
-     - The front end is measured piece by piece in the cmos bench, and its path from the divider edge to the c2e output runs 388 to 1023 ps over the corners, more than a fixed phase can centre. A selector ahead of cml2cmos passes one of the second divider's four phases, and a probe of the CMOS path at each corner picks the code that puts the c2e edges mid-bit (codes 0, 3, 2 and 1 at tt, ss_hot, ss_cold and ff_cold). The logic is to make the same choice at bring-up.
+     - The front end is measured piece by piece in the cmos bench, and its path from the divider edge to the c2e output runs 388 to 1023 ps over the corners, more than a fixed phase can centre. A selector ahead of cml2cmos passes one of the second divider's four phases, and a probe of the CMOS path at each corner picks the code that puts the c2e edges mid-bit (codes 0, 3, 2 and 1 at tt, ss_hot, ss_cold and ff_cold). The logic cannot make that choice yet (V4).
      - ``cmos`` rows ``cmos_errors``, ``cmos_retime_setup`` and ``cmos_retime_hold`` at the probe's code; ``lane`` row ``retime_margin``
    * - H5
      - The lane logged its strobes but checked nothing, folded every strobe into one UI, and never probed comp0 or comp1, so a strobe on every ck5 edge or a dead comparator passed.
      - serious
      - The lane checks one strobe in every 64-bit word of the compared window, comp1's decisions against the sent bits at its mid threshold, and comp0's decision on the detector at the lane's duty code.
-     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner; ``tests/test_checks.py`` and ``tests/test_lane.py``. comp1_check first found one wrong decision in two at tt and ff_cold: the comparator's slave closed after its master reopened and passed the next bit through. The slave now closes as the master reopens, the comparator bench measures the aperture (row ``comp_aperture``), and the strobe is delayed so that crossing plus aperture lands mid-bit
+     - ``lane`` rows ``strobe_count``, ``comp1_check`` and ``comp0_check`` at every corner; ``tests/test_checks.py`` and ``tests/test_lane.py``. comp1_check first found one wrong decision in two at tt and ff_cold: the comparator's slave closed after its master reopened and passed the next bit through. The slave now closes as the master reopens, and the strobe is delayed so that comp1 samples mid-bit. Where comp1 samples is measured in the lane's own run since V1
    * - H6
      - At ss_cold with the top tap code the pad's common mode is about 1.96 V, and the comparator tails, with their bases at vcas, reached Vbc about +0.4 V. The idle trim sees neither that common mode nor the pad's static offset.
      - minor
@@ -129,13 +129,64 @@ Each finding below was shown by a run before it was fixed.
    * - H7
      - signoff runs only the benches that a row uses, so the bias, tree, final and cmos benches never ran in CI. The cmos bench failed its operating point at three corners, and the final bench corrected 45/55 at code +24 where the lane needed -25, because its clock was high 45% of a period and its bias was ideal.
      - serious
-     - Every bench feeds its block from the bias cell and the lane's own sources and carries rows on what it exists to show. The final bench takes the lane's clock source, and the sign of the duty code is a row: a rising code lengthens ck5_p's high phase, so even minus odd falls.
+     - Every bench instantiates the bias cell and carries rows on what it exists to show. The final, driver and tree benches take the lane's 5 GHz clock source, and the sign of the duty code is a row: a rising code lengthens ck5_p's high phase, so even minus odd falls. Inputs that come from other blocks in the lane are trapezoid or sine sources through a source resistance in the comp, strobe, detector, div2, cmos, final and driver benches (table in ``README.md``).
      - rows of the ``bias``, ``tree``, ``div2``, ``final``, ``detector``, ``cmos``, ``driver``, ``comp`` and ``strobe`` benches
    * - H8
      - The pad swung 341 mVppd at ss_cold in the lane against 589 mVppd on the driver bench, whose inputs and bias were ideal.
      - serious
      - The driver's tail gates charged through an lv pass gate with 0.44 V of Vgs and never reached vgn at ss_cold. Every tail gate is tied to vgn and the codes switch series devices. The driver bench is fed by tx_final and the bias cell, and the lane prints its own pad swing.
      - ``driver`` rows ``pad_swing``, ``deemph_range`` and ``deemph_step`` at every corner; the lane's pad swing (778 mVppd at ff_cold with the tap at code 5)
+
+Review of the lane at every corner
+----------------------------------
+
+The netlists, benches and lane script were read as built, and the waveforms and logs of a full CI run were read at every corner.
+The findings concern what the logic, the model and the layout will rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The lane took comp1's sampling instant as its strobe crossing plus an aperture typed in from the comp bench at each corner, and comp1_check rested on two decisions, of which one changed in a run, so a sampler one bit early or late passed in a quarter of strobe positions.
+     - serious
+     - The lane bench runs a short sampler deck of its own after the data run: the bias cell, a strobe cell and a comparator on the data run's recorded ck5, ck2g5 and strobe-lane waveforms. A bisection with pad steps at the pad's own swing, common mode and edge finds the flip instant, and six decisions on isolated bits of the recorded pad join the data run's own. The typed-in table is gone.
+     - ``lane`` rows ``sample_phase`` and ``comp1_check`` (10 decisions a corner, both values, fewer than 8 fail the bench); ``tests/test_lane.py`` shows a sampler one bit early or late failing
+   * - V2
+     - The comparator outputs changed 46 to 274 ps before the next clk312 rise, later near threshold, and no clk312 edge was defined for the logic to capture them.
+     - serious
+     - strobe_en rides lane 8 input d2, and the logic captures both comparators on the second clk312 rise after the rise that launches the word (``doc/ports.rst``), so the outputs change near the middle of a period. The lane reads both comparators at that edge.
+     - ``lane`` rows ``capture_setup`` and ``capture_hold`` (at least 0.5 ns) at every corner, over every output change of the data run and the sampler deck's decisions at 1 mV of either sign
+   * - V3
+     - The 20 fixed-seed samples have an untrimmed offset sigma of 14.7 mV, and the six-bit trim reached about 3 sigma toward its +31 end.
+     - serious
+     - More preamp gain does not fit the input pair's Vbc. The trim has a seventh bit at the same step (-64 to +63, 1.5 mV a code).
+     - ``comp`` rows ``comp_trim_sigma`` and ``comp_trim_sigma_bottom`` (sigma over mean of the offset left at each end code, at most 0.2, so at least 5 sigma), with every other comp row at every corner
+   * - V4
+     - The stage-1 phase came from a Python probe of the c2e edges that the logic cannot repeat, a fixed code lost margin with temperature (ss_hot's code leaves 183 ps of setup at -40 C), and switching phase_sel moves clk312.
+     - serious
+     - Not fixed. The front end was measured piece by piece at every corner and at 2.625 V and 105 C: the c2e edges span 627 ps over the corners against the 400 ps that one phase can hold, and three attempts to shorten the path missed (``doc/design_notes.rst``). The probe, phase_sel and their limits stand, and the logic has neither an observable of the edges nor a glitch-free switch yet.
+     - ``cmos`` rows ``cmos_retime_setup_hot`` and ``cmos_retime_hold_hot`` at 2.625 V and 105 C; the rest is ``stage1_phase`` in ``signoff/pending``
+   * - V5
+     - 31 balance units centred the duty DAC on the bench clock's own 45/55, so with a 45/55 clock of the other sign tt corrected only at code +30.3 and ss_cold not at all.
+     - serious
+     - A seven-bit DAC (-64 to +63) with no balance units, so code 0 leaves a 50/50 clock unchanged, on a first stage of four tail units with 105 ohm loads. Either sign of 45/55 is corrected between codes 15 and 19 from the middle, with 48 ps or more to spare, in steps of 1.1 to 1.6 ps.
+     - ``final`` rows for the lane's clock and the ``_swapped`` rows for the other sign at every corner
+   * - V6
+     - Vce was held to the typical BVCEO (1.6 V), and neither collector current density nor reverse Vbe was checked.
+     - minor
+     - The limits bench checks collector current against 3.5 mA an emitter unit and emitter above base against 1.0 V, and lists every device over 1.4 V with the resistance its base sees. ``doc/ports.rst`` gives the basis of the 1.6 V limit.
+     - ``limits`` rows ``hbt_current``, ``reverse_vbe``, ``hbt_current_hot`` and ``reverse_vbe_hot``
+   * - V7
+     - README and this document said that every block bench was fed by the lane's own sources and that comp1 sampled mid-bit by the comp bench's aperture, and listed met rows as failing.
+     - minor
+     - The claims now say what was run, with a table of what feeds each block bench in ``README.md``.
+     - ``README.md`` and this document
 
 Crossed corners
 ---------------
