@@ -65,6 +65,9 @@ xctrim4 trim4 0 cparasitic c=10f
 vtrim5 trim5_s 0 0
 rtrim5 trim5_s trim5 2k
 xctrim5 trim5 0 cparasitic c=10f
+vtrim6 trim6_s 0 0
+rtrim6 trim6_s trim6 2k
+xctrim6 trim6 0 cparasitic c=10f
 vthr0 thr0_s 0 0
 rthr0 thr0_s thr0 2k
 xcthr0 thr0 0 cparasitic c=10f
@@ -87,7 +90,7 @@ vthr6 thr6_s 0 0
 rthr6 thr6_s thr6 2k
 xcthr6 thr6 0 cparasitic c=10f
 
-xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
+xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd_comp vdd_lv 0 comp
 * logic input and route
 xwout out 0 cparasitic c=20f
@@ -190,8 +193,9 @@ repeat 7
   end
   if task = 2
     let kind = 1
-    let lo = -32
-    let hi = 31
+    let lo = -64
+    let hi = 63
+    let steps = 7
   end
   if task = 3
     let kind = 2
@@ -231,17 +235,17 @@ repeat 7
   end
   * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
   if task = 9
-    let trim = 31
+    let trim = 63
     let cm = supply
-    let mid = trimmed_vdd + (31 - trim_vdd)*1.5m
+    let mid = trimmed_vdd + (63 - trim_vdd)*1.5m
     let lo = mid - 6m
     let hi = mid + 6m
     let steps = 2
   end
   if task = 10
-    let trim = -32
+    let trim = -64
     let cm = supply
-    let mid = trimmed_vdd - (32 + trim_vdd)*1.5m
+    let mid = trimmed_vdd - (64 + trim_vdd)*1.5m
     let lo = mid - 6m
     let hi = mid + 6m
     let steps = 2
@@ -251,7 +255,7 @@ repeat 7
 
   * binary search on the input or on the trim code
   let step = 0
-  repeat 6
+  repeat 7
   if step lt steps
     if kind = 0
       let mid = (lo + hi)/2
@@ -269,10 +273,10 @@ repeat 7
   * codes on the pins
   let u = trim
   if u < 0
-    let u = u + 64
+    let u = u + 128
   end
   let k = 0
-  repeat 6
+  repeat 7
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -408,10 +412,10 @@ if part = 1
   let thr = 0
   let u = trim
   if u < 0
-    let u = u + 64
+    let u = u + 128
   end
   let k = 0
-  repeat 6
+  repeat 7
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -622,10 +626,10 @@ repeat 9
   end
   let u = trim
   if u < 0
-    let u = u + 64
+    let u = u + 128
   end
   let k = 0
-  repeat 6
+  repeat 7
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -940,6 +944,9 @@ repeat 9
   let lv = max(lv, vecmax(v(xdut.r5)*window))
   let lv = max(lv, vecmax(v(trim5)*window))
   let lv = max(lv, vecmax(v(xdut.trb5)*window))
+  let lv = max(lv, vecmax(v(xdut.r6)*window))
+  let lv = max(lv, vecmax(v(trim6)*window))
+  let lv = max(lv, vecmax(v(xdut.trb6)*window))
   let lv = max(lv, vecmax(v(xdut.md)*window))
   let lv = max(lv, vecmax(v(xdut.ht)*window))
   let lv = max(lv, vecmax(v(xdut.st)*window))
@@ -979,7 +986,7 @@ echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "offset_shift_mv = $&offset_shift_mv"
 if part = 0
-  * the offsets that codes +31 and -32 leave are the trim's reach at each end less the untrimmed
+  * the offsets that codes +63 and -64 leave are the trim's reach at each end less the untrimmed
   * offset, so their sigma over their mean across the samples is the reciprocal of the coverage
   let trim_margin_top_mv = trim_top*1e3
   let trim_margin_bottom_mv = -trim_bottom*1e3
