@@ -22,27 +22,13 @@ rrevp ep txp_e 50
 rrevn en txn_e 50
 xeven txp_e txn_e even_p even_n 0 duty_det
 
-* comparator preamp of comp0 as load, on the bias cell
+* comp0 as load, on the bias cell, strobe held and codes at zero
 vlv vdd_lv 0 {vdd_lv}
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
-xqi1_skew c1_skew skew_p e1_skew 0 npn13G2 Nx=4
-xqi2_skew c2_skew skew_n e2_skew 0 npn13G2 Nx=4
-xrdeg_skew e1_skew e2_skew 0 rppd w=1u l=11.4u
-xqt1_skew e1_skew vcas t1_skew 0 npn13G2 Nx=1
-xqt2_skew e2_skew vcas t2_skew 0 npn13G2 Nx=1
-xre1_skew t1_skew 0 0 rppd w=2u l=13.8u
-xre2_skew t2_skew 0 0 rppd w=2u l=13.8u
-xrl1_skew vdd c1_skew 0 rppd w=2u l=6u
-xrl2_skew vdd c2_skew 0 rppd w=2u l=6u
-xqi1_even c1_even even_p e1_even 0 npn13G2 Nx=4
-xqi2_even c2_even even_n e2_even 0 npn13G2 Nx=4
-xrdeg_even e1_even e2_even 0 rppd w=1u l=11.4u
-xqt1_even e1_even vcas t1_even 0 npn13G2 Nx=1
-xqt2_even e2_even vcas t2_even 0 npn13G2 Nx=1
-xre1_even t1_even 0 0 rppd w=2u l=13.8u
-xre2_even t2_even 0 0 rppd w=2u l=13.8u
-xrl1_even vdd c1_even 0 rppd w=2u l=6u
-xrl2_even vdd c2_even 0 rppd w=2u l=6u
+vstrobe_high strobe_high 0 {vdd}
+vstrobe_low strobe_low 0 {vdd - 0.3}
+xcomp_skew skew_p skew_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out_skew vgn vcas vdd vdd_lv 0 comp
+xcomp_even even_p even_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out_even vgn vcas vdd vdd_lv 0 comp
 
 .control
 * a 4 ps largest step moves ripple, gain and settling by under 1 uV, 0.001 mV/ps and 1 ps against 1 ps

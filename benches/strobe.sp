@@ -29,11 +29,8 @@ rsn sn s_n 50
 
 xdut s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd_dut 0 strobe
 
-* comparator strobe input as load: its follower, two steering bases and the route
-xqlp vdd strobe_p lp 0 npn13G2 Nx=1
-xqln vdd strobe_n ln 0 npn13G2 Nx=1
-xrlp lp 0 0 rppd w=0.5u l=48u
-xrln ln 0 0 rppd w=0.5u l=48u
+* comparator as load, inputs at the idle pad level, and the route
+xcomp vdd vdd strobe_p strobe_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out vgn vcas vdd vdd_lv 0 comp
 xcwp strobe_p 0 cparasitic c=40f
 xcwn strobe_n 0 cparasitic c=40f
 

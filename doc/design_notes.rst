@@ -395,6 +395,11 @@ The limits bench holds the driver idle from power-up, as the bring-up does, and 
 The latches' power-up state let one pulse through before the first enable.
 The bench counts pulses after 600 ps, and the lane counts only strobes inside the compared window.
 
+**Detector and strobe benches loaded by an early comparator.**
+The detector bench carried a hand copy of comp0's preamp as first drawn (split npn tails on vcas) and the strobe bench a follower and two bases for the comparator's strobe input, while the cell had since moved to one tail on vdd_lv and 1.4 kohm emitters.
+Both benches now instantiate the comparator cell, with its strobe held and its codes at zero on the detector and its inputs at the idle pad level on the strobe.
+Every detector and strobe row held at the four corners (``signoff sim`` of each, schematic): ripple 0.34 to 0.77 mV, gain 1.491 to 1.499 mV/ps, settling 10.7 to 15.1 ns, one pulse a word, strobe Vbc 0.248 to 0.267 V and Vce 1.18 to 1.32 V.
+
 Bias
 ----
 
