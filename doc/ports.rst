@@ -80,30 +80,30 @@ vcas is held by a shunt npn and moves about 44 ohm times its load current, so th
 Blocks
 ------
 
-======== ================================================================================== ==============================================
-block    ports                                                                              function
-======== ================================================================================== ==============================================
-bias     vgn vcas bias_ok vdd vdd_lv gnd                                                    tail references, bias_ok (CMOS) once settled
-cdiv4    clk1g25 clk312 vdd_lv gnd                                                          CMOS divide by 4
-ser4     d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                            loads d on the clk312 fall, shifts d0 out first on clk1g25
-phase_sel q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vcas vdd vdd_lv gnd                CML select of one of the second divider's four
-                                                                                            phases; code k launches k quarter periods after qm
-cml2cmos ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                           CML clock to a CMOS clock for 9 ser4 and cdiv4,
-                                                                                            driven in the lane from phase_sel
-c2e      q d_p d_n vgn vcas vdd vdd_lv gnd                                                  CMOS bit to CML, d_p high when q is high
-ecl_latch d_p d_n ck_p ck_n q_p q_n vgn vdd gnd                                             transparent while ck_p is high, holds while low
-ecl_mux  a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                                        y = a while s_p is high, else b
-div2     ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd                                            master-slave divide by 2, toggles on the ck_p rise;
-                                                                                            qm is the master through followers, a quarter
-                                                                                            period ahead of q
-tx_final ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty6 dmain_p dmain_n dtap_p dtap_n         clock buffer with duty DAC, retiming latches,
-         ck5_p ck5_n vgn vcas vdd vdd_lv gnd                                                main mux and post-cursor mux
-cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd    12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
-                                                                                            rppd to vdd a side, pad ESD and capacitance
-duty_det txp txn det_p det_n gnd                                                            two-pole RC low-pass of the pad
-comp     in_p in_n strobe_p strobe_n trim0..trim6 thr0..thr6 out vgn vcas vdd vdd_lv gnd    decides on the strobe_p rise, holds until the next
-strobe   s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd gnd             one ck5 pulse each time s goes high
-======== ================================================================================== ==============================================
+========== =============================================================================== ==========================================================
+block      ports                                                                           function
+========== =============================================================================== ==========================================================
+bias       vgn vcas bias_ok vdd vdd_lv gnd                                                 tail references, bias_ok (CMOS) once settled
+cdiv4      clk1g25 clk312 vdd_lv gnd                                                       CMOS divide by 4
+ser4       d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                         loads d on the clk312 fall, shifts d0 out first on clk1g25
+phase_sel  q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vcas vdd vdd_lv gnd               CML select of one of the second divider's four
+                                                                                           phases; code k launches k quarter periods after qm
+cml2cmos   ck1g25_p ck1g25_n clk1g25 vdd vdd_lv gnd                                        CML clock to a CMOS clock for 9 ser4 and cdiv4,
+                                                                                           driven in the lane from phase_sel
+c2e        q d_p d_n vgn vcas vdd vdd_lv gnd                                               CMOS bit to CML, d_p high when q is high
+ecl_latch  d_p d_n ck_p ck_n q_p q_n vgn vdd gnd                                           transparent while ck_p is high, holds while low
+ecl_mux    a_p a_n b_p b_n s_p s_n y_p y_n vgn vdd gnd                                     y = a while s_p is high, else b
+div2       ck_p ck_n q_p q_n qm_p qm_n vgn vdd gnd                                         master-slave divide by 2, toggles on the ck_p rise;
+                                                                                           qm is the master through followers, a quarter
+                                                                                           period ahead of q
+tx_final   ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty6 dmain_p dmain_n dtap_p dtap_n      clock buffer with duty DAC, retiming latches,
+           ck5_p ck5_n vgn vcas vdd vdd_lv gnd                                             main mux and post-cursor mux
+cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd   12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
+                                                                                           rppd to vdd a side, pad ESD and capacitance
+duty_det   txp txn det_p det_n gnd                                                         two-pole RC low-pass of the pad
+comp       in_p in_n strobe_p strobe_n trim0..trim6 thr0..thr6 out vgn vcas vdd vdd_lv gnd decides on the strobe_p rise, holds until the next strobe
+strobe     s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd gnd          one ck5 pulse each time s goes high
+========== =============================================================================== ==========================================================
 
 Serial order
 ------------
