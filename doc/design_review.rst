@@ -211,3 +211,4 @@ The final bench first stopped at 350 ps at ss_cold_high on its data sources, whi
 The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.585 V (ss_bcs_cold), its aperture from -44 to -56 ps against -37 to -65 ps at the locked corners and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
 The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
 The lane was not run at the crossings, and ``cmos_lv`` at ss_cold_high is open, so the crossed corners are not closed.
+Those runs predate the seven-bit duty DAC of tx_final and the seven-bit comparator trim (V5 and V3), and the final, comp, strobe and detector benches have not been run at the crossings on the present cells.
