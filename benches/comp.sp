@@ -233,22 +233,23 @@ repeat 7
     let lo = -500m
     let hi = -300m
   end
-  * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
+  * 24 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins; with 12 mV
+  * windows three of six samples ended in an outer bin, which counts as leaving the range
   if task = 9
     let trim = 63
     let cm = supply
     let mid = trimmed_vdd + (63 - trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   if task = 10
     let trim = -64
     let cm = supply
     let mid = trimmed_vdd - (64 + trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   let lo_start = lo
   let hi_start = hi

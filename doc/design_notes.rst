@@ -324,21 +324,30 @@ The worst Vbc on the comparator bench is 0.268 V (ff_cold).
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
 A 300 uA tail and 600 ohm loads keep the collector within 0.34 V of vdd, and the preamp gain is about 0.38.
 
-**Trim covers 3 sigma of the untrimmed offset (unmet).**
-The 20 fixed-seed samples trim to codes from -10 to +28 of -32 to +31, and their untrimmed offset has a sigma of 14.7 mV and a mean 4.7 mV toward the +31 end, against a trim span of 91.5 to 97.5 mV.
-The comparator bench (``signoff sim signoff/hoaser.toml comp --samples 20``) measures the offset that codes +31 and -32 leave in each sample, and its sigma over its mean is 0.34 at +31 and 0.28 at -32 (3.0 and 3.6 sigma of coverage), against at most 0.2 (``comp_trim_sigma`` and ``comp_trim_sigma_bottom``).
+**Trim covered 3 sigma of the untrimmed offset.**
+The six-bit trim (-32 to +31 at 1.5 mV a code) covered 3.0 sigma of the untrimmed offset toward +31 and 3.6 sigma toward -32 in the comparator bench's 20 samples (sigma over mean 0.34 and 0.28, schematic), against the 5 sigma of ``comp_trim_sigma`` and ``comp_trim_sigma_bottom``.
 The kit gives every npn13G2 instance the same 10% spread of emitter area whatever its Nx, about 2.6 mV of Vbe, and the followers and the master's data pair reach the input through the preamp's gain of 0.38.
 A DC sweep of the master's input over 30 seeds put 17.7 mV of sigma there, 4.2 mV of it from the preamp.
+Two ways to reduce the offset were tried and dropped.
 More preamp gain does not fit.
 The pair must stay linear over the threshold DAC's 400 mV, so the tail current times the degenerated emitter resistance is at least 0.47 V, and the collector that carries the whole tail and the whole DAC then falls 0.87 V times the gain below vdd.
 At 0.38 that is already 0.34 V, and the DC operating point at each corner puts the input pair at Vbc 0.23 to 0.25 V with the pads 300 mV either side of the lowest operating common mode.
-A wider trim at the same step needs a seventh code bit through the lane and its scripts, and the trimmed offset moves with the common mode in proportion to the code (1.5 mV at code 20 in one sample).
 Four Nx=1 units a side for the input pair, the followers and the master's data pair let the kit average their spreads, and the DC sweep then gave 8.3 mV, but the comparator bench still found a sigma of 12 mV over 18 samples (3.9 sigma at +31, in a run whose trim search also went without the settling strobe of the note below), while the aperture at ff_cold moved from -37 to -51 ps and the highest lv node rose from 1.275 to 1.301 V.
-The cell therefore keeps its single devices, and the row stays unmet.
+The cell keeps its single devices, and the trim has a seventh bit instead.
+Bits 0 to 5 steer 1 to 32 units into n2 and the sign bit steers 64 units into n1, as in the threshold DAC, so the codes run from -64 to +63 at the same 0.94 uA and 1.5 mV a code.
+
+In the comparator bench run ``signoff sim -j 6 signoff/hoaser.toml comp --samples 20`` (schematic) the 20 fixed-seed samples trim to codes from -18 to +29, and the trim spans 187.5 to 199.5 mV from -64 to +63.
+Half the difference of the offsets that the two end codes leave puts the untrimmed offset at a sigma of 15.5 mV and a mean of 4.4 mV toward the +63 end.
+The offset left at +63 has a sigma over its mean of 0.162 (15.1 mV over 92.8 mV), and the offset left at -64 one of 0.158 (16.0 mV over 101.7 mV), so the trim covers 6.2 sigma toward +63 and 6.3 sigma toward -64, against at most 0.2.
+The trimmed offset is at most 1.43 mV, and it moves by -0.75 to +1.35 mV between vdd and the operating common mode (+1.35 mV at code -9, 0.15 mV at code +29).
+Every corner of the same run trims to code 0, where the trim DAC sends all its current to n0.
+At code -1 it sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0, and the bench's headroom cases at code -1, run once on copies of the corner decks of that run, found CHECK.
 
 **Comparator bench CPU.**
-The two searches at the ends of the trim range add six strobes to each sample, each in a 12 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
-The first sample then takes 127 s of CPU against 104 s before, run back to back, the 20 samples took 106 to 132 s each in one loaded run, the corners run the same transient as before, and none of three ways to win the difference back held.
+The two searches at the ends of the trim range add eight strobes to each sample, each in a 24 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
+With 12 mV windows three of the first six samples ended in an outer bin, which the bench counts as leaving the range, because the step is nearer 1.53 mV than 1.5 mV (spans of 187.5 to 199.5 mV over 127 codes).
+With the six-bit trim and 12 mV windows the first sample took 127 s of CPU against 104 s without the end searches, run back to back, and none of three ways to win the difference back held.
+In the seven-bit run above, six jobs at once on eight cores, each sample took 92 to 158 s and each corner 282 s (tt) to 324 s (ff_cold), as wall time of its own ngspice job.
 KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
 A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
 Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.
