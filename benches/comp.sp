@@ -571,6 +571,8 @@ if part = 1
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
 * with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
 * tap code, 5 to 8 the same at 2.625 V and 105 C
+* cases 2, 3, 6 and 7 set the trim to the end that loads the same collector, because a part
+* can trim anywhere in the range and the nominal corners trim to code 0, which loads neither
 let vce = 0
 let vbc = -10
 let vce_peak = 0
@@ -595,10 +597,12 @@ repeat 9
   if (case eq 2) | (case eq 6)
     let vd = -0.6
     let thr = 63
+    let trim = 63
   end
   if (case eq 3) | (case eq 7)
     let vd = 0.6
     let thr = -64
+    let trim = -64
   end
   if case = 4
     let cm = lowest

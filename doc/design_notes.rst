@@ -340,8 +340,11 @@ In the comparator bench run ``signoff sim -j 6 signoff/hoaser.toml comp --sample
 Half the difference of the offsets that the two end codes leave puts the untrimmed offset at a sigma of 15.5 mV and a mean of 4.4 mV toward the +63 end.
 The offset left at +63 has a sigma over its mean of 0.162 (15.1 mV over 92.8 mV), and the offset left at -64 one of 0.158 (16.0 mV over 101.7 mV), so the trim covers 6.2 sigma toward +63 and 6.3 sigma toward -64, against at most 0.2.
 The trimmed offset is at most 1.43 mV, and it moves by -0.75 to +1.35 mV between vdd and the operating common mode (+1.35 mV at code -9, 0.15 mV at code +29).
-Every corner of the same run trims to code 0, where the trim DAC sends all its current to n0.
-At code -1 it sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0, and the bench's headroom cases at code -1, run once on copies of the corner decks of that run, found CHECK.
+Every corner trims to code 0, where the trim DAC sends all its current to n0 and loads neither collector.
+A part can trim anywhere in the range, and at code -1 the DAC sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0.
+The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as the threshold DAC already is.
+In ``signoff sim -j 4 signoff/hoaser.toml comp --at part=1 --samples 0`` (schematic) the largest Vbc is then 0.297 V at ff_cold, against 0.268 V with the trim at code 0 in the run above, and every other comp row at the corners reads as it did there.
+The same decks run once by hand with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
 
 **Comparator bench CPU.**
 The two searches at the ends of the trim range add eight strobes to each sample, each in a 24 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
