@@ -344,13 +344,13 @@ Every corner trims to code 0, where the trim DAC sends all its current to n0 and
 A part can trim anywhere in the range, and at code -1 the DAC sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0.
 The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as the threshold DAC already is.
 In ``signoff sim -j 4 signoff/hoaser.toml comp --at part=1 --samples 0`` (schematic) the largest Vbc is then 0.297 V at ff_cold, against 0.268 V with the trim at code 0 in the run above, and every other comp row at the corners reads as it did there.
-The same decks run once by hand with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
+Copies of the corner decks with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
 
 **Comparator bench CPU.**
 The two searches at the ends of the trim range add eight strobes to each sample, each in a 24 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
 With 12 mV windows three of the first six samples ended in an outer bin, which the bench counts as leaving the range, because the step is nearer 1.53 mV than 1.5 mV (spans of 187.5 to 199.5 mV over 127 codes).
 With the six-bit trim and 12 mV windows the first sample took 127 s of CPU against 104 s without the end searches, run back to back, and none of three ways to win the difference back held.
-In the seven-bit run above, six jobs at once on eight cores, each sample took 92 to 158 s and each corner 282 s (tt) to 324 s (ff_cold), as wall time of its own ngspice job.
+In the seven-bit run with 20 samples, six jobs at once on eight cores, each sample took 92 to 158 s and each corner 282 s (tt) to 324 s (ff_cold), as wall time of its own ngspice job, and with the trim at the ends in the headroom cases the corners took 303 s (tt) to 353 s (ff_cold), four jobs at once.
 KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
 A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
 Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.
