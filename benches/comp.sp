@@ -567,7 +567,7 @@ save all
 
 if part = 1
 
-* headroom with the vdd trim, or the trim at an end where the pads are 300 mV apart
+* headroom
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
 * with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
 * tap code, 5 to 8 the same at 2.625 V and 105 C
