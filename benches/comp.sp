@@ -571,8 +571,9 @@ if part = 1
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
 * with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
 * tap code, 5 to 8 the same at 2.625 V and 105 C
-* cases 2, 3, 6 and 7 set the trim to the end that loads the same collector, because a part
-* can trim anywhere in the range and the nominal corners trim to code 0, which loads neither
+* cases 2, 3, 6 and 7 set the trim to the end that loads the same collector, the others keep the
+* vdd trim, because a part can trim anywhere in the range and the corners trim to code 0, which
+* loads neither collector
 let vce = 0
 let vbc = -10
 let vce_peak = 0
