@@ -233,22 +233,23 @@ repeat 7
     let lo = -500m
     let hi = -300m
   end
-  * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
+  * 24 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins; with 12 mV
+  * windows three of six samples ended in an outer bin, which counts as leaving the range
   if task = 9
     let trim = 63
     let cm = supply
     let mid = trimmed_vdd + (63 - trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   if task = 10
     let trim = -64
     let cm = supply
     let mid = trimmed_vdd - (64 + trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   let lo_start = lo
   let hi_start = hi
@@ -566,10 +567,13 @@ save all
 
 if part = 1
 
-* headroom with the vdd trim
+* headroom
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
 * with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
 * tap code, 5 to 8 the same at 2.625 V and 105 C
+* cases 2, 3, 6 and 7 set the trim to the end that loads the same collector, the others keep the
+* vdd trim, because a part can trim anywhere in the range and the corners trim to code 0, which
+* loads neither collector
 let vce = 0
 let vbc = -10
 let vce_peak = 0
@@ -594,10 +598,12 @@ repeat 9
   if (case eq 2) | (case eq 6)
     let vd = -0.6
     let thr = 63
+    let trim = 63
   end
   if (case eq 3) | (case eq 7)
     let vd = 0.6
     let thr = -64
+    let trim = -64
   end
   if case = 4
     let cm = lowest
