@@ -345,7 +345,7 @@ A part can trim anywhere in the range, and at code -1 the DAC sinks 127 units (1
 The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as the threshold DAC already is.
 In ``signoff sim -j 4 signoff/hoaser.toml comp --at part=1 --samples 0`` (schematic) the largest Vbc is then 0.297 V at ff_cold, against 0.268 V with the trim at code 0 in the run above, and every other comp row at the corners reads as it did there.
 Copies of the corner decks with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
-The strobe bench at tt (``signoff sim signoff/hoaser.toml strobe --corner tt``) holds its rows with the new cell in the tree.
+The strobe bench at tt (``signoff sim signoff/hoaser.toml strobe --corner tt``, schematic) still gives one pulse, a Vbc of 0.265 V and a Vce of 1.245 V.
 The lane at tt (``signoff sim signoff/hoaser.toml lane --corner tt``, schematic) carries PRBS7 with no error in 133 bits, comp0_check and comp1_check find no wrong decision, comp1 samples 0.033 UI from the bit centre, and the capture setup and hold are 1.73 ns and 1.40 ns.
 The lane was not run at the other corners with the seven-bit cell.
 
