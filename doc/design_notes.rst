@@ -318,7 +318,7 @@ The preamp gain was raised to 0.5 with npn tails, and the raw offset spanned -21
 **Comparator tails over the Vbc limit at ss_cold.**
 The split npn tails had their bases at vcas while their collectors sat one Vbe under the input, so with the pad's common mode at 1.96 V they reached about +0.4 V.
 The preamp has one npn tail with its base on vdd_lv over an lv unit, and 1.4 kohm in each emitter, so tail mismatch is common mode.
-The worst Vbc on the comparator bench is 0.268 V (ff_cold).
+The worst Vbc on the comparator bench is 0.297 V (ff_cold), on the input pair with both DACs at the end that loads its collector (see the trim note below).
 
 **Input pair saturated with the threshold DAC at its end.**
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
@@ -340,9 +340,9 @@ In the comparator bench run ``signoff sim -j 6 signoff/hoaser.toml comp --sample
 Half the difference of the offsets that the two end codes leave puts the untrimmed offset at a sigma of 15.5 mV and a mean of 4.4 mV toward the +63 end.
 The offset left at +63 has a sigma over its mean of 0.162 (15.1 mV over 92.8 mV), and the offset left at -64 one of 0.158 (16.0 mV over 101.7 mV), so the trim covers 6.2 sigma toward +63 and 6.3 sigma toward -64, against at most 0.2.
 The trimmed offset is at most 1.43 mV, and it moves by -0.75 to +1.35 mV between vdd and the operating common mode (+1.35 mV at code -9, 0.15 mV at code +29).
-Every corner trims to code 0, where the trim DAC sends all its current to n0 and loads neither collector.
+The nominal part trims to code 0 at every corner, where the trim DAC sends all its current to n0 and loads neither collector.
 A part can trim anywhere in the range, and at code -1 the DAC sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0.
-The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as the threshold DAC already is.
+The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as they already did with the threshold DAC.
 In ``signoff sim -j 4 signoff/hoaser.toml comp --at part=1 --samples 0`` (schematic) the largest Vbc is then 0.297 V at ff_cold, against 0.268 V with the trim at code 0 in the run above, and every other comp row at the corners reads as it did there.
 Copies of the corner decks with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
 The strobe bench at tt (``signoff sim signoff/hoaser.toml strobe --corner tt``, schematic) still gives one pulse, a Vbc of 0.265 V and a Vce of 1.245 V.
