@@ -318,7 +318,7 @@ The preamp gain was raised to 0.5 with npn tails, and the raw offset spanned -21
 **Comparator tails over the Vbc limit at ss_cold.**
 The split npn tails had their bases at vcas while their collectors sat one Vbe under the input, so with the pad's common mode at 1.96 V they reached about +0.4 V.
 The preamp has one npn tail with its base on vdd_lv over an lv unit, and 1.4 kohm in each emitter, so tail mismatch is common mode.
-The worst Vbc on the comparator bench is 0.297 V (ff_cold), on the input pair with both DACs at the end that loads its collector (see the trim note below).
+The worst Vbc on the comparator bench is 0.297 V (ff_cold), with both DACs at the end that loads the conducting collector (see the trim note below).
 
 **Input pair saturated with the threshold DAC at its end.**
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
