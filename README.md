@@ -21,12 +21,34 @@ A second comparator samples the pad once per word for a vertical margin scan.
 ## Status
 
 Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane deck joins them with pads, a 25 mm coupled channel, two switching aggressor pairs and a 45/55 clock.
-Every block bench is fed by the bias cell and the lane's own sources and is gated in CI by rows on what it exists to show.
 The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
-It carries PRBS7 through the channel at every locked corner, and comp1 decides the pad bit that its strobe places mid-bit.
-The even/odd still moves 0.1 to 0.2 ps from 11 to 13 ns after power-up through self-heating, at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV, and CI takes 200 CPU minutes where two cores allow 180.
+It carries PRBS7 through the channel at every locked corner.
+comp1's sampling instant and its decisions are measured in the lane bench's own run, by a short sampler deck on the data run's recorded clocks, strobe lane and pad, and the logic captures both comparators on a defined clk312 edge (`doc/ports.rst`).
+The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either sign is corrected with margin, and the comparator trim has seven bits, which cover about 6 sigma of the untrimmed offset.
+
+Still open: the stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges; the even/odd still moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating; at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV; and CI takes more CPU than two cores allow.
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
+
+### What feeds each block bench
+
+Every block bench instantiates the bias cell, with supplies that ramp from zero where power-up matters.
+The inputs that come from other blocks in the lane are either the kit cells of those blocks or bench sources through a source resistance, as listed here.
+
+| bench | blocks simulated | inputs from bench sources | load |
+|---|---|---|---|
+| bias | bias | supplies | 400 unit tail gates, 25 mA of cascode bases, the tree's load resistors |
+| div2 | div2 | 7 GHz sine, 50 ohm a side | a second div2 and cml2cmos |
+| tree | dividers, stage 1, stage 2, tx_final, strobe cells, cml2cmos | the lane's 5 GHz sine source; c2e lanes from kit buffers timed on the bench's own ck1g25 | 5 fF on dmain and dtap |
+| cmos | dividers, phase_sel, cml2cmos, cdiv4, ser4, c2e, stage 1 | 5 GHz sine at ck5 levels, 50 ohm a side; words from kit flops on clk312 | stage 1 |
+| final | tx_final, div2, cml_driver, duty_det | the lane's 5 GHz sine source of either duty sign; a and b from ecl_mux cells driven by trapezoids through 50 ohm | driver, channel and far-end termination |
+| driver | tx_final, div2, cml_driver | the lane's 5 GHz sine source; a and b as trapezoids through 1 kohm at stage-2 levels | channel and far-end termination |
+| detector | duty_det, comp | pad patterns as trapezoids through 50 ohm | comp0 |
+| comp | strobe, comp | pad steps and levels through 50 ohm and 200 fF; ck5, ck2g5 and strobe lane as trapezoids through 50 ohm | CMOS output |
+| strobe | strobe, comp | ck5, ck2g5 and strobe lane as trapezoids through 50 ohm | comp |
+
+The lane's data run and the limits bench join every block as in the product, from the 5 GHz sine source.
+The lane's duty probes run tx_final, the driver, the detector, a strobe cell and comp0 with the strobe lane as trapezoids through 50 ohm, and its sampler deck replays the data run's own ck5, ck2g5, strobe-lane and pad waveforms into a strobe cell and a comparator.
 
 ## Results
 
