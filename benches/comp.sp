@@ -65,9 +65,6 @@ xctrim4 trim4 0 cparasitic c=10f
 vtrim5 trim5_s 0 0
 rtrim5 trim5_s trim5 2k
 xctrim5 trim5 0 cparasitic c=10f
-vtrim6 trim6_s 0 0
-rtrim6 trim6_s trim6 2k
-xctrim6 trim6 0 cparasitic c=10f
 vthr0 thr0_s 0 0
 rthr0 thr0_s thr0 2k
 xcthr0 thr0 0 cparasitic c=10f
@@ -90,7 +87,7 @@ vthr6 thr6_s 0 0
 rthr6 thr6_s thr6 2k
 xcthr6 thr6 0 cparasitic c=10f
 
-xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
+xdut in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd_comp vdd_lv 0 comp
 * logic input and route
 xwout out 0 cparasitic c=20f
@@ -193,9 +190,8 @@ repeat 7
   end
   if task = 2
     let kind = 1
-    let lo = -64
-    let hi = 63
-    let steps = 7
+    let lo = -32
+    let hi = 31
   end
   if task = 3
     let kind = 2
@@ -233,30 +229,29 @@ repeat 7
     let lo = -500m
     let hi = -300m
   end
-  * 24 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins; with 12 mV
-  * windows three of six samples ended in an outer bin, which counts as leaving the range
+  * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
   if task = 9
-    let trim = 63
+    let trim = 31
     let cm = supply
-    let mid = trimmed_vdd + (63 - trim_vdd)*1.5m
-    let lo = mid - 12m
-    let hi = mid + 12m
-    let steps = 3
+    let mid = trimmed_vdd + (31 - trim_vdd)*1.5m
+    let lo = mid - 6m
+    let hi = mid + 6m
+    let steps = 2
   end
   if task = 10
-    let trim = -64
+    let trim = -32
     let cm = supply
-    let mid = trimmed_vdd - (64 + trim_vdd)*1.5m
-    let lo = mid - 12m
-    let hi = mid + 12m
-    let steps = 3
+    let mid = trimmed_vdd - (32 + trim_vdd)*1.5m
+    let lo = mid - 6m
+    let hi = mid + 6m
+    let steps = 2
   end
   let lo_start = lo
   let hi_start = hi
 
   * binary search on the input or on the trim code
   let step = 0
-  repeat 7
+  repeat 6
   if step lt steps
     if kind = 0
       let mid = (lo + hi)/2
@@ -274,10 +269,10 @@ repeat 7
   * codes on the pins
   let u = trim
   if u < 0
-    let u = u + 128
+    let u = u + 64
   end
   let k = 0
-  repeat 7
+  repeat 6
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -413,10 +408,10 @@ if part = 1
   let thr = 0
   let u = trim
   if u < 0
-    let u = u + 128
+    let u = u + 64
   end
   let k = 0
-  repeat 7
+  repeat 6
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -567,13 +562,10 @@ save all
 
 if part = 1
 
-* headroom
+* headroom with the vdd trim
 * cases: 0 idle at vdd, 1 operating common mode, 2 and 3 pads 300 mV either side of it
 * with the threshold dac at its end on the conducting side, 4 the lane's detector at the top
 * tap code, 5 to 8 the same at 2.625 V and 105 C
-* cases 2, 3, 6 and 7 set the trim to the end that loads the same collector, the others keep the
-* vdd trim, because a part can trim anywhere in the range and the corners trim to code 0, which
-* loads neither collector
 let vce = 0
 let vbc = -10
 let vce_peak = 0
@@ -598,12 +590,10 @@ repeat 9
   if (case eq 2) | (case eq 6)
     let vd = -0.6
     let thr = 63
-    let trim = 63
   end
   if (case eq 3) | (case eq 7)
     let vd = 0.6
     let thr = -64
-    let trim = -64
   end
   if case = 4
     let cm = lowest
@@ -632,10 +622,10 @@ repeat 9
   end
   let u = trim
   if u < 0
-    let u = u + 128
+    let u = u + 64
   end
   let k = 0
-  repeat 7
+  repeat 6
     let bit = u - 2*floor(u/2)
     let u = floor(u/2)
     let level = bit*supply_lv
@@ -950,9 +940,6 @@ repeat 9
   let lv = max(lv, vecmax(v(xdut.r5)*window))
   let lv = max(lv, vecmax(v(trim5)*window))
   let lv = max(lv, vecmax(v(xdut.trb5)*window))
-  let lv = max(lv, vecmax(v(xdut.r6)*window))
-  let lv = max(lv, vecmax(v(trim6)*window))
-  let lv = max(lv, vecmax(v(xdut.trb6)*window))
   let lv = max(lv, vecmax(v(xdut.md)*window))
   let lv = max(lv, vecmax(v(xdut.ht)*window))
   let lv = max(lv, vecmax(v(xdut.st)*window))
@@ -992,7 +979,7 @@ echo "offset_trimmed_vdd_mv = $&offset_trimmed_vdd_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "offset_shift_mv = $&offset_shift_mv"
 if part = 0
-  * the offsets that codes +63 and -64 leave are the trim's reach at each end less the untrimmed
+  * the offsets that codes +31 and -32 leave are the trim's reach at each end less the untrimmed
   * offset, so their sigma over their mean across the samples is the reciprocal of the coverage
   let trim_margin_top_mv = trim_top*1e3
   let trim_margin_bottom_mv = -trim_bottom*1e3

@@ -27,8 +27,8 @@ vlv vdd_lv 0 {vdd_lv}
 xbias vgn vcas bias_ok vdd vdd_lv 0 bias
 vstrobe_high strobe_high 0 {vdd}
 vstrobe_low strobe_low 0 {vdd - 0.3}
-xcomp_skew skew_p skew_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out_skew vgn vcas vdd vdd_lv 0 comp
-xcomp_even even_p even_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out_even vgn vcas vdd vdd_lv 0 comp
+xcomp_skew skew_p skew_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 out_skew vgn vcas vdd vdd_lv 0 comp
+xcomp_even even_p even_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 out_even vgn vcas vdd vdd_lv 0 comp
 
 .control
 * a 4 ps largest step moves ripple, gain and settling by under 1 uV, 0.001 mV/ps and 1 ps against 1 ps

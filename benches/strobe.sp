@@ -30,7 +30,7 @@ rsn sn s_n 50
 xdut s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd_dut 0 strobe
 
 * comparator as load, inputs at the idle pad level, and the route
-xcomp vdd vdd strobe_p strobe_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out vgn vcas vdd vdd_lv 0 comp
+xcomp vdd vdd strobe_p strobe_n 0 0 0 0 0 0 0 0 0 0 0 0 0 out vgn vcas vdd vdd_lv 0 comp
 xcwp strobe_p 0 cparasitic c=40f
 xcwn strobe_n 0 cparasitic c=40f
 

@@ -1,4 +1,4 @@
-.subckt comp in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
+.subckt comp in_p in_n strobe_p strobe_n trim0 trim1 trim2 trim3 trim4 trim5
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd vdd_lv gnd
 
 * preamp
@@ -81,12 +81,8 @@ xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=16
 xsr4 n2 trim4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdr4 n0 trb4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
 xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=32
-xsr5 n2 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
+xsr5 n1 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
 xdr5 n0 trb5 r5 gnd sg13_lv_nmos w=1u l=0.13u
-* seventh bit, the sign: -64 to +63 covers 5 sigma of the untrimmed offset at the same step
-xmr6 r6 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=64
-xsr6 n1 trim6 r6 gnd sg13_lv_nmos w=2u l=0.13u
-xdr6 n0 trb6 r6 gnd sg13_lv_nmos w=2u l=0.13u
 
 * code inverters, minimum size for static codes
 xph0 thb0 thr0 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
@@ -115,8 +111,6 @@ xpr4 trb4 trim4 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
 xnr4 trb4 trim4 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 xpr5 trb5 trim5 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
 xnr5 trb5 trim5 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-xpr6 trb6 trim6 vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u
-xnr6 trb6 trim6 gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 
 * followers to the master
 * 40 uA drives one base and keeps the latch kick off the preamp

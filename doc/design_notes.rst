@@ -318,42 +318,32 @@ The preamp gain was raised to 0.5 with npn tails, and the raw offset spanned -21
 **Comparator tails over the Vbc limit at ss_cold.**
 The split npn tails had their bases at vcas while their collectors sat one Vbe under the input, so with the pad's common mode at 1.96 V they reached about +0.4 V.
 The preamp has one npn tail with its base on vdd_lv over an lv unit, and 1.4 kohm in each emitter, so tail mismatch is common mode.
-The worst Vbc on the comparator bench is 0.297 V (ff_cold), with both DACs at the end that loads the conducting collector (see the trim note below).
+The worst Vbc on the comparator bench is 0.268 V (ff_cold).
 
 **Input pair saturated with the threshold DAC at its end.**
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
 A 300 uA tail and 600 ohm loads keep the collector within 0.34 V of vdd, and the preamp gain is about 0.38.
 
-**Trim covered 3 sigma of the untrimmed offset.**
-The six-bit trim (-32 to +31 at 1.5 mV a code) covered 3.0 sigma of the untrimmed offset toward +31 and 3.6 sigma toward -32 in the comparator bench's 20 samples (sigma over mean 0.34 and 0.28, schematic), against the 5 sigma of ``comp_trim_sigma`` and ``comp_trim_sigma_bottom``.
+**Trim covers 3 sigma of the untrimmed offset (unmet).**
+The 20 fixed-seed samples trim to codes from -10 to +28 of -32 to +31, and their untrimmed offset has a sigma of 14.7 mV and a mean 4.7 mV toward the +31 end, against a trim span of 91.5 to 97.5 mV.
+The comparator bench (``signoff sim signoff/hoaser.toml comp --samples 20``) measures the offset that codes +31 and -32 leave in each sample, and its sigma over its mean is 0.34 at +31 and 0.28 at -32 (3.0 and 3.6 sigma of coverage), against at most 0.2 (``comp_trim_sigma`` and ``comp_trim_sigma_bottom``).
 The kit gives every npn13G2 instance the same 10% spread of emitter area whatever its Nx, about 2.6 mV of Vbe, and the followers and the master's data pair reach the input through the preamp's gain of 0.38.
 A DC sweep of the master's input over 30 seeds put 17.7 mV of sigma there, 4.2 mV of it from the preamp.
-Two ways to reduce the offset were tried and dropped.
 More preamp gain does not fit.
 The pair must stay linear over the threshold DAC's 400 mV, so the tail current times the degenerated emitter resistance is at least 0.47 V, and the collector that carries the whole tail and the whole DAC then falls 0.87 V times the gain below vdd.
 At 0.38 that is already 0.34 V, and the DC operating point at each corner puts the input pair at Vbc 0.23 to 0.25 V with the pads 300 mV either side of the lowest operating common mode.
+A seventh trim bit at the same step (-64 to +63, the sign bit on 64 units into the other collector, as in the threshold DAC) met both rows on the 20 samples: 0.162 and 0.158, 6.2 and 6.3 sigma, with every other comp row held at the four corners (``signoff sim -j 6 signoff/hoaser.toml comp --samples 20``, schematic), and the lane at tt carried PRBS7 with both comparator checks met.
+But in the lane at ss_cold the first clk312 rise came at 8.258 ns against 8 (row ``startup``), and at ss_hot 0.4 ns later than before.
+A 9 ns data run with the six-bit cell and the same cells otherwise gave 7.861 ns, and one with the seven-bit cell at the six-bit code gave 8.255 ns, so the duty code was not the cause.
+The second divider settles on its ck1g25 edges one or two ck2g5 half-periods later, and cdiv4 follows.
+With the units at 0.2/8 um instead of 0.3/12 um (the same current within 10% over the corners, less gate area on vgn than the six-bit trim) the rise came at 8.059 ns, so gate area alone does not explain it, and the cause was not run down.
+The tree keeps the six-bit trim, and the coverage rows stay unmet.
 Four Nx=1 units a side for the input pair, the followers and the master's data pair let the kit average their spreads, and the DC sweep then gave 8.3 mV, but the comparator bench still found a sigma of 12 mV over 18 samples (3.9 sigma at +31, in a run whose trim search also went without the settling strobe of the note below), while the aperture at ff_cold moved from -37 to -51 ps and the highest lv node rose from 1.275 to 1.301 V.
-The cell keeps its single devices, and the trim has a seventh bit instead.
-Bits 0 to 5 steer 1 to 32 units into n2 and the sign bit steers 64 units into n1, as in the threshold DAC, so the codes run from -64 to +63 at the same 0.94 uA and 1.5 mV a code.
-
-In the comparator bench run ``signoff sim -j 6 signoff/hoaser.toml comp --samples 20`` (schematic) the 20 fixed-seed samples trim to codes from -18 to +29, and the trim spans 187.5 to 199.5 mV from -64 to +63.
-Half the difference of the offsets that the two end codes leave puts the untrimmed offset at a sigma of 15.5 mV and a mean of 4.4 mV toward the +63 end.
-The offset left at +63 has a sigma over its mean of 0.162 (15.1 mV over 92.8 mV), and the offset left at -64 one of 0.158 (16.0 mV over 101.7 mV), so the trim covers 6.2 sigma toward +63 and 6.3 sigma toward -64, against at most 0.2.
-The trimmed offset is at most 1.43 mV, and it moves by -0.75 to +1.35 mV between vdd and the operating common mode (+1.35 mV at code -9, 0.15 mV at code +29).
-The nominal part trims to code 0 at every corner, where the trim DAC sends all its current to n0 and loads neither collector.
-A part can trim anywhere in the range, and at code -1 the DAC sinks 127 units (119 uA) from the preamp loads against 63 before, which lowers each collector about 36 mV under its level at code 0.
-The bench's headroom cases with the pads 300 mV either side of the operating common mode therefore set the trim to the end that loads the conducting collector (+63 or -64), as they already did with the threshold DAC.
-In ``signoff sim -j 4 signoff/hoaser.toml comp --at part=1 --samples 0`` (schematic) the largest Vbc is then 0.297 V at ff_cold, against 0.268 V with the trim at code 0 in the run above, and every other comp row at the corners reads as it did there.
-Copies of the corner decks with the trim at code -1 in every headroom case gave the same 0.297 V at ff_cold.
-The strobe bench at tt (``signoff sim signoff/hoaser.toml strobe --corner tt``, schematic) still gives one pulse, a Vbc of 0.265 V and a Vce of 1.245 V.
-The lane at tt (``signoff sim signoff/hoaser.toml lane --corner tt``, schematic) carries PRBS7 with no error in 133 bits, comp0_check and comp1_check find no wrong decision, comp1 samples 0.033 UI from the bit centre, and the capture setup and hold are 1.73 ns and 1.40 ns.
-The lane was not run at the other corners with the seven-bit cell.
+The cell therefore keeps its single devices.
 
 **Comparator bench CPU.**
-The two searches at the ends of the trim range add eight strobes to each sample, each in a 24 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
-With 12 mV windows three of the first six samples ended in an outer bin, which the bench counts as leaving the range, because the step is nearer 1.53 mV than 1.5 mV (spans of 187.5 to 199.5 mV over 127 codes).
-With the six-bit trim and 12 mV windows the first sample took 127 s of CPU against 104 s without the end searches, run back to back, and none of three ways to win the difference back held.
-In the seven-bit run with 20 samples, six jobs at once on eight cores, each sample took 92 to 158 s and each corner 282 s (tt) to 324 s (ff_cold), as wall time of its own ngspice job, and with the trim at the ends in the headroom cases the corners took 303 s (tt) to 353 s (ff_cold), four jobs at once.
+The two searches at the ends of the trim range add six strobes to each sample, each in a 12 mV window about the trimmed point moved by 1.5 mV a code, with 3 mV bins.
+The first sample then takes 127 s of CPU against 104 s before, run back to back, the 20 samples took 106 to 132 s each in one loaded run, the corners run the same transient as before, and none of three ways to win the difference back held.
 KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
 A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
 Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.

@@ -101,7 +101,7 @@ tx_final   ck5in_p ck5in_n a_p a_n b_p b_n duty0..duty6 dmain_p dmain_n dtap_p d
 cml_driver dmain_p dmain_n dtap_p dtap_n tap0..tap3 idle txp txn vgn vcas vdd vdd_lv gnd   12 mA main, 0 to 4.5 mA post-cursor, idle, 50 ohm
                                                                                            rppd to vdd a side, pad ESD and capacitance
 duty_det   txp txn det_p det_n gnd                                                         two-pole RC low-pass of the pad
-comp       in_p in_n strobe_p strobe_n trim0..trim6 thr0..thr6 out vgn vcas vdd vdd_lv gnd decides on the strobe_p rise, holds until the next strobe
+comp       in_p in_n strobe_p strobe_n trim0..trim5 thr0..thr6 out vgn vcas vdd vdd_lv gnd decides on the strobe_p rise, holds until the next strobe
 strobe     s_p s_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd gnd          one ck5 pulse each time s goes high
 ========== =============================================================================== ==========================================================
 
@@ -148,7 +148,7 @@ duty  7     two's complement, -64 to +63, 1.1 to 1.6 ps of even/odd a code; a ri
             between +15 and +19
 tap   4     post-cursor current in 0.3 mA steps, 0 to 4.5 mA, from four binary
             segments; it is changed only while the driver idles
-trim  7     two's complement, -64 to +63, 1.5 mV a code at the comparator input
+trim  6     two's complement, -32 to +31, 1.5 mV a code at the comparator input
 thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
 idle  1     high steers both driver tails into vdd through dump transistors, so
             both pads carry no current and sit at vdd

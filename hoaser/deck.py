@@ -124,7 +124,7 @@ def code_sources(corner, codes, release_at=None):
     """Code pins from the bench supply; release_at holds idle from power-up and releases it then, with a 50 ps edge."""
     lines = []
     fields = [("duty", codes.duty, 7, True), ("tap", codes.tap, 4, False),
-              ("trim0_", codes.trim0, 7, True), ("trim1_", codes.trim1, 7, True),
+              ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
               ("thr1_", codes.thr1, 7, True), ("phase", codes.phase, 2, False)]
     for name, value, width, signed in fields:
         for bit, level in enumerate(code_bits(value, width, signed)):
@@ -170,7 +170,7 @@ def word_names():
 
 def lane_instance():
     codes = " ".join([f"duty{i}" for i in range(7)] + [f"tap{i}" for i in range(4)] + ["idle"]
-                     + [f"trim0_{i}" for i in range(7)] + [f"trim1_{i}" for i in range(7)]
+                     + [f"trim0_{i}" for i in range(6)] + [f"trim1_{i}" for i in range(6)]
                      + [f"thr1_{i}" for i in range(7)] + [f"phase{i}" for i in range(2)])
     return [f"xlane ck5in_p ck5in_n {' '.join(word_names())} {codes} txp txn clk312 comp0 comp1 bias_ok"
             " vdd vdd_lv 0 lane"]

@@ -169,7 +169,7 @@ def duty_deck(corner, channel, codes, title, steps, stop):
 
     duty = {f"duty{bit}": f"duty{bit}" for bit in range(7)}
     taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
-    trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(7)}
+    trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(6)}
     thresholds = {f"thr{bit}": "0" for bit in range(7)}
     # the held data and the strobe enable ramp with the supplies; held data at its level from t = 0
     # stopped ff_cold at 0.1 ps
@@ -561,13 +561,13 @@ def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp):
               f"vstepn in_n trip_n pulse(0 {amplitude:.6g} {switch:.7e} {ramp:.4g} {ramp:.4g} 1 2)"]
 
     # codes as the lane sets comp1's
-    trims = deck.code_bits(codes.trim1, 7, True)
+    trims = deck.code_bits(codes.trim1, 6, True)
     thresholds = deck.code_bits(codes.thr1, 7, True)
     lines += [f"vtrim{bit} trim{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(trims)]
     lines += [f"vthr{bit} thr{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(thresholds)]
     lines += ["xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
               "xstrobe so_p so_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd 0 strobe",
-              "xcomp in_p in_n strobe_p strobe_n " + " ".join(f"trim{bit}" for bit in range(7)) + " "
+              "xcomp in_p in_n strobe_p strobe_n " + " ".join(f"trim{bit}" for bit in range(6)) + " "
               + " ".join(f"thr{bit}" for bit in range(7)) + " out vgn vcas vdd vdd_lv 0 comp"]
 
     # each slot's input is set at the read before it, a quarter nanosecond ahead of its strobe

@@ -3,8 +3,8 @@
 + d3_0 d3_1 d3_2 d3_3 d4_0 d4_1 d4_2 d4_3 d5_0 d5_1 d5_2 d5_3
 + d6_0 d6_1 d6_2 d6_3 d7_0 d7_1 d7_2 d7_3 d8_0 d8_1 d8_2 d8_3
 + duty0 duty1 duty2 duty3 duty4 duty5 duty6 tap0 tap1 tap2 tap3 idle
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
-+ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6 phase0 phase1
 + txp txn clk312 comp0 comp1 bias_ok vdd vdd_lv gnd
 
@@ -57,12 +57,12 @@ xstage2 m0_p m0_n m1_p m1_n m2_p m2_n m3_p m3_n ck2g5_n ck2g5_p n0_p n0_n n1_p n
 * duty detector and comparator 0
 xdet txp txn det_p det_n gnd duty_det
 xstrobe0 so_p so_n ck2g5_p ck2g5_n ck5_p ck5_n strobe0_p strobe0_n vgn vcas vdd gnd strobe
-xcomp0 det_p det_n strobe0_p strobe0_n trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
+xcomp0 det_p det_n strobe0_p strobe0_n trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + gnd gnd gnd gnd gnd gnd gnd comp0 vgn vcas vdd vdd_lv gnd comp
 
 * margin monitor
 xstrobe1 so_p so_n ck2g5_p ck2g5_n ck5_p ck5_n strobe1_p strobe1_n vgn vcas vdd gnd strobe
-xcomp1 txp txn strobe1_p strobe1_n trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
+xcomp1 txp txn strobe1_p strobe1_n trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6 comp1 vgn vcas vdd vdd_lv gnd comp
 
 * route loads

@@ -20,16 +20,6 @@ def test_code_bits():
             deck.code_bits(value, width, signed)
 
 
-def test_trim_codes_drive_seven_bits(corner):
-    lines = deck.code_sources(corner, deck.Codes(trim0=-64, trim1=63))
-    assert "vtrim0_6 trim0_6 0 1.2" in lines and "vtrim1_6 trim1_6 0 0" in lines
-    for bit in range(6):
-        assert f"vtrim0_{bit} trim0_{bit} 0 0" in lines and f"vtrim1_{bit} trim1_{bit} 0 1.2" in lines
-    for codes in (deck.Codes(trim0=64), deck.Codes(trim1=-65)):
-        with pytest.raises(ValueError):
-            deck.code_sources(corner, codes)
-
-
 def test_pwl_edges():
     text = deck.pwl([0.0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0], 50e-12)
     values = [float(x) for x in text.split()]
