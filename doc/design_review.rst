@@ -165,8 +165,8 @@ The findings concern what the logic, the model and the layout will rest on.
    * - V3
      - The 20 fixed-seed samples have an untrimmed offset sigma of 14.7 mV, and the six-bit trim reached about 3 sigma toward its +31 end.
      - serious
-     - More preamp gain does not fit the input pair's Vbc. The trim has a seventh bit at the same step (-64 to +63, 1.5 mV a code).
-     - ``comp`` rows ``comp_trim_sigma`` and ``comp_trim_sigma_bottom`` (sigma over mean of the offset left at each end code, at most 0.2, so at least 5 sigma), with every other comp row at every corner
+     - Not fixed. More preamp gain does not fit the input pair's Vbc, four-unit input devices reached 3.9 sigma and moved the aperture, and a seventh trim bit met the rows (6.2 and 6.3 sigma) but delayed the lane's first clk312 rise past 8 ns at ss_cold (``doc/design_notes.rst``). The bench now measures the coverage in every sample.
+     - ``comp`` rows ``comp_trim_sigma`` and ``comp_trim_sigma_bottom`` (sigma over mean of the offset left at each end code, at most 0.2, so at least 5 sigma), listed in ``signoff/pending`` at 0.337 and 0.278
    * - V4
      - The stage-1 phase came from a Python probe of the c2e edges that the logic cannot repeat, a fixed code lost margin with temperature (ss_hot's code leaves 183 ps of setup at -40 C), and switching phase_sel moves clk312.
      - serious

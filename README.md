@@ -24,9 +24,9 @@ Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane
 The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
 It carries PRBS7 through the channel at every locked corner.
 comp1's sampling instant and its decisions are measured in the lane bench's own run, by a short sampler deck on the data run's recorded clocks, strobe lane and pad, and the logic captures both comparators on a defined clk312 edge (`doc/ports.rst`).
-The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either sign is corrected with margin, and the comparator trim has seven bits, which cover about 6 sigma of the untrimmed offset.
+The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either sign is corrected with margin.
 
-Still open: the stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges; the even/odd still moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating; at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV; and CI takes more CPU than two cores allow.
+Still open: the stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges; the comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5; the even/odd still moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating; at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV; and CI takes more CPU than two cores allow.
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
