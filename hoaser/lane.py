@@ -196,9 +196,9 @@ def duty_deck(corner, channel, codes, title, steps, stop):
     lines += deck.quiet_aggressors()
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    # a 10 ps largest step stopped with "timestep too small" in comp0's input and tail npn at tt,
-    # ss_cold and ff_cold, and 6 ps cost as much as 4 ps at ff_cold
-    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "4p")
+    # comp0's tail npn stops the run with "timestep too small" at the end of a strobe-lane edge:
+    # at 10 ps on the first cells, and at 4 ps at ss_cold with the seven-bit duty DAC (2.65 ns)
+    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "3p")
     return "\n".join(lines) + "\n", wave
 
 
