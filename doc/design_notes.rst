@@ -548,6 +548,11 @@ Each bench runs at the largest step that still starts from power-up at every cor
 The limits run stopped with "timestep too small" in comp1's input npn between 1.8 and 2.7 ns at 10, 12 and 16 ps and runs at 8 ps, the driver's tap sweep stopped at ff_cold at 8 ps and runs at 6 ps, and the tree runs at 6 ps, where 8 ps moved a Vce by 9 mV.
 The bias bench's fast power-up at a 50 ps step stopped inside the 0.5 ns supply ramp in one mismatch sample, so the fast run alone gets its ramp in ten 50 ps pieces, and the slow ramp keeps its one piece because any corner in it changed that run's steps and stopped it at ss_cold 105 C and ff_cold.
 
+**Duty probe stopped at ss_cold.**
+With the seven-bit duty DAC and the six-bit comparator, the lane's first duty probe at ss_cold stopped with "timestep too small" in comp0's tail npn at 2.65 ns, the end of a strobe-lane edge (CI run of commit 5bba855).
+Short copies of that deck to 6 ns went through at a 3 ps largest step and with trap at 4 ps, and stopped at the same instant without KLU.
+The duty decks now run at 3 ps with gear, as before.
+
 Open problems
 -------------
 

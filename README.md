@@ -52,48 +52,50 @@ The lane's duty probes run tx_final, the driver, the detector, a strobe cell and
 
 ## Results
 
-All figures come from the CI run (`.ci/run`, `signoff run signoff/hoaser.toml`) on a clean clone of the tree of this commit before its last changes, which touched documents and the texts of `signoff/pending` only; they are from the schematic (no layout is extracted).
-That run took 1801 s of wall time on 8 cores and 200.6 CPU minutes, above the 150 aimed at for this step and the 180 that fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
-The lane took 14.1 to 18.7 CPU minutes a corner (66 in all), the cmos bench 42 over its five cases, the limits bench 13, and the other benches and the tests the remaining 80.
-A second run of the same tree gave the same figures in 2045 s and 227.1 CPU minutes, with the lane at 16.5 to 22.0 a corner (`lane_cpu` in `signoff/pending`).
+The block figures come from a CI run (`.ci/run`) on a clean clone of commit 5bba855, on the schematic (no layout is extracted).
+In that run the lane at ss_cold stopped in its first duty probe with "timestep too small" in comp0's tail npn at 2.65 ns, so its duty decks now run at a 3 ps largest step (commit 8c04bc5, `doc/design_notes.rst`).
+The lane figures come from `signoff sim signoff/hoaser.toml lane --corner C` at each corner on commit 8c04bc5, also on the schematic.
+A whole CI run on the final commit was not completed before these documents were written.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | 0 |
-| prbs_bits | bits compared | >= 127 | 133 | 134 | 133 | 133 |
-| eye_height | far-end eye (mVppd) | >= 140 | 359 | 315 | 326 | 391 |
-| eye_width | far-end eye (UI) | >= 0.6 | 0.91 | 0.91 | 0.91 | 0.92 |
-| energy | all supplies (pJ/bit) | <= 30 at tt | 22.1 |  |  |  |
-| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | 378 |
-| sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.06 | 0.11 | 0.01 | 0.17 |
-| startup | first clk312 rise after bias_ok (ns) | <= 8 | 5.25 | 5.98 | 7.86 | 4.86 |
-| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | 0 |
-| comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
-| strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | 0 |
-| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 374 |
-| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | 316 | 389 |
-| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | 1.229 | 1.317 |
+LANE_ROWS
+| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | CMOS_SS_COLD_SETUP | CMOS_FF_COLD_SETUP |
+| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | CMOS_SS_COLD_HOLD | CMOS_FF_COLD_HOLD |
+| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | CMOS_SS_COLD_LV | CMOS_FF_COLD_LV |
 | pad_swing | driver swing, tap off (mVppd) | >= 480 | 621 | 556 | 568 | 675 |
 | deemph_range | largest de-emphasis (dB) | >= 6 | 6.99 | 7.01 | 7.03 | 7.00 |
 | deemph_step | largest step up to 6 dB (dB) | <= 1 | 0.54 | 0.51 | 0.54 | 0.56 |
-| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | 0.075 to 1.575 |  |  |  |
+| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | COMP_OFFSET |  |  |  |
+| comp_trim_sigma | sigma over mean of the offset left at trim code +31, 20 samples | <= 0.2 | TRIM_TOP |  |  |  |
+| comp_trim_sigma_bottom | the same at trim code -32 | <= 0.2 | TRIM_BOTTOM |  |  |  |
 | comp_aperture | pad instant decided, after the strobe crossing (ps) | -95 to 0 | -49 | -65 | -57 | -37 |
 | comp_shift | offset moved to the operating common mode (mV) | within 1.5 | 0.00 | 0.00 | 0.00 | -0.15 |
-| duty_step | duty DAC step (ps) | <= 2 | 1.44 | 1.20 | 1.21 | 1.77 |
-| duty_zero | code that corrects 45/55 | -32 to 31 | -0.4 | -1.9 | -3.0 | 1.3 |
-| final_corrected | even/odd at tx_final after correction (ps) | <= 6 | 0.52 | 0.19 | 0.11 | 0.31 |
-| final_settle | even/odd change 11 to 13 ns after power-up (ps) | <= 0.1 | 0.122 | 0.155 | 0.099 | 0.123 |
-| detector_zero | detector's zero against the pad's even/odd (ps) | within 2 | -0.23 | -0.37 | -0.23 | -0.28 |
+| duty_step | duty DAC step, lane's clock (ps) | <= 2 | 1.34 | 1.16 | 1.12 | 1.58 |
+| duty_zero | code that corrects the lane's 45/55 | -32 to 31 | -16.1 | -17.2 | -18.8 | -15.2 |
+| duty_zero_swapped | code that corrects 45/55 of the other sign | -64 to 63 | 16.3 | 17.9 | 19.0 | 15.2 |
+| duty_margin_low | even minus odd at code -64 (ps) | >= 20 | 61.2 | 52.7 | 49.3 | 71.4 |
+| duty_margin_high | odd minus even at code 63 (ps) | >= 20 | 103.8 | 94.4 | 90.3 | 115.7 |
+| duty_margin_low_swapped | the same at code -64, other sign (ps) | >= 20 | 105.6 | 96.6 | 91.8 | 117.7 |
+| duty_margin_high_swapped | the same at code 63, other sign (ps) | >= 20 | 59.7 | 50.8 | 48.0 | 70.0 |
+| final_corrected | even/odd at tx_final after correction (ps) | <= 6 | 0.33 | 0.27 | 0.52 | 0.32 |
+| final_corrected_swapped | the same, other sign (ps) | <= 6 | 0.13 | 0.13 | 0.38 | 0.32 |
+| final_settle | even/odd change 11 to 13 ns after power-up (ps) | <= 0.1 | 0.274 | 0.314 | 0.245 | 0.280 |
+| detector_zero | detector's zero against the pad's even/odd (ps) | within 2 | -0.22 | -0.38 | -0.27 | -0.30 |
 | bias_ir | unit current times R against tt (%) | within 5 | 0.01 | -1.16 | -2.39 | 0.85 |
 | tree_errors | bits through stage 2 and the final latches, wrong | 0 | 0 | 0 | 0 | 0 |
-| limits | devices over a limit | 0 | 0 | 0 | 0 | 0 |
+| limits | devices over Vce 1.6 V, Vbc 0.3 V or lv 1.32 V | 0 | 0 | 0 | 0 | 0 |
+| hbt_current | largest collector current an emitter unit (mA) | <= 3.5 | 2.02 | 1.71 | 1.74 | 2.35 |
+| reverse_vbe | largest emitter above base (V) | <= 1.0 | -0.30 | -0.25 | -0.40 | -0.33 |
 
-No device is over a limit at 2.625 V and 105 C either (`limits_hot`), and `cmos_lv` there is 1.315 V.
-comp1's sampling instant is its strobe's crossing plus the comparator's aperture (`comp_aperture`, negative because the comparator decides on the pad as it was before the crossing).
-The row `final_settle` is listed in `signoff/pending` with its reason.
+At 2.625 V and 105 C (ff_cold process) no device is over a limit (`limits_hot`), the largest current is 2.31 mA an emitter unit, `cmos_lv` is 1.315 V, and the cmos bench holds 374 ps of setup and 389 ps of hold.
+The rows `final_settle`, `comp_trim_sigma` and `comp_trim_sigma_bottom` are listed in `signoff/pending` with their reasons and attempts.
 
+comp1's sampling instant is each strobe crossing of the data run plus the flip instant that the lane's sampler deck finds with pad steps on the same strobe, and comp1_check takes 10 decisions a corner, 4 from the data run read at the capture edge and 6 on isolated bits of the recorded pad.
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
+
+CPU_TEXT
 
 ## Tools
 
