@@ -77,7 +77,9 @@ STEP_TRIALS = 6
 STEP_RANGE = 96e-12
 # every slot's decision is read this long before the next strobe's crossing, ahead of its earliest step
 READ_AHEAD = 250e-12
-SAMPLER_STEP = "6p"
+# at 6 ps the ff_cold deck stopped with "timestep too small" in a comparator cascode npn at 36.7 ns,
+# and with gear at 17.5 ns; 4 ps ran through
+SAMPLER_STEP = "4p"
 COMP1_DECISIONS = 8
 
 # strobes for comp0 in the duty probes, and when each decision is read
