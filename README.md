@@ -26,7 +26,14 @@ It carries PRBS7 through the channel at every locked corner.
 comp1's sampling instant and its decisions are measured in the lane bench's own run, by a short sampler deck on the data run's recorded clocks, strobe lane and pad, and the logic captures both comparators on a defined clk312 edge (`doc/ports.rst`).
 The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either sign is corrected with margin.
 
-Still open: the stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges; the comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5; the even/odd still moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating; at slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV; and CI takes more CPU than two cores allow.
+These are still open:
+
+- The stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges.
+- The comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5. A seventh bit covered 6.2 sigma but delayed the lane's first clk312 rise past 8 ns at ss_cold.
+- The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
+- At slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV.
+- CI takes more CPU than two cores allow.
+
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
@@ -60,15 +67,15 @@ A whole CI run on the final commit was not completed before these documents were
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 LANE_ROWS
-| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | CMOS_SS_COLD_SETUP | CMOS_FF_COLD_SETUP |
-| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | CMOS_SS_COLD_HOLD | CMOS_FF_COLD_HOLD |
-| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | CMOS_SS_COLD_LV | CMOS_FF_COLD_LV |
+| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 374 |
+| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | 316 | 389 |
+| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | 1.229 | 1.317 |
 | pad_swing | driver swing, tap off (mVppd) | >= 480 | 621 | 556 | 568 | 675 |
 | deemph_range | largest de-emphasis (dB) | >= 6 | 6.99 | 7.01 | 7.03 | 7.00 |
 | deemph_step | largest step up to 6 dB (dB) | <= 1 | 0.54 | 0.51 | 0.54 | 0.56 |
-| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | COMP_OFFSET |  |  |  |
-| comp_trim_sigma | sigma over mean of the offset left at trim code +31, 20 samples | <= 0.2 | TRIM_TOP |  |  |  |
-| comp_trim_sigma_bottom | the same at trim code -32 | <= 0.2 | TRIM_BOTTOM |  |  |  |
+| comp_offset | trimmed offset, 20 samples at tt (mV) | <= 8 | 0.075 to 1.575 |  |  |  |
+| comp_trim_sigma | sigma over mean of the offset left at trim code +31, 20 samples | <= 0.2 | 0.337 |  |  |  |
+| comp_trim_sigma_bottom | the same at trim code -32 | <= 0.2 | 0.278 |  |  |  |
 | comp_aperture | pad instant decided, after the strobe crossing (ps) | -95 to 0 | -49 | -65 | -57 | -37 |
 | comp_shift | offset moved to the operating common mode (mV) | within 1.5 | 0.00 | 0.00 | 0.00 | -0.15 |
 | duty_step | duty DAC step, lane's clock (ps) | <= 2 | 1.34 | 1.16 | 1.12 | 1.58 |
@@ -95,7 +102,8 @@ comp1's sampling instant is each strobe crossing of the data run plus the flip i
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 
-CPU_TEXT
+That CI run took 2657 s of wall time on 8 cores and 291.2 CPU minutes, sharing the machine with four other lane runs for its last 15 minutes, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+The lane took 20.9 CPU minutes at ss_hot and 22.5 at tt in it: duty probes 5.7 to 6.2, phase probe 2.6 to 2.7, data run 10.9 to 11.8 and sampler deck 1.6 to 1.7 (`lane_cpu` in `signoff/pending`).
 
 ## Tools
 
