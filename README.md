@@ -61,12 +61,25 @@ The lane's duty probes run tx_final, the driver, the detector, a strobe cell and
 
 The block figures come from a CI run (`.ci/run`) on a clean clone of commit 5bba855, on the schematic (no layout is extracted).
 In that run the lane at ss_cold stopped in its first duty probe with "timestep too small" in comp0's tail npn at 2.65 ns, so its duty decks now run at a 3 ps largest step (commit 8c04bc5, `doc/design_notes.rst`).
-The lane figures come from `signoff sim signoff/hoaser.toml lane --corner C` at each corner on commit 8c04bc5, also on the schematic.
+The lane figures at tt, ss_hot and ss_cold come from `signoff sim signoff/hoaser.toml lane --corner C` on commit 8c04bc5, also on the schematic, where they took 23.8, 23.2 and 30.5 CPU minutes on a shared machine (duty probes 7.7 to 9.4, data run 11.1 to 15.8, sampler deck 1.6 to 2.0).
+The same run at ff_cold, on commit 0452c43 whose sampler deck runs at a 4 ps largest step, had not finished when this was written; the figures marked not run come from no run. In the CI run its duty probes, phase probe and data run completed (first clk312 rise at 4.86 ns, no comp0 decision wrong) and its sampler deck stopped at 36.7 ns; that deck ran through at 4 ps as a copy.
 A whole CI run on the final commit was not completed before these documents were written.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-LANE_ROWS
+| prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | not run |
+| prbs_bits | bits compared | >= 127 | 133 | 134 | 133 | not run |
+| eye_height | far-end eye (mVppd) | >= 140 | 359 | 305 | 326 | not run |
+| eye_width | far-end eye (UI) | >= 0.6 | 0.91 | 0.87 | 0.91 | not run |
+| energy | all supplies (pJ/bit) | <= 30 at tt | 22.3 |  |  |  |
+| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | not run |
+| sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.03 | 0.14 | 0.03 | not run |
+| startup | first clk312 rise (ns) | <= 8 | 5.25 | 6.38 | 7.86 | 4.86 |
+| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | not run |
+| comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
+| strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | not run |
+| capture_setup | comparator output to its capture edge (ns) | >= 0.5 | 1.73 | 1.66 | 1.64 | not run |
+| capture_hold | capture edge before to an output change (ns) | >= 0.5 | 1.40 | 1.44 | 1.49 | not run |
 | cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 374 |
 | cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | 316 | 389 |
 | cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | 1.229 | 1.317 |
