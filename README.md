@@ -62,7 +62,7 @@ The lane's duty probes run tx_final, the driver, the detector, a strobe cell and
 The block figures come from a CI run (`.ci/run`) on a clean clone of commit 5bba855, on the schematic (no layout is extracted).
 In that run the lane at ss_cold stopped in its first duty probe with "timestep too small" in comp0's tail npn at 2.65 ns, so its duty decks now run at a 3 ps largest step (commit 8c04bc5, `doc/design_notes.rst`).
 The lane figures at tt, ss_hot and ss_cold come from `signoff sim signoff/hoaser.toml lane --corner C` on commit 8c04bc5, also on the schematic, where they took 23.8, 23.2 and 30.5 CPU minutes on a shared machine (duty probes 7.7 to 9.4, data run 11.1 to 15.8, sampler deck 1.6 to 2.0).
-The same run at ff_cold, on commit 0452c43 whose sampler deck runs at a 4 ps largest step, had not finished when this was written; the figures marked not run come from no run. In the CI run its duty probes, phase probe and data run completed (first clk312 rise at 4.86 ns, no comp0 decision wrong) and its sampler deck stopped at 36.7 ns; that deck ran through at 4 ps as a copy.
+The same run at ff_cold, on commit 0452c43 whose sampler deck runs at a 4 ps largest step, had not finished when this was written, so its cells marked not run have no figure yet. In the CI run its duty probes, phase probe and data run completed (first clk312 rise at 4.86 ns, no comp0 decision wrong) and its sampler deck stopped at 36.7 ns; that deck ran through at 4 ps as a copy.
 A whole CI run on the final commit was not completed before these documents were written.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
