@@ -170,7 +170,7 @@ The findings concern what the logic, the model and the layout will rest on.
    * - V4
      - The stage-1 phase came from a Python probe of the c2e edges that the logic cannot repeat, a fixed code lost margin with temperature (ss_hot's code leaves 183 ps of setup at -40 C), and switching phase_sel moves clk312.
      - serious
-     - Not fixed. The front end was measured piece by piece at every corner and at 2.625 V and 105 C: the c2e edges span 627 ps over the corners against the 400 ps that one phase can hold, and three attempts to shorten the path missed (``doc/design_notes.rst``). The probe, phase_sel and their limits stand, and the logic has neither an observable of the edges nor a glitch-free switch yet.
+     - Not fixed. The front end was measured piece by piece at every corner and at 2.625 V and 105 C: the c2e edges span 627 ps over the corners against the 400 ps that one phase can hold, and three attempts to shorten the path missed (``doc/design_notes.rst``). The probe, phase_sel and their limits stand. A trained code on the four quarter-period phases would not hold the row either, because the edges move 117 ps with temperature at ss and training would have to centre them to within 41 ps, so the logic gets no observable or glitch-free switch on these phases; steps of about 80 ps or a path that moves less with temperature are needed.
      - ``cmos`` rows ``cmos_retime_setup_hot`` and ``cmos_retime_hold_hot`` at 2.625 V and 105 C; the rest is ``stage1_phase`` in ``signoff/pending``
    * - V5
      - 31 balance units centred the duty DAC on the bench clock's own 45/55, so with a 45/55 clock of the other sign tt corrected only at code +30.3 and ss_cold not at all.

@@ -28,7 +28,7 @@ The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either
 
 These are still open:
 
-- The stage-1 phase is picked by a probe that the logic cannot repeat, because no fixed phase holds over the corners and the logic has no observable of the c2e edges.
+- The stage-1 phase is picked by a probe that the logic cannot repeat. No fixed phase holds over the corners, and a code trained on the four quarter-period phases would lose up to 117 ps with temperature at ss, more than those steps leave, so it needs finer phase steps or a path that moves less with temperature.
 - The comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5. A seventh bit covered 6.2 sigma but delayed the lane's first clk312 rise past 8 ns at ss_cold.
 - The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
 - At slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV.
@@ -59,27 +59,24 @@ The lane's duty probes run tx_final, the driver, the detector, a strobe cell and
 
 ## Results
 
-The block figures come from a CI run (`.ci/run`) on a clean clone of commit 5bba855, on the schematic (no layout is extracted).
-In that run the lane at ss_cold stopped in its first duty probe with "timestep too small" in comp0's tail npn at 2.65 ns, so its duty decks now run at a 3 ps largest step (commit 8c04bc5, `doc/design_notes.rst`).
-The lane figures at tt, ss_hot and ss_cold come from `signoff sim signoff/hoaser.toml lane --corner C` on commit 8c04bc5, also on the schematic, where they took 23.8, 23.2 and 30.5 CPU minutes on a shared machine (duty probes 7.7 to 9.4, data run 11.1 to 15.8, sampler deck 1.6 to 2.0).
-The same run at ff_cold, on commit 0452c43 whose sampler deck runs at a 4 ps largest step, had not finished when this was written, so its cells marked not run have no figure yet. In the CI run its duty probes, phase probe and data run completed (first clk312 rise at 4.86 ns, no comp0 decision wrong) and its sampler deck stopped at 36.7 ns; that deck ran through at 4 ps as a copy.
-A whole CI run on the final commit was not completed before these documents were written.
+Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 4aaec85 with an empty HOME, on the schematic (no layout is extracted).
+Its 231 tests passed and its verdict was SIGNOFF OPEN, every open item being in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | not run |
-| prbs_bits | bits compared | >= 127 | 133 | 134 | 133 | not run |
-| eye_height | far-end eye (mVppd) | >= 140 | 359 | 305 | 326 | not run |
-| eye_width | far-end eye (UI) | >= 0.6 | 0.91 | 0.87 | 0.91 | not run |
+| prbs | PRBS7 errors at the far end | 0 | 0 | 0 | 0 | 0 |
+| prbs_bits | bits compared | >= 127 | 133 | 134 | 133 | 133 |
+| eye_height | far-end eye (mVppd) | >= 140 | 359 | 305 | 326 | 392 |
+| eye_width | far-end eye (UI) | >= 0.6 | 0.91 | 0.87 | 0.91 | 0.92 |
 | energy | all supplies (pJ/bit) | <= 30 at tt | 22.3 |  |  |  |
-| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | not run |
-| sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.03 | 0.14 | 0.03 | not run |
+| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | 378 |
+| sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.03 | 0.14 | 0.04 | 0.18 |
 | startup | first clk312 rise (ns) | <= 8 | 5.25 | 6.38 | 7.86 | 4.86 |
-| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | not run |
+| comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | 0 |
 | comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
-| strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | not run |
-| capture_setup | comparator output to its capture edge (ns) | >= 0.5 | 1.73 | 1.66 | 1.64 | not run |
-| capture_hold | capture edge before to an output change (ns) | >= 0.5 | 1.40 | 1.44 | 1.49 | not run |
+| strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | 0 |
+| capture_setup | comparator output to its capture edge (ns) | >= 0.5 | 1.73 | 1.66 | 1.64 | 1.87 |
+| capture_hold | capture edge before to an output change (ns) | >= 0.5 | 1.40 | 1.44 | 1.49 | 1.29 |
 | cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | 403 | 299 | 393 | 374 |
 | cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | 349 | 423 | 316 | 389 |
 | cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | 1.258 | 1.207 | 1.229 | 1.317 |
@@ -115,8 +112,9 @@ comp1's sampling instant is each strobe crossing of the data run plus the flip i
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 
-That CI run took 2657 s of wall time on 8 cores and 291.2 CPU minutes, sharing the machine with four other lane runs for its last 15 minutes, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
-The lane took 20.9 CPU minutes at ss_hot and 22.5 at tt in it: duty probes 5.7 to 6.2, phase probe 2.6 to 2.7, data run 10.9 to 11.8 and sampler deck 1.6 to 1.7 (`lane_cpu` in `signoff/pending`).
+That CI run took 2615 s of wall time on 8 cores and 305.7 CPU minutes, with nothing else on the machine, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+The lane took 23.4, 22.3, 28.9 and 28.7 CPU minutes at tt, ss_hot, ss_cold and ff_cold: duty probes and check 7.5 to 9.4, phase probe 2.8 to 3.6, data run 10.1 to 13.9 and sampler deck 1.9 to 2.5 (`lane_cpu` in `signoff/pending`).
+The cmos bench took 7.8 to 10.7 CPU minutes a case with its phase probe, and the limits bench 2.8 to 4.0.
 
 ## Tools
 
