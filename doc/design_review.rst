@@ -205,10 +205,14 @@ ss_bcs_hot     ss      105 C  2.375 V  bcs      wcs     slow devices against fas
 ss_cold_high   ss      -40 C  2.625 V  wcs      wcs     slow and cold at high supply
 ============== ======= ====== ======== ======== ======= ==================================================
 
-Every block bench was run once at each of the six crossings on the schematic: bias, driver, tree and div2 before their decks were made cheaper, and final, cmos, detector, comp and strobe on the cells of this tree (comp at part 1, without its mismatch samples).
-Every row held except ``cmos_lv`` at ss_cold_high, where Miller kicks lift flop nodes of ser4 and cdiv4 to 1.340 V (80 mV above the 1.26 V rail), and ``final_settle``, which misses at most corners and crossings (0.10 to 0.21 ps) and is listed in ``signoff/pending`` for the locked corners.
-The final bench first stopped at 350 ps at ss_cold_high on its data sources, which now ramp with the supplies.
-The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the driver's dump Vce at 1.587 V (ff_wcs_cold), the final latch Vbc at 0.29996 V (ff_wcs_cold), the comparator's Vce at 1.585 V (ss_bcs_cold), its aperture from -44 to -56 ps against -37 to -65 ps at the locked corners and the divider Vbc at 0.284 V (ff_wcs_cold at 105 C).
-The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed 3 of 6 clock edges at ss_cold and none at ss_bcs_cold; this is printed and gates nothing.
-The lane was not run at the crossings, and ``cmos_lv`` at ss_cold_high is open, so the crossed corners are not closed.
-Those runs predate the seven-bit duty DAC of tx_final and the seven-bit comparator trim (V5 and V3), and the final, comp, strobe and detector benches have not been run at the crossings on the present cells.
+Every block bench but the limits bench was run at each of the six crossings on the cells of commit 4aaec85, on the schematic, with ``signoff sim corners/crossed.toml BENCH --corner NAME`` (comp at part 1, without its mismatch samples).
+With the corners given on the command line, the rows that otherwise run ff_cold at 105 C ran every crossing at 105 C, so ff with wcs passives and ss, each at 2.625 V and 105 C, were run too.
+Every row held except these:
+
+- ``cmos_lv`` reads 1.339 V at ss_cold_high, where Miller kicks lift flop nodes of ser4 and cdiv4 over the 1.26 V rail, and 1.326 V at ss with 2.625 V and 105 C, where a node of the CMOS path reaches 66 mV over the rail (which node was not looked up), against 1.32 V.
+- ``final_settle`` reads 0.175 to 0.446 ps against 0.1, as it misses at the locked corners.
+- The tree bench at ff with wcs passives, 2.625 V and 105 C stopped with "timestep too small" at 0.41 ns in a stage-2 follower at its 6 ps largest step. The same deck run by hand at 4 ps ran through with no bit wrong, Vbc 0.282 V, Vce 1.06 V and lv 1.20 V.
+
+The closest figures were I R at -2.75% (bias, ss_bcs_cold at -40 C), the comparator's Vce at 1.585 V (ss_bcs_cold), the driver's Vce at 1.584 V (ss_cold_high), the divider Vbc at 0.284 V (ff_wcs_cold at 105 C), the comparator's aperture from -44 to -56 ps against -37 to -65 ps at the locked corners, and 285 ps of stage-1 hold on the cmos bench (ss_bcs_cold).
+The div2 bench also drives cml2cmos from the quadrature output at 1.75 GHz (7 GHz in), above its 1.25 GHz use, and there cml2cmos passed no clock edge at ss_bcs_cold; this is printed and gates nothing.
+The lane and the limits bench were not run at the crossings, and ``cmos_lv`` is open, so the crossed corners are not closed.
