@@ -31,7 +31,7 @@ These are still open:
 - The stage-1 phase is picked by a probe that the logic cannot repeat. No fixed phase holds over the corners, and a code trained on the four quarter-period phases would lose up to 117 ps with temperature at ss, more than those steps leave, so it needs finer phase steps or a path that moves less with temperature.
 - The comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5. A seventh bit covered 6.2 sigma but delayed the lane's first clk312 rise past 8 ns at ss_cold.
 - The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
-- At slow devices, -40 C and 2.625 V a flop node of the CMOS serialiser overshoots the lv limit by 20 mV.
+- At slow devices and 2.625 V the CMOS path overshoots the lv limit by 20 mV at -40 C (a flop node of the serialiser) and by 6 mV at 105 C (crossed corners, `doc/design_review.rst`).
 - CI takes more CPU than two cores allow.
 
 The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
