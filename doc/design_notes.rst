@@ -156,7 +156,7 @@ Whether a code trained by the logic on the present phases could hold the row ove
 At ss the c2e edges move 116 to 117 ps later from 105 C to -40 C (code 3 setup 299 to 183 ps, code 2 hold 316 to 199 ps), and at one temperature they spread over 65 to 84 ps.
 A code trained at one end must keep the edges 200 ps from both sampling rises at the other end, so the training has to centre the edges in the 800 ps bit to within 41 ps (200 ps less the 117 ps of drift and half of the 84 ps spread).
 With four codes 200 ps apart the best code can sit up to 100 ps from the centre, and at ss both candidates sit about 100 ps off, which is why each end's code misses at the other end.
-Eight codes 100 ps apart still leave up to 50 ps, about 195 ps of margin at worst.
+Eight codes 100 ps apart still leave up to 50 ps, and so about 190 ps of margin at worst.
 The row can be held only with steps of about 80 ps or less (an interpolated phase, with an early/late flag at the bit's centre), or with a CMOS path that moves under about 60 ps with temperature.
 Both are new blocks, and ``stage1_phase`` stays in ``signoff/pending``.
 
