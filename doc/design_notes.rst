@@ -562,6 +562,15 @@ With the seven-bit duty DAC and the six-bit comparator, the lane's first duty pr
 Short copies of that deck to 6 ns went through at a 3 ps largest step and with trap at 4 ps, and stopped at the same instant without KLU.
 The duty decks now run at 3 ps with gear, as before.
 
+**Sampler deck stopped at ff_cold.**
+In the same CI run the lane's sampler deck at ff_cold stopped with "timestep too small" in a comparator cascode npn at 36.7 ns, at its 6 ps largest step, and with gear at 17.5 ns.
+The deck from that run went through at 4 ps, which the sampler now uses.
+
+**Tree bench stopped at a crossing.**
+At ff with wcs passives, 2.625 V and 105 C, which the tree bench's rows at 105 C reach when the crossings are given on the command line, the bench stopped with "timestep too small" in a stage-2 follower at 0.41 ns at its 6 ps largest step.
+The same deck at 4 ps ran through with no bit wrong.
+No locked corner stops, so the bench keeps 6 ps, and the case stands under ``crossed_corners`` in ``signoff/pending``.
+
 Open problems
 -------------
 

@@ -71,7 +71,7 @@ Its 231 tests passed and its verdict was SIGNOFF OPEN, every open item being in 
 | energy | all supplies (pJ/bit) | <= 30 at tt | 22.3 |  |  |  |
 | retime_margin | stage-1 edge to c2e data (ps) | >= 200 | 345 | 299 | 309 | 378 |
 | sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | 0.03 | 0.14 | 0.04 | 0.18 |
-| startup | first clk312 rise (ns) | <= 8 | 5.25 | 6.38 | 7.86 | 4.86 |
+| startup | first clk312 rise after power-up (ns) | <= 8 | 5.25 | 6.38 | 7.86 | 4.86 |
 | comp1_check | comp1 decisions against the sent bit, wrong | 0 | 0 | 0 | 0 | 0 |
 | comp0_check | comp0 decisions against the detector, wrong | 0 | 0 | 0 | 0 | 0 |
 | strobe_count | strobes off the word period | 0 | 0 | 0 | 0 | 0 |
