@@ -59,7 +59,7 @@ The lane's duty probes run tx_final, the driver, the detector, a strobe cell and
 
 ## Results
 
-Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 4aaec85 with an empty HOME, on the schematic (no layout is extracted).
+Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 6f1100b with an empty HOME, on the schematic (no layout is extracted). A run on commit 4aaec85, whose circuits and benches are the same, gave the same figures.
 Its 231 tests passed and its verdict was SIGNOFF OPEN, every open item being in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -112,9 +112,9 @@ comp1's sampling instant is each strobe crossing of the data run plus the flip i
 The duty code's sign is shared by the final bench and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 
-That CI run took 2615 s of wall time on 8 cores and 305.7 CPU minutes, with nothing else on the machine, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
-The lane took 23.4, 22.3, 28.9 and 28.7 CPU minutes at tt, ss_hot, ss_cold and ff_cold: duty probes and check 7.5 to 9.4, phase probe 2.8 to 3.6, data run 10.1 to 13.9 and sampler deck 1.9 to 2.5 (`lane_cpu` in `signoff/pending`).
-The cmos bench took 7.8 to 10.7 CPU minutes a case with its phase probe, and the limits bench 2.8 to 4.0.
+That CI run took 2565 s of wall time on 8 cores and 298.4 CPU minutes, with nothing else on the machine, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+The lane took 23.0, 22.0, 27.6 and 27.6 CPU minutes at tt, ss_hot, ss_cold and ff_cold: duty probes and check 7.4 to 9.1, phase probe 2.8 to 3.5, data run 10.2 to 13.1 and sampler deck 1.7 to 2.1 (`lane_cpu` in `signoff/pending`).
+The cmos bench took 8.6 to 11.4 CPU minutes a case with its phase probe, and the limits bench 2.6 to 4.0.
 
 ## Tools
 
