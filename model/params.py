@@ -13,13 +13,22 @@ class Params:
 
     A field left at None was not characterised; whatever needs it must fail rather than guess.
     Codes are those of the lane's pins: duty and trim two's complement, tap unsigned.
+
+    Signs: duty_raw_ps is even minus odd at the pad at duty code 0, and duty_bit_ps[b] the change of
+    even minus odd with bit b alone set (bit 6, the sign bit, stands for code -64). A comparator's
+    offset is the voltage that adds to its input (it decides high on in_p - in_n + offset > trip), and
+    trim_bit_mv[b] and thr_step_mv are the rise of its trip point for bit b alone (bit 5 for code
+    -32) and for one threshold code. det_mv_per_ps is the detector's differential output per ps of
+    even minus odd on an alternating pattern with the tap off. sample_phase_ui is comp1's sampling
+    instant from the bit centre, late positive.
     """
 
     corner: str
     clock_duty: float = 0.55
     source: str = ""
 
-    # pad, with channel and far-end termination as load, tap off
+    # pad, with channel and far-end termination as load, tap off; rise_ps is 20 to 80%, and
+    # tap_step_ratio the post-cursor current of one tap code over the main current
     swing_mvppd: float | None = None
     rise_ps: float | None = None
     tap_step_ratio: float | None = None
