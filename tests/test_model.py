@@ -12,7 +12,7 @@ from model import eye, line, stream
 from model.params import Params
 from model.plant import Plant
 
-CASES = Path(__file__).parent / "cases" / "params"
+CASES = Path(__file__).parent / "cases" / "model"
 F = np.array([1e8, 1e9, 5e9, 10e9])
 
 
