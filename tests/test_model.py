@@ -8,7 +8,7 @@ import scipy.stats
 
 from hoaser import channel
 from hoaser.deck import WORD, Codes
-from model import eye, line, stream
+from model import bench, eye, line, stream
 from model.params import Params
 from model.plant import Plant
 
@@ -264,3 +264,44 @@ def test_time_runs_forward(params):
     plant.strobe(1e-6, Codes(), np.ones(32, dtype=int))
     with pytest.raises(ValueError):
         plant.strobe(0.5e-6, Codes(), np.ones(32, dtype=int))
+
+
+# margin scan against the eye
+def scan_of(errors_by_code):
+    return [(code, 127, errors) for code, errors in errors_by_code.items()]
+
+
+def test_zero_error_span_of_a_known_scan():
+    errors = {code: 0 if -41 <= code <= 43 else 5 for code in range(-64, 64)}
+    assert bench.zero_error_span(scan_of(errors)) == (-41, 43, 85)
+    assert bench.zero_error_span(list(reversed(scan_of(errors)))) == (-41, 43, 85)
+
+    # a stray clean code outside the eye does not join the span
+    errors[55] = 0
+    assert bench.zero_error_span(scan_of(errors)) == (-41, 43, 85)
+
+    # an eye that does not hold code 0 is found where it is
+    shifted = {code: 0 if 5 <= code <= 20 else 3 for code in range(-64, 64)}
+    assert bench.zero_error_span(scan_of(shifted)) == (5, 20, 16)
+
+
+def test_bathtub_error_both_ways():
+    assert bench.bathtub_error_pct(90, 6.3, 567.0) == pytest.approx(0.0)
+    assert bench.bathtub_error_pct(100, 6.3, 525.0) == pytest.approx(20.0)
+    assert bench.bathtub_error_pct(80, 6.3, 630.0) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        bench.bathtub_error_pct(80, 6.3, 0.0)
+
+
+def test_no_clean_threshold_is_no_span():
+    assert bench.zero_error_span(scan_of({code: 1 for code in range(-64, 64)})) is None
+
+
+@pytest.mark.parametrize("scan", [[], scan_of({code: 0 for code in range(-64, 64)}),
+                                  scan_of({code: 0 if code > -10 else 4 for code in range(-64, 64)}),
+                                  scan_of({code: 0 if abs(code) < 9 else 4 for code in range(-64, 64, 2)}),
+                                  [(0, 0, 0), (1, 127, 3), (-1, 127, 3)],
+                                  [(0, 127, 0), (0, 127, 0), (1, 127, 3)]])
+def test_garbled_scans_fail(scan):
+    with pytest.raises(ValueError):
+        bench.zero_error_span(scan)
