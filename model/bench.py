@@ -160,6 +160,7 @@ def main(argv=None):
         figures["bathtub_error_pct"] = FAILED_PCT
     figures["eye_cpu_s"] = cpu_seconds() - before
     record["trace"] = {str(params.clock_duty): result.trace for params, result in runs}
+    record["bringup_us"] = {str(params.clock_duty): result.bringup_us for params, result in runs}
     (corner.folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
     figures["model_cpu_s"] = cpu_seconds()

@@ -115,14 +115,23 @@ def far_end(params, codes, seed=1):
     return eye.height_mv, eye.width_ui
 
 
-def pad(params, codes, phase_ui, seed=1):
-    """Eye height (mVppd) of the lane's pad at phase_ui from the bit centre, as comp1 samples it."""
+def pad_levels(params, codes, phase_ui, seed=1):
+    """Lowest one and highest zero (mV) of the lane's pad at phase_ui from the bit centre, as comp1 samples it."""
     if not math.isfinite(phase_ui) or abs(phase_ui) >= 0.5:
         raise ValueError(f"sampling phase {phase_ui} UI lies outside its bit")
     link = Link(params, codes, seed)
     bits, compared = pattern()
     samples = link.centre("pad", compared) + phase_ui * UI
-    return opening(link.waveform("pad", samples, bits), bits[compared])
+    values = link.waveform("pad", samples, bits)
+    sent = bits[compared]
+    opening(values, sent)
+    return float(values[sent == 1].min()), float(values[sent == 0].max())
+
+
+def pad(params, codes, phase_ui, seed=1):
+    """Eye height (mVppd) of the lane's pad at phase_ui from the bit centre."""
+    low, high = pad_levels(params, codes, phase_ui, seed)
+    return low - high
 
 
 def q_log10(margin, sigma):
