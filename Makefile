@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/hoaser.toml
 CORNER ?= tt
+MODEL_RUN := build/signoff/hoaser.sim.model/spec/model/tt/model_run.json
 
-.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
+.PHONY: all setup channel test lane model driver comp bias detector strobe div2 tree final cmos limits plots model-plots signoff clean
 
 all: channel test
 
@@ -21,11 +22,19 @@ test: setup channel
 lane: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+model: setup channel
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
 driver comp bias detector strobe div2 tree final cmos limits: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:
 	$(PYTHON) -m hoaser.channel --plot doc/channel.png
+
+# bathtub and training trace from the model bench's run at tt
+model-plots: setup channel
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m model.plots $(MODEL_RUN) doc
 
 signoff: channel
 	signoff run $(CONFIG)
