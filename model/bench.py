@@ -4,13 +4,12 @@ import json
 import resource
 import sys
 
-from hoaser import spice
-from hoaser.deck import Corner
+from hoaser import channel, spice
+from hoaser.deck import UI, Corner
 from model import eye, plant
 
 BLOCKS = ("driver", "duty", "detector", "comparators")
 CLOCK_DUTIES = (0.55, 0.45)
-TAP = 5
 SAMPLES = 127
 
 # a failed bring-up never reaches done; this is far past the row's limit, so the row fails
@@ -39,7 +38,7 @@ def characterised(corner, log):
         before = cpu_seconds()
         if not runs:
             params = characterise.params(corner, folder, BLOCKS, clock_duty=clock_duty)
-            found = monitor.measure(corner, corner.folder / "monitor")
+            found = monitor.measure(corner, corner.folder / "monitor", log)
             for name in MONITOR_FIELDS:
                 if name not in found:
                     raise ValueError(f"the monitor bench gave no {name}")
@@ -92,10 +91,15 @@ def bathtub_error_pct(span_codes, step_mv, height_mv):
     return abs(span_codes * step_mv - height_mv) / height_mv * 100
 
 
-def bring_up(params, folder, scan, log):
+def tap_code():
+    """The post-cursor code that cancels the channel's first post-cursor, as the lane sets it."""
+    return channel.post_cursor_code(channel.pulse_response(UI, pads=True))
+
+
+def bring_up(params, folder, scan, tap, log):
     from hoaser.training import train
 
-    result = train(params, folder, pattern="prbs7", scan=scan, tap=TAP, samples=SAMPLES)
+    result = train(params, folder, pattern="prbs7", scan=scan, tap=tap, samples=SAMPLES)
     if result.done:
         log(f"* bring-up at clock duty {params.clock_duty} done in {result.bringup_us:.4g} us, codes {result.codes}")
     else:
@@ -117,11 +121,13 @@ def main(argv=None):
     record = {"corner": corner.name}
 
     # blocks, then the logic on the model, at both signs of the clock's duty error
+    tap = tap_code()
+    figures["tap_code"] = tap
     runs = []
     for number, params in enumerate(characterised(corner, log)):
         before = cpu_seconds()
         name = round(params.clock_duty * 100)
-        result = bring_up(params, corner.folder / f"training_{name}", number == 0, log)
+        result = bring_up(params, corner.folder / f"training_{name}", number == 0, tap, log)
         figures[f"training_{name}_cpu_s"] = cpu_seconds() - before
         runs.append((params, result))
     failed = [result for _, result in runs if not result.done]
