@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import scipy.stats
 
 from hoaser import channel
 from hoaser.deck import WORD, Codes
-from model import bench, eye, line, stream
+from model import bench, eye, line, plots, stream
 from model.params import Params
 from model.plant import Plant
 
@@ -305,3 +306,26 @@ def test_no_clean_threshold_is_no_span():
 def test_garbled_scans_fail(scan):
     with pytest.raises(ValueError):
         bench.zero_error_span(scan)
+
+
+# plots from a bench record
+def test_plots_from_a_record(params, tmp_path):
+    record = {"corner": "tt", "params": params.__dict__,
+              "codes": {"duty": -16, "tap": 5, "trim0": 3, "trim1": -4, "thr1": 0, "phase": 0},
+              "scan": scan_of({code: 0 if abs(code) < 40 else 9 for code in range(-64, 64)}),
+              "trace": {"0.55": [[0.3, 0, 0, 0, 0], [1.2, 3, -4, -16, 0]], "0.45": [[0.3, 0, 0, 0, 0]]},
+              "bringup_us": {"0.55": 4.6, "0.45": 4.7}}
+    path = tmp_path / "model_run.json"
+    path.write_text(json.dumps(record))
+    assert plots.main([str(path), str(tmp_path)]) == 0
+    assert (tmp_path / "bathtub.png").stat().st_size > 5000 and (tmp_path / "training.png").stat().st_size > 5000
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corner": "tt"}', '[1, 2]'])
+def test_garbled_records_fail(tmp_path, text):
+    path = tmp_path / "model_run.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_record(path)
+    with pytest.raises(ValueError):
+        plots.read_record(tmp_path / "absent.json")
