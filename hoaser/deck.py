@@ -103,17 +103,19 @@ def supplies(bench=True):
     return lines + (["vbench vdd_bench 0 {vdd_lv}"] if bench else [])
 
 
-def clock_source(corner, duty=0.55, amplitude=0.6):
+def clock_source(corner, duty=0.55, amplitude=0.6, ramp=True):
     """5 GHz sine, 50 ohm a side, with the differential offset that gives the stated duty.
 
     The common mode ramps with the supplies, because held at vdd - 0.3 V while vdd is still near
-    zero it forward biases the input collectors during the ramp.
+    zero it forward biases the input collectors during the ramp. A deck that starts from its
+    operating point holds it (ramp False).
     """
     offset = amplitude * np.sin(np.pi * (duty - 0.5))
     common = corner.vdd - 0.3
+    start = "0 0 " + RAMP if ramp else "0"
     return [f".param ck_amp={amplitude / 2:.4g} ck_off={offset / 2:.4g} ck_cm={common:.4g}",
-            f"vckp_cm ckp_cm 0 pwl(0 0 {RAMP} {{ck_cm+ck_off}})",
-            f"vckn_cm ckn_cm 0 pwl(0 0 {RAMP} {{ck_cm-ck_off}})",
+            f"vckp_cm ckp_cm 0 pwl({start} {{ck_cm+ck_off}})",
+            f"vckn_cm ckn_cm 0 pwl({start} {{ck_cm-ck_off}})",
             "vckp ckp_src ckp_cm sin(0 {ck_amp} 5g 0 0 0)",
             "vckn ckn_src ckn_cm sin(0 {ck_amp} 5g 0 0 180)",
             "rckp ckp_src ck5in_p 50",
