@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 
-.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
+.PHONY: all setup channel test lane logic driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
 
 all: channel test
 
@@ -20,6 +20,9 @@ test: setup channel
 
 lane: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) $@
 
 driver comp bias detector strobe div2 tree final cmos limits: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -5,13 +5,14 @@ from dataclasses import dataclass, field
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from hoaser.deck import Codes
 
 CLK312_PS = 3200
 CLK_CFG_PS = 10000
 STROBE_BIT = 34
+RESET_CYCLES = 3
 
 # registers
 CTRL = 0
@@ -99,6 +100,9 @@ class Lane:
         await Timer(25, unit="ns")
         dut.rst_n.value = 1
         self.reset_released_ns = get_sim_time(unit="ns")
+
+        # the register block leaves reset two clk_cfg rises after rst_n
+        await ClockCycles(dut.clk_cfg, RESET_CYCLES)
 
     def codes(self):
         dut = self.dut

@@ -92,7 +92,7 @@ module hoaser_sequencer (
     logic [6:0]  duty_d;
 
     logic [6:0]  trial;
-    logic [6:0]  code;
+    logic [5:0]  code;
     phase_t      next_phase;
     logic [6:0]  top;
     logic        timed_out;
@@ -219,17 +219,15 @@ module hoaser_sequencer (
                 end
 
                 // the code found stays on the pins when the phase ends
-                if (phase_d != phase_q) begin
-                    code = result_d;
-                end else if (checking_d) begin
-                    code = result_d;
+                if (phase_d != phase_q || checking_d) begin
+                    code = result_d[5:0];
                 end else begin
-                    code = result_d | (7'd1 << bit_d);
+                    code = result_d[5:0] | (6'd1 << bit_d);
                 end
                 if (phase_q == TRIM0) begin
-                    trim0_d = code[5:0] ^ 6'h20;
+                    trim0_d = code ^ 6'h20;
                 end else begin
-                    trim1_d = code[5:0] ^ 6'h20;
+                    trim1_d = code ^ 6'h20;
                 end
                 if (phase_d != phase_q) begin
                     result_d   = '0;
