@@ -571,6 +571,14 @@ At ff with wcs passives, 2.625 V and 105 C, which the tree bench's rows at 105 C
 The same deck at 4 ps ran through with no bit wrong.
 No locked corner stops, so the bench keeps 6 ps, and the case stands under ``crossed_corners`` in ``signoff/pending``.
 
+Logic
+-----
+
+**Register writes lost after reset.**
+In the first runs of the logic bench, nine bring-up cases ended with the tap at 0 instead of its set code, and both host-pattern cases never saw a host word.
+The harness wrote TAP and CTRL on the first clk_cfg cycles after rst_n rose, while the register block's reset synchroniser still held it in reset.
+The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in the register section of ``doc/logic.rst``.
+
 Open problems
 -------------
 

@@ -39,12 +39,13 @@ module hoaser_sequencer (
     localparam int DUTY_TIMEOUT_CAUSE = 3;
     localparam int DUTY_RANGE_CAUSE = 4;
 
-    // phase lengths and time-outs in clk312 cycles, 23.3 us in all
+    // phase lengths and time-outs in clk312 cycles, 26.6 us in all
     localparam logic [12:0] BIAS_LIMIT = 13'd2048;
     localparam logic [12:0] QUIET_LENGTH = 13'd64;
     localparam logic [12:0] TRIM_LIMIT = 13'd512;
     localparam logic [12:0] RELEASE_LENGTH = 13'd64;
-    localparam logic [12:0] DUTY_LIMIT = 13'd4096;
+    localparam logic [12:0] SEARCH_LIMIT = 13'd1024;
+    localparam logic [12:0] WALK_LIMIT = 13'd4096;
 
     // waits before the first strobe of a decision: the trim dac settles in nanoseconds, the
     // detector in about 100 ns after a duty step, so duty decisions wait 205 ns
@@ -135,8 +136,8 @@ module hoaser_sequencer (
     assign top       = phase_q == TRIM0 || phase_q == TRIM1 ? 7'd63 : 7'd127;
     assign timed_out = (phase_q == BIAS && timer_q == BIAS_LIMIT - 13'd1)
                        || ((phase_q == TRIM0 || phase_q == TRIM1) && timer_q == TRIM_LIMIT - 13'd1)
-                       || ((phase_q == DUTY_SEARCH || phase_q == DUTY_WALK)
-                           && timer_q == DUTY_LIMIT - 13'd1);
+                       || (phase_q == DUTY_SEARCH && timer_q == SEARCH_LIMIT - 13'd1)
+                       || (phase_q == DUTY_WALK && timer_q == WALK_LIMIT - 13'd1);
 
     always_comb begin
         if (phase_q == TRIM0) begin
