@@ -117,12 +117,12 @@ comp1 samples the same bit of every word, and because a word is 32 bits, a power
 The checker therefore runs the pattern's own recurrence on comp1's samples with these rules.
 
 - It fills its history from the samples at mid threshold and counts only while the history is not all zero, the lock-up state that a stuck-low comparator would match.
-- It locks after 127 consecutive samples that the recurrence predicts, and then free-runs, shifting in its own prediction, so errors at any threshold do not disturb it.
+- It locks after 127 consecutive samples that the recurrence predicts, and then free-runs, stepping its own prediction once a word whether or not the word was strobed, so neither errors nor pauses in the strobes disturb it.
 - It reports a lock time-out after 1023 samples without lock.
 - A scan is refused unless CTRL's pattern is PRBS7 or PRBS31, bring-up is done and SCAN_SAMPLES is not zero.
 
 A scan start locks the checker at threshold code 0 and then steps the threshold from -64 to +63.
-At each code the first 7 samples are skipped, the errors over SCAN_SAMPLES samples are counted, and the step then holds code, samples compared and error count frozen while strobes go on, so the checker keeps its place.
+At each code the first 7 samples are skipped and the errors over SCAN_SAMPLES samples are counted, and the step then holds code, samples compared and error count frozen with no strobes.
 The next code starts only when the host acknowledges, and after the acknowledge of code +63 the scan is finished and the threshold returns to 0.
 
 Registers

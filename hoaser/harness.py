@@ -66,8 +66,8 @@ class Record:
 class Lane:
     """Drives the logic's clocks, bus and comparator inputs; each strobe asks the plant.
 
-    A decision reaches the comparator pins on the clk312 fall after the rise that follows its
-    word's launch, so the logic takes it on rise n + 2 and no earlier.
+    A decision reaches the comparator pins on the clk312 fall after rise n + 1 of the word
+    launched on rise n, so the logic takes it on rise n + 2 and no earlier.
     """
 
     def __init__(self, dut, plant, keep_words=0):
@@ -112,32 +112,31 @@ class Lane:
                      phase=int(dut.phase.value))
 
     async def _strobes(self):
+        # one trigger a cycle: on the clk312 fall the loads of the last rise have settled, and the
+        # decision of the word before goes to the pins for the next rise
         dut = self.dut
         pending = None
         last = None
         while True:
-            await RisingEdge(dut.clk312)
-            await ReadOnly()
+            await FallingEdge(dut.clk312)
+            if pending is not None:
+                dut.comp0.value = int(bool(pending[0]))
+                dut.comp1.value = int(bool(pending[1]))
+                pending = None
             load = int(dut.load.value)
-            decision = None
             if self.keep_words:
                 self.record.words.append(load)
                 if len(self.record.words) > self.keep_words:
                     del self.record.words[0]
             if (load >> STROBE_BIT) & 1:
-                now = get_sim_time(unit="ps") * 1e-12
+                launched = (get_sim_time(unit="ps") - CLK312_PS / 2) * 1e-12
                 codes = self.codes()
-                decision = self.plant.strobe(now, codes, word_bits(load))
+                pending = self.plant.strobe(launched, codes, word_bits(load))
                 self.record.strobes += 1
                 state = (codes.trim0, codes.trim1, codes.duty, codes.phase)
                 if state != last:
-                    self.record.trace.append((now * 1e6, *state))
+                    self.record.trace.append((launched * 1e6, *state))
                     last = state
-            await FallingEdge(dut.clk312)
-            if pending is not None:
-                dut.comp0.value = int(bool(pending[0]))
-                dut.comp1.value = int(bool(pending[1]))
-            pending = decision
 
     # register bus on clk_cfg
     async def write(self, address, data):

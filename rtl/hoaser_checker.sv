@@ -54,30 +54,29 @@ module hoaser_checker (
             seen_q      <= '0;
             locked_q    <= 1'b0;
             timed_out_q <= 1'b0;
+        end else if (locked_q) begin
+            // once locked it steps every word slot, strobed or not, so strobes may pause
+            history_q <= {history_q[29:0], predicted};
         end else if (sample_valid) begin
-            if (locked_q) begin
-                history_q <= {history_q[29:0], predicted};
+            history_q <= {history_q[29:0], sample};
+            if (filled_q != 5'd31) begin
+                filled_q <= filled_q + 5'd1;
+            end
+
+            // an all-zero history is the lock-up state, which a stuck-low input would match
+            if (seeded && match) begin
+                good_q <= good_q + 7'd1;
+                if (good_q == LOCK_RUN - 7'd1) begin
+                    locked_q <= 1'b1;
+                end
             end else begin
-                history_q <= {history_q[29:0], sample};
-                if (filled_q != 5'd31) begin
-                    filled_q <= filled_q + 5'd1;
-                end
+                good_q <= '0;
+            end
 
-                // an all-zero history is the lock-up state, which a stuck-low input would match
-                if (seeded && match) begin
-                    good_q <= good_q + 7'd1;
-                    if (good_q == LOCK_RUN - 7'd1) begin
-                        locked_q <= 1'b1;
-                    end
-                end else begin
-                    good_q <= '0;
-                end
-
-                if (!timed_out_q) begin
-                    seen_q <= seen_q + 10'd1;
-                    if (seen_q == LOCK_LIMIT - 10'd1) begin
-                        timed_out_q <= 1'b1;
-                    end
+            if (!timed_out_q) begin
+                seen_q <= seen_q + 10'd1;
+                if (seen_q == LOCK_LIMIT - 10'd1) begin
+                    timed_out_q <= 1'b1;
                 end
             end
         end

@@ -32,15 +32,12 @@ module hoaser_gearbox (
     assign host_word = clk_word_q ? host_q[63:32] : host_q[31:0];
 
     // ser4 lane l takes serial bits l, l + 8, l + 16 and l + 24 on d0 to d3
-    always_comb begin
-        load_d = '0;
-        for (int lane = 0; lane < 8; lane++) begin
-            for (int load_index = 0; load_index < 4; load_index++) begin
-                load_d[4 * lane + load_index] = word[lane + 8 * load_index];
-            end
+    for (genvar lane = 0; lane < 8; lane++) begin : lanes
+        for (genvar load_index = 0; load_index < 4; load_index++) begin : loads
+            assign load_d[4 * lane + load_index] = word[lane + 8 * load_index];
         end
-        load_d[34] = strobe_en;
     end
+    assign load_d[35:32] = {1'b0, strobe_en, 2'b00};
 
     always_ff @(posedge clk312 or negedge rst_n) begin
         if (!rst_n) begin

@@ -13,32 +13,42 @@ module hoaser_pattern (
     // even serial bits high, so the detector rises with even minus odd
     localparam logic [31:0] ALTERNATING = 32'h5555_5555;
 
-    // stream history, oldest bit lowest; b[n] = b[n - 6] ^ b[n - 7] and b[n - 28] ^ b[n - 31]
+    // stream history, oldest bit lowest; b[n] = b[n - 6] ^ b[n - 7] and b[n - 28] ^ b[n - 31] are
+    // worked out a tap-wide block at a time, since no bit of a block depends on another. A loop
+    // over the bits took Icarus more than twice as long, which the logic bench pays every cycle.
     logic [6:0]  short_q;
     logic [30:0] long_q;
-    logic [38:0] short_run;
-    logic [62:0] long_run;
+    logic [5:0]  short_block1;
+    logic [5:0]  short_block2;
+    logic [5:0]  short_block3;
+    logic [5:0]  short_block4;
+    logic [5:0]  short_block5;
+    logic [1:0]  short_block6;
+    logic [27:0] long_block1;
+    logic [3:0]  long_block2;
     logic [31:0] short_word;
     logic [31:0] long_word;
 
-    always_comb begin
-        short_run = {32'b0, short_q};
-        long_run  = {32'b0, long_q};
-        for (int bit_index = 0; bit_index < 32; bit_index++) begin
-            short_run[7 + bit_index] = short_run[1 + bit_index] ^ short_run[bit_index];
-            long_run[31 + bit_index] = long_run[3 + bit_index] ^ long_run[bit_index];
-        end
-        short_word = short_run[38:7];
-        long_word  = long_run[62:31];
-    end
+    assign short_block1 = short_q[6:1] ^ short_q[5:0];
+    assign short_block2 = short_block1 ^ {short_block1[4:0], short_q[6]};
+    assign short_block3 = short_block2 ^ {short_block2[4:0], short_block1[5]};
+    assign short_block4 = short_block3 ^ {short_block3[4:0], short_block2[5]};
+    assign short_block5 = short_block4 ^ {short_block4[4:0], short_block3[5]};
+    assign short_block6 = short_block5[1:0] ^ {short_block5[0], short_block4[5]};
+    assign short_word   = {short_block6, short_block5, short_block4, short_block3, short_block2,
+                           short_block1};
+
+    assign long_block1 = long_q[30:3] ^ long_q[27:0];
+    assign long_block2 = long_block1[3:0] ^ {long_block1[0], long_q[30:28]};
+    assign long_word   = {long_block2, long_block1};
 
     always_ff @(posedge clk312 or negedge rst_n) begin
         if (!rst_n) begin
             short_q <= '1;
             long_q  <= '1;
         end else begin
-            short_q <= short_run[38:32];
-            long_q  <= long_run[62:32];
+            short_q <= short_word[31:25];
+            long_q  <= long_word[31:1];
         end
     end
 

@@ -164,8 +164,8 @@ module hoaser_scan (
         end
     end
 
-    // strobes run from lock to the last acknowledge, so the checker never loses its place
-    assign strobe_request = step_q != OFF;
+    // no strobes while a step is held; the locked checker keeps its place without them
+    assign strobe_request = step_q == LOCK || step_q == SETTLE || step_q == COUNT;
     assign running        = step_q != OFF;
     assign threshold      = code_q;
     assign ready          = step_q == HOLD;
