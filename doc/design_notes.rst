@@ -577,7 +577,7 @@ Logic
 **Register writes lost after reset.**
 In the first runs of the logic bench, nine bring-up cases ended with the tap at 0 instead of its set code, and both host-pattern cases never saw a host word.
 The harness wrote TAP and CTRL on the first clk_cfg cycles after rst_n rose, while the register block's reset synchroniser still held it in reset.
-The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in the register section of ``doc/logic.rst``.
+The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in Lane logic, section Registers.
 
 Open problems
 -------------

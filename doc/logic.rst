@@ -38,7 +38,7 @@ Words and patterns
 txd is taken on the clk312 rise that lowers clk_word, half a word period after the host launched it.
 Its low half goes out on the next clk312 period and its high half on the one after.
 Every output of ``load`` comes from a flop on the clk312 rise, and ser4 takes it on the following fall.
-Lane L carries serial bits L, L + 8, L + 16 and L + 24 on d0 to d3 (``doc/ports.rst``), and lane 8 carries strobe_en on d2 alone.
+Lane L carries serial bits L, L + 8, L + 16 and L + 24 on d0 to d3 (Block ports and levels, section Serial order), and lane 8 carries strobe_en on d2 alone.
 
 The word comes from one of four sources.
 
@@ -59,7 +59,7 @@ Comparator capture
 ------------------
 
 strobe_en is set only in words whose decisions the logic uses.
-For the word launched on clk312 rise n, comp0 and comp1 are taken on rise n + 2 by plain flops, because the comparators are timed to that edge with 0.5 ns of setup and hold (``doc/ports.rst``).
+For the word launched on clk312 rise n, comp0 and comp1 are taken on rise n + 2 by plain flops, because the comparators are timed to that edge with 0.5 ns of setup and hold (Block ports and levels, section Comparator outputs).
 A decision is a majority of 16 strobes on consecutive words, high when 9 or more are high.
 
 Bring-up

@@ -7,6 +7,7 @@ from hoaser.deck import ROOT
 RTL = ROOT / "rtl"
 TOP = "hoaser_logic"
 TIMESCALE = ("1ps", "1ps")
+SEED = 1
 
 
 def sources():
@@ -53,7 +54,8 @@ def run(sim, folder, module, paths, env, results="results.xml", log="sim.log"):
     results_file = folder / results
     try:
         sim.test(test_module=module, hdl_toplevel=TOP, build_dir=folder, test_dir=folder,
-                 extra_env=env, results_xml=results, timescale=TIMESCALE, log_file=folder / log)
+                 extra_env=env, results_xml=results, timescale=TIMESCALE, log_file=folder / log,
+                 seed=SEED)
     except SystemExit as exc:
         raise RuntimeError(f"the simulation of {module} stopped (exit {exc.code}), see {folder / log}") from exc
     if not results_file.is_file():

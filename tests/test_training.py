@@ -50,7 +50,7 @@ def test_garbled_result_fails(tmp_path, text):
     {"done": True, "fail": True},
     {"done": False, "fail": False},
     {"done": False, "fail": True, "cause": []},
-    {"cause": ["nokit"]},
+    {"cause": ["not_a_cause"]},
     {"bringup_us": -1.0},
     {"bringup_us": float("nan")},
     {"codes": {"trim0": 3}},
