@@ -3,7 +3,7 @@ CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 MODEL_RUN := build/signoff/hoaser.sim.model/spec/model/tt/model_run.json
 
-.PHONY: all setup channel test lane model driver comp bias detector strobe div2 tree final cmos limits plots model-plots signoff clean
+.PHONY: all setup channel test lane model logic driver comp bias detector strobe div2 tree final cmos limits plots model-plots signoff clean
 
 all: channel test
 
@@ -24,6 +24,9 @@ lane: setup channel
 
 model: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) $@
 
 driver comp bias detector strobe div2 tree final cmos limits: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
