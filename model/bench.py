@@ -48,6 +48,7 @@ def characterised(corner, log):
             params = copy.deepcopy(runs[0])
             params.clock_duty = clock_duty
             params.duty_raw_ps, params.duty_bit_ps = duty.need("duty_raw_ps", "duty_bit_ps")
+            params.extra = {**params.extra, **duty.extra}
         params.check()
         folder.mkdir(parents=True, exist_ok=True)
         params.save(folder / "params.json")
