@@ -579,6 +579,25 @@ In the first runs of the logic bench, nine bring-up cases ended with the tap at 
 The harness wrote TAP and CTRL on the first clk_cfg cycles after rst_n rose, while the register block's reset synchroniser still held it in reset.
 The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in Lane logic, section Registers.
 
+Model and bring-up
+------------------
+
+**Pad step cut short.**
+The step responses were first kept 4 ns after each edge and held their last value after that.
+The skin loss of the line holds the near-end pad over its settled value for several nanoseconds (12% at the far end's reflection 315 ps after the edge, 1.5% at 4 ns), so a long run of one level put up to 5 mV of error on the pad.
+The responses are kept 8 ns, where 0.2% is left.
+
+**Plant too slow for a scan.**
+The plant first added each edge's response over a loop of instants, and took 7.6 ms a strobe, so a bring-up and a 128-code scan (about 21 000 strobes) would have cost 160 CPU s in the plant alone.
+For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms.
+
+**Duty DAC fault hidden at one clock sign.**
+The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
+The planted fault (``tests/faults/duty_sign_one_side.patch``) draws the sign bit's p-side units on the n tail, so the sign bit always loads the n side.
+Every negative code, among them the lane's zero near -16, is unchanged, and every positive code moves even minus odd by the sign bit's 83 to 93 ps.
+With a 45/55 clock of the other sign the zero then lies past code 63, and the logic reports a duty range failure.
+The model bench therefore brings the logic up at both clock signs, with the duty decks run again for the second, and takes the later bring-up.
+
 Open problems
 -------------
 
