@@ -329,3 +329,48 @@ def test_garbled_records_fail(tmp_path, text):
         plots.read_record(path)
     with pytest.raises(ValueError):
         plots.read_record(tmp_path / "absent.json")
+
+
+# bench inputs
+@pytest.fixture
+def stand_ins(monkeypatch, tmp_path):
+    from hoaser import characterise, monitor
+
+    found = {"thr_step_mv": 6.1, "thr_range_mv": 390.0, "sample_phase_ui": -0.05, "ck5_pad_delay_ps": 27.5}
+
+    def params(corner, folder, blocks, clock_duty=0.55):
+        result = Params.load(CASES / "tt.json")
+        result.clock_duty = clock_duty
+        result.duty_raw_ps = -21.0 if clock_duty > 0.5 else 22.0
+        result.extra = {"blocks": list(blocks)}
+        return result
+
+    monkeypatch.setattr(characterise, "params", params)
+    monkeypatch.setattr(monitor, "measure", lambda corner, folder, log=None: dict(found))
+    corner = type("Corner", (), {"name": "tt", "folder": tmp_path})()
+    return corner, found
+
+
+def test_bench_parameters_at_both_clock_signs(stand_ins):
+    corner, found = stand_ins
+    first, second = bench.characterised(corner, lambda line: None)
+    assert (first.clock_duty, second.clock_duty) == (0.55, 0.45)
+    assert (first.duty_raw_ps, second.duty_raw_ps) == (-21.0, 22.0)
+    assert first.extra["blocks"] == list(bench.BLOCKS) and second.extra["blocks"] == ["duty"]
+    for item in (first, second):
+        assert item.thr_step_mv == 6.1 and item.sample_phase_ui == -0.05 and item.ck5_pad_delay_ps == 27.5
+
+
+@pytest.mark.parametrize("name", bench.MONITOR_FIELDS)
+def test_bench_fails_without_a_monitor_figure(stand_ins, name):
+    corner, found = stand_ins
+    del found[name]
+    with pytest.raises(ValueError, match=name):
+        bench.characterised(corner, lambda line: None)
+
+
+def test_bench_fails_on_a_garbled_monitor_figure(stand_ins):
+    corner, found = stand_ins
+    found["thr_step_mv"] = float("nan")
+    with pytest.raises(ValueError):
+        bench.characterised(corner, lambda line: None)
