@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 
-.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
+.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits monitor plots signoff clean
 
 all: channel test
 
@@ -21,7 +21,7 @@ test: setup channel
 lane: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-driver comp bias detector strobe div2 tree final cmos limits: channel
+driver comp bias detector strobe div2 tree final cmos limits monitor: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:

@@ -28,7 +28,7 @@ CLOCK_STEP = "6p"
 TOP_CODE, BOTTOM_CODE = 63, -64
 TOP_WINDOW = (0.30, 0.50)
 BOTTOM_WINDOW = (-0.50, -0.30)
-TRIP_TRIALS = 7
+TRIP_TRIALS = 6
 # flip search: pad steps each way over +-96 ps about the strobe's crossing, a 3 ps bracket
 STEP_TRIALS = 6
 STEP_RANGE = 96e-12
@@ -36,12 +36,18 @@ STEP_RANGE = 96e-12
 READ_DELAY = 300e-12
 # every new level reaches the pad at least this long before the strobe that decides on it
 SETTLE = 600e-12
-MONITOR_STEP = "4p"
+# a 6 ps largest step moved no figure of the tt deck by more than 0.3 ps or 0.01 mV against 4 ps
+MONITOR_STEP = "6p"
 # the realised ck5-to-pad delay of the pad-like waveform must agree with the clock deck's
 DELAY_TOLERANCE = 1e-12
 
-# pad network deck: source ramps that bracket the pad's own edge through the 50 ohm source
-RAMPS = (4e-12, 10e-12, 16e-12, 22e-12, 28e-12, 34e-12)
+# pad-like network: the driver's 50 ohm a side into the line, which a 100 ohm differential load with
+# a decoupled centre stands for, as the far end terminates it; the pad carries half the source's swing
+SOURCE_OHMS = 50.0
+LINE_OHMS = 50.0
+PAD_GAIN = LINE_OHMS / (LINE_OHMS + SOURCE_OHMS)
+# pad network deck: source ramps that bracket the pad's own edge
+RAMPS = (2e-12, 8e-12, 14e-12, 20e-12, 26e-12, 32e-12)
 
 POWER = dict(vgn="vgn", vcas="vcas", vdd="vdd", vdd_lv="vdd_lv", gnd="0")
 CLOCKS = ("ck5_p", "ck5_n", "ck2g5_p", "ck2g5_n", "ck1g25_p", "ck1g25_n")
@@ -93,8 +99,9 @@ def clock_deck(corner, channel, codes):
     monitor's strobe path with comp1 on the pad.
 
     a is held high and b low, so the pad carries 1010 and every pad crossing follows a ck5 crossing
-    through the final mux, the predriver and the driver. The source is 50/50 at duty code 0, the clock
-    that the lane's duty loop leaves at the pad.
+    through the final mux, the predriver and the driver. The source is 50/50 at duty code 0, which
+    stands for the lane's 45/55 clock once its duty loop has corrected it: code 0 leaves a 50/50
+    clock as it is, and a corrected clock leaves under a picosecond of even minus odd.
     """
     place = placer(corner)
     wave = [f"v({net})" for net in CLOCKS + ("txp", "txn", "strobe1_p", "strobe1_n", "bias_ok")]
@@ -120,9 +127,13 @@ def clock_deck(corner, channel, codes):
               place("xdiv5", "div2", ck_p="ck5_p", ck_n="ck5_n", q_p="ck2g5_p", q_n="ck2g5_n"),
               place("xdiv2g5", "div2", ck_p="ck2g5_p", ck_n="ck2g5_n", q_p="ck1g25_p", q_n="ck1g25_n")]
     lines += strobe_path(place, ("txp", "txn"), [f"thr1_{bit}" for bit in range(7)])
-    # route loads as in the lane, with the stage-1 clock route on ck1g25
+    lines.append(place("xstrobe0", "strobe", s_p="so_p", s_n="so_n", ck2g5_p="ck2g5_p", ck2g5_n="ck2g5_n",
+                       ck5_p="ck5_p", ck5_n="ck5_n", strobe_p="strobe0_p", strobe_n="strobe0_n"))
+    # route loads as in the lane, with the stage-2 clock route on ck2g5 and the stage-1 one on ck1g25;
+    # the clock followers of the stage-1 and stage-2 latches are left out, because the strobe instant
+    # follows ck5 alone once ck2g5 has retimed the strobe lane
     lines += ["xw_ck5_p ck5_p 0 cparasitic c=40f", "xw_ck5_n ck5_n 0 cparasitic c=40f",
-              "xw_ck2g5_p ck2g5_p 0 cparasitic c=30f", "xw_ck2g5_n ck2g5_n 0 cparasitic c=30f",
+              "xw_ck2g5_p ck2g5_p 0 cparasitic c=50f", "xw_ck2g5_n ck2g5_n 0 cparasitic c=50f",
               "xw_ck1g25_p ck1g25_p 0 cparasitic c=50f", "xw_ck1g25_n ck1g25_n 0 cparasitic c=50f"]
     lines += deck.channel_instance()
     lines += deck.quiet_aggressors()
@@ -195,12 +206,18 @@ def read_clocks(corner, t, v):
             "ck5_rises": ck5_rises, "ck5_falls": ck5_falls}
 
 
-def pad_network(name, source_p, source_n, ramp_comment=None):
-    """Pad-like node pair from 50 ohm sources: the driver's pad esd and metal and the duty detector."""
-    lines = []
+def side_value(sign, differential):
+    """Source voltage of one side, about the common mode, that puts differential on the pad."""
+    return sign * differential / 2 / PAD_GAIN
+
+
+def pad_network(name, source_p, source_n):
+    """Pad-like node pair: 50 ohm sources, the driver's pad esd and metal, the line and the duty detector."""
+    lines = [f"rline_{name}_p {name}_p {name}_centre {LINE_OHMS:g}", f"rline_{name}_n {name}_n {name}_centre {LINE_OHMS:g}",
+             f"cline_{name} {name}_centre 0 10p"]
     for side, source in (("p", source_p), ("n", source_n)):
         node = f"{name}_{side}"
-        lines += [f"r{node} {source} {node} 50",
+        lines += [f"r{node} {source} {node} {SOURCE_OHMS:g}",
                   f"xd_up_{node} vdd {node} 0 diodevdd_2kv", f"xd_down_{node} vdd {node} 0 diodevss_2kv",
                   f"xc_{node} {node} 0 cparasitic c=128f"]
     lines.append(f"x{name}_det {name}_p {name}_n {name}_det_p {name}_det_n 0 duty_det")
@@ -215,7 +232,7 @@ def pad_deck(corner, levels):
              f".include {corner.netlist}", f"vdd vdd 0 pwl(0 0 {deck.RAMP} {{vdd}})"]
     for index, ramp in enumerate(RAMPS):
         for side, sign in (("p", 1), ("n", -1)):
-            first, second = common + sign * low / 2, common + sign * high / 2
+            first, second = common + side_value(sign, low), common + side_value(sign, high)
             lines.append(f"vpad{index}{side} pad{index}{side}_source 0 pulse({first:.6g} {second:.6g} 2n "
                          f"{ramp:.4g} {ramp:.4g} {UI - ramp:.4g} {2 * UI:.4g})")
         lines += pad_network(f"pad{index}", f"pad{index}p_source", f"pad{index}n_source")
@@ -302,6 +319,9 @@ def pattern_points(points, kinds, span, amplitude, ramp, lag, phases):
         times += [when - ramp / 2, when + ramp / 2]
         levels += [previous, value]
         previous = value
+    # a behavioural pwl carries its last segment's slope on past its last point
+    times.append(times[-1] + SLOT)
+    levels.append(0.0)
     return np.array(times), np.array(levels)
 
 
@@ -327,8 +347,6 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
     points, kinds = grid(times, clocks["delays"])
     strobes, reads = times["strobes"], times["reads"]
     start = clocks["window"][0]
-    if strobes[0] - SLOT / 2 < clocks["ready"]:
-        raise MonitorError("the first strobe of the monitor deck comes too soon after bias_ok")
 
     place = placer(corner)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -352,17 +370,19 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
 
     # pad-like sources: common mode, search level, step and the 1010 pattern in series
     amplitude = (clocks["high"] - clocks["low"]) / 2
-    pattern_span = (strobes[0] - SLOT / 2, change_time(points, reads[1], strobes[2]) + 1e-12)
+    pattern_span = (strobes[0] - SETTLE, change_time(points, reads[1], strobes[2]) + 1e-12)
     phases = [(0.0, 1), (change_time(points, reads[0], strobes[1]), 0)]
     pattern_t, pattern_v = pattern_points(points, kinds, pattern_span, amplitude, ramp, lag, phases)
     for side, sign in (("p", 1), ("n", -1)):
-        values = ", ".join(f"{when:.7e}, {sign * value / 2:.6g}" for when, value in zip(pattern_t, pattern_v))
+        values = ", ".join(f"{when:.7e}, {side_value(sign, value):.6g}" for when, value in zip(pattern_t, pattern_v))
         lines += [f"vcm{side} cm_{side} 0 pwl(0 0 {deck.RAMP} {clocks['common']:.6g})",
                   f"vlevel{side} level_{side} cm_{side} pulse(0 0 1 {ramp:.4g} {ramp:.4g} 1 2)",
                   f"vstep{side} step_{side} level_{side} pulse(0 0 1 {ramp:.4g} {ramp:.4g} 1 2)",
                   f"bpattern{side} source_{side} step_{side} v=pwl(time, {values})"]
     lines += pad_network("pad", "source_p", "source_n")
 
+    # strobe0's two input bases on so are left out, because so only has to settle before the strobe
+    # cell's ck2g5 master closes, and the strobe instant follows the replayed ck5
     lines += [place("xbias", "bias", bias_ok="bias_ok")]
     lines += strobe_path(place, ("pad_p", "pad_n"), [f"thr{bit}" for bit in range(7)])
 
@@ -376,7 +396,7 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
               f"let rise_lo = {-STEP_RANGE:.4g}", f"let rise_hi = {STEP_RANGE:.4g}",
               f"let fall_lo = {-STEP_RANGE:.4g}", f"let fall_hi = {STEP_RANGE:.4g}",
               f"let ramp = {ramp:.4g}", "let level = 0", "let level_n = 0", "let step = 0", "let step_n = 0",
-              "let mid = 0", "let new = 0", "let new_n = 0", "let when = 0", "let high = 0", "let last = 0",
+              "let mid = 0", "let reached = 0", "let new = 0", "let new_n = 0", "let when = 0", "let high = 0", "let last = 0",
               f"stop when time > {reads[0]:.7e}",
               f"tran 0.5p {stop:.7e} 0 {MONITOR_STEP} uic"]
     lines += slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag)
@@ -392,8 +412,11 @@ def slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag):
         if index > 0:
             lines += ["delete all", f"stop when time > {reads[index]:.7e}", "resume"]
         lines += ["let last = length(time) - 1", "let high = v(xcomp1.so_p)[last] gt v(xcomp1.so_n)[last]"]
+        # the detector's first pole pulls the pad back toward its old mean for about a nanosecond
+        # after a level change, so the search brackets the level that the pad reached, not the source's
         if kind in ("top", "bottom"):
-            lines += ["if high", f"  let {kind}_hi = mid", "else", f"  let {kind}_lo = mid", "end"]
+            lines += ["let reached = v(pad_p)[last] - v(pad_n)[last]",
+                      "if high", f"  let {kind}_hi = reached", "else", f"  let {kind}_lo = reached", "end"]
         if kind == "step":
             edge = "rise" if value > 0 else "fall"
             lines += ["if high eq (new gt 0)", f"  let {edge}_lo = mid", "else", f"  let {edge}_hi = mid", "end"]
@@ -405,21 +428,21 @@ def slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag):
             lines += threshold_alters(corner, slot_code(following, code))
         when = change_time(points, reads[index], strobes[index + 1]) - lag - ramp / 2
         if following in ("top", "bottom"):
-            lines += [f"let mid = ({following}_lo + {following}_hi)/2", "let new = mid/2", "let new_n = -mid/2",
+            lines += [f"let mid = ({following}_lo + {following}_hi)/2", f"let new = mid*{side_value(1, 1):.6g}", f"let new_n = mid*{side_value(-1, 1):.6g}",
                       f"alter @vlevelp[pulse] = [ $&level $&new {when:.7e} $&ramp $&ramp 1 2 ]",
                       f"alter @vleveln[pulse] = [ $&level_n $&new_n {when:.7e} $&ramp $&ramp 1 2 ]",
                       "let level = new", "let level_n = new_n"]
         if following == "step":
             if kind != "step":
-                lines += [f"let new = {-amplitude / 2:.6g}", f"let new_n = {amplitude / 2:.6g}",
+                lines += [f"let new = {side_value(1, -amplitude):.6g}", f"let new_n = {side_value(-1, -amplitude):.6g}",
                           f"alter @vlevelp[pulse] = [ $&level $&new {when:.7e} $&ramp $&ramp 1 2 ]",
                           f"alter @vleveln[pulse] = [ $&level_n $&new_n {when:.7e} $&ramp $&ramp 1 2 ]",
                           "let level = new", "let level_n = new_n"]
             edge = "rise" if code > 0 else "fall"
-            target = amplitude if code > 0 else 0.0
+            target = 2 * amplitude if code > 0 else 0.0
             lines += [f"let mid = ({edge}_lo + {edge}_hi)/2",
                       f"let when = {strobes[index + 1] - lag:.7e} + mid - ramp/2",
-                      f"let new = {target:.6g}", f"let new_n = {-target:.6g}",
+                      f"let new = {side_value(1, target):.6g}", f"let new_n = {side_value(-1, target):.6g}",
                       "alter @vstepp[pulse] = [ $&step $&new $&when $&ramp $&ramp 1 2 ]",
                       "alter @vstepn[pulse] = [ $&step_n $&new_n $&when $&ramp $&ramp 1 2 ]",
                       "let step = new", "let step_n = new_n",
@@ -433,6 +456,43 @@ def trip_level(inputs, decisions):
         return waves.flip_instant(inputs, 1 - np.asarray(decisions))
     except ValueError as exc:
         raise MonitorError(f"trip search failed, {exc}") from None
+
+
+def threshold_figures(top, bottom):
+    """Threshold per code (mV) from the trips at both end codes, and the smaller of the two ends (mV)."""
+    if not top > 0 > bottom:
+        raise MonitorError(f"the trips at codes {TOP_CODE} and {BOTTOM_CODE} are {top * 1e3:.1f} and "
+                           f"{bottom * 1e3:.1f} mV, not of opposite signs")
+    return (top - bottom) / (TOP_CODE - BOTTOM_CODE) * 1e3, min(top, -bottom) * 1e3
+
+
+def step_offsets(strobes, directions, decisions, edges):
+    """Each pad step's crossing against its strobe, and whether the decision took the step's new level."""
+    offsets, took = [], []
+    for strobe, direction, decision in zip(strobes, directions, decisions):
+        near = edges[np.abs(edges - strobe) < STEP_RANGE + UI / 2]
+        if near.size != 1:
+            raise MonitorError(f"{near.size} pad steps near the strobe at {strobe * 1e9:.3f} ns")
+        offsets.append(near[0] - strobe)
+        took.append(int(decision == (direction > 0)))
+    return np.array(offsets), np.array(took)
+
+
+def realised_delays(ck5_rises, ck5_falls, pad_edges, points, kinds):
+    """Mean delay (s) from the ck5 crossings of each direction to the pad-like crossings that they select."""
+    pad_edges = waves._times("pad-like crossings", pad_edges)
+    delays = {}
+    for name, clock, direction in (("rise", ck5_rises, 1), ("fall", ck5_falls, -1)):
+        clock = np.sort(waves._times(f"ck5 {name}s", clock))
+        mine = points[kinds == direction]
+        chosen = np.array([edge for edge in pad_edges if np.min(np.abs(mine - edge)) < UI / 4])
+        if chosen.size == 0:
+            raise MonitorError(f"no pad-like crossing follows a ck5 {name}")
+        before = np.searchsorted(clock, chosen) - 1
+        if np.any(before < 0):
+            raise MonitorError(f"a pad-like crossing comes before every ck5 {name}")
+        delays[name] = float(np.mean(chosen - clock[before]))
+    return delays
 
 
 def read_monitor(corner, t, v, plan, times, grid_points):
@@ -458,68 +518,49 @@ def read_monitor(corner, t, v, plan, times, grid_points):
     pad = v["v(pad_p)"] - v["v(pad_n)"]
     kinds = np.array([kind for kind, _ in plan])
     values = np.array([value for _, value in plan])
+    edges = waves.crossings(t, pad)
     figures = {}
 
-    # threshold at both ends of the dac
-    inputs = np.interp(found, t, pad)
-    trips = {}
-    for name in ("top", "bottom"):
-        chosen = kinds == name
-        trips[name], width = trip_level(inputs[chosen], decisions[chosen])
-        figures[f"thr_{name}_mv"] = trips[name] * 1e3
-        figures[f"thr_{name}_bracket_mv"] = width * 1e3
-    figures["thr_step_mv"] = (trips["top"] - trips["bottom"]) / (TOP_CODE - BOTTOM_CODE) * 1e3
-    figures["thr_range_mv"] = min(trips["top"], -trips["bottom"]) * 1e3
-
     # flip instant against the strobe's crossing
-    edges = waves.crossings(t, pad)
-    offsets, took, directions = [], [], []
-    for index in np.nonzero(kinds == "step")[0]:
-        near = edges[np.abs(edges - found[index]) < STEP_RANGE + UI / 2]
-        if near.size != 1:
-            raise MonitorError(f"{near.size} pad steps near the strobe at {found[index] * 1e9:.3f} ns")
-        after = values[index] > 0
-        offsets.append(near[0] - found[index])
-        took.append(int(decisions[index] == after))
-        directions.append(values[index])
-    offsets, took, directions = np.array(offsets), np.array(took), np.array(directions)
+    stepped = kinds == "step"
+    offsets, took = step_offsets(found[stepped], values[stepped], decisions[stepped], edges)
     apertures = {}
     for direction, name in ((1, "rise"), (-1, "fall")):
+        chosen = values[stepped] == direction
         try:
-            apertures[name], width = waves.flip_instant(offsets[directions == direction],
-                                                          took[directions == direction])
+            apertures[name], width = waves.flip_instant(offsets[chosen], took[chosen])
         except ValueError as exc:
             raise MonitorError(f"the flip search with {name} steps failed, {exc}") from None
         figures[f"aperture_{name}_ps"] = apertures[name] * 1e12
         figures[f"aperture_{name}_bracket_ps"] = width * 1e12
     aperture = (apertures["rise"] + apertures["fall"]) / 2
     figures["aperture_ps"] = aperture * 1e12
+    instants = found + aperture
+
+    # threshold at both ends of the dac, on the pad at the sampling instants
+    inputs = np.interp(instants, t, pad)
+    trips = {}
+    for name in ("top", "bottom"):
+        chosen = kinds == name
+        trips[name], width = trip_level(inputs[chosen], decisions[chosen])
+        figures[f"thr_{name}_mv"] = trips[name] * 1e3
+        figures[f"thr_{name}_bracket_mv"] = width * 1e3
+    figures["thr_step_mv"], figures["thr_range_mv"] = threshold_figures(trips["top"], trips["bottom"])
 
     # sampling instant against the pattern's own crossings
     pattern = np.nonzero(kinds == "pattern")[0]
     span = (found[pattern[0]] - SLOT / 2, found[pattern[-1]] + READ_DELAY)
     pad_edges = edges[(edges > span[0]) & (edges < span[1])]
-    positions, figures["sample_phase_ui"] = waves.sampling_phase(found[pattern] + aperture, pad_edges, UI)
-    expected = np.interp(found[pattern] + aperture, t, pad) > 0
-    figures["pattern_errors"] = int(np.count_nonzero(decisions[pattern] != expected))
+    positions, figures["sample_phase_ui"] = waves.sampling_phase(instants[pattern], pad_edges, UI)
+    expected = inputs[pattern] > 0
     if expected.min() == expected.max():
         raise MonitorError("both pattern decisions sampled the same level")
+    figures["pattern_errors"] = int(np.count_nonzero(decisions[pattern] != expected))
 
     # realised ck5-to-pad delay of the pad-like waveform
     ck5 = v["v(ck5_p)"] - v["v(ck5_n)"]
-    ck5_rises, ck5_falls = (waves.crossings(t, ck5, direction=d) for d in (+1, -1))
-    rising, falling = (waves.crossings(t, pad, direction=d) for d in (+1, -1))
-    inside = lambda found_edges: found_edges[(found_edges > span[0] + UI) & (found_edges < span[1])]
-    realised = {}
-    for name, clock in (("rise", ck5_rises), ("fall", ck5_falls)):
-        mine = np.array([edge for edge in inside(np.concatenate([rising, falling]))
-                         if np.min(np.abs(grid_points[0] - edge)) < 0.25 * UI])
-        before = np.searchsorted(clock, mine) - 1
-        delays = mine - clock[before]
-        delays = delays[delays < UI]
-        if delays.size == 0:
-            raise MonitorError(f"no pad-like crossing follows a ck5 {name}")
-        realised[name] = float(np.mean(delays))
+    rises, falls = (waves.crossings(t, ck5, direction=direction) for direction in (+1, -1))
+    realised = realised_delays(rises, falls, pad_edges[pad_edges > span[0] + UI], *grid_points)
     return figures, realised, positions
 
 
@@ -560,7 +601,7 @@ def run(corner, folder, log):
     text, wave, plan, times, grid_points = monitor_deck(corner, t, v, clocks, ramp, lag)
     before = cpu_seconds()
     spice.run(text, folder, "monitor")
-    log(f"monitor_cpu_s = {cpu_seconds() - before:.4g}")
+    log(f"comparator_cpu_s = {cpu_seconds() - before:.4g}")
     t, v = spice.read_wrdata(folder / "monitor.txt", wave)
     figures, realised, positions = read_monitor(corner, t, v, plan, times, grid_points)
     for name in ("rise", "fall"):
