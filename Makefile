@@ -3,7 +3,7 @@ CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 MODEL_RUN := build/signoff/hoaser.sim.model/spec/model/tt/model_run.json
 
-.PHONY: all setup channel test lane model logic driver comp bias detector strobe div2 tree final cmos limits plots model-plots signoff clean
+.PHONY: all setup channel test lane model logic driver comp bias detector strobe div2 tree final cmos limits monitor plots model-plots signoff clean
 
 all: channel test
 
@@ -28,7 +28,7 @@ model: setup channel
 logic: setup
 	signoff sim $(CONFIG) $@
 
-driver comp bias detector strobe div2 tree final cmos limits: channel
+driver comp bias detector strobe div2 tree final cmos limits monitor: channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 plots:
