@@ -594,8 +594,9 @@ For the single instant of a strobe it now evaluates every edge at once, in 1.3 t
 **Duty DAC fault hidden at one clock sign.**
 The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
 The planted fault (``tests/faults/duty_sign_one_side.patch``) draws the sign bit's p-side units on the n tail, so the sign bit always loads the n side.
-Every negative code, among them the lane's zero near -16, is unchanged, and every positive code moves even minus odd by the sign bit's 83 to 93 ps.
-With a 45/55 clock of the other sign the zero then lies past code 63, and the logic reports a duty range failure.
+Every negative code, among them the lane's zero near -16, keeps its even minus odd, and every positive code moves by the sign bit's whole step.
+In the characterisation decks at tt (schematic) even minus odd at code 0 moved from -21.8 to +66.7 ps with the lane's clock and from +22.6 to +118.1 ps with the other sign, and bit 6 alone moved it by under 0.01 ps.
+With the other sign no code reaches zero, and the logic reports a duty range failure after 4.07 us on the model, while the lane's clock still trains.
 The model bench therefore brings the logic up at both clock signs, with the duty decks run again for the second, and takes the later bring-up.
 
 Open problems
