@@ -18,6 +18,7 @@ SAMPLED_BIT = 20
 HISTORY_BITS = 96
 
 DETECTOR_CARRIER_HZ = 5e9
+CROSSTALK_WORDS = 512
 
 
 class Plant:
@@ -57,6 +58,7 @@ class Plant:
         self.history_active = None
         self.last_index = None
         self.aggressor_cache = [np.zeros(0, dtype=np.uint8) for _ in stream.AGGRESSORS]
+        self.crosstalk_cache = {}
 
     def link(self, codes):
         key = (codes.duty, codes.tap)
@@ -161,11 +163,28 @@ class Plant:
         # an idle driver leaves both pads at vdd with no differential, so no crosstalk is added then
         if not active[sampled]:
             return value
-        for pair in range(len(stream.AGGRESSORS)):
-            other = self.aggressor(pair, start + count)[start:]
-            starts, steps = stream.aggressor_edges(pair, other, start, link.amplitude, link.steps.lead)
-            value += stream.evaluate([at], starts, steps, link.steps.next[pair])[0]
-        return value + link.offset * active[sampled]
+        return value + self.crosstalk(link, index) + link.offset * active[sampled]
+
+    def crosstalk(self, link, index):
+        """Crosstalk of both aggressor pairs (mV) at comp1's instant in the word from serial bit index.
+
+        The aggressors do not depend on the codes, so a block of words is worked out at once.
+        """
+        block = index // (WORD_BITS * CROSSTALK_WORDS)
+        key = (block, link.steps.width)
+        if key not in self.crosstalk_cache:
+            first = block * WORD_BITS * CROSSTALK_WORDS
+            words = first + WORD_BITS * np.arange(CROSSTALK_WORDS)
+            at = link.centre("pad", words + self.sampled_bit) + self.phase * UI
+            start = max(first - HISTORY_BITS, 0)
+            count = first + WORD_BITS * CROSSTALK_WORDS - start
+            values = np.zeros(CROSSTALK_WORDS)
+            for pair in range(len(stream.AGGRESSORS)):
+                other = self.aggressor(pair, start + count)[start:]
+                starts, steps = stream.aggressor_edges(pair, other, start, link.amplitude, link.steps.lead)
+                values += stream.evaluate(at, starts, steps, link.steps.next[pair])
+            self.crosstalk_cache = {key: values}
+        return self.crosstalk_cache[key][(index // WORD_BITS) % CROSSTALK_WORDS]
 
     def aggressor(self, pair, count):
         if self.aggressor_cache[pair].size < count:
