@@ -589,7 +589,7 @@ The responses are kept 8 ns, where 0.2% is left.
 
 **Plant too slow for a scan.**
 The plant first added each edge's response over a loop of instants, and took 7.6 ms a strobe, so a bring-up and a 128-code scan (about 21 000 strobes) would have cost 160 CPU s in the plant alone.
-For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms.
+For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms, and the crosstalk, which no code changes, is worked out for 512 words at once (0.6 ms a strobe).
 
 **Duty DAC fault hidden at one clock sign.**
 The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
