@@ -57,6 +57,7 @@ class Plant:
         self.history = None
         self.history_active = None
         self.last_index = None
+        self.last_word = None
         self.aggressor_cache = [np.zeros(0, dtype=np.uint8) for _ in stream.AGGRESSORS]
         self.crosstalk_cache = {}
 
