@@ -214,7 +214,8 @@ soft_reset_and_restart          soft reset during the trims returns to IDLE with
 overrides_reach_the_pins        overridden codes on the pins and in the registers
 =============================== =================================================================
 
-No case reaches the duty time-out, because no plant behaviour that was tried keeps the walk going without either two turns or a range failure.
+No case reaches a time-out of TRIM0, TRIM1 or DUTY_SEARCH, because each search takes a fixed number of decisions well inside its limit.
+No case reaches the DUTY_WALK time-out either, because no plant behaviour that was tried keeps the walk going without two turns or a range failure.
 
 Training runner
 ---------------
