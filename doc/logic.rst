@@ -196,6 +196,8 @@ offset_beyond_trim (2 cases)    comp0 12 mV past +31 and comp1 14 mV past -32 fa
                                 trim1 as the only cause, driver idle
 duty_beyond_range (2 cases)     a clock error 15 ps past either end of the DAC fails with duty
                                 range, the code at that end
+duty_walk_times_out             comp0 held high from the end of the duty search fails with duty
+                                time-out within 50 us, short of the top code
 bias_never_ok                   fail with bias within 50 us
 clk312_never_runs               clock, bias and fail in STATUS
 clk312_stops                    clock and fail after a clock that dies once bring-up is done
@@ -215,7 +217,6 @@ overrides_reach_the_pins        overridden codes on the pins and in the register
 =============================== =================================================================
 
 No case reaches a time-out of TRIM0, TRIM1 or DUTY_SEARCH, because each search takes a fixed number of decisions well inside its limit.
-No case reaches the DUTY_WALK time-out either, because no plant behaviour that was tried keeps the walk going without two turns or a range failure.
 
 Training runner
 ---------------

@@ -150,6 +150,31 @@ async def duty_beyond_range(dut, end):
     assert lane.codes().duty == (63 if end == "high" else -64)
 
 
+class Comp0HighAfter:
+    """comp0 held high once the driver has been active for a number of strobes."""
+
+    def __init__(self, plant, strobes):
+        self.plant = plant
+        self.left = strobes
+
+    def strobe(self, time_s, codes, word):
+        comp0, comp1 = self.plant.strobe(time_s, codes, word)
+        if not codes.idle:
+            self.left -= 1
+        return (1 if self.left < 0 else comp0), comp1
+
+
+@cocotb.test()
+async def duty_walk_times_out(dut):
+    """comp0 stuck high after the duty search: the walk runs out of time before the end of the range."""
+    lane = harness.Lane(dut, Comp0HighAfter(plant_for(params("tt")), 7 * 16))
+    await lane.start()
+    status = await lane.bring_up(TAP)
+    assert status["fail"] and status["cause"] == ["duty_timeout"], f"bring-up ended {status}"
+    assert status["bringup_us"] < BRINGUP_LIMIT_US
+    assert lane.codes().duty < 63
+
+
 @cocotb.test()
 async def bias_never_ok(dut):
     lane = harness.Lane(dut, plant_for(params("tt")))
