@@ -571,6 +571,42 @@ At ff with wcs passives, 2.625 V and 105 C, which the tree bench's rows at 105 C
 The same deck at 4 ps ran through with no bit wrong.
 No locked corner stops, so the bench keeps 6 ps, and the case stands under ``crossed_corners`` in ``signoff/pending``.
 
+Monitor
+-------
+
+**Pad-like pattern ran away past its last point.**
+The first monitor deck stopped with "timestep too small" in comp1's level shift follower at 10.8 ns at tt, with the pad-like nodes at -4.3 and +7.1 V.
+An ngspice behavioural ``pwl`` carries the slope of its last segment on past its last point, and the pattern's last segment was a 13 ps edge.
+The pattern now ends on a held point.
+
+**Trip search bracketed 15 mV.**
+After a level change the duty detector's first pole (600 ohm into 2 pF) pulls the pad back toward its old mean for about a nanosecond.
+The first trial at code +63 therefore reached 13 mV less than its source set, and at tt the levels that the pad actually carried bracketed the trip within 15 mV after seven trials.
+The search now bisects the level that the pad reached at each read, and the trip is taken from the pad at the sampling instants, which gives brackets of TRIPBRACKETS with six trials.
+
+**Pad-like edge too slow at ff_cold.**
+From 50 ohm sources alone the pad node (the driver's pad ESD and 128 fF, the detector and comp1) could not swing faster than 16 ps, while the driver gives 14.3 ps into the channel at ff_cold.
+The driver sees the line's 50 ohm a side beside its own termination, so the pad-like node has a 100 ohm differential load with a decoupled centre that stands for the line, and its sources swing twice the pad's levels.
+A short deck of the same network at six source ramps gives the ramp that matches the pad's own edge and the lag from source to pad, and the monitor deck checks that its pad-like crossings follow the replayed ck5 within 1 ps of the delay that the clock deck measured.
+
+**ck5-to-pad delay read late at gear and 6 ps.**
+The clock deck read 28.1 ps at tt with gear at a 6 ps largest step, against 27.45 ps with gear at 3 ps.
+Trap at 6 ps, as in the lane's data run, reads 27.5 ps, and the clock deck uses it.
+
+**Delay check took the pattern's first crossing.**
+The check of the realised delay at tt read 26.53 ps after ck5 falls against 27.58 ps, because the pattern's first and last crossings start from or end on the common mode and so cross zero half an edge early.
+Both are left out of the check and of the sampling phase.
+
+**Threshold step falls with temperature (unmet).**
+comp1's threshold per code on the monitor bench (schematic) is STEPS, so it falls by about 19% from -40 to 105 C, against the 5.67 to 6.93 mV of ``monitor_thr_step``.
+Code +63 trips at TOPS, so the top end also misses the 400 mV of ``monitor_thr_range`` at tt and ss_hot.
+Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, OFFSETS) takes more from the top end.
+A step centred for the range at the hot corner would put the cold corners over the row's upper bound, so the step must move less with temperature before both rows can hold.
+The threshold units are 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units, as tx_final's duty DAC units were before they got a reference of their own.
+A short deck of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt, most of what the monitor bench sees.
+The trim units (0.3/12 um) move the same way, by -10% to +11%.
+Threshold units that take their gate from a diode of their own kind, fed a fixed share of tail units, as in tx_final, are the likely fix, and have not been drawn.
+
 Open problems
 -------------
 

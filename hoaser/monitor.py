@@ -371,6 +371,7 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
     # pad-like sources: common mode, search level, step and the 1010 pattern in series
     amplitude = (clocks["high"] - clocks["low"]) / 2
     pattern_span = (strobes[0] - SETTLE, change_time(points, reads[1], strobes[2]) + 1e-12)
+    times["pattern"] = pattern_span
     phases = [(0.0, 1), (change_time(points, reads[0], strobes[1]), 0)]
     pattern_t, pattern_v = pattern_points(points, kinds, pattern_span, amplitude, ramp, lag, phases)
     for side, sign in (("p", 1), ("n", -1)):
@@ -547,10 +548,12 @@ def read_monitor(corner, t, v, plan, times, grid_points):
         figures[f"thr_{name}_bracket_mv"] = width * 1e3
     figures["thr_step_mv"], figures["thr_range_mv"] = threshold_figures(trips["top"], trips["bottom"])
 
-    # sampling instant against the pattern's own crossings
+    # sampling instant against the pattern's own crossings, leaving out its first and last, which
+    # start from and end on the common mode
     pattern = np.nonzero(kinds == "pattern")[0]
-    span = (found[pattern[0]] - SLOT / 2, found[pattern[-1]] + READ_DELAY)
-    pad_edges = edges[(edges > span[0]) & (edges < span[1])]
+    points = grid_points[0]
+    inside = points[(points >= times["pattern"][0]) & (points <= times["pattern"][1])]
+    pad_edges = edges[(edges > inside[0] + UI / 2) & (edges < inside[-1] - UI / 2)]
     positions, figures["sample_phase_ui"] = waves.sampling_phase(instants[pattern], pad_edges, UI)
     expected = inputs[pattern] > 0
     if expected.min() == expected.max():
@@ -560,7 +563,7 @@ def read_monitor(corner, t, v, plan, times, grid_points):
     # realised ck5-to-pad delay of the pad-like waveform
     ck5 = v["v(ck5_p)"] - v["v(ck5_n)"]
     rises, falls = (waves.crossings(t, ck5, direction=direction) for direction in (+1, -1))
-    realised = realised_delays(rises, falls, pad_edges[pad_edges > span[0] + UI], *grid_points)
+    realised = realised_delays(rises, falls, pad_edges, *grid_points)
     return figures, realised, positions
 
 

@@ -171,3 +171,98 @@ def test_slot_plan_searches_both_ends_and_both_step_directions():
     assert steps.count(1) == steps.count(-1) == monitor.STEP_TRIALS
     assert [value for kind, value in plan if kind == "pattern"] == [1, 0]
     assert monitor.slot_code("top", 63) == 63 and monitor.slot_code("step", 1) == 0
+
+
+# the monitor deck's record, made up from a comparator with a known trip and aperture
+def synthetic_record(top=0.397, bottom=-0.405, aperture=-50 * PS, sign=1, drop_strobe=False):
+    plan = monitor.slot_plan()
+    up = 3.2e-9
+    strobes = up + 0.53e-9 + SLOT * np.arange(len(plan))
+    reads = strobes + monitor.READ_DELAY
+    rises = 3.21e-9 + PERIOD * np.arange(int(len(plan) * SLOT / PERIOD) + 4)
+    falls = rises + PERIOD / 2
+    points = np.concatenate([rises + 28 * PS, falls + 28 * PS])
+    kinds = np.concatenate([np.ones(rises.size), -np.ones(falls.size)])
+    order = np.argsort(points)
+    points, kinds = points[order], kinds[order]
+    pattern = (strobes[0] - monitor.SETTLE, monitor.change_time(points, reads[1], strobes[2]) + 1e-12)
+    times = {"up": up, "strobes": strobes, "reads": reads, "pattern": pattern}
+
+    t = np.arange(0, reads[-1] + 0.1e-9, 1 * PS)
+    pad = np.zeros_like(t)
+    latest = np.searchsorted(points, t, side="right") - 1
+    flip = monitor.change_time(points, reads[0], strobes[1])
+    in_pattern = (t >= points[points >= pattern[0]][0]) & (t < points[points <= pattern[1]][-1])
+    phase = np.where(t < flip, 1, 0)
+    pattern_level = np.where((kinds[latest] < 0) == (phase == 1), 0.3, -0.3)
+    pad[in_pattern] = pattern_level[in_pattern]
+
+    bounds = {"top": [0.30, 0.50], "bottom": [-0.50, -0.30], "rise": [-96 * PS, 96 * PS], "fall": [-96 * PS, 96 * PS]}
+    trips = {"top": top, "bottom": bottom}
+    decisions = []
+    for index, (kind, value) in enumerate(plan):
+        start = monitor.change_time(points, reads[index - 1], strobes[index]) if index else 0.0
+        end = monitor.change_time(points, reads[index], strobes[index + 1]) if index + 1 < len(plan) else t[-1]
+        span = (t >= start) & (t < end)
+        sample = strobes[index] + aperture
+        if kind in ("top", "bottom"):
+            mid = sum(bounds[kind]) / 2
+            pad[span] = mid
+            decision = sign * (mid - trips[kind]) > 0
+            bounds[kind][0 if not decision else 1] = mid
+        elif kind == "step":
+            edge = "rise" if value > 0 else "fall"
+            mid = sum(bounds[edge]) / 2
+            stepped = strobes[index] + mid
+            pad[span] = np.where(t[span] < stepped, -0.3 * value, 0.3 * value)
+            decision = (value > 0) == (stepped < sample)
+            bounds[edge][0 if decision == (value > 0) else 1] = mid
+        else:
+            decision = np.interp(sample, t, pad) > 0
+        decisions.append(decision)
+
+    slave = np.full_like(t, -0.25)
+    strobe = np.full_like(t, -0.1)
+    for index, (when, decision) in enumerate(zip(strobes, decisions)):
+        if drop_strobe and index == 5:
+            continue
+        slave[t >= when + 100 * PS] = 0.25 if decision else -0.25
+        strobe[(t >= when) & (t < when + 100 * PS)] = 0.1
+    ck5 = np.where((t - rises[0]) % PERIOD < PERIOD / 2, 0.1, -0.1)
+    v = {"v(pad_p)": pad / 2, "v(pad_n)": -pad / 2, "v(strobe1_p)": strobe / 2, "v(strobe1_n)": -strobe / 2,
+         "v(xcomp1.so_p)": slave / 2, "v(xcomp1.so_n)": -slave / 2, "v(ck5_p)": ck5 / 2, "v(ck5_n)": -ck5 / 2}
+    return t, v, plan, times, (points, kinds)
+
+
+def test_read_monitor_finds_the_trips_aperture_and_phase_of_a_known_comparator():
+    figures, realised, positions = monitor.read_monitor(None, *synthetic_record())
+    assert figures["aperture_ps"] == pytest.approx(-50, abs=1.6)
+    assert figures["thr_top_mv"] == pytest.approx(397, abs=1.6)
+    assert figures["thr_bottom_mv"] == pytest.approx(-405, abs=1.6)
+    assert figures["thr_step_mv"] == pytest.approx(802 / 127, abs=0.03)
+    assert figures["thr_range_mv"] == pytest.approx(397, abs=1.6)
+    # sampling 50 ps before a strobe that lies 92 ps after a pad crossing, 8 ps early of the bit centre
+    assert figures["sample_phase_ui"] == pytest.approx(0.08, abs=0.017)
+    assert np.all(positions < 0)
+    assert figures["pattern_errors"] == 0
+    assert realised["rise"] == pytest.approx(28 * PS, abs=1.5 * PS)
+    assert realised["fall"] == pytest.approx(28 * PS, abs=1.5 * PS)
+
+
+def test_read_monitor_takes_the_smaller_end_in_either_order():
+    low_top, _, _ = monitor.read_monitor(None, *synthetic_record(top=0.380, bottom=-0.420))
+    low_bottom, _, _ = monitor.read_monitor(None, *synthetic_record(top=0.420, bottom=-0.380))
+    assert low_top["thr_range_mv"] == pytest.approx(380, abs=1.6)
+    assert low_bottom["thr_range_mv"] == pytest.approx(380, abs=1.6)
+
+
+def test_read_monitor_moves_the_phase_with_the_aperture():
+    late, _, _ = monitor.read_monitor(None, *synthetic_record(aperture=-20 * PS))
+    assert late["sample_phase_ui"] == pytest.approx(0.22, abs=0.017)
+
+
+def test_read_monitor_fails_on_an_inverted_comparator_or_a_missing_strobe():
+    with pytest.raises(MonitorError):
+        monitor.read_monitor(None, *synthetic_record(sign=-1))
+    with pytest.raises(MonitorError, match="crossed"):
+        monitor.read_monitor(None, *synthetic_record(drop_strobe=True))
