@@ -38,7 +38,7 @@ def characterised(corner, log):
         before = cpu_seconds()
         if not runs:
             params = characterise.params(corner, folder, BLOCKS, clock_duty=clock_duty)
-            found = monitor.measure(corner, corner.folder / "monitor", log)
+            found = monitor.measure(corner, corner.folder / "monitor", lambda line: log(prefixed(line, "monitor_")))
             for name in MONITOR_FIELDS:
                 if name not in found:
                     raise ValueError(f"the monitor bench gave no {name}")
@@ -56,6 +56,13 @@ def characterised(corner, log):
         log(f"* parameters at clock duty {clock_duty}: {json.dumps(params.__dict__)}")
         runs.append(params)
     return runs
+
+
+def prefixed(line, prefix):
+    """A figure line of another bench's log under a name of its own here."""
+    if "=" not in line or line.startswith("*") or line.startswith(prefix):
+        return line
+    return prefix + line
 
 
 def zero_error_span(scan):

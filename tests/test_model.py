@@ -374,3 +374,9 @@ def test_bench_fails_on_a_garbled_monitor_figure(stand_ins):
     found["thr_step_mv"] = float("nan")
     with pytest.raises(ValueError):
         bench.characterised(corner, lambda line: None)
+
+
+def test_monitor_lines_get_their_own_names():
+    assert bench.prefixed("tap_code = 5", "monitor_") == "monitor_tap_code = 5"
+    assert bench.prefixed("monitor_ck5_rise_pad_delay_ps = 27.8", "monitor_") == "monitor_ck5_rise_pad_delay_ps = 27.8"
+    assert bench.prefixed("* comp1 samples at +0.07 UI", "monitor_") == "* comp1 samples at +0.07 UI"
