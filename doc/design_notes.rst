@@ -582,10 +582,10 @@ The pattern now ends on a held point.
 **Trip search bracketed 15 mV.**
 After a level change the duty detector's first pole (600 ohm into 2 pF) pulls the pad back toward its old mean for about a nanosecond.
 The first trial at code +63 therefore reached 13 mV less than its source set, and at tt the levels that the pad actually carried bracketed the trip within 15 mV after seven trials.
-The search now bisects the level that the pad reached at each read, and the trip is taken from the pad at the sampling instants, which gives brackets of TRIPBRACKETS with six trials.
+The search now bisects the level that the pad reached at each read, and the trip is taken from the pad at the sampling instants, which gives brackets of 2.7 to 4.4 mV with six trials at the four corners.
 
 **Pad-like edge too slow at ff_cold.**
-From 50 ohm sources alone the pad node (the driver's pad ESD and 128 fF, the detector and comp1) could not swing faster than 16 ps, while the driver gives 14.3 ps into the channel at ff_cold.
+From 50 ohm sources alone the pad node (the driver's pad ESD and 128 fF, and the detector) gave edges of 16.2 ps and slower for source ramps from 4 ps, while the driver gives 14.3 ps into the channel at ff_cold.
 The driver sees the line's 50 ohm a side beside its own termination, so the pad-like node has a 100 ohm differential load with a decoupled centre that stands for the line, and its sources swing twice the pad's levels.
 A short deck of the same network at six source ramps gives the ramp that matches the pad's own edge and the lag from source to pad, and the monitor deck checks that its pad-like crossings follow the replayed ck5 within 1 ps of the delay that the clock deck measured.
 
@@ -598,12 +598,12 @@ The check of the realised delay at tt read 26.53 ps after ck5 falls against 27.5
 Both are left out of the check and of the sampling phase.
 
 **Threshold step falls with temperature (unmet).**
-comp1's threshold per code on the monitor bench (schematic) is STEPS, so it falls by about 19% from -40 to 105 C, against the 5.67 to 6.93 mV of ``monitor_thr_step``.
-Code +63 trips at TOPS, so the top end also misses the 400 mV of ``monitor_thr_range`` at tt and ss_hot.
-Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, OFFSETS) takes more from the top end.
+comp1's threshold per code on the monitor bench (``signoff sim signoff/hoaser.toml monitor``, schematic) is 6.95 mV at ff_cold, 6.72 mV at ss_cold, 6.32 mV at tt and 5.63 mV at ss_hot, so it falls by about 16% from -40 to 105 C, against the 5.67 to 6.93 mV of ``monitor_thr_step``.
+Code +63 trips at 437, 419, 395 and 352 mV there, so the top end misses the 400 mV of ``monitor_thr_range`` at tt and ss_hot.
+Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, -0.9 to -4.6 mV) takes more from the top end.
 A step centred for the range at the hot corner would put the cold corners over the row's upper bound, so the step must move less with temperature before both rows can hold.
 The threshold units are 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units, as tx_final's duty DAC units were before they got a reference of their own.
-A short deck of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt, most of what the monitor bench sees.
+A short deck of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt. On the bench the step moves by -10.9% at ss_hot, +6.4% at ss_cold and +9.9% at ff_cold, so the ratio accounts for most of the spread, and the rest is about -4% at both ss corners and +0.6% at ff_cold.
 The trim units (0.3/12 um) move the same way, by -10% to +11%.
 Threshold units that take their gate from a diode of their own kind, fed a fixed share of tail units, as in tx_final, are the likely fix, and have not been drawn.
 

@@ -79,7 +79,8 @@ def strobe_path(place, pad, thresholds):
     the strobe cell on ck2g5 and ck5, and comp1 on pad."""
     trims = {f"trim{bit}": f"trim1_{bit}" for bit in range(6)}
     codes = {f"thr{bit}": net for bit, net in enumerate(thresholds)}
-    return [f"vq q_word 0 pulse(0 {{vdd_lv}} {STROBE_LANE_START:.6e} 50p 50p {SLOT / 2 - 50e-12:.6e} {SLOT:.6e})",
+    high = SLOT / 2 - 50e-12
+    return [f"vq q_word 0 pulse(0 {{vdd_lv}} {STROBE_LANE_START:.6e} 50p 50p {high:.6e} {SLOT:.6e})",
             "xbufq q q_word vdd_bench 0 sg13g2_buf_2",
             place("xc2e8", "c2e", q="q", d_p="s_p", d_n="s_n"),
             place("xstrobe_master", "ecl_latch", d_p="s_p", d_n="s_n", ck_p="ck1g25_n", ck_n="ck1g25_p",
@@ -194,8 +195,9 @@ def read_clocks(corner, t, v):
     periods = np.diff(ck5_rises)
     if ck5_rises.size < 4 or np.abs(periods - CK5_PERIOD).max() > 0.01 * CK5_PERIOD:
         raise MonitorError("ck5 does not run at 5 GHz in the replayed slot")
-    keep = lambda found: found[found > window[0] + CK5_PERIOD]
-    delays = pairing_delays(ck5_rises, ck5_falls, keep(pad_rises), keep(pad_falls))
+    # the first pad crossings of the slot may follow a ck5 crossing before it
+    settled = window[0] + CK5_PERIOD
+    delays = pairing_delays(ck5_rises, ck5_falls, pad_rises[pad_rises > settled], pad_falls[pad_falls > settled])
     low, high = bit_levels(t, pad, window)
     strobes = crossings(v["v(strobe1_p)"] - v["v(strobe1_n)"], +1)
     if strobes.size != 1:
@@ -213,8 +215,8 @@ def side_value(sign, differential):
 
 def pad_network(name, source_p, source_n):
     """Pad-like node pair: 50 ohm sources, the driver's pad esd and metal, the line and the duty detector."""
-    lines = [f"rline_{name}_p {name}_p {name}_centre {LINE_OHMS:g}", f"rline_{name}_n {name}_n {name}_centre {LINE_OHMS:g}",
-             f"cline_{name} {name}_centre 0 10p"]
+    lines = [f"rline_{name}_{side} {name}_{side} {name}_centre {LINE_OHMS:g}" for side in "pn"]
+    lines.append(f"cline_{name} {name}_centre 0 10p")
     for side, source in (("p", source_p), ("n", source_n)):
         node = f"{name}_{side}"
         lines += [f"r{node} {source} {node} {SOURCE_OHMS:g}",
@@ -243,7 +245,7 @@ def pad_deck(corner, levels):
 
 
 def read_pads(t, v, levels):
-    """Source ramp that gives the pad's own edge, and the lag from the source's midpoint to the pad's crossing."""
+    """Source ramp that gives the pad's own edge, and the lag from the source's midpoint to the pad crossing."""
     swing = levels["high"] - levels["low"]
     edges, lags = [], []
     for index, ramp in enumerate(RAMPS):
@@ -258,8 +260,8 @@ def read_pads(t, v, levels):
     if np.any(np.diff(edges) <= 0):
         raise MonitorError("the pad edge does not grow with the source ramp")
     if not edges[0] <= levels["edge"] <= edges[-1]:
-        raise MonitorError(f"the pad's {levels['edge'] * 1e12:.1f} ps edge lies outside the {edges[0] * 1e12:.1f} "
-                           f"to {edges[-1] * 1e12:.1f} ps that the source ramps give")
+        raise MonitorError(f"the pad's {levels['edge'] * 1e12:.1f} ps edge lies outside the "
+                           f"{edges[0] * 1e12:.1f} to {edges[-1] * 1e12:.1f} ps that the source ramps give")
     ramp = float(np.interp(levels["edge"], edges, RAMPS))
     return ramp, float(np.interp(ramp, RAMPS, lags))
 
@@ -279,8 +281,10 @@ def monitor_times(clocks, count):
     up = start - SLOT * np.floor((start - clocks["ready"]) / SLOT)
     offsets = SLOT * np.arange(count)
     strobes = up + offsets + clocks["strobe"] - start
-    crossings = {name: np.sort(np.concatenate([up + offset + clocks[f"ck5_{name}s"] - start for offset in offsets]))
-                 for name in ("rise", "fall")}
+    crossings = {}
+    for name in ("rise", "fall"):
+        recorded = clocks[f"ck5_{name}s"] - start
+        crossings[name] = np.sort(np.concatenate([up + offset + recorded for offset in offsets]))
     return {"up": up, "strobes": strobes, "reads": strobes + READ_DELAY, "ck5": crossings}
 
 
@@ -375,7 +379,8 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
     phases = [(0.0, 1), (change_time(points, reads[0], strobes[1]), 0)]
     pattern_t, pattern_v = pattern_points(points, kinds, pattern_span, amplitude, ramp, lag, phases)
     for side, sign in (("p", 1), ("n", -1)):
-        values = ", ".join(f"{when:.7e}, {side_value(sign, value):.6g}" for when, value in zip(pattern_t, pattern_v))
+        values = ", ".join(f"{when:.7e}, {side_value(sign, value):.6g}"
+                           for when, value in zip(pattern_t, pattern_v))
         lines += [f"vcm{side} cm_{side} 0 pwl(0 0 {deck.RAMP} {clocks['common']:.6g})",
                   f"vlevel{side} level_{side} cm_{side} pulse(0 0 1 {ramp:.4g} {ramp:.4g} 1 2)",
                   f"vstep{side} step_{side} level_{side} pulse(0 0 1 {ramp:.4g} {ramp:.4g} 1 2)",
@@ -397,7 +402,8 @@ def monitor_deck(corner, t, v, clocks, ramp, lag):
               f"let rise_lo = {-STEP_RANGE:.4g}", f"let rise_hi = {STEP_RANGE:.4g}",
               f"let fall_lo = {-STEP_RANGE:.4g}", f"let fall_hi = {STEP_RANGE:.4g}",
               f"let ramp = {ramp:.4g}", "let level = 0", "let level_n = 0", "let step = 0", "let step_n = 0",
-              "let mid = 0", "let reached = 0", "let new = 0", "let new_n = 0", "let when = 0", "let high = 0", "let last = 0",
+              "let mid = 0", "let reached = 0", "let new = 0", "let new_n = 0", "let when = 0", "let high = 0",
+              "let last = 0",
               f"stop when time > {reads[0]:.7e}",
               f"tran 0.5p {stop:.7e} 0 {MONITOR_STEP} uic"]
     lines += slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag)
@@ -420,7 +426,8 @@ def slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag):
                       "if high", f"  let {kind}_hi = reached", "else", f"  let {kind}_lo = reached", "end"]
         if kind == "step":
             edge = "rise" if value > 0 else "fall"
-            lines += ["if high eq (new gt 0)", f"  let {edge}_lo = mid", "else", f"  let {edge}_hi = mid", "end"]
+            lines += ["if high eq (new gt 0)", f"  let {edge}_lo = mid", "else", f"  let {edge}_hi = mid",
+                      "end"]
         if index + 1 == len(plan):
             break
 
@@ -429,13 +436,15 @@ def slot_control(corner, plan, points, strobes, reads, amplitude, ramp, lag):
             lines += threshold_alters(corner, slot_code(following, code))
         when = change_time(points, reads[index], strobes[index + 1]) - lag - ramp / 2
         if following in ("top", "bottom"):
-            lines += [f"let mid = ({following}_lo + {following}_hi)/2", f"let new = mid*{side_value(1, 1):.6g}", f"let new_n = mid*{side_value(-1, 1):.6g}",
+            lines += [f"let mid = ({following}_lo + {following}_hi)/2",
+                      f"let new = mid*{side_value(1, 1):.6g}", f"let new_n = mid*{side_value(-1, 1):.6g}",
                       f"alter @vlevelp[pulse] = [ $&level $&new {when:.7e} $&ramp $&ramp 1 2 ]",
                       f"alter @vleveln[pulse] = [ $&level_n $&new_n {when:.7e} $&ramp $&ramp 1 2 ]",
                       "let level = new", "let level_n = new_n"]
         if following == "step":
             if kind != "step":
-                lines += [f"let new = {side_value(1, -amplitude):.6g}", f"let new_n = {side_value(-1, -amplitude):.6g}",
+                lines += [f"let new = {side_value(1, -amplitude):.6g}",
+                          f"let new_n = {side_value(-1, -amplitude):.6g}",
                           f"alter @vlevelp[pulse] = [ $&level $&new {when:.7e} $&ramp $&ramp 1 2 ]",
                           f"alter @vleveln[pulse] = [ $&level_n $&new_n {when:.7e} $&ramp $&ramp 1 2 ]",
                           "let level = new", "let level_n = new_n"]
@@ -620,7 +629,8 @@ def run(corner, folder, log):
 def measure(corner, folder, log=None):
     """thr_step_mv, thr_range_mv, sample_phase_ui and ck5_pad_delay_ps of one corner, run in folder."""
     figures = run(corner, folder, log or (lambda line: None))
-    return {name: figures[name] for name in ("thr_step_mv", "thr_range_mv", "sample_phase_ui", "ck5_pad_delay_ps")}
+    names = ("thr_step_mv", "thr_range_mv", "sample_phase_ui", "ck5_pad_delay_ps")
+    return {name: figures[name] for name in names}
 
 
 def main(argv=None):

@@ -266,3 +266,28 @@ def test_read_monitor_fails_on_an_inverted_comparator_or_a_missing_strobe():
         monitor.read_monitor(None, *synthetic_record(sign=-1))
     with pytest.raises(MonitorError, match="crossed"):
         monitor.read_monitor(None, *synthetic_record(drop_strobe=True))
+
+
+def test_clock_deck_runs_the_lanes_clock_path_into_the_channel_with_minbreak(corner, tmp_path):
+    text, wave = monitor.clock_deck(corner, tmp_path / "channel.spice", monitor.Codes(tap=5))
+    lines = text.splitlines()
+    assert lines[0].startswith("hoaser monitor clocks and pad")
+    assert "minbreak=1e-15" in text
+    assert any(line.startswith("vckp ckp_src") and "sin(0" in line and "5g" in line for line in lines)
+    for name in ("xfinal", "xdriver", "xdiv5", "xdiv2g5", "xc2e8", "xstrobe_master", "xstrobe_slave",
+                 "xstrobe1", "xstrobe0", "xcomp1", "xdet", "xch", "xrx"):
+        assert any(line.split()[0] == name for line in lines), name
+    comp = next(line for line in lines if line.startswith("xcomp1 "))
+    assert comp.split()[1:3] == ["txp", "txn"]
+    assert "v(bias_ok)" in wave and "v(ck5_p)" in wave
+
+
+def test_pad_deck_holds_one_network_a_ramp(corner):
+    levels = {"common": 2.1, "low": -0.35, "high": 0.35}
+    text, wave = monitor.pad_deck(corner, levels)
+    assert len(wave) == 2 * len(monitor.RAMPS)
+    assert text.count("duty_det") == len(monitor.RAMPS)
+    assert text.count("diodevdd_2kv") == 2 * len(monitor.RAMPS)
+    # the sources swing twice the pad's levels, which the line's load halves
+    assert f"pulse({2.1 - 0.35:.6g} {2.1 + 0.35:.6g} 2n" in text
+    assert "minbreak=1e-15" in text
