@@ -603,9 +603,12 @@ Code +63 trips at 437, 419, 395 and 352 mV there, so the top end misses the 400 
 Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, -0.9 to -4.6 mV) takes more from the top end.
 A step centred for the range at the hot corner would put the cold corners over the row's upper bound, so the step must move less with temperature before both rows can hold.
 The threshold units are 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units, as tx_final's duty DAC units were before they got a reference of their own.
-A short deck of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt. On the bench the step moves by -10.9% at ss_hot, +6.4% at ss_cold and +9.9% at ff_cold, so the ratio accounts for most of the spread, and the rest is about -4% at both ss corners and +0.6% at ff_cold.
+A short deck, run by hand on the same corner models, of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt.
+On the bench the step moves by -10.9% at ss_hot, +6.4% at ss_cold and +9.9% at ff_cold, so the ratio accounts for most of the spread, and the rest is about -4% at both ss corners and +0.6% at ff_cold.
 The trim units (0.3/12 um) move the same way, by -10% to +11%.
-Threshold units that take their gate from a diode of their own kind, fed a fixed share of tail units, as in tx_final, are the likely fix, and have not been drawn.
+The two rows together leave the step a window of about 8% (6.42 to 6.93 mV a code with the offset above), so the threshold units need a reference of their own.
+In the same short deck a diode of 63 threshold units, fed from one tail unit through a PMOS mirror (5/0.5 um unit, 8 of 4/0.5 um a side), held the 64 units at 0.955 of a tail unit at tt, 0.906 at ss_hot, 0.921 at ss_cold and 0.998 at ff_cold once its gate had settled, about 10 ns after power-up.
+That is -5.1% to +4.5% against tt, so the mirror's drain voltages must match as well before the window can hold, and no such reference has been drawn into the cell.
 
 Open problems
 -------------
