@@ -593,6 +593,10 @@ A short deck of the same network at six source ramps gives the ramp that matches
 The clock deck read 28.1 ps at tt with gear at a 6 ps largest step, against 27.45 ps with gear at 3 ps.
 Trap at 6 ps, as in the lane's data run, reads 27.5 ps, and the clock deck uses it.
 
+**Replayed slot inside the bias start-up at ss_cold.**
+bias_ok rises at 2.2 ns at tt but at 2.97 ns at ss_cold, so the clock deck runs to 4.8 ns and the monitor deck replays its slot from 3.2 to 4.8 ns, the earliest that follows bias_ok at every corner.
+The strobe lane starts at 2.4 ns, before bias_ok, so that the clock deck's one strobe falls inside that slot, and the pad-like pattern starts 0.6 ns before the first strobe of the monitor deck.
+
 **Delay check took the pattern's first crossing.**
 The check of the realised delay at tt read 26.53 ps after ck5 falls against 27.58 ps, because the pattern's first and last crossings start from or end on the common mode and so cross zero half an edge early.
 Both are left out of the check and of the sampling phase.

@@ -36,7 +36,8 @@ STEP_RANGE = 96e-12
 READ_DELAY = 300e-12
 # every new level reaches the pad at least this long before the strobe that decides on it
 SETTLE = 600e-12
-# a 6 ps largest step moved no figure of the tt deck by more than 0.3 ps or 0.01 mV against 4 ps
+# against 4 ps, a 6 ps largest step moved the ff_cold deck's aperture by 0.04 ps, its realised delay
+# by 0.08 ps and its trips by under 0.01 mV, for about half the CPU
 MONITOR_STEP = "6p"
 # the realised ck5-to-pad delay of the pad-like waveform must agree with the clock deck's
 DELAY_TOLERANCE = 1e-12
