@@ -37,7 +37,7 @@ READ_DELAY = 300e-12
 # every new level reaches the pad at least this long before the strobe that decides on it
 SETTLE = 600e-12
 # against 4 ps, a 6 ps largest step moved the ff_cold deck's aperture by 0.04 ps, its realised delay
-# by 0.08 ps and its trips by under 0.01 mV, for about half the CPU
+# by 0.08 ps and its trips by under 0.01 mV, and at tt it took a fifth less CPU
 MONITOR_STEP = "6p"
 # the realised ck5-to-pad delay of the pad-like waveform must agree with the clock deck's
 DELAY_TOLERANCE = 1e-12
