@@ -132,7 +132,7 @@ module hoaser_sequencer (
     assign strobe_request = deciding && settle_q == 7'd0 && launched_q != STROBES;
 
     // trial code of the binary search
-    assign trial      = result_q | (7'd1 << bit_q);
+    assign trial     = result_q | (7'd1 << bit_q);
     assign top       = phase_q == TRIM0 || phase_q == TRIM1 ? 7'd63 : 7'd127;
     assign timed_out = (phase_q == BIAS && timer_q == BIAS_LIMIT - 13'd1)
                        || ((phase_q == TRIM0 || phase_q == TRIM1) && timer_q == TRIM_LIMIT - 13'd1)
