@@ -571,6 +571,93 @@ At ff with wcs passives, 2.625 V and 105 C, which the tree bench's rows at 105 C
 The same deck at 4 ps ran through with no bit wrong.
 No locked corner stops, so the bench keeps 6 ps, and the case stands under ``crossed_corners`` in ``signoff/pending``.
 
+Model characterisation
+----------------------
+
+``hoaser.characterise`` measures the figures that the bit-by-bit model takes from the transistors, one function a block group, in short decks that include ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and run in the caller's folder.
+Every deck has the bias cell, and each block is fed and loaded as in the lane.
+
+=========== ================================================ ================================================================ ============================================
+group       blocks simulated                                 inputs                                                           fields
+=========== ================================================ ================================================================ ============================================
+driver      tx_final, div2, two ecl_mux, cml_driver          the lane's 5 GHz sine (45/55); a and b from the muxes, whose     swing_mvppd, rise_ps, tap_step_ratio,
+                                                             inputs are trapezoids through 50 ohm; channel, quiet aggressors  pad_offset_mv
+                                                             and far ends as load, strobe clock followers on ck5
+duty        the same                                         the same on the 1010 pattern, the sine at the duty asked for     duty_raw_ps, duty_bit_ps
+detector    duty_det, comp0 with its strobe held             pad patterns as trapezoids through 50 ohm, 600 mVppd about       det_mv_per_ps, det_ripple_mv, det_tau_ns
+                                                             vdd - 0.3 V
+comparators two strobe cells, two comp, duty_det             ck5, ck2g5 and strobe lane as trapezoids through 50 ohm; the     comp0_offset_mv, comp1_offset_mv,
+                                                             pad at vdd - 0.3 V through 50 ohm and 200 fF                     trim_bit_mv
+=========== ================================================ ================================================================ ============================================
+
+The tx_final decks start from their operating point.
+A first run solves it with tx_final's latches held in states that agree with the data, and each later run, in its own ngspice process, starts from that point's node voltages as nodesets.
+The driver holds each level for 0.6 ns at tap codes 0 and 15 and reads its mean over the last 0.2 ns, which must lie within 1 mV of the 0.2 ns before, and the run at the high level falls and rises again for the 20-80% edges.
+The duty runs hold dmain and dtap at their midpoint for the operating point and read even minus odd over the three periods from 0.05 ns, at code 0 and with each bit set alone.
+The detector runs a 50/50 pattern from its operating point and a 45/55 pattern from 2 ns, and its time constant is the first moment of the step response, the sum of its pole time constants.
+The comparators bisect both trips at once with six strobed decisions over +-3.2 mV, so each offset is the middle of a 0.1 mV bracket, and the trim steps come from a DC sweep of one comparator with its strobe held, where the preamp's collectors balance.
+The threshold step and range are the monitor bench's.
+
+``python3 -m hoaser.characterise --write tests/cases/params`` writes the corner's parameter file for the logic's bench.
+The figures below are from those runs at each corner, on the schematic, with the 45/55 clock.
+Their CPU seconds were taken on a machine that other runs loaded to about eight busy cores of eight.
+
+============================== ======= ======= ======= =======
+figure                         tt      ss_hot  ss_cold ff_cold
+============================== ======= ======= ======= =======
+pad swing, tap off (mVppd)     628.6   568.4   571.5   681.2
+pad 20-80% edge (ps)           13.4    18.3    14.7    10.5
+tap step against the main tail 0.0255  0.0257  0.0256  0.0255
+pad offset (mV)                0.00    0.00    0.00    0.00
+even minus odd at code 0 (ps)  -21.84  -21.45  -22.14  -23.68
+duty bit 0 alone (ps)          -1.42   -1.24   -1.17   -1.48
+duty bit 1 alone (ps)          -2.76   -2.50   -2.30   -2.91
+duty bit 2 alone (ps)          -5.53   -4.96   -4.65   -5.85
+duty bit 3 alone (ps)          -10.95  -9.91   -9.35   -11.58
+duty bit 4 alone (ps)          -21.60  -19.82  -18.22  -23.37
+duty bit 5 alone (ps)          -42.76  -40.14  -36.10  -46.14
+duty bit 6 alone (ps)          87.47   79.50   75.26   98.97
+detector gain (mV/ps)          1.471   1.470   1.475   1.469
+detector ripple (mV)           0.505   0.342   0.355   0.764
+detector time constant (ns)    2.78    3.37    3.31    2.27
+comp0 offset (mV)              0.05    -0.05   -0.05   0.05
+comp1 offset (mV)              -0.05   -0.05   -0.05   -0.05
+trim bit 0 alone (mV)          1.55    1.47    1.62    1.67
+trim bit 1 alone (mV)          3.09    2.93    3.23    3.34
+trim bit 2 alone (mV)          6.17    5.80    6.42    6.67
+trim bit 3 alone (mV)          12.26   11.25   12.70   13.30
+trim bit 4 alone (mV)          24.43   22.25   25.30   26.54
+trim bit 5 alone (mV)          -48.91  -44.87  -50.87  -53.10
+driver CPU (s)                 37      88      56      31
+duty CPU (s)                   54      100     50      62
+detector CPU (s)               20      11      17      18
+comparators CPU (s)            61      73      81      79
+============================== ======= ======= ======= =======
+
+**Duty codes stepped in one run.**
+From power-up at code 0 with each bit set in turn for 1.5 ns, even minus odd at the pad had not settled by the end of a step: after the sign bit it rose from -68 to +39 ps in 2.5 ns, on its way to about +66 ps, and at code 0 it still moved 0.6 ps a ns at 3 ns (tt).
+The DAC reference and the first stage take several ns after a large code change, so each code runs from its own operating point, where even minus odd moves by at most 1.9 ps over the three periods read (``duty_spread_ps``).
+
+**Several transients in one ngspice process.**
+Two transients with the codes changed by ``alter`` between them ended in a double free at exit (status -6) under KLU, so every run is its own process.
+
+**Nodesets refused under KLU.**
+Nodesets on every node of the operating point aborted the run with "KLU mode cannot create a new element" and "out of memory", because KLU has no diagonal entry for a net that only resistors reach (the driver's ``shift_main`` and ``shift_tap``).
+Nets on a transistor or a capacitor get nodesets, and so do the transistors' inner nodes, without which the duty runs at ff_cold took gmin stepping again.
+
+**Detector pattern started off its mean.**
+The first half bit of the 50/50 pattern, which starts at zero, held 5 ps of area less than half a bit, and the detector read -0.40 mV at 2 ns against its zero.
+The first fall comes a quarter edge later, and the reading is -0.03 mV.
+
+**Newton from the operating point's own voltages at ss_hot.**
+At ss_hot every run failed Newton's direct start from nodesets of its own operating point, and gmin stepping from them took about 22 CPU s a run, against 8 s with no nodesets and no direct start (``noopiter``).
+The cause was not run down.
+A group's runs start from the nodesets until one falls back on gmin stepping, and after that start with ``noopiter`` alone.
+
+**Comparator operating point.**
+The comparator decks' operating point fails Newton's direct start from any guess, nodesets of their own operating point included, and gmin stepping then took 16 s at tt.
+They skip the direct start (``noopiter``), and one DC sweep covers every trim code, the pad sweeping up and down in turn, because a sweep for each code took gmin stepping each time (75 CPU s at ss_cold).
+
 Open problems
 -------------
 

@@ -9,15 +9,15 @@ from hoaser import deck, measure, netlist, spice
 from hoaser.deck import UI, Corner
 from model.params import DUTY_BITS, TRIM_BITS, Params
 
-GROUPS = ("driver", "duty")
+GROUPS = ("driver", "duty", "detector", "comparators")
 TAP_TOP = 15
 
 # stage-2 output levels into the two ecl_mux cells that drive a and b, as on the final bench
 MUX_SWING = 0.28
 DATA_EDGE = 20e-12
 
-# trap at a 6 ps largest step moves even minus odd at the pad by at most 0.1 ps a period
-# against gear at 3 ps, for 60% of the CPU
+# trap at a 6 ps largest step moves even minus odd at the pad by at most 0.16 ps a period
+# against gear at 3 ps, for 70% of the CPU
 FINAL_OPTIONS = "klu method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5"
 FINAL_STEP = "6p"
 
@@ -179,7 +179,8 @@ def operating_point(corner, folder, title, lines, cells=CELLS):
     """Nodesets from the deck's operating point for the runs that start near it, and the CPU seconds.
 
     Found from the held latch states alone the point takes gmin stepping, several seconds a corner,
-    and a run that starts from these nodesets converges in a few iterations.
+    and at tt, ss_cold and ff_cold a run that starts from these nodesets mostly converges in a
+    few iterations.
     """
     text = "\n".join(lines + [".options " + FINAL_OPTIONS, ".control", "op", "set filetype=ascii",
                               f"write {title}.raw", ".endc", ".end"]) + "\n"
@@ -188,38 +189,92 @@ def operating_point(corner, folder, title, lines, cells=CELLS):
     voltages = read_raw(Path(folder) / f"{title}.raw")
 
     # KLU refuses a nodeset on a node without a diagonal entry, such as one that only resistors,
-    # inductors or voltage sources reach, so only nets on a transistor or a capacitor get one
-    reached = set()
+    # inductors or voltage sources reach, so nets on a transistor or a capacitor get one, and so do
+    # the transistors' own inner nodes, without which the runs at ff_cold fell back on gmin stepping
+    reached, devices = set(), set()
     tops = [line for line in lines if line.split()[0] in cells or line.startswith(("xq_", "xc_"))]
     for item in netlist.instances(corner.cell_text(), "\n".join(tops), passives=True):
         if item.cell not in ("rppd", "rsil", "rhigh"):
             reached.update(item.pins.values())
-    nodes = [(name, value) for name, value in voltages.items() if name in reached and name != "0"]
+        if item.cell in netlist.KIT_DEVICES:
+            devices.add(item.name)
+    nodes = {name: value for name, value in voltages.items()
+             if name != "0" and (name in reached or name.rsplit(".", 1)[0] in devices)}
     if len(nodes) < 100:
         raise spice.SimulationError(f"{title}: {len(nodes)} node voltages in the operating point")
-    sets = [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes[index:index + 8])
-            for index in range(0, len(nodes), 8)]
-    return sets, cpu_seconds() - before
+    return nodes, cpu_seconds() - before
 
 
-def simulate(folder, title, text, wave, stop):
+def nodeset_lines(nodes):
+    items = list(nodes.items())
+    return [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in items[index:index + 8])
+            for index in range(0, len(items), 8)]
+
+
+def duty_nodes(nodes, code, reference=0, vdd_lv=1.2):
+    """Nodesets of an operating point at one duty code moved to another.
+
+    Each bit that differs swaps the gate voltages of its two unit groups and inverts its code
+    inverter, which is what a code changes in tx_final at DC apart from the first stage's
+    currents, so that each code's run starts near its own point.
+    """
+    moved = dict(nodes)
+    old = deck.code_bits(reference, DUTY_BITS, True)
+    new = deck.code_bits(code, DUTY_BITS, True)
+    for bit in range(DUTY_BITS):
+        if old[bit] == new[bit]:
+            continue
+        plus, minus, inverse = (f"xfinal.gate_duty{bit}_p", f"xfinal.gate_duty{bit}_n", f"xfinal.duty{bit}_off")
+        if plus not in nodes or minus not in nodes or inverse not in nodes:
+            raise ValueError(f"the operating point lacks the gates of duty bit {bit}")
+        moved[plus], moved[minus] = nodes[minus], nodes[plus]
+        moved[inverse] = vdd_lv - nodes[inverse]
+    return moved
+
+
+def simulate(folder, title, text, wave, stop, log=None):
     folder = Path(folder)
     before = cpu_seconds()
-    spice.run(text, folder, title)
+    output = spice.run(text, folder, title)
     used = cpu_seconds() - before
     t, v = spice.read_wrdata(folder / f"{title}.txt", wave)
     if t[-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{title} ended at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    if log is not None:
+        log.append(output)
     return t, v, used
 
 
-def final_run(corner, channel, folder, title, clock_duty, data, duty, tap, stop, balanced, nodesets):
+class Start:
+    """How the runs of a group solve their operating point.
+
+    They start from nodesets of the group's own operating point until one of them falls back on
+    gmin stepping, and after that go straight to gmin stepping without them: at ss_hot Newton
+    fails from the point's own voltages, and gmin stepping then took 22 CPU s a run from the
+    nodesets against 8 s from nothing.
+    """
+
+    def __init__(self, nodes):
+        self.nodes = nodes
+        self.fresh = False
+
+    def lines(self, nodes=None):
+        return [".options noopiter"] if self.fresh else nodeset_lines(self.nodes if nodes is None else nodes)
+
+    def note(self, output):
+        if "gmin stepping" in output.lower():
+            self.fresh = True
+
+
+def final_run(corner, channel, folder, title, clock_duty, data, duty, tap, stop, balanced, start, nodes=None):
     """Pad waveform of one run from the operating point, with a and b as data steps (time, a, b)."""
     wave = ["v(txp)", "v(txn)"]
-    lines = final_lines(corner, channel, title, clock_duty, data, duty, tap, balanced) + nodesets
+    lines = final_lines(corner, channel, title, clock_duty, data, duty, tap, balanced) + start.lines(nodes)
     lines += [f".options {FINAL_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
               f"tran 1p {stop:.4e} 0 {FINAL_STEP}", f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
-    t, v, used = simulate(folder, title, "\n".join(lines) + "\n", wave, stop)
+    output = []
+    t, v, used = simulate(folder, title, "\n".join(lines) + "\n", wave, stop, output)
+    start.note(output[0])
     return t, v["v(txp)"] - v["v(txn)"], used
 
 
@@ -284,9 +339,9 @@ def driver(corner, folder, params=None):
     used = 0.0
     levels, edges = {}, {}
     for bit in (1, 0):
-        nodesets, cpu = operating_point(corner, folder, f"driver_op{bit}",
-                                        final_lines(corner, channel, "op", clock_duty, [(0.0, bit, bit)], 0, 0,
-                                                    False))
+        nodes, cpu = operating_point(corner, folder, f"driver_op{bit}",
+                                     final_lines(corner, channel, "op", clock_duty, [(0.0, bit, bit)], 0, 0, False))
+        start = Start(nodes)
         used += cpu
         for tap in (0, TAP_TOP):
             data, stop = [(0.0, bit, bit)], DRIVER_HELD
@@ -294,7 +349,7 @@ def driver(corner, folder, params=None):
                 data += [(DRIVER_HELD, 0, 0), (DRIVER_HELD + DRIVER_LOW, 1, 1)]
                 stop = DRIVER_HELD + 2 * DRIVER_LOW
             t, pad, cpu = final_run(corner, channel, folder, f"driver_{bit}_tap{tap}", clock_duty, data, 0, tap,
-                                    stop, False, nodesets)
+                                    stop, False, start)
             used += cpu
             levels[bit, tap] = held_level(t, pad, DRIVER_HELD)
             if len(data) > 1:
@@ -355,12 +410,13 @@ def duty(corner, folder, clock_duty=0.55, params=None):
         raise ValueError(f"parameters for a clock duty of {params.clock_duty}, run at {clock_duty}")
     channel = channel_netlist(folder)
     data = [(0.0, 1, 0)]
-    nodesets, used = operating_point(corner, folder, "duty_op",
-                                     final_lines(corner, channel, "op", clock_duty, data, 0, 0, True))
+    nodes, used = operating_point(corner, folder, "duty_op",
+                                  final_lines(corner, channel, "op", clock_duty, data, 0, 0, True))
     found, spread = {}, 0.0
+    start = Start(nodes)
     for code in duty_codes():
         t, pad, cpu = final_run(corner, channel, folder, f"duty_code{code:+d}", clock_duty, data, code, 0,
-                                DUTY_STOP, True, nodesets)
+                                DUTY_STOP, True, start, duty_nodes(nodes, code, vdd_lv=corner.vdd_lv))
         used += cpu
         values = period_even_odd(t, pad, DUTY_FROM, DUTY_STOP)
         found[code] = float(values.mean()) * 1e12
@@ -372,8 +428,361 @@ def duty(corner, folder, clock_duty=0.55, params=None):
     return params, used
 
 
+
+# detector: pad patterns as trapezoids through 50 ohm at the driver's nominal levels (12 mA into
+# 25 ohm a side), a 50/50 pattern from the operating point and a 45/55 one after DETECTOR_STEP
+PAD_SWING = 0.6
+PAD_DROP = 0.3
+PAD_EDGE = 20e-12
+DETECTOR_STEP = 2e-9
+DETECTOR_STOP = 12.2e-9
+RIPPLE_SPAN = 1e-9
+# the tail is read at three times DETECTOR_TAIL apart, from DETECTOR_READ after the step, when
+# only the slower pole is left
+DETECTOR_READ = 4e-9
+DETECTOR_TAIL = 3e-9
+DETECTOR_OPTIONS = "method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6"
+DETECTOR_LARGEST = "10p"
+
+
+def pattern_points(segments, swing, edge):
+    """Differential alternating pattern (time, value) from zero at time 0, high bits first.
+
+    segments lists (start, high bit width, low bit width). The first high bit starts on its
+    crossing and holds half the area of a whole one, so the running mean of the pattern is
+    centred on zero from the start.
+    """
+    points = [(0.0, 0.0), (edge / 2, swing / 2)]
+    now, high = segments[0][1] / 2 + edge / 4, True
+    stop = segments[-1][0]
+    for index, (start, high_width, low_width) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else None
+        while end is None or now < end:
+            level = swing / 2 if high else -swing / 2
+            points += [(now - edge / 2, level), (now + edge / 2, -level)]
+            now += low_width if high else high_width
+            high = not high
+            if end is None and now > stop:
+                break
+    return points
+
+
+def detector(corner, folder, params=None):
+    """Detector gain in mV per ps of even minus odd at the pad, its ripple at 5 GHz and its time
+    constant, on the bias cell with comp0 as load.
+
+    The time constant is the first moment of the step response (the sum of the pole time
+    constants), and the settled level comes from the tail's slower pole, so the run need not
+    wait for it. Fills params (a new set for the corner if None) and returns it with the CPU seconds.
+    """
+    params = Params(corner=corner.name) if params is None else params
+    segments = [(0.0, UI, UI), (DETECTOR_STEP, 0.9 * UI, 1.1 * UI), (DETECTOR_STOP + UI, 0.9 * UI, 1.1 * UI)]
+    points = pattern_points(segments, PAD_SWING, PAD_EDGE)
+    common = corner.vdd - PAD_DROP
+    place = placer(corner)
+    lines = [f"hoaser characterisation detector at {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}", "vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}",
+             place("xbias", "bias", bias_ok="bias_ok")]
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{when:.5e} {common + sign * value / 2:.6g}" for when, value in points)
+        lines += [f"vpad_{side} pad_src_{side} 0 pwl({text})", f"rpad_{side} pad_src_{side} tx{side} 50"]
+    trims = {f"trim{bit}": "0" for bit in range(TRIM_BITS)}
+    thresholds = {f"thr{bit}": "0" for bit in range(7)}
+    # comp0 with its strobe held, master open, as the detector's load
+    lines += [place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n"),
+              "vstrobe_high strobe_high 0 {vdd}", "vstrobe_low strobe_low 0 {vdd-0.3}",
+              place("xcomp0", "comp", in_p="det_p", in_n="det_n", strobe_p="strobe_low", strobe_n="strobe_high",
+                    out="comp0", **trims, **thresholds)]
+    wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)"]
+    lines += [f".options {DETECTOR_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
+              f"tran 1p {DETECTOR_STOP:.4e} 0 {DETECTOR_LARGEST}", "wrdata detector.txt " + " ".join(wave),
+              ".endc", ".end"]
+    t, v, used = simulate(folder, "detector", "\n".join(lines) + "\n", wave, DETECTOR_STOP)
+    figures = detector_figures(t, v["v(det_p)"] - v["v(det_n)"], v["v(txp)"] - v["v(txn)"])
+    for name in ("det_mv_per_ps", "det_ripple_mv", "det_tau_ns"):
+        setattr(params, name, figures.pop(name))
+    params.extra.update(figures, detector_swing_mvppd=1e3 * PAD_SWING, detector_cpu_s=used)
+    return params, used
+
+
+def period_means(t, v, times, period=2 * UI):
+    """Mean of v over the period that ends at each time."""
+    return np.array([measure.settled_mean(t, v, period, end=when)[0] for when in times])
+
+
+def settled_exponential(values, spacing):
+    """Final value and time constant of a single exponential from three readings spacing apart.
+
+    Readings that do not approach a level geometrically fail, because the fit would extrapolate
+    beyond what the record shows.
+    """
+    first, second, third = (float(x) for x in values)
+    if not (first - second) * (second - third) > 0:
+        raise ValueError(f"readings {first:.6g}, {second:.6g}, {third:.6g} do not approach a level")
+    ratio = (second - third) / (first - second)
+    if not 0 < ratio < 1:
+        raise ValueError(f"readings {first:.6g}, {second:.6g}, {third:.6g} do not settle geometrically")
+    final = third - (second - third) * ratio / (1 - ratio)
+    return final, -spacing / np.log(ratio)
+
+
+def detector_figures(t, det, pad):
+    """Gain, ripple, time constant and the zero of the detector from one run of the pattern above."""
+    # 50/50 ripple about the mean of the period around each point, and the zero
+    if np.count_nonzero((t >= DETECTOR_STEP - RIPPLE_SPAN) & (t <= DETECTOR_STEP)) < 20:
+        raise ValueError("too few points in the ripple span")
+    grid = np.linspace(DETECTOR_STEP - RIPPLE_SPAN, DETECTOR_STEP, 2001)
+    samples = np.interp(grid, t, det)
+    width = int(round(2 * UI / (grid[1] - grid[0])))
+    means = np.convolve(samples, np.ones(width) / width, mode="valid")
+    ripple = float(np.ptp(samples[width // 2:width // 2 + means.size] - means))
+    zero = float(period_means(t, det, [DETECTOR_STEP])[0])
+
+    # settled 45/55 level from the tail, and the first moment of the step
+    reads = DETECTOR_STEP + DETECTOR_READ + DETECTOR_TAIL * np.arange(3)
+    if reads[-1] > t[-1]:
+        raise ValueError("the record ends before the detector's tail is read")
+    final, tail = settled_exponential(period_means(t, det, reads), DETECTOR_TAIL)
+    after = t >= DETECTOR_STEP
+    remaining = 1 - (det[after] - zero) / (final - zero)
+    moment = float(np.sum(np.diff(t[after]) * (remaining[1:] + remaining[:-1]) / 2))
+    # the part of the tail after the record, from its own exponential
+    moment += float(remaining[-1]) * tail
+
+    # the pad's own even minus odd and mean in each pattern
+    before = period_even_odd(t, pad, DETECTOR_STEP - RIPPLE_SPAN, DETECTOR_STEP).mean()
+    later = period_even_odd(t, pad, reads[0], t[-1]).mean()
+    pad_means = period_means(t, pad, [DETECTOR_STEP, reads[-1]])
+    if abs(later - before) < 0.05 * UI:
+        raise ValueError("the pad's even minus odd hardly moves between the two patterns")
+    figures = {"det_mv_per_ps": 1e3 * (final - zero) / ((later - before) * 1e12),
+               "det_ripple_mv": 1e3 * ripple, "det_tau_ns": 1e9 * moment,
+               "det_zero_mv": 1e3 * zero, "det_tail_tau_ns": 1e9 * tail,
+               "det_transfer": (final - zero) / (pad_means[1] - pad_means[0])}
+    return {name: float(value) for name, value in figures.items()}
+
+
+# comparators: strobes from ck5, ck2g5 and the strobe lane as trapezoids through 50 ohm, as on
+# the comparator bench, and the pad at its common mode through 50 ohm with its capacitance
+STROBE_EDGE = 30e-12
+STROBE_PERIOD = 8 * UI
+# a search of SEARCH_STEPS decisions over +-SEARCH_RANGE brackets the trip within 0.1 mV
+SEARCH_RANGE = 3.2e-3
+SEARCH_STEPS = 6
+FIRST_STROBE_BY = 1.55e-9
+# Newton fails from any start on the comparator decks, nodesets of their own operating point
+# included, so noopiter goes straight to gmin stepping, which takes half the CPU. Gear at 6 ps and
+# reltol 1e-3 put both trips within one bracket of the comparator bench's 4 ps and 1e-4.
+COMP_OPTIONS = "method=gear rshunt=1e12 reltol=1e-3 noopiter"
+COMP_STEP = "6p"
+STEP_OPTIONS = "reltol=1e-5 abstol=1e-13 vntol=1e-7 noopiter"
+# the trim steps are read at DC, SWEEP_POINTS a code over +-SWEEP_RANGE at the pad
+SWEEP_RANGE = 80e-3
+SWEEP_POINTS = 16
+
+
+def comparator_inputs(corner, place):
+    """Bias, the pad at its common mode and the detector on it, and both strobe cells on their clocks."""
+    high, low = "{vdd}", "{vdd-0.3}"
+    edge = f"{STROBE_EDGE:.3g}"
+    clocks = {"c5": (200e-12, 2 * UI), "c2": (230e-12, 4 * UI), "s": (730e-12, STROBE_PERIOD)}
+    lines = ["vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}", place("xbias", "bias", bias_ok="bias_ok")]
+    for name, (delay, period) in clocks.items():
+        width = f"{period / 2 - STROBE_EDGE:.4g}"
+        lines += [f"v{name}p {name}p 0 pulse({low} {high} {delay:.4g} {edge} {edge} {width} {period:.4g})",
+                  f"v{name}n {name}n 0 pulse({high} {low} {delay:.4g} {edge} {edge} {width} {period:.4g})"]
+    nets = {"c5": "ck5", "c2": "ck2g5", "s": "s"}
+    for name, net in nets.items():
+        lines += [f"r{name}p {name}p {net}_p 50", f"r{name}n {name}n {net}_n 50"]
+    for index in (0, 1):
+        lines.append(place(f"xstrobe{index}", "strobe", s_p="s_p", s_n="s_n", ck2g5_p="ck2g5_p", ck2g5_n="ck2g5_n",
+                           ck5_p="ck5_p", ck5_n="ck5_n", strobe_p=f"strobe{index}_p", strobe_n=f"strobe{index}_n"))
+    common = corner.vdd - PAD_DROP
+    for side in ("p", "n"):
+        lines += [f"vpad_{side} pad_src_{side} 0 {common:.5g}", f"rpad_{side} pad_src_{side} tx{side} 50",
+                  f"xcpad_{side} tx{side} 0 cparasitic c=200f"]
+    lines.append(place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n"))
+    return lines
+
+
+def search_control(stop):
+    """Control lines of a bisection of both comparators' trips at once, one decision a strobe.
+
+    Each decision is read from the slave 190 ps or more after its strobe rise, at a time 80 ps
+    into a ck5 period, and the inputs for the next one change there; the comparator bench reads
+    its decisions in the same way. The run starts from its operating point, so the first strobe
+    after 1 ns already decides, where the comparator bench waits for the third.
+    """
+    lines = [".control", "save v(strobe0_p) v(strobe0_n) " + " ".join(
+                 f"v(xcomp{index}.so_p) v(xcomp{index}.so_n)" for index in (0, 1))]
+    for index in (0, 1):
+        lines += [f"let lo{index} = {-SEARCH_RANGE:.4g}", f"let hi{index} = {SEARCH_RANGE:.4g}",
+                  f"let mid{index} = 0"]
+    lines += ["let level = 0", "let last = 0", "let slave = 0",
+              f"stop when time > {FIRST_STROBE_BY * 1e9:.4g}n", f"tran 2p {stop:.4e} 0 {COMP_STEP}",
+              "let count = length(time)", "let strobe = v(strobe0_p) - v(strobe0_n)",
+              "let above = strobe gt 0", "let up = above[1,count-1] gt above[0,count-2]",
+              "let later = time[1,count-1]", "let found = up*(later gt 1n)",
+              "let t_first = vecmin(later*found + 1*(1 - found))",
+              f"if t_first gt {FIRST_STROBE_BY * 1e9:.4g}n",
+              f"  echo \"error: no strobe between 1 and {FIRST_STROBE_BY * 1e9:.4g} ns\"", "end",
+              "let base = t_first + 190p", "let base = 80p + 100p*(floor((base - 80p)/100p) + 1)",
+              f"let t_read = base + 800p*(floor(({FIRST_STROBE_BY * 1e9:.4g}n - base)/800p) + 1)",
+              f"repeat {SEARCH_STEPS}", "  delete all", "  stop when time > $&t_read", "  resume",
+              "  let last = length(time) - 1"]
+    for index in (0, 1):
+        lines += [f"  let slave = v(xcomp{index}.so_p)[last] - v(xcomp{index}.so_n)[last]",
+                  "  if slave gt 0", f"    let hi{index} = mid{index}", "  else", f"    let lo{index} = mid{index}",
+                  "  end", f"  let mid{index} = (lo{index} + hi{index})/2", f"  let level = mid{index}/2",
+                  f"  alter vstep{index}_p dc = level", f"  let level = -mid{index}/2",
+                  f"  alter vstep{index}_n dc = level"]
+    lines += ["  let t_read = t_read + 800p", "end"]
+    lines += [f"echo \"bracket {index} $&lo{index} $&hi{index}\"" for index in (0, 1)]
+    return lines + [".endc", ".end"]
+
+
+def brackets(text, count=2, span=SEARCH_RANGE):
+    """Trip (V) and bracket width of each search from its printed bracket lines; a search that ends
+    on an end of its range has left it."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "bracket":
+            try:
+                found[int(words[1])] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise ValueError(f"unreadable search result: {line!r}") from None
+    if sorted(found) != list(range(count)):
+        raise ValueError(f"search results for comparators {sorted(found)}, not 0 to {count - 1}")
+    trips = []
+    for index in range(count):
+        low, high = found[index]
+        if not -span <= low < high <= span:
+            raise ValueError(f"comparator {index}: bracket {low:.4g} to {high:.4g} V is not an interval in the range")
+        if low == -span or high == span:
+            raise ValueError(f"comparator {index}: the trip lies beyond +-{span * 1e3:.3g} mV")
+        trips.append(((low + high) / 2, high - low))
+    return trips
+
+
+def balance_point(sweep, difference):
+    """Input (V) where the preamp's output difference crosses zero on a DC sweep, from a cubic
+    through the four points around the one crossing that the sweep must hold."""
+    sweep, difference = measure._trace(sweep, difference)
+    found = measure.crossings(sweep, difference)
+    if found.size != 1:
+        raise ValueError(f"the preamp balances {found.size} times over the sweep")
+    index = int(np.searchsorted(sweep, found[0]))
+    if index < 2 or index > sweep.size - 2:
+        raise ValueError(f"the preamp balances at {found[0] * 1e3:.4g} mV, at an end of the sweep")
+    near = slice(index - 2, index + 2)
+    scale = sweep[index] - sweep[index - 1]
+    roots = np.roots(np.polyfit((sweep[near] - found[0]) / scale, difference[near], 3))
+    real = [root.real for root in roots if abs(root.imag) < 1e-9 and abs(root.real) < 1]
+    if len(real) != 1:
+        raise ValueError(f"no single balance point near {found[0] * 1e3:.4g} mV")
+    return float(found[0] + real[0] * scale)
+
+
+def trim_codes():
+    """Code 0, then each bit of the two's complement trim code set alone."""
+    return [0] + [1 << bit for bit in range(TRIM_BITS - 1)] + [-(1 << (TRIM_BITS - 1))]
+
+
+def step_sources(corner, codes):
+    """The pad and the trim pins on one sweep source whose whole part counts the codes.
+
+    Across each code the pad differential sweeps +-SWEEP_RANGE, up and down in turn so that it
+    never jumps, and the trim pins hold that code's bits; one operating point then starts every
+    code, where a sweep for each code took gmin stepping each time (75 CPU s at ss_cold). The
+    sources stand for the pad and the logic's code outputs, as the held sources do elsewhere.
+    """
+    case = "floor(v(sweep))"
+    fraction = f"(v(sweep) - {case})"
+    direction = f"(1 - 2*({case} - 2*floor(v(sweep)/2)))"
+    common = corner.vdd - PAD_DROP
+    lines = ["vsweep sweep 0 dc 0", "rsweep sweep 0 1meg",
+             f"bpad_p pad_src_p 0 v={common:.5g} + {SWEEP_RANGE / 2:.4g}*(2*{fraction} - 1)*{direction}",
+             f"bpad_n pad_src_n 0 v={common:.5g} - {SWEEP_RANGE / 2:.4g}*(2*{fraction} - 1)*{direction}",
+             "rpad_p pad_src_p txp 50", "rpad_n pad_src_n txn 50",
+             "xcpad_p txp 0 cparasitic c=200f", "xcpad_n txn 0 cparasitic c=200f"]
+    for bit in range(TRIM_BITS):
+        high = [index for index, code in enumerate(codes) if deck.code_bits(code, TRIM_BITS, True)[bit]]
+        if high:
+            test = " || ".join(f"abs({case} - {index}) < 0.5" for index in high)
+            lines.append(f"btrim{bit} trim{bit} 0 v=({test}) ? {corner.vdd_lv:.4g} : 0")
+        else:
+            lines.append(f"vtrim{bit} trim{bit} 0 0")
+    return lines
+
+
+def step_balances(sweep, inputs, difference, codes):
+    """Balance point (V) of the preamp for each code, from the sweep's points of that code."""
+    sweep = np.asarray(sweep, dtype=float)
+    trips = {}
+    for index, code in enumerate(codes):
+        part = np.floor(sweep) == index
+        if np.count_nonzero(part) < SWEEP_POINTS:
+            raise ValueError(f"the sweep holds {np.count_nonzero(part)} points of trim code {code}")
+        order = np.argsort(inputs[part])
+        trips[code] = balance_point(inputs[part][order], difference[part][order])
+    return trips
+
+
+def comparators(corner, folder, params=None):
+    """Input offsets of comp0 (on the detector) and comp1 (on the pad) at trim 0 without mismatch,
+    from strobed decisions, and the input change of each trim bit, from the preamp's balance
+    point at DC, on which the latch decides.
+
+    The threshold step is left to the monitor bench. Fills params (a new set for the corner if
+    None) and returns it with the CPU seconds used.
+    """
+    params = Params(corner=corner.name) if params is None else params
+    folder = Path(folder)
+    place = placer(corner)
+    zeros = {f"trim{bit}": "0" for bit in range(TRIM_BITS)} | {f"thr{bit}": "0" for bit in range(7)}
+    lines = [f"hoaser characterisation comparators at {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}"] + comparator_inputs(corner, place)
+    for index, (plus, minus) in enumerate((("det_p", "det_n"), ("txp", "txn"))):
+        lines += [f"vstep{index}_p c{index}_p {plus} dc 0", f"vstep{index}_n c{index}_n {minus} dc 0",
+                  place(f"xcomp{index}", "comp", in_p=f"c{index}_p", in_n=f"c{index}_n",
+                        strobe_p=f"strobe{index}_p", strobe_n=f"strobe{index}_n", out=f"comp{index}", **zeros),
+                  f"xw_comp{index} comp{index} 0 cparasitic c=20f"]
+    stop = FIRST_STROBE_BY + (SEARCH_STEPS + 2) * STROBE_PERIOD
+    lines += [f".options {COMP_OPTIONS} {deck.MINBREAK}"] + search_control(stop)
+    before = cpu_seconds()
+    text = spice.run("\n".join(lines) + "\n", folder, "comparators")
+    (offset0, width0), (offset1, width1) = brackets(text)
+
+    # one dc sweep of one comparator on the pad with its strobe held, master open
+    lines = [f"hoaser characterisation comparator steps at {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}", "vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}",
+             place("xbias", "bias", bias_ok="bias_ok"), "vstrobe_high strobe_high 0 {vdd}",
+             "vstrobe_low strobe_low 0 {vdd-0.3}"]
+    lines += step_sources(corner, trim_codes())
+    pins = {f"trim{bit}": f"trim{bit}" for bit in range(TRIM_BITS)} | {f"thr{bit}": "0" for bit in range(7)}
+    lines.append(place("xcomp", "comp", in_p="txp", in_n="txn", strobe_p="strobe_low", strobe_n="strobe_high",
+                       out="out", **pins))
+    wave = ["v(xcomp.c1)", "v(xcomp.c2)", "v(txp)", "v(txn)"]
+    first, last = 0.5 / SWEEP_POINTS, len(trim_codes()) - 0.5 / SWEEP_POINTS
+    lines += [f".options {STEP_OPTIONS}", ".control", f"dc vsweep {first:.6g} {last:.6g} {1 / SWEEP_POINTS:.6g}",
+              "wrdata steps.txt " + " ".join(wave), ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "steps")
+    sweep, v = spice.read_wrdata(folder / "steps.txt", wave)
+    trips = step_balances(sweep, v["v(txp)"] - v["v(txn)"], v["v(xcomp.c1)"] - v["v(xcomp.c2)"], trim_codes())
+    used = cpu_seconds() - before
+
+    params.comp0_offset_mv = 1e3 * offset0
+    params.comp1_offset_mv = 1e3 * offset1
+    params.trim_bit_mv = [1e3 * (trips[code] - trips[0]) for code in trim_codes()[1:]]
+    params.extra.update(comp_balance_mv=1e3 * trips[0], comp_bracket_mv=1e3 * max(width0, width1),
+                        comparators_cpu_s=used)
+    return params, used
+
 RUNNERS = {"driver": lambda corner, folder, params: driver(corner, folder, params),
-           "duty": lambda corner, folder, params: duty(corner, folder, params.clock_duty, params)}
+           "duty": lambda corner, folder, params: duty(corner, folder, params.clock_duty, params),
+           "detector": lambda corner, folder, params: detector(corner, folder, params),
+           "comparators": lambda corner, folder, params: comparators(corner, folder, params)}
 
 
 def params(corner, folder, blocks, clock_duty=0.55):
@@ -384,7 +793,7 @@ def params(corner, folder, blocks, clock_duty=0.55):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = Params(corner=corner.name, clock_duty=clock_duty,
-                    source=f"hoaser.characterise at {corner.name}, schematic")
+                    source=f"hoaser.characterise ({', '.join(blocks)}) at {corner.name}, schematic")
     for block in blocks:
         RUNNERS[block](corner, folder, result)
     result.check()

@@ -170,3 +170,115 @@ def test_read_raw_missing(tmp_path):
 def test_unknown_groups_fail(corner, blocks):
     with pytest.raises(ValueError):
         characterise.params(corner, corner.folder, blocks)
+
+
+def pattern(segments, stop, step=0.5e-12):
+    points = characterise.pattern_points(segments, 0.6, 20e-12)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, [p[0] for p in points], [p[1] for p in points])
+
+
+def test_pattern_starts_centred():
+    t, v = pattern([(0.0, 100e-12, 100e-12), (3e-9, 100e-12, 100e-12)], 2.8e-9)
+    running = np.cumsum(v) * (t[1] - t[0])
+    assert running.max() == pytest.approx(-running.min(), rel=1e-3)
+    assert abs(running.mean()) < 1e-3 * running.max()
+
+
+def test_pattern_widths_in_each_segment():
+    t, v = pattern([(0.0, 100e-12, 100e-12), (1e-9, 90e-12, 110e-12), (3e-9, 90e-12, 110e-12)], 2.9e-9)
+    assert characterise.period_even_odd(t, v, 0.1e-9, 0.95e-9) * 1e12 == pytest.approx([0.0] * 3, abs=1e-6)
+    assert characterise.period_even_odd(t, v, 1.2e-9, 2.8e-9) * 1e12 == pytest.approx([-20.0] * 7, abs=1e-6)
+
+
+@pytest.mark.parametrize("final, amplitude", [(2.0, 1.0), (-1.0, 0.5), (-1.0, -3.0)])
+def test_settled_exponential_known_answer(final, amplitude):
+    readings = [final + amplitude * np.exp(-k / 3.0) for k in range(3)]
+    found, tau = characterise.settled_exponential(readings, 1.0)
+    assert found == pytest.approx(final)
+    assert tau == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("readings", [[1.0, 2.0, 1.5], [1.0, 1.5, 2.5], [1.0, 1.0, 1.0]])
+def test_settled_exponential_refuses_other_shapes(readings):
+    with pytest.raises(ValueError):
+        characterise.settled_exponential(readings, 1.0)
+
+
+def detector_record(tau=2.5e-9, gain=1.5e-3, ripple=0.25e-3):
+    segments = [(0.0, 100e-12, 100e-12), (characterise.DETECTOR_STEP, 90e-12, 110e-12),
+                (characterise.DETECTOR_STOP + 1e-10, 90e-12, 110e-12)]
+    t, pad = pattern(segments, characterise.DETECTOR_STOP)
+    since = np.clip(t - characterise.DETECTOR_STEP, 0.0, None)
+    det = gain * -20.0 * (1 - np.exp(-since / tau)) + ripple * np.sin(2 * np.pi * 5e9 * t)
+    return t, det, pad
+
+
+@pytest.mark.parametrize("tau", [1.2e-9, 2.5e-9])
+def test_detector_figures_known_answer(tau):
+    figures = characterise.detector_figures(*detector_record(tau=tau))
+    assert figures["det_tau_ns"] == pytest.approx(tau * 1e9, rel=0.01)
+    assert figures["det_tail_tau_ns"] == pytest.approx(tau * 1e9, rel=0.01)
+    assert figures["det_mv_per_ps"] == pytest.approx(1.5, rel=0.005)
+    assert figures["det_ripple_mv"] == pytest.approx(0.5, rel=0.02)
+    assert figures["det_transfer"] == pytest.approx(1.0, rel=0.005)
+    assert abs(figures["det_zero_mv"]) < 0.01
+
+
+def test_detector_figures_sign_of_the_gain():
+    t, det, pad = detector_record()
+    assert characterise.detector_figures(t, -det, pad)["det_mv_per_ps"] == pytest.approx(-1.5, rel=0.005)
+
+
+def test_detector_figures_refuse_an_unsettled_record():
+    t, det, pad = detector_record()
+    with pytest.raises(ValueError):
+        characterise.detector_figures(t, det + 1e-3 * t / 1e-9, pad)
+    with pytest.raises(ValueError):
+        characterise.detector_figures(t[t < 9e-9], det[t < 9e-9], pad[t < 9e-9])
+
+
+def test_brackets_known_answer():
+    text = "note\nbracket 1 -0.0002 -0.0001\nbracket 0 0.0005 0.0006\n"
+    (trip0, width0), (trip1, width1) = characterise.brackets(text)
+    assert trip0 == pytest.approx(0.55e-3)
+    assert trip1 == pytest.approx(-0.15e-3)
+    assert width0 == pytest.approx(0.1e-3)
+
+
+@pytest.mark.parametrize("text", ["bracket 0 0 0.0001\n", "bracket 0 0 0.0001\nbracket 1 x 0.0001\n",
+                                  "bracket 0 0.0001 0\nbracket 1 0 0.0001\n",
+                                  "bracket 0 -0.0032 -0.0031\nbracket 1 0 0.0001\n",
+                                  "bracket 0 0 0.0001\nbracket 1 0.0031 0.0032\n"])
+def test_brackets_refuse_missing_garbled_or_out_of_range(text):
+    with pytest.raises(ValueError):
+        characterise.brackets(text)
+
+
+@pytest.mark.parametrize("trip", [-37e-3, 0.0, 12.3e-3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_balance_point_of_a_preamp_curve(trip, sign):
+    sweep = np.arange(-80e-3, 80.1e-3, 10e-3)
+    difference = sign * 0.4 * np.tanh((sweep - trip) / 60e-3)
+    assert characterise.balance_point(sweep, difference) == pytest.approx(trip, abs=5e-6)
+
+
+@pytest.mark.parametrize("difference", [np.full(17, 0.1), np.sin(np.arange(17)), np.arange(17) - 0.5])
+def test_balance_point_refuses_none_many_or_end(difference):
+    sweep = np.arange(-80e-3, 80.1e-3, 10e-3)
+    with pytest.raises(ValueError):
+        characterise.balance_point(sweep, difference)
+
+
+def test_trim_codes_set_one_bit_each():
+    assert characterise.trim_codes() == [0, 1, 2, 4, 8, 16, -32]
+
+
+def test_start_leaves_nodesets_after_gmin_stepping():
+    start = characterise.Start({"txp": 2.343, "xfinal.vdac": 0.512})
+    assert start.lines() == [".nodeset v(txp)=2.343 v(xfinal.vdac)=0.512"]
+    assert start.lines({"txp": 2.2}) == [".nodeset v(txp)=2.2"]
+    start.note("Note: Simulation executed from .control section")
+    assert not start.fresh
+    start.note("Note: Starting dynamic gmin stepping")
+    assert start.lines() == [".options noopiter"]
