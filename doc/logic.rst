@@ -182,6 +182,10 @@ The harness (``hoaser/harness.py``) drives both clocks, the register bus as a ho
 Each strobed word is given to the plant with the codes on the pins, and the plant's decisions reach the comparator pins on the clk312 fall before rise n + 2.
 It prints ``tests`` and ``failures``, counting every failed case, and exits non-zero when Icarus or cocotb is missing, the build fails or the results file is absent.
 
+The cases take their parameters from the files that ``python3 -m hoaser.characterise --write`` made on the schematic at each corner, in ``tests/cases/params`` for the lane's 45/55 clock.
+For a 45/55 clock of the other sign only the duty decks were run (``--blocks duty --clock-duty 0.45``, in ``tests/cases/params_45``), and their duty figures replace the others, as in the model bench.
+Those files leave the threshold step and comp1's sampling phase to the monitor bench, so the cases fill them from ``tests/cases/logic/monitor.json``, whose figures are provisional (the threshold step of the port list and the sampling phase of an earlier CI run), and the parameter set's source says so.
+
 =============================== =================================================================
 case                            pass condition
 =============================== =================================================================

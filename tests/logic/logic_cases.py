@@ -10,16 +10,39 @@ from hoaser.deck import ROOT
 from model.params import Params
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-PARAMS = ROOT / "tests" / "cases" / "params"
+CASES = ROOT / "tests" / "cases"
+PARAMS = {0.55: CASES / "params", 0.45: CASES / "params_45"}
+# the monitor's figures, which the characterised files leave out
+MONITOR = CASES / "logic" / "monitor.json"
 BRINGUP_LIMIT_US = 50.0
 TAP = 5
 OUTPUTS = ["clk_word", "load", "idle", "tap", "duty", "trim0", "trim1", "thr1", "phase", "cfg_read_data"]
 
 
 def params(name, **changes):
-    loaded = Params.load(PARAMS / f"{name}.json")
+    """A corner's parameters, "tt" or "tt_45" for the clock of the other sign, with the changes.
+
+    For the other sign only the duty decks were run, as the model bench does, and their figures
+    replace those of the lane's clock.
+    """
+    corner = name.removesuffix("_45")
+    loaded = Params.load(PARAMS[0.55] / f"{corner}.json")
+    if name.endswith("_45"):
+        other = Params.load(PARAMS[0.45] / f"{corner}.json")
+        if other.clock_duty != 0.45 or loaded.clock_duty != 0.55:
+            raise ValueError(f"{name}: clock duties {loaded.clock_duty} and {other.clock_duty}")
+        loaded.clock_duty = other.clock_duty
+        loaded.duty_raw_ps, loaded.duty_bit_ps = other.need("duty_raw_ps", "duty_bit_ps")
+        loaded.source += f"; duty_raw_ps and duty_bit_ps from {other.source}"
+    monitor = json.loads(MONITOR.read_text())
+    filled = [key for key, value in monitor[loaded.corner].items() if getattr(loaded, key) is None]
+    for key in filled:
+        setattr(loaded, key, monitor[loaded.corner][key])
+    if filled:
+        loaded.source += f"; {', '.join(filled)} {monitor['source']}"
     for key, value in changes.items():
         setattr(loaded, key, value)
+    loaded.check()
     return loaded
 
 
