@@ -579,6 +579,11 @@ In the first runs of the logic bench, nine bring-up cases ended with the tap at 
 The harness wrote TAP and CTRL on the first clk_cfg cycles after rst_n rose, while the register block's reset synchroniser still held it in reset.
 The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in Lane logic, section Registers.
 
+**Parameters for the clock of the other sign.**
+The characterisation of every block group with a 45/55 clock of the other sign (``--clock-duty 0.45``) stopped at ss_cold and ff_cold in the driver group's first operating point, with "timestep too small" in the bias cell's ``xq1a``, while tt and ss_hot ran through.
+The cause has not been run down.
+The duty group alone ran at all four corners, and the logic's cases take only its duty figures for that sign, which is also what the model bench does.
+
 Model and bring-up
 ------------------
 
