@@ -222,6 +222,23 @@ overrides_reach_the_pins        overridden codes on the pins and in the register
 
 No case reaches a time-out of TRIM0, TRIM1 or DUTY_SEARCH, because each search takes a fixed number of decisions well inside its limit.
 
+The logic bench's run on commit 9e66f00 (``signoff sim``, the model on parameters characterised on the schematic) passed all 28 cases in 43.8 CPU seconds.
+Bring-up took 4.69 to 4.70 us from reset release at every corner and clock sign, as read by polling STATUS every 200 ns.
+The even minus odd left at the duty code found is worked out from the parameter file's duty figures.
+
+========== ====== ===== ===== ==== ======================
+corner     clock  trim0 trim1 duty even minus odd left (ps)
+========== ====== ===== ===== ==== ======================
+tt         0.55   -1    0     -15  -0.15
+ss_hot     0.55   -1    0     -18  0.54
+ss_cold    0.55   -1    0     -17  -0.45
+ff_cold    0.55   -1    0     -12  -0.08
+tt         0.45   -1    0     16   0.06
+ss_hot     0.45   -1    0     18   -0.17
+ss_cold    0.45   -1    0     19   -0.44
+ff_cold    0.45   -1    0     15   -0.33
+========== ====== ===== ===== ==== ======================
+
 Training runner
 ---------------
 
