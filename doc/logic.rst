@@ -226,9 +226,9 @@ The logic bench's run on commit 9e66f00 (``signoff sim``, the model on parameter
 Bring-up took 4.69 to 4.70 us from reset release at every corner and clock sign, as read by polling STATUS every 200 ns.
 The even minus odd left at the duty code found is worked out from the parameter file's duty figures.
 
-========== ====== ===== ===== ==== ======================
+========== ====== ===== ===== ==== ========================
 corner     clock  trim0 trim1 duty even minus odd left (ps)
-========== ====== ===== ===== ==== ======================
+========== ====== ===== ===== ==== ========================
 tt         0.55   -1    0     -15  -0.15
 ss_hot     0.55   -1    0     -18  0.54
 ss_cold    0.55   -1    0     -17  -0.45
@@ -237,7 +237,7 @@ tt         0.45   -1    0     16   0.06
 ss_hot     0.45   -1    0     18   -0.17
 ss_cold    0.45   -1    0     19   -0.44
 ff_cold    0.45   -1    0     15   -0.33
-========== ====== ===== ===== ==== ======================
+========== ====== ===== ===== ==== ========================
 
 Training runner
 ---------------
