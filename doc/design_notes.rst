@@ -582,7 +582,7 @@ The logic is unchanged, the host waits three clk_cfg cycles after reset release 
 **Logic bench slow in Icarus.**
 With clocks alone and inputs held, 100 us of the logic took Icarus 10.7 CPU seconds, against 1.1 s with the PRBS generators held still.
 The gearbox's ser4 mapping and the generators were loops in combinational blocks, which Icarus runs in full every time the word changes.
-The mapping is now a generate loop of single-bit assignments and each generator works a tap-wide block at a time into its own signal, which brought the same run to 2.2 s and the whole bench from 61 to 45 CPU seconds.
+The mapping is now a generate loop of single-bit assignments and each generator works a tap-wide block at a time into its own signal, which brought the same run to 2.2 s.
 
 **Parameters for the clock of the other sign.**
 The characterisation of every block group with a 45/55 clock of the other sign (``--clock-duty 0.45``) stopped at ss_cold and ff_cold in the driver group's first operating point, with "timestep too small" in the bias cell's ``xq1a``, while tt and ss_hot ran through.
