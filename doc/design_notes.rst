@@ -593,7 +593,7 @@ comparators two strobe cells, two comp, duty_det             ck5, ck2g5 and stro
 The tx_final decks start from their operating point.
 A first run solves it with tx_final's latches held in states that agree with the data, and each later run, in its own ngspice process, starts from that point's node voltages as nodesets.
 The driver holds each level for 0.6 ns at tap codes 0 and 15 and reads its mean over the last 0.2 ns, which must lie within 1 mV of the 0.2 ns before, and the run at the high level falls and rises again for the 20-80% edges.
-The duty runs hold dmain and dtap at their midpoint for the operating point and read even minus odd over the three periods from 0.05 ns, at code 0 and with each bit set alone.
+The duty runs hold dmain and dtap at their midpoint for the operating point and read even minus odd over the whole periods from 0.3 to 1.0 ns, at code 0 and with each bit set alone.
 The detector runs a 50/50 pattern from its operating point and a 45/55 pattern from 2 ns, and its time constant is the first moment of the step response, the sum of its pole time constants.
 The comparators bisect both trips at once with six strobed decisions over +-3.2 mV, so each offset is the middle of a 0.1 mV bracket, and the trim steps come from a DC sweep of one comparator with its strobe held, where the preamp's collectors balance.
 The threshold step and range are the monitor bench's.
@@ -609,14 +609,14 @@ pad swing, tap off (mVppd)     628.6   568.4   571.5   681.2
 pad 20-80% edge (ps)           13.4    18.3    14.7    10.5
 tap step against the main tail 0.0255  0.0257  0.0256  0.0255
 pad offset (mV)                0.00    0.00    0.00    0.00
-even minus odd at code 0 (ps)  -21.84  -21.45  -22.14  -23.68
-duty bit 0 alone (ps)          -1.42   -1.24   -1.17   -1.48
-duty bit 1 alone (ps)          -2.76   -2.50   -2.30   -2.91
-duty bit 2 alone (ps)          -5.53   -4.96   -4.65   -5.85
-duty bit 3 alone (ps)          -10.95  -9.91   -9.35   -11.58
-duty bit 4 alone (ps)          -21.60  -19.82  -18.22  -23.37
-duty bit 5 alone (ps)          -42.76  -40.14  -36.10  -46.14
-duty bit 6 alone (ps)          87.47   79.50   75.26   98.97
+even minus odd at code 0 (ps)  -21.92  -21.31  -22.07  -23.93
+duty bit 0 alone (ps)          -1.39   -1.24   -1.05   -1.36
+duty bit 1 alone (ps)          -2.79   -2.46   -2.17   -2.89
+duty bit 2 alone (ps)          -5.60   -4.91   -4.61   -5.82
+duty bit 3 alone (ps)          -11.01  -9.84   -9.35   -11.64
+duty bit 4 alone (ps)          -21.65  -19.73  -18.40  -23.20
+duty bit 5 alone (ps)          -42.49  -39.92  -36.11  -45.93
+duty bit 6 alone (ps)          86.83   78.58   74.60   98.53
 detector gain (mV/ps)          1.471   1.470   1.475   1.469
 detector ripple (mV)           0.505   0.342   0.355   0.764
 detector time constant (ns)    2.78    3.37    3.31    2.27
@@ -628,15 +628,19 @@ trim bit 2 alone (mV)          6.17    5.80    6.42    6.67
 trim bit 3 alone (mV)          12.26   11.25   12.70   13.30
 trim bit 4 alone (mV)          24.43   22.25   25.30   26.54
 trim bit 5 alone (mV)          -48.91  -44.87  -50.87  -53.10
-driver CPU (s)                 37      88      56      31
-duty CPU (s)                   54      100     50      62
-detector CPU (s)               20      11      17      18
-comparators CPU (s)            61      73      81      79
+driver CPU (s)                 37      116     54      31
+duty CPU (s)                   61      126     59      73
+detector CPU (s)               15      19      18      18
+comparators CPU (s)            55      91      85      80
 ============================== ======= ======= ======= =======
+
+Code 0's even minus odd over a sixty-fourth of the sign bit puts the duty zero at -16.2, -17.4, -18.9 and -15.5 (tt, ss_hot, ss_cold, ff_cold), within 0.4 code of the lane's ``duty_zero`` figures from its detector probes.
+The least significant duty bit is read from two runs, each averaged over about three periods, so it carries about 0.1 ps of the period-to-period spread.
 
 **Duty codes stepped in one run.**
 From power-up at code 0 with each bit set in turn for 1.5 ns, even minus odd at the pad had not settled by the end of a step: after the sign bit it rose from -68 to +39 ps in 2.5 ns, on its way to about +66 ps, and at code 0 it still moved 0.6 ps a ns at 3 ns (tt).
-The DAC reference and the first stage take several ns after a large code change, so each code runs from its own operating point, where even minus odd moves by at most 1.9 ps over the three periods read (``duty_spread_ps``).
+The DAC reference and the first stage take several ns after a large code change, so each code runs from its own operating point.
+There even minus odd still moved by up to 3 ps from the first period to the second (code -64 with the clock of the other sign, tt), so the runs read it from 0.3 ns, and ``duty_spread_ps`` gives the largest spread of the periods read.
 
 **Several transients in one ngspice process.**
 Two transients with the codes changed by ``alter`` between them ended in a double free at exit (status -6) under KLU, so every run is its own process.

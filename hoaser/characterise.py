@@ -33,9 +33,10 @@ DRIVER_LOW = 0.4e-9
 LEVEL_SPAN = 0.2e-9
 LEVEL_DRIFT = 1e-3
 
-# duty runs: whole periods from the first rise after DUTY_FROM
-DUTY_FROM = 0.05e-9
-DUTY_STOP = 0.75e-9
+# duty runs: whole periods from the first rise after DUTY_FROM, because even minus odd moved by
+# up to 3 ps from the first period after the operating point to the second (tt)
+DUTY_FROM = 0.3e-9
+DUTY_STOP = 1.0e-9
 
 
 def cpu_seconds():
