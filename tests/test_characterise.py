@@ -282,3 +282,36 @@ def test_start_leaves_nodesets_after_gmin_stepping():
     assert not start.fresh
     start.note("Note: Starting dynamic gmin stepping")
     assert start.lines() == [".options noopiter"]
+
+
+def test_held_clock_source_has_no_ramp(corner):
+    from hoaser import deck
+    ramped = deck.clock_source(corner)
+    held = deck.clock_source(corner, ramp=False)
+    assert "pwl(0 0 0.5n {ck_cm+ck_off})" in ramped[1]
+    assert held[1] == "vckp_cm ckp_cm 0 pwl(0 {ck_cm+ck_off})"
+    assert held[0] == ramped[0]
+
+
+@pytest.mark.parametrize("a, b", [(1, 0), (0, 1)])
+def test_held_states_follow_the_data(corner, a, b):
+    line = characterise.held_states(corner, a, b, balanced=False)[0]
+    values = dict(item[2:].split(")=") for item in line.split()[1:])
+    high, low = "2.5", "2.27"
+    assert values["xfinal.a_master_p"] == (high if a else low)
+    assert values["xfinal.b_late_n"] == (low if b else high)
+    assert "dmain_p" not in values
+
+
+def test_held_states_balance_the_driver_inputs(corner):
+    line = characterise.held_states(corner, 1, 0, balanced=True)[0]
+    assert "v(dmain_p)=2.385" in line and "v(dtap_n)=2.385" in line
+
+
+def test_data_sources_start_at_zero():
+    lines = characterise.data_sources([(0.0, 1, 0), (1e-9, 0, 1)])
+    assert any(line.startswith("va_p a_source_p data_top pwl(0.0000e+00 0 1.0000e-09 0 ") for line in lines)
+    with pytest.raises(ValueError):
+        characterise.data_sources([(1e-12, 1, 0)])
+    with pytest.raises(ValueError):
+        characterise.data_sources([])
