@@ -650,7 +650,7 @@ Nodesets on every node of the operating point aborted the run with "KLU mode can
 Nets on a transistor or a capacitor get nodesets, and so do the transistors' inner nodes, without which the duty runs at ff_cold took gmin stepping again.
 
 **Detector pattern started off its mean.**
-The first half bit of the 50/50 pattern, which starts at zero, held 5 ps of area less than half a bit, and the detector read -0.40 mV at 2 ns against its zero.
+The 50/50 pattern starts at zero, and its first half bit was 5 ps short of half a bit's area, so the detector read -0.40 mV at 2 ns against its zero.
 The first fall comes a quarter edge later, and the reading is -0.03 mV.
 
 **Newton from the operating point's own voltages at ss_hot.**
@@ -659,7 +659,7 @@ The cause was not run down.
 A group's runs start from the nodesets until one falls back on gmin stepping, and after that start with ``noopiter`` alone.
 
 **Comparator operating point.**
-The comparator decks' operating point fails Newton's direct start from any guess, nodesets of their own operating point included, and gmin stepping then took 16 s at tt.
+The comparator decks' operating point fails Newton's direct start with no nodesets and with nodesets of every node of their own operating point, and gmin stepping then took 16 s at tt.
 They skip the direct start (``noopiter``), and one DC sweep covers every trim code, the pad sweeping up and down in turn, because a sweep for each code took gmin stepping each time (75 CPU s at ss_cold).
 
 Open problems

@@ -571,8 +571,8 @@ STROBE_PERIOD = 8 * UI
 SEARCH_RANGE = 3.2e-3
 SEARCH_STEPS = 6
 FIRST_STROBE_BY = 1.55e-9
-# Newton fails from any start on the comparator decks, nodesets of their own operating point
-# included, so noopiter goes straight to gmin stepping, which takes half the CPU. Gear at 6 ps and
+# Newton's direct start fails on the comparator decks, with nodesets of their own operating point
+# too, so noopiter goes straight to gmin stepping, which takes half the CPU. Gear at 6 ps and
 # reltol 1e-3 put both trips within one bracket of the comparator bench's 4 ps and 1e-4.
 COMP_OPTIONS = "method=gear rshunt=1e12 reltol=1e-3 noopiter"
 COMP_STEP = "6p"
