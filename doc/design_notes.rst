@@ -591,7 +591,7 @@ A short deck of the same network at six source ramps gives the ramp that matches
 
 **ck5-to-pad delay read late at gear and 6 ps.**
 The clock deck read 28.1 ps at tt with gear at a 6 ps largest step, against 27.45 ps with gear at 3 ps.
-Trap at 6 ps, as in the lane's data run, reads 27.5 ps, and the clock deck uses it.
+Trap at 6 ps, as in the lane's data run, reads 27.56 ps, and the clock deck uses it.
 
 **Replayed slot inside the bias start-up at ss_cold.**
 bias_ok rises at 2.2 ns at tt but at 2.97 ns at ss_cold, so the clock deck runs to 4.8 ns and the monitor deck replays its slot from 3.2 to 4.8 ns, the earliest that follows bias_ok at every corner.

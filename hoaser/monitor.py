@@ -19,7 +19,7 @@ SLOT = 2 * CK1G25_PERIOD
 # lane starts before bias_ok so that its first strobe falls inside that slot at every corner
 CLOCK_STOP = 4.8e-9
 STROBE_LANE_START = 2.4e-9
-# trap at a 6 ps largest step, as in the lane's data run, reads the ck5-to-pad delay within 0.1 ps
+# trap at a 6 ps largest step, as in the lane's data run, reads the ck5-to-pad delay within 0.15 ps
 # of gear at 3 ps at tt, where gear at 6 ps read it 0.6 ps late
 CLOCK_OPTIONS = f"{deck.DATA_OPTIONS} xtrtol=7"
 CLOCK_STEP = "6p"
