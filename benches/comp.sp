@@ -1,4 +1,4 @@
-comparator offset, trim search, threshold steps, aperture and headroom
+comparator offset, trim search, aperture and headroom
 
 .csparam supply = {vdd}
 .csparam supply_lv = {vdd_lv}
@@ -7,8 +7,7 @@ comparator offset, trim search, threshold steps, aperture and headroom
 * ss_hot, more than the 16.5 mA of the tails gives, and the detector outputs follow them
 .csparam lowest = {vdd - 0.47}
 * part 0 trims and measures the offset and the reach of the trim for the mismatch samples;
-* part 1 trims and goes on to the threshold dac, the aperture and the device voltages, which
-* the corners need
+* part 1 trims and goes on to the aperture and the device voltages, which the corners need
 .param part = 0
 .csparam part = {part}
 .param hi = {vdd}
@@ -94,9 +93,11 @@ xwout out 0 cparasitic c=20f
 
 * trapezoidal with a 10 ps step limit: at 20 ps the trip points move by 2 mV, and gear has
 * stopped at ff_cold with a time step too small in the bias and strobe followers
-* gear, rshunt of 1e12 ohm on every node, a tighter reltol and a 4 ps largest step: without
-* them some mismatch samples and ff_cold stop with a time step too small in the bias core
-* where the transient resumes after a code or supply change
+* gear, rshunt of 1e12 ohm on every node and a tighter reltol: without them some mismatch
+* samples and ff_cold stop with a time step too small in the bias core where the transient
+* resumes after a code or supply change. An 8 ps largest step moves the tt aperture by 0.7 ps
+* and the device voltages by under 3 mV against 4 ps, for 30% less CPU; with reltol at 1e-3 as
+* well the tt deck stopped in a comparator npn with a time step too small.
 .option method=gear rshunt=1e12 reltol=1e-4
 .options minbreak=1e-15
 
@@ -138,9 +139,6 @@ let code_best = 0
 let trim_vdd = 0
 let trimmed_vdd = 0
 let op_with_vdd_trim = 0
-let thr_plus = 0
-let thr_top = 0
-let thr_bottom = 0
 let trim_top = 0
 let trim_bottom = 0
 let strobes = 0
@@ -151,7 +149,7 @@ let decision_delay_ps = 0
 
 * first strobe after the strobe latches have flushed their power-up state
 stop when time > 2.38n
-tran 2p 200n 0 4p
+tran 2p 200n 0 8p
 let count = length(time)
 let strobe = v(strobe_p) - v(strobe_n)
 let above = strobe gt 0
@@ -170,14 +168,14 @@ let base = 80p + 100p*(floor((base - 80p)/100p) + 1)
 let t_read = base + 800p*(floor((2.45n - base)/800p) + 1)
 
 * tasks: 2 trim code, 3 which of the two codes around zero is nearer, 4 the trimmed offset,
-* 5 the same trim at the operating common mode, 6 threshold code 8 there, 7 and 8 the ends
-* of the threshold range, 9 and 10 the offset left at the ends of the trim range
+* 5 the same trim at the operating common mode, 9 and 10 the offset left at the ends of the
+* trim range; no row reads the threshold dac's steps, so the corners run no search on it
 compose plan values 2 3 4 5 9 10
 if part = 1
-  compose plan values 2 3 4 5 6 7 8
+  compose plan values 2 3 4 5
 end
 let index = 0
-repeat 7
+repeat 6
   if index lt length(plan)
   let task = plan[index]
   let kind = 0
@@ -204,30 +202,10 @@ repeat 7
     let hi = 2.4m
     let steps = 5
   end
-  if (task ge 5) & (task le 8)
-    let trim = trim_vdd
-  end
   if task = 5
+    let trim = trim_vdd
     let lo = -4.8m
     let hi = 4.8m
-  end
-  if (task ge 6) & (task le 8)
-    let steps = 5
-  end
-  if task = 6
-    let thr = 8
-    let lo = 30m
-    let hi = 70m
-  end
-  if task = 7
-    let thr = 63
-    let lo = 300m
-    let hi = 500m
-  end
-  if task = 8
-    let thr = -64
-    let lo = -500m
-    let hi = -300m
   end
   * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
   if task = 9
@@ -370,15 +348,6 @@ repeat 7
   end
   if task = 5
     let op_with_vdd_trim = trip
-  end
-  if task = 6
-    let thr_plus = trip
-  end
-  if task = 7
-    let thr_top = trip
-  end
-  if task = 8
-    let thr_bottom = trip
   end
   if task = 9
     let trim_top = trip
@@ -655,7 +624,7 @@ repeat 9
   delete all
   stop when time > $&t_stop
   if (case eq 0) | (case eq 5)
-    tran 4p 8n 0 4p
+    tran 4p 8n 0 8p
   else
     resume
   end
@@ -989,10 +958,6 @@ if part = 0
   echo "trim_span_mv = $&trim_span_mv"
 end
 if part = 1
-  let thr_step_mv = (thr_plus - op_with_vdd_trim)*1e3/8
-  let thr_range_mv = min(thr_top, -thr_bottom)*1e3
-  let thr_top_mv = thr_top*1e3
-  let thr_bottom_mv = thr_bottom*1e3
   let tail_min_v = tail
   let lv_max_v = lv
   let vbc_max_v = vbc
@@ -1002,10 +967,6 @@ if part = 1
   let vce_peak_v = vce_peak
   let i_vdd_ma = current
   let i_vdd_lv_ma = current_lv
-  echo "thr_step_mv = $&thr_step_mv"
-  echo "thr_range_mv = $&thr_range_mv"
-  echo "thr_top_mv = $&thr_top_mv"
-  echo "thr_bottom_mv = $&thr_bottom_mv"
   let aperture_ps = (aperture_rise + aperture_fall)*1e12/2
   let aperture_rise_ps = aperture_rise*1e12
   let aperture_fall_ps = aperture_fall*1e12

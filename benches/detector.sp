@@ -31,14 +31,16 @@ xcomp_skew skew_p skew_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 out_sk
 xcomp_even even_p even_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 out_even vgn vcas vdd vdd_lv 0 comp
 
 .control
-* a 4 ps largest step moves ripple, gain and settling by under 1 uV, 0.001 mV/ps and 1 ps against 1 ps
-tran 0.5p 40n 0 4p
+* The output is within 1 mV of its end value 13 ns after the start at tt, so the run ends at
+* 24 ns and reads its end values over the last 2 ns. Against 40 ns at a 4 ps largest step, 24 ns
+* at 8 ps moves the ripple by 0.016 mV and gain and settling by under 0.0001 mV/ps and 0.01 ns.
+tran 0.5p 24n 0 8p
 let skew = v(skew_p) - v(skew_n)
 let even = v(even_p) - v(even_n)
-meas tran skew_final avg skew from=38n to=40n
-meas tran even_final avg even from=38n to=40n
-meas tran even_max max even from=36n to=40n
-meas tran even_min min even from=36n to=40n
+meas tran skew_final avg skew from=22n to=24n
+meas tran even_final avg even from=22n to=24n
+meas tran even_max max even from=20n to=24n
+meas tran even_min min even from=20n to=24n
 let ripple_mv = (even_max - even_min)*1e3
 let error = abs(skew - skew_final)
 meas tran settle_time when error=1m cross=last
@@ -48,9 +50,9 @@ let even_offset_mv = even_final*1e3
 
 * the same figure from the pad's own mean, which the detector must pass unchanged
 let pad = v(txp_s) - v(txn_s)
-meas tran pad_skew avg pad from=38n to=40n
+meas tran pad_skew avg pad from=22n to=24n
 let pad_even = v(txp_e) - v(txn_e)
-meas tran pad_even_mean avg pad_even from=38n to=40n
+meas tran pad_even_mean avg pad_even from=22n to=24n
 let transfer = (skew_final - even_final)/(pad_skew - pad_even_mean)
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"

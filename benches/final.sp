@@ -206,7 +206,9 @@ while $searching = 1
     alterparam dcode = $code
     alterparam pattern = 0
     reset
-    tran 2p 2.4n
+    * a 4 ps largest step moves even minus odd by at most 0.25 ps (code -64) and 0.002 ps at the
+    * codes around the zero against 2 ps at tt, for half the CPU
+    tran 2p 2.4n 0 4p
 
     * even minus odd bit width over four periods, at dmain and at the pad
     let main = v(dmain_p) - v(dmain_n)
@@ -543,7 +545,9 @@ if $lane_clock = 1
       alterparam pattern = 0
       alterparam ramp = 1
       reset
-      tran 2p 15.4n 0 4p uic
+      * At code 21 and tt the change from 11 to 13 ns reads 0.258 ps at a 2 ps largest step,
+      * 0.274 ps at 4 ps and 0.251 ps at 8 ps, so 8 ps is as close as 4 ps for 60% of the CPU.
+      tran 2p 15.4n 0 8p uic
 
       * dac reference from power-up, against its level at the end of the run
       meas tran vdac_end find v(xfinal.vdac) at=15.3n
@@ -605,7 +609,7 @@ if $lane_clock = 1
   end
   alterparam pattern = 1
   reset
-  tran 2p 3.4n
+  tran 2p 3.4n 0 4p
 
   * sample dmain and dtap mid-bit, from the first dmain edge after 1 ns
   let main = v(dmain_p) - v(dmain_n)
