@@ -95,9 +95,9 @@ xwout out 0 cparasitic c=20f
 * stopped at ff_cold with a time step too small in the bias and strobe followers
 * gear, rshunt of 1e12 ohm on every node and a tighter reltol: without them some mismatch
 * samples and ff_cold stop with a time step too small in the bias core where the transient
-* resumes after a code or supply change. An 8 ps largest step moves the tt aperture by 0.7 ps
-* and the device voltages by under 3 mV against 4 ps, for 30% less CPU; with reltol at 1e-3 as
-* well the tt deck stopped in a comparator npn with a time step too small.
+* resumes after a code or supply change. The largest step stays at 4 ps: at 6 ps one sample's
+* shift read 1.65 mV against 1.5 mV at 4 ps, one bin of its search, and at 8 ps another sample
+* stopped in the bias core at 1.35 ns.
 .option method=gear rshunt=1e12 reltol=1e-4
 .options minbreak=1e-15
 
@@ -149,7 +149,7 @@ let decision_delay_ps = 0
 
 * first strobe after the strobe latches have flushed their power-up state
 stop when time > 2.38n
-tran 2p 200n 0 8p
+tran 2p 200n 0 4p
 let count = length(time)
 let strobe = v(strobe_p) - v(strobe_n)
 let above = strobe gt 0
@@ -624,7 +624,7 @@ repeat 9
   delete all
   stop when time > $&t_stop
   if (case eq 0) | (case eq 5)
-    tran 4p 8n 0 8p
+    tran 4p 8n 0 4p
   else
     resume
   end

@@ -207,7 +207,7 @@ while $searching = 1
     alterparam pattern = 0
     reset
     * a 4 ps largest step moves even minus odd by at most 0.25 ps (code -64) and 0.002 ps at the
-    * codes around the zero against 2 ps at tt, for half the CPU
+    * codes around the zero against 2 ps at tt, for two thirds of the CPU
     tran 2p 2.4n 0 4p
 
     * even minus odd bit width over four periods, at dmain and at the pad
@@ -546,7 +546,7 @@ if $lane_clock = 1
       alterparam ramp = 1
       reset
       * At code 21 and tt the change from 11 to 13 ns reads 0.258 ps at a 2 ps largest step,
-      * 0.274 ps at 4 ps and 0.251 ps at 8 ps, so 8 ps is as close as 4 ps for 60% of the CPU.
+      * 0.274 ps at 4 ps and 0.251 ps at 8 ps, so 8 ps is as close as 4 ps for 62% of the CPU.
       tran 2p 15.4n 0 8p uic
 
       * dac reference from power-up, against its level at the end of the run

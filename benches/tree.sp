@@ -11,9 +11,8 @@ mux tree stages 1 and 2 with both dividers, tx_final and nine c2e lanes timed fr
 .param ramp=0.5n
 
 * KLU and a 4 ps largest step move no row by more than 5 mV or 2 ps against SPARSE at 2 ps, and
-* a 6 ps step moves none by more than 5 mV or 2 ps against 4 ps for a third less CPU. At 8 ps
-* the tt figures move by under 4 mV and 2 ps against 6 ps for 16% less CPU. The 2 ps output step
-* keeps the grid that the margins are read on. The window from tcheck to
+* a 6 ps step moves none by more than 5 mV or 2 ps against 4 ps for a third less CPU. The 2 ps
+* output step keeps the grid that the margins are read on. The window from tcheck to
 * tstop - 1.6 ns holds eleven ck1g25 periods, the 99 bits that a run must compare.
 .options minbreak=1e-15 klu abstol=1e-11 vntol=1e-5
 
@@ -122,7 +121,7 @@ xw_vgn vgn 0 cparasitic c=200f
 
 .csparam tcheck={tcheck}
 .csparam tstop={tstop}
-.tran 2p {tstop} 0 8p uic
+.tran 2p {tstop} 0 6p uic
 
 .control
 set noaskquit

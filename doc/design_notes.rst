@@ -32,6 +32,10 @@ Stage 2 takes its clock inverted in the lane and samples on the ck2g5 fall, half
 With the bias cell, tx_final and the c2e lanes in one deck, gmin and source stepping failed with NaN in the VBIC temperature limit.
 The tree bench ramps its supplies from zero with ``uic`` and unbalances each divider's master by 20 mV, as the lane deck does.
 
+**Tree bench at an 8 ps largest step.**
+At 8 ps the tt run took 16% less CPU than at 6 ps and moved no figure by more than 4 mV or 2 ps, but ff_cold at 105 C stopped with "timestep too small" at 3.12 ns in a stage-2 select follower (``xstage2.xmux1.xselect.xqf_n``).
+7 ps ran through there, one step from that failure, so the bench keeps 6 ps.
+
 **Tree bench compared nothing.**
 A control variable named ``launch`` resolved to the XSPICE digital node of the same name, so no bit was compared and every bit counted as an error.
 The variables were renamed.
@@ -109,6 +113,12 @@ A 6 fF MIM capacitor sits on every d pin.
 At ss_cold the first c2e edge after the first load came 30 ps later than the rest, because it follows the long idle run from power-up, and a probe counting from one period after the first clk312 fall lost 31 ps of margin.
 The probe counts from two clk1g25 periods after that fall and stops at 10.4 ns, and no code's setup or hold moved by more than 1 ps against the old 13.4 ns probe at tt and ss_cold.
 A 10 ps largest step, which would have saved 45%, stopped with "timestep too small" in a stage-1 latch at ff_cold 105 C under trap and gear, KLU and SPARSE alike, so the probe and the cmos bench keep 5 ps.
+
+**cmos bench CPU.**
+At tt the bench deck takes 4122 time points over 20.4 ns, about one a 5 ps largest step, and 328 CPU s under gear.
+Trap took 341 s, and a 10 ps largest step 314 s, because the truncation error then rejected 826 points.
+A phase probe at 8 ps stopped with "timestep too small" at 1 ns at ff_cold 105 C, in the first divider's follower.
+The probe (152 CPU s at tt) and the deck keep 5 ps, so the bench still takes about 8 CPU minutes a case.
 
 **Words launched late on the cmos bench.**
 The bench's XSPICE word register read clk312 through a bridge with the default 1 ns delay, so its words changed about 1.2 ns after the clk312 rise where the lane's change 300 ps after it.
@@ -302,6 +312,14 @@ The final bench runs once with the lane's clock and once with ``duty_in=0.45``, 
 That run leaves out the three power-up runs, whose drift scales with even minus odd and so only changes sign with the clock, and the data run, which runs at the chosen code, where the clock is corrected whatever its sign.
 On a loaded machine it took 91 to 227 CPU s a corner against 293 to 383 s for the run with the lane's clock, the most at ss_hot, where every operating point goes through gmin stepping.
 
+**Final bench CPU.**
+The duty and data runs take a 4 ps largest step in place of 2 ps, and the power-up runs 8 ps in place of 4 ps.
+At tt the duty runs then moved even minus odd by at most 0.25 ps (code -64, of 106 ps) and by 0.002 ps at the codes around the zero.
+At code 21 and tt the power-up change from 11 to 13 ns read 0.258 ps at a 2 ps largest step, 0.274 ps at 4 ps, 0.252 ps at 6 ps and 0.251 ps at 8 ps, so 8 ps is as close to the 2 ps figure as 4 ps was.
+Over the four corners (``signoff sim`` of the final bench, schematic) ``final_settle`` read 0.251, 0.305, 0.265 and 0.256 ps at tt, ss_hot, ss_cold and ff_cold, against 0.274, 0.314, 0.245 and 0.280 ps at the old steps, and every other row held, with ``detector_zero`` moved by at most 0.16 ps and ``duty_step`` by at most 0.04 ps.
+At ss_hot the bench took 569 CPU s against 666 s, because each of its 13 operating points still goes through gmin stepping, which takes 13 of the 23 CPU s of a duty run there.
+Nodesets scaled with vdd, 300 direct iterations and three gmin steps did not avoid it.
+
 Comparator and strobe
 ---------------------
 
@@ -356,6 +374,10 @@ The first sample then takes 127 s of CPU against 104 s before, run back to back,
 KLU took 11% less CPU on one sample but could not find the operating point of another (singular matrix, then gmin and source stepping failed).
 A largest step of 8 ps stopped with "timestep too small" in a strobe cell npn at 3.75 ns.
 Without the strobe that lets the DACs settle after each code of the trim search, six strobes a run were saved, but in one of 18 samples of the four-unit cell an unsettled code turned a decision and the search ended one code off, at a trimmed offset of 2.2 mV.
+No row reads the threshold DAC's steps or range, so the corners run only the trim, offset and shift searches ahead of the aperture and the device voltages, which takes 15 decisions and three settling strobes out of each corner run.
+A larger step was tried again on the present cells.
+At 8 ps the corner at tt took 29% less CPU and moved the aperture by 0.7 ps, but with a reltol of 1e-3 as well it stopped with "timestep too small" in a comparator npn at 31 ns, and at 8 ps alone sample 16 stopped in the bias core at 1.35 ns.
+At 6 ps every sample ran, for about a sixth less CPU, but sample 5's offset shift read 1.65 mV against 1.50 mV at 4 and 8 ps, one bin of its search, so ``comp_shift_samples`` turned on the step, and the bench keeps 4 ps.
 
 **CMOS output disagreed with the latch.**
 The level shift compared about 85 and 58 uA through three small mirrors, a margin that lv mismatch could consume, so up to 10 of 61 decisions disagreed in mismatch samples.
@@ -414,6 +436,12 @@ The detector bench carried a hand copy of comp0's preamp as first drawn (split n
 Both benches now instantiate the comparator cell, with its strobe held and its codes at zero on the detector and its inputs at the idle pad level on the strobe.
 Every detector and strobe row held at the four corners (``signoff sim`` of each, schematic): ripple 0.34 to 0.77 mV, gain 1.491 to 1.499 mV/ps, settling 10.7 to 15.1 ns, one pulse a word, strobe Vbc 0.248 to 0.267 V and Vce 1.18 to 1.32 V.
 
+**Detector and strobe bench CPU.**
+The detector bench ran 40 ns at a 4 ps largest step, while its output is within 1 mV of its end value after 10.7 to 15.1 ns.
+It now runs 24 ns at 8 ps and reads its end values over the last 2 ns, for 75 CPU s at ss_hot against 166 s.
+The ripple, read over the last 4 ns, then includes the last of the settling and reads 0.44 to 0.77 mV over the corners against 0.34 to 0.77 mV, while the gain (1.491 to 1.499 mV/ps) and the settling (10.7 to 14.9 ns) move by under 0.0003 mV/ps and 0.2 ns (``signoff sim`` at the four corners, schematic).
+The strobe bench runs at a 4 ps largest step in place of 2 ps, which moves the delay at tt by 0.9 ps and the device voltages by under 1 mV, and its rows read the same at the four corners: one pulse a word, Vbc 0.248 to 0.267 V and Vce 1.18 to 1.32 V, in 121 CPU s for the four.
+
 Bias
 ----
 
@@ -450,6 +478,11 @@ A 0.7 um sensing device gives at least 0.2 ns of margin.
 **Bias start-up at a long largest step.**
 With a 20 ns largest step the 2 us slow-ramp runs at 105 C stopped with "timestep too small" 52 to 92 ns into the ramp, where xq1a turns on.
 The slow ramp runs at a 5 ns largest step, for the same CPU as 10 ns.
+
+**Planted mirror fault.**
+``tests/faults/bias_mirror_copy.patch`` gives the q1 mirror leg (xp0) the four units of p1, as a copied line would, so q1 carries the whole p1 current.
+``bias_ir`` then reads 11.7% at tt, 13.4% at ss_hot, 6.9% at ss_cold and 9.9% at ff_cold against 0.01, -1.16, -2.39 and 0.85% on the cell as drawn (``signoff sim`` of the bias bench on a patched copy and on the tree, schematic), so the row misses at every corner.
+With the fault the 105 C run at tt stops with "timestep too small" in the start-up npn, which the fault entry does not run, since it reruns ``bias_ir`` alone.
 
 Channel
 -------
