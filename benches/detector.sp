@@ -34,7 +34,7 @@ xcomp_even even_p even_n strobe_low strobe_high 0 0 0 0 0 0 0 0 0 0 0 0 0 out_ev
 * The output is within 1 mV of its end value 13 ns after the start at tt, so the run ends at
 * 24 ns and reads its end values over the last 2 ns. Against 40 ns at a 4 ps largest step, 24 ns
 * at 8 ps reads the ripple 0.016 mV (tt) to 0.093 mV (ss_hot) higher, and moves the gain by under
-* 0.0003 mV/ps and the settling by under 0.2 ns, for 45% to 60% of the CPU.
+* 0.0003 mV/ps and the settling by under 0.2 ns, for 40% to 45% of the CPU.
 tran 0.5p 24n 0 8p
 let skew = v(skew_p) - v(skew_n)
 let even = v(even_p) - v(even_n)

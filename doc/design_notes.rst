@@ -115,7 +115,7 @@ The probe counts from two clk1g25 periods after that fall and stops at 10.4 ns, 
 A 10 ps largest step, which would have saved 45%, stopped with "timestep too small" in a stage-1 latch at ff_cold 105 C under trap and gear, KLU and SPARSE alike, so the probe and the cmos bench keep 5 ps.
 
 **cmos bench CPU.**
-At tt the bench deck takes 4122 time points over 20.4 ns, about one a 5 ps largest step, and 328 CPU s under gear.
+At tt the bench deck takes 4122 time points over 20.4 ns, about one for every 5 ps of its largest step, and 328 CPU s under gear.
 Trap took 341 s, and a 10 ps largest step 314 s, because the truncation error then rejected 826 points.
 A phase probe at 8 ps stopped with "timestep too small" at 1 ns at ff_cold 105 C, in the first divider's follower.
 The probe (152 CPU s at tt) and the deck keep 5 ps, so the bench still takes about 8 CPU minutes a case.
@@ -377,7 +377,7 @@ Without the strobe that lets the DACs settle after each code of the trim search,
 No row reads the threshold DAC's steps or range, so the corners run only the trim, offset and shift searches ahead of the aperture and the device voltages, which takes 15 decisions and three settling strobes out of each corner run.
 A larger step was tried again on the present cells.
 At 8 ps the corner at tt took 29% less CPU and moved the aperture by 0.7 ps, but with a reltol of 1e-3 as well it stopped with "timestep too small" in a comparator npn at 31 ns, and at 8 ps alone sample 16 stopped in the bias core at 1.35 ns.
-At 6 ps every sample ran, for about a sixth less CPU, but sample 5's offset shift read 1.65 mV against 1.50 mV at 4 and 8 ps, one bin of its search, so ``comp_shift_samples`` turned on the step, and the bench keeps 4 ps.
+At 6 ps the first 14 samples and sample 16 ran, for about a sixth less CPU, but sample 5's offset shift read 1.65 mV against 1.50 mV at 4 and 8 ps, one bin of its search, so ``comp_shift_samples`` turned on the step, and the bench keeps 4 ps.
 
 **CMOS output disagreed with the latch.**
 The level shift compared about 85 and 58 uA through three small mirrors, a margin that lv mismatch could consume, so up to 10 of 61 decisions disagreed in mismatch samples.
@@ -482,7 +482,7 @@ The slow ramp runs at a 5 ns largest step, for the same CPU as 10 ns.
 **Planted mirror fault.**
 ``tests/faults/bias_mirror_copy.patch`` gives the q1 mirror leg (xp0) the four units of p1, as a copied line would, so q1 carries the whole p1 current.
 ``bias_ir`` then reads 11.7% at tt, 13.4% at ss_hot, 6.9% at ss_cold and 9.9% at ff_cold against 0.01, -1.16, -2.39 and 0.85% on the cell as drawn (``signoff sim`` of the bias bench on a patched copy and on the tree, schematic), so the row misses at every corner.
-With the fault the 105 C run at tt stops with "timestep too small" in the start-up npn, which the fault entry does not run, since it reruns ``bias_ir`` alone.
+With the fault the 105 C run at tt stops with "timestep too small" in the kick npn (xqk), a run that the fault entry leaves out, since it reruns ``bias_ir`` alone.
 
 Channel
 -------
@@ -613,7 +613,10 @@ The DAC centred on 50/50 puts the lane's probe at 21 about 40 ps from the lane's
 The drift is in proportion at both probes and leaves the lane's zero in place, and a cut of the row's figure takes lower thermal resistance in all four stages, the driver included.
 
 **CI cost.**
-The whole CI takes about 200 CPU minutes, of which the lane takes 14 to 19 a corner (its duty and phase probes 6 to 8 of them) and the cmos bench 42 over its five cases, against 180 that fit two cores within CI's limit.
+The CI run of commit 6f1100b took 298 CPU minutes against 180 that fit two cores within CI's limit, 198 of them in the block benches: comparator 68.5, cmos 49.1, final 34.1, limits 16.9, tree 10.5, detector 8.0, driver 4.6, strobe 3.4, bias 1.6 and div2 1.2.
+The detector, strobe and final benches now run at larger steps and the comparator's corners without the threshold searches, which cut the detector bench to 40 to 45% of its CPU, the strobe bench to about half, the final bench to 64% at tt and 85% at ss_hot, and a comparator corner to 79% at tt, in pairs of runs side by side on one loaded machine.
+Scaled to the CI run that is about 21 CPU minutes less, and the block benches stay near 177.
+Most of the rest runs at steps that could not grow: the comparator's 20 samples (about 45 minutes) at 4 ps, the cmos bench at 5 ps, where the truncation error holds it, with a phase probe that the lane shares and that stopped at 8 ps, the tree at 6 ps, which stopped at 8 ps, and the limits bench at 8 ps, which stopped at 10 ps when it was set.
 The lane's sampler deck adds 62 to 94 CPU s a corner.
 The codes that the logic finds on the model are to replace the lane's probes, and most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs.
 
