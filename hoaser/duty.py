@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 from hoaser import channel as channel_model
-from hoaser import deck, measure, netlist, spice
+from hoaser import deck, measure, netlist, spice, training
 from hoaser.deck import UI, Codes, Corner
+from model import stream
 
 # ck5in_p is high for 55% of a period unless signoff's duty_in says otherwise
 LANE_DUTY = 0.55
@@ -90,12 +91,16 @@ def pad_deck(corner, channel, duty, codes, title):
                     dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
               place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
 
-    # ck5 into the two strobe cells: their input followers, as on the final bench
+    # ck5 into the two strobe cells
+    # Each strobe cell loads ck5 with its input followers, which stand here for the whole cell as on
+    # the final bench, because the held states of its latches stall the operating point.
     for side in ("p", "n"):
         for strobe in (0, 1):
             node = f"strobe{strobe}_{side}"
             lines += [f"xq_{node} vdd ck5_{side} {node} 0 npn13G2 Nx=1",
+                      # the same 15 kohm load as the cell's own ck5 follower
                       f"xr_{node} {node} 0 0 rppd w=0.5u l=28u",
+                      # and the same 15 fF of wire
                       f"xc_{node} {node} 0 cparasitic c=15f"]
     lines += deck.channel_instance()
     lines += deck.quiet_aggressors()
@@ -123,8 +128,14 @@ def read_pad(t, v):
         raise ValueError(f"the record ends at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     inside = t >= SETTLE_SPAN
     times, pad = t[inside], (v["v(txp)"] - v["v(txn)"])[inside]
-    mean = float(np.trapezoid(pad, times) / (times[-1] - times[0]))
-    return measure.even_odd(times, pad, UI), mean
+    even_odd = measure.even_odd(times, pad, UI)
+
+    # mean over whole periods, from the first rising crossing to the last
+    rises = measure.crossings(times, pad, direction=1)
+    whole = (times >= rises[0]) & (times <= rises[-1])
+    grid = np.concatenate([[rises[0]], times[whole], [rises[-1]]])
+    mean = float(np.trapezoid(np.interp(grid, times, pad), grid) / (rises[-1] - rises[0]))
+    return even_odd, mean
 
 
 def run_pad(corner, channel, duty, codes, log):
@@ -135,6 +146,47 @@ def run_pad(corner, channel, duty, codes, log):
     log(f"* {title} took {cpu_seconds() - before:.4g} CPU s")
     t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
     return read_pad(t, v)
+
+
+def trained(corner, duty, tap, log):
+    """Model parameters from this run's own block decks, and what the logic finds on the model with them."""
+    from hoaser import characterise
+
+    before = cpu_seconds()
+    params = characterise.params(corner, corner.folder / "model", BLOCKS, clock_duty=duty)
+    log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
+    before = cpu_seconds()
+    result = training.train(params, corner.folder / "training", tap=tap)
+    log(f"training_cpu_s = {cpu_seconds() - before:.4g}")
+    if not result.done or result.fail:
+        raise SystemExit(f"duty: the logic did not bring the lane up on the model at {corner.name} "
+                         f"({', '.join(result.cause) or 'no cause given'})")
+    if result.codes.tap != tap:
+        raise SystemExit(f"duty: the logic trained at tap code {result.codes.tap}, not {tap}")
+    log(f"bringup_us = {result.bringup_us:.4g}")
+    log(f"trim0_code = {result.codes.trim0}")
+    return params, result.codes
+
+
+def budget(params, codes):
+    """The even/odd budget (ps) of the loop's end point at the detector's gain, each term a magnitude.
+
+    comp0 is left with its offset less the trim that the logic found, the detector carries its ripple,
+    the walk may end on either code next to the zero, and the pad's static offset is not trimmed
+    because the trim runs with the driver idle.
+    """
+    gain, ripple, offset, pad_offset = params.need("det_mv_per_ps", "det_ripple_mv", "comp0_offset_mv",
+                                                  "pad_offset_mv")
+    if not gain > 0:
+        raise ValueError(f"detector gain {gain} mV/ps is not positive")
+    neighbours = [code for code in (codes.duty - 1, codes.duty + 1) if -64 <= code <= 63]
+    here = stream.even_minus_odd_ps(params, codes.duty)
+    step = max(abs(stream.even_minus_odd_ps(params, code) - here) for code in neighbours)
+    terms = {"comp0": abs(offset - stream.trim_mv(params, codes.trim0)) / gain,
+             "ripple": abs(ripple) / gain,
+             "half_step": step / 2,
+             "pad_offset": abs(pad_offset) / gain}
+    return terms | {"total": sum(terms.values())}
 
 
 def main(argv=None):
@@ -156,10 +208,15 @@ def main(argv=None):
     tap = channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True))
     log(f"tap_code = {tap}")
 
-    code = args.code
-    if code is None:
-        raise SystemExit("duty: the logic is not available, so a code must be given")
-    deck.code_bits(code, 7, True)
+    if args.code is None:
+        params, codes = trained(corner, duty, tap, log)
+        code = codes.duty
+        for name, value in budget(params, codes).items():
+            log(f"budget_{name}_ps = {value:.4g}")
+        log(f"model_even_odd_ps = {stream.even_minus_odd_ps(params, code):.4g}")
+    else:
+        code = args.code
+        deck.code_bits(code, 7, True)
 
     found, found_mean = run_pad(corner, channel, duty, Codes(duty=code, tap=tap), log)
     raw, raw_mean = run_pad(corner, channel, duty, Codes(duty=0, tap=tap), log) if code else (found, found_mean)
