@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 
-.PHONY: all setup channel test lane driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
+.PHONY: all setup channel test lane duty driver comp bias detector strobe div2 tree final cmos limits plots signoff clean
 
 all: channel test
 
@@ -18,7 +18,7 @@ build/channel/channel.spice: hoaser/channel.py
 test: setup channel
 	$(PYTHON) -m pytest -q tests
 
-lane: setup channel
+lane duty: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 driver comp bias detector strobe div2 tree final cmos limits: channel
