@@ -15,10 +15,9 @@ LANE_DUTY = 0.55
 BLOCKS = ("driver", "duty", "detector", "comparators")
 
 # The pad deck holds its supplies and starts from an operating point, because the duty DAC's
-# reference takes about 10 ns to settle after a power-up. Each code runs alone: a code stepped
-# inside one run kicks vdac and rings for more than 2 ns, and a second analysis in one ngspice
-# session crashed it in the heap. The pad is read over READ_SPAN after SETTLE_SPAN, while the driver
-# pairs warm from their balanced start.
+# reference takes about 10 ns to settle after a power-up. Each code runs alone, because even minus
+# odd had not settled 2 ns after a code step inside one run, and a second analysis in one ngspice
+# session aborted it in the heap. The pad is read over READ_SPAN after SETTLE_SPAN.
 SETTLE_SPAN = 0.4e-9
 READ_SPAN = 0.8e-9
 # KLU takes the held operating point in less than half the CPU of SPARSE; a 4 ps largest step reads
