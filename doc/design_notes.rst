@@ -577,16 +577,16 @@ Duty bench
 **Duty code stepped inside one pad run.**
 The first pad deck held code -16 and then stepped to code 0 with a 50 ps edge, to read both codes from one operating point.
 After the step even minus odd at the pad swung between -7.8 and +30 ps, and 2.1 ns after it read +0.2 ps, where code 0 from its own operating point reads -21.6 ps (tt, schematic), so the DAC had not settled in the run.
-Each code now runs in a deck of its own, from its own operating point.
+Each code now runs in a deck of its own.
 
 **Second transient in one ngspice session.**
 A second ``tran`` after ``alter`` on the duty pins, without ``reset``, aborted ngspice with a heap error ("malloc_consolidate(): unaligned fastbin chunk") at the end of the second run.
 Each pad deck runs one analysis in its own ngspice process.
 
 **Operating point under KLU.**
-The held operating point takes about 1450 Newton iterations through gmin stepping, because the direct attempt meets a NaN in the VBIC temperature limit, and costs 20 CPU s on SPARSE and 8 s on KLU at tt.
-Nodesets written by ``wrnodev`` from a finished run would have cut that, but KLU stopped with "out of memory" on them, because it cannot add the diagonal of a node that only rppd devices touch (``xdriver.shift_main`` and ``xdriver.shift_tap``).
-The pad decks run on KLU with nodesets on vgn, vcas and vdac only.
+The held operating point takes about 1450 Newton iterations through gmin stepping, because the direct attempt meets a NaN in the VBIC temperature limit, and cost 20 CPU s on SPARSE and 8 s on KLU at tt.
+Nodesets from ``wrnodev`` on every node stopped KLU with "out of memory", because KLU cannot add the diagonal of a node that only rppd devices touch (``xdriver.shift_main`` and ``xdriver.shift_tap``).
+The pad decks take their nodesets from one operating point, on the nets that a transistor or a capacitor reaches, as the characterisation decks do, and each code then runs in about 5 CPU s at tt.
 
 Open problems
 -------------

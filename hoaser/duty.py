@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from hoaser import channel as channel_model
-from hoaser import deck, measure, netlist, spice, training
+from hoaser import characterise, deck, measure, spice, training
 from hoaser.deck import UI, Codes, Corner
 from model import stream
 
@@ -14,16 +14,16 @@ from model import stream
 LANE_DUTY = 0.55
 BLOCKS = ("driver", "duty", "detector", "comparators")
 
-# The pad deck holds its supplies and starts from an operating point, because the duty DAC's
-# reference takes about 10 ns to settle after a power-up. Each code runs alone, because even minus
-# odd had not settled 2 ns after a code step inside one run, and a second analysis in one ngspice
-# session aborted it in the heap. The pad is read over READ_SPAN after SETTLE_SPAN.
+# The pad decks start from an operating point, because the duty DAC's reference takes about 10 ns
+# to settle after a power-up, and the runs at each code start from the nodesets of one operating
+# point. Each code runs alone, because even minus odd had not settled 2 ns after a code step inside
+# one run, and a second analysis in one ngspice session aborted it in the heap. The pad is read over
+# READ_SPAN after SETTLE_SPAN.
 SETTLE_SPAN = 0.4e-9
 READ_SPAN = 0.8e-9
-# KLU takes the held operating point in less than half the CPU of SPARSE; a 4 ps largest step reads
-# within 0.02 ps of 2 ps at tt and costs a third less
-OPTIONS = "klu gmin=1e-12 itl1=50"
 STEP = "4p"
+# a high and b low, so dmain carries 1010 with the even bits high
+PATTERN = [(0.0, 1, 0)]
 
 
 def cpu_seconds():
@@ -46,77 +46,20 @@ def clock_duty(environment=os.environ):
     return value
 
 
-def held_supplies():
-    return ["vdd vdd 0 {vdd}", "vlv vdd_lv 0 {vdd_lv}"]
+def pad_lines(corner, channel, duty, codes, title):
+    """tx_final with its ck5 loads and stage-2 muxes, the driver, channel and far end as the
+    characterisation runs them, and the duty detector on the pad."""
+    lines = characterise.final_lines(corner, channel, title, duty, PATTERN, codes.duty, codes.tap, True)
+    place = characterise.placer(corner)
+    return lines + [place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
 
 
-def held_clock(corner, duty, amplitude=0.6):
-    """The lane's 5 GHz sine, 50 ohm a side, at full common mode from t = 0."""
-    offset = amplitude * np.sin(np.pi * (duty - 0.5)) / 2
-    common = corner.vdd - 0.3
-    return [f"vckp ckp_src 0 sin({common + offset:.6g} {amplitude / 2:.4g} 5g 0 0 0)",
-            f"vckn ckn_src 0 sin({common - offset:.6g} {amplitude / 2:.4g} 5g 0 0 180)",
-            "rckp ckp_src ck5in_p 50",
-            "rckn ckn_src ck5in_n 50"]
-
-
-def pad_deck(corner, channel, duty, codes, title):
-    """tx_final, the driver and the detector on the 1010 pattern, a held high and b held low."""
+def pad_deck(corner, channel, duty, codes, title, nodesets):
     wave = ["v(txp)", "v(txn)", "v(det_p)", "v(det_n)"]
-    lines = [f"hoaser duty {title} at {corner.name}"]
-    lines += deck.includes(corner, channel)
-    lines += held_supplies()
-    lines += held_clock(corner, duty)
-    lines += deck.code_sources(corner, codes)
-    lines += ["va_p a_p 0 {vdd}", "va_n a_n 0 {vdd-0.3}", "vb_p b_p 0 {vdd-0.3}", "vb_n b_n 0 {vdd}"]
-
-    cells = corner.cell_text()
-    defined = netlist.subcircuits(netlist.statements(cells))
-    power = dict(vgn="vgn", vcas="vcas", vdd="vdd", vdd_lv="vdd_lv", gnd="0")
-
-    def place(name, cell, **nets):
-        ports = defined[cell][0]
-        return deck.instance(cells, name, cell, **{key: value for key, value in power.items() if key in ports},
-                             **nets)
-
-    bits = {f"duty{bit}": f"duty{bit}" for bit in range(7)}
-    taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
-    lines += [place("xbias", "bias", bias_ok="bias_ok"),
-              place("xfinal", "tx_final", ck5in_p="ck5in_p", ck5in_n="ck5in_n", a_p="a_p", a_n="a_n",
-                    b_p="b_p", b_n="b_n", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
-                    dtap_n="dtap_n", ck5_p="ck5_p", ck5_n="ck5_n", **bits),
-              place("xdiv5", "div2", ck_p="ck5_p", ck_n="ck5_n", q_p="ck2g5_p", q_n="ck2g5_n"),
-              place("xdriver", "cml_driver", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
-                    dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
-              place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
-
-    # ck5 into the two strobe cells
-    # Each strobe cell loads ck5 with its input followers, which stand here for the whole cell as on
-    # the final bench, because the held states of its latches stall the operating point.
-    for side in ("p", "n"):
-        for strobe in (0, 1):
-            node = f"strobe{strobe}_{side}"
-            lines += [f"xq_{node} vdd ck5_{side} {node} 0 npn13G2 Nx=1",
-                      # the same 15 kohm load as the cell's own ck5 follower
-                      f"xr_{node} {node} 0 0 rppd w=0.5u l=28u",
-                      # and the same 15 fF of wire
-                      f"xc_{node} {node} 0 cparasitic c=15f"]
-    lines += deck.channel_instance()
-    lines += deck.quiet_aggressors()
-    lines += deck.far_ends()
-
-    # start state
-    # The latches start set, and dmain and dtap balanced so that the driver pairs start near the
-    # temperature they reach while switching (the output pair's thermal time constant is about 7 ns).
-    low = "{vdd-0.23}"
-    latches = ["a_master", "a_slave", "a_late", "b_master", "b_slave", "b_retimed", "b_late"]
-    lines += [f".ic v(xfinal.{name}_p)={{vdd}} v(xfinal.{name}_n)={low}" for name in latches]
-    lines += [".ic " + " ".join(f"v({net})={{vdd-0.115}}" for net in ("dmain_p", "dmain_n", "dtap_p", "dtap_n"))]
-    lines += [".nodeset v(vgn)=0.7 v(vcas)=1.27 v(xfinal.vdac)=0.5"]
-
-    lines += [f".options {OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave),
-              f".tran {STEP} {SETTLE_SPAN + READ_SPAN:.4e}", ".control", "run",
-              f"wrdata {title}.txt " + " ".join(wave), ".endc", ".end"]
+    lines = pad_lines(corner, channel, duty, codes, title) + nodesets
+    lines += [f".options {characterise.FINAL_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
+              f"tran 1p {SETTLE_SPAN + READ_SPAN:.4e} 0 {STEP}", f"wrdata {title}.txt " + " ".join(wave),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", wave
 
 
@@ -137,20 +80,27 @@ def read_pad(t, v):
     return even_odd, mean
 
 
-def run_pad(corner, channel, duty, codes, log):
-    title = f"pad_code{codes.duty:+d}"
-    text, wave = pad_deck(corner, channel, duty, codes, title)
+def run_pads(corner, channel, duty, codes, log):
+    """Even minus odd (ps) and mean (V) of the pad at each set of codes, from one operating point."""
     before = cpu_seconds()
-    spice.run(text, corner.folder, title)
-    log(f"* {title} took {cpu_seconds() - before:.4g} CPU s")
-    t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
-    return read_pad(t, v)
+    nodesets, _ = characterise.operating_point(corner, corner.folder, "pad_op",
+                                               pad_lines(corner, channel, duty, codes[0], "op"),
+                                               cells=characterise.CELLS + ("xdet",))
+    log(f"* pad operating point took {cpu_seconds() - before:.4g} CPU s")
+    results = []
+    for each in codes:
+        title = f"pad_code{each.duty:+d}"
+        text, wave = pad_deck(corner, channel, duty, each, title, nodesets)
+        before = cpu_seconds()
+        spice.run(text, corner.folder, title)
+        log(f"* {title} took {cpu_seconds() - before:.4g} CPU s")
+        t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
+        results.append(read_pad(t, v))
+    return results
 
 
 def trained(corner, duty, tap, log):
     """Model parameters from this run's own block decks, and what the logic finds on the model with them."""
-    from hoaser import characterise
-
     before = cpu_seconds()
     params = characterise.params(corner, corner.folder / "model", BLOCKS, clock_duty=duty)
     log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
@@ -217,8 +167,9 @@ def main(argv=None):
         code = args.code
         deck.code_bits(code, 7, True)
 
-    found, found_mean = run_pad(corner, channel, duty, Codes(duty=code, tap=tap), log)
-    raw, raw_mean = run_pad(corner, channel, duty, Codes(duty=0, tap=tap), log) if code else (found, found_mean)
+    runs = [Codes(duty=code, tap=tap)] + ([Codes(duty=0, tap=tap)] if code else [])
+    results = run_pads(corner, channel, duty, runs, log)
+    (found, found_mean), (raw, raw_mean) = results[0], results[-1]
     log(f"* pad mean {1e3 * found_mean:.4g} mV at code {code}, {1e3 * raw_mean:.4g} mV at code 0")
     log(f"duty_code = {code}")
     log(f"even_odd_signed_ps = {found:.4g}")

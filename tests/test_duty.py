@@ -42,22 +42,11 @@ def test_clock_duty_bad_input_fails(text):
         duty.clock_duty({"SIGNOFF_DUTY_IN": text})
 
 
-def test_held_clock_offset_follows_the_duty(corner):
-    def common(lines, name):
-        line = next(line for line in lines if line.startswith(name))
-        return float(line.split("sin(")[1].split()[0])
-
-    lane, swapped = duty.held_clock(corner, 0.55), duty.held_clock(corner, 0.45)
-    # 0.6 V of sine over 10% of a period is 0.6 sin(0.05 pi) = 94 mV of differential offset
-    assert common(lane, "vckp") - common(lane, "vckn") == pytest.approx(0.0939, abs=1e-3)
-    assert common(swapped, "vckp") - common(swapped, "vckn") == pytest.approx(-0.0939, abs=1e-3)
-    assert common(lane, "vckp") + common(lane, "vckn") == pytest.approx(2 * (2.5 - 0.3))
-
-
 # deck
 
-def test_pad_deck_holds_its_codes_and_supplies(corner, tmp_path):
-    text, wave = duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=-3, tap=5), "pad")
+def test_pad_deck_holds_its_codes_and_clock(corner, tmp_path):
+    text, wave = duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=-3, tap=5), "pad",
+                               [".nodeset v(xdet.m_p)=2.2"])
     lines = text.splitlines()
     sources = {line.split()[0]: line for line in lines if line.startswith(("vduty", "vtap", "vidle"))}
     # -3 is 1111101 and tap 5 is 0101
@@ -65,17 +54,30 @@ def test_pad_deck_holds_its_codes_and_supplies(corner, tmp_path):
     assert [sources[f"vtap{bit}"].split()[-1] for bit in range(4)] == ["1.2", "0", "1.2", "0"]
     assert sources["vidle"].split()[-1] == "0"
     assert "vdd vdd 0 {vdd}" in lines and "vlv vdd_lv 0 {vdd_lv}" in lines
-    assert not any("uic" in line for line in lines if line.startswith(".tran"))
+    assert ".nodeset v(xdet.m_p)=2.2" in lines
+    assert not any("uic" in line for line in lines if line.startswith(("tran", ".tran")))
     assert any("minbreak=1e-15" in line for line in lines if line.startswith(".options"))
-    for cell in ("bias", "tx_final", "div2", "cml_driver", "duty_det"):
+    for cell in ("bias", "tx_final", "div2", "ecl_mux", "cml_driver", "duty_det"):
         assert any(line.startswith("x") and line.split()[-1] == cell for line in lines)
+    assert "xdet txp txn det_p det_n 0 duty_det" in lines
     assert "xch a1p a1n txp txn a2p a2n fa1p fa1n flp fln fa2p fa2n 0 channel" in lines
     assert "v(txp)" in wave and "v(txn)" in wave
 
 
+def test_pad_deck_clock_follows_the_duty(corner, tmp_path):
+    def offset(duty_in):
+        text, _ = duty.pad_deck(corner, tmp_path / "channel.spice", duty_in, Codes(tap=5), "pad", [])
+        line = next(line for line in text.splitlines() if line.startswith(".param ck_amp"))
+        return float(line.split("ck_off=")[1].split()[0])
+
+    # a differential sine of 0.6 V high for 55% of a period sits 0.6 sin(0.05 pi) above zero, half of it a side
+    assert offset(0.55) == pytest.approx(0.0469, abs=1e-3)
+    assert offset(0.45) == pytest.approx(-0.0469, abs=1e-3)
+
+
 def test_pad_deck_refuses_a_code_off_the_range(corner, tmp_path):
     with pytest.raises(ValueError):
-        duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=64, tap=5), "pad")
+        duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=64, tap=5), "pad", [])
 
 
 # reading the pad
