@@ -586,7 +586,13 @@ Each pad deck runs one analysis in its own ngspice process.
 **Operating point under KLU.**
 The held operating point takes about 1450 Newton iterations through gmin stepping, because the direct attempt meets a NaN in the VBIC temperature limit, and cost 20 CPU s on SPARSE and 8 s on KLU at tt.
 Nodesets from ``wrnodev`` on every node stopped KLU with "out of memory", because KLU cannot add the diagonal of a node that only rppd devices touch (``xdriver.shift_main`` and ``xdriver.shift_tap``).
-The pad decks take their nodesets from one operating point, on the nets that a transistor or a capacitor reaches, as the characterisation decks do, and each code then runs in about 5 CPU s at tt.
+Nodesets from one operating point on the nets that a transistor or a capacitor reaches, as the characterisation decks take them, ran at tt, but at ss_hot the run at code -18 failed its own operating point from them (NaN at the bias cell's ``xq1a``) where the operating point without them had converged.
+Each pad deck now finds its own operating point from the held latch states, in about 10 CPU s at tt with its 1.2 ns run.
+
+**Divider held in the operating point.**
+With the characterisation's held states, which also set the first divider's master, the operating point of the pad deck failed at ff_cold at duty code 0 with the lane's clock and at code 15 with the other sign ("timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping), with and without ``gmin=1e-12 itl1=50``.
+Without the divider's initial condition the same deck converged through dynamic gmin stepping, so the pad decks set only tx_final's latches and balance dmain and dtap, and every corner and sign runs.
+
 
 Open problems
 -------------

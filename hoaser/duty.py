@@ -15,10 +15,10 @@ LANE_DUTY = 0.55
 BLOCKS = ("driver", "duty", "detector", "comparators")
 
 # The pad decks start from an operating point, because the duty DAC's reference takes about 10 ns
-# to settle after a power-up, and the runs at each code start from the nodesets of one operating
-# point. Each code runs alone, because even minus odd had not settled 2 ns after a code step inside
-# one run, and a second analysis in one ngspice session aborted it in the heap. The pad is read over
-# READ_SPAN after SETTLE_SPAN.
+# to settle after a power-up. Each code runs alone from its own operating point: even minus odd had
+# not settled 2 ns after a code step inside one run, a second analysis in one ngspice session
+# aborted it in the heap, and at ss_hot a run started from the nodesets of an operating point of
+# the same deck failed its own. The pad is read over READ_SPAN after SETTLE_SPAN.
 SETTLE_SPAN = 0.4e-9
 READ_SPAN = 0.8e-9
 STEP = "4p"
@@ -49,14 +49,36 @@ def clock_duty(environment=os.environ):
 def pad_lines(corner, channel, duty, codes, title):
     """tx_final with its ck5 loads and stage-2 muxes, the driver, channel and far end as the
     characterisation runs them, and the duty detector on the pad."""
-    lines = characterise.final_lines(corner, channel, title, duty, PATTERN, codes.duty, codes.tap, True)
     place = characterise.placer(corner)
-    return lines + [place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
+    lines = [f"hoaser duty {title} at {corner.name}"] + deck.includes(corner, channel)
+    lines += characterise.final_stage(corner, place, duty)
+    lines += [place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
+    lines += characterise.data_sources(PATTERN)
+    lines += characterise.held_codes(corner, codes.duty, codes.tap)
+    return lines + held_states(corner)
 
 
-def pad_deck(corner, channel, duty, codes, title, nodesets):
+def held_states(corner):
+    """tx_final's latches set as the pattern sets them, and dmain and dtap balanced.
+
+    The divider is left to find its own state: held at one, the operating point failed at ff_cold
+    at duty code 0 and at code 15 with the other clock sign.
+    """
+    low = corner.vdd - characterise.LATCH_SWING
+    values = {}
+    for latches, high in ((characterise.A_LATCHES, True), (characterise.B_LATCHES, False)):
+        for latch in latches:
+            values[f"xfinal.{latch}_p"] = corner.vdd if high else low
+            values[f"xfinal.{latch}_n"] = low if high else corner.vdd
+    for net in ("dmain_p", "dmain_n", "dtap_p", "dtap_n"):
+        values[net] = corner.vdd - characterise.LATCH_SWING / 2
+    return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items()),
+            ".nodeset v(vgn)=0.7 v(vcas)=1.27 v(xfinal.vdac)=0.5"]
+
+
+def pad_deck(corner, channel, duty, codes, title):
     wave = ["v(txp)", "v(txn)", "v(det_p)", "v(det_n)"]
-    lines = pad_lines(corner, channel, duty, codes, title) + nodesets
+    lines = pad_lines(corner, channel, duty, codes, title)
     lines += [f".options {characterise.FINAL_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
               f"tran 1p {SETTLE_SPAN + READ_SPAN:.4e} 0 {STEP}", f"wrdata {title}.txt " + " ".join(wave),
               ".endc", ".end"]
@@ -81,21 +103,18 @@ def read_pad(t, v):
 
 
 def run_pads(corner, channel, duty, codes, log):
-    """Even minus odd (ps) and mean (V) of the pad at each set of codes, from one operating point."""
-    before = cpu_seconds()
-    nodesets, _ = characterise.operating_point(corner, corner.folder, "pad_op",
-                                               pad_lines(corner, channel, duty, codes[0], "op"),
-                                               cells=characterise.CELLS + ("xdet",))
-    log(f"* pad operating point took {cpu_seconds() - before:.4g} CPU s")
+    """Even minus odd (ps) and mean (V) of the pad at each set of codes."""
+    start = cpu_seconds()
     results = []
     for each in codes:
         title = f"pad_code{each.duty:+d}"
-        text, wave = pad_deck(corner, channel, duty, each, title, nodesets)
+        text, wave = pad_deck(corner, channel, duty, each, title)
         before = cpu_seconds()
         spice.run(text, corner.folder, title)
         log(f"* {title} took {cpu_seconds() - before:.4g} CPU s")
         t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
         results.append(read_pad(t, v))
+    log(f"pad_cpu_s = {cpu_seconds() - start:.4g}")
     return results
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hoaser import duty
+from hoaser import duty, training
 from hoaser.deck import Codes
 from model.params import Params
 
@@ -45,8 +45,7 @@ def test_clock_duty_bad_input_fails(text):
 # deck
 
 def test_pad_deck_holds_its_codes_and_clock(corner, tmp_path):
-    text, wave = duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=-3, tap=5), "pad",
-                               [".nodeset v(xdet.m_p)=2.2"])
+    text, wave = duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=-3, tap=5), "pad")
     lines = text.splitlines()
     sources = {line.split()[0]: line for line in lines if line.startswith(("vduty", "vtap", "vidle"))}
     # -3 is 1111101 and tap 5 is 0101
@@ -54,7 +53,6 @@ def test_pad_deck_holds_its_codes_and_clock(corner, tmp_path):
     assert [sources[f"vtap{bit}"].split()[-1] for bit in range(4)] == ["1.2", "0", "1.2", "0"]
     assert sources["vidle"].split()[-1] == "0"
     assert "vdd vdd 0 {vdd}" in lines and "vlv vdd_lv 0 {vdd_lv}" in lines
-    assert ".nodeset v(xdet.m_p)=2.2" in lines
     assert not any("uic" in line for line in lines if line.startswith(("tran", ".tran")))
     assert any("minbreak=1e-15" in line for line in lines if line.startswith(".options"))
     for cell in ("bias", "tx_final", "div2", "ecl_mux", "cml_driver", "duty_det"):
@@ -66,7 +64,7 @@ def test_pad_deck_holds_its_codes_and_clock(corner, tmp_path):
 
 def test_pad_deck_clock_follows_the_duty(corner, tmp_path):
     def offset(duty_in):
-        text, _ = duty.pad_deck(corner, tmp_path / "channel.spice", duty_in, Codes(tap=5), "pad", [])
+        text, _ = duty.pad_deck(corner, tmp_path / "channel.spice", duty_in, Codes(tap=5), "pad")
         line = next(line for line in text.splitlines() if line.startswith(".param ck_amp"))
         return float(line.split("ck_off=")[1].split()[0])
 
@@ -77,7 +75,7 @@ def test_pad_deck_clock_follows_the_duty(corner, tmp_path):
 
 def test_pad_deck_refuses_a_code_off_the_range(corner, tmp_path):
     with pytest.raises(ValueError):
-        duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=64, tap=5), "pad", [])
+        duty.pad_deck(corner, tmp_path / "channel.spice", 0.55, Codes(duty=64, tap=5), "pad")
 
 
 # reading the pad
@@ -137,3 +135,41 @@ def test_budget_missing_or_wrong_figures_fail():
         duty.budget(parameters(pad_offset_mv=None), Codes(duty=-16))
     with pytest.raises(ValueError):
         duty.budget(parameters(det_mv_per_ps=-1.5), Codes(duty=-16))
+
+
+# training result
+
+def training_result(**changes):
+    values = dict(done=True, fail=False, cause=[], bringup_us=4.7, codes=Codes(duty=-16, tap=5, trim0=3))
+    return training.Training(**(values | changes))
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    found = {}
+
+    def train(params, folder, tap=5, **options):
+        found["tap"] = tap
+        return found["result"]
+
+    monkeypatch.setattr(duty.characterise, "params", lambda corner, folder, blocks, clock_duty: parameters())
+    monkeypatch.setattr(duty.training, "train", train)
+    return found
+
+
+def test_trained_codes_and_tap(corner, stand_ins):
+    stand_ins["result"] = training_result()
+    lines = []
+    _, codes = duty.trained(corner, 0.55, 5, lines.append)
+    assert codes.duty == -16 and codes.trim0 == 3 and stand_ins["tap"] == 5
+    assert "bringup_us = 4.7" in lines
+
+
+@pytest.mark.parametrize("result", [
+    training_result(done=False, fail=True, cause=["duty_range"]),
+    training_result(codes=Codes(duty=-16, tap=0)),
+])
+def test_trained_failure_or_wrong_tap_fails(corner, stand_ins, result):
+    stand_ins["result"] = result
+    with pytest.raises(SystemExit):
+        duty.trained(corner, 0.55, 5, lambda line: None)
