@@ -18,8 +18,10 @@ BLOCKS = ("driver", "duty", "detector", "comparators")
 # to settle after a power-up. Each code runs alone from its own operating point: even minus odd had
 # not settled 2 ns after a code step inside one run, a second analysis in one ngspice session
 # aborted it in the heap, and at ss_hot a run started from the nodesets of an operating point of
-# the same deck failed its own. The pad is read over READ_SPAN after SETTLE_SPAN.
-SETTLE_SPAN = 0.4e-9
+# the same deck failed its own. The pad is read over READ_SPAN after SETTLE_SPAN: in 4 ns runs at tt
+# and ff_cold even minus odd moved 0.2 to 0.3 ps over the first nanosecond, and from 1.1 ns on stayed
+# within 0.1 ps of its level at 3.5 ns.
+SETTLE_SPAN = 0.6e-9
 READ_SPAN = 0.8e-9
 STEP = "4p"
 # a high and b low, so dmain carries 1010 with the even bits high

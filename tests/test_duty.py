@@ -9,7 +9,7 @@ PS = 1e-12
 UI = 100 * PS
 
 
-def alternating(even_odd_ps, start=0.0, stop=1.25e-9, amplitude=0.3, edge=30 * PS):
+def alternating(even_odd_ps, start=0.0, stop=1.45e-9, amplitude=0.3, edge=30 * PS):
     """1010 pad record from start whose high bits are even_odd_ps longer than its low ones."""
     boundaries = 37 * PS + UI * np.arange(1, int(stop / UI) + 2)
     boundaries = boundaries + np.where(np.arange(boundaries.size) % 2 == 0, 1, -1) * even_odd_ps * PS / 4
