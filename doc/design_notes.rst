@@ -593,7 +593,6 @@ Each pad deck now finds its own operating point from the held latch states, in a
 With the characterisation's held states, which also set the first divider's master, the operating point of the pad deck failed at ff_cold at duty code 0 with the lane's clock and at code 15 with the other sign ("timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping), with and without ``gmin=1e-12 itl1=50``.
 Without the divider's initial condition the same deck converged through dynamic gmin stepping, so the pad decks set only tx_final's latches and balance dmain and dtap, and every corner and sign runs.
 
-
 Open problems
 -------------
 
