@@ -1,9 +1,15 @@
+import dataclasses
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hoaser import duty, training
 from hoaser.deck import Codes
+from model import plant
 from model.params import Params
+
+CASES = Path(__file__).parent / "cases" / "params"
 
 PS = 1e-12
 UI = 100 * PS
@@ -173,3 +179,39 @@ def test_trained_failure_or_wrong_tap_fails(corner, stand_ins, result):
     stand_ins["result"] = result
     with pytest.raises(SystemExit):
         duty.trained(corner, 0.55, 5, lambda line: None)
+
+
+# plant for bring-up
+
+def loop_parameters():
+    params = Params.load(CASES / "tt.json")
+    assert params.sample_phase_ui is None and params.thr_step_mv is None
+    return params
+
+
+def test_loop_plant_decides_comp0_as_the_model_plant():
+    params = loop_parameters()
+    full = plant.Plant(dataclasses.replace(params, sample_phase_ui=0.1, thr_step_mv=6.3), seed=3)
+    loop = duty.LoopPlant(params, seed=3)
+    word = np.tile([1, 0], 16)
+    for index in range(40):
+        codes = Codes(duty=-16 + index % 3, tap=5)
+        assert loop.strobe(index * 6.4e-9, codes, word)[0] == full.strobe(index * 6.4e-9, codes, word)[0]
+
+
+def test_loop_plant_comp1_at_idle_follows_its_trim_only():
+    params = loop_parameters()
+    word = np.zeros(32, dtype=int)
+    # comp1's offset is -0.05 mV, so trim -3 (-4.6 mV of trip) decides high and +3 low, well past the noise
+    for trim, expected in ((-3, 1), (3, 0)):
+        loop = duty.LoopPlant(params, seed=1)
+        decisions = [loop.strobe(index * 6.4e-9, Codes(idle=1, trim1=trim), word)[1] for index in range(8)]
+        assert decisions == [expected] * 8
+
+
+def test_loop_plant_holds_comp1_low_while_active_and_refuses_a_threshold():
+    loop = duty.LoopPlant(loop_parameters(), seed=1)
+    word = np.tile([1, 0], 16)
+    assert all(loop.strobe(index * 6.4e-9, Codes(duty=0, tap=5, trim1=-31), word)[1] == 0 for index in range(4))
+    with pytest.raises(ValueError):
+        loop.strobe(1e-6, Codes(duty=0, tap=5, thr1=2), word)
