@@ -593,6 +593,11 @@ Each pad deck now finds its own operating point from the held latch states, in a
 With the characterisation's held states, which also set the first divider's master, the operating point of the pad deck failed at ff_cold at duty code 0 with the lane's clock and at code 15 with the other sign ("timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping), with and without ``gmin=1e-12 itl1=50``.
 Without the divider's initial condition the same deck converged through dynamic gmin stepping, so the pad decks set only tx_final's latches and balance dmain and dtap, and every corner and sign runs.
 
+**Block decks stopped with the other clock sign.**
+With ``duty_in`` 0.45 at ss_cold and ff_cold the duty bench stopped in the characterisation's driver deck, whose operating point with a and b both high (``driver_op1``) failed with "timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping under KLU.
+A copy of the ss_cold deck failed the same way without the first divider's initial condition, with ``noopiter`` and with ``gmin=1e-12 itl1=50``, and on SPARSE it converged through source stepping in 19 CPU s.
+The characterisation's decks are unchanged here, so both cases stay unmeasured (Duty correction, section Duty bench).
+
 Model characterisation
 ----------------------
 

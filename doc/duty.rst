@@ -86,7 +86,7 @@ CPU: bench (s), other sign                  217    320    stopped stopped
 
 Every figure that ran is inside the 6 ps of ``even_odd`` and ``even_odd_swapped``, the largest 3.53 ps at ff_cold.
 With the other clock sign at ss_cold and ff_cold the bench stopped in its block decks, before the logic ran: the driver's operating point with a and b both high (``driver_op1``) failed with "timestep too small" at the bias cell's ``xq1a``.
-A copy of that deck at ss_cold without the first divider's initial condition, which cleared the same failure in the pad decks, failed as well, so its cause was not found.
+A copy of that deck at ss_cold failed as well without the first divider's initial condition, which cleared a like failure in the pad decks, and converged on SPARSE instead of KLU (Design notes, section Duty bench).
 The CPU figures come from a machine that other runs loaded to about eight busy cores of eight.
 The bench took 217 to 344 CPU s a corner and sign against the 150 s allotted to it, of which the block decks took 171 to 313 s, the training 7 to 10 s and the pad decks 21 to 43 s.
 
