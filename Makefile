@@ -3,7 +3,7 @@ CONFIG := signoff/hoaser.toml
 CORNER ?= tt
 MODEL_RUN := build/signoff/hoaser.sim.model/spec/model/tt/model_run.json
 
-.PHONY: all setup channel test lane model logic driver comp bias detector strobe div2 tree final cmos limits monitor plots model-plots signoff clean
+.PHONY: all setup channel test lane model duty logic driver comp bias detector strobe div2 tree final cmos limits monitor plots model-plots signoff clean
 
 all: channel test
 
@@ -19,7 +19,7 @@ build/channel/channel.spice: hoaser/channel.py
 test: setup channel
 	$(PYTHON) -m pytest -q tests
 
-lane: setup channel
+lane duty: setup channel
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model: setup channel

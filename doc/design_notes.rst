@@ -685,6 +685,33 @@ The two rows together leave the step a window of about 8% (6.42 to 6.93 mV a cod
 In the same short deck a diode of 63 threshold units, fed from one tail unit through a PMOS mirror (5/0.5 um unit, 8 of 4/0.5 um a side), held the 64 units at 0.955 of a tail unit at tt, 0.906 at ss_hot, 0.921 at ss_cold and 0.998 at ff_cold once its gate had settled, about 10 ns after power-up.
 That is -5.1% to +4.5% against tt, so the mirror's drain voltages must match as well before the window can hold, and no such reference has been drawn into the cell.
 
+Duty bench
+----------
+
+**Duty code stepped inside one pad run.**
+The first pad deck held code -16 and then stepped to code 0 with a 50 ps edge, to read both codes from one operating point.
+After the step even minus odd at the pad swung between -7.8 and +30 ps, and 2.1 ns after it read +0.2 ps, where code 0 from its own operating point reads -21.6 ps (tt, schematic), so the DAC had not settled in the run.
+Each code now runs in a deck of its own.
+
+**Second transient in one ngspice session.**
+A second ``tran`` after ``alter`` on the duty pins, without ``reset``, aborted ngspice with a heap error ("malloc_consolidate(): unaligned fastbin chunk") at the end of the second run.
+Each pad deck runs one analysis in its own ngspice process.
+
+**Operating point under KLU.**
+The held operating point takes about 1450 Newton iterations through gmin stepping, because the direct attempt meets a NaN in the VBIC temperature limit, and cost 20 CPU s on SPARSE and 8 s on KLU at tt.
+Nodesets from ``wrnodev`` on every node stopped KLU with "out of memory", because KLU cannot add the diagonal of a node that only rppd devices touch (``xdriver.shift_main`` and ``xdriver.shift_tap``).
+Nodesets from one operating point on the nets that a transistor or a capacitor reaches, as the characterisation decks take them, ran at tt, but at ss_hot the run at code -18 failed its own operating point from them (NaN at the bias cell's ``xq1a``) where the operating point without them had converged.
+Each pad deck now finds its own operating point from the held latch states, in about 10 CPU s at tt with its 1.2 ns run.
+
+**Divider held in the operating point.**
+With the characterisation's held states, which also set the first divider's master, the operating point of the pad deck failed at ff_cold at duty code 0 with the lane's clock and at code 15 with the other sign ("timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping), with and without ``gmin=1e-12 itl1=50``.
+Without the divider's initial condition the same deck converged through dynamic gmin stepping, so the pad decks set only tx_final's latches and balance dmain and dtap, and every corner and sign runs.
+
+**Block decks stopped with the other clock sign.**
+With ``duty_in`` 0.45 at ss_cold and ff_cold the duty bench stopped in the characterisation's driver deck, whose operating point with a and b both high (``driver_op1``) failed with "timestep too small" at the bias cell's ``xq1a`` after gmin and source stepping under KLU.
+A copy of the ss_cold deck failed the same way without the first divider's initial condition, with ``noopiter`` and with ``gmin=1e-12 itl1=50``, and on SPARSE it converged through source stepping in 19 CPU s.
+The characterisation's decks are unchanged here, so both cases stay unmeasured (Duty correction, section Duty bench).
+
 Model characterisation
 ----------------------
 
