@@ -591,13 +591,14 @@ The responses are kept 8 ns, where 0.2% is left.
 The plant first added each edge's response over a loop of instants, and took 7.6 ms a strobe, so a bring-up and a 128-code scan (about 21 000 strobes) would have cost 160 CPU s in the plant alone.
 For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms, and the crosstalk, which no code changes, is worked out for 512 words at once (0.6 ms a strobe).
 
-**Duty DAC fault hidden at one clock sign.**
+**Duty DAC faults that the bring-up does not see.**
 The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
-The planted fault (``tests/faults/duty_sign_one_side.patch``) draws the sign bit's p-side units on the n tail, so the sign bit always loads the n side.
-Every negative code, among them the lane's zero near -16, keeps its even minus odd, and every positive code moves by the sign bit's whole step.
-In the characterisation decks at tt (schematic) even minus odd at code 0 moved from -21.8 to +66.7 ps with the lane's clock and from +22.6 to +118.1 ps with the other sign, and bit 6 alone moved it by under 0.01 ps.
-With the other sign no code reaches zero, and the logic reports a duty range failure after 4.07 us on the model, while the lane's clock still trains.
-The model bench therefore brings the logic up at both clock signs, with the duty decks run again for the second, and takes the later bring-up.
+The sign bit's p-side units drawn on the n tail leave every negative code as it was and move every positive code by the sign bit's whole step.
+In the characterisation decks at tt (schematic) even minus odd at code 0 then moved from -21.8 to +66.7 ps with the lane's clock and from +22.6 to +118.1 ps with the other sign, and the logic on the model reported a duty range failure with the other sign only.
+Bit 6 alone then moves even minus odd by +0.001 to +0.002 ps, where the characterisation requires the sign bit to raise it, so at another corner the same fault could stop the characterisation, which is no catch.
+The planted fault (``tests/faults/duty_reference_copy.patch``) draws the reference copy mirror with the tail units' m=6 in place of 48, which leaves every DAC unit an eighth of its current.
+At tt the bit steps fell to 0.25 ps a code (1.42 before), the range to about 15 ps either way against the 22 ps that either clock sign needs, and the bring-up failed with a duty range failure at both signs (characterisation of the driver and the duty DAC on the schematic, the other figures provisional).
+The model bench brings the logic up at both clock signs, because the sign of the clock's duty error is not fixed, and takes the later bring-up.
 
 Monitor
 -------
