@@ -170,7 +170,7 @@ def main(argv=None):
                                                             ("duty", "tap", "trim0", "trim1", "thr1", "phase")},
                        "scan": result.scan, "pad_eye_mv": height})
     else:
-        log("* no margin scan: the bring-up at clock duty 0.55 failed")
+        log(f"* no margin scan: the bring-up at clock duty {params.clock_duty} failed")
         figures["bathtub_error_pct"] = FAILED_PCT
     figures["eye_cpu_s"] = cpu_seconds() - before
     record["trace"] = {str(params.clock_duty): result.trace for params, result in runs}
