@@ -591,6 +591,13 @@ The responses are kept 8 ns, where 0.2% is left.
 The plant first added each edge's response over a loop of instants, and took 7.6 ms a strobe, so a bring-up and a 128-code scan (about 21 000 strobes) would have cost 160 CPU s in the plant alone.
 For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms, and the crosstalk, which no code changes, is worked out for 512 words at once (0.6 ms a strobe).
 
+**Duty code from bits measured alone.**
+The model takes even minus odd at a code as the raw figure plus the change of every set bit, each measured alone from code 0.
+At ff_cold the sign bit alone moved it by 98.97 ps and the six lower bits together by -91.33 ps, so code -1 lies 7.64 ps above code 0 where one step is 1.48 ps, and the logic on the model settled at code -12 (model bench at ff_cold, schematic).
+The final bench corrects the same clock at code -15.2 there, and at the other corners the model's codes lie within 1.6 codes of the final bench's zeros (-15, -18 and -17 against -16.1, -17.2 and -18.8).
+The sum over bits holds only where the DAC adds its units linearly, and at a 75 ps imbalance (code -64 alone) the first stage does not.
+The error reaches the lane and the duty bench through the trained code, and it has not been removed.
+
 **Duty DAC faults that the bring-up does not see.**
 The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
 The sign bit's p-side units drawn on the n tail leave every negative code as it was and move every positive code by the sign bit's whole step.
