@@ -595,7 +595,7 @@ For the single instant of a strobe it now evaluates every edge at once, in 1.3 t
 The model takes even minus odd at a code as the raw figure plus the change of every set bit, each measured alone from code 0.
 At ff_cold the sign bit alone moved it by 98.97 ps and the six lower bits together by -91.33 ps, so code -1 lies 7.64 ps above code 0 where one step is 1.48 ps, and the logic on the model settled at code -12 (model bench at ff_cold, schematic).
 The final bench corrects the same clock at code -15.2 there, and at the other corners the model's codes lie within 1.6 codes of the final bench's zeros (-15, -18 and -17 against -16.1, -17.2 and -18.8).
-The sum over bits holds only where the DAC adds its units linearly, and at a 75 ps imbalance (code -64 alone) the first stage does not.
+The sum holds only where the DAC adds its units linearly, and code -64 alone runs the first stage 75 ps from balance, but the cause was not run down.
 The error reaches the lane and the duty bench through the trained code, and it has not been removed.
 
 **Duty DAC faults that the bring-up does not see.**
