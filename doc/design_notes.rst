@@ -604,7 +604,7 @@ The sign bit's p-side units drawn on the n tail leave every negative code as it 
 In the characterisation decks at tt (schematic) even minus odd at code 0 then moved from -21.8 to +66.7 ps with the lane's clock and from +22.6 to +118.1 ps with the other sign, and the logic on the model (detector and comparator figures provisional) reported a duty range failure with the other sign only.
 Bit 6 alone then moves even minus odd by +0.001 to +0.002 ps, where the characterisation requires the sign bit to raise it, so at another corner the same fault could stop the characterisation, which is no catch.
 The planted fault (``tests/faults/duty_reference_copy.patch``) draws the reference copy mirror with the tail units' m=6 in place of 48, which leaves every DAC unit an eighth of its current.
-At tt the bit steps fell to 0.25 ps a code (1.42 before), the range to about 15 ps either way against the 22 ps that either clock sign needs, and the bring-up failed with a duty range failure at both signs (characterisation of the driver and the duty DAC on the schematic, the other figures provisional).
+In the model bench at tt with the patch applied (schematic) the bit steps fell to 0.25 ps a code (1.42 before), the range to about 15 ps either way against the 22 ps that either clock sign needs, and the bring-up failed with a duty range failure at both signs after 4.07 us, so ``bringup`` read 1000 us. The other corners have not been run with the fault.
 The model bench brings the logic up at both clock signs, because the sign of the clock's duty error is not fixed, and takes the later bring-up.
 
 Monitor
