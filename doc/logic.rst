@@ -182,6 +182,10 @@ The harness (``hoaser/harness.py``) drives both clocks, the register bus as a ho
 Each strobed word is given to the plant with the codes on the pins, and the plant's decisions reach the comparator pins on the clk312 fall before rise n + 2.
 It prints ``tests`` and ``failures``, counting every failed case, and exits non-zero when Icarus or cocotb is missing, the build fails or the results file is absent.
 
+The cases take their parameters from the files that ``python3 -m hoaser.characterise --write`` made on the schematic at each corner, in ``tests/cases/params`` for the lane's 45/55 clock.
+For a 45/55 clock of the other sign only the duty decks were run (``--blocks duty --clock-duty 0.45``, in ``tests/cases/params_45``), and their duty figures replace the others, as in the model bench.
+Those files leave the threshold step and comp1's sampling phase to the monitor bench, so the cases fill them from ``tests/cases/logic/monitor.json``, whose figures are provisional (the threshold step of the port list and the sampling phase of an earlier CI run), and the parameter set's source says so.
+
 =============================== =================================================================
 case                            pass condition
 =============================== =================================================================
@@ -217,6 +221,23 @@ overrides_reach_the_pins        overridden codes on the pins and in the register
 =============================== =================================================================
 
 No case reaches a time-out of TRIM0, TRIM1 or DUTY_SEARCH, because each search takes a fixed number of decisions well inside its limit.
+
+The logic bench's run on commit 9e66f00 (``signoff sim``, the model on parameters characterised on the schematic) passed all 28 cases in 43.8 CPU seconds.
+Bring-up took 4.69 to 4.70 us from reset release at every corner and clock sign, as read by polling STATUS every 200 ns.
+The even minus odd left at the duty code found is worked out from the parameter file's duty figures.
+
+========== ====== ===== ===== ==== ========================
+corner     clock  trim0 trim1 duty even minus odd left (ps)
+========== ====== ===== ===== ==== ========================
+tt         0.55   -1    0     -15  -0.15
+ss_hot     0.55   -1    0     -18  0.54
+ss_cold    0.55   -1    0     -17  -0.45
+ff_cold    0.55   -1    0     -12  -0.08
+tt         0.45   -1    0     16   0.06
+ss_hot     0.45   -1    0     18   -0.17
+ss_cold    0.45   -1    0     19   -0.44
+ff_cold    0.45   -1    0     15   -0.33
+========== ====== ===== ===== ==== ========================
 
 Training runner
 ---------------
