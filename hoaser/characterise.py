@@ -176,6 +176,11 @@ def read_raw(path):
     return voltages
 
 
+def op_text(lines, title, options):
+    return "\n".join(lines + [".options " + options, ".control", "op", "set filetype=ascii",
+                               f"write {title}.raw", ".endc", ".end"]) + "\n"
+
+
 def operating_point(corner, folder, title, lines, cells=CELLS):
     """Nodesets from the deck's operating point for the runs that start near it, and the CPU seconds.
 
@@ -183,10 +188,13 @@ def operating_point(corner, folder, title, lines, cells=CELLS):
     and at tt, ss_cold and ff_cold a run that starts from these nodesets mostly converges in a
     few iterations.
     """
-    text = "\n".join(lines + [".options " + FINAL_OPTIONS, ".control", "op", "set filetype=ascii",
-                              f"write {title}.raw", ".endc", ".end"]) + "\n"
     before = cpu_seconds()
-    spice.run(text, folder, title)
+    try:
+        spice.run(op_text(lines, title, FINAL_OPTIONS), folder, title)
+    except spice.SimulationError:
+        # with a and b both high and the clock of the other sign the point fails under KLU at
+        # ss_cold and ff_cold after gmin and source stepping, and SPARSE finds it by source stepping
+        spice.run(op_text(lines, title, FINAL_OPTIONS.replace("klu ", "")), folder, title)
     voltages = read_raw(Path(folder) / f"{title}.raw")
 
     # KLU refuses a nodeset on a node without a diagonal entry, such as one that only resistors,
