@@ -16,6 +16,7 @@ LEVELS = ["mux2", "stage1", "stage2", "lane"]
 RAMP = "0.5n"
 IMBALANCE = 0.02
 SUPPLY_PORTS = {"vdd", "vdd_lv", "gnd", "vgn", "vcas"}
+POWER = {"vgn": "vgn", "vcas": "vcas", "vdd": "vdd", "vdd_lv": "vdd_lv", "gnd": "0"}
 
 # past 2^-26 s a PWL corner missed by a rounding error forces a sub-femtosecond step
 # that an idle ideal source cannot converge through, so every transient carries this
@@ -120,12 +121,15 @@ def clock_source(corner, duty=0.55, amplitude=0.6):
             "rckn ckn_src ck5in_n 50"]
 
 
-def code_sources(corner, codes, release_at=None):
-    """Code pins from the bench supply; release_at holds idle from power-up and releases it then, with a 50 ps edge."""
+def code_sources(corner, codes, release_at=None, duty=True):
+    """Code pins from the bench supply; release_at holds idle from power-up and releases it then, with a 50 ps edge.
+
+    duty=False leaves the duty pins to duty_steps.
+    """
     lines = []
-    fields = [("duty", codes.duty, 7, True), ("tap", codes.tap, 4, False),
-              ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
-              ("thr1_", codes.thr1, 7, True), ("phase", codes.phase, 2, False)]
+    fields = [("duty", codes.duty, 7, True)] if duty else []
+    fields += [("tap", codes.tap, 4, False), ("trim0_", codes.trim0, 6, True), ("trim1_", codes.trim1, 6, True),
+               ("thr1_", codes.thr1, 7, True), ("phase", codes.phase, 2, False)]
     for name, value, width, signed in fields:
         for bit, level in enumerate(code_bits(value, width, signed)):
             lines.append(f"v{name}{bit} {name}{bit} 0 {level * corner.vdd_lv:.4g}")
@@ -249,6 +253,78 @@ def instance(cells, name, cell, **nets):
     if unpowered:
         raise ValueError(f"{name}: {cell} port {', '.join(unpowered)} left open")
     return f"{name} {' '.join(nets.get(port, f'{name}_{port}') for port in ports)} {cell}"
+
+
+def block(cells, name, cell, **nets):
+    """Instance line with the cell's supply and bias ports on the deck's vdd, vdd_lv, vgn, vcas and ground."""
+    ports = netlist.subcircuits(netlist.statements(cells)).get(cell, ([], []))[0]
+    power = {port: net for port, net in POWER.items() if port in ports and port not in nets}
+    return instance(cells, name, cell, **power, **nets)
+
+
+def duty_steps(corner, steps, edge=50e-12):
+    """Duty code pins that take each (time, code) of steps in turn, from time 0."""
+    if not steps or steps[0][0] != 0:
+        raise ValueError("the duty steps must start at time 0")
+    times = [when for when, _ in steps]
+    bits = [code_bits(code, 7, True) for _, code in steps]
+    return [f"vduty{bit} duty{bit} 0 pwl({pwl(times, [word[bit] * corner.vdd_lv for word in bits], edge)})"
+            for bit in range(7)]
+
+
+def held_data(levels):
+    """Sources that hold nets at the given levels (text in the deck's parameters), ramping with the supplies.
+
+    Held at full level from t = 0, tx_final's data inputs forward-bias its latch collectors while vdd is
+    still near zero.
+    """
+    return [f"v{net} {net} 0 pwl(0 0 {RAMP} {level})" for net, level in levels.items()]
+
+
+def strobe_lane(period, swing=0.28, start=1e-9, edge=50e-12, name="s"):
+    """Strobe lane as trapezoids through 50 ohm a side, high for half of period, under a vdd that ramps up."""
+    high = period / 2 - edge
+    return [f"v{name}_high {name}_high 0 pwl(0 0 {RAMP} {{vdd}})",
+            f"v{name}_p {name}_src_p {name}_high pulse({-swing:.4g} 0 {start:.4g} {edge:.4g} {edge:.4g} "
+            f"{high:.4g} {period:.4g})",
+            f"v{name}_n {name}_src_n {name}_high pulse(0 {-swing:.4g} {start:.4g} {edge:.4g} {edge:.4g} "
+            f"{high:.4g} {period:.4g})",
+            f"r{name}_p {name}_src_p {name}_p 50", f"r{name}_n {name}_src_n {name}_n 50"]
+
+
+def pad_stage(cells, a=("a_p", "a_n"), b=("b_p", "b_n")):
+    """Bias cell, tx_final with its ck5 divider, the driver and the duty detector, as the lane joins them.
+
+    Code pins are duty0..6, tap0..3 and idle; the pad is txp and txn, ck5 and ck2g5 come out as nets
+    of those names, and the detector drives det_p and det_n.
+    """
+    duty = {f"duty{bit}": f"duty{bit}" for bit in range(7)}
+    taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
+    return [block(cells, "xbias", "bias", bias_ok="bias_ok"),
+            block(cells, "xfinal", "tx_final", ck5in_p="ck5in_p", ck5in_n="ck5in_n", a_p=a[0], a_n=a[1],
+                  b_p=b[0], b_n=b[1], dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p", dtap_n="dtap_n",
+                  ck5_p="ck5_p", ck5_n="ck5_n", **duty),
+            block(cells, "xdiv5", "div2", ck_p="ck5_p", ck_n="ck5_n", q_p="ck2g5_p", q_n="ck2g5_n"),
+            block(cells, "xdriver", "cml_driver", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
+                  dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
+            block(cells, "xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n")]
+
+
+def comparator(cells, number, inputs, strobe_lane=("s_p", "s_n"), trims=None, thresholds=None):
+    """A strobe cell on the lane's ck5 and ck2g5 and the comparator that it strobes, as comp0 or comp1.
+
+    trims and thresholds name the code nets, by default the lane's own (comp0's thresholds grounded).
+    """
+    trims = trims or [f"trim{number}_{bit}" for bit in range(6)]
+    if thresholds is None:
+        thresholds = [f"thr1_{bit}" for bit in range(7)] if number == 1 else ["0"] * 7
+    strobe = (f"strobe{number}_p", f"strobe{number}_n")
+    return [block(cells, f"xstrobe{number}", "strobe", s_p=strobe_lane[0], s_n=strobe_lane[1], ck2g5_p="ck2g5_p",
+                  ck2g5_n="ck2g5_n", ck5_p="ck5_p", ck5_n="ck5_n", strobe_p=strobe[0], strobe_n=strobe[1]),
+            block(cells, f"xcomp{number}", "comp", in_p=inputs[0], in_n=inputs[1], strobe_p=strobe[0],
+                  strobe_n=strobe[1], out=f"comp{number}",
+                  **{f"trim{bit}": net for bit, net in enumerate(trims)},
+                  **{f"thr{bit}": net for bit, net in enumerate(thresholds)})]
 
 
 def initial_conditions(corner, deck_lines):
