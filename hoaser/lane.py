@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from hoaser import deck, measure, netlist, phase, prbs, spice
+from hoaser import deck, measure, phase, prbs, spice
 from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 
 # the words are allowed this long to start; the row startup bounds clk312's first rise
@@ -40,23 +40,6 @@ PROBES = ["flp", "fln", "txp", "txn", "clk312", "bias_ok", "comp0", "comp1", "do
 # stage 1 samples on the rise of its select clock
 STAGE1_EDGE = +1
 
-# the first probe code runs from power-up to PROBE_SWITCH, the second from there to PROBE_STOP,
-# longer because the detector swings through twice the reading after the step;
-# the check at the found code runs alone for PROBE_SWITCH. Both times lie between strobe edges:
-# a run that ended on one stopped with "timestep too small" at ss_hot.
-PROBE_SWITCH = 17.4e-9
-PROBE_STOP = 33.4e-9
-SETTLE_SPAN = 2e-9
-# The probes sit just outside the zeros of a 45/55 clock of either sign (-19 to +19 over the corners).
-# From -32 and 31 the straight line missed the zero by half a code at tt, because the dac's gain is
-# not quite even over the range and the lane's zero lies much nearer one probe than the other.
-DUTY_PROBES = (-22, 21)
-DUTY_RANGE = (-64, 63)
-# even bits are those taken from a while ck5_p is low, and a positive code lengthens the odd ones,
-# so the detector (pad mean of the 1010 pattern, even bits high) falls as the code rises
-DUTY_SIGN = -1
-# the zero may move this many codes between the last two spans of each probe
-DRIFT_CODES = 0.25
 # the word ROM's XSPICE devices make ngspice cut trtol from 7 to 1, which only the largest step then
 # bounds. Back at 7 with a 6 ps largest step the tt data run takes 46% fewer points; against trtol 1
 # at 3 ps it moves every far-end crossing 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye
@@ -82,15 +65,21 @@ READ_AHEAD = 250e-12
 SAMPLER_STEP = "4p"
 COMP1_DECISIONS = 8
 
-# strobes for comp0 in the duty probes, and when each decision is read
-PROBE_STROBE_PERIOD = 1.6e-9
-PROBE_READ = 0.75e-9
-PROBE_DECISIONS = 4
-DECISION_SPAN = PROBE_DECISIONS * PROBE_STROBE_PERIOD + PROBE_READ
+# comp0 at the trained trim0 code decides this much of each sign at the detector's common mode, the
+# share of the 6 ps even/odd budget left to its trimmed offset (2 ps at 1.5 mV/ps); a slot that
+# switches the comparator's trim and threshold pins to comp0's comes first and is not judged
+COMP0_LEVEL = 3e-3
+COMP0_SIGNS = (1, -1, 1, -1)
 
+# the lane's 45/55 clock, which the model is characterised with too
+CLOCK_DUTY = 0.55
+# groups of block decks that the model needs to train trim and duty and to draw the far-end eye
+MODEL_BLOCKS = ("driver", "duty", "detector", "comparators")
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    """User and system time of this process and of every simulator and logic run that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def stream(count):
@@ -107,7 +96,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines = [f"hoaser lane {title} at {corner.name}"]
     lines += deck.includes(corner, channel)
     lines += deck.supplies()
-    lines += deck.clock_source(corner)
+    lines += deck.clock_source(corner, CLOCK_DUTY)
     lines += deck.code_sources(corner, codes)
     lines += deck.word_source(corner, corner.folder, loads, DONE_AFTER, DONE_DELAY)
     lines += deck.lane_instance()
@@ -138,149 +127,52 @@ def clock_rises(t, clk, bias_ok, vdd_lv):
     return rises
 
 
-def duty_sources(corner, steps):
-    """Duty code pins that take each (time, code) of steps in turn, with a 50 ps edge."""
-    times = [when for when, _ in steps]
-    bits = [deck.code_bits(code, 7, True) for _, code in steps]
-    return [f"vduty{bit} duty{bit} 0 pwl({deck.pwl(times, [word[bit] * corner.vdd_lv for word in bits], 50e-12)})"
-            for bit in range(7)]
+def result_field(result, name):
+    """A field of the training result, whether it comes as an object or a dict; a missing one fails."""
+    value = result.get(name) if isinstance(result, dict) else getattr(result, name, None)
+    if value is None:
+        raise SystemExit(f"lane: the training result has no {name}")
+    return value
 
 
-def duty_deck(corner, channel, codes, title, steps, stop):
-    """tx_final, driver, detector and comp0 on the 1010 pattern, a held high and b held low.
+def trained_codes(corner, tap, log):
+    """Model parameters of this corner from its own block decks, and the trim and duty codes that the
+    logic finds on the model with the lane's tap code.
 
-    steps lists (time, duty code) from time 0; the other codes come from codes.
+    The stage-1 phase is not trained, because the logic has no observable of the c2e edges and
+    phase_sel does not switch glitch-free, so the phase probe sets it.
     """
-    if not steps or steps[0][0] != 0:
-        raise ValueError("the duty steps must start at time 0")
-    wave = ["v(det_p)", "v(det_n)", "v(txp)", "v(txn)", "v(comp0)", "v(strobe0_p)", "v(strobe0_n)"]
-    high = PROBE_STROBE_PERIOD / 2
-    lines = [f"hoaser duty detector {title} at {corner.name}"]
-    lines += deck.includes(corner, channel)
-    lines += deck.supplies(bench=False)
-    lines += deck.clock_source(corner)
-    lines += [line for line in deck.code_sources(corner, codes) if not line.startswith("vduty")]
-    lines += duty_sources(corner, steps)
-    cells = corner.cell_text()
-    power = dict(vgn="vgn", vcas="vcas", vdd="vdd", vdd_lv="vdd_lv", gnd="0")
-
-    def place(name, cell, **nets):
-        ports = netlist.subcircuits(netlist.statements(cells))[cell][0]
-        return deck.instance(cells, name, cell, **{key: value for key, value in power.items() if key in ports},
-                             **nets)
-
-    duty = {f"duty{bit}": f"duty{bit}" for bit in range(7)}
-    taps = {f"tap{bit}": f"tap{bit}" for bit in range(4)}
-    trims = {f"trim{bit}": f"trim0_{bit}" for bit in range(6)}
-    thresholds = {f"thr{bit}": "0" for bit in range(7)}
-    # the held data and the strobe enable ramp with the supplies; held data at its level from t = 0
-    # stopped ff_cold at 0.1 ps
-    held = {"a_p": "{vdd}", "a_n": "{vdd-0.3}", "b_p": "{vdd-0.3}", "b_n": "{vdd}"}
-    lines += [f"v{net} {net} 0 pwl(0 0 {deck.RAMP} {level})" for net, level in held.items()]
-    lines += [
-              place("xbias", "bias", bias_ok="bias_ok"),
-              place("xfinal", "tx_final", ck5in_p="ck5in_p", ck5in_n="ck5in_n", a_p="a_p", a_n="a_n",
-                    b_p="b_p", b_n="b_n", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
-                    dtap_n="dtap_n", ck5_p="ck5_p", ck5_n="ck5_n", **duty),
-              place("xdiv5", "div2", ck_p="ck5_p", ck_n="ck5_n", q_p="ck2g5_p", q_n="ck2g5_n"),
-              place("xdriver", "cml_driver", dmain_p="dmain_p", dmain_n="dmain_n", dtap_p="dtap_p",
-                    dtap_n="dtap_n", idle="idle", txp="txp", txn="txn", **taps),
-              place("xdet", "duty_det", txp="txp", txn="txn", det_p="det_p", det_n="det_n"),
-              f"vs_high s_high 0 pwl(0 0 {deck.RAMP} {{vdd}})",
-              f"vs_p s_src_p s_high pulse(-0.28 0 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
-              f"vs_n s_src_n s_high pulse(0 -0.28 1n 50p 50p {high - 50e-12:.4g} {PROBE_STROBE_PERIOD:.4g})",
-              "rs_p s_src_p s_p 50", "rs_n s_src_n s_n 50",
-              place("xstrobe0", "strobe", s_p="s_p", s_n="s_n", ck2g5_p="ck2g5_p", ck2g5_n="ck2g5_n",
-                    ck5_p="ck5_p", ck5_n="ck5_n", strobe_p="strobe0_p", strobe_n="strobe0_n"),
-              place("xcomp0", "comp", in_p="det_p", in_n="det_n", strobe_p="strobe0_p", strobe_n="strobe0_n",
-                    out="comp0", **trims, **thresholds)]
-    lines += deck.channel_instance()
-    lines += deck.quiet_aggressors()
-    lines += deck.far_ends()
-    lines += deck.initial_conditions(corner, "\n".join(lines))
-    # comp0's tail npn stops the run with "timestep too small" at the end of a strobe-lane edge:
-    # at 10 ps on the first cells, and at 4 ps at ss_cold with the seven-bit duty DAC (2.65 ns)
-    lines += deck.transient(wave, title, "klu method=gear reltol=1e-3", "2p", stop, "3p")
-    return "\n".join(lines) + "\n", wave
-
-
-def probe_duty(corner, channel, codes, title, steps, stop, log):
-    """For each duty step, the detector reading (V) over the span before the step ends, the reading
-    one span earlier, and comp0's last decisions in the step."""
-    text, wave = duty_deck(corner, channel, codes, title, steps, stop)
+    from hoaser import characterise, training
     before = cpu_seconds()
-    spice.run(text, corner.folder, title)
-    log(f"{title}_cpu_s = {cpu_seconds() - before:.4g}")
-    t, v = spice.read_wrdata(corner.folder / f"{title}.txt", wave)
-    if t[-1] < stop * (1 - 1e-6):
-        raise SystemExit(f"lane: {title} ended at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    strobes = measure.crossings(t, v["v(strobe0_p)"] - v["v(strobe0_n)"], direction=+1)
-
-    results = []
-    ends = [when for when, _ in steps[1:]] + [stop]
-    for (_, code), end in zip(steps, ends):
-        name = f"{title}_code{code:+d}"
-        reading, drift = measure.settled_mean(t, v["v(det_p)"] - v["v(det_n)"], SETTLE_SPAN, end=end)
-        log(f"detector_mv_{name} = {1e3 * reading:.4g}")
-        log(f"detector_drift_mv_{name} = {1e3 * drift:.4g}")
-        chosen = strobes[(strobes > end - DECISION_SPAN) & (strobes + PROBE_READ <= end)][-PROBE_DECISIONS:]
-        if chosen.size < PROBE_DECISIONS:
-            raise SystemExit(f"lane: comp0 took {chosen.size} decisions at code {code} in {title}, "
-                             f"fewer than {PROBE_DECISIONS}")
-        decisions = measure.levels_at(t, v["v(comp0)"], chosen + PROBE_READ, corner.vdd_lv)
-        log(f"* comp0 decisions at code {code} in {title}: {''.join(str(bit) for bit in decisions)}")
-        results.append(((reading, reading - drift), decisions))
-    return results
+    params = characterise.params(corner, corner.folder / "model", MODEL_BLOCKS, clock_duty=CLOCK_DUTY)
+    log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
+    before = cpu_seconds()
+    result = training.train(params, corner.folder / "training", tap=tap)
+    log(f"training_cpu_s = {cpu_seconds() - before:.4g}")
+    if not result_field(result, "done") or result_field(result, "fail"):
+        raise SystemExit(f"lane: the logic did not train on the model at {corner.name} "
+                         f"({result_field(result, 'cause')})")
+    found = result_field(result, "codes")
+    if found.tap != tap:
+        raise SystemExit(f"lane: the logic trained at tap code {found.tap}, not the lane's {tap}")
+    log(f"bringup_us = {float(result_field(result, 'bringup_us')):.4g}")
+    # comp1 stays at mid threshold, where comp1_check judges it against the sent bits
+    return params, Codes(duty=found.duty, tap=tap, trim0=found.trim0, trim1=found.trim1, thr1=0)
 
 
-def comp0_errors(decisions, reading, dither_allowed):
-    """Decisions against the detector's sign; at the zero a dithering comparator is right too."""
-    decisions = np.asarray(decisions)
-    if decisions.size == 0:
-        raise ValueError("no comp0 decision")
-    if dither_allowed and decisions.min() != decisions.max():
-        return 0
-    return int(np.count_nonzero(decisions != (1 if reading > 0 else 0)))
+def model_eye_error(model_mv, lane_mv):
+    """The model's far-end eye height against the transistor lane's, in percent of the lane's."""
+    if not (np.isfinite(model_mv) and np.isfinite(lane_mv)) or lane_mv <= 0 or model_mv < 0:
+        raise SystemExit(f"lane: no eye to compare (model {model_mv} mV, transistors {lane_mv} mV)")
+    return 100 * abs(model_mv - lane_mv) / lane_mv
 
 
-def duty_code(corner, channel, tap, log):
-    """Duty code at the detector's zero, from two probe codes in one run and a check run at the code itself.
-
-    The zero is worked out from the last span of each probe and from the span before it, and the
-    two must agree, so a detector that is still moving fails the search rather than steering it.
-    """
-    probes = probe_duty(corner, channel, Codes(tap=tap), "duty_probes",
-                        [(0.0, DUTY_PROBES[0]), (PROBE_SWITCH, DUTY_PROBES[1])], PROBE_STOP, log)
-    readings = [spans for spans, _ in probes]
-    errors = sum(comp0_errors(decisions, spans[0], dither_allowed=False) for spans, decisions in probes)
-
-    zeros = []
-    for span in range(2):
-        try:
-            zeros.append(measure.zero_code(DUTY_PROBES, [pair[span] for pair in readings], *DUTY_RANGE))
-        except ValueError as exc:
-            raise SystemExit(f"lane: duty search failed, {exc}") from None
-    slope = (readings[1][0] - readings[0][0]) / (DUTY_PROBES[1] - DUTY_PROBES[0])
-    log(f"detector_mv_per_code = {1e3 * slope:.4g}")
-    if np.sign(slope) != DUTY_SIGN:
-        raise SystemExit(f"lane: the detector moves {1e3 * slope:+.3g} mV a duty code, against the duty code's sign")
-    log(f"duty_zero_code = {zeros[0]:.4g}")
-    log(f"duty_zero_moved_codes = {zeros[0] - zeros[1]:.4g}")
-    if abs(zeros[0] - zeros[1]) > DRIFT_CODES:
-        raise SystemExit(f"lane: the detector's zero moved from code {zeros[1]:.2f} to {zeros[0]:.2f} in the "
-                         f"last {SETTLE_SPAN * 1e9:.0f} ns of the probes, so the detector has not settled")
-    code = int(round(zeros[0]))
-
-    [(spans, decisions)] = probe_duty(corner, channel, Codes(tap=tap), "duty_check", [(0.0, code)],
-                                      PROBE_SWITCH, log)
-    errors += comp0_errors(decisions, spans[0], dither_allowed=True)
-    checks = [code - reading / slope for reading in spans]
-    log(f"duty_code_check = {checks[0]:.4g}")
-    log(f"comp0_errors = {errors}")
-    if abs(checks[0] - code) > 1 or abs(checks[0] - checks[1]) > DRIFT_CODES:
-        raise SystemExit(f"lane: the detector at code {code} puts the zero at code {checks[0]:.2f} "
-                         f"({checks[1]:.2f} one span before)")
-    return code
+def model_eye(params, codes, lane_mv, log):
+    from model import eye
+    height, width = eye.far_end(params, codes)
+    log(f"model_eye_height_mv = {height:.4g}")
+    log(f"model_eye_width_ui = {width:.4g}")
+    return {"model_eye_error_pct": model_eye_error(height, lane_mv)}
 
 
 def run_lane(corner, codes, channel, log):
@@ -452,7 +344,8 @@ def sampler_plan(t, v, rises, record, bits, ready):
     The reference is comp1's last strobe whose two strobe-lane bits around it lie in the record. The deck
     replays the data run until after bias_ok, then slots of two strobe-lane bits: pieces of the recorded
     pad, a search for the comparator's trip level, 1 mV of each sign about it, pad steps for the flip
-    search, and a last slot that only carries the final read.
+    search, comp0's trim and threshold codes with the detector's common mode and a level of each sign,
+    and a last slot that only carries the final read.
     """
     so = v["v(xlane.so_p)"] - v["v(xlane.so_n)"]
     rising = measure.crossings(t, so, direction=+1)
@@ -475,7 +368,8 @@ def sampler_plan(t, v, rises, record, bits, ready):
                            PAD_DECISIONS)
     slots = [("pad", int(index - pad_index)) for index in chosen]
     slots += [("trip", 0)] * TRIP_TRIALS + [("threshold", sign) for sign in THRESHOLD_SIGNS]
-    slots += [("step", 0)] * (2 * STEP_TRIALS) + [("tail", 0)]
+    slots += [("step", 0)] * (2 * STEP_TRIALS)
+    slots += [("switch", 0)] + [("comp0", sign) for sign in COMP0_SIGNS] + [("tail", 0)]
 
     starts = up + 2 * BIT_PERIOD * np.arange(len(slots))
     crossings = starts + strobe - window
@@ -490,11 +384,13 @@ def slot_control(slots, crossings, reads, first):
     for index, (kind, value) in enumerate(slots[:-1]):
         when = previous + 10e-12
         lines.append(f"* slot {index}, {kind}")
-        if kind in ("trip", "threshold") or (kind == "step" and slots[index - 1][0] != "step"):
+        if kind in ("trip", "threshold", "comp0") or (kind == "step" and slots[index - 1][0] != "step"):
             if kind == "trip":
                 lines.append("let mid = (trip_lo + trip_hi)/2")
             elif kind == "threshold":
                 lines.append(f"let mid = (trip_lo + trip_hi)/2 + {value * THRESHOLD_V:.4g}")
+            elif kind == "comp0":
+                lines.append(f"let mid = {value * COMP0_LEVEL:.4g}")
             else:
                 lines.append("let mid = 0")
             lines += ["let half = mid/2", "let half_n = -mid/2",
@@ -519,7 +415,7 @@ def slot_control(slots, crossings, reads, first):
     return lines
 
 
-def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp):
+def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp, detector_common):
     """Bias cell, strobe cell and comparator on pieces of the data run's strobe inputs and pad."""
     slots, starts, crossings = plan["slots"], plan["starts"], plan["crossings"]
     lines = [f"hoaser comparator sampler at {corner.name}", f".include {corner.header}",
@@ -542,31 +438,38 @@ def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp):
         lines.append(deck.played(net, net, pieces))
 
     # pad: pieces of the recorded pad, the common mode for the trip search and the 1 mV decisions,
-    # then held for the steps
+    # then held for the steps, and at the detector's common mode for comp0. The steps flip the step
+    # sources an even number of times, so they end where they started and the last piece allows for them.
     low, high, common = pad_levels
+    amplitude = (high - low) / 4
     pads = {"p": v["v(txp)"], "n": v["v(txn)"]}
     padded = [index for index, slot in enumerate(slots) if slot[0] == "pad"]
     stepped = [index for index, slot in enumerate(slots) if slot[0] == "step"]
+    if len(stepped) % 2:
+        raise ValueError("the sampler needs an even number of pad steps")
     begin, end = crossings[padded[0]] - BIT_PERIOD, crossings[padded[-1]] + BIT_PERIOD
     switch = crossings[stepped[0]] - BIT_PERIOD
+    handover = comp0_handover(plan)
     for side, sign in (("p", 1), ("n", -1)):
         pieces = [deck.recorded(t, pads[side], 0.0, begin)]
         for index in padded:
             middle = plan["strobe"] + slots[index][1] * UI
             pieces.append(deck.recorded(t, pads[side], middle - BIT_PERIOD, 2 * BIT_PERIOD))
         pieces.append(deck.held(common, switch - end))
-        pieces.append(deck.held(common + sign * (high + low) / 4, starts[-1] - switch))
+        pieces.append(deck.held(common + sign * (high + low) / 4, handover - switch))
+        pieces.append(deck.held(detector_common + sign * amplitude, plan["stop"] - handover))
         lines.append(deck.played(f"pad{side}", f"pad_{side}", pieces))
-    amplitude = (high - low) / 4
     lines += ["vtripp trip_p pad_p pulse(0 0 1 20p 20p 1 2)", "vtripn trip_n pad_n pulse(0 0 1 20p 20p 1 2)",
               f"vstepp in_p trip_p pulse(0 {-amplitude:.6g} {switch:.7e} {ramp:.4g} {ramp:.4g} 1 2)",
               f"vstepn in_n trip_n pulse(0 {amplitude:.6g} {switch:.7e} {ramp:.4g} {ramp:.4g} 1 2)"]
 
-    # codes as the lane sets comp1's
-    trims = deck.code_bits(codes.trim1, 6, True)
-    thresholds = deck.code_bits(codes.thr1, 7, True)
-    lines += [f"vtrim{bit} trim{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(trims)]
-    lines += [f"vthr{bit} thr{bit} 0 {level * corner.vdd_lv:.4g}" for bit, level in enumerate(thresholds)]
+    # codes as the lane sets comp1's, then comp0's with its threshold pins grounded
+    trims = zip(deck.code_bits(codes.trim1, 6, True), deck.code_bits(codes.trim0, 6, True))
+    thresholds = zip(deck.code_bits(codes.thr1, 7, True), [0] * 7)
+    for name, pins in (("trim", trims), ("thr", thresholds)):
+        for bit, levels in enumerate(pins):
+            text = deck.pwl([0.0, handover], [level * corner.vdd_lv for level in levels], 50e-12)
+            lines.append(f"v{name}{bit} {name}{bit} 0 pwl({text})")
     lines += ["xbias vgn vcas bias_ok vdd vdd_lv 0 bias",
               "xstrobe so_p so_n ck2g5_p ck2g5_n ck5_p ck5_n strobe_p strobe_n vgn vcas vdd 0 strobe",
               "xcomp in_p in_n strobe_p strobe_n " + " ".join(f"trim{bit}" for bit in range(6)) + " "
@@ -603,9 +506,18 @@ def pad_levels(t, v, record):
     return float(np.median(values[values < 0])), float(np.median(values[values > 0])), common
 
 
+def comp0_handover(plan):
+    """Time at which the sampler's comparator takes comp0's codes and the detector's common mode, one
+    strobe-lane bit before the strobe of the slot that switches."""
+    switches = [index for index, slot in enumerate(plan["slots"]) if slot[0] == "switch"]
+    if len(switches) != 1:
+        raise ValueError(f"the sampler has {len(switches)} switch slots, not one")
+    return float(plan["crossings"][switches[0]] - BIT_PERIOD)
+
+
 def run_sampler(corner, codes, t, v, rises, record, bits, log):
     """The sampler deck: comp1's flip instant against its strobe, its decisions on pieces of the lane's
-    own pad, and the output delays of 1 mV decisions of each sign."""
+    own pad, the output delays of 1 mV decisions of each sign, and comp0's decisions at its trim code."""
     ready = measure.crossings(t, v["v(bias_ok)"], level=corner.vdd_lv / 2, direction=+1)[0]
     plan = sampler_plan(t, v, rises, record, bits, ready)
     levels = pad_levels(t, v, record)
@@ -614,7 +526,11 @@ def run_sampler(corner, codes, t, v, rises, record, bits, log):
     log(f"pad_high_mv = {levels[1] * 1e3:.4g}")
     log(f"pad_common_v = {levels[2]:.5g}")
     log(f"pad_edge_ps = {ramp * 1e12:.4g}")
-    text, wave = sampler_deck(corner, codes, t, v, plan, levels, ramp)
+    start, stop = record["pad_window"]
+    inside = (t >= start) & (t <= stop)
+    detector_common = float(np.mean((v["v(xlane.det_p)"][inside] + v["v(xlane.det_n)"][inside]) / 2))
+    log(f"detector_common_v = {detector_common:.5g}")
+    text, wave = sampler_deck(corner, codes, t, v, plan, levels, ramp, detector_common)
     before = cpu_seconds()
     spice.run(text, corner.folder, "sampler")
     log(f"sampler_cpu_s = {cpu_seconds() - before:.4g}")
@@ -683,8 +599,17 @@ def read_sampler(corner, plan, t, v, log):
             raise SystemExit(f"lane: comp1's flip search with {name} steps failed, {exc}") from None
         log(f"aperture_{name}_ps = {flips[name] * 1e12:.4g}")
         log(f"aperture_{name}_bracket_ps = {width * 1e12:.3g}")
+
+    # comp0 at its own codes
+    judged = kinds == "comp0"
+    overdrive = (inputs[judged]) * values[judged]
+    if judged.sum() < 2 or np.abs(overdrive - COMP0_LEVEL).max() > 0.1 * COMP0_LEVEL:
+        raise SystemExit("lane: the sampler's comp0 levels were not set")
+    log(f"* comp0 decisions on {', '.join(f'{1e3 * level:+.1f}' for level in inputs[judged])} mV: "
+        f"{''.join(str(bit) for bit in decisions[judged])}")
     return {"aperture": (flips["rise"] + flips["fall"]) / 2, "delays": delays,
-            "pad_decisions": decisions[kinds == "pad"], "pad_shifts": values[kinds == "pad"]}
+            "pad_decisions": decisions[kinds == "pad"], "pad_shifts": values[kinds == "pad"],
+            "comp0_decisions": decisions[judged], "comp0_signs": values[judged]}
 
 
 def comparators(corner, bits, rises, t, v, record, sampler, log):
@@ -728,20 +653,34 @@ def comparators(corner, bits, rises, t, v, record, sampler, log):
     figures["comp1_errors"] = comp1_errors(np.array(taken), np.array(expected))
     figures["comp1_decisions"] = len(taken)
 
-    # comp0 against the detector wherever it is past the overdrive that the sampler resolved; the
-    # duty probes print their own comp0_errors, and the row judges both
+    # comp0 against the detector wherever it is past the overdrive that the sampler resolved, and
+    # the sampler's decisions at comp0's own codes
     read, taken = decisions[0]
     detector = np.interp(read, t, v["v(xlane.det_p)"] - v["v(xlane.det_n)"])
-    clear = np.abs(detector) >= THRESHOLD_V
-    figures["comp0_errors"] = int(np.count_nonzero(taken[clear] != (detector[clear] > 0)))
-    figures["comp0_decisions"] = int(np.count_nonzero(clear))
+    errors, judged = comp0_errors(taken, detector, sampler["comp0_decisions"], sampler["comp0_signs"])
+    log(f"comp0_data_decisions = {judged - len(sampler['comp0_decisions'])}")
+    figures["comp0_errors"] = errors
+    figures["comp0_decisions"] = judged
     return figures
+
+
+def comp0_errors(taken, detector, decided, signs):
+    """Data-run decisions of comp0 against the detector's sign wherever it is 1 mV or more from zero, and
+    the sampler's decisions against the sign of their input; the sampler's must hold both signs."""
+    taken, detector = np.asarray(taken), np.asarray(detector, dtype=float)
+    decided, signs = np.asarray(decided), np.asarray(signs)
+    if taken.shape != detector.shape or decided.shape != signs.shape:
+        raise ValueError("comp0 decisions and their inputs differ in number")
+    if signs.size < 2 or signs.min() > 0 or signs.max() < 0:
+        raise SystemExit("lane: the sampler decided comp0 on one sign only, so a stuck comparator would pass")
+    clear = np.abs(detector) >= THRESHOLD_V
+    errors = np.count_nonzero(taken[clear] != (detector[clear] > 0)) + np.count_nonzero(decided != (signs > 0))
+    return int(errors), int(np.count_nonzero(clear) + decided.size)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoaser.lane")
     parser.add_argument("--cells", help="cell netlist in place of $SIGNOFF_NETLIST")
-    parser.add_argument("--duty", type=int, help="duty code in place of the detector search")
     parser.add_argument("--phase", type=int, help="stage-1 phase code in place of the probe")
     args = parser.parse_args(argv)
     corner = Corner.from_environment(args.cells)
@@ -753,12 +692,14 @@ def main(argv=None):
     from hoaser import channel as channel_model
     channel = corner.folder / "channel.spice"
     channel_model.build(channel)
-    codes = Codes(tap=channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True)))
-    log(f"tap_code = {codes.tap}")
+    tap = channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True))
+    log(f"tap_code = {tap}")
     before = cpu_seconds()
-    codes.duty = duty_code(corner, channel, codes.tap, log) if args.duty is None else args.duty
-    log(f"duty_cpu_s = {cpu_seconds() - before:.4g}")
-    log(f"duty_code = {codes.duty}")
+    params, codes = trained_codes(corner, tap, log)
+    log(f"model_cpu_s = {cpu_seconds() - before:.4g}")
+    for name in ("duty", "trim0", "trim1"):
+        log(f"{name}_code = {getattr(codes, name)}")
+
     before = cpu_seconds()
     codes.phase = phase.phase_code(corner, log) if args.phase is None else args.phase
     log(f"phase_cpu_s = {cpu_seconds() - before:.4g}")
@@ -768,6 +709,7 @@ def main(argv=None):
     figures, record = measure_lane(corner, bits, rises, t, v)
     sampler = run_sampler(corner, codes, t, v, rises, record, bits, log)
     figures.update(comparators(corner, bits, rises, t, v, record, sampler, log))
+    figures.update(model_eye(params, codes, figures["eye_height_mv"], log))
     figures["active_area_um2"] = measure.active_area_um2(corner.cell_text(), top="lane")
     figures["lane_cpu_s"] = cpu_seconds()
     for name, value in figures.items():

@@ -64,21 +64,7 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert (corner.folder / "words.state").exists()
 
 
-def test_duty_and_limit_decks_carry_minbreak(corner, tmp_path):
-    text, _ = lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe",
-                             [(0.0, 3), (lane.PROBE_SWITCH, -3)], lane.PROBE_STOP)
-    assert stop_time(text) > 15e-9
-    assert "va_p a_p 0 pwl(0 0 0.5n {vdd})" in text and "vb_p b_p 0 pwl(0 0 0.5n {vdd-0.3})" in text
-    # 3 is 0000011 and -3 is 1111101 in two's complement
-    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vduty")}
-    assert len(sources) == 7
-    assert sources["vduty0"].endswith("pwl(0.0000e+00 1.2)")
-    assert sources["vduty1"].endswith(f"pwl(0.0000e+00 1.2 {lane.PROBE_SWITCH:.4e} 1.2 {lane.PROBE_SWITCH + 50e-12:.4e} 0)")
-    assert sources["vduty5"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
-    assert sources["vduty6"].endswith(f"pwl(0.0000e+00 0 {lane.PROBE_SWITCH:.4e} 0 {lane.PROBE_SWITCH + 50e-12:.4e} 1.2)")
-    with pytest.raises(ValueError):
-        lane.duty_deck(corner, tmp_path / "channel.spice", deck.Codes(tap=5), "probe", [(1e-9, 3)], 10e-9)
-    assert any("minbreak=1e-15" in line for line in options(text))
+def test_limit_deck_carries_minbreak(corner, tmp_path):
     text = limits.settle_deck(corner, tmp_path / "channel.spice")
     assert any("minbreak=1e-15" in line for line in options(text))
     # idle from power-up, released at 6 ns
@@ -172,74 +158,100 @@ def test_rom_table_has_no_trailing_line():
     assert rows[1].split()[1] == "1s" and rows[0].split()[1] == "0s"
 
 
-# comp0 against the detector
+# comp0 against the detector and at its own codes
 
 def test_comp0_agrees_with_the_detector_sign():
-    assert lane.comp0_errors([1, 1, 1, 1], 0.012, dither_allowed=False) == 0
-    assert lane.comp0_errors([0, 0, 0, 0], -0.012, dither_allowed=False) == 0
-    assert lane.comp0_errors([0, 0, 0, 0], 0.012, dither_allowed=False) == 4
-    assert lane.comp0_errors([1, 1, 1, 1], -0.012, dither_allowed=False) == 4
+    detector = np.array([0.012, -0.004, 0.0005, -0.02])
+    assert lane.comp0_errors([1, 0, 0, 0], detector, [1, 0], [1, -1]) == (0, 5)
+    # the reading inside 1 mV is not judged, either way
+    assert lane.comp0_errors([1, 0, 1, 0], detector, [1, 0], [1, -1]) == (0, 5)
+    assert lane.comp0_errors([0, 1, 0, 1], detector, [1, 0], [1, -1]) == (3, 5)
+    assert lane.comp0_errors([1, 0, 0, 0], detector, [0, 1], [1, -1]) == (2, 5)
+    assert lane.comp0_errors([1, 0, 0, 0], detector, [0, 1, 0, 1], [-1, 1, -1, 1]) == (0, 7)
 
 
-def test_comp0_may_dither_only_at_the_zero():
-    assert lane.comp0_errors([1, 0, 1, 0], 0.0003, dither_allowed=True) == 0
-    assert lane.comp0_errors([0, 1, 0, 1], -0.0003, dither_allowed=True) == 0
-    assert lane.comp0_errors([1, 0, 1, 0], 0.012, dither_allowed=False) == 2
-    assert lane.comp0_errors([0, 0, 0, 0], 0.0003, dither_allowed=True) == 4
-
-
-def test_comp0_without_decisions_fails():
-    with pytest.raises(ValueError):
-        lane.comp0_errors([], 0.01, dither_allowed=True)
-
-
-# duty search on a detector model
-
-def detector(zero, gain, moved=0.0, check_offset=0.0, decisions=(0, 0, 0, 0)):
-    """probe_duty stand-in: reading gain * (code - zero) at each step, the span before with the zero moved."""
-    def probe(corner, channel, codes, title, steps, stop, log):
-        results = []
-        for _, code in steps:
-            offset = check_offset if title == "duty_check" else 0.0
-            now = gain * (code - zero) + offset
-            before = gain * (code - zero - moved) + offset
-            bits = [1 if now > 0 else 0] * 4 if title != "duty_check" else list(decisions)
-            results.append(((now, before), bits))
-        return results
-    return probe
-
-
-def test_duty_search_finds_the_zero(monkeypatch):
-    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013))
-    assert lane.duty_code(None, None, 5, lambda line: None) == -7
-    monkeypatch.setattr(lane, "probe_duty", detector(12.6, -0.0013, decisions=(1, 0, 1, 0)))
-    assert lane.duty_code(None, None, 5, lambda line: None) == 13
-    # the zeros of the 45/55 clock of either sign lie well inside the probes
-    monkeypatch.setattr(lane, "probe_duty", detector(-40.4, -0.0013))
-    assert lane.duty_code(None, None, 5, lambda line: None) == -40
-    monkeypatch.setattr(lane, "probe_duty", detector(35.0, -0.0013))
-    assert lane.duty_code(None, None, 5, lambda line: None) == 35
-
-
-@pytest.mark.parametrize("model", [
-    detector(-65.0, -0.0013),
-    detector(63.6, -0.0013),
-    detector(-7.4, 0.0013),
-    detector(-7.4, -0.0013, moved=0.7),
-    detector(-7.4, -0.0013, check_offset=0.004),
-])
-def test_duty_search_fails_loudly(monkeypatch, model):
-    monkeypatch.setattr(lane, "probe_duty", model)
+def test_comp0_stuck_or_one_sided_fails():
+    detector = np.array([0.012, -0.004])
+    # a comparator stuck high misses every level of the other sign
+    assert lane.comp0_errors([1, 1], detector, [1, 1, 1, 1], [1, -1, 1, -1]) == (3, 6)
     with pytest.raises(SystemExit):
-        lane.duty_code(None, None, 5, lambda line: None)
+        lane.comp0_errors([1, 0], detector, [1, 1], [1, 1])
+    with pytest.raises(SystemExit):
+        lane.comp0_errors([1, 0], detector, [], [])
+    with pytest.raises(ValueError):
+        lane.comp0_errors([1, 0, 1], detector, [1, 0], [1, -1])
+    with pytest.raises(ValueError):
+        lane.comp0_errors([1, 0], detector, [1, 0, 1], [1, -1])
 
 
-def test_duty_search_counts_comp0_against_the_detector(monkeypatch):
-    lines = []
-    monkeypatch.setattr(lane, "probe_duty", detector(-7.4, -0.0013, decisions=(1, 1, 1, 1)))
-    lane.duty_code(None, None, 5, lines.append)
-    # at code -7 the detector reads -0.52 mV, so four steady highs disagree with it
-    assert "comp0_errors = 4" in lines
+# codes from the logic on the model
+
+class Found:
+    def __init__(self, **fields):
+        self.__dict__.update(fields)
+
+
+def fake_model(monkeypatch, result, called):
+    import sys
+    import types
+
+    def params(corner, folder, blocks, clock_duty):
+        called["blocks"], called["clock_duty"] = tuple(blocks), clock_duty
+        return "params"
+
+    def train(params, folder, tap):
+        called["tap"] = tap
+        return result
+
+    monkeypatch.setitem(sys.modules, "hoaser.characterise", types.SimpleNamespace(params=params))
+    monkeypatch.setitem(sys.modules, "hoaser.training", types.SimpleNamespace(train=train))
+    import hoaser
+    monkeypatch.setattr(hoaser, "characterise", sys.modules["hoaser.characterise"], raising=False)
+    monkeypatch.setattr(hoaser, "training", sys.modules["hoaser.training"], raising=False)
+
+
+def trained(tap=5, **changes):
+    codes = Found(trim0=-3, trim1=7, duty=-17, tap=tap, thr1=12, phase=0)
+    fields = dict(done=True, fail=False, cause="", bringup_us=41.5, codes=codes, trace=[], scan=[])
+    fields.update(changes)
+    return fields
+
+
+@pytest.mark.parametrize("as_dict", [False, True])
+def test_lane_takes_trim_and_duty_from_the_logic(monkeypatch, corner, as_dict):
+    called, lines = {}, []
+    fields = trained()
+    fake_model(monkeypatch, fields if as_dict else Found(**fields), called)
+    params, codes = lane.trained_codes(corner, 5, lines.append)
+    assert params == "params" and called == {"blocks": lane.MODEL_BLOCKS, "clock_duty": 0.55, "tap": 5}
+    assert (codes.trim0, codes.trim1, codes.duty, codes.tap) == (-3, 7, -17, 5)
+    # comp1 stays at mid threshold and the phase is left to the probe
+    assert codes.thr1 == 0 and codes.phase == 0
+    assert "bringup_us = 41.5" in lines
+
+
+@pytest.mark.parametrize("changes", [dict(done=False), dict(fail=True, cause="trim0 out of range"),
+                                     dict(codes=None), dict(bringup_us=None)])
+def test_lane_stops_when_the_logic_did_not_train(monkeypatch, corner, changes):
+    fake_model(monkeypatch, Found(**trained(**changes)), {})
+    with pytest.raises(SystemExit):
+        lane.trained_codes(corner, 5, lambda line: None)
+
+
+def test_lane_stops_when_the_logic_trained_at_another_tap(monkeypatch, corner):
+    fake_model(monkeypatch, Found(**trained(tap=4)), {})
+    with pytest.raises(SystemExit):
+        lane.trained_codes(corner, 5, lambda line: None)
+
+
+def test_model_eye_error_in_percent_of_the_lane():
+    assert lane.model_eye_error(300.0, 250.0) == pytest.approx(20.0)
+    assert lane.model_eye_error(200.0, 250.0) == pytest.approx(20.0)
+    assert lane.model_eye_error(250.0, 125.0) == pytest.approx(100.0)
+    assert lane.model_eye_error(125.0, 250.0) == pytest.approx(50.0)
+    for model_mv, lane_mv in ((300.0, 0.0), (300.0, -5.0), (float("nan"), 250.0), (-1.0, 250.0)):
+        with pytest.raises(SystemExit):
+            lane.model_eye_error(model_mv, lane_mv)
 
 
 # start-up check
@@ -285,14 +297,6 @@ def test_dead_clock_missing_bias_ok_or_wrong_period_fails():
     t, clk = clock(3e-9, period=1.5 * lane.WORD)
     with pytest.raises(SystemExit):
         lane.clock_rises(t, clk, ready(t, 2e-9), 1.2)
-def test_probe_times_fall_between_strobe_edges():
-    # strobe source edges: rise from 1 ns every period, fall half a period later, 50 ps each
-    period = lane.PROBE_STROBE_PERIOD
-    edges = [1e-9 + k * period + offset for k in range(40) for offset in (0, 50e-12, period / 2, period / 2 + 50e-12)]
-    for when in (lane.PROBE_SWITCH, lane.PROBE_STOP):
-        assert min(abs(when - edge) for edge in edges) > 100e-12
-
-
 def test_comp1_bit_follows_its_sampling_instant():
     # bit centres at 1 ns + k UI; the stream starts two bits into the pad's decisions
     first, offset = 1e-9, 2
@@ -452,7 +456,8 @@ def sampler_record(trip=-0.3e-3, aperture=-40e-12, flipped=None):
     aperture and answers 0.35 ns later; flipped lists slots whose answer is inverted."""
     slots = [("pad", 1), ("pad", -2)] + [("trip", 0)] * 6 + [("threshold", -1), ("threshold", 1), ("threshold", -1)]
     steps = [-60e-12, -20e-12, -30e-12, -50e-12, -45e-12, -35e-12]
-    slots += [("step", 0)] * len(steps) + [("tail", 0)]
+    slots += [("step", 0)] * len(steps) + [("switch", 0)] + [("comp0", sign) for sign in (1, -1, -1, 1)]
+    slots += [("tail", 0)]
     crossings = 3e-9 + 1.6e-9 * np.arange(len(slots))
     plan = {"slots": slots, "crossings": crossings, "reads": crossings[1:] - lane.READ_AHEAD, "up": 2e-9}
     t = np.arange(0, crossings[-1] - 0.2e-9, 1e-12)
@@ -469,6 +474,10 @@ def sampler_record(trip=-0.3e-3, aperture=-40e-12, flipped=None):
             level = levels[index]
         elif kind == "threshold":
             level = centre + value * 1e-3
+        elif kind == "switch":
+            level = 0.0
+        elif kind == "comp0":
+            level = value * 3e-3
         span = t >= start
         if kind == "step":
             before = -0.3 if sum(slot[0] == "step" for slot in slots[:index]) % 2 == 0 else 0.3
@@ -497,6 +506,15 @@ def test_sampler_reads_trip_delays_and_flip():
     assert list(found["pad_decisions"]) == [1, 0] and list(found["pad_shifts"]) == [1, -2]
     assert "trip_mv = -0.2" in lines and "trip_bracket_mv = 0.4" in lines
     assert "overdrive_mv = 1 to 1" in lines
+    assert list(found["comp0_decisions"]) == [1, 0, 0, 1] and list(found["comp0_signs"]) == [1, -1, -1, 1]
+    assert "* comp0 decisions on +3.0, -3.0, -3.0, +3.0 mV: 1001" in lines
+
+
+def test_sampler_passes_a_wrong_comp0_decision_to_the_row():
+    plan, t, v = sampler_record(flipped=[19])
+    found = lane.read_sampler(deck.Corner("tt", 2.5, 1.2, 27, None, None, None), plan, t, v, lambda line: None)
+    assert list(found["comp0_decisions"]) == [1, 1, 0, 1]
+    assert lane.comp0_errors([], [], found["comp0_decisions"], found["comp0_signs"]) == (1, 4)
 
 
 @pytest.mark.parametrize("flipped", [[4], [9], [10], [11], [12]])
