@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from hoaser import deck, netlist
@@ -61,3 +62,24 @@ def test_block_refuses_an_unknown_port_or_cell(corner):
         deck.block(cells, "xdet", "duty_det", txp="txp", pad="txn")
     with pytest.raises(ValueError):
         deck.block(cells, "xnone", "nocell", a="a")
+
+
+def test_aggressors_play_complementary_prbs31_on_b_sources(corner):
+    lines = deck.aggressors(corner, 40, 4e-9)
+    sources = {line.split()[0]: line for line in lines if line.startswith("bva")}
+    assert sorted(sources) == ["bva1n", "bva1p", "bva2n", "bva2p"]
+    assert not any(line.startswith("va") for line in lines)
+
+    def levels(name):
+        values = [float(x) for x in sources[name].split("pwl(time, ", 1)[1].rstrip(")").split(", ")]
+        return values[0::2], values[1::2]
+
+    times, high = levels("bva1p")
+    _, low = levels("bva1n")
+    # each edge starts 37 ps past a bit boundary from 4 ns and takes 25 ps
+    starts = (np.array(times[1::2]) - 4.037e-9) / 100e-12
+    assert times[0] == 0 and np.allclose(starts, np.round(starts), atol=1e-3)
+    assert np.allclose(np.array(times[2::2]) - np.array(times[1:-1:2]), 25e-12)
+    assert all(a + b == pytest.approx(2 * 2.5 - 0.6) for a, b in zip(high, low))
+    assert set(high) == {1.9, 2.5}
+    assert levels("bva2p")[1] != high
