@@ -135,19 +135,15 @@ def result_field(result, name):
     return value
 
 
-def trained_codes(corner, tap, log):
+def trained_codes(corner, tap, phase_code, log):
     """Model parameters of this corner from its own block decks, and the trim and duty codes that the
-    logic finds on the model with the lane's tap code.
-
-    The stage-1 phase is not trained, because the logic has no observable of the c2e edges and
-    phase_sel does not switch glitch-free, so the phase probe sets it.
-    """
+    logic finds on the model with the lane's tap code and the probe's stage-1 phase in its registers."""
     from hoaser import characterise, training
     before = cpu_seconds()
     params = characterise.params(corner, corner.folder / "model", MODEL_BLOCKS, clock_duty=CLOCK_DUTY)
     log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
     before = cpu_seconds()
-    result = training.train(params, corner.folder / "training", tap=tap)
+    result = training.train(params, corner.folder / "training", tap=tap, phase=phase_code)
     log(f"training_cpu_s = {cpu_seconds() - before:.4g}")
     if not result_field(result, "done") or result_field(result, "fail"):
         raise SystemExit(f"lane: the logic did not train on the model at {corner.name} "
@@ -157,7 +153,7 @@ def trained_codes(corner, tap, log):
         raise SystemExit(f"lane: the logic trained at tap code {found.tap}, not the lane's {tap}")
     log(f"bringup_us = {float(result_field(result, 'bringup_us')):.4g}")
     # comp1 stays at mid threshold, where comp1_check judges it against the sent bits
-    return params, Codes(duty=found.duty, tap=tap, trim0=found.trim0, trim1=found.trim1, thr1=0)
+    return params, Codes(duty=found.duty, tap=tap, trim0=found.trim0, trim1=found.trim1, thr1=0, phase=phase_code)
 
 
 def model_eye_error(model_mv, lane_mv):
@@ -694,16 +690,19 @@ def main(argv=None):
     channel_model.build(channel)
     tap = channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True))
     log(f"tap_code = {tap}")
+
+    # the stage-1 phase cannot be trained: the logic sees nothing of the c2e edges and phase_sel does
+    # not switch glitch-free, so a probe of the CMOS path picks it and the host writes it
     before = cpu_seconds()
-    params, codes = trained_codes(corner, tap, log)
+    phase_code = phase.phase_code(corner, log) if args.phase is None else args.phase
+    log(f"phase_cpu_s = {cpu_seconds() - before:.4g}")
+    log(f"phase_code = {phase_code}")
+
+    before = cpu_seconds()
+    params, codes = trained_codes(corner, tap, phase_code, log)
     log(f"model_cpu_s = {cpu_seconds() - before:.4g}")
     for name in ("duty", "trim0", "trim1"):
         log(f"{name}_code = {getattr(codes, name)}")
-
-    before = cpu_seconds()
-    codes.phase = phase.phase_code(corner, log) if args.phase is None else args.phase
-    log(f"phase_cpu_s = {cpu_seconds() - before:.4g}")
-    log(f"phase_code = {codes.phase}")
 
     bits, rises, t, v = run_lane(corner, codes, channel, log)
     figures, record = measure_lane(corner, bits, rises, t, v)
@@ -720,5 +719,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError) as exc:
+    except (RuntimeError, ValueError) as exc:
         sys.exit(f"lane: {exc}")

@@ -199,8 +199,8 @@ def fake_model(monkeypatch, result, called):
         called["blocks"], called["clock_duty"] = tuple(blocks), clock_duty
         return "params"
 
-    def train(params, folder, tap):
-        called["tap"] = tap
+    def train(params, folder, tap, phase):
+        called["tap"], called["phase"] = tap, phase
         return result
 
     monkeypatch.setitem(sys.modules, "hoaser.characterise", types.SimpleNamespace(params=params))
@@ -222,11 +222,12 @@ def test_lane_takes_trim_and_duty_from_the_logic(monkeypatch, corner, as_dict):
     called, lines = {}, []
     fields = trained()
     fake_model(monkeypatch, fields if as_dict else Found(**fields), called)
-    params, codes = lane.trained_codes(corner, 5, lines.append)
-    assert params == "params" and called == {"blocks": lane.MODEL_BLOCKS, "clock_duty": 0.55, "tap": 5}
+    params, codes = lane.trained_codes(corner, 5, 2, lines.append)
+    assert params == "params"
+    assert called == {"blocks": lane.MODEL_BLOCKS, "clock_duty": 0.55, "tap": 5, "phase": 2}
     assert (codes.trim0, codes.trim1, codes.duty, codes.tap) == (-3, 7, -17, 5)
-    # comp1 stays at mid threshold and the phase is left to the probe
-    assert codes.thr1 == 0 and codes.phase == 0
+    # comp1 stays at mid threshold, and the phase is the probe's
+    assert codes.thr1 == 0 and codes.phase == 2
     assert "bringup_us = 41.5" in lines
 
 
@@ -235,13 +236,13 @@ def test_lane_takes_trim_and_duty_from_the_logic(monkeypatch, corner, as_dict):
 def test_lane_stops_when_the_logic_did_not_train(monkeypatch, corner, changes):
     fake_model(monkeypatch, Found(**trained(**changes)), {})
     with pytest.raises(SystemExit):
-        lane.trained_codes(corner, 5, lambda line: None)
+        lane.trained_codes(corner, 5, 0, lambda line: None)
 
 
 def test_lane_stops_when_the_logic_trained_at_another_tap(monkeypatch, corner):
     fake_model(monkeypatch, Found(**trained(tap=4)), {})
     with pytest.raises(SystemExit):
-        lane.trained_codes(corner, 5, lambda line: None)
+        lane.trained_codes(corner, 5, 0, lambda line: None)
 
 
 def test_model_eye_error_in_percent_of_the_lane():
@@ -529,3 +530,42 @@ def test_sampler_fails_on_a_missing_strobe():
     v["v(strobe_p)"] = np.where(t > 10e-9, -0.3, v["v(strobe_p)"])
     with pytest.raises(SystemExit):
         lane.read_sampler(deck.Corner("tt", 2.5, 1.2, 27, None, None, None), plan, t, v, lambda line: None)
+
+
+def test_sampler_deck_hands_the_comparator_to_comp0_codes(corner):
+    slots = [("pad", 1), ("pad", -2)] + [("trip", 0)] * 2 + [("threshold", 1)] + [("step", 0)] * 2 + \
+        [("switch", 0), ("comp0", 1), ("comp0", -1), ("tail", 0)]
+    up, window = 3e-9, 10e-9
+    starts = up + 2 * lane.BIT_PERIOD * np.arange(len(slots))
+    crossings = starts + 0.9e-9
+    plan = {"slots": slots, "starts": starts, "crossings": crossings, "window": window, "up": up,
+            "strobe": window + 0.9e-9, "reads": crossings[1:] - lane.READ_AHEAD,
+            "stop": crossings[-1] - lane.READ_AHEAD + 20e-12}
+    t = np.arange(0, 20e-9, 5e-12)
+    square = np.sign(np.sin(np.pi * t / lane.UI + 0.1))
+    v = {f"v(xlane.{net})": 2.0 + 0.1 * square for net in ("ck5_p", "ck5_n", "ck2g5_p", "ck2g5_n", "so_p", "so_n")}
+    v["v(txp)"], v["v(txn)"] = 2.15 + 0.15 * square, 2.15 - 0.15 * square
+    codes = deck.Codes(trim0=-3, trim1=5, thr1=3)
+    text, _ = lane.sampler_deck(corner, codes, t, v, plan, (-0.3, 0.3, 2.15), 18e-12, 2.05)
+    handover = lane.comp0_handover(plan)
+    assert handover == pytest.approx(crossings[7] - lane.BIT_PERIOD)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("vtrim", "vthr", "bpad"))}
+    # from bit 0, trim1 5 is 101000 and trim0 -3 is 101111; thr1 3 falls to ground for comp0
+    assert sources["vtrim0"].endswith("pwl(0.0000e+00 1.2)")
+    assert sources["vtrim1"].endswith("pwl(0.0000e+00 0)")
+    for bit in (3, 4, 5):
+        assert sources[f"vtrim{bit}"].endswith(f"pwl(0.0000e+00 0 {handover:.4e} 0 {handover + 50e-12:.4e} 1.2)")
+    for bit in (0, 1):
+        assert sources[f"vthr{bit}"].endswith(f"pwl(0.0000e+00 1.2 {handover:.4e} 1.2 {handover + 50e-12:.4e} 0)")
+    assert all(sources[f"vthr{bit}"].endswith("pwl(0.0000e+00 0)") for bit in range(2, 7))
+
+    def played(name, when):
+        values = [float(x) for x in sources[name].split("pwl(time, ", 1)[1].rstrip(")").split(", ")]
+        return np.interp(when, values[0::2], values[1::2])
+
+    # after the handover the pad sits at the detector's common mode less the step sources' 150 mV
+    for when in (handover + 20e-12, plan["stop"] - 1e-12):
+        assert played("bpadp", when) == pytest.approx(2.05 + 0.15)
+        assert played("bpadn", when) == pytest.approx(2.05 - 0.15)
+    assert played("bpadp", handover - 20e-12) == pytest.approx(2.15)
+    assert "let mid = 0.003" in text and "let mid = -0.003" in text
