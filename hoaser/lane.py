@@ -43,8 +43,10 @@ STAGE1_EDGE = +1
 # the word ROM's XSPICE devices make ngspice cut trtol from 7 to 1, which only the largest step then
 # bounds. Back at 7 with a 6 ps largest step the tt data run takes 46% fewer points; against trtol 1
 # at 3 ps it moves every far-end crossing 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye
-# height by +2.6 mV and the eye width by -0.008 UI
-DATA_TRTOL = "xtrtol=7"
+# height by +2.6 mV and the eye width by -0.008 UI. Device evaluation takes 83% of the run, at four
+# Newton iterations a point; reltol 5e-3 cuts 11% of the CPU and moves no crossing by more than
+# 0.12 ps and the eye height by 0.5 mV at tt. An 8 ps step saved another 9% but moved the eye by -25 mV.
+DATA_TOLERANCES = "reltol=5e-3 xtrtol=7"
 DATA_STEP = "6p"
 
 # sampler deck: a trip search of six decisions over +-12.8 mV at the pad's common mode, 1 mV of
@@ -104,7 +106,10 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    lines += deck.transient(wave, title, f"{deck.DATA_OPTIONS} {DATA_TRTOL}", "0.5p", stop, DATA_STEP,
+    options = deck.DATA_OPTIONS.replace("reltol=1e-3", DATA_TOLERANCES)
+    if options == deck.DATA_OPTIONS:
+        raise ValueError("the shared transient options no longer set reltol=1e-3")
+    lines += deck.transient(wave, title, options, "0.5p", stop, DATA_STEP,
                             stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
     return "\n".join(lines) + "\n", wave
 

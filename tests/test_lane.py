@@ -54,6 +54,8 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     text, wave = lane.lane_deck(corner, tmp_path / "channel.spice", deck.Codes(duty=-25, tap=5), loads, "data")
     assert stop_time(text) > 15e-9
     assert any("minbreak=1e-15" in line for line in options(text))
+    [line] = options(text)
+    assert line.count("reltol=") == 1 and "reltol=5e-3 xtrtol=7" in line and "method=trap" in line
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
     for net in ("ck5_p", "ck2g5_n", "so_p", "det_n"):
