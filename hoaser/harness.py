@@ -5,13 +5,14 @@ from dataclasses import dataclass, field
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from hoaser.deck import Codes
 
 CLK312_PS = 3200
 CLK_CFG_PS = 10000
 STROBE_BIT = 34
+RESET_CYCLES = 3
 
 # registers
 CTRL = 0
@@ -65,8 +66,8 @@ class Record:
 class Lane:
     """Drives the logic's clocks, bus and comparator inputs; each strobe asks the plant.
 
-    A decision reaches the comparator pins on the clk312 fall after the rise that follows its
-    word's launch, so the logic takes it on rise n + 2 and no earlier.
+    A decision reaches the comparator pins on the clk312 fall after rise n + 1 of the word
+    launched on rise n, so the logic takes it on rise n + 2 and no earlier.
     """
 
     def __init__(self, dut, plant, keep_words=0):
@@ -100,6 +101,9 @@ class Lane:
         dut.rst_n.value = 1
         self.reset_released_ns = get_sim_time(unit="ns")
 
+        # the register block leaves reset two clk_cfg rises after rst_n
+        await ClockCycles(dut.clk_cfg, RESET_CYCLES)
+
     def codes(self):
         dut = self.dut
         return Codes(duty=signed(int(dut.duty.value), 7), tap=int(dut.tap.value),
@@ -108,32 +112,31 @@ class Lane:
                      phase=int(dut.phase.value))
 
     async def _strobes(self):
+        # one trigger a cycle: on the clk312 fall the loads of the last rise have settled, and the
+        # decision of the word before goes to the pins for the next rise
         dut = self.dut
         pending = None
         last = None
         while True:
-            await RisingEdge(dut.clk312)
-            await ReadOnly()
+            await FallingEdge(dut.clk312)
+            if pending is not None:
+                dut.comp0.value = int(bool(pending[0]))
+                dut.comp1.value = int(bool(pending[1]))
+                pending = None
             load = int(dut.load.value)
-            decision = None
             if self.keep_words:
                 self.record.words.append(load)
                 if len(self.record.words) > self.keep_words:
                     del self.record.words[0]
             if (load >> STROBE_BIT) & 1:
-                now = get_sim_time(unit="ps") * 1e-12
+                launched = (get_sim_time(unit="ps") - CLK312_PS / 2) * 1e-12
                 codes = self.codes()
-                decision = self.plant.strobe(now, codes, word_bits(load))
+                pending = self.plant.strobe(launched, codes, word_bits(load))
                 self.record.strobes += 1
                 state = (codes.trim0, codes.trim1, codes.duty, codes.phase)
                 if state != last:
-                    self.record.trace.append((now * 1e6, *state))
+                    self.record.trace.append((launched * 1e6, *state))
                     last = state
-            await FallingEdge(dut.clk312)
-            if pending is not None:
-                dut.comp0.value = int(bool(pending[0]))
-                dut.comp1.value = int(bool(pending[1]))
-            pending = decision
 
     # register bus on clk_cfg
     async def write(self, address, data):

@@ -39,12 +39,13 @@ module hoaser_sequencer (
     localparam int DUTY_TIMEOUT_CAUSE = 3;
     localparam int DUTY_RANGE_CAUSE = 4;
 
-    // phase lengths and time-outs in clk312 cycles, 23.3 us in all
+    // phase lengths and time-outs in clk312 cycles, 26.6 us in all
     localparam logic [12:0] BIAS_LIMIT = 13'd2048;
     localparam logic [12:0] QUIET_LENGTH = 13'd64;
     localparam logic [12:0] TRIM_LIMIT = 13'd512;
     localparam logic [12:0] RELEASE_LENGTH = 13'd64;
-    localparam logic [12:0] DUTY_LIMIT = 13'd4096;
+    localparam logic [12:0] SEARCH_LIMIT = 13'd1024;
+    localparam logic [12:0] WALK_LIMIT = 13'd4096;
 
     // waits before the first strobe of a decision: the trim dac settles in nanoseconds, the
     // detector in about 100 ns after a duty step, so duty decisions wait 205 ns
@@ -92,7 +93,7 @@ module hoaser_sequencer (
     logic [6:0]  duty_d;
 
     logic [6:0]  trial;
-    logic [6:0]  code;
+    logic [5:0]  code;
     phase_t      next_phase;
     logic [6:0]  top;
     logic        timed_out;
@@ -135,8 +136,8 @@ module hoaser_sequencer (
     assign top       = phase_q == TRIM0 || phase_q == TRIM1 ? 7'd63 : 7'd127;
     assign timed_out = (phase_q == BIAS && timer_q == BIAS_LIMIT - 13'd1)
                        || ((phase_q == TRIM0 || phase_q == TRIM1) && timer_q == TRIM_LIMIT - 13'd1)
-                       || ((phase_q == DUTY_SEARCH || phase_q == DUTY_WALK)
-                           && timer_q == DUTY_LIMIT - 13'd1);
+                       || (phase_q == DUTY_SEARCH && timer_q == SEARCH_LIMIT - 13'd1)
+                       || (phase_q == DUTY_WALK && timer_q == WALK_LIMIT - 13'd1);
 
     always_comb begin
         if (phase_q == TRIM0) begin
@@ -219,17 +220,15 @@ module hoaser_sequencer (
                 end
 
                 // the code found stays on the pins when the phase ends
-                if (phase_d != phase_q) begin
-                    code = result_d;
-                end else if (checking_d) begin
-                    code = result_d;
+                if (phase_d != phase_q || checking_d) begin
+                    code = result_d[5:0];
                 end else begin
-                    code = result_d | (7'd1 << bit_d);
+                    code = result_d[5:0] | (6'd1 << bit_d);
                 end
                 if (phase_q == TRIM0) begin
-                    trim0_d = code[5:0] ^ 6'h20;
+                    trim0_d = code ^ 6'h20;
                 end else begin
-                    trim1_d = code[5:0] ^ 6'h20;
+                    trim1_d = code ^ 6'h20;
                 end
                 if (phase_d != phase_q) begin
                     result_d   = '0;
