@@ -46,7 +46,7 @@ STAGE1_EDGE = +1
 # height by +2.6 mV and the eye width by -0.008 UI. Device evaluation takes 83% of the run, at four
 # Newton iterations a point; reltol 5e-3 cuts 11% of the CPU and moves no crossing by more than
 # 0.12 ps and the eye height by 0.5 mV at tt. An 8 ps step saved another 9% but moved the eye by -25 mV.
-DATA_TOLERANCES = "reltol=5e-3 xtrtol=7"
+RELTOL = "reltol=5e-3"
 DATA_STEP = "6p"
 
 # sampler deck: a trip search of six decisions over +-12.8 mV at the pad's common mode, 1 mV of
@@ -63,7 +63,8 @@ STEP_RANGE = 96e-12
 # every slot's decision is read this long before the next strobe's crossing, ahead of its earliest step
 READ_AHEAD = 250e-12
 # at 6 ps the ff_cold deck stopped with "timestep too small" in a comparator cascode npn at 36.7 ns,
-# and with gear at 17.5 ns; 4 ps ran through
+# and with gear at 17.5 ns; 4 ps ran through. At reltol 5e-3 the tt deck took the same decisions as at
+# 1e-3, with every output change within 0.1 ps.
 SAMPLER_STEP = "4p"
 COMP1_DECISIONS = 8
 
@@ -77,6 +78,13 @@ COMP0_SIGNS = (1, -1, 1, -1)
 CLOCK_DUTY = 0.55
 # groups of block decks that the model needs to train trim and duty and to draw the far-end eye
 MODEL_BLOCKS = ("driver", "duty", "detector", "comparators")
+
+def options():
+    """The shared transient options at the lane's looser Newton tolerance."""
+    if deck.DATA_OPTIONS.count("reltol=1e-3") != 1:
+        raise ValueError("the shared transient options no longer set reltol=1e-3")
+    return deck.DATA_OPTIONS.replace("reltol=1e-3", RELTOL)
+
 
 def cpu_seconds():
     """User and system time of this process and of every simulator and logic run that it has waited for."""
@@ -106,10 +114,7 @@ def lane_deck(corner, channel, codes, loads, title):
     lines += deck.aggressors(corner, int(stop / UI) + 2, AGGRESSOR_START)
     lines += deck.far_ends()
     lines += deck.initial_conditions(corner, "\n".join(lines))
-    options = deck.DATA_OPTIONS.replace("reltol=1e-3", DATA_TOLERANCES)
-    if options == deck.DATA_OPTIONS:
-        raise ValueError("the shared transient options no longer set reltol=1e-3")
-    lines += deck.transient(wave, title, options, "0.5p", stop, DATA_STEP,
+    lines += deck.transient(wave, title, f"{options()} xtrtol=7", "0.5p", stop, DATA_STEP,
                             stop_when=f"v(done) > {corner.vdd_lv / 2:.4g}")
     return "\n".join(lines) + "\n", wave
 
@@ -481,7 +486,7 @@ def sampler_deck(corner, codes, t, v, plan, pad_levels, ramp, detector_common):
     first = crossings[0] - 2 * READ_AHEAD
     if first <= plan["up"]:
         raise SystemExit("lane: the sampler's first slot starts before its power-up ends")
-    lines += [f".options {deck.DATA_OPTIONS} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
+    lines += [f".options {options()} {deck.MINBREAK}", ".save " + " ".join(wave), ".control",
               f"let supply_lv = {corner.vdd_lv:.4g}",
               f"let trip_lo = {-TRIP_RANGE:.4g}", f"let trip_hi = {TRIP_RANGE:.4g}",
               f"let rise_lo = {-STEP_RANGE:.4g}", f"let rise_hi = {STEP_RANGE:.4g}",

@@ -55,7 +55,7 @@ def test_lane_deck_carries_minbreak(corner, tmp_path):
     assert stop_time(text) > 15e-9
     assert any("minbreak=1e-15" in line for line in options(text))
     [line] = options(text)
-    assert line.count("reltol=") == 1 and "reltol=5e-3 xtrtol=7" in line and "method=trap" in line
+    assert line.count("reltol=") == 1 and "reltol=5e-3 " in line and "xtrtol=7" in line and "method=trap" in line
     assert "stop when v(done) > 0.6" in text
     assert "v(comp1)" in wave and "v(xlane.strobe1_p)" in wave
     for net in ("ck5_p", "ck2g5_n", "so_p", "det_n"):
@@ -571,3 +571,5 @@ def test_sampler_deck_hands_the_comparator_to_comp0_codes(corner):
         assert played("bpadn", when) == pytest.approx(2.05 - 0.15)
     assert played("bpadp", handover - 20e-12) == pytest.approx(2.15)
     assert "let mid = 0.003" in text and "let mid = -0.003" in text
+    [line] = options(text)
+    assert "reltol=5e-3 " in line and "minbreak=1e-15" in line
