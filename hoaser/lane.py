@@ -11,11 +11,11 @@ from hoaser.deck import UI, WORD, WORD_BITS, Codes, Corner
 STARTUP_LIMIT = 8e-9
 
 # the run stops DONE_DELAY after the clk312 rise DONE_AFTER, once the far end has carried the
-# lock-up and 127 more bits; at 1 ns the far end compares 132 to 134 bits at the four corners, and
-# four comparator decisions are captured inside the record
+# lock-up and 127 more bits; at 1 ns the far end compared 132 to 134 bits at the four corners, so
+# 0.6 ns leaves about 128 to 130, and four comparator decisions are captured inside the record
 ROM_WORDS = 8
 DONE_AFTER = 6
-DONE_DELAY = 1e-9
+DONE_DELAY = 0.6e-9
 LOCK_BITS = 7
 COMPARED_BITS = 127
 
