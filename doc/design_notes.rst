@@ -500,18 +500,15 @@ The limits bench saves the collector and base current of every npn13G2, which le
 Pausing the run at the release to print the currents instead moved its steps (1220 points against 1216 at tt) and spent about 10 CPU s outside the transient.
 Each print from the run's plot also cost about 9 ms, because ngspice searches its 13,700 vectors first, so the resistor values are printed from the plot of constants.
 
-**Duty code read from an unsettled detector.**
-From power-up the duty DAC's reference took more than 25 ns to settle, so the detector's zero still moved 0.3 to 0.9 codes in the last 2 ns of 25 ns probes at tt, ss_hot and ss_cold and the search stopped the run (see the final stage).
-With the reference fixed, the first probe code runs from power-up to 17.4 ns and the second from there to 33.4 ns in the same run, since after the step the detector swings through twice its reading, and the check at the found code runs alone for 17.4 ns.
-The zero is taken from each code's last 2 ns and from the 2 ns before, and the search still fails when the two zeros are more than a quarter code apart.
-
-**Probe that ended on a strobe edge.**
-A probe that ended at 33.0 ns, on an edge of the strobe-enable source, stopped with "timestep too small" at its last point at ss_hot.
-The step and the end of the probes lie between strobe edges, and a test keeps them there.
+**Duty probes.**
+The lane first found its duty code on transistors, with two detector probes in one run and a check run at the code found, which took 7.4 to 9.1 CPU minutes a corner.
+From power-up the duty DAC's reference took more than 25 ns to settle, so the probes ran to 33.4 ns and took their zero from two 2 ns spans that had to agree within a quarter code.
+A probe that ended on an edge of the strobe-enable source stopped with "timestep too small" at ss_hot, and at ss_cold the first probe stopped in comp0's tail npn at the end of a strobe-lane edge until the probes ran at a 3 ps largest step with gear.
+The probes are gone, and the lane runs at the code that the logic finds on the model (below).
 
 **Held sources at full level from t = 0.**
 The duty probes held tx_final's data inputs at vdd and vdd - 0.3 V from t = 0, so the retiming latches' inputs forward-biased their collectors while vdd was near zero, and ff_cold stopped at 0.1 ps once the DAC reference had grown.
-The held data and the strobe enable ramp with the supplies, as the clock's common mode does.
+Held data and the strobe-enable trapezoids of the shared deck pieces ramp with the supplies, as the clock's common mode does.
 
 **Start-up check stricter than its row.**
 The lane refused a run whose second clk312 rise came after 8 ns, while the row startup bounds only the first rise, so ss_hot and ss_cold stopped with every bit carried (first rise at 5.7 and 6.0 ns).
@@ -539,6 +536,21 @@ The sampler's strobe lane now ramps with the supplies to its idle level and hold
 1 mV of either sign about zero gave three highs at tt with the trim at code 0, so the sampler searches the trip level before its 1 mV decisions.
 At tt a search over +-25.6 mV put the trip at -1.0 mV and one over +-12.8 mV at -0.2 mV on the same strobe and pad, so the trip that a search finds moves by up to 0.8 mV with the decisions before it (the cause was not run down), and the 1 mV decisions are set about the trip of the search just before them.
 
+**Codes from the logic on the model.**
+The lane characterises the model's blocks at its own corner (the driver, duty DAC, detector and comparator groups of the characterisation decks), trains the logic on the model with its own tap code and the probe's stage-1 phase in the registers, and runs its data run at the trim0, trim1 and duty codes that the logic found.
+comp1 stays at threshold code 0, where comp1_check judges it.
+The stage-1 phase is still picked by the phase probe, because the logic has no observable of the c2e edges and phase_sel does not switch glitch-free for clk312 (``stage1_phase`` in ``signoff/pending``).
+The lane stops if the logic fails its bring-up or reports another tap code than the lane's.
+In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
+
+**comp0 without the duty probes.**
+comp0_check rested on the duty probes, where the detector read 5 to 73 mV.
+At the trained duty code the detector sits near zero, and in the data run only 4 of comp0's captured decisions were 1 mV or more from zero at tt and ss_cold, so a comparator stuck at one level would have missed few or none.
+The sampler deck now ends with comp0's codes: after the flip search its comparator takes the trained trim0 code with the threshold pins grounded, as comp0's are, and the detector's common mode from the data run.
+One slot lets the trim settle, then four slots decide 3 mV of alternating sign, the 2 ps share of the even/odd budget that is left to comp0's trimmed offset at 1.5 mV/ps.
+comp0_check counts both the data run's decisions and these four, and a sampler that decides one sign only fails the bench.
+The five slots add 8 ns to the deck.
+
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
 The cause was not found; the data run starts on a 0.5 ps step.
@@ -550,17 +562,21 @@ An early note that KLU aborts on a VBIC transistor no longer holds with these ce
 The word ROM's XSPICE devices then made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error rather than the largest step held the run near 2.5 ps.
 With ``xtrtol=7`` and a 6 ps largest step the tt data run takes 5068 points instead of 9459 and 620 CPU s instead of 1035.
 Against the old settings every far-end crossing moves 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye height by +2.6 mV and the eye width by -0.008 UI, and every other figure by less than 1%.
-The duty probes at a 10 ps largest step took 25% fewer points and moved their zero by 0.01 code, but with the comparator's new slave clock they stopped with "timestep too small" in comp0's input and tail npn at tt, ss_cold and ff_cold, so they keep 4 ps.
+The duty probes at a 10 ps largest step took 25% fewer points and moved their zero by 0.01 code, but with the comparator's new slave clock they stopped with "timestep too small" in comp0's input and tail npn at tt, ss_cold and ff_cold.
+
+Without the duty probes the lane's own decks still took 958 CPU s at ss_cold before any characterisation or training (phase probe 179 s, data run 621 s, sampler deck 157 s), against 900 for the whole bench, so the rest was measured piece by piece (schematic, the tt data run unless a corner is named).
+The aggressors' PWL sources broke the time step at every edge corner, and 1208 of the tt run's 4838 points were under 3 ps.
+On B sources with ``pwl(time, ...)`` the run took 3823 points and 530 CPU s instead of 698, and against the PWL run the eye height moved by -3.4 mV, the eye width by +0.002 UI, every pad crossing by -0.16 to +0.39 ps and every far-end crossing by -0.09 to +0.81 ps.
+ngspice's accounting of the first 8 ns put 83% of the run in device evaluation, at 4.0 Newton iterations a point on 17305 equations, and 8% in factoring, so the cost follows the points and the iterations.
+An 8 ps largest step took 25% fewer points but only 9% less CPU (484 s), because each point needed more iterations, and it moved the eye height by -25 mV and every far-end crossing by 1.0 to 2.5 ps, so the run keeps 6 ps.
+reltol 2e-3 took 501 s and reltol 5e-3 472 s, and both moved no crossing by more than 0.12 ps and the eye height by 0.5 mV against reltol 1e-3, so the data run and the sampler deck run at 5e-3; the sampler at tt took the same decisions, with every output change within 0.1 ps.
+The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which leaves 129 to 130 bits compared at ss_hot and ff_cold.
+The startup and the first word's way to the pad take 9.1 ns of the 22.6 ns tt run and 11.7 of 25.2 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
 
 **Largest steps of the block benches.**
 Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.
 The limits run stopped with "timestep too small" in comp1's input npn between 1.8 and 2.7 ns at 10, 12 and 16 ps and runs at 8 ps, the driver's tap sweep stopped at ff_cold at 8 ps and runs at 6 ps, and the tree runs at 6 ps, where 8 ps moved a Vce by 9 mV.
 The bias bench's fast power-up at a 50 ps step stopped inside the 0.5 ns supply ramp in one mismatch sample, so the fast run alone gets its ramp in ten 50 ps pieces, and the slow ramp keeps its one piece because any corner in it changed that run's steps and stopped it at ss_cold 105 C and ff_cold.
-
-**Duty probe stopped at ss_cold.**
-With the seven-bit duty DAC and the six-bit comparator, the lane's first duty probe at ss_cold stopped with "timestep too small" in comp0's tail npn at 2.65 ns, the end of a strobe-lane edge (CI run of commit 5bba855).
-Short copies of that deck to 6 ns went through at a 3 ps largest step and with trap at 4 ps, and stopped at the same instant without KLU.
-The duty decks now run at 3 ps with gear, as before.
 
 **Sampler deck stopped at ff_cold.**
 In the same CI run the lane's sampler deck at ff_cold stopped with "timestep too small" in a comparator cascode npn at 36.7 ns, at its 6 ps largest step, and with gear at 17.5 ns.
