@@ -44,8 +44,8 @@ STAGE1_EDGE = +1
 # bounds. Back at 7 with a 6 ps largest step the tt data run takes 46% fewer points; against trtol 1
 # at 3 ps it moves every far-end crossing 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye
 # height by +2.6 mV and the eye width by -0.008 UI. Device evaluation takes 83% of the run, at four
-# Newton iterations a point; reltol 5e-3 cuts 11% of the CPU and moves no crossing by more than
-# 0.12 ps and the eye height by 0.5 mV at tt. An 8 ps step saved another 9% but moved the eye by -25 mV.
+# Newton iterations a point; reltol 5e-3 takes 8% fewer iterations over the first 5 ns at tt and moves
+# no crossing by more than 0.12 ps and the eye height by 0.5 mV. An 8 ps step moved the eye by -25 mV.
 RELTOL = "reltol=5e-3"
 DATA_STEP = "6p"
 
