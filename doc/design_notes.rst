@@ -571,7 +571,8 @@ ngspice's accounting of the first 8 ns put 83% of the run in device evaluation, 
 An 8 ps largest step took 25% fewer points but only 9% less CPU (484 s), because each point needed more iterations, and it moved the eye height by -25 mV and every far-end crossing by 1.0 to 2.5 ps, so the run keeps 6 ps.
 reltol 2e-3 took 501 s and reltol 5e-3 472 s, but those runs shared the machine with a varying number of other simulations, and over the first 5 ns reltol 5e-3 took 3185 Newton iterations against 3461 at 1e-3 (8% fewer) and 858 points against 877.
 Both moved no crossing by more than 0.12 ps and the eye height by 0.5 mV against reltol 1e-3, and the whole ss_cold run at 5e-3 matched the one at 1e-3 within 0.01 ps and 0.1 mV, so the data run and the sampler deck run at 5e-3; the sampler at tt took the same decisions, with every output change within 0.1 ps.
-The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which leaves 129 to 130 bits compared at ss_hot and ff_cold.
+The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which leaves 129 to 130 bits compared at the four corners.
+The sampler deck at a 5 ps largest step took 20% fewer points at ff_cold and ss_cold, but moved comp1's flip instant by 0.23 ps at ff_cold, where sample_phase has 2.3 ps left, so it keeps 4 ps.
 The startup and the first word's way to the pad take 9.1 ns of the 22.6 ns tt run and 11.7 of 25.2 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
 
 **Largest steps of the block benches.**
