@@ -79,6 +79,7 @@ CLOCK_DUTY = 0.55
 # groups of block decks that the model needs to train trim and duty and to draw the far-end eye
 MODEL_BLOCKS = ("driver", "duty", "detector", "comparators")
 
+
 def options():
     """The shared transient options at the lane's looser Newton tolerance."""
     if deck.DATA_OPTIONS.count("reltol=1e-3") != 1:
@@ -163,7 +164,8 @@ def trained_codes(corner, tap, phase_code, log):
         raise SystemExit(f"lane: the logic trained at tap code {found.tap}, not the lane's {tap}")
     log(f"bringup_us = {float(result_field(result, 'bringup_us')):.4g}")
     # comp1 stays at mid threshold, where comp1_check judges it against the sent bits
-    return params, Codes(duty=found.duty, tap=tap, trim0=found.trim0, trim1=found.trim1, thr1=0, phase=phase_code)
+    return params, Codes(duty=found.duty, tap=tap, trim0=found.trim0, trim1=found.trim1, thr1=0,
+                         phase=phase_code)
 
 
 def model_eye_error(model_mv, lane_mv):
