@@ -597,6 +597,69 @@ In the first runs of the logic bench, nine bring-up cases ended with the tap at 
 The harness wrote TAP and CTRL on the first clk_cfg cycles after rst_n rose, while the register block's reset synchroniser still held it in reset.
 The logic is unchanged, the host waits three clk_cfg cycles after reset release before its first write (``hoaser/harness.py``), and the rule is given in Lane logic, section Registers.
 
+Model and bring-up
+------------------
+
+**Pad step cut short.**
+The step responses were first kept 4 ns after each edge and held their last value after that.
+The skin loss of the line holds the near-end pad over its settled value for several nanoseconds (12% at the far end's reflection 315 ps after the edge, 1.5% at 4 ns), so a long run of one level put up to 5 mV of error on the pad.
+The responses are kept 8 ns, where 0.2% is left.
+
+**Plant too slow for a scan.**
+The plant first added each edge's response over a loop of instants, and took 7.6 ms a strobe, so a bring-up and a 128-code scan (about 21 000 strobes) would have cost 160 CPU s in the plant alone.
+For the single instant of a strobe it now evaluates every edge at once, in 1.3 to 1.9 ms, and the crosstalk, which no code changes, is worked out for 512 words at once (0.6 ms a strobe).
+
+**Duty DAC fault hidden at one clock sign.**
+The DAC reaches about 80 ps either way against the 20 ps of a 45/55 clock, so an open bit, or an open half of the sign bit, still leaves a code that corrects the lane's clock, and the bring-up finishes.
+The planted fault (``tests/faults/duty_sign_one_side.patch``) draws the sign bit's p-side units on the n tail, so the sign bit always loads the n side.
+Every negative code, among them the lane's zero near -16, keeps its even minus odd, and every positive code moves by the sign bit's whole step.
+In the characterisation decks at tt (schematic) even minus odd at code 0 moved from -21.8 to +66.7 ps with the lane's clock and from +22.6 to +118.1 ps with the other sign, and bit 6 alone moved it by under 0.01 ps.
+With the other sign no code reaches zero, and the logic reports a duty range failure after 4.07 us on the model, while the lane's clock still trains.
+The model bench therefore brings the logic up at both clock signs, with the duty decks run again for the second, and takes the later bring-up.
+
+Monitor
+-------
+
+**Pad-like pattern ran away past its last point.**
+The first monitor deck stopped with "timestep too small" in comp1's level shift follower at 10.8 ns at tt, with the pad-like nodes at -4.3 and +7.1 V.
+An ngspice behavioural ``pwl`` carries the slope of its last segment on past its last point, and the pattern's last segment was a 13 ps edge.
+The pattern now ends on a held point.
+
+**Trip search bracketed 15 mV.**
+After a level change the duty detector's first pole (600 ohm into 2 pF) pulls the pad back toward its old mean for about a nanosecond.
+The first trial at code +63 therefore reached 13 mV less than its source set, and at tt the levels that the pad actually carried bracketed the trip within 15 mV after seven trials.
+The search now bisects the level that the pad reached at each read, and the trip is taken from the pad at the sampling instants, which gives brackets of 2.7 to 4.4 mV with six trials at the four corners.
+
+**Pad-like edge too slow at ff_cold.**
+From 50 ohm sources alone the pad node (the driver's pad ESD and 128 fF, and the detector) gave edges of 16.2 ps and slower for source ramps from 4 ps, while the driver gives 14.3 ps into the channel at ff_cold.
+The driver sees the line's 50 ohm a side beside its own termination, so the pad-like node has a 100 ohm differential load with a decoupled centre that stands for the line, and its sources swing twice the pad's levels.
+A short deck of the same network at six source ramps gives the ramp that matches the pad's own edge and the lag from source to pad, and the monitor deck checks that its pad-like crossings follow the replayed ck5 within 1 ps of the delay that the clock deck measured.
+
+**ck5-to-pad delay read late at gear and 6 ps.**
+The clock deck read 28.1 ps at tt with gear at a 6 ps largest step, against 27.45 ps with gear at 3 ps.
+Trap at 6 ps, as in the lane's data run, reads 27.5 ps, and the clock deck uses it.
+
+**Replayed slot inside the bias start-up at ss_cold.**
+bias_ok rises at 2.2 ns at tt but at 2.97 ns at ss_cold, so the clock deck runs to 4.8 ns and the monitor deck replays its slot from 3.2 to 4.8 ns, the earliest that follows bias_ok at every corner.
+The strobe lane starts at 2.4 ns, before bias_ok, so that the clock deck's one strobe falls inside that slot, and the pad-like pattern starts 0.6 ns before the first strobe of the monitor deck.
+
+**Delay check took the pattern's first crossing.**
+The check of the realised delay at tt read 26.53 ps after ck5 falls against 27.58 ps, because the pattern's first and last crossings start from or end on the common mode and so cross zero half an edge early.
+Both are left out of the check and of the sampling phase.
+
+**Threshold step falls with temperature (unmet).**
+comp1's threshold per code on the monitor bench (``signoff sim signoff/hoaser.toml monitor``, schematic) is 6.95 mV at ff_cold, 6.72 mV at ss_cold, 6.32 mV at tt and 5.63 mV at ss_hot, so it falls by about 16% from -40 to 105 C, against the 5.67 to 6.93 mV of ``monitor_thr_step``.
+Code +63 trips at 437, 419, 395 and 352 mV there, so the top end misses the 400 mV of ``monitor_thr_range`` at tt and ss_hot.
+Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, -0.9 to -4.6 mV) takes more from the top end.
+A step centred for the range at the hot corner would put the cold corners over the row's upper bound, so the step must move less with temperature before both rows can hold.
+The threshold units are 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units, as tx_final's duty DAC units were before they got a reference of their own.
+A short deck, run by hand on the same corner models, of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt.
+On the bench the step moves by -10.9% at ss_hot, +6.4% at ss_cold and +9.9% at ff_cold, so the ratio accounts for most of the spread, and the rest is about -4% at both ss corners and +0.6% at ff_cold.
+The trim units (0.3/12 um) move the same way, by -10% to +11%.
+The two rows together leave the step a window of about 8% (6.42 to 6.93 mV a code with the offset above), so the threshold units need a reference of their own.
+In the same short deck a diode of 63 threshold units, fed from one tail unit through a PMOS mirror (5/0.5 um unit, 8 of 4/0.5 um a side), held the 64 units at 0.955 of a tail unit at tt, 0.906 at ss_hot, 0.921 at ss_cold and 0.998 at ff_cold once its gate had settled, about 10 ns after power-up.
+That is -5.1% to +4.5% against tt, so the mirror's drain voltages must match as well before the window can hold, and no such reference has been drawn into the cell.
+
 Model characterisation
 ----------------------
 

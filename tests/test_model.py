@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import scipy.stats
 
 from hoaser import channel
 from hoaser.deck import WORD, Codes
-from model import eye, line, stream
+from model import bench, eye, line, plots, stream
 from model.params import Params
 from model.plant import Plant
 
@@ -264,3 +265,118 @@ def test_time_runs_forward(params):
     plant.strobe(1e-6, Codes(), np.ones(32, dtype=int))
     with pytest.raises(ValueError):
         plant.strobe(0.5e-6, Codes(), np.ones(32, dtype=int))
+
+
+# margin scan against the eye
+def scan_of(errors_by_code):
+    return [(code, 127, errors) for code, errors in errors_by_code.items()]
+
+
+def test_zero_error_span_of_a_known_scan():
+    errors = {code: 0 if -41 <= code <= 43 else 5 for code in range(-64, 64)}
+    assert bench.zero_error_span(scan_of(errors)) == (-41, 43, 85)
+    assert bench.zero_error_span(list(reversed(scan_of(errors)))) == (-41, 43, 85)
+
+    # a stray clean code outside the eye does not join the span
+    errors[55] = 0
+    assert bench.zero_error_span(scan_of(errors)) == (-41, 43, 85)
+
+    # an eye that does not hold code 0 is found where it is
+    shifted = {code: 0 if 5 <= code <= 20 else 3 for code in range(-64, 64)}
+    assert bench.zero_error_span(scan_of(shifted)) == (5, 20, 16)
+
+
+def test_bathtub_error_both_ways():
+    assert bench.bathtub_error_pct(90, 6.3, 567.0) == pytest.approx(0.0)
+    assert bench.bathtub_error_pct(100, 6.3, 525.0) == pytest.approx(20.0)
+    assert bench.bathtub_error_pct(80, 6.3, 630.0) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        bench.bathtub_error_pct(80, 6.3, 0.0)
+
+
+def test_no_clean_threshold_is_no_span():
+    assert bench.zero_error_span(scan_of({code: 1 for code in range(-64, 64)})) is None
+
+
+@pytest.mark.parametrize("scan", [[], scan_of({code: 0 for code in range(-64, 64)}),
+                                  scan_of({code: 0 if code > -10 else 4 for code in range(-64, 64)}),
+                                  scan_of({code: 0 if abs(code) < 9 else 4 for code in range(-64, 64, 2)}),
+                                  [(0, 0, 0), (1, 127, 3), (-1, 127, 3)],
+                                  [(0, 127, 0), (0, 127, 0), (1, 127, 3)]])
+def test_garbled_scans_fail(scan):
+    with pytest.raises(ValueError):
+        bench.zero_error_span(scan)
+
+
+# plots from a bench record
+def test_plots_from_a_record(params, tmp_path):
+    record = {"corner": "tt", "params": params.__dict__,
+              "codes": {"duty": -16, "tap": 5, "trim0": 3, "trim1": -4, "thr1": 0, "phase": 0},
+              "scan": scan_of({code: 0 if abs(code) < 40 else 9 for code in range(-64, 64)}),
+              "trace": {"0.55": [[0.3, 0, 0, 0, 0], [1.2, 3, -4, -16, 0]], "0.45": [[0.3, 0, 0, 0, 0]]},
+              "bringup_us": {"0.55": 4.6, "0.45": 4.7}}
+    path = tmp_path / "model_run.json"
+    path.write_text(json.dumps(record))
+    assert plots.main([str(path), str(tmp_path)]) == 0
+    assert (tmp_path / "bathtub.png").stat().st_size > 5000 and (tmp_path / "training.png").stat().st_size > 5000
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"corner": "tt"}', '[1, 2]'])
+def test_garbled_records_fail(tmp_path, text):
+    path = tmp_path / "model_run.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_record(path)
+    with pytest.raises(ValueError):
+        plots.read_record(tmp_path / "absent.json")
+
+
+# bench inputs
+@pytest.fixture
+def stand_ins(monkeypatch, tmp_path):
+    from hoaser import characterise, monitor
+
+    found = {"thr_step_mv": 6.1, "thr_range_mv": 390.0, "sample_phase_ui": -0.05, "ck5_pad_delay_ps": 27.5}
+
+    def params(corner, folder, blocks, clock_duty=0.55):
+        result = Params.load(CASES / "tt.json")
+        result.clock_duty = clock_duty
+        result.duty_raw_ps = -21.0 if clock_duty > 0.5 else 22.0
+        result.extra = {"blocks": list(blocks)}
+        return result
+
+    monkeypatch.setattr(characterise, "params", params)
+    monkeypatch.setattr(monitor, "measure", lambda corner, folder, log=None: dict(found))
+    corner = type("Corner", (), {"name": "tt", "folder": tmp_path})()
+    return corner, found
+
+
+def test_bench_parameters_at_both_clock_signs(stand_ins):
+    corner, found = stand_ins
+    first, second = bench.characterised(corner, lambda line: None)
+    assert (first.clock_duty, second.clock_duty) == (0.55, 0.45)
+    assert (first.duty_raw_ps, second.duty_raw_ps) == (-21.0, 22.0)
+    assert first.extra["blocks"] == list(bench.BLOCKS) and second.extra["blocks"] == ["duty"]
+    for item in (first, second):
+        assert item.thr_step_mv == 6.1 and item.sample_phase_ui == -0.05 and item.ck5_pad_delay_ps == 27.5
+
+
+@pytest.mark.parametrize("name", bench.MONITOR_FIELDS)
+def test_bench_fails_without_a_monitor_figure(stand_ins, name):
+    corner, found = stand_ins
+    del found[name]
+    with pytest.raises(ValueError, match=name):
+        bench.characterised(corner, lambda line: None)
+
+
+def test_bench_fails_on_a_garbled_monitor_figure(stand_ins):
+    corner, found = stand_ins
+    found["thr_step_mv"] = float("nan")
+    with pytest.raises(ValueError):
+        bench.characterised(corner, lambda line: None)
+
+
+def test_monitor_lines_get_their_own_names():
+    assert bench.prefixed("tap_code = 5", "monitor_") == "monitor_tap_code = 5"
+    assert bench.prefixed("monitor_ck5_rise_pad_delay_ps = 27.8", "monitor_") == "monitor_ck5_rise_pad_delay_ps = 27.8"
+    assert bench.prefixed("* comp1 samples at +0.07 UI", "monitor_") == "* comp1 samples at +0.07 UI"
