@@ -542,6 +542,8 @@ comp1 stays at threshold code 0, where comp1_check judges it.
 The stage-1 phase is still picked by the phase probe, because the logic has no observable of the c2e edges and phase_sel does not switch glitch-free for clk312 (``stage1_phase`` in ``signoff/pending``).
 The lane stops if the logic fails its bring-up or reports another tap code than the lane's.
 In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
+The first whole lane runs at tt and ss_cold then stopped in the training, because the model's comp1 needs the threshold step and comp1's sampling phase, which no block deck gives.
+The lane now runs the monitor bench's measurement in its own run folder after the block decks, as the model bench does, and hands its four figures to the model.
 
 **comp0 without the duty probes.**
 comp0_check rested on the duty probes, where the detector read 5 to 73 mV.
