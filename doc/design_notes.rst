@@ -520,7 +520,7 @@ After its data run the lane now runs a sampler deck: the bias cell, a strobe cel
 The deck decides six isolated bits of the recorded pad, searches the comparator's trip level, decides 1 mV on either side of it, and bisects the flip instant with pad steps of the pad's own swing, common mode and edge, rising and falling in turn.
 comp1's sampling instant is each data-run strobe crossing plus that flip instant, and comp1_check rests on the data run's decisions read at the capture edge and the six sampler decisions, of which a sampler one bit early or late misses every one.
 In the lane bench's runs (schematic) the flip instant lies 37.4 ps (ff_cold) to 61.9 ps (ss_hot) before the strobe's crossing, rising and falling steps agree within 2.1 ps, and comp1 samples 0.03 UI (tt) to 0.18 UI (ff_cold) from the bit centre with 10 decisions and no error at every corner.
-The deck costs 62 to 94 CPU s a corner.
+With comp0's five slots (below) the deck costs 99 to 168 CPU s a corner on a loaded machine.
 
 **Recorded waveforms on PWL sources.**
 Played on PWL voltage sources, the recorded points broke the time step every few picoseconds, and the first 12 ns of the sampler deck took 11820 points and 110 CPU s at tt.
@@ -575,7 +575,24 @@ reltol 2e-3 took 501 s and reltol 5e-3 472 s, but those runs shared the machine 
 Both moved no crossing by more than 0.12 ps and the eye height by 0.5 mV against reltol 1e-3, and the whole ss_cold run at 5e-3 matched the one at 1e-3 within 0.01 ps and 0.1 mV, so the data run and the sampler deck run at 5e-3; the sampler at tt took the same decisions, with every output change within 0.1 ps.
 The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which leaves 129 to 130 bits compared at the four corners.
 The sampler deck at a 5 ps largest step took 20% fewer points at ff_cold and ss_cold, but moved comp1's flip instant by 0.23 ps at ff_cold, where sample_phase has 2.3 ps left, so it keeps 4 ps.
-The startup and the first word's way to the pad take 9.1 ns of the 22.6 ns tt run and 11.7 of 25.2 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
+The startup and the first word's way to the pad take 9.1 ns of the 22.2 ns tt run and 11.7 of 24.8 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
+
+The lane bench through ``signoff sim signoff/hoaser.toml lane --corner tt,ss_cold -j 2`` (schematic) took the CPU seconds below, on a machine that other simulations kept about fully busy, where the CPU of one deck varied by up to 55% from run to run (the tt phase probe took 141 to 178 s, the sampler deck 99 to 168 s over the corners).
+The whole bench took 17.5 CPU minutes at tt and 21.4 at ss_cold against 15 (23.0 and 27.6 in the CI run of commit 6f1100b), and ``lane_cpu`` stays open.
+
+================================= ====== =======
+part                              tt     ss_cold
+================================= ====== =======
+phase probe                          177     205
+block decks for the model            168     194
+monitor measurement                  124     136
+logic trained on the model            10      11
+data run                             442     590
+sampler deck                         124     144
+whole bench                         1051    1285
+================================= ====== =======
+
+The decks that feed the model (block decks, monitor and training) take 5.1 to 5.7 minutes, the phase probe 2.9 to 3.4 more, and the data run's 9 to 12 ns of power-up and first-word delay are fixed by the startup row, so 15 minutes would take a cheaper CMOS path: the phase probe, which simulates the front end alone, costs 84 to 98 CPU ms a point at tt and ss_cold against 118 to 141 for the whole lane's data run.
 
 **Largest steps of the block benches.**
 Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.
@@ -759,9 +776,9 @@ The DAC centred on 50/50 puts the lane's probe at 21 about 40 ps from the lane's
 The drift is in proportion at both probes and leaves the lane's zero in place, and a cut of the row's figure takes lower thermal resistance in all four stages, the driver included.
 
 **CI cost.**
-The whole CI takes about 200 CPU minutes, of which the lane takes 14 to 19 a corner (its duty and phase probes 6 to 8 of them) and the cmos bench 42 over its five cases, against 180 that fit two cores within CI's limit.
-The lane's sampler deck adds 62 to 94 CPU s a corner.
-The codes that the logic finds on the model are to replace the lane's probes, and most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs.
+The CI run of commit 6f1100b took 298 CPU minutes against the 180 that fit two cores within CI's limit, 100 of them in the lane.
+The lane now runs at the codes that the logic finds on the model and took 17.5 CPU minutes at tt and 21.4 at ss_cold (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
+Most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs, and the same front end takes about 70% of the lane's data run a point.
 
 **cmos_lv at ss_cold_high.**
 At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.
