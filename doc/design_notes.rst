@@ -544,6 +544,8 @@ The lane stops if the logic fails its bring-up or reports another tap code than 
 In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
 The first whole lane runs at tt and ss_cold then stopped in the training, because the model's comp1 needs the threshold step and comp1's sampling phase, which no block deck gives.
 The lane now runs the monitor bench's measurement in its own run folder after the block decks, as the model bench does, and hands its four figures to the model.
+In the lane bench's runs at tt and ss_cold (schematic) the logic found duty codes -15 and -17, trim0 -1 and trim1 0, the far end carried PRBS7 with no error over 129 bits at both, and the model's far-end eye was 401.7 and 363.7 mV against the lane's 355.9 and 326.6 mV, 12.9% and 11.3% high (row model_eye).
+ss_hot and ff_cold were run only with the lane's own decks at given codes (duty -17 and -15, trims 0), where every row that the lane carries was met, and not with the model.
 
 **comp0 without the duty probes.**
 comp0_check rested on the duty probes, where the detector read 5 to 73 mV.
@@ -552,6 +554,7 @@ The sampler deck now ends with comp0's codes: after the flip search its comparat
 One slot lets the trim settle, then four slots decide 3 mV of alternating sign, the 2 ps share of the even/odd budget that is left to comp0's trimmed offset at 1.5 mV/ps.
 comp0_check counts both the data run's decisions and these four, and a sampler that decides one sign only fails the bench.
 The five slots add 8 ns to the deck.
+At trim0 -1 comp0 decided all four levels right at tt and ss_cold, as it did at trim 0 in the runs at given codes at ss_hot and ff_cold.
 
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
