@@ -713,7 +713,7 @@ def main(argv=None):
     tap = channel_model.post_cursor_code(channel_model.pulse_response(UI, pads=True))
     log(f"tap_code = {tap}")
 
-    # the stage-1 phase cannot be trained: the logic sees nothing of the c2e edges and phase_sel does
+    # the stage-1 phase cannot be trained, because the logic sees nothing of the c2e edges and phase_sel does
     # not switch glitch-free, so a probe of the CMOS path picks it and the host writes it
     before = cpu_seconds()
     phase_code = phase.phase_code(corner, log) if args.phase is None else args.phase
