@@ -544,8 +544,21 @@ The lane stops if the logic fails its bring-up or reports another tap code than 
 In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
 The first whole lane runs at tt and ss_cold then stopped in the training, because the model's comp1 needs the threshold step and comp1's sampling phase, which no block deck gives.
 The lane now runs the monitor bench's measurement in its own run folder after the block decks, as the model bench does, and hands its four figures to the model.
-In the lane bench's runs at tt and ss_cold (schematic) the logic found duty codes -15 and -17, trim0 -1 and trim1 0, the far end carried PRBS7 with no error over 129 bits at both, and the model's far-end eye was 401.7 and 363.7 mV against the lane's 355.9 and 326.6 mV, 12.9% and 11.3% high (row model_eye).
-ss_hot and ff_cold were run only with the lane's own decks at given codes (duty -17 and -15, trims 0), where every row that the lane carries was met, and not with the model.
+The lane bench's runs (schematic) gave these codes and eyes, and every row that the lane carries was met at each corner.
+
+======================== ====== ====== ======= =======
+figure                   tt     ss_hot ss_cold ff_cold
+======================== ====== ====== ======= =======
+duty code                -15    -18    -17     -12
+trim0 and trim1 codes    -1, 0  -1, 0  -1, 0   -1, 0
+stage-1 phase (probe)    0      3      2       1
+bits compared            129    130    129     129
+far-end eye (mVppd)      355.9  302.3  326.6   388.7
+model's eye (mVppd)      401.7  357.4  363.7   438.8
+model_eye_error_pct      12.9   18.3   11.3    12.9
+======================== ====== ====== ======= =======
+
+The model's eye is high at every corner, by most at ss_hot, where the row has 1.7% left.
 
 **comp0 without the duty probes.**
 comp0_check rested on the duty probes, where the detector read 5 to 73 mV.
@@ -554,7 +567,7 @@ The sampler deck now ends with comp0's codes: after the flip search its comparat
 One slot lets the trim settle, then four slots decide 3 mV of alternating sign, the 2 ps share of the even/odd budget that is left to comp0's trimmed offset at 1.5 mV/ps.
 comp0_check counts both the data run's decisions and these four, and a sampler that decides one sign only fails the bench.
 The five slots add 8 ns to the deck.
-At trim0 -1 comp0 decided all four levels right at tt and ss_cold, as it did at trim 0 in the runs at given codes at ss_hot and ff_cold.
+At trim0 -1 comp0 decided all four levels right at every corner.
 
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
@@ -580,22 +593,22 @@ The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which
 The sampler deck at a 5 ps largest step took 20% fewer points at ff_cold and ss_cold, but moved comp1's flip instant by 0.23 ps at ff_cold, where sample_phase has 2.3 ps left, so it keeps 4 ps.
 The startup and the first word's way to the pad take 9.1 ns of the 22.2 ns tt run and 11.7 of 24.8 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
 
-The lane bench through ``signoff sim signoff/hoaser.toml lane --corner tt,ss_cold -j 2`` (schematic) took the CPU seconds below, on a machine that other simulations kept about fully busy, where the CPU of one deck varied by up to 55% from run to run (the tt phase probe took 141 to 178 s, the sampler deck 99 to 168 s over the corners).
-The whole bench took 17.5 CPU minutes at tt and 21.4 at ss_cold against 15 (23.0 and 27.6 in the CI run of commit 6f1100b), and ``lane_cpu`` stays open.
+The lane bench through ``signoff sim signoff/hoaser.toml lane`` with two corners at a time (schematic) took the CPU seconds below, on a machine that other simulations kept about fully busy, where the CPU of one deck varied by up to 55% from run to run (the tt phase probe took 141 to 178 s, the sampler deck 99 to 168 s over the corners).
+The whole bench took 17.5, 17.7, 21.4 and 20.3 CPU minutes at tt, ss_hot, ss_cold and ff_cold against 15 (23.0, 22.0, 27.6 and 27.6 in the CI run of commit 6f1100b), and ``lane_cpu`` stays open.
 
-================================= ====== =======
-part                              tt     ss_cold
-================================= ====== =======
-phase probe                          177     205
-block decks for the model            168     194
-monitor measurement                  124     136
-logic trained on the model            10      11
-data run                             442     590
-sampler deck                         124     144
-whole bench                         1051    1285
-================================= ====== =======
+================================= ====== ====== ======= =======
+part                              tt     ss_hot ss_cold ff_cold
+================================= ====== ====== ======= =======
+phase probe                          177    122     205     159
+block decks for the model            168    267     194     153
+monitor measurement                  124     89     136     137
+logic trained on the model            10      8      11       7
+data run                             442    439     590     619
+sampler deck                         124    130     144     137
+whole bench                         1051   1060    1285    1216
+================================= ====== ====== ======= =======
 
-The decks that feed the model (block decks, monitor and training) take 5.1 to 5.7 minutes, the phase probe 2.9 to 3.4 more, and the data run's 9 to 12 ns of power-up and first-word delay are fixed by the startup row, so 15 minutes would take a cheaper CMOS path: the phase probe, which simulates the front end alone, costs 84 to 98 CPU ms a point at tt and ss_cold against 118 to 141 for the whole lane's data run.
+The decks that feed the model (block decks, monitor and training) take 5.0 to 6.1 minutes, the phase probe 2.0 to 3.4 more, and the data run's 9 to 12 ns of power-up and first-word delay are fixed by the startup row, so 15 minutes would take a cheaper CMOS path: the phase probe, which simulates the front end alone, costs 84 to 98 CPU ms a point at tt and ss_cold against 118 to 141 for the whole lane's data run.
 
 **Largest steps of the block benches.**
 Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.
@@ -780,7 +793,7 @@ The drift is in proportion at both probes and leaves the lane's zero in place, a
 
 **CI cost.**
 The CI run of commit 6f1100b took 298 CPU minutes against the 180 that fit two cores within CI's limit, 100 of them in the lane.
-The lane now runs at the codes that the logic finds on the model and took 17.5 CPU minutes at tt and 21.4 at ss_cold (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
+The lane now runs at the codes that the logic finds on the model and took 17.5 to 21.4 CPU minutes a corner, 76.9 over the four (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
 Most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs, and the same front end takes about 70% of the lane's data run a point.
 
 **cmos_lv at ss_cold_high.**
