@@ -533,18 +533,15 @@ The limits bench saves the collector and base current of every npn13G2, which le
 Pausing the run at the release to print the currents instead moved its steps (1220 points against 1216 at tt) and spent about 10 CPU s outside the transient.
 Each print from the run's plot also cost about 9 ms, because ngspice searches its 13,700 vectors first, so the resistor values are printed from the plot of constants.
 
-**Duty code read from an unsettled detector.**
-From power-up the duty DAC's reference took more than 25 ns to settle, so the detector's zero still moved 0.3 to 0.9 codes in the last 2 ns of 25 ns probes at tt, ss_hot and ss_cold and the search stopped the run (see the final stage).
-With the reference fixed, the first probe code runs from power-up to 17.4 ns and the second from there to 33.4 ns in the same run, since after the step the detector swings through twice its reading, and the check at the found code runs alone for 17.4 ns.
-The zero is taken from each code's last 2 ns and from the 2 ns before, and the search still fails when the two zeros are more than a quarter code apart.
-
-**Probe that ended on a strobe edge.**
-A probe that ended at 33.0 ns, on an edge of the strobe-enable source, stopped with "timestep too small" at its last point at ss_hot.
-The step and the end of the probes lie between strobe edges, and a test keeps them there.
+**Duty probes.**
+The lane first found its duty code on transistors, with two detector probes in one run and a check run at the code found, which took 7.4 to 9.1 CPU minutes a corner.
+From power-up the duty DAC's reference took more than 25 ns to settle, so the probes ran to 33.4 ns and took their zero from two 2 ns spans that had to agree within a quarter code.
+A probe that ended on an edge of the strobe-enable source stopped with "timestep too small" at ss_hot, and at ss_cold the first probe stopped in comp0's tail npn at the end of a strobe-lane edge until the probes ran at a 3 ps largest step with gear.
+The probes are gone, and the lane runs at the code that the logic finds on the model (below).
 
 **Held sources at full level from t = 0.**
 The duty probes held tx_final's data inputs at vdd and vdd - 0.3 V from t = 0, so the retiming latches' inputs forward-biased their collectors while vdd was near zero, and ff_cold stopped at 0.1 ps once the DAC reference had grown.
-The held data and the strobe enable ramp with the supplies, as the clock's common mode does.
+Held data and the strobe-enable trapezoids of the shared deck pieces ramp with the supplies, as the clock's common mode does.
 
 **Start-up check stricter than its row.**
 The lane refused a run whose second clk312 rise came after 8 ns, while the row startup bounds only the first rise, so ss_hot and ss_cold stopped with every bit carried (first rise at 5.7 and 6.0 ns).
@@ -556,7 +553,7 @@ After its data run the lane now runs a sampler deck: the bias cell, a strobe cel
 The deck decides six isolated bits of the recorded pad, searches the comparator's trip level, decides 1 mV on either side of it, and bisects the flip instant with pad steps of the pad's own swing, common mode and edge, rising and falling in turn.
 comp1's sampling instant is each data-run strobe crossing plus that flip instant, and comp1_check rests on the data run's decisions read at the capture edge and the six sampler decisions, of which a sampler one bit early or late misses every one.
 In the lane bench's runs (schematic) the flip instant lies 37.4 ps (ff_cold) to 61.9 ps (ss_hot) before the strobe's crossing, rising and falling steps agree within 2.1 ps, and comp1 samples 0.03 UI (tt) to 0.18 UI (ff_cold) from the bit centre with 10 decisions and no error at every corner.
-The deck costs 62 to 94 CPU s a corner.
+With comp0's five slots (below) the deck costs 99 to 168 CPU s a corner on a loaded machine.
 
 **Recorded waveforms on PWL sources.**
 Played on PWL voltage sources, the recorded points broke the time step every few picoseconds, and the first 12 ns of the sampler deck took 11820 points and 110 CPU s at tt.
@@ -572,6 +569,39 @@ The sampler's strobe lane now ramps with the supplies to its idle level and hold
 1 mV of either sign about zero gave three highs at tt with the trim at code 0, so the sampler searches the trip level before its 1 mV decisions.
 At tt a search over +-25.6 mV put the trip at -1.0 mV and one over +-12.8 mV at -0.2 mV on the same strobe and pad, so the trip that a search finds moves by up to 0.8 mV with the decisions before it (the cause was not run down), and the 1 mV decisions are set about the trip of the search just before them.
 
+**Codes from the logic on the model.**
+The lane characterises the model's blocks at its own corner (the driver, duty DAC, detector and comparator groups of the characterisation decks), trains the logic on the model with its own tap code and the probe's stage-1 phase in the registers, and runs its data run at the trim0, trim1 and duty codes that the logic found.
+comp1 stays at threshold code 0, where comp1_check judges it.
+The stage-1 phase is still picked by the phase probe, because the logic has no observable of the c2e edges and phase_sel does not switch glitch-free for clk312 (``stage1_phase`` in ``signoff/pending``).
+The lane stops if the logic fails its bring-up or reports another tap code than the lane's.
+In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
+The first whole lane runs at tt and ss_cold then stopped in the training, because the model's comp1 needs the threshold step and comp1's sampling phase, which no block deck gives.
+The lane now runs the monitor bench's measurement in its own run folder after the block decks, as the model bench does, and hands its four figures to the model.
+The lane bench's runs (schematic) gave these codes and eyes, and every row that the lane carries was met at each corner.
+
+======================== ====== ====== ======= =======
+figure                   tt     ss_hot ss_cold ff_cold
+======================== ====== ====== ======= =======
+duty code                -15    -18    -17     -12
+trim0 and trim1 codes    -1, 0  -1, 0  -1, 0   -1, 0
+stage-1 phase (probe)    0      3      2       1
+bits compared            129    130    129     129
+far-end eye (mVppd)      355.9  302.3  326.6   388.7
+model's eye (mVppd)      401.7  357.4  363.7   438.8
+model_eye_error_pct      12.9   18.3   11.3    12.9
+======================== ====== ====== ======= =======
+
+The model's eye is high at every corner, by most at ss_hot, where the row has 1.7% left.
+
+**comp0 without the duty probes.**
+comp0_check rested on the duty probes, where the detector read 5 to 73 mV.
+At the trained duty code the detector sits near zero, and in the data run only 4 of comp0's captured decisions were 1 mV or more from zero at tt and ss_cold, so a comparator stuck at one level would have missed few or none.
+The sampler deck now ends with comp0's codes: after the flip search its comparator takes the trained trim0 code with the threshold pins grounded, as comp0's are, and the detector's common mode from the data run.
+One slot lets the trim settle, then four slots decide 3 mV of alternating sign, the 2 ps share of the even/odd budget that is left to comp0's trimmed offset at 1.5 mV/ps.
+comp0_check counts both the data run's decisions and these four, and a sampler that decides one sign only fails the bench.
+The five slots add 8 ns to the deck.
+At trim0 -1 comp0 decided all four levels right at every corner.
+
 **Data run at 1 ps.**
 In one run folder the tt data run stopped three times with "timestep too small" 0.99 ps after power-up, in tx_final's input pair, while the same deck ran through by hand in that folder and from the lane script in another folder.
 The cause was not found; the data run starts on a 0.5 ps step.
@@ -583,17 +613,40 @@ An early note that KLU aborts on a VBIC transistor no longer holds with these ce
 The word ROM's XSPICE devices then made ngspice cut trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the truncation error rather than the largest step held the run near 2.5 ps.
 With ``xtrtol=7`` and a 6 ps largest step the tt data run takes 5068 points instead of 9459 and 620 CPU s instead of 1035.
 Against the old settings every far-end crossing moves 1.5 to 2.4 ps later and the pad's 0.4 to 0.9 ps, the eye height by +2.6 mV and the eye width by -0.008 UI, and every other figure by less than 1%.
-The duty probes at a 10 ps largest step took 25% fewer points and moved their zero by 0.01 code, but with the comparator's new slave clock they stopped with "timestep too small" in comp0's input and tail npn at tt, ss_cold and ff_cold, so they keep 4 ps.
+The duty probes at a 10 ps largest step took 25% fewer points and moved their zero by 0.01 code, but with the comparator's new slave clock they stopped with "timestep too small" in comp0's input and tail npn at tt, ss_cold and ff_cold.
+
+Without the duty probes the lane's own decks still took 958 CPU s at ss_cold before any characterisation or training (phase probe 179 s, data run 621 s, sampler deck 157 s), against 900 for the whole bench, so the rest was measured piece by piece (schematic, the tt data run unless a corner is named).
+The aggressors' PWL sources broke the time step at every edge corner, and 1208 of the tt run's 4838 points were under 3 ps.
+On B sources with ``pwl(time, ...)`` the run took 3823 points and 530 CPU s instead of 698, and against the PWL run the eye height moved by -3.4 mV, the eye width by +0.002 UI, every pad crossing by -0.16 to +0.39 ps and every far-end crossing by -0.09 to +0.81 ps.
+ngspice's accounting of the first 8 ns put 83% of the run in device evaluation, at 4.0 Newton iterations a point on 17305 equations, and 8% in factoring, so the cost follows the points and the iterations.
+An 8 ps largest step took 25% fewer points but only 9% less CPU (484 s), because each point needed more iterations, and it moved the eye height by -25 mV and every far-end crossing by 1.0 to 2.5 ps, so the run keeps 6 ps.
+reltol 2e-3 took 501 s and reltol 5e-3 472 s, but those runs shared the machine with a varying number of other simulations, and over the first 5 ns reltol 5e-3 took 3185 Newton iterations against 3461 at 1e-3 (8% fewer) and 858 points against 877.
+Both moved no crossing by more than 0.12 ps and the eye height by 0.5 mV against reltol 1e-3, and the whole ss_cold run at 5e-3 matched the one at 1e-3 within 0.01 ps and 0.1 mV, so the data run and the sampler deck run at 5e-3; the sampler at tt took the same decisions, with every output change within 0.1 ps.
+The data run now stops 0.6 ns after the sixth clk312 rise instead of 1 ns, which leaves 129 to 130 bits compared at the four corners.
+The sampler deck at a 5 ps largest step took 20% fewer points at ff_cold and ss_cold, but moved comp1's flip instant by 0.23 ps at ff_cold, where sample_phase has 2.3 ps left, so it keeps 4 ps.
+The startup and the first word's way to the pad take 9.1 ns of the 22.2 ns tt run and 11.7 of 24.8 at ss_cold, and neither can be shortened without leaving the power-up that the row startup judges.
+
+The lane bench through ``signoff sim signoff/hoaser.toml lane`` with two corners at a time (schematic) took the CPU seconds below, on a machine that other simulations kept about fully busy, where the CPU of one deck varied by up to 55% from run to run (the tt phase probe took 141 to 178 s, the sampler deck 99 to 168 s over the corners).
+The whole bench took 17.5, 17.7, 21.4 and 20.3 CPU minutes at tt, ss_hot, ss_cold and ff_cold against 15 (23.0, 22.0, 27.6 and 27.6 in the CI run of commit 6f1100b), and ``lane_cpu`` stays open.
+
+================================= ====== ====== ======= =======
+part                              tt     ss_hot ss_cold ff_cold
+================================= ====== ====== ======= =======
+phase probe                          177    122     205     159
+block decks for the model            168    267     194     153
+monitor measurement                  124     89     136     137
+logic trained on the model            10      8      11       7
+data run                             442    439     590     619
+sampler deck                         124    130     144     137
+whole bench                         1051   1060    1285    1216
+================================= ====== ====== ======= =======
+
+The decks that feed the model (block decks, monitor and training) take 5.0 to 6.1 minutes, the phase probe 2.0 to 3.4 more, and the data run's 9 to 12 ns of power-up and first-word delay are fixed by the startup row, so 15 minutes would take a cheaper CMOS path: the phase probe, which simulates the front end alone, costs 84 to 98 CPU ms a point at tt and ss_cold against 118 to 141 for the whole lane's data run.
 
 **Largest steps of the block benches.**
 Each bench runs at the largest step that still starts from power-up at every corner, and no row moved by more than 3 mV, 2 ps or 0.003 dB against the smaller step before it.
 The limits run stopped with "timestep too small" in comp1's input npn between 1.8 and 2.7 ns at 10, 12 and 16 ps and runs at 8 ps, the driver's tap sweep stopped at ff_cold at 8 ps and runs at 6 ps, and the tree runs at 6 ps, where 8 ps moved a Vce by 9 mV.
 The bias bench's fast power-up at a 50 ps step stopped inside the 0.5 ns supply ramp in one mismatch sample, so the fast run alone gets its ramp in ten 50 ps pieces, and the slow ramp keeps its one piece because any corner in it changed that run's steps and stopped it at ss_cold 105 C and ff_cold.
-
-**Duty probe stopped at ss_cold.**
-With the seven-bit duty DAC and the six-bit comparator, the lane's first duty probe at ss_cold stopped with "timestep too small" in comp0's tail npn at 2.65 ns, the end of a strobe-lane edge (CI run of commit 5bba855).
-Short copies of that deck to 6 ns went through at a 3 ps largest step and with trap at 4 ps, and stopped at the same instant without KLU.
-The duty decks now run at 3 ps with gear, as before.
 
 **Sampler deck stopped at ff_cold.**
 In the same CI run the lane's sampler deck at ff_cold stopped with "timestep too small" in a comparator cascode npn at 36.7 ns, at its 6 ps largest step, and with gear at 17.5 ns.
@@ -825,7 +878,8 @@ The detector, strobe and final benches now run at larger steps and the comparato
 Scaled to the CI run that is about 21 CPU minutes less, and the block benches stay near 177.
 Most of the rest runs at steps that could not grow: the comparator's 20 samples (about 45 minutes) at 4 ps, the cmos bench at 5 ps, where the truncation error holds it, with a phase probe that the lane shares and that stopped at 8 ps, the tree at 6 ps, which stopped at 8 ps, and the limits bench at 8 ps, which stopped at 10 ps when it was set.
 The lane's sampler deck adds 62 to 94 CPU s a corner.
-The codes that the logic finds on the model are to replace the lane's probes, and most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs.
+The lane now runs at the codes that the logic finds on the model and took 17.5 to 21.4 CPU minutes a corner, 76.9 over the four (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
+Most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs, and the same front end takes about 70% of the lane's data run a point.
 
 **cmos_lv at ss_cold_high.**
 At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.
