@@ -121,33 +121,13 @@ def run_pads(corner, channel, duty, codes, log):
     return results
 
 
-class LoopPlant(plant.Plant):
-    """The model's plant for bring-up alone, which runs without the monitor bench's figures.
-
-    Bring-up reads comp1 only in its trim, with the driver idle and the threshold at code 0. Both
-    pads then sit at vdd, so comp1 decides its offset less its trim wherever it samples, and
-    neither its sampling phase nor its threshold step moves a decision. Zero stands in for both, a
-    threshold code is refused, and comp1 reads low while the driver is active, where the sequencer
-    takes comp0 alone.
-    """
-
-    def __init__(self, params, seed=1, **options):
-        super().__init__(dataclasses.replace(params, sample_phase_ui=0.0, thr_step_mv=0.0), seed, **options)
-
-    def strobe(self, time_s, codes, word):
-        if codes.thr1:
-            raise ValueError(f"threshold code {codes.thr1} during bring-up, whose plant has no threshold step")
-        comp0, comp1 = super().strobe(time_s, codes, word)
-        return comp0, comp1 if codes.idle else 0
-
-
 def trained(corner, duty, tap, log):
     """Model parameters from this run's own block decks, and what the logic finds on the model with them."""
     before = cpu_seconds()
     params = characterise.params(corner, corner.folder / "model", BLOCKS, clock_duty=duty)
     log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
     before = cpu_seconds()
-    result = training.train(params, corner.folder / "training", tap=tap, plant="hoaser.duty:LoopPlant")
+    result = training.train(params, corner.folder / "training", tap=tap, plant="model.plant:BringupPlant")
     log(f"training_cpu_s = {cpu_seconds() - before:.4g}")
     if not result.done or result.fail:
         raise SystemExit(f"duty: the logic did not bring the lane up on the model at {corner.name} "

@@ -76,10 +76,8 @@ COMP0_SIGNS = (1, -1, 1, -1)
 
 # the lane's 45/55 clock, which the model is characterised with too
 CLOCK_DUTY = 0.55
-# groups of block decks that the model needs to train trim and duty and to draw the far-end eye, and
-# the monitor bench's figures that its comp1 needs
+# groups of block decks that the model needs to train trim and duty and to draw the far-end eye
 MODEL_BLOCKS = ("driver", "duty", "detector", "comparators")
-MONITOR_FIELDS = ("thr_step_mv", "thr_range_mv", "sample_phase_ui", "ck5_pad_delay_ps")
 
 
 def options():
@@ -151,20 +149,13 @@ def result_field(result, name):
 def trained_codes(corner, tap, phase_code, log):
     """Model parameters of this corner from its own block decks, and the trim and duty codes that the
     logic finds on the model with the lane's tap code and the probe's stage-1 phase in its registers."""
-    from hoaser import characterise, monitor, training
+    from hoaser import characterise, training
     before = cpu_seconds()
     params = characterise.params(corner, corner.folder / "model", MODEL_BLOCKS, clock_duty=CLOCK_DUTY)
     log(f"characterise_cpu_s = {cpu_seconds() - before:.4g}")
     before = cpu_seconds()
-    found = monitor.measure(corner, corner.folder / "monitor")
-    for name in MONITOR_FIELDS:
-        if name not in found:
-            raise ValueError(f"the monitor bench gave no {name}")
-        setattr(params, name, found[name])
-    params.check()
-    log(f"monitor_cpu_s = {cpu_seconds() - before:.4g}")
-    before = cpu_seconds()
-    result = training.train(params, corner.folder / "training", tap=tap, phase=phase_code)
+    result = training.train(params, corner.folder / "training", tap=tap, phase=phase_code,
+                            plant="model.plant:BringupPlant")
     log(f"training_cpu_s = {cpu_seconds() - before:.4g}")
     if not result_field(result, "done") or result_field(result, "fail"):
         raise SystemExit(f"lane: the logic did not train on the model at {corner.name} "

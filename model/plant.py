@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -195,3 +196,23 @@ class Plant:
     def decide(self, value_mv):
         noisy = value_mv + (self.random.normal(0.0, self.noise) if self.noise > 0 else 0.0)
         return 1 if noisy > 0 else 0
+
+
+class BringupPlant(Plant):
+    """The plant for bring-up alone, which runs without the monitor bench's figures.
+
+    Bring-up reads comp1 only in its trim, with the driver idle and the threshold at code 0. Both
+    pads then sit at vdd, so comp1 decides its offset less its trim wherever it samples, and
+    neither its sampling phase nor its threshold step moves a decision. Zero stands in for both, a
+    threshold code is refused, and comp1 reads low while the driver is active, where the sequencer
+    takes comp0 alone.
+    """
+
+    def __init__(self, params, seed=1, **options):
+        super().__init__(dataclasses.replace(params, sample_phase_ui=0.0, thr_step_mv=0.0), seed, **options)
+
+    def strobe(self, time_s, codes, word):
+        if codes.thr1:
+            raise ValueError(f"threshold code {codes.thr1} during bring-up, whose plant has no threshold step")
+        comp0, comp1 = super().strobe(time_s, codes, word)
+        return comp0, comp1 if codes.idle else 0

@@ -192,7 +192,7 @@ def loop_parameters():
 def test_loop_plant_decides_comp0_as_the_model_plant():
     params = loop_parameters()
     full = plant.Plant(dataclasses.replace(params, sample_phase_ui=0.1, thr_step_mv=6.3), seed=3)
-    loop = duty.LoopPlant(params, seed=3)
+    loop = plant.BringupPlant(params, seed=3)
     word = np.tile([1, 0], 16)
     for index in range(40):
         codes = Codes(duty=-16 + index % 3, tap=5)
@@ -204,13 +204,13 @@ def test_loop_plant_comp1_at_idle_follows_its_trim_only():
     word = np.zeros(32, dtype=int)
     # comp1's offset is -0.05 mV, so trim -3 (-4.6 mV of trip) decides high and +3 low, well past the noise
     for trim, expected in ((-3, 1), (3, 0)):
-        loop = duty.LoopPlant(params, seed=1)
+        loop = plant.BringupPlant(params, seed=1)
         decisions = [loop.strobe(index * 6.4e-9, Codes(idle=1, trim1=trim), word)[1] for index in range(8)]
         assert decisions == [expected] * 8
 
 
 def test_loop_plant_holds_comp1_low_while_active_and_refuses_a_threshold():
-    loop = duty.LoopPlant(loop_parameters(), seed=1)
+    loop = plant.BringupPlant(loop_parameters(), seed=1)
     word = np.tile([1, 0], 16)
     assert all(loop.strobe(index * 6.4e-9, Codes(duty=0, tap=5, trim1=-31), word)[1] == 0 for index in range(4))
     with pytest.raises(ValueError):

@@ -197,7 +197,7 @@ class Found:
 MONITOR = {"thr_step_mv": 6.7, "thr_range_mv": 410.0, "sample_phase_ui": 0.03, "ck5_pad_delay_ps": 27.5}
 
 
-def fake_model(monkeypatch, result, called, monitor=MONITOR):
+def fake_model(monkeypatch, result, called):
     import sys
     import types
 
@@ -205,19 +205,14 @@ def fake_model(monkeypatch, result, called, monitor=MONITOR):
         called["blocks"], called["clock_duty"] = tuple(blocks), clock_duty
         return Params(corner="tt", clock_duty=clock_duty)
 
-    def train(params, folder, tap, phase):
-        called["tap"], called["phase"] = tap, phase
+    def train(params, folder, tap, phase, plant):
+        called["tap"], called["phase"], called["plant"] = tap, phase, plant
         return result
-
-    def measure(corner, folder):
-        called["monitor"] = True
-        return monitor
 
     monkeypatch.setitem(sys.modules, "hoaser.characterise", types.SimpleNamespace(params=params))
     monkeypatch.setitem(sys.modules, "hoaser.training", types.SimpleNamespace(train=train))
-    monkeypatch.setitem(sys.modules, "hoaser.monitor", types.SimpleNamespace(measure=measure))
     import hoaser
-    for name in ("characterise", "training", "monitor"):
+    for name in ("characterise", "training"):
         monkeypatch.setattr(hoaser, name, sys.modules[f"hoaser.{name}"], raising=False)
 
 
@@ -234,8 +229,8 @@ def test_lane_takes_trim_and_duty_from_the_logic(monkeypatch, corner, as_dict):
     fields = trained()
     fake_model(monkeypatch, fields if as_dict else Found(**fields), called)
     params, codes = lane.trained_codes(corner, 5, 2, lines.append)
-    assert (params.thr_step_mv, params.sample_phase_ui, params.ck5_pad_delay_ps) == (6.7, 0.03, 27.5)
-    assert called == {"blocks": lane.MODEL_BLOCKS, "clock_duty": 0.55, "tap": 5, "phase": 2, "monitor": True}
+    assert called == {"blocks": lane.MODEL_BLOCKS, "clock_duty": 0.55, "tap": 5, "phase": 2,
+                      "plant": "model.plant:BringupPlant"}
     assert (codes.trim0, codes.trim1, codes.duty, codes.tap) == (-3, 7, -17, 5)
     # comp1 stays at mid threshold, and the phase is the probe's
     assert codes.thr1 == 0 and codes.phase == 2
@@ -247,12 +242,6 @@ def test_lane_takes_trim_and_duty_from_the_logic(monkeypatch, corner, as_dict):
 def test_lane_stops_when_the_logic_did_not_train(monkeypatch, corner, changes):
     fake_model(monkeypatch, Found(**trained(**changes)), {})
     with pytest.raises(SystemExit):
-        lane.trained_codes(corner, 5, 0, lambda line: None)
-
-
-def test_lane_stops_without_the_monitor_figures(monkeypatch, corner):
-    fake_model(monkeypatch, Found(**trained()), {}, monitor={"thr_step_mv": 6.7})
-    with pytest.raises(ValueError):
         lane.trained_codes(corner, 5, 0, lambda line: None)
 
 
