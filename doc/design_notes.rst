@@ -601,18 +601,53 @@ The strobe lane starts at 2.4 ns, before bias_ok, so that the clock deck's one s
 The check of the realised delay at tt read 26.53 ps after ck5 falls against 27.58 ps, because the pattern's first and last crossings start from or end on the common mode and so cross zero half an edge early.
 Both are left out of the check and of the sampling phase.
 
-**Threshold step falls with temperature (unmet).**
-comp1's threshold per code on the monitor bench (``signoff sim signoff/hoaser.toml monitor``, schematic) is 6.95 mV at ff_cold, 6.72 mV at ss_cold, 6.32 mV at tt and 5.63 mV at ss_hot, so it falls by about 16% from -40 to 105 C, against the 5.67 to 6.93 mV of ``monitor_thr_step``.
-Code +63 trips at 437, 419, 395 and 352 mV there, so the top end misses the 400 mV of ``monitor_thr_range`` at tt and ss_hot.
-Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset (the trip at code 0 that the two ends imply, -0.9 to -4.6 mV) takes more from the top end.
-A step centred for the range at the hot corner would put the cold corners over the row's upper bound, so the step must move less with temperature before both rows can hold.
-The threshold units are 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units, as tx_final's duty DAC units were before they got a reference of their own.
-A short deck, run by hand on the same corner models, of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, puts the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold, so the mirror ratio alone moves the step by -6.7% to +10.6% against tt.
-On the bench the step moves by -10.9% at ss_hot, +6.4% at ss_cold and +9.9% at ff_cold, so the ratio accounts for most of the spread, and the rest is about -4% at both ss corners and +0.6% at ff_cold.
-The trim units (0.3/12 um) move the same way, by -10% to +11%.
-The two rows together leave the step a window of about 8% (6.42 to 6.93 mV a code with the offset above), so the threshold units need a reference of their own.
-In the same short deck a diode of 63 threshold units, fed from one tail unit through a PMOS mirror (5/0.5 um unit, 8 of 4/0.5 um a side), held the 64 units at 0.955 of a tail unit at tt, 0.906 at ss_hot, 0.921 at ss_cold and 0.998 at ff_cold once its gate had settled, about 10 ns after power-up.
-That is -5.1% to +4.5% against tt, so the mirror's drain voltages must match as well before the window can hold, and no such reference has been drawn into the cell.
+**Threshold step fell with temperature.**
+comp1's threshold per code on the monitor bench (``signoff sim signoff/hoaser.toml monitor``, schematic) was 6.95 mV at ff_cold, 6.72 mV at ss_cold, 6.32 mV at tt and 5.63 mV at ss_hot, against the 5.67 to 6.93 mV of ``monitor_thr_step``, and code +63 tripped at 437, 419, 395 and 352 mV, so ``monitor_thr_range`` missed its 400 mV at tt and ss_hot.
+Code +63 is 63 steps, which needs at least 6.35 mV a code for 400 mV, and comp1's untrimmed offset takes a few mV more from the top end, so the two rows leave the step a window of about 8% (6.42 to 6.93 mV).
+The threshold units were 0.5/4.4 um devices on vgn, which the bias cell sets for 5/0.5 um units.
+A short deck, run by hand on the same corner models, of the bias cell with 64 threshold units and one tail unit on vgn, both drains at 0.8 V, put the 64 units at 0.969 of the tail unit at tt, 0.904 at ss_hot, 1.071 at ss_cold and 1.059 at ff_cold.
+Inside the cell, under their cascodes and switches, the units lost more, and the unit current against the preamp's tail fell 13% from tt to ss_hot.
+
+The step is the unit current times the emitter resistor, plus Vt times the logarithm of the ratio of the two collector currents at the end code, which is about 14% of it at tt and grows with temperature.
+The preamp's tail sits at 0.31 V at ss_cold, where it carries 6% less than its I R, so a unit current that copies the tail would put ss_cold about 8% under tt.
+A second short deck finds the trips at codes +63 and -64 from a DC sweep of the bias cell and the comparator, where the preamp's collectors balance.
+On the cell as it was, with the pads 0.3 V under vdd, it gave the bench's step within 0.3% and its range within 2.5 mV at every corner, and the runs below hold the pads 0.37 V under vdd, near the bench's 0.36 to 0.39 V.
+From it the current that each corner needs for 6.65 mV a code follows, and a tail unit at 0.6 V gave 1.035 of it at ss_hot and 0.971 at ss_cold, the long units on vgn 0.969 and 1.076 (both taken as 1 at tt).
+The reference of the threshold DAC therefore sinks one tail unit and 40 long units on vgn, about 60% and 40% of its current, and a PMOS mirror feeds half of that into a diode of DAC units, whose gate the DAC units share.
+The trim DAC and the three units that keep the cascodes biased stay on vgn, so nothing that the comparator does at threshold code 0 moved.
+
+**Threshold reference PMOS in its knee.**
+The first reference had a 4 to 1 PMOS mirror of 10/1 um fingers, which needed 0.85 V of gate drive at the reference's 390 uA.
+The tail unit's drain fell to 0.29 V at ss_hot and the output device sat near its knee, so the short deck gave 4.86 mV a code at ss_hot and 6.15 mV at ff_cold.
+Thirty-two input and eight output fingers bring the gate drive to about 0.5 V, and the mirror then holds its ratio within 1% at tt and both ss corners and within 2.5% at ff_cold, where its output sits 0.3 V further from vdd_lv than its input.
+
+**Threshold diode at the wrong drain voltage.**
+The diode of 0.5/4.4 um units sat at 0.67 V while the DAC units' drains sat at 0.27 to 0.42 V, and such a unit loses 9% (tt) to 14% (ss_hot) of its current between 0.6 and 0.3 V, so the units carried 0.85 (ss_hot) to 0.97 (ff_cold) of the diode's current.
+A resistor that dropped 0.2 V under the diode left ss_hot at 0.87, where the units sat near their knee.
+Units of 1/2 um stay in saturation there, and with the diode's drain taken through a switch like those of the large bits they carried the diode's current within 0.5% at every corner.
+
+**Threshold reference slow from power-up.**
+With 20/2 um PMOS fingers and 1/2 um units the monitor bench stopped at tt with "trip search failed, every step gave the same decision", because code +63 still tripped under 300 mV 15 ns after power-up.
+A transient of the bias cell and the comparator showed the mirror's gate, about 1600 um\ :sup:`2` of PMOS, still falling 10 ns after power-up, and the preamp's balance at code +63 settled to 1.3% only about 25 ns after power-up.
+With 10/1 um fingers and 0.5/1 um units it settled to 1.3% by 8 ns at tt, and a 1 um switch under a diode of 28 units put ff_cold 4.9% over ss_cold in the short deck.
+The monitor bench then gave 6.59 mV a code and 414 mV at tt and 6.79 mV and 427 mV at ff_cold, but code +63 tripped at 391 mV at ss_hot and ss_cold, against 425 and 406 mV in the short deck, while code -64 agreed within 3.5 mV.
+The bench's first trial at code +63 comes about 7 ns after power-up, and at ss_hot the balance was still 11% short at 8 ns, so that trial bracketed the search under 400 mV.
+The mirror now has 5/1 um fingers, 32 in and 16 out, into a diode of 55 units behind a 2 um switch, which doubles the diode's current and cuts the mirror's gate area from 400 to 240 um\ :sup:`2`.
+The balance is within 1% of its final value 6 ns after power-up at tt and ss_cold and 8 ns at ss_hot, and the short deck gives 6.46 mV (ss_cold) to 6.82 mV (ff_cold) a code.
+On the monitor bench (``signoff sim signoff/hoaser.toml monitor``, schematic) the cell now gives the figures below, and both rows hold at every corner.
+
+======== ============= ===================== ================
+corner   step (mV)     code +63, -64 (mV)    CPU (s)
+======== ============= ===================== ================
+tt       6.64          417, -426             138
+ss_hot   6.67          419, -428             132
+ss_cold  6.49          407, -418             152
+ff_cold  6.84          431, -438             147
+======== ============= ===================== ================
+
+The step moves -2.2% to +3.0% against tt, ss_cold being the lowest and ff_cold the highest, so 1.3% is left under the step row's upper bound and 1.7% over the range row's 400 mV.
+The bench took 113, 100, 150 and 186 CPU s before, in runs on the same loaded machine, and its small pad deck, which holds no comparator, took between 0.75 and 1.6 s a corner in both sets, so the comparison is rough.
+The comparator bench at tt (``signoff sim signoff/hoaser.toml comp --at part=1``, schematic) gives the same trimmed offset, shift, aperture, Vbc, Vce and lv figures as before and no output mismatch, and each comparator draws about 0.6 mA more from vdd_lv.
 
 Open problems
 -------------
