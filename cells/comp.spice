@@ -52,8 +52,8 @@ xmref_long tref vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=40
 * the dac within 1% of its step 8 ns after power-up at ss_hot
 xpref_in tref tref vdd_lv vdd_lv sg13_lv_pmos w=5u l=1u m=32
 xpref_out vthr tref vdd_lv vdd_lv sg13_lv_pmos w=5u l=1u m=16
-* a switch in the diode's drain sets it near the dac drains, with a drop that keeps ff_cold
-* within 6% of ss_cold
+* a switch in the diode's drain sets it 0.05 to 0.15 v under the dac drains, a drop that keeps
+* ff_cold within 6% of ss_cold
 xsref vthr vdd_lv vthd gnd sg13_lv_nmos w=2u l=0.13u
 * 55 units set the step
 xmref_diode vthd vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=55

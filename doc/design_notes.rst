@@ -647,7 +647,9 @@ ff_cold  6.84          431, -438             147
 
 The step moves -2.2% to +3.0% against tt, ss_cold being the lowest and ff_cold the highest, so 1.3% is left under the step row's upper bound and 1.7% over the range row's 400 mV.
 The bench took 113, 100, 150 and 186 CPU s before, in runs on the same loaded machine, and its small pad deck, which holds no comparator, took between 0.75 and 1.6 s a corner in both sets, so the comparison is rough.
-The comparator bench at tt (``signoff sim signoff/hoaser.toml comp --at part=1``, schematic) gives the same trimmed offset, shift, aperture, Vbc, Vce and lv figures as before and no output mismatch, and each comparator draws about 0.6 mA more from vdd_lv.
+The comparator bench at tt and ss_cold (``signoff sim signoff/hoaser.toml comp --at part=1``, schematic) gives the same trimmed offset, shift, aperture, Vbc, Vce and lv figures as before and no output mismatch, and each comparator draws about 0.6 mA more from vdd_lv.
+Its largest output delay moved from 451.8 to 447.8 ps at tt and from 513.6 to 541.6 ps at ss_cold.
+That figure is the slowest decision of the run, the near-trip trials of its threshold searches included, whose overdrives move with the step, and the cause of the 28 ps was not run down further.
 
 Open problems
 -------------
