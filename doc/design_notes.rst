@@ -576,8 +576,9 @@ The stage-1 phase is still picked by the phase probe, because the logic has no o
 The lane stops if the logic fails its bring-up or reports another tap code than the lane's.
 In the first trial runs the logic ended at tap code 0 where 5 had been written, because the harness wrote its registers while the register block was still in reset (Logic, below).
 The first whole lane runs at tt and ss_cold then stopped in the training, because the model's comp1 needs the threshold step and comp1's sampling phase, which no block deck gives.
-The lane now runs the monitor bench's measurement in its own run folder after the block decks, as the model bench does, and hands its four figures to the model.
-The lane bench's runs (schematic) gave these codes and eyes, and every row that the lane carries was met at each corner.
+The lane then ran the monitor bench's measurement in its own run folder after the block decks, as the model bench does, which cost 1.5 to 2.3 CPU minutes a corner.
+Bring-up reads comp1 only while the driver idles, with the threshold at code 0, where neither figure moves a decision, so the lane now trains on the model's bring-up plant (``BringupPlant``), as the duty bench does, and runs no monitor deck.
+The lane bench's runs with the monitor deck (schematic) gave these codes and eyes, and every row that the lane carries was met at each corner.
 
 ======================== ====== ====== ======= =======
 figure                   tt     ss_hot ss_cold ff_cold

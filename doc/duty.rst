@@ -56,7 +56,7 @@ It characterises the driver, the duty DAC, the detector and both comparators wit
 The transistor decks hold the supplies and start from an operating point with tx_final's latches set, a and b from stage-2 muxes, ck5 loaded by the first divider and both strobe cells' followers, and the channel, quiet aggressors and far ends on the pad.
 Even minus odd is read over eight periods of the pad's 1010 pattern from 0.6 ns.
 
-Bring-up reads comp1 only while the driver idles, so the bench trains on a plant (``LoopPlant``) that takes neither comp1's sampling phase nor its threshold step, which only the monitor bench measures.
+Bring-up reads comp1 only while the driver idles, so the bench trains on the model's bring-up plant (``BringupPlant`` in ``model/plant.py``), which takes neither comp1's sampling phase nor its threshold step, which only the monitor bench measures.
 
 The figures are from the duty bench's runs on the schematic (``signoff sim signoff/hoaser.toml duty -j 2 --corner tt,ss_hot,ss_cold,ff_cold`` on commit 9bb853c).
 The model's figure is even minus odd that the model predicts at the same code, the raw error plus the change of each bit set.
