@@ -24,17 +24,17 @@ A row whose run does not exist yet, or that is not met yet, points at its entry 
      - The margin comparator sits on the pad, which swings by 300 mV during its trim against a 45 mV range, so the trim never ends. The detector's calibration switch cannot work at 2.2 V from 1.2 V logic.
      - serious
      - The driver has an idle input that turns both tails off, so both pads sit at vdd with no differential and both comparators are trimmed through their own inputs. The detector has no switch.
-     - ``comp`` bench prints ``offset_shift_mv`` between vdd and the operating common mode; the bring-up case waits for the logic (``logic`` in ``signoff/pending``)
+     - ``comp`` bench prints ``offset_shift_mv`` between vdd and the operating common mode; logic bench case ``bringup`` at every corner's parameters
    * - R3
      - A comparator stuck low seeds the PRBS7 checker with its lock-up state, and every threshold reads zero errors, an open eye of 800 mV.
      - serious
      - The checker seeds from a non-zero state, locks after 127 clean samples, refuses a scan without PRBS7 or PRBS31, and reports a lock time-out and the samples compared.
-     - logic bench cases with the comparator stuck low and stuck high (``logic`` in ``signoff/pending``)
+     - logic bench cases ``comp1_stuck`` (low and high) and ``scan_refused_without_prbs``
    * - R4
      - strobe_en retimed straight from clk312 onto ck5 picks edge k or k + 1 as the CMOS delay moves with temperature, so the samples stop forming PRBS7.
      - serious
      - strobe_en travels as a ninth ser4 and c2e lane, is retimed at stage 1 with the data, then on ck2g5 and ck5 in the strobe block.
-     - ``lane`` prints ``sample_phase_ui`` and ``strobes``; the monitor bench over corners is pending (``monitor``)
+     - ``lane`` rows ``sample_phase`` and ``strobe_count``, ``monitor`` row ``monitor_sample_phase`` at every corner
    * - R5
      - Single-level pairs at CML levels put their emitters at 1.55 V at ff_cold, over the lv limit for a tail, and a follower-driven driver puts 1.7 V across the off device.
      - serious
@@ -44,12 +44,12 @@ A row whose run does not exist yet, or that is not met yet, points at its entry 
      - The host launches txd on its own clock while clk312 has 32 possible start phases a word, so about one power-up in 13 samples txd as it changes.
      - serious
      - The logic exports clk_word and the host launches on it.
-     - flow slack on the txd inputs (``flow`` in ``signoff/pending``)
+     - logic bench case ``host_pattern_on_clk_word``; flow slack on the txd inputs (``flow`` in ``signoff/pending``)
    * - R7
      - With no bias or no reference clock, clk312 never runs, so the sequencer and its time-outs never run and STATUS keeps its reset value.
      - minor
      - A clock watchdog on clk_cfg, a bias_ok input and an asynchronous reset.
-     - logic bench cases (``logic`` in ``signoff/pending``)
+     - logic bench cases ``bias_never_ok``, ``clk312_never_runs``, ``clk312_stops`` and ``reset_leaves_no_unknown``
    * - R8
      - ngspice has no noise, so a divider can rest on its symmetric state and clk312 never starts.
      - minor
@@ -59,7 +59,7 @@ A row whose run does not exist yet, or that is not met yet, points at its entry 
      - With the tap off and the comparator offset at its 8 mV limit, the even/odd budget is 7 ps against 6 ps.
      - minor
      - The duty loop runs with the tap at its set code, and the budget holds 3 mV of trimmed offset, 1 mV of ripple and half a DAC code.
-     - ``lane`` finds its duty code with the tap set; the duty bench is pending (``duty``)
+     - ``duty`` rows ``even_odd`` and ``even_odd_swapped``, trained with the tap at its set code
    * - R10
      - The first CI estimate left out the characterisation that duty and model repeat and the faults rerun at four corners.
      - minor
@@ -68,13 +68,13 @@ A row whose run does not exist yet, or that is not met yet, points at its entry 
    * - P1
      - The monitor's sampling phase is set by a bench source. If the final mux, predriver and driver are slower than that source assumes, the lane's strobe falls near a bit edge while the block bench reports mid-bit, and the scan reads a closed eye on a good lane.
      - serious
-     - The lane run measures comp1's strobe against the real pad crossings and holds it within 0.2 UI of the bit centre at every corner. The monitor deck must take its ck5-to-pad delay from that measurement.
-     - ``lane`` row ``sample_phase`` at every corner; the monitor deck rule stands in ``signoff/pending`` (``monitor``)
+     - The lane run measures comp1's strobe against the real pad crossings and holds it within 0.2 UI of the bit centre at every corner. The monitor bench measures the ck5-to-pad delay of tx_final and the driver in its own run and plays a pad-like waveform at that delay.
+     - ``lane`` row ``sample_phase`` and ``monitor`` row ``monitor_sample_phase`` at every corner
    * - P2
      - A scan steps through 128 threshold codes with 127 samples each and keeps only the current count, so a host polling the register bus misses most codes' final counts.
      - serious
      - After each code the scan stops with code, sample count and error count frozen, and moves on only when the host acknowledges the result.
-     - logic bench scan case (``logic`` in ``signoff/pending``)
+     - logic bench case ``scan_freezes_until_acknowledged``
    * - P3
      - At 2.625 V and 105 C Vbe falls to about 0.75 V and the emitters of single-level pairs whose inputs sit at vdd rise to about 1.87 V, so an npn tail would see 1.72 V. No locked corner runs that case.
      - serious
@@ -187,6 +187,61 @@ The findings concern what the logic, the model and the layout will rest on.
      - minor
      - The claims now say what was run, with a table of what feeds each block bench in ``README.md``.
      - ``README.md`` and this document
+
+Review of the logic, the model and the trained lane
+---------------------------------------------------
+
+The logic, the model and the benches that hold them against the transistors were read as built, each loop and failure case was run in the logic bench on the model's plant, and the benches on transistors were run at every corner (``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - A comparator whose offset lies beyond its trim's reach ends its binary search at a range end with an unchanged decision, and a sequencer that took that code would go on to the duty loop with a comparator that cannot decide.
+     - serious
+     - A trim or duty search that ends at either end with an unchanged decision stops the sequencer with ``fail`` and its cause (``trim0``, ``trim1``, ``duty_range``) in STATUS, with the driver left idle.
+     - logic bench cases ``offset_beyond_trim`` (comp0 and comp1) and ``duty_beyond_range`` (either end), ``bringup_negative_offsets`` for offsets of the other sign
+   * - L2
+     - comp1 stuck low or high gives a constant sample stream, which a checker seeded from it would take for a locked PRBS and score as an open eye at every threshold.
+     - serious
+     - The checker counts only while its history is non-zero, locks after 127 clean samples, reports a lock time-out after 1023 samples and refuses a scan without PRBS7 or PRBS31 (R3).
+     - logic bench cases ``comp1_stuck`` (low and high) and ``scan_refused_without_prbs``; fault ``checker_seeds_from_zero`` on ``logic_failures``
+   * - L3
+     - Register writes in the first two clk_cfg cycles after reset release are dropped by the reset synchroniser, so a host that writes the tap at once trains at tap code 0.
+     - minor
+     - The rule is stated in ``doc/logic.rst``: the host waits three clk_cfg cycles after reset release before its first write. The lane and duty benches check that the logic trained at their own tap code.
+     - logic bench cases through the harness; ``lane`` and ``duty`` stop on another tap code
+   * - L4
+     - The duty walk stops on either code next to comp0's turning point, so the loop's end point is up to a whole DAC step from zero, not half, and the trim search keeps up to one trim code of comp0's offset.
+     - minor
+     - The even/odd budget in ``doc/duty.rst`` counts both from each corner's own figures: 1.6 to 2.4 ps against 6 ps with the lane's clock.
+     - ``duty`` rows ``even_odd`` and ``even_odd_swapped`` at every corner
+   * - L5
+     - The model adds up the even/odd effect of each duty bit measured alone, and at ff_cold the sign bit alone moves about 99 ps of even minus odd against about 91 ps for the six low bits together, so the logic trained on the model stops at code -12 where the transistors' zero lies between -14 and -15.
+     - minor
+     - Not fixed. The duty bench runs the transistors at the logic's code and reads 3.53 ps at ff_cold, within 6 ps. Bits measured about a code near the zero, rather than from code 0, would cut the error (``doc/design_notes.rst``, Duty bench).
+     - ``duty`` row ``even_odd``; ``lane`` row ``model_eye``
+   * - L6
+     - comp1's threshold step followed the 0.5/4.4 um units on vgn, whose ratio to a tail unit moves -6.7% to +10.6% over the corners, so code +63 reached only 352 mV at ss_hot and the scan's codes did not mean the same millivolts at every corner.
+     - serious
+     - The threshold DAC has a reference of its own, a blend of a tail unit and long units mirrored into a diode of DAC units whose drain matches the DAC's, so the step is 6.49 to 6.84 mV a code and both ends reach 406 mV or more.
+     - ``monitor`` rows ``monitor_thr_step`` and ``monitor_thr_range`` at every corner
+   * - L7
+     - Without the duty probes, comp0_check rested on the data run's decisions where the detector is 1 mV or more from zero, four a corner.
+     - minor
+     - The lane's sampler deck adds four decisions of comp0 at its trained trim code on 3 mV of alternating sign at the detector's common mode, the share of the budget left to its trimmed offset; decisions of one sign only fail the bench.
+     - ``lane`` row ``comp0_check`` (8 decisions a corner)
+   * - L8
+     - A duty DAC fault that the bring-up does not see passes every model row: the DAC reaches about 80 ps against the 20 ps needed, so an open low bit or half a sign bit still trains.
+     - minor
+     - The planted circuit fault on the model is the DAC's reference copy mirror drawn at m=6 for m=48, which cuts every step to about 0.25 ps, so the loop ends on its rail and bring-up fails with ``duty_range``.
+     - fault ``duty_reference_copy`` on ``bringup``; fault ``bias_mirror_copy`` on ``bias_ir``
 
 Crossed corners
 ---------------
