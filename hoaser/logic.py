@@ -2,10 +2,9 @@ import argparse
 import os
 import resource
 import sys
-import xml.etree.ElementTree as tree
 from pathlib import Path
 
-from hoaser import icarus
+from hoaser import icarus, training
 from hoaser.deck import ROOT
 
 CASES = ROOT / "tests" / "logic"
@@ -15,16 +14,7 @@ PLANT = "model.plant:Plant"
 
 def count(results):
     """Cases run and cases failed in a cocotb results file; a file with no case is a failure."""
-    try:
-        root = tree.parse(results).getroot()
-    except (OSError, tree.ParseError) as exc:
-        raise RuntimeError(f"{results}: unreadable results ({exc})") from None
-    cases = root.findall(".//testcase")
-    if not cases:
-        raise RuntimeError(f"{results}: no test case ran")
-    failed = [case.get("name", "?") for case in cases
-              if case.find("failure") is not None or case.find("error") is not None]
-    return len(cases), failed
+    return training.cases(results)
 
 
 def main(argv=None):

@@ -49,19 +49,24 @@ def train(params, folder, pattern="prbs7", scan=False, tap=5, phase=0, samples=1
     return read_result(folder / RESULT)
 
 
-def failures(results):
-    """Names of failed cases in a cocotb results file; an empty or unreadable file is a failure."""
+def cases(results):
+    """Cases run and names of those failed in a cocotb results file; an empty or unreadable file is a failure."""
     import xml.etree.ElementTree as tree
 
     try:
         root = tree.parse(results).getroot()
     except (OSError, tree.ParseError) as exc:
         raise RuntimeError(f"{results}: unreadable results ({exc})") from None
-    cases = root.findall(".//testcase")
-    if not cases:
+    found = root.findall(".//testcase")
+    if not found:
         raise RuntimeError(f"{results}: no test case ran")
-    return [case.get("name", "?") for case in cases
-            if case.find("failure") is not None or case.find("error") is not None]
+    return len(found), [case.get("name", "?") for case in found
+                        if case.find("failure") is not None or case.find("error") is not None]
+
+
+def failures(results):
+    """Names of failed cases in a cocotb results file."""
+    return cases(results)[1]
 
 
 def read_result(path):
