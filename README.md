@@ -21,20 +21,24 @@ A second comparator samples the pad once per word for a vertical margin scan.
 ## Status
 
 Every block of `cells/` is hand-written SPICE on the kit's devices, and the lane deck joins them with pads, a 25 mm coupled channel, two switching aggressor pairs and a 45/55 clock.
-The lane launches its words from its own clk312 in one run a corner, finds its duty code with two detector runs, picks its stage-1 phase with a probe of the CMOS path, and checks its strobes and both comparators.
-It carries PRBS7 through the channel at every locked corner.
-comp1's sampling instant and its decisions are measured in the lane bench's own run, by a short sampler deck on the data run's recorded clocks, strobe lane and pad, and the logic captures both comparators on a defined clk312 edge (`doc/ports.rst`).
-The duty DAC has seven bits centred on a 50/50 clock, so a 45/55 clock of either sign is corrected with margin.
+The SystemVerilog logic in `rtl/` brings the lane up: it trims both comparators with the driver idle, releases the driver with the tap set and walks the duty DAC until comp0 dithers, and it checks PRBS7 or PRBS31 on comp1's once-a-word samples for the margin scan (`doc/logic.rst`).
+The bit-by-bit model in `model/` takes its parameters from short transistor decks at the bench's own corner, and the logic is closed around it in Icarus under cocotb (`doc/model.rst`).
+The lane bench characterises the blocks that the model needs, trains the logic on the model, and runs its transistor data run at the trim and duty codes that the logic found.
+It carries PRBS7 through the channel at every locked corner, and the model's far-end eye agrees with the transistor lane's within 20%.
+comp1's sampling instant and its decisions are measured in the lane bench's own run, and the logic captures both comparators on a defined clk312 edge (`doc/ports.rst`).
+The duty bench trains the duty code on the model at each corner for a 45/55 clock of either sign and measures the even/odd that it leaves at the pad on transistors (`doc/duty.rst`).
+The monitor bench measures comp1's threshold step and range and its sampling phase on a pad-like waveform, and the model bench runs the margin scan through the logic on the model and holds its bathtub against the model's eye.
 
 These are still open:
 
-- The stage-1 phase is picked by a probe that the logic cannot repeat. No fixed phase holds over the corners, and a code trained on the four quarter-period phases would lose up to 117 ps with temperature at ss, more than those steps leave, so it needs finer phase steps or a path that moves less with temperature.
+- The stage-1 phase is picked by a probe of the CMOS path in the lane bench, which the logic cannot repeat, so PHASE is a code that the host writes. No fixed phase holds over the corners, and a code trained on the four quarter-period phases would lose up to 117 ps with temperature at ss, more than those steps leave.
 - The comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5. A seventh bit covered 6.2 sigma but delayed the lane's first clk312 rise past 8 ns at ss_cold.
 - The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
 - At slow devices and 2.625 V the CMOS path overshoots the lv limit by 20 mV at -40 C (a flop node of the serialiser) and by 6 mV at 105 C (crossed corners, `doc/design_review.rst`).
-- CI takes more CPU than two cores allow.
+- The lane bench takes more than 15 CPU minutes a corner, and CI more CPU than two cores allow.
+- The model adds up the duty DAC's bits as measured alone, which puts the trained duty code up to three codes from the transistors' zero at ff_cold (`doc/design_notes.rst`).
 
-The logic, the bit-by-bit model, the drawn tx_final and the OpenROAD flow are not built yet.
+The drawn tx_final, the OpenROAD flow, the margin scan's transistor sweep and the datasheet are not built yet.
 Every unmet row and unbuilt part is listed in `signoff/pending` with its reason and best figure.
 
 ### What feeds each block bench
@@ -54,8 +58,12 @@ The inputs that come from other blocks in the lane are either the kit cells of t
 | comp | strobe, comp | pad steps and levels through 50 ohm and 200 fF; ck5, ck2g5 and strobe lane as trapezoids through 50 ohm | CMOS output |
 | strobe | strobe, comp | ck5, ck2g5 and strobe lane as trapezoids through 50 ohm | comp |
 
+| monitor | tx_final, driver, dividers, strobe lane, strobe cells, comp1; then c2e, stage-1 strobe latches, strobe and comp1 | the lane's 5 GHz sine source; then its own clock deck's ck5, ck2g5 and ck1g25 replayed, and a pad-like waveform from 50 ohm sources at the ck5-to-pad delay that its clock deck measured | channel and far end; then the pad's ESD and capacitance, the detector and 100 ohm for the line |
+| duty | tx_final, driver, detector, stage-2 muxes, first divider, strobe-cell followers | the lane's 5 GHz sine source of either duty sign, at the code that the logic found on the model | channel, quiet aggressors and far ends |
+
+The command benches lane, model and duty first run the model's block decks (`hoaser/characterise.py`): tx_final, the driver and a divider on the lane's clock with a and b from ecl_mux cells, into the channel and far ends; the detector on pad trapezoids through 50 ohm with comp0 as load; both comparators with strobe cells on trapezoid clocks.
 The lane's data run and the limits bench join every block as in the product, from the 5 GHz sine source.
-The lane's duty probes run tx_final, the driver, the detector, a strobe cell and comp0 with the strobe lane as trapezoids through 50 ohm, and its sampler deck replays the data run's own ck5, ck2g5, strobe-lane and pad waveforms into a strobe cell and a comparator.
+The lane's sampler deck replays the data run's own ck5, ck2g5, strobe-lane and pad waveforms into a strobe cell and a comparator.
 
 ## Results
 
@@ -120,7 +128,7 @@ The cmos bench took 8.6 to 11.4 CPU minutes a case with its phase probe, and the
 
 `signoff` is the project's sign-off and is needed to run the benches.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
-Besides it the project needs ngspice 45 with OSDI and XSPICE, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest).
+Besides it the project needs ngspice 45 with OSDI and XSPICE, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, GNU make and Python 3.11 with the packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
 Every package that the specification names is served, so none is replaced.
 
 ## Use
@@ -132,7 +140,8 @@ make lane    # the whole transistor lane at tt, through signoff
 make test    # the project's tests, as CI runs them
 ```
 
-`make driver`, `make comp` and the other bench names run one bench at `CORNER=tt` (or another corner).
+`make driver`, `make comp`, `make model`, `make duty`, `make monitor` and the other bench names run one bench at `CORNER=tt` (or another corner), and `make logic` runs the logic's cocotb bench on the model.
+`make model-plots` reruns the model bench at tt and redraws `doc/bathtub.png` and `doc/training.png`.
 `make signoff` runs every check of `signoff/hoaser.toml`, which is what CI does after the tests.
 
 ## Layout of the tree
@@ -142,8 +151,10 @@ make test    # the project's tests, as CI runs them
 | `cells/` | one leaf block a file, each a `.subckt` with the name of its file |
 | `levels/` | mux2, stage 1, stage 2 and the lane top, built from the cells |
 | `benches/` | ngspice decks for the block benches |
-| `hoaser/` | channel model, shared deck pieces, lane bench, device-limit check and measurements |
+| `rtl/` | the lane logic in SystemVerilog, one module a file, top `hoaser_logic` |
+| `model/` | the bit-by-bit model, its plant for the logic, the model bench and its plots |
+| `hoaser/` | channel model, shared deck pieces, block characterisation, the lane, duty, monitor and logic benches, the training runner, device-limit check and measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `corners/` | crossed corners for running block benches by hand, outside CI |
-| `tests/` | tests of the measurements and the channel, behavioural stand-ins under `standins/` |
-| `doc/` | ports and levels, design review, design notes, channel plot |
+| `tests/` | tests of the measurements, the channel and the model, the logic's cocotb cases under `logic/`, planted faults under `faults/`, inputs under `cases/`, behavioural stand-ins under `standins/` |
+| `doc/` | ports and levels, logic, model and duty references, design review, design notes, plots |
