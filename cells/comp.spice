@@ -41,45 +41,26 @@ xmk0 n0 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u
 * every bit steers its current to a side or to n0, so the sources never switch
 * and the shared vgn line sees no charge when a code changes
 
-* threshold reference
-* the dac units take their gate from a diode of their own kind, fed a blend of a tail unit and
-* long units on vgn; units mirrored straight from vgn moved the step by -11% to +10% over the corners
-* one tail unit, about 60% of the blend
-xmref_unit tref vgn gnd gnd sg13_lv_nmos w=5u l=0.5u
-* 40 long units lift the cold corners against ss_hot
-xmref_long tref vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=40
-* 32 to 16 fingers, about 210 uA into the diode; small gates and the diode's current settle
-* the dac within 1% of its step 8 ns after power-up at ss_hot
-xpref_in tref tref vdd_lv vdd_lv sg13_lv_pmos w=5u l=1u m=32
-xpref_out vthr tref vdd_lv vdd_lv sg13_lv_pmos w=5u l=1u m=16
-* a switch in the diode's drain sets it 0.05 to 0.15 v under the dac drains, a drop that keeps
-* ff_cold within 6% of ss_cold
-xsref vthr vdd_lv vthd gnd sg13_lv_nmos w=2u l=0.13u
-* 55 units set the step
-xmref_diode vthd vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=55
-
-* threshold dac, about 3.9 uA a unit is 6.6 mV at the input, switches scaled with the current
-* 0.5/1 um units stay in saturation at the 0.25 to 0.42 v of their drains, where 0.5/4.4 um units
-* lost up to 14% at ss_hot, and carry less gate for the reference to charge
-xmh0 h0 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=1
+* threshold dac, 3.94 uA a unit is 6.3 mV at the input, switches scaled with the current
+xmh0 h0 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=1
 xsh0 n2 thr0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh0 n0 thb0 h0 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh1 h1 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=2
+xmh1 h1 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=2
 xsh1 n2 thr1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh1 n0 thb1 h1 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh2 h2 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=4
+xmh2 h2 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=4
 xsh2 n2 thr2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh2 n0 thb2 h2 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh3 h3 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=8
+xmh3 h3 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=8
 xsh3 n2 thr3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdh3 n0 thb3 h3 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmh4 h4 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=16
+xmh4 h4 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=16
 xsh4 n2 thr4 h4 gnd sg13_lv_nmos w=1u l=0.13u
 xdh4 n0 thb4 h4 gnd sg13_lv_nmos w=1u l=0.13u
-xmh5 h5 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=32
+xmh5 h5 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=32
 xsh5 n2 thr5 h5 gnd sg13_lv_nmos w=2u l=0.13u
 xdh5 n0 thb5 h5 gnd sg13_lv_nmos w=2u l=0.13u
-xmh6 h6 vthr gnd gnd sg13_lv_nmos w=0.5u l=1u m=64
+xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=64
 xsh6 n1 thr6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 xdh6 n0 thb6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 

@@ -784,6 +784,13 @@ The comparator bench at tt and ss_cold (``signoff sim signoff/hoaser.toml comp -
 Its largest output delay moved from 451.8 to 447.8 ps at tt and from 513.6 to 541.6 ps at ss_cold.
 That figure is the slowest decision of the run, the near-trip trials of its threshold searches included, whose overdrives move with the step, and the cause of the 28 ps was not run down further.
 
+**Threshold reference taken out of the cell again (unmet).**
+The CI run on commit 2eb40c0 (schematic) ran the lane and the comparator's mismatch samples on the cell with this reference for the first time.
+At ss_cold the lane's first clk312 rise came at 8.059 ns against the 8 ns of ``startup``, one ck5 period later than the 7.861 ns without the reference, and in samples 11 and 17 of the comparator bench a search ended at an end of its range, so ``comp_offset`` and the rows on the same samples had no figure.
+A copy of that run's ss_cold data deck, run by hand to 9 ns with the earlier comparator and the same duty code, gave its first rise at 7.861 ns, and the deck with the reference and the other duty code next to the zero gave 8.059 ns, so the reference and not the trained code moves the start-up.
+A seventh trim bit moved the same rise to 8.059 and 8.258 ns before (Comparator and strobe), so the lane's start-up at ss_cold sits about 140 ps from a whole ck5 period that more load on the comparator's references crosses, and the cause has not been found.
+The cell is back on the threshold units on vgn, and ``monitor_thr_step`` and ``monitor_thr_range`` stand in ``signoff/pending`` with the figures from before the reference.
+
 Duty bench
 ----------
 

@@ -149,9 +149,7 @@ duty  7     two's complement, -64 to +63, 1.1 to 1.6 ps of even/odd a code; a ri
 tap   4     post-cursor current in 0.3 mA steps, 0 to 4.5 mA, from four binary
             segments; it is changed only while the driver idles
 trim  6     two's complement, -32 to +31, 1.5 mV a code at the comparator input
-thr   7     two's complement, 6.49 to 6.84 mV a code of threshold at the
-            comparator input over the corners, and both ends reach 406 mV or
-            more (monitor bench, schematic)
+thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
 idle  1     high steers both driver tails into vdd through dump transistors, so
             both pads carry no current and sit at vdd
 phase 2     unsigned; selects the clock that launches ser4 (0 = qm, 1 = q, 2 and
