@@ -925,6 +925,7 @@ Most of the rest runs at steps that could not grow: the comparator's 20 samples 
 The lane's sampler deck adds 62 to 94 CPU s a corner.
 The lane now runs at the codes that the logic finds on the model and took 17.5 to 21.4 CPU minutes a corner, 76.9 over the four (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
 Most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs, and the same front end takes about 70% of the lane's data run a point.
+In the CI run of commit 7ab9ac2 the benches took about 344 CPU minutes before the faults, of which the lane took 76, the comparator's samples and corners 71, the cmos bench 45, the duty bench 38 and the model bench 33 (``README.md``).
 
 **cmos_lv at ss_cold_high.**
 At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.
