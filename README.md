@@ -70,7 +70,7 @@ The lane's sampler deck replays the data run's own ck5, ck2g5, strobe-lane and p
 Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 7ab9ac2 with an empty HOME.
 No layout is extracted, so every transistor figure is from the schematic.
 The column "from" says where the model stands: "model" is a figure of the logic or the model alone, on parameters that the bench's own transistor decks measured, and "model and schematic" a figure that sets the model against the transistors or runs the transistors at the codes that the logic found on the model.
-Its 441 tests passed, and its spec check passed every item that is not listed in `signoff/pending`.
+Its 441 tests passed, its three planted faults were each caught, and its verdict was SIGNOFF OPEN, every open item being in `signoff/pending`.
 
 | row | figure | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -134,8 +134,8 @@ The duty code's sign is shared by the final bench, the model and the lane: a ris
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 `doc/bathtub.png` (the margin scan through the logic on the model, against the model's pad eye) and `doc/training.png` (trim, duty and phase codes through bring-up at both clock signs) are drawn by `python3 -m model.plots` from the model bench's record at tt in this CI run.
 
-That CI run took 3004 s for its spec check on 8 cores, and another CI run shared the machine for its first 18 minutes, so its CPU figures run somewhat high.
-Its benches took about 344 CPU minutes before the faults, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`), and each fault reruns its row at every corner on top (the model bench's fault reruns a bench of about 33).
+That CI run took 4090 s of wall time on 8 cores and 368.1 CPU minutes, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`); another CI run shared the machine for its first 18 minutes, so its figures run somewhat high.
+Its benches took about 344 CPU minutes, and the three faults, which rerun their rows at every corner, the rest.
 The table gives each bench's CPU minutes over all its corners and samples, from the CPU figures that the command benches print and the run folders' file times for the decks.
 
 | bench | CPU minutes | runs |
