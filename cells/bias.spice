@@ -127,7 +127,7 @@ xcas vcas gnd cap_cmim w=50u l=50u
 xmok k vgn gnd gnd sg13_lv_nmos w=0.7u l=0.5u
 * weak pull-up, a few uA
 xpok k gnd vdd_lv vdd_lv sg13_lv_pmos w=0.3u l=4u
-* 55 fF carries k up with vdd_lv, so bias_ok stays low through the ramp
+* 55 fF carries k up with vdd_lv, so bias_ok stays low through a fast ramp
 xcok k vdd_lv cap_cmim w=6u l=6u
 * minimum inverter
 xpinv bias_ok k vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u

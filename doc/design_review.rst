@@ -242,6 +242,11 @@ The logic, the model and the benches that hold them against the transistors were
      - minor
      - The planted circuit fault on the model is the DAC's reference copy mirror drawn at m=6 for m=48, which cuts every step to about 0.25 ps, so the loop ends on its rail and bring-up fails with ``duty_range``.
      - fault ``duty_reference_copy`` on ``bringup``; fault ``bias_mirror_copy`` on ``bias_ir``
+   * - L9
+     - A slow supply ramp lifts bias_ok with vgn 32 to 56% short, so a start written then trims on an unsettled bias.
+     - minor
+     - bias_ok is valid, and start is written, only once both supplies are within range.
+     - no bench
 
 Crossed corners
 ---------------

@@ -19,7 +19,7 @@ txd            64    in     host word, bit 0 sent first, launched on the clk_wor
 clk_word       1     out    clk312 divided by two (156.25 MHz)
 load           36    out    ser4 loads, ``load[4 L + k]`` is lane L input d\ :sub:`k`
 comp0, comp1   1     in     comparator outputs
-bias_ok        1     in     bias settled, synchronised inside
+bias_ok        1     in     bias settled once both supplies are within range, synchronised inside
 idle           1     out    driver idle
 tap            4     out    post-cursor code
 duty           7     out    duty DAC code
@@ -66,6 +66,7 @@ Bring-up
 --------
 
 A write of start to CTRL starts the sequencer from IDLE, DONE or FAIL.
+bias_ok can rise during a slow supply ramp before the bias has settled, so start is written only once both supplies are within range.
 The driver idles, so both pads sit at vdd with no differential, while both comparators are trimmed through their real inputs (comp0 through the detector).
 Each trim is a binary search from the sign bit down, in offset binary, where a high decision keeps the trial bit because a rising trim code raises the trip.
 The driver is then released with the tap at its set code, and the duty DAC is searched the same way on comp0, since a rising duty code lowers even minus odd and comp0 is high while even minus odd is positive.

@@ -83,7 +83,8 @@ Blocks
 ========== =============================================================================== ==========================================================
 block      ports                                                                           function
 ========== =============================================================================== ==========================================================
-bias       vgn vcas bias_ok vdd vdd_lv gnd                                                 tail references, bias_ok (CMOS) once settled
+bias       vgn vcas bias_ok vdd vdd_lv gnd                                                 tail references, bias_ok (CMOS), valid once
+                                                                                           both supplies are within range
 cdiv4      clk1g25 clk312 vdd_lv gnd                                                       CMOS divide by 4
 ser4       d0 d1 d2 d3 clk1g25 clk312 q vdd_lv gnd                                         loads d on the clk312 fall, shifts d0 out first on clk1g25
 phase_sel  q_p q_n qm_p qm_n phase0 phase1 ck_p ck_n vgn vcas vdd vdd_lv gnd               CML select of one of the second divider's four
