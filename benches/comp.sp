@@ -7,12 +7,16 @@ comparator offset, trim search, aperture and headroom
 * ss_hot, more than the 16.5 mA of the tails gives, and the detector outputs follow them
 .csparam lowest = {vdd - 0.47}
 * part 0 trims and measures the offset and the reach of the trim for the mismatch samples;
-* part 1 trims and goes on to the aperture and the device voltages, which the corners need
+* part 1 trims and goes on to the aperture and the device voltages, which the corners need;
+* part 2 trims and measures the offset alone, for the mismatch samples at the other corners
 .param part = 0
 .csparam part = {part}
 .param hi = {vdd}
 .param lo = {vdd - 0.3}
 .param edge = 30p
+* nominal trim step, which only places the windows of the searches at the ends of the trim
+.param trim_step = 2.45m
+.csparam trim_step = {trim_step}
 
 vsup vdd 0 {vdd}
 vsupc vdd_comp 0 {vdd}
@@ -133,9 +137,10 @@ let decisions = 0
 let t_read = 0
 let t_check = 0
 let base = 0
-let code_lo = 0
-let code_hi = 0
-let code_best = 0
+let result = 0
+let weight = 0
+let trial = 0
+let trim_ends = 0
 let trim_vdd = 0
 let trimmed_vdd = 0
 let op_with_vdd_trim = 0
@@ -167,11 +172,11 @@ let base = t_first + 190p
 let base = 80p + 100p*(floor((base - 80p)/100p) + 1)
 let t_read = base + 800p*(floor((2.45n - base)/800p) + 1)
 
-* tasks: 2 trim code, 3 which of the two codes around zero is nearer, 4 the trimmed offset,
+* tasks: 2 the logic's trim search, 3 its check at an end of the range, 4 the trimmed offset,
 * 5 the same trim at the operating common mode, 9 and 10 the offset left at the ends of the
 * trim range; no row reads the threshold dac's steps, so the corners run no search on it
 compose plan values 2 3 4 5 9 10
-if part = 1
+if part ge 1
   compose plan values 2 3 4 5
 end
 let index = 0
@@ -179,69 +184,77 @@ repeat 6
   if index lt length(plan)
   let task = plan[index]
   let kind = 0
-  let steps = 6
+  let steps = 7
   let trim = 0
   let thr = 0
   let cm = supply
   if task ge 5
     let cm = operating
   end
+  * successive approximation on the offset-binary code, as the sequencer runs it
   if task = 2
     let kind = 1
-    let lo = -32
-    let hi = 31
+    let result = 0
+    let weight = 32
+    let steps = 6
   end
+  * a search that ends on code +31 or -32 is decided once more there, and an unchanged
+  * decision means the offset lies beyond the trim
   if task = 3
     let kind = 2
-    let trim = code_lo
-    let steps = 1
+    let trim = result - 32
+    let steps = 0
+    if (result eq 0) | (result eq 63)
+      let steps = 1
+    end
   end
+  * 19.2 mV windows in 0.15 mV bins, on one grid
   if task = 4
-    let trim = code_best
-    let lo = -2.4m
-    let hi = 2.4m
-    let steps = 5
+    let trim = trim_vdd
+    let lo = -9.6m
+    let hi = 9.6m
   end
   if task = 5
     let trim = trim_vdd
-    let lo = -4.8m
-    let hi = 4.8m
+    let lo = -9.6m
+    let hi = 9.6m
   end
-  * 12 mV windows about the trimmed point moved by 1.5 mV a code, in 3 mV bins
+  * 24 mV windows about the trimmed point moved by the nominal step a code, in 3 mV bins,
+  * wide enough for a mismatch sample's own step
   if task = 9
     let trim = 31
     let cm = supply
-    let mid = trimmed_vdd + (31 - trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let mid = trimmed_vdd + (31 - trim_vdd)*trim_step
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   if task = 10
     let trim = -32
     let cm = supply
-    let mid = trimmed_vdd - (32 + trim_vdd)*1.5m
-    let lo = mid - 6m
-    let hi = mid + 6m
-    let steps = 2
+    let mid = trimmed_vdd - (32 + trim_vdd)*trim_step
+    let lo = mid - 12m
+    let hi = mid + 12m
+    let steps = 3
   end
   let lo_start = lo
   let hi_start = hi
 
   * binary search on the input or on the trim code
   let step = 0
-  repeat 6
+  repeat 7
   if step lt steps
     if kind = 0
       let mid = (lo + hi)/2
       let vd = mid
     end
     if kind = 1
-      let mid = floor((lo + hi)/2)
-      let trim = mid
+      let trial = result + weight
+      let trim = trial - 32
       let vd = 0
     end
     if kind = 2
-      let vd = -0.75m
+      let vd = 0
     end
 
   * codes on the pins
@@ -314,15 +327,13 @@ repeat 6
     end
     if kind = 1
       if decision
-        let lo = mid
-      else
-        let hi = mid
+        let result = trial
       end
+      let weight = weight/2
     end
     if kind = 2
-      let code_best = code_lo
-      if decision
-        let code_best = code_hi
+      if decision eq (result eq 63)
+        let trim_ends = trim_ends + 1
       end
     end
   end
@@ -336,12 +347,8 @@ repeat 6
       let failures = failures + 1
     end
   end
-  if task = 2
-    let code_lo = lo
-    let code_hi = hi
-  end
   if task = 3
-    let trim_vdd = code_best
+    let trim_vdd = trim
   end
   if task = 4
     let trimmed_vdd = trip
@@ -988,5 +995,9 @@ echo "search_failures = $&search_failures"
 echo "decisions = $&decisions"
 echo "strobes = $&strobes"
 echo "output_mismatches = $&output_mismatches"
+echo "trim_range_ends = $&trim_ends"
+if trim_ends gt 0
+  echo "Error: the trim search ended at code $&trim_vdd with the offset beyond it"
+end
 .endc
 .end

@@ -11,8 +11,8 @@ xm1 first_p gate_p vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.13u $ wide, so ss_cold cu
 xm2 first_p gate_p gnd gnd sg13_lv_nmos w=3u l=0.13u $ wide, so ss_cold current near the trip point still slews the next gate
 xm3 first_n gate_n vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.13u $ matches the p side
 xm4 first_n gate_n gnd gnd sg13_lv_nmos w=3u l=0.13u $ matches the p side
-xr1 first_p gate_p gnd rhigh w=0.5u l=7u $ 20 kohm, 1.5 ns with the cap so start-up wander settles fast
-xr2 first_n gate_n gnd rhigh w=0.5u l=7u $ 20 kohm, 1.5 ns with the cap so start-up wander settles fast
+xr1 first_p gate_p gnd rhigh w=0.5u l=5.6u $ 16 kohm: the power-up kick through the cap settles by 5 ns at ss_cold, a ck1g25 period ahead of 20 kohm
+xr2 first_n gate_n gnd rhigh w=0.5u l=5.6u $ matches the p side
 
 * second gain stage
 xm5 second_p first_p vdd_lv vdd_lv sg13_lv_pmos w=6u l=0.13u $ fan-out of one, the first stage has little swing at ss

@@ -64,23 +64,24 @@ xmh6 h6 vgn gnd gnd sg13_lv_nmos w=0.5u l=4.4u m=64
 xsh6 n1 thr6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 xdh6 n0 thb6 h6 gnd sg13_lv_nmos w=4u l=0.13u
 
-* trim dac, 0.94 uA a unit is 1.5 mV at the input
-xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=1
+* trim dac, 1.5 uA a unit is 2.5 mV at the input: code +31 reaches 68 mV at ss_hot, where the
+* offset is largest, and a step stays under the 3 mV left to comp0's trimmed offset at ff_cold
+xmr0 r0 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=1
 xsr0 n2 trim0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr0 n0 trb0 r0 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=2
+xmr1 r1 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=2
 xsr1 n2 trim1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr1 n0 trb1 r1 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=4
+xmr2 r2 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=4
 xsr2 n2 trim2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr2 n0 trb2 r2 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=8
+xmr3 r3 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=8
 xsr3 n2 trim3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
 xdr3 n0 trb3 r3 gnd sg13_lv_nmos w=0.3u l=0.13u
-xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=16
+xmr4 r4 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=16
 xsr4 n2 trim4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
 xdr4 n0 trb4 r4 gnd sg13_lv_nmos w=0.5u l=0.13u
-xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=12u m=32
+xmr5 r5 vgn gnd gnd sg13_lv_nmos w=0.3u l=7u m=32
 xsr5 n1 trim5 r5 gnd sg13_lv_nmos w=1u l=0.13u
 xdr5 n0 trb5 r5 gnd sg13_lv_nmos w=1u l=0.13u
 

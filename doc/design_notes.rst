@@ -57,7 +57,15 @@ The switches were widened from 4 um to 8 um and the load resized for 0.3 V.
 
 **cml2cmos never toggled at ss_cold.**
 The coupling node drifted for about 3 ns (40 kohm and 75 fF), the first stage ran near threshold, and cross-coupled keepers fought the second stage.
-The feedback resistor is now 20 kohm, the stages are wider, and the keepers are gone.
+The feedback resistor was cut to 20 kohm, the stages are wider, and the keepers are gone.
+
+**First clk312 rise one ck5 period late at ss_cold.**
+The first divider counts erratically while its tails come up with vgn, between about 1.1 and 1.6 ns, and the number of those counts fixes the phase of ck2g5 for the rest of the run.
+In copies of the lane's ss_cold data deck run by hand to 9 ns (schematic), the comparator with 0.3/12 um trim units gave one count more than with units of 0.3/6.5, 0.3/7, 0.3/7.5, 0.3/8 or 0.3/10 um, so every ck2g5 edge came 198 ps earlier and the first clk312 rise at 7.859 ns against 8.057 ns.
+cml2cmos gave its first CMOS edge only at 5.79 or 6.01 ns, because the supply ramp lifts both coupling nodes to about 1.6 V through the caps and 20 kohm brought them back to the inverters' trip point only after 4.7 ns, and cdiv4 then needs three edges from its power-up state.
+The start-up thus met 8 ns for one power-up phase of the first divider and missed it for the other, which the earlier notes on the seventh trim bit and the threshold reference had seen without a cause (Comparator and strobe, Monitor).
+With 16 kohm the coupling nodes reach the trip point a ck1g25 period sooner, and in the same deck with 0.3/7 um trim units clk1g25 starts at 5.22 ns and clk312 at 7.25 ns.
+14 and 12 kohm start clk1g25 at 4.43 ns but leave the first clk312 rise at 7.25 ns.
 
 **clk1g25 duty 42%.**
 A weak final pmos and a slow fall on the driving stage skewed the clock.
@@ -351,9 +359,25 @@ The worst Vbc on the comparator bench is 0.268 V (ff_cold).
 A pad 0.3 V from the operating common mode fully steers the pair, and the DAC adds 252 uA to the same collector, which put about 0.5 V forward on the pair with 800 ohm loads.
 A 300 uA tail and 600 ohm loads keep the collector within 0.34 V of vdd, and the preamp gain is about 0.38.
 
-**Trim covers 3 sigma of the untrimmed offset (unmet).**
-The 20 fixed-seed samples trim to codes from -10 to +28 of -32 to +31, and their untrimmed offset has a sigma of 14.7 mV and a mean 4.7 mV toward the +31 end, against a trim span of 91.5 to 97.5 mV.
-The comparator bench (``signoff sim signoff/hoaser.toml comp --samples 20``) measures the offset that codes +31 and -32 leave in each sample, and its sigma over its mean is 0.34 at +31 and 0.28 at -32 (3.0 and 3.6 sigma of coverage), against at most 0.2 (``comp_trim_sigma`` and ``comp_trim_sigma_bottom``).
+**Trim short of the offset at ss_hot.**
+The comparator bench first ran its fixed-seed samples at tt alone.
+Run at ss_hot with the logic's trim search (row ``comp_offset_hot``, ``signoff sim signoff/hoaser.toml comp --corner ss_hot --samples 20 --at part=2``, schematic), the cell with 0.3/12 um trim units and 1.5 mV a code left sample 12 at code +31 with its decision unchanged there, which the sequencer reports as a trim failure, and its offset at that code lay beyond the bench's 9.6 mV window; the other 19 samples trimmed.
+The untrimmed offset grows with temperature while the trim's reach does not.
+From each sample's trim code and the DC step, its sigma is about 19.9 mV over the 20 samples at ss_hot and 11.4 mV over 16 samples at ss_cold, against 14.7 mV at tt, and sample 12, which the 0.3/7 um units below trim at code +17 at tt, needs code +25 at ss_hot.
+In a DC deck of the bias cell and the comparator with its strobe held, run by hand, code +31 reached 43.6 mV at ss_hot, 47.5 mV at tt, 49.3 mV at ss_cold and 51.5 mV at ff_cold.
+The trim units are now 0.3/7 um, about 1.5 uA each, so a code moves the trip by about 2.5 mV at tt.
+In the same DC deck code +31 reaches 68.5 mV at ss_hot, 76.8 mV at tt, 77.1 mV at ss_cold and 84.6 mV at ff_cold, and code -32 1.8 to 2.6 mV more.
+The trim search keeps the highest code whose decision is high, so it can leave a whole step, and the step from code 0 to +1 is 2.41 mV at ss_hot and 2.77 mV at ff_cold, under the 3 mV that the even/odd budget leaves to comp0's trimmed offset.
+Units of 0.3/6 um reached 77.6 mV at ss_hot but stepped by 3.19 mV at ff_cold, and 0.3/7.5 um reached 64.8 mV at ss_hot.
+On the comparator bench (schematic) the 20 samples now trim to codes -7 to +17 at tt, -10 to +25 at ss_hot, -5 to +13 at ss_cold and -4 to +11 at ff_cold, and leave at most 3.2, 2.9, 2.5 and 2.3 mV at either common mode (``signoff sim signoff/hoaser.toml comp --samples 20`` for tt and ss_hot, and ``--corner ss_cold,ff_cold --samples 20 --at part=2``).
+The larger trim currents also move the trimmed offset more between the two common modes, by up to -1.2 mV at tt, which ``comp_shift_samples`` holds to 1.5 mV, and up to -1.8 mV in sample 5 at ss_hot, where no row bounds it.
+The shorter units put 132 um\ :sup:`2` of gate on vgn in each comparator against 227 um\ :sup:`2`, which moved the lane's start-up at ss_cold (CMOS front end, First clk312 rise one ck5 period late at ss_cold).
+
+**Trim covers 4.8 sigma of the untrimmed offset (unmet).**
+With 1.5 mV a code the 20 fixed-seed samples at tt trimmed to codes from -10 to +28 of -32 to +31, and their untrimmed offset has a sigma of 14.7 mV and a mean 4.7 mV toward the +31 end, against a trim span of 91.5 to 97.5 mV.
+The comparator bench (``signoff sim signoff/hoaser.toml comp --samples 20``) measures the offset that codes +31 and -32 leave in each sample, and its sigma over its mean was 0.34 at +31 and 0.28 at -32 (3.0 and 3.6 sigma of coverage), against at most 0.2 (``comp_trim_sigma`` and ``comp_trim_sigma_bottom``).
+At 2.5 mV a code (Trim short of the offset at ss_hot) the span is 151 to 160 mV and the same figures read 0.208 and 0.176 (4.8 and 5.7 sigma, ``signoff sim signoff/hoaser.toml comp --corner tt --samples 20 --at part=0``, schematic), so the top end still misses its row.
+A larger step would put the whole step that the trim search can leave over comp0's 3 mV at ff_cold.
 The kit gives every npn13G2 instance the same 10% spread of emitter area whatever its Nx, about 2.6 mV of Vbe, and the followers and the master's data pair reach the input through the preamp's gain of 0.38.
 A DC sweep of the master's input over 30 seeds put 17.7 mV of sigma there, 4.2 mV of it from the preamp.
 More preamp gain does not fit.
@@ -363,8 +387,8 @@ A seventh trim bit at the same step (-64 to +63, the sign bit on 64 units into t
 But in the lane at ss_cold the first clk312 rise came at 8.258 ns against 8 (row ``startup``), and at ss_hot 0.4 ns later than before.
 A 9 ns data run with the six-bit cell and the same cells otherwise gave 7.861 ns, and one with the seven-bit cell at the six-bit code gave 8.255 ns, so the duty code was not the cause.
 The second divider settles on its ck1g25 edges one or two ck2g5 half-periods later, and cdiv4 follows.
-With the units at 0.2/8 um instead of 0.3/12 um (the same current within 10% over the corners, less gate area on vgn than the six-bit trim) the rise came at 8.059 ns, so gate area alone does not explain it, and the cause was not run down.
-The tree keeps the six-bit trim, and the coverage rows stay unmet.
+With the units at 0.2/8 um instead of 0.3/12 um (the same current within 10% over the corners, less gate area on vgn than the six-bit trim) the rise came at 8.059 ns.
+The cause is the first divider's count during the power-up (CMOS front end, First clk312 rise one ck5 period late at ss_cold), and the tree keeps the six-bit trim.
 Four Nx=1 units a side for the input pair, the followers and the master's data pair let the kit average their spreads, and the DC sweep then gave 8.3 mV, but the comparator bench still found a sigma of 12 mV over 18 samples (3.9 sigma at +31, in a run whose trim search also went without the settling strobe of the note below), while the aperture at ff_cold moved from -37 to -51 ps and the highest lv node rose from 1.275 to 1.301 V.
 The cell therefore keeps its single devices.
 
@@ -788,7 +812,7 @@ That figure is the slowest decision of the run, the near-trip trials of its thre
 The CI run on commit 2eb40c0 (schematic) ran the lane and the comparator's mismatch samples on the cell with this reference for the first time.
 At ss_cold the lane's first clk312 rise came at 8.059 ns against the 8 ns of ``startup``, one ck5 period later than the 7.861 ns without the reference, and in samples 11 and 17 of the comparator bench a search ended at an end of its range, so ``comp_offset`` and the rows on the same samples had no figure.
 A copy of that run's ss_cold data deck, run by hand to 9 ns with the earlier comparator and the same duty code, gave its first rise at 7.861 ns, and the deck with the reference and the other duty code next to the zero gave 8.059 ns, so the reference and not the trained code moves the start-up.
-A seventh trim bit moved the same rise to 8.059 and 8.258 ns before (Comparator and strobe), so the lane's start-up at ss_cold sits about 140 ps from a whole ck5 period that more load on the comparator's references crosses, and the cause has not been found.
+A seventh trim bit moved the same rise to 8.059 and 8.258 ns before (Comparator and strobe), and the cause is the first divider's count during the power-up, which any change of the load on vgn can move (CMOS front end, First clk312 rise one ck5 period late at ss_cold).
 The cell is back on the threshold units on vgn, and ``monitor_thr_step`` and ``monitor_thr_range`` stand in ``signoff/pending`` with the figures from before the reference.
 
 Duty bench

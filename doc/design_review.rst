@@ -247,6 +247,11 @@ The logic, the model and the benches that hold them against the transistors were
      - minor
      - bias_ok is valid, and start is written, only once both supplies are within range.
      - no bench
+   * - L10
+     - At ss_hot a sample's offset grows from -41.5 mV at tt past the six-bit trim's 45 mV reach, so bring-up fails.
+     - serious
+     - Trim units of 0.3/7 um, 2.5 mV a code, reaching 68.5 mV at ss_hot.
+     - ``comp`` row ``comp_offset_hot``
 
 Crossed corners
 ---------------

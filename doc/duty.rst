@@ -13,7 +13,7 @@ The sequencer trims comp0 first, with the driver idle so that both pads sit at v
 It searches the duty code on majorities of 16 strobes, with a binary search over the seven bits and then a walk of one code at a time that ends when the decision has turned twice.
 
 Both searches end next to a zero, not on it.
-The trim search keeps the highest code whose majority is still high, so it leaves up to one trim code (about 1.5 mV) of comp0's offset, and the walk stops on either of the two duty codes around comp0's turning point.
+The trim search keeps the highest code whose majority is still high, so it leaves up to one trim code (about 2.5 mV) of comp0's offset, and the walk stops on either of the two duty codes around comp0's turning point.
 
 Even/odd budget
 ---------------

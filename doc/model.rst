@@ -63,7 +63,7 @@ noise    0.8 mV rms on every decision of either comparator, seeded
 ======== =========================================================================================================
 
 A trim code's trip point is the sum of ``trim_bit_mv`` over the bits that it sets, bit 5 standing for -32.
-The input noise is a model assumption, because the transistor benches are noiseless, and it is a little under one trim step so that single decisions near the trip point dither and the logic's 16-strobe majority matters.
+The input noise is a model assumption, because the transistor benches are noiseless, and it is about a third of a trim step, enough for single decisions near the trip point to dither, so that the logic's 16-strobe majority matters.
 The checker seeds from comp1's own samples, so the sampled bit only has to be fixed.
 
 Model bench

@@ -149,7 +149,8 @@ duty  7     two's complement, -64 to +63, 1.1 to 1.6 ps of even/odd a code; a ri
             between +15 and +19
 tap   4     post-cursor current in 0.3 mA steps, 0 to 4.5 mA, from four binary
             segments; it is changed only while the driver idles
-trim  6     two's complement, -32 to +31, 1.5 mV a code at the comparator input
+trim  6     two's complement, -32 to +31, about 2.5 mV a code at the comparator input
+            (2.2 at ss_hot to 2.8 at ff_cold); a rising code raises the trip
 thr   7     two's complement, 6.3 mV a code of threshold at the comparator input
 idle  1     high steers both driver tails into vdd through dump transistors, so
             both pads carry no current and sit at vdd

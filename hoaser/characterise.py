@@ -586,8 +586,8 @@ COMP_OPTIONS = "method=gear rshunt=1e12 reltol=1e-3 noopiter"
 COMP_STEP = "6p"
 STEP_OPTIONS = "reltol=1e-5 abstol=1e-13 vntol=1e-7 noopiter"
 # the trim steps are read at DC, SWEEP_POINTS a code over +-SWEEP_RANGE at the pad
-SWEEP_RANGE = 80e-3
-SWEEP_POINTS = 16
+SWEEP_RANGE = 130e-3
+SWEEP_POINTS = 26
 
 
 def comparator_inputs(corner, place):

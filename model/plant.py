@@ -8,7 +8,7 @@ from model import eye, stream
 from model.line import UI
 
 # input-referred noise of each comparator decision, a model assumption (the transistor benches are
-# noiseless); it is a little under one trim step, so single decisions near the trip point dither
+# noiseless); about a third of a trim step, so single decisions near the trip point still dither
 NOISE_MV = 0.8
 
 # serial bit of the strobed word that comp1 decides on; the checker seeds from comp1's own samples,

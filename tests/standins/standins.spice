@@ -171,7 +171,7 @@ xo ol strobe_p strobe_n vdd gnd sb_cml
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 out vgn vcas vdd vdd_lv gnd
 btr trim 0 v = (v(trim0)+2*v(trim1)+4*v(trim2)+8*v(trim3)+16*v(trim4)-32*v(trim5))/v(vdd_lv)
 bth thr 0 v = (v(thr0)+2*v(thr1)+4*v(thr2)+8*v(thr3)+16*v(thr4)+32*v(thr5)-64*v(thr6))/v(vdd_lv)
-bd dl 0 v = 0.5+0.5*tanh(200*(v(in_p)-v(in_n)-6.3m*v(thr)+1.5m*v(trim)))
+bd dl 0 v = 0.5+0.5*tanh(200*(v(in_p)-v(in_n)-6.3m*v(thr)+2.5m*v(trim)))
 bs sl 0 v = 0.5+0.5*tanh(30*(v(strobe_p)-v(strobe_n)))
 xh dl sl h sb_th
 xo h out vdd_lv sb_cmos

@@ -32,7 +32,7 @@ The monitor bench measures comp1's threshold step and range and its sampling pha
 These are still open:
 
 - The stage-1 phase is picked by a probe of the CMOS path in the lane bench, which the logic cannot repeat, so PHASE is a code that the host writes. No fixed phase holds over the corners, and a code trained on the four quarter-period phases would lose up to 117 ps with temperature at ss, more than those steps leave.
-- The comparator's six-bit trim covers 3.0 sigma of its untrimmed offset toward one end, against 5. A seventh bit covered 6.2 sigma but delayed the lane's first clk312 rise past 8 ns at ss_cold.
+- The comparator's six-bit trim covers 4.8 sigma of its untrimmed offset at tt toward one end, against 5, and a larger step would let the trim search leave more than the 3 mV of comp0's offset that the even/odd budget allows.
 - The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
 - At slow devices and 2.625 V the CMOS path overshoots the lv limit by 20 mV at -40 C (a flop node of the serialiser) and by 6 mV at 105 C (crossed corners, `doc/design_review.rst`).
 - The lane bench takes more than 15 CPU minutes a corner, and CI more CPU than two cores allow.
