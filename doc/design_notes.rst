@@ -61,11 +61,12 @@ The feedback resistor was cut to 20 kohm, the stages are wider, and the keepers 
 
 **First clk312 rise one ck5 period late at ss_cold.**
 The first divider counts erratically while its tails come up with vgn, between about 1.1 and 1.6 ns, and the number of those counts fixes the phase of ck2g5 for the rest of the run.
-In copies of the lane's ss_cold data deck run by hand to 9 ns (schematic), the comparator with 0.3/12 um trim units gave one count more than with units of 0.3/6.5, 0.3/7, 0.3/7.5, 0.3/8 or 0.3/10 um, so every ck2g5 edge came 198 ps earlier and the first clk312 rise at 7.859 ns against 8.057 ns.
+In copies of the lane's ss_cold data deck run by hand to 9 ns (schematic), comparators with trim units of 0.3/6.5, 0.3/7, 0.3/7.5, 0.3/8 or 0.3/10 um gave the first divider one count more at about 1.2 ns than with 0.3/12 um units, so ck1g25 and every edge after it came 198 ps later and the first clk312 rise at 8.057 ns against 7.859 ns.
 cml2cmos gave its first CMOS edge only at 5.79 or 6.01 ns, because the supply ramp lifts both coupling nodes to about 1.6 V through the caps and 20 kohm brought them back to the inverters' trip point only after 4.7 ns, and cdiv4 then needs three edges from its power-up state.
 The start-up thus met 8 ns for one power-up phase of the first divider and missed it for the other, which the earlier notes on the seventh trim bit and the threshold reference had seen without a cause (Comparator and strobe, Monitor).
 With 16 kohm the coupling nodes reach the trip point a ck1g25 period sooner, and in the same deck with 0.3/7 um trim units clk1g25 starts at 5.22 ns and clk312 at 7.25 ns.
 14 and 12 kohm start clk1g25 at 4.43 ns but leave the first clk312 rise at 7.25 ns.
+In the CI run of commit 8645134 (schematic) the lane's first clk312 rise came at 5.24, 5.97, 7.25 and 4.85 ns at tt, ss_hot, ss_cold and ff_cold, and the cmos bench held 307 ps of stage-1 setup and 314 ps of hold and ``cmos_lv`` at 1.316 V.
 
 **clk1g25 duty 42%.**
 A weak final pmos and a slow fall on the driving stage skewed the clock.
@@ -369,7 +370,7 @@ The trim units are now 0.3/7 um, about 1.5 uA each, so a code moves the trip by 
 In the same DC deck code +31 reaches 68.5 mV at ss_hot, 76.8 mV at tt, 77.1 mV at ss_cold and 84.6 mV at ff_cold, and code -32 1.8 to 2.6 mV more.
 The trim search keeps the highest code whose decision is high, so it can leave a whole step, and the step from code 0 to +1 is 2.41 mV at ss_hot and 2.77 mV at ff_cold, under the 3 mV that the even/odd budget leaves to comp0's trimmed offset.
 Units of 0.3/6 um reached 77.6 mV at ss_hot but stepped by 3.19 mV at ff_cold, and 0.3/7.5 um reached 64.8 mV at ss_hot.
-On the comparator bench (schematic) the 20 samples now trim to codes -7 to +17 at tt, -10 to +25 at ss_hot, -5 to +13 at ss_cold and -4 to +11 at ff_cold, and leave at most 3.2, 2.9, 2.5 and 2.3 mV at either common mode (``signoff sim signoff/hoaser.toml comp --samples 20`` for tt and ss_hot, and ``--corner ss_cold,ff_cold --samples 20 --at part=2``).
+On the comparator bench (schematic) the 20 samples now trim to codes -7 to +17 at tt, -10 to +25 at ss_hot, -5 to +13 at ss_cold and -4 to +11 at ff_cold, and leave at most 3.2 mV (sample 19 at tt, at code -7, where the DAC's own mismatch adds to the step), 2.9, 2.5 and 2.3 mV at either common mode (``signoff sim signoff/hoaser.toml comp --samples 20`` for tt and ss_hot, and ``--corner ss_cold,ff_cold --samples 20 --at part=2``).
 The larger trim currents also move the trimmed offset more between the two common modes, by up to -1.2 mV at tt, which ``comp_shift_samples`` holds to 1.5 mV, and up to -1.8 mV in sample 5 at ss_hot, where no row bounds it.
 The shorter units put 132 um\ :sup:`2` of gate on vgn in each comparator against 227 um\ :sup:`2`, which moved the lane's start-up at ss_cold (CMOS front end, First clk312 rise one ck5 period late at ss_cold).
 
@@ -949,7 +950,7 @@ Most of the rest runs at steps that could not grow: the comparator's 20 samples 
 The lane's sampler deck adds 62 to 94 CPU s a corner.
 The lane now runs at the codes that the logic finds on the model and took 17.5 to 21.4 CPU minutes a corner, 76.9 over the four (Lane CPU, above), of which the phase probe, the data run and the decks that feed the model take nearly all.
 Most of the cmos bench's time goes to the nine ser4, whose flops make up 84% of its MOSFETs, and the same front end takes about 70% of the lane's data run a point.
-In the CI run of commit 7ab9ac2 the benches took about 344 CPU minutes before the faults, of which the lane took 76, the comparator's samples and corners 71, the cmos bench 45, the duty bench 38 and the model bench 33 (``README.md``).
+In the CI run of commit 8645134 the benches took about 321 CPU minutes before the faults, of which the comparator's samples at tt and ss_hot and its corners took 87, the lane 67, the cmos bench 38, the duty bench 31 and the model bench 31 (``README.md``).
 
 **cmos_lv at ss_cold_high.**
 At slow devices, -40 C and 2.625 V Miller kicks from fast edges lift the flop internals of ser4 and cdiv4 over the 1.26 V rail: ser4's ``bit3_held`` reaches 1.340 V, the bit and cdiv4 master keepers 1.332 to 1.339 V, and the bit outputs dip to -63 mV.

@@ -220,7 +220,7 @@ The logic, the model and the benches that hold them against the transistors were
    * - L4
      - The duty walk stops on either code next to comp0's turning point, so the loop's end point is up to a whole DAC step from zero, not half, and the trim search keeps up to one trim code of comp0's offset.
      - minor
-     - The even/odd budget in ``doc/duty.rst`` counts both from each corner's own figures: 1.6 to 2.4 ps against 6 ps with the lane's clock.
+     - The even/odd budget in ``doc/duty.rst`` counts both from each corner's own figures: 1.85 to 2.95 ps against 6 ps with the lane's clock.
      - ``duty`` rows ``even_odd`` and ``even_odd_swapped`` at every corner
    * - L5
      - The model adds up the even/odd effect of each duty bit measured alone, and at ff_cold the sign bit alone moves about 99 ps of even minus odd against about 91 ps for the six low bits together, so the logic trained on the model stops at code -12 where the transistors' zero lies between -14 and -15.

@@ -31,22 +31,22 @@ pad offset            the trim runs with the driver idle, so it never sees the p
 ===================== =====================================================================================
 
 The plan allots 3 mV to comp0's trimmed offset (2 ps at 1.5 mV/ps), 1 mV to ripple (0.7 ps) and half a code (0.5 ps).
-The table gives each term from the duty bench's own run at each corner with the lane's clock (``signoff sim signoff/hoaser.toml duty``, schematic), taken from the parameters that its block decks measured and the trim code that the logic found on the model.
+The table gives each term from the duty bench's own run at each corner with the lane's clock (CI run of commit 8645134, schematic), taken from the parameters that its block decks measured and the trim code that the logic found on the model.
 Each term is a magnitude, and the total adds them.
 
 ==================== ==== ====== ======= =======
 term                 tt   ss_hot ss_cold ff_cold
 ==================== ==== ====== ======= =======
-comp0 offset (ps)    0.99 0.76   1.05    1.11
+comp0 offset (ps)    1.35 1.00   1.62    1.65
 detector ripple (ps) 0.34 0.23   0.24    0.52
-half a DAC step (ps) 0.69 0.62   0.56    0.79
+half a DAC step (ps) 0.70 0.62   0.61    0.79
 pad offset (ps)      0.00 0.00   0.00    0.00
-total (ps)           2.03 1.61   1.85    2.41
+total (ps)           2.40 1.85   2.47    2.95
 ==================== ==== ====== ======= =======
 
 comp0's offset in these runs is the nominal offset of the schematic, which the trim search leaves at one code.
-Mismatch moves it further: the comparator bench's trimmed offset over its 20 fixed-seed samples at tt is 0.075 to 1.575 mV (CI run of commit 6f1100b, schematic), which at 1.47 mV/ps is up to 1.1 ps, against the 2 ps allotted.
-At ff_cold the terms leave 3.6 ps of the 6 ps, the least of the four corners (2.8 ps if the walk stops a whole step from the zero), for the model's error against the transistors, which the duty bench measures directly.
+Mismatch moves it further: the comparator bench's trimmed offset over its 20 fixed-seed samples is 0.075 to 3.225 mV at tt and 0.075 to 2.925 mV at ss_hot (CI run of commit 8645134, schematic), which at 1.47 mV/ps is up to 2.2 ps, a little over the 2 ps allotted in one sample at tt.
+At ff_cold the terms leave 3.0 ps of the 6 ps, the least of the four corners (2.3 ps if the walk stops a whole step from the zero), for the model's error against the transistors, which the duty bench measures directly.
 
 Duty bench
 ----------
@@ -58,36 +58,34 @@ Even minus odd is read over eight periods of the pad's 1010 pattern from 0.6 ns.
 
 Bring-up reads comp1 only while the driver idles, so the bench trains on the model's bring-up plant (``BringupPlant`` in ``model/plant.py``), which takes neither comp1's sampling phase nor its threshold step, which only the monitor bench measures.
 
-The figures are from the duty bench's runs on the schematic (``signoff sim signoff/hoaser.toml duty -j 2 --corner tt,ss_hot,ss_cold,ff_cold`` on commit 9bb853c).
+The figures are from the duty bench's runs on the schematic in the CI run of commit 8645134.
 The model's figure is even minus odd that the model predicts at the same code, the raw error plus the change of each bit set.
 
 =========================================== ====== ====== ======= =======
 figure                                      tt     ss_hot ss_cold ff_cold
 =========================================== ====== ====== ======= =======
-duty code, lane's clock                     -16    -18    -18     -12
+duty code, lane's clock                     -15    -18    -17     -12
 comp0 trim code, lane's clock               -1     -1     -1      -1
 even minus odd at code 0 (ps), lane's clock -21.99 -21.46 -22.03  -23.28
-model at the code (ps), lane's clock        +0.77  +0.14  +0.29   -0.35
-transistors at the code (ps), lane's clock  +0.24  +0.56  -0.59   -3.53
-CPU: block decks (s), lane's clock          185    313    178     171
-CPU: training (s), lane's clock             9      9      9       10
-CPU: pad decks (s), lane's clock            43     21     39      40
-CPU: bench (s), lane's clock                238    344    227     222
-duty code, other sign                       +16    +18    stopped stopped
-comp0 trim code, other sign                 -1     -1     stopped stopped
-even minus odd at code 0 (ps), other sign   +21.98 +21.52 stopped stopped
-model at the code (ps), other sign          -0.04  -0.24  stopped stopped
-transistors at the code (ps), other sign    -0.23  -0.49  stopped stopped
-CPU: block decks (s), other sign            180    277    stopped stopped
-CPU: training (s), other sign               7      7      stopped stopped
-CPU: pad decks (s), other sign              28     35     stopped stopped
-CPU: bench (s), other sign                  217    320    stopped stopped
+model at the code (ps), lane's clock        -0.62  +0.14  -0.76   -0.35
+transistors at the code (ps), lane's clock  -1.10  +0.56  -1.91   -3.53
+CPU: block decks (s), lane's clock          151    295    178     159
+CPU: training (s), lane's clock             9      10     9       10
+CPU: pad decks (s), lane's clock            36     24     50      36
+CPU: bench (s), lane's clock                196    330    238     207
+duty code, other sign                       +16    +18    +19     +14
+comp0 trim code, other sign                 -1     -1     -1      -1
+even minus odd at code 0 (ps), other sign   +21.98 +21.52 +22.15  +23.26
+model at the code (ps), other sign          -0.04  -0.24  -0.50   +0.89
+transistors at the code (ps), other sign    -0.23  -0.49  -0.44   +0.37
+CPU: block decks (s), other sign            150    252    171     157
+CPU: training (s), other sign               8      9      10      7
+CPU: pad decks (s), other sign              28     24     41      33
+CPU: bench (s), other sign                  187    286    222     199
 =========================================== ====== ====== ======= =======
 
-Every figure that ran is inside the 6 ps of ``even_odd`` and ``even_odd_swapped``, the largest 3.53 ps at ff_cold.
-With the other clock sign at ss_cold and ff_cold the bench stopped in its block decks, before the logic ran: the driver's operating point with a and b both high (``driver_op1``) failed with "timestep too small" at the bias cell's ``xq1a``.
-A copy of that deck at ss_cold failed as well without the first divider's initial condition, which cleared a like failure in the pad decks, and converged on SPARSE instead of KLU (Design notes, section Duty bench).
-The CPU figures come from a machine that other runs loaded to about eight busy cores of eight.
+Every figure is inside the 6 ps of ``even_odd`` and ``even_odd_swapped``, the largest 3.53 ps at ff_cold with the lane's clock.
+The CPU figures come from a CI run on eight cores that its own benches kept busy.
 The bench took 217 to 344 CPU s a corner and sign against the 150 s allotted to it, of which the block decks took 171 to 313 s, the training 7 to 10 s and the pad decks 21 to 43 s.
 
 Model against transistors

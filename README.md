@@ -35,7 +35,7 @@ These are still open:
 - The comparator's six-bit trim covers 4.8 sigma of its untrimmed offset at tt toward one end, against 5, and a larger step would let the trim search leave more than the 3 mV of comp0's offset that the even/odd budget allows.
 - The even/odd moves 0.25 to 0.31 ps from 11 to 13 ns after power-up through self-heating.
 - At slow devices and 2.625 V the CMOS path overshoots the lv limit by 20 mV at -40 C (a flop node of the serialiser) and by 6 mV at 105 C (crossed corners, `doc/design_review.rst`).
-- The lane bench takes more than 15 CPU minutes a corner, and CI more CPU than two cores allow.
+- The lane bench takes more than 15 CPU minutes at ss_hot, ss_cold and ff_cold, and CI more CPU than two cores allow.
 - The model adds up the duty DAC's bits as measured alone, which puts the trained duty code up to three codes from the transistors' zero at ff_cold (`doc/design_notes.rst`).
 
 The drawn tx_final, the OpenROAD flow, the margin scan's transistor sweep and the datasheet are not built yet.
@@ -67,7 +67,7 @@ The lane's sampler deck replays the data run's own ck5, ck2g5, strobe-lane and p
 
 ## Results
 
-Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 7ab9ac2 with an empty HOME.
+Every figure in this section comes from one CI run (`.ci/run`) on a clean clone of commit 8645134 with an empty HOME.
 No layout is extracted, so every transistor figure is from the schematic.
 The column "from" says where the model stands: "model" is a figure of the logic or the model alone, on parameters that the bench's own transistor decks measured, and "model and schematic" a figure that sets the model against the transistors or runs the transistors at the codes that the logic found on the model.
 Its 441 tests passed, its three planted faults were each caught, and its verdict was SIGNOFF OPEN, every open item being in `signoff/pending`.
@@ -75,37 +75,37 @@ Its 441 tests passed, its three planted faults were each caught, and its verdict
 | row | figure | limit | from | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
 | prbs | PRBS7 errors at the far end | 0 | schematic | 0 | 0 | 0 | 0 |
-| prbs_bits | bits compared | >= 127 | schematic | 129 | 130 | 129 | 129 |
-| eye_height | far-end eye (mVppd) | >= 140 | schematic | 356 | 302 | 326 | 389 |
+| prbs_bits | bits compared | >= 127 | schematic | 128 | 130 | 129 | 129 |
+| eye_height | far-end eye (mVppd) | >= 140 | schematic | 356 | 303 | 326 | 389 |
 | eye_width | far-end eye (UI) | >= 0.6 | schematic | 0.91 | 0.88 | 0.91 | 0.92 |
-| model_eye | model eye height against the lane (%) | <= 20 | model and schematic | 12.9 | 18.3 | 11.6 | 12.9 |
+| model_eye | model eye height against the lane (%) | <= 20 | model and schematic | 12.9 | 18.0 | 11.4 | 12.9 |
 | energy | all supplies (pJ/bit) | <= 30 at tt | schematic | 22.3 |  |  |  |
-| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | schematic | 345 | 299 | 309 | 378 |
+| retime_margin | stage-1 edge to c2e data (ps) | >= 200 | schematic | 336 | 307 | 308 | 379 |
 | sample_phase | comp1 sampling instant from bit centre (UI) | <= 0.2 | schematic | 0.03 | 0.15 | 0.03 | 0.18 |
-| startup | first clk312 rise after power-up (ns) | <= 8 | schematic | 5.25 | 6.38 | 7.86 | 4.86 |
+| startup | first clk312 rise after power-up (ns) | <= 8 | schematic | 5.24 | 5.97 | 7.25 | 4.85 |
 | comp1_check | comp1 decisions against the sent bit, wrong | 0 | schematic | 0 | 0 | 0 | 0 |
 | comp0_check | comp0 decisions against the detector, wrong | 0 | schematic | 0 | 0 | 0 | 0 |
 | strobe_count | strobes off the word period | 0 | schematic | 0 | 0 | 0 | 0 |
-| capture_setup | comparator output to its capture edge (ns) | >= 0.5 | schematic | 1.73 | 1.66 | 1.64 | 1.87 |
-| capture_hold | capture edge before to an output change (ns) | >= 0.5 | schematic | 1.40 | 1.40 | 1.49 | 1.29 |
-| even_odd | even minus odd at the pad, logic's code, lane's clock (ps) | <= 6 | model and schematic | 0.24 | 0.56 | 0.59 | 3.53 |
+| capture_setup | comparator output to its capture edge (ns) | >= 0.5 | schematic | 1.72 | 1.65 | 1.64 | 1.86 |
+| capture_hold | capture edge before to an output change (ns) | >= 0.5 | schematic | 1.41 | 1.41 | 1.49 | 1.30 |
+| even_odd | even minus odd at the pad, logic's code, lane's clock (ps) | <= 6 | model and schematic | 1.10 | 0.56 | 1.91 | 3.53 |
 | even_odd_swapped | the same, 45/55 of the other sign (ps) | <= 6 | model and schematic | 0.23 | 0.49 | 0.44 | 0.37 |
-| bringup | reset release to done (us) | <= 50 | model | 4.70 | 4.70 | 4.70 | 4.91 |
-| bathtub | scan span against the model's pad eye (%) | <= 20 | model and schematic | 0.34 | 0.93 | 0.01 | 0.39 |
-| ber | estimated BER, log10 (stretch) | <= -12 | model | -4532 | -3668 | -4214 | -5747 |
+| bringup | reset release to done (us) | <= 50 | model | 4.70 | 4.70 | 4.70 | 4.70 |
+| bathtub | scan span against the model's pad eye (%) | <= 20 | model and schematic | 0.54 | 0.94 | 1.44 | 0.39 |
+| ber | estimated BER, log10 (stretch) | <= -12 | model | -4687 | -3668 | -4207 | -5747 |
 | monitor_thr_step | comp1 threshold step (mV a code) | 5.67 to 6.93 | schematic | 6.32 | 5.63 | 6.72 | 6.95 |
 | monitor_thr_range | comp1 threshold range, smaller end (mV) | >= 400 | schematic | 395 | 352 | 419 | 437 |
-| monitor_sample_phase | comp1 sampling phase on the monitor bench (UI) | <= 0.2 | schematic | 0.070 | 0.073 | 0.015 | 0.192 |
+| monitor_sample_phase | comp1 sampling phase on the monitor bench (UI) | <= 0.2 | schematic | 0.055 | 0.072 | 0.015 | 0.192 |
 | logic_failures | logic bench cases failed | 0 | model | 0 |  |  |  |
 | logic_tests | logic bench cases run | >= 8 | model | 28 |  |  |  |
-| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | schematic | 403 | 299 | 393 | 374 |
-| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | schematic | 349 | 423 | 316 | 389 |
-| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | schematic | 1.258 | 1.207 | 1.229 | 1.317 |
+| cmos_retime_setup | stage-1 setup on the cmos bench (ps) | >= 200 | schematic | 412 | 307 | 392 | 382 |
+| cmos_retime_hold | stage-1 hold on the cmos bench (ps) | >= 200 | schematic | 340 | 416 | 314 | 381 |
+| cmos_lv | CMOS path, largest lv voltage (V) | <= 1.32 | schematic | 1.257 | 1.205 | 1.230 | 1.316 |
 | pad_swing | driver swing, tap off (mVppd) | >= 480 | schematic | 621 | 556 | 568 | 675 |
 | deemph_range | largest de-emphasis (dB) | >= 6 | schematic | 6.99 | 7.01 | 7.03 | 7.00 |
 | deemph_step | largest step up to 6 dB (dB) | <= 1 | schematic | 0.54 | 0.51 | 0.54 | 0.56 |
-| comp_aperture | pad instant decided, after the strobe crossing (ps) | -95 to 0 | schematic | -49 | -65 | -57 | -38 |
-| comp_shift | offset moved to the operating common mode (mV) | within 1.5 | schematic | 0.00 | 0.00 | 0.00 | -0.15 |
+| comp_aperture | pad instant decided, after the strobe crossing (ps) | -95 to 0 | schematic | -49 | -64 | -58 | -38 |
+| comp_shift | offset moved to the operating common mode (mV) | within 1.5 | schematic | -0.15 | 0.00 | 0.15 | -0.30 |
 | duty_step | duty DAC step, lane's clock (ps) | <= 2 | schematic | 1.33 | 1.16 | 1.11 | 1.54 |
 | duty_zero | code that corrects the lane's 45/55 | -32 to 31 | schematic | -16.2 | -17.2 | -18.8 | -15.1 |
 | duty_zero_swapped | code that corrects 45/55 of the other sign | -64 to 63 | schematic | 16.3 | 17.9 | 19.0 | 15.1 |
@@ -120,43 +120,43 @@ Its 441 tests passed, its three planted faults were each caught, and its verdict
 | tree_errors | bits through stage 2 and the final latches, wrong | 0 | schematic | 0 | 0 | 0 | 0 |
 | limits | devices over Vce 1.6 V, Vbc 0.3 V or lv 1.32 V | 0 | schematic | 0 | 0 | 0 | 0 |
 | hbt_current | largest collector current an emitter unit (mA) | <= 3.5 | schematic | 2.02 | 1.71 | 1.74 | 2.35 |
-| reverse_vbe | largest emitter above base (V) | <= 1.0 | schematic | -0.30 | -0.25 | -0.40 | -0.33 |
+| reverse_vbe | largest emitter above base (V) | <= 1.0 | schematic | -0.30 | -0.26 | -0.40 | -0.33 |
 
-The comparator's trimmed offset over its 20 fixed-seed samples at tt is 0.075 to 1.575 mV (`comp_offset`, at most 8), and `comp_trim_sigma` and `comp_trim_sigma_bottom` read 0.337 and 0.278 against 0.2.
-At 2.625 V and 105 C (ff_cold process) 0 devices are over a limit (`limits_hot`), the largest current is 2.31 mA an emitter unit, `cmos_lv` is 1.315 V, and the cmos bench holds 374 ps of setup and 389 ps of hold.
-The rows `final_settle`, `comp_trim_sigma`, `comp_trim_sigma_bottom`, `monitor_thr_step` and `monitor_thr_range` are listed in `signoff/pending` with their reasons and attempts.
+The comparator's trimmed offset over its 20 fixed-seed samples, with the logic's trim search, is 0.075 to 3.225 mV at tt (`comp_offset`, at most 8) and 0.075 to 2.925 mV at ss_hot (`comp_offset_hot`), it moves -1.2 to 0.15 mV between the idle and the operating common mode at tt (`comp_shift_samples`, within 1.5), and `comp_trim_sigma` and `comp_trim_sigma_bottom` read 0.208 and 0.176 against 0.2.
+At 2.625 V and 105 C (ff_cold process) 0 devices are over a limit (`limits_hot`), the largest current is 2.31 mA an emitter unit, `cmos_lv` is 1.315 V, and the cmos bench holds 381 ps of setup and 383 ps of hold.
+The rows `final_settle`, `comp_trim_sigma`, `monitor_thr_step` and `monitor_thr_range` are listed in `signoff/pending` with their reasons and attempts.
 
-In the lane bench's own training the logic found duty codes -16, -18, -18 and -12 at tt, ss_hot, ss_cold and ff_cold with the lane's 45/55 clock, and trim codes -1 (comp0) and 0 (comp1) at every corner, and the lane ran at the phase codes 0, 3, 2 and 1 that its probe picked.
+In the lane bench's own training the logic found duty codes -15, -18, -17 and -12 at tt, ss_hot, ss_cold and ff_cold with the lane's 45/55 clock, and trim codes -1 (comp0) and 0 (comp1) at every corner, and the lane ran at the phase codes 0, 3, 2 and 1 that its probe picked.
 Bring-up takes 4.70 us on the model at every corner and both clock signs.
-The BER estimate is the model's, over 1016 bits at the far end with 1.0 mV rms of noise, 0.5 ps rms of random jitter and 5 ps peak of deterministic jitter, and no error rate is claimed from the transistor runs, which compare 129 to 130 bits each.
+The BER estimate is the model's, over 1016 bits at the far end with 1.0 mV rms of noise, 0.5 ps rms of random jitter and 5 ps peak of deterministic jitter, and no error rate is claimed from the transistor runs, which compare 128 to 130 bits each.
 comp1's sampling instant is each strobe crossing of the data run plus the flip instant that the lane's sampler deck finds with pad steps on the same strobe, and comp1_check takes 10 decisions a corner, 4 from the data run read at the capture edge and 6 on isolated bits of the recorded pad.
 The duty code's sign is shared by the final bench, the model and the lane: a rising code lengthens ck5_p's high phase, so even minus odd falls.
 The channel has 5.0 dB of differential loss at 5 GHz (`doc/channel.png`, from the channel model).
 `doc/bathtub.png` (the margin scan through the logic on the model, against the model's pad eye) and `doc/training.png` (trim, duty and phase codes through bring-up at both clock signs) are drawn by `python3 -m model.plots` from the model bench's record at tt in this CI run.
 
-That CI run took 4090 s of wall time on 8 cores and 368.1 CPU minutes, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`); another CI run shared the machine for its first 18 minutes, so its figures run somewhat high.
-Its benches took about 344 CPU minutes, and the three faults, which rerun their rows at every corner, the rest.
-The table gives each bench's CPU minutes over all its corners and samples, from the CPU figures that the command benches print and the run folders' file times for the decks.
+That CI run took 3524 s of wall time on 8 cores and 347.1 CPU minutes, where 180 fit CI's 120 minutes on two cores (`ci_budget` in `signoff/pending`).
+Its benches took about 321 CPU minutes, and the three faults, which rerun their rows at every corner, the rest (831 s of wall time).
+The table gives each bench's CPU minutes over all its corners and samples, from the run folders' file times, which agree with the CPU figures that the command benches print (the lane's 66.8 against 67.3).
 
 | bench | CPU minutes | runs |
 |---|---|---|
-| lane | 76.1 | 4 |
-| comp | 70.6 | 24 |
-| cmos | 44.7 | 5 |
-| duty | 37.7 | 8 |
-| model | 33.1 | 4 |
-| final | 28.2 | 8 |
-| limits | 16.3 | 5 |
-| tree | 11.9 | 5 |
-| monitor | 9.9 | 4 |
-| driver | 6.0 | 5 |
-| detector | 3.9 | 4 |
+| comp | 87.0 | 44 |
+| lane | 67.3 | 4 |
+| cmos | 38.0 | 5 |
+| duty | 31.4 | 8 |
+| model | 30.5 | 4 |
+| final | 20.0 | 8 |
+| limits | 15.3 | 5 |
+| tree | 9.4 | 5 |
+| monitor | 8.8 | 4 |
+| driver | 4.2 | 5 |
+| detector | 3.5 | 4 |
 | strobe | 2.3 | 4 |
-| bias | 1.7 | 36 |
-| div2 | 1.3 | 5 |
+| bias | 1.4 | 36 |
+| div2 | 1.2 | 5 |
 | logic | 0.7 | 1 |
 
-The lane took 16.8, 18.5, 20.7 and 20.1 CPU minutes at tt, ss_hot, ss_cold and ff_cold: phase probe 2.6 to 3.3, block decks for the model 3.1 to 5.5, training under 0.1, data run 8.0 to 11.1 and sampler deck 2.2 to 2.7 (`lane_cpu` in `signoff/pending`).
+The lane took 14.6, 16.3, 18.2 and 17.7 CPU minutes at tt, ss_hot, ss_cold and ff_cold: phase probe 2.5 to 3.0, block decks for the model 2.5 to 5.0, training under 0.2, data run 6.7 to 9.8 and sampler deck 2.0 to 2.2 (`lane_cpu` in `signoff/pending`).
 
 ## Tools
 
