@@ -209,12 +209,7 @@ repeat 6
     end
   end
   * 19.2 mV windows in 0.15 mV bins, on one grid
-  if task = 4
-    let trim = trim_vdd
-    let lo = -9.6m
-    let hi = 9.6m
-  end
-  if task = 5
+  if (task eq 4) | (task eq 5)
     let trim = trim_vdd
     let lo = -9.6m
     let hi = 9.6m
